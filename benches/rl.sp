@@ -1,0 +1,30 @@
+* sheaf-strobe return loss at the dq pad
+
+vdd vdd 0 {vdd}
+xbias nbias pbias vdd 0 bias
+
+* 50 ohm port at the idle pad level
+vport port 0 dc 0 ac 1
+rport port pad 50
+
+xpad pad vdd 0 rx_pad
+vref vref_source 0 0.108
+rvref vref_source vref 500
+xrx pad vref out_p out_n nbias pbias vdd 0 dq_rx
+
+* next stage and wire
+cwire_p out_p 0 30f
+cwire_n out_n 0 30f
+xnext_p vdd out_p next_tail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnext_n vdd out_n next_tail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnext_tail next_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+ac dec 100 10e6 800e6
+let s11 = 2*v(pad)/v(port) - 1
+let rl = -db(s11)
+let worst = vecmin(rl)
+echo "return_loss_db = $&worst"
+.endc
+
+.end

@@ -1,0 +1,224 @@
+* sheaf-strobe dq_delay
+
+.subckt dq_delay_stage in_p in_n out_p out_n nbias vdd vss
+* 2.5 kohm loads, 0.375 V swing at 150 uA
+xload_p vdd out_p vss sky130_fd_pr__res_high_po_0p69 l=4.2
+xload_n vdd out_n vss sky130_fd_pr__res_high_po_0p69 l=4.2
+* pair: small-signal gain near 2, so every stage limits
+xpair_p out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_n out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail: 3 units, 150 uA
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+.ends dq_delay_stage
+
+.subckt dq_delay in_p in_n code0 code1 code2 code3 code4 code5 code6 out_p out_n nbias vdd vss
+
+* code inverters
+* The inverted bits drive the channel side of the load capacitors. A series NMOS switch
+* would sit at the output common mode (about 1.6 V) with almost no gate drive.
+xinv_n0 code_b0 code0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_p0 code_b0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n1 code_b1 code1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_p1 code_b1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n2 code_b2 code2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_p2 code_b2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n3 code_b3 code3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_p3 code_b3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n4 code_b4 code4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_p4 code_b4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n5 code_b5 code5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_p5 code_b5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n6 code_b6 code6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_p6 code_b6 code6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inverted code lines run the length of the chain, about 200 um
+cw_code_b0 code_b0 vss 30f
+cw_code_b1 code_b1 vss 30f
+cw_code_b2 code_b2 vss 30f
+cw_code_b3 code_b3 vss 30f
+cw_code_b4 code_b4 vss 30f
+cw_code_b5 code_b5 vss 30f
+cw_code_b6 code_b6 vss 30f
+
+* buffer chain, the last stage drives the samplers
+xstage1 in_p in_n st1_p st1_n nbias vdd vss dq_delay_stage
+xstage2 st1_p st1_n st2_p st2_n nbias vdd vss dq_delay_stage
+xstage3 st2_p st2_n st3_p st3_n nbias vdd vss dq_delay_stage
+xstage4 st3_p st3_n st4_p st4_n nbias vdd vss dq_delay_stage
+xstage5 st4_p st4_n st5_p st5_n nbias vdd vss dq_delay_stage
+xstage6 st5_p st5_n st6_p st6_n nbias vdd vss dq_delay_stage
+xstage7 st6_p st6_n st7_p st7_n nbias vdd vss dq_delay_stage
+xstage8 st7_p st7_n st8_p st8_n nbias vdd vss dq_delay_stage
+xstage9 st8_p st8_n st9_p st9_n nbias vdd vss dq_delay_stage
+xstage10 st9_p st9_n st10_p st10_n nbias vdd vss dq_delay_stage
+xstage11 st10_p st10_n st11_p st11_n nbias vdd vss dq_delay_stage
+xstage12 st11_p st11_n st12_p st12_n nbias vdd vss dq_delay_stage
+xstage13 st12_p st12_n st13_p st13_n nbias vdd vss dq_delay_stage
+xstage14 st13_p st13_n st14_p st14_n nbias vdd vss dq_delay_stage
+xstage15 st14_p st14_n st15_p st15_n nbias vdd vss dq_delay_stage
+xstage16 st15_p st15_n st16_p st16_n nbias vdd vss dq_delay_stage
+xstage17 st16_p st16_n out_p out_n nbias vdd vss dq_delay_stage
+
+* stage-to-stage wires, about 13 um each
+cw_st1_p st1_p vss 2f
+cw_st1_n st1_n vss 2f
+cw_st2_p st2_p vss 2f
+cw_st2_n st2_n vss 2f
+cw_st3_p st3_p vss 2f
+cw_st3_n st3_n vss 2f
+cw_st4_p st4_p vss 2f
+cw_st4_n st4_n vss 2f
+cw_st5_p st5_p vss 2f
+cw_st5_n st5_n vss 2f
+cw_st6_p st6_p vss 2f
+cw_st6_n st6_n vss 2f
+cw_st7_p st7_p vss 2f
+cw_st7_n st7_n vss 2f
+cw_st8_p st8_p vss 2f
+cw_st8_n st8_n vss 2f
+cw_st9_p st9_p vss 2f
+cw_st9_n st9_n vss 2f
+cw_st10_p st10_p vss 2f
+cw_st10_n st10_n vss 2f
+cw_st11_p st11_p vss 2f
+cw_st11_n st11_n vss 2f
+cw_st12_p st12_p vss 2f
+cw_st12_n st12_n vss 2f
+cw_st13_p st13_p vss 2f
+cw_st13_n st13_n vss 2f
+cw_st14_p st14_p vss 2f
+cw_st14_n st14_n vss 2f
+cw_st15_p st15_p vss 2f
+cw_st15_n st15_n vss 2f
+cw_st16_p st16_p vss 2f
+cw_st16_n st16_n vss 2f
+
+* switched loads
+* Unit: NMOS capacitor, about 5.5 fF in inversion when its bit is set and 0.5 fF when clear.
+* Every loaded stage carries seven or eight units per side, so the binary weights stay matched.
+xload1_p6 code_b6 st1_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload1_n6 code_b6 st1_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload1_p5 code_b5 st1_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload1_n5 code_b5 st1_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload1_p4 code_b4 st1_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload1_n4 code_b4 st1_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload1_p3 code_b3 st1_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload1_n3 code_b3 st1_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload2_p6 code_b6 st2_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload2_n6 code_b6 st2_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload2_p5 code_b5 st2_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload2_n5 code_b5 st2_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload2_p4 code_b4 st2_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload2_n4 code_b4 st2_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload2_p2 code_b2 st2_p code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload2_n2 code_b2 st2_n code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload3_p6 code_b6 st3_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload3_n6 code_b6 st3_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload3_p5 code_b5 st3_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload3_n5 code_b5 st3_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload3_p4 code_b4 st3_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload3_n4 code_b4 st3_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload3_p3 code_b3 st3_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload3_n3 code_b3 st3_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload4_p6 code_b6 st4_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload4_n6 code_b6 st4_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload4_p5 code_b5 st4_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload4_n5 code_b5 st4_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload4_p4 code_b4 st4_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload4_n4 code_b4 st4_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload4_p1 code_b1 st4_p code_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload4_n1 code_b1 st4_n code_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload5_p6 code_b6 st5_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload5_n6 code_b6 st5_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload5_p5 code_b5 st5_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload5_n5 code_b5 st5_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload5_p4 code_b4 st5_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload5_n4 code_b4 st5_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload5_p3 code_b3 st5_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload5_n3 code_b3 st5_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload6_p6 code_b6 st6_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload6_n6 code_b6 st6_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload6_p5 code_b5 st6_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload6_n5 code_b5 st6_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload6_p4 code_b4 st6_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload6_n4 code_b4 st6_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload6_p2 code_b2 st6_p code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload6_n2 code_b2 st6_n code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload7_p6 code_b6 st7_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload7_n6 code_b6 st7_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload7_p5 code_b5 st7_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload7_n5 code_b5 st7_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload7_p4 code_b4 st7_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload7_n4 code_b4 st7_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload7_p3 code_b3 st7_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload7_n3 code_b3 st7_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload8_p6 code_b6 st8_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload8_n6 code_b6 st8_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload8_p5 code_b5 st8_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload8_n5 code_b5 st8_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload8_p4 code_b4 st8_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload8_n4 code_b4 st8_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload8_p0 code_b0 st8_p code_b0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload8_n0 code_b0 st8_n code_b0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload9_p6 code_b6 st9_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload9_n6 code_b6 st9_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload9_p5 code_b5 st9_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload9_n5 code_b5 st9_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload9_p4 code_b4 st9_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload9_n4 code_b4 st9_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload9_p3 code_b3 st9_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload9_n3 code_b3 st9_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload10_p6 code_b6 st10_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload10_n6 code_b6 st10_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload10_p5 code_b5 st10_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload10_n5 code_b5 st10_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload10_p4 code_b4 st10_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload10_n4 code_b4 st10_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload10_p2 code_b2 st10_p code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload10_n2 code_b2 st10_n code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload11_p6 code_b6 st11_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload11_n6 code_b6 st11_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload11_p5 code_b5 st11_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload11_n5 code_b5 st11_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload11_p4 code_b4 st11_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload11_n4 code_b4 st11_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload11_p3 code_b3 st11_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload11_n3 code_b3 st11_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload12_p6 code_b6 st12_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload12_n6 code_b6 st12_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload12_p5 code_b5 st12_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload12_n5 code_b5 st12_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload12_p4 code_b4 st12_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload12_n4 code_b4 st12_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload12_p1 code_b1 st12_p code_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload12_n1 code_b1 st12_n code_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload13_p6 code_b6 st13_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload13_n6 code_b6 st13_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload13_p5 code_b5 st13_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload13_n5 code_b5 st13_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload13_p4 code_b4 st13_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload13_n4 code_b4 st13_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload13_p3 code_b3 st13_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload13_n3 code_b3 st13_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload14_p6 code_b6 st14_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload14_n6 code_b6 st14_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload14_p5 code_b5 st14_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload14_n5 code_b5 st14_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload14_p4 code_b4 st14_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload14_n4 code_b4 st14_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload14_p2 code_b2 st14_p code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload14_n2 code_b2 st14_n code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload15_p6 code_b6 st15_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload15_n6 code_b6 st15_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload15_p5 code_b5 st15_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload15_n5 code_b5 st15_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload15_p4 code_b4 st15_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload15_n4 code_b4 st15_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload15_p3 code_b3 st15_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload15_n3 code_b3 st15_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload16_p6 code_b6 st16_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload16_n6 code_b6 st16_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload16_p5 code_b5 st16_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload16_n5 code_b5 st16_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload16_p4 code_b4 st16_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload16_n4 code_b4 st16_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dq_delay

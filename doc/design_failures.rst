@@ -1,0 +1,131 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the slice, its cause and its fix.
+
+Termination and bias
+--------------------
+
+pbias shared a branch with a unit NMOS
+   The unit PMOS needs about 1.63 V of Vsg and the NMOS about 0.35 V more, which is over 1.8 V. pbias now
+   has its own branch with a wide, low-density NMOS sink.
+
+Bias start-up took 75 to 90 ns
+   One 50 uA diode core drove the heavily loaded nbias line and settled slowly through its positive
+   feedback, and pbias was pulled down by 50 uA alone. The core is now light, with its own output diodes, a
+   start-up detector on nbias, a threshold clamp on pbias and a 1.5-unit pbias diode.
+
+Start-up kick fired late
+   Its pull-up (l=20) was too weak and the kick node went negative during the supply ramp. The pull-up is
+   now gated by nbias, so it is strong while starting and off in operation.
+
+``m=`` did not multiply subcircuits
+   ngspice ignores ``m=`` on a subcircuit instance, on the kit's resistor subcircuits as well as on our
+   own cells. It multiplies only the kit's transistors. A clock driver came out eight times too weak, and a
+   dummy byte load meant as seven slices was one. Resistors are now separate instances, our own cells pass a
+   ``fingers`` parameter to the transistors' ``m``, and the byte load is built from transistors with ``m``.
+
+Receivers
+---------
+
+dq_rx could not reach a gain of 4
+   A pfet at l=0.15 reaches a gm/Id of only about 17. The pair is now wide and of low density, with the
+   full-switch level (tail current times load) near 0.6 V.
+
+A PMOS bleed raised the output common mode but cut the gain
+   The bleed devices sat in triode and acted as resistors across the loads. They were removed, so the
+   common mode of dq_rx stays at 1.37 V at tt and 1.17 V at ss.
+
+dqs_rx gain was 1.6
+   A single folded stage gives little gain because the PMOS reaches only about 10 gm/Id at a 0.4 V swing.
+   An NMOS CML second stage brings it to 3.1 to 5.7.
+
+CML-to-CMOS converter input pair in deep triode
+   With CML inputs near vdd - 0.2 V, the PMOS diode loads sat at vdd - Vsg and the off device still
+   conducted, giving 70 ps of duty distortion at ss_cold. Wider diode and mirror PMOS (12 um) bring it to
+   33 ps at ss_cold and 12 ps at tt. A folded-cascode and a resistor-feedback converter were slower.
+
+Low-Vt model fails at ff with 2 um fingers
+   nfet_01v8_lvt with w=4 l=0.15 nf=2 (or nf=4) stops the ff corner with a negative Pclm or u0. The
+   converter uses w=4 nf=1.
+
+Deskew line
+-----------
+
+Series NMOS switch could not turn on
+   A switch between the stage output and its capacitor sits at the output common mode (about 1.6 V) with
+   about 0.2 V of gate drive. The switched loads are now MOS capacitors driven from the channel side by the
+   inverted code bits.
+
+Stage gain too low to limit
+   A w=2 pair gave a small-signal gain of 1.36 at tt. A w=4 pair gives 1.9 to 2.05, and the unit capacitor
+   was lengthened from l=0.6 to l=0.67 to keep the step near 8 ps.
+
+Sampler and demux
+-----------------
+
+Slow clock-to-q
+   The NAND latch drove 25 fF directly and gave 295/352 ps at ss. A low-Vt NMOS latch, a larger tail and a
+   light latch followed by output inverters give 251/208 ps.
+
+Slow precharge
+   With 1 um precharge PMOS, op took about 400 ps to recover at ss and decisions were wrong. The devices are
+   now 2 um on op and on and 1.5 um on the inner nodes.
+
+Hysteresis
+   The NAND gates loaded op and on differently depending on the held state, which gave about 50 mV of
+   hysteresis. op and on now drive the bottom of each stack and the latch is kept small. A band of about
+   +-3.5 mV remains in the offset search.
+
+Demux hold margin and nibble path
+   The local clock buffer lagged clk by 115 ps, leaving 22 ps of hold at tt. It was upsized. The
+   rst-to-nibble path left 102 ps before burst_done and is now one AOI21 gate (331 ps at tt).
+
+Strobe gate and clocks
+----------------------
+
+Clock-to-q differed by phase code
+   A NAND clock mux added 21 ps per lower input. A one-hot transmission-gate mux keeps every code within
+   0.3 ps.
+
+Companion decision point out of its window
+   The first RC delay put the decision point at 0.57 UI at tt. A smaller high-resistance poly RC and a
+   matched clock inverter pair give 0.16 to 0.35 UI over the corners. ff is still below 0.2 UI.
+
+Companion data inverted
+   The delay chain had three inverters. It has two.
+
+e0 clock-to-q 377 ps at tt
+   The e0 flop hung on the loaded clock spine. The e0 and e180 flops are now clocked from the port with a
+   local inverted phase.
+
+Clock tree skew of -17 to -29 ps on falling edges
+   The input inverter could not drive the pass gate and the odd pre-driver. Resized stages hold the skew
+   within 6.5 ps.
+
+rst and burst_done too slow
+   The slow RC ramp into minimum inverters added far more than 0.69 RC. The resistors were cut to 8.9 and
+   13.4 kohm.
+
+Lane bench
+----------
+
+Seven dummy slices made the lane too slow
+   Every kit transistor is a subcircuit holding its binned models, so ngspice's netlist expansion grows with
+   the square of the transistor count (1000 transistors took 33 s, 1500 took 75 s). Seven real slices on
+   the strobe clocks would have tripled the count. The byte's other slices are now their clock-pin
+   transistors with ``m=7``.
+
+Nearest-edge delay pairing was wrong
+   The data and strobe paths are longer than 2 UI, so each input edge's nearest output crossing belongs to an
+   earlier edge. Delays now pair the k-th input edge with the k-th output crossing.
+
+Three ngspice runs per corner
+   Separate runs for the path delays and the lane expanded the netlist three times. The lane now runs in one
+   interactive ngspice session: the first read stops the run, the codes are set with ``alter``, and the run
+   resumes.
+
+Pulse sources on the phases set breakpoints
+   Four 800 MHz pulse sources added sixteen breakpoints a nanosecond, which cut the time step. The phases are
+   now sines squared up by a bench driver of two inverters and 100 ohm, which cut the lane's time points by a
+   third.

@@ -1,0 +1,1 @@
+"""sheaf-strobe link model."""

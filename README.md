@@ -1,0 +1,62 @@
+# sheaf-strobe
+
+sheaf-strobe is the read receive slice of an LPDDR-style DRAM interface on SKY130. It takes one DQ bit and its
+differential strobe at 1.6 Gb/s from a 1.8 V supply, gates the strobe by finding the low of its preamble, and
+hands each BL16 burst to the byte logic as nibbles. The slice is hand-written SPICE for ngspice. The byte logic
+(SystemVerilog) and the Python link model that trains it are not built yet.
+
+```
+DRAM driver -> channel -> rx_pad -> dq_rx -> dq_delay (trained code) ---------------> sampler x2 -> demux4 x2 -> logic
+DRAM driver -> channel -> rx_pad x2 -> strobe_gate.dqs_rx -> dq_delay (code 32) -> strobe_gate (CMOS, gate) -> clk_tree
+word clock, phases 0/90/180/270 -> gate_cycle (cycle) -> strobe_gate gate flop (phase) -> gating, demux reset
+```
+
+DQ stays small-swing CML from the receiver through the deskew line, so the StrongARM samplers make the
+decision. The strobe goes through a copy of the deskew line at a fixed code, which tracks the DQ line over
+process, supply and temperature. The gate enable is retimed in two steps: gate_cycle places it to 2 UI within
+the word, and the phase-select flop in strobe_gate places it to 0.5 UI. The demuxes load their nibble
+registers after each fourth decision and again when their reset asserts, so the logic takes the first nibbles
+on the fall of rdqs_div and the second on burst_done.
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 27 C, 1.8 V),
+from the run named in the last column. Transient noise is off in ngspice, so a zero error count over 128 bits
+shows that the eye is open at these codes, not a bit error rate.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| PRBS7 bits compared, errors | see below | at least 127, 0 | `make lane`, schematic, tt |
+
+## Cells
+
+| Cell | File | Function |
+|---|---|---|
+| rx_pad | circuits/rx_pad.spice | pad capacitance, ESD diodes, 60 ohm poly termination to ground |
+| bias | circuits/bias.spice | constant-gm reference with start-up, nbias and pbias for 50 uA units |
+| dq_rx | circuits/dq_rx.spice | PMOS-input pair against vref, folded into an NMOS CML stage |
+| dq_delay | circuits/dq_delay.spice | 17 CML stages with 127 switched MOS-capacitor units, 7-bit code |
+| sampler | circuits/sampler.spice | StrongARM with low-Vt input pair and a NAND set-reset latch |
+| demux4 | circuits/demux4.spice | shift register, divide-by-4 held in reset by the closed gate, nibble register |
+| clk_tree | circuits/clk_tree.spice | even and odd sampler clocks for a whole byte, demux reset, burst_done |
+| gate_cycle | circuits/gate_cycle.spice | word-clock alignment, gate_en capture, 9-tap shift register, cycle select |
+| strobe_gate | circuits/strobe_gate.spice | DQS receiver with training offset, CML-to-CMOS, phase-select gate flop, training companion, gating |
+
+circuits/lane.spice joins them in signal order. The benches are in benches/: the lane script (lane.py), the
+DRAM driver and channel, and plain ngspice decks for return loss, deskew, sampler offset and the strobe
+receiver's thresholds.
+
+## Tools
+
+The project needs ngspice 45, Python 3.11 with the packages in requirements.txt, GNU make, and `signoff`,
+the sign-off command installed on the machine. `signoff run signoff/lane.toml` runs every bench at every
+corner and judges each figure against the locked limits in signoff/lane.limits.toml. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+signoff/pending, which lists every row not met and every part not built, each with its reason.
+
+## Commands
+
+    make lane     # set-up, then the transistor lane at tt: bits, errors, eye
+    make test     # set-up, then the tests
+
+`make signoff` runs the whole sign-off, which is what CI does after the tests (.ci/run).
