@@ -27,6 +27,10 @@ DRIVER_EDGE = 80e-12
 PAD_FARAD = 200e-15
 CLOCK_EDGE = 50e-12
 CLOCK_OHM = 100.0
+# Twice ngspice's default truncation tolerance and a 60 ps step limit cut the lane's CPU time by 30 %.
+# At tt they moved the path delays by up to 7 ps, the gate flop's offset by 32 ps and the eye by under 1 %.
+TRUNCATION_TOLERANCE = 14
+MAX_STEP = 60e-12
 # the bench's phase driver lags its sine by about this much; wclk is moved with it
 PHASE_DRIVER_DELAY = 130e-12
 AGGRESSOR_OFFSETS = (37, 81)
@@ -239,7 +243,7 @@ def lane_deck(corner, stimulus, vref):
     text.append("\n* the other seven slices on the strobe clocks and reset\n")
     text.append("xbyte clk_e clk_o rst vdd_other 0 byte_load\n")
 
-    text.append(f"\n.tran 10p {stimulus.stop:.6e} 0 30p\n.end\n")
+    text.append(f"\n.options trtol={TRUNCATION_TOLERANCE}\n.tran 10p {stimulus.stop:.6e} 0 {MAX_STEP:.3e}\n.end\n")
     return "".join(text)
 
 
@@ -524,6 +528,12 @@ def measure(corner, stimulus, table, delays, vref):
                    for read in reads]
         return 1e12 * waveform.window_energy(t, -table["i(vip)"], corner.vdd, windows) / sent.size
 
+    def energy_period():
+        shift = delays["data_delay_chosen"]
+        span = [(stimulus.first_edge(1) + shift, stimulus.first_edge(stimulus.reads - 1) + shift)]
+        periods = stimulus.reads - 2
+        return 1e12 * waveform.window_energy(t, -table["i(vip)"], corner.vdd, span) / (periods * BURST)
+
     def decision_settled(edge):
         latest = edge
         for node in ("v(xlane.q_e)", "v(xlane.q_o)"):
@@ -547,7 +557,8 @@ def measure(corner, stimulus, table, delays, vref):
         return {"reset_release_ui": min(release), "reset_assert_ui": min(assertion)}
 
     for name, function in (("gate_error_ui", gate_error), ("eye", eye), ("rx_eye_mv", receiver_eye),
-                           ("energy_pj_per_bit", energy), ("reset", reset_margins)):
+                           ("energy_pj_per_bit", energy), ("energy_period_pj_per_bit", energy_period),
+                           ("reset", reset_margins)):
         try:
             value = function()
         except MeasurementError as problem:

@@ -30,7 +30,7 @@ xinv_n5 code_b5 code5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xinv_p5 code_b5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_n6 code_b6 code6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_p6 code_b6 code6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* inverted code lines run the length of the chain, about 200 um
+* inverted code lines, at most the chain length (about 200 um)
 cw_code_b0 code_b0 vss 30f
 cw_code_b1 code_b1 vss 30f
 cw_code_b2 code_b2 vss 30f
@@ -94,131 +94,45 @@ cw_st16_n st16_n vss 2f
 
 * switched loads
 * Unit: NMOS capacitor, about 5.5 fF in inversion when its bit is set and 0.5 fF when clear.
-* Every loaded stage carries seven or eight units per side, so the binary weights stay matched.
-xload1_p6 code_b6 st1_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload1_n6 code_b6 st1_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload1_p5 code_b5 st1_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload1_n5 code_b5 st1_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload1_p4 code_b4 st1_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload1_n4 code_b4 st1_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload1_p3 code_b3 st1_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload1_n3 code_b3 st1_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload2_p6 code_b6 st2_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload2_n6 code_b6 st2_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload2_p5 code_b5 st2_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload2_n5 code_b5 st2_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload2_p4 code_b4 st2_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload2_n4 code_b4 st2_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload2_p2 code_b2 st2_p code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload2_n2 code_b2 st2_n code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload3_p6 code_b6 st3_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload3_n6 code_b6 st3_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload3_p5 code_b5 st3_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload3_n5 code_b5 st3_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload3_p4 code_b4 st3_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload3_n4 code_b4 st3_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload3_p3 code_b3 st3_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload3_n3 code_b3 st3_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload4_p6 code_b6 st4_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload4_n6 code_b6 st4_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload4_p5 code_b5 st4_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload4_n5 code_b5 st4_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload4_p4 code_b4 st4_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload4_n4 code_b4 st4_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload4_p1 code_b1 st4_p code_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload4_n1 code_b1 st4_n code_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload5_p6 code_b6 st5_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload5_n6 code_b6 st5_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload5_p5 code_b5 st5_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload5_n5 code_b5 st5_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload5_p4 code_b4 st5_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload5_n4 code_b4 st5_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload5_p3 code_b3 st5_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload5_n3 code_b3 st5_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload6_p6 code_b6 st6_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload6_n6 code_b6 st6_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload6_p5 code_b5 st6_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload6_n5 code_b5 st6_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload6_p4 code_b4 st6_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload6_n4 code_b4 st6_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload6_p2 code_b2 st6_p code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload6_n2 code_b2 st6_n code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload7_p6 code_b6 st7_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload7_n6 code_b6 st7_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload7_p5 code_b5 st7_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload7_n5 code_b5 st7_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload7_p4 code_b4 st7_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload7_n4 code_b4 st7_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload7_p3 code_b3 st7_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload7_n3 code_b3 st7_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload8_p6 code_b6 st8_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload8_n6 code_b6 st8_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload8_p5 code_b5 st8_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload8_n5 code_b5 st8_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload8_p4 code_b4 st8_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload8_n4 code_b4 st8_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload8_p0 code_b0 st8_p code_b0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload8_n0 code_b0 st8_n code_b0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload9_p6 code_b6 st9_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload9_n6 code_b6 st9_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload9_p5 code_b5 st9_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload9_n5 code_b5 st9_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload9_p4 code_b4 st9_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload9_n4 code_b4 st9_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload9_p3 code_b3 st9_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload9_n3 code_b3 st9_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload10_p6 code_b6 st10_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload10_n6 code_b6 st10_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload10_p5 code_b5 st10_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload10_n5 code_b5 st10_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload10_p4 code_b4 st10_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload10_n4 code_b4 st10_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload10_p2 code_b2 st10_p code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload10_n2 code_b2 st10_n code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload11_p6 code_b6 st11_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload11_n6 code_b6 st11_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload11_p5 code_b5 st11_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload11_n5 code_b5 st11_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload11_p4 code_b4 st11_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload11_n4 code_b4 st11_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload11_p3 code_b3 st11_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload11_n3 code_b3 st11_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload12_p6 code_b6 st12_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload12_n6 code_b6 st12_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload12_p5 code_b5 st12_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload12_n5 code_b5 st12_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload12_p4 code_b4 st12_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload12_n4 code_b4 st12_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload12_p1 code_b1 st12_p code_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload12_n1 code_b1 st12_n code_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload13_p6 code_b6 st13_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload13_n6 code_b6 st13_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload13_p5 code_b5 st13_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload13_n5 code_b5 st13_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload13_p4 code_b4 st13_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload13_n4 code_b4 st13_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload13_p3 code_b3 st13_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload13_n3 code_b3 st13_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload14_p6 code_b6 st14_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload14_n6 code_b6 st14_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload14_p5 code_b5 st14_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload14_n5 code_b5 st14_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload14_p4 code_b4 st14_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload14_n4 code_b4 st14_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload14_p2 code_b2 st14_p code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload14_n2 code_b2 st14_n code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload15_p6 code_b6 st15_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload15_n6 code_b6 st15_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload15_p5 code_b5 st15_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload15_n5 code_b5 st15_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload15_p4 code_b4 st15_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload15_n4 code_b4 st15_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload15_p3 code_b3 st15_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload15_n3 code_b3 st15_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload16_p6 code_b6 st16_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload16_n6 code_b6 st16_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xload16_p5 code_b5 st16_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload16_n5 code_b5 st16_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xload16_p4 code_b4 st16_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload16_n4 code_b4 st16_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One instance per bit, stage and side, because every kit FET instance is costly in the lane run.
+* Bit 6 is on the odd stages and bits 0-5 on the even ones, so at the 63 to 64 carry the load
+* moves between stages that have no loaded neighbour and that step stays near one unit.
+* Units on stage 16 are worth a few per cent more, since stage 17 always drives the samplers.
+* We put bits 0-2 there, where the excess only shortens the steps into multiples of 8.
+xload1_p6 code_b6 st1_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload1_n6 code_b6 st1_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload2_p5 code_b5 st2_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload2_n5 code_b5 st2_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload3_p6 code_b6 st3_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload3_n6 code_b6 st3_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload4_p4 code_b4 st4_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload4_n4 code_b4 st4_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload5_p6 code_b6 st5_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload5_n6 code_b6 st5_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload6_p5 code_b5 st6_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload6_n5 code_b5 st6_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload7_p6 code_b6 st7_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload7_n6 code_b6 st7_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload8_p3 code_b3 st8_p code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload8_n3 code_b3 st8_n code_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload9_p6 code_b6 st9_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload9_n6 code_b6 st9_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload10_p5 code_b5 st10_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload10_n5 code_b5 st10_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload11_p6 code_b6 st11_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload11_n6 code_b6 st11_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload12_p4 code_b4 st12_p code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload12_n4 code_b4 st12_n code_b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload13_p6 code_b6 st13_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload13_n6 code_b6 st13_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload14_p5 code_b5 st14_p code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload14_n5 code_b5 st14_n code_b5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload15_p6 code_b6 st15_p code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload15_n6 code_b6 st15_n code_b6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xload16_p2 code_b2 st16_p code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload16_n2 code_b2 st16_n code_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xload16_p1 code_b1 st16_p code_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload16_n1 code_b1 st16_n code_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xload16_p0 code_b0 st16_p code_b0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload16_n0 code_b0 st16_n code_b0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.67 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dq_delay

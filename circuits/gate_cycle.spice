@@ -83,18 +83,25 @@ xcyc2_b cyc2 cyc2_b vdd vss gate_cycle_inv
 * delay of 1 + c cycles
 * cyc0, cyc1 and cyc2 switch in one, two and four flops. held rises after
 * edge 3, so e0 rises after edge 5 + c and falls nine cycles later.
+* The first two muxes are followed by inverters, so no flop drives more than
+* one pass gate. A flop output that drives pass gates in series cannot charge
+* them before its slave closes at ss, and the shared charge then leaves the e0
+* input near mid-rail.
 xdelay0 stretch delay0 clk0 clk0_b vdd vss gate_cycle_dff
 
 xstage1_ff delay0 stage1_ff clk0 clk0_b vdd vss gate_cycle_dff
 xstage1_by delay0 stage1 cyc0_b cyc0 vdd vss gate_cycle_pass
 xstage1_on stage1_ff stage1 cyc0 cyc0_b vdd vss gate_cycle_pass
+xstage1_n stage1 stage1_n vdd vss gate_cycle_inv
 * bypass around two flops, about 20 um
-cw_stage1 stage1 vss 3f
+cw_stage1_n stage1_n vss 3f
 
-xstage2_ff1 stage1 stage2_ff1 clk0 clk0_b vdd vss gate_cycle_dff
+xstage2_ff1 stage1_n stage2_ff1 clk0 clk0_b vdd vss gate_cycle_dff
 xstage2_ff2 stage2_ff1 stage2_ff2 clk0 clk0_b vdd vss gate_cycle_dff
-xstage2_by stage1 stage2 cyc1_b cyc1 vdd vss gate_cycle_pass
-xstage2_on stage2_ff2 stage2 cyc1 cyc1_b vdd vss gate_cycle_pass
+xstage2_by stage1_n stage2_n cyc1_b cyc1 vdd vss gate_cycle_pass
+xstage2_on stage2_ff2 stage2_n cyc1 cyc1_b vdd vss gate_cycle_pass
+* 6 fF of wire and a flop
+xstage2 stage2_n stage2 vdd vss gate_cycle_inv wn=0.65 wp=1.3
 * bypass around four flops, about 40 um
 cw_stage2 stage2 vss 6f
 

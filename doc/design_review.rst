@@ -68,3 +68,41 @@ project. A run named there exists only where the status says so; the others are 
      - minor
      - strobe_gate has rx_p, rx_n, strobe_p and strobe_n, and the copy is loaded like the DQ line.
      - The lane subcircuit at tt. Model agreement (margin_error_pct) is pending.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised three more cases. Nothing was simulated for the
+review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 12 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The logic's port table has rd_req only as an output, so a read issued by the memory controller never
+       raises gate_en, and only reads that the logic requests itself (training) can be received.
+     - blocks normal reads
+     - The logic gets a word-clock input that marks each controller read and starts gate_en at the trained
+       latency. rd_req stays for training reads.
+     - A logic bench case with controller reads two word clocks apart. The logic is not built yet.
+   * - 10
+     - Nothing fixed which demux slot holds the earliest decision, so the demux and the RTL could each read
+       a nibble in the opposite order and deskew training would find no passing code.
+     - blocks deskew training
+     - q0 is the earliest decision of each nibble. Bit 2k of a burst is even nibble slot k mod 4 and bit
+       2k+1 is odd nibble slot k mod 4, first nibbles for k below 4.
+     - The lane bench compares the nibbles in this order at tt. Passing the lane's nibbles through the RTL's
+       8:16 stage waits for the logic.
+   * - 11
+     - Energy taken over the burst alone leaves out the always-on CML current in the idle half of the read
+       period at the closest read spacing, about 7 pJ/bit more.
+     - may block energy at the highest read rate
+     - The lane also prints energy_period_pj_per_bit, the energy over whole read periods at two word clocks
+       per read. Meeting 15 pJ/bit there needs lower CML currents or a power-down between reads.
+     - Open, on signoff/pending.

@@ -39,7 +39,7 @@ shows that the eye is open at these codes, not a bit error rate.
 | sampler | circuits/sampler.spice | StrongARM with low-Vt input pair and a NAND set-reset latch |
 | demux4 | circuits/demux4.spice | shift register, divide-by-4 held in reset by the closed gate, nibble register |
 | clk_tree | circuits/clk_tree.spice | even and odd sampler clocks for a whole byte, demux reset, burst_done |
-| gate_cycle | circuits/gate_cycle.spice | word-clock alignment, gate_en capture, 9-tap shift register, cycle select |
+| gate_cycle | circuits/gate_cycle.spice | word-clock alignment, gate_en capture, a delay of 0 to 7 cycles set by the cycle code, e0 and e180 |
 | strobe_gate | circuits/strobe_gate.spice | DQS receiver with training offset, CML-to-CMOS, phase-select gate flop, training companion, gating |
 
 circuits/lane.spice joins them in signal order. The benches are in benches/: the lane script (lane.py), the
