@@ -3,11 +3,12 @@
 vdd vdd 0 {vdd}
 xbias nbias pbias vdd 0 bias
 
-* dqs_t swept about dqs_c at the mid level of the pad swing
-vdqs_t dqs_t 0 0.108
+* dqs_t ramps slowly through dqs_c at the mid level of the pad swing
+* A transient ramp is used because a dc sweep through the gate flops fails to converge at ff.
+vdqs_t dqs_t 0 pwl(0 0.058 5n 0.058 105n 0.158)
 vdqs_c dqs_c 0 0.108
 
-* the copy of the deskew line stands as a 40 fF wire here
+* the copy of the deskew line stands as a short wire here
 rloop_p normal_p normal_strobe_p 1
 rloop_n normal_n normal_strobe_n 1
 rtrain_loop_p train_p train_strobe_p 1
@@ -19,11 +20,11 @@ xtrain dqs_t dqs_c vdd train_p train_n train_strobe_p train_strobe_n 0 0 0 0 0 0
 + train_gated train_gate_open train_gate_sample nbias pbias vdd 0 strobe_gate
 
 .control
-dc vdqs_t 0.008 0.208 0.5m
+tran 100p 105n 0 1n
 let normal_difference = v(normal_p) - v(normal_n)
 let train_difference = v(train_p) - v(train_n)
-meas dc normal find v(dqs_t) when normal_difference=0
-meas dc trained find v(dqs_t) when train_difference=0
+meas tran normal find v(dqs_t) when normal_difference=0
+meas tran trained find v(dqs_t) when train_difference=0
 let normal_mv = 1000*(normal - 0.108)
 let train_mv = 1000*(trained - 0.108)
 echo "strobe_offset_normal_mv = $&normal_mv"

@@ -61,6 +61,13 @@ Stage gain too low to limit
    A w=2 pair gave a small-signal gain of 1.36 at tt. A w=4 pair gives 1.9 to 2.05, and the unit capacitor
    was lengthened from l=0.6 to l=0.67 to keep the step near 8 ps.
 
+Regrouped loads spread the steps
+   To cut the line from 191 to 101 transistors, each code bit's units were grouped into one instance a
+   stage and side. Units on the last loaded stage are worth a few percent more because stage 17 always
+   drives the sampler load, so steps now range 0.6 to 1.15 LSB (largest 10.7 ps at ss). Mid codes also run up
+   to 19 ps shorter because neighbouring loaded stages slow each other. Both lines use the same cell, so the
+   deskew code absorbs it.
+
 Sampler and demux
 -----------------
 
@@ -80,6 +87,24 @@ Hysteresis
 Demux hold margin and nibble path
    The local clock buffer lagged clk by 115 ps, leaving 22 ps of hold at tt. It was upsized. The
    rst-to-nibble path left 102 ps before burst_done and is now one AOI21 gate (331 ps at tt).
+
+Nibble keepers too strong in the lean demux
+   With w=0.42 l=1 keepers the slot flops could not flip the nibble masters, and a slot net stalled at 1.5 V.
+   Weaker long-channel keepers and a stronger slot-flop PMOS fix it. At ss_cold the keeper still delayed a
+   write by 800 ps until its NMOS went to l=4 and the slot PMOS to 1.68 um.
+
+Keeper gate load slowed rst to q
+   Keepers of l=4 to 8 added 30 to 57 fF on q and cut the odd demux's second-nibble margin to 263 ps. Short
+   slave keepers and a wider slave pass gate bring it to 365 ps at tt.
+
+div moved 70 ps earlier
+   The C2MOS counter is faster than the static one and cut the first-nibble margin against rdqs_div by about
+   100 ps. A minimum-size first stage in the div driver puts the fall back at about 300 ps after clk.
+
+Counter released with its slave open
+   With reset applied only at the slave, the odd demux (clk high while idle) would release reset with the
+   slave open and take a stale master value before the first edge. The counter now stores the inverted
+   count and is forced on whichever latch is closed.
 
 Strobe gate and clocks
 ----------------------
@@ -103,6 +128,16 @@ Clock tree skew of -17 to -29 ps on falling edges
    The input inverter could not drive the pass gate and the odd pre-driver. Resized stages hold the skew
    within 6.5 ps.
 
+e0 rise and fall mismatched in the lean gate_cycle
+   The clocked-inverter flops' slave pull-down is clocked from the port, while its pull-up waits for the
+   local inverted clock, so e0 rose 209 ps but fell 148 ps after the clock and was high only 17.90 UI.
+   Resizing the slave and its pre-driver gives 214/209 ps at tt.
+
+Pass-gate select too slow at the slow corners
+   In the lean gate_cycle one flop drove three minimum pass gates and about 25 fF. At ss_cold e0 rose one
+   cycle late for cycle codes 0 and 1, because charge sharing left the e0 flop's input at 0.76 V. An
+   inverter after each of the first two muxes fixes it.
+
 rst and burst_done too slow
    The slow RC ramp into minimum inverters added far more than 0.69 RC. The resistors were cut to 8.9 and
    13.4 kohm.
@@ -124,6 +159,11 @@ Three ngspice runs per corner
    Separate runs for the path delays and the lane expanded the netlist three times. The lane now runs in one
    interactive ngspice session: the first read stops the run, the codes are set with ``alter``, and the run
    resumes.
+
+The lane took 20 CPU minutes at tt
+   With 1469 transistors the lane ran at about 5 s a nanosecond. gate_cycle (430 transistors, clocked all the
+   time) and the two deskew lines (191 each) were rebuilt with 170 and 101, the truncation tolerance was
+   doubled and the step limit raised to 60 ps. The lane at tt then took 508 CPU seconds.
 
 Pulse sources on the phases set breakpoints
    Four 800 MHz pulse sources added sixteen breakpoints a nanosecond, which cut the time step. The phases are

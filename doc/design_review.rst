@@ -21,14 +21,14 @@ project. A run named there exists only where the status says so; the others are 
      - Each demux copies its slots to the nibble register on the opposite strobe edge after its fourth
        decision and again when its reset asserts. The logic takes first nibbles on the fall of rdqs_div at
        the odd demux's sixth clock and second nibbles on burst_done.
-     - Lane bench at tt (prbs_errors_typical, met). The logic bench case with partial bursts is not built.
+     - Lane bench (prbs_errors_typical, met at tt). The logic bench case with partial bursts is not built.
    * - 2
      - A strobe receiver offset left on in normal reads moves rising and falling crossings about 35 ps apart
        on the channel's slow strobe edges, which no single deskew code corrects.
      - may block eye width and model agreement
      - The +40 mV offset is switched in only while train is high.
-     - Row strobe_offset_normal of the lane configuration (strobe bench, every corner). The slow-corner eye
-       and model agreement rows are pending.
+     - Rows strobe_offset_normal and strobe_offset_train of the lane configuration (strobe bench, every
+       corner). The slow-corner eye width and model agreement rows are pending.
    * - 3
      - With the companion flop's decision point only 0.03 to 0.1 UI after the gate edge, the trained gate
        error reached -0.47 UI at ff, and a trainer backing off 4 positions could still pass.
@@ -47,7 +47,7 @@ project. A run named there exists only where the status says so; the others are 
        corner covered.
      - costs margin, untested
      - Corner ss_cold was added.
-     - Every row at ss_cold (the lane's rows there are pending).
+     - Every row at ss_cold. The lane's bit errors and eye width there are pending.
    * - 6
      - Energy integrated over the idle half of a run with reads two word clocks apart charged static power
        at 0.68 Gb/s.
@@ -60,8 +60,7 @@ project. A run named there exists only where the status says so; the others are 
      - costs margin at ss
      - The extra lag is about 0.5 UI, with release at least 0.4 UI before the first edge and assertion at
        least 0.5 UI after the last decision.
-     - Rows reset_release and reset_assert of the lane configuration at tt. Slow and fast corners are
-       pending with the lane's other corners.
+     - Rows reset_release and reset_assert of the lane configuration, met at every corner.
    * - 8
      - The strobe's copy of the deskew line takes a complementary pair, but the gate block offered one
        output and took back one input, so an extra inverter would skew the rails.

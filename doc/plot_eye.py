@@ -17,7 +17,7 @@ from model import waveform  # noqa: E402
 
 UI = 625e-12
 OUTPUT = Path(__file__).resolve().with_name("eye_tt.png")
-DEFAULT_RUN = ROOT / "build" / "signoff" / "lane.sim.lane" / "spec" / "lane" / "tt"
+DEFAULT_RUN = ROOT / "build" / "signoff" / "lane" / "spec" / "lane" / "tt"
 
 
 def load(folder):
@@ -32,7 +32,7 @@ def main(folder=DEFAULT_RUN, vdd=1.8, settle=60e-9):
     table = load(folder)
     t = table["time"]
     difference = table["v(xlane.sample_p)"] - table["v(xlane.sample_n)"]
-    figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=80)
     for clock, colour in (("v(clk_e)", "tab:blue"), ("v(clk_o)", "tab:orange")):
         edges = waveform.crossings(t, table[clock], vdd / 2, "rise")
         for edge in edges[(edges > settle) & (edges < t[-1] - UI)]:
@@ -42,7 +42,7 @@ def main(folder=DEFAULT_RUN, vdd=1.8, settle=60e-9):
     axis.axhline(0, color="k", lw=0.8)
     axis.set_xlabel("time from the sampler clock edge (UI)")
     axis.set_ylabel("sampler input, differential (mV)")
-    axis.set_title("Eye at the sampler input, schematic lane at tt (even blue, odd orange)")
+    axis.set_title("Sampler input at tt, schematic (even blue, odd orange)")
     axis.set_xlim(-1, 1)
     axis.grid(alpha=0.3)
     figure.tight_layout()
