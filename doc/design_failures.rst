@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing the slice, its cause and its fix.
+Each entry is a failure met while designing the slice, its cause and its fix. The block figures in these
+notes come from each block's development testbench on the schematic, which is not kept in the repository. The
+lane figures come from the lane bench (benches/lane.py) on the schematic at tt.
 
 Termination and bias
 --------------------
