@@ -38,7 +38,7 @@ zero errors over 128 bits shows an open eye at those codes, not an error rate.
 | Deskew step, largest (ps) | 9.1 | 10.6 | 10.6 | 7.7 | at most 25 |
 | Deskew range (ps) | 1026 | 1182 | 1167 | 866 | at least 625 |
 | Sampler offset, mean +- 3 sigma, 40 samples (mV) | -19.8 to 19.2 | | | | within +-30 |
-| Lane CPU time (s) | 464 | 435 | 472 | 938 | 600 at tt |
+| Lane CPU time (s), varies by about 5 % between runs | 464 | 435 | 472 | 938 | 600 at tt |
 
 The rows missed at the slow corners (bit errors at ss_cold, eye width at ss and ss_cold) are on
 signoff/pending with their reasons, and so are the rows of the model, the logic and its flow, which are not
