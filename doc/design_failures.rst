@@ -153,6 +153,15 @@ Seven dummy slices made the lane too slow
    the strobe clocks would have tripled the count. The byte's other slices are now their clock-pin
    transistors with ``m=7``.
 
+Byte load fell behind the demux
+   The seven-slice clock load copied the clock-pin devices of the first, static demux. After demux4 was
+   rebuilt with C2MOS slot flops, its clk pin carries five flop clock gates and the counter's reset gates,
+   and its rst pin far less, so the load was redrawn from the current cell.
+
+Strobe threshold sweep stalled at ff
+   A dc sweep of the strobe receiver through strobe_gate's flops fell back to gmin stepping at every point
+   at ff and ran for over ten minutes. The thresholds are now read from a slow transient ramp (1 mV/ns).
+
 Nearest-edge delay pairing was wrong
    The data and strobe paths are longer than 2 UI, so each input edge's nearest output crossing belongs to an
    earlier edge. Delays now pair the k-th input edge with the k-th output crossing.
