@@ -6,7 +6,8 @@ SKY130 from a 1.8 V supply. Every figure here is from the schematic with estimat
 block is drawn yet. The lane figures come from one sign-off run of signoff/lane.toml at this revision, and the
 strobe receiver's thresholds from ``signoff sim signoff/lane.toml strobe`` at each corner. Transient noise is
 off in ngspice, so the lane's zero error counts show open eyes at the chosen codes over 128 bits a corner, not
-an error rate. The byte's timing budget needs the link model, which is not built yet.
+an error rate. The one error at tt is the last odd bit of one read, which the odd sampler did not resolve
+with about 270 mV at its input. Its cause is not found yet. The byte's timing budget needs the link model, which is not built yet.
 
 Pins
 ----
@@ -105,14 +106,14 @@ phase, and eight reads two word clocks apart are then compared bit by bit as the
      - ss_cold
      - ff
    * - bit errors in 128 bits
+     - 1
      - 0
-     - 0
-     - 3
+     - 2
      - 0
    * - deskew code chosen
      - 54
      - 65
-     - 77
+     - 78
      - 45
    * - gate position chosen (latency 1)
      - 49
@@ -120,45 +121,45 @@ phase, and eight reads two word clocks apart are then compared bit by bit as the
      - 50
      - 49
    * - gate error (UI)
-     - -0.23
+     - -0.22
      - -0.34
      - +0.02
-     - -0.10
+     - -0.09
    * - eye height at the sampler input (mV)
-     - 504
-     - 513
-     - 243
-     - 431
+     - 525
+     - 516
+     - 239
+     - 440
    * - eye width at the sampler input (UI)
-     - 0.63
+     - 0.64
      - 0.45
      - 0.53
      - 0.68
    * - eye height at the receiver input (mV)
-     - 105
+     - 107
      - 113
-     - 118
+     - 116
      - 96
    * - demux reset release before the first clock (UI)
-     - 1.87
-     - 1.85
-     - 1.39
-     - 1.82
+     - 1.91
+     - 1.91
+     - 1.43
+     - 1.86
    * - demux reset assertion after the last decision (UI)
-     - 0.96
-     - 0.96
-     - 1.26
-     - 1.08
+     - 0.90
+     - 0.88
+     - 1.21
+     - 1.00
    * - energy over each burst (pJ/bit)
-     - 13.4
-     - 12.6
-     - 8.9
-     - 14.3
+     - 13.5
+     - 12.7
+     - 9.0
+     - 14.4
    * - energy over whole read periods, reads two word clocks apart (pJ/bit)
      - 23.0
-     - 21.5
-     - 14.6
-     - 24.4
+     - 21.6
+     - 14.7
+     - 24.5
 
 Energy counts the whole slice supply (receivers, both deskew lines, strobe gate, gate timing, clock tree,
 samplers and demuxes) and charges the whole strobe path to the one DQ bit. The bench's DRAM drivers and phase

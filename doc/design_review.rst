@@ -21,7 +21,8 @@ project. A run named there exists only where the status says so; the others are 
      - Each demux copies its slots to the nibble register on the opposite strobe edge after its fourth
        decision and again when its reset asserts. The logic takes first nibbles on the fall of rdqs_div at
        the odd demux's sixth clock and second nibbles on burst_done.
-     - Lane bench (prbs_errors_typical, met at tt). The logic bench case with partial bursts is not built.
+     - Lane bench (prbs_errors_typical). At tt it misses one bit of 128 in the last run, on pending. The
+       logic bench case with partial bursts is not built.
    * - 2
      - A strobe receiver offset left on in normal reads moves rising and falling crossings about 35 ps apart
        on the channel's slow strobe edges, which no single deskew code corrects.

@@ -27,21 +27,23 @@ zero errors over 128 bits shows an open eye at those codes, not an error rate.
 
 | Figure | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|
-| PRBS7 bit errors / bits | 0 / 128 | 0 / 128 | 3 / 128 | 0 / 128 | 0 / at least 127 |
-| Eye height at the sampler input (mV) | 504 | 513 | 243 | 431 | at least 120 (slow corners) |
-| Eye width at the sampler input (UI) | 0.63 | 0.45 | 0.53 | 0.68 | at least 0.55 (slow corners) |
-| Eye height at the receiver input, rx_eye (mV) | 105 | 113 | 118 | 96 | printed only |
-| Gate error in the lane (UI) | -0.23 | -0.34 | +0.02 | -0.10 | within +-0.5 |
-| Energy over each burst (pJ/bit) | 13.4 | 12.6 | 8.9 | 14.3 | at most 15 (tt) |
-| Energy over whole read periods (pJ/bit) | 23.0 | 21.5 | 14.6 | 24.4 | printed only |
+| PRBS7 bit errors / bits | 1 / 128 | 0 / 128 | 2 / 128 | 0 / 128 | 0 / at least 127 |
+| Eye height at the sampler input (mV) | 525 | 516 | 239 | 440 | at least 120 (slow corners) |
+| Eye width at the sampler input (UI) | 0.64 | 0.45 | 0.53 | 0.68 | at least 0.55 (slow corners) |
+| Eye height at the receiver input, rx_eye (mV) | 107 | 113 | 116 | 96 | printed only |
+| Gate error in the lane (UI) | -0.22 | -0.34 | +0.02 | -0.09 | within +-0.5 |
+| Energy over each burst (pJ/bit) | 13.5 | 12.7 | 9.0 | 14.4 | at most 15 (tt) |
+| Energy over whole read periods (pJ/bit) | 23.0 | 21.6 | 14.7 | 24.5 | printed only |
 | Return loss at the DQ pad (dB) | 20.2 | 15.0 | 16.6 | 31.9 | at least 12 |
 | Deskew step, largest (ps) | 9.1 | 10.6 | 10.6 | 7.7 | at most 25 |
 | Deskew range (ps) | 1026 | 1182 | 1167 | 866 | at least 625 |
 | Sampler offset, mean +- 3 sigma, 40 samples (mV) | -19.8 to 19.2 | | | | within +-30 |
-| Lane CPU time (s), varies by about 5 % between runs | 464 | 435 | 472 | 938 | 600 at tt |
+| Lane CPU time (s), varies by about 5 % between runs | 473 | 451 | 483 | 993 | 600 at tt |
 
-The rows missed at the slow corners (bit errors at ss_cold, eye width at ss and ss_cold) are on
-signoff/pending with their reasons, and so are the rows of the model, the logic and its flow, which are not
+The rows missed (one bit error at tt, two at ss_cold, eye width at ss and ss_cold) are on signoff/pending
+with their reasons. The tt error is the last odd bit of one read, which the odd sampler did not resolve
+with about 270 mV at its input; its cause is not found yet. The rows of the model, the logic and its flow,
+which are not built yet, are on the list too, and so are the rows of the model, the logic and its flow, which are not
 built yet. The lane chooses its deskew and gate codes from a short run of the deskew line and from a first
 read in the lane itself, not yet from the logic trained on the model. doc/datasheet.rst has the block figures.
 
