@@ -176,6 +176,11 @@ The lane took 20 CPU minutes at tt
    time) and the two deskew lines (191 each) were rebuilt with 170 and 101, the truncation tolerance was
    doubled and the step limit raised to 60 ps. The lane at tt then took 508 CPU seconds.
 
+Loosened tolerance lost a decision at tt
+   With the byte load redrawn, the lane at tt (trtol=14, 60 ps step) lost the last odd bit of one read: the
+   odd sampler did not resolve with about 270 mV at its input. The same run with the default trtol=7 and a
+   30 ps step has no error but takes 658 CPU s. Not fixed yet; the row is on signoff/pending.
+
 Pulse sources on the phases set breakpoints
    Four 800 MHz pulse sources added sixteen breakpoints a nanosecond, which cut the time step. The phases are
    now sines squared up by a bench driver of two inverters and 100 ohm, which cut the lane's time points by a

@@ -42,7 +42,8 @@ zero errors over 128 bits shows an open eye at those codes, not an error rate.
 
 The rows missed (one bit error at tt, two at ss_cold, eye width at ss and ss_cold) are on signoff/pending
 with their reasons. The tt error is the last odd bit of one read, which the odd sampler did not resolve
-with about 270 mV at its input; its cause is not found yet. The rows of the model, the logic and its flow,
+with about 270 mV at its input. The same run with ngspice's default truncation tolerance has no
+error but takes 658 CPU s, so the lane's loosened tolerance is the likely cause. The rows of the model, the logic and its flow,
 which are not built yet, are on the list too, and so are the rows of the model, the logic and its flow, which are not
 built yet. The lane chooses its deskew and gate codes from a short run of the deskew line and from a first
 read in the lane itself, not yet from the logic trained on the model. doc/datasheet.rst has the block figures.
