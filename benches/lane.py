@@ -27,10 +27,9 @@ DRIVER_EDGE = 80e-12
 PAD_FARAD = 200e-15
 CLOCK_EDGE = 50e-12
 CLOCK_OHM = 100.0
-# Twice ngspice's default truncation tolerance and a 60 ps step limit cut the lane's CPU time by 30 %.
-# At tt they moved the path delays by up to 7 ps, the gate flop's offset by 32 ps and the eye by under 1 %.
-TRUNCATION_TOLERANCE = 14
-MAX_STEP = 60e-12
+# ngspice's default truncation tolerance and a 30 ps step limit. Doubled, they lost a sampler decision at tt.
+TRUNCATION_TOLERANCE = 7
+MAX_STEP = 30e-12
 # the bench's phase driver lags its sine by about this much; wclk is moved with it
 PHASE_DRIVER_DELAY = 130e-12
 AGGRESSOR_OFFSETS = (37, 81)
