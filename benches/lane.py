@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Transistor lane bench: PRBS reads through pads and channel, with codes set from a first read."""
+"""Model and lane benches: block runs, the link model, the logic's training, and the transistor lane."""
 
 import os
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -27,23 +27,27 @@ DRIVER_EDGE = 80e-12
 PAD_FARAD = 200e-15
 CLOCK_EDGE = 50e-12
 CLOCK_OHM = 100.0
-# ngspice's default truncation tolerance and a 30 ps step limit. Doubled, they lost a sampler decision at tt.
-TRUNCATION_TOLERANCE = 7
-MAX_STEP = 30e-12
+# the logic's gate_en follows its word-clock edge by this much
+GATE_EN_LAUNCH = 0.5e-9
 # the bench's phase driver lags its sine by about this much; wclk is moved with it
 PHASE_DRIVER_DELAY = 130e-12
 AGGRESSOR_OFFSETS = (37, 81)
 CODE_BITS = 7
-CYCLES = 8
-PHASES = 4
-START_CODE = 64
-SLOPE_CODES = (0, 64, 127)
-MEASURED_READS = 8
+READS = 8
+# Two runs of four reads side by side halve the lane's wall time for a fifth more CPU.
+PARTS = 2
+# The first read waits two words, so gate_cycle's dynamic flops are flushed before gate_en comes.
+FIRST_COMMAND = 1
+LANE_BIT = 0
 
-# The gate_en pulses are fixed in the deck, so the lane keeps latency 1. With
-# tDQSCK at 2.5 ns the preamble centre falls inside that latency's window of
-# 32 positions at every corner; the script stops if it does not.
-LATENCY = 1
+# Step limit and truncation tolerance, shown converged by `make converge`. LANE_HALVED=1 halves both for
+# that comparison and is never set in the sign-off.
+TRUNCATION_TOLERANCE = 7
+MAX_STEP = 15e-12
+
+
+def step(text):
+    print(f"lane: {text}", file=sys.stderr, flush=True)
 
 
 @dataclass
@@ -65,48 +69,60 @@ class Corner:
 
 
 @dataclass
-class Gate:
-    latency: int = LATENCY
-    cycle: int = 4
-    phase: int = 0
+class Codes:
+    """What the logic drives into the slice for a read: gate position and the lane bit's deskew code."""
+
+    latency: int
+    cycle: int
+    phase: int
+    code: int
+
+    def __post_init__(self):
+        if not (self.latency in (0, 1) and 0 <= self.cycle < 8 and 0 <= self.phase < 4 and 0 <= self.code < 128):
+            raise MeasurementError(f"codes out of range: {self}")
 
     @property
     def position(self):
-        return (self.latency * CYCLES + self.cycle) * PHASES + self.phase
+        return (self.latency * 8 + self.cycle) * 4 + self.phase
 
 
 @dataclass
 class Stimulus:
-    """Read 0 sets the codes; reads 1 to 8 carry PRBS7 bits 0 to 127."""
+    """BL16 reads two word clocks apart; read r carries PRBS7 bits 16r to 16r + 15 on the lane's DQ.
 
-    reads: int = MEASURED_READS + 1
-    code: int = START_CODE
-    gate: Gate = field(default_factory=Gate)
+    A lane run can hold a share of the reads (parts run side by side), each share starting from power-up.
+    """
+
+    codes: Codes
+    skew: float = 0.0
+    first_read: int = 0
+    count: int = READS
+    access_time: float = ACCESS_TIME
+
+    @property
+    def reads(self):
+        return range(self.first_read, self.first_read + self.count)
 
     def command_edge(self, read):
-        # read 1 follows the setting read by three word clocks, the others by two
-        return -1 if read == 0 else 2 * read
+        return FIRST_COMMAND + 2 * (read - self.first_read)
 
     def first_edge(self, read):
         """First rising DQS edge at the driver, edge-aligned with bit 0."""
-        return word_clock_edge(self.command_edge(read) + READ_LATENCY) + ACCESS_TIME
+        return word_clock_edge(self.command_edge(read) + READ_LATENCY) + self.access_time
 
     def gate_launch(self, read):
-        return word_clock_edge(self.command_edge(read) + 2 + LATENCY)
-
-    def data_offset(self, read):
-        return BURST * ((read - 1) % (self.reads))
+        return word_clock_edge(self.command_edge(read) + 2 + self.codes.latency) + GATE_EN_LAUNCH
 
     def bits(self, read, offset=0):
-        return prbs.prbs7(BURST, offset + self.data_offset(read))
+        return prbs.prbs7(BURST, offset + BURST * read)
 
     @property
-    def calibrated_at(self):
-        return self.first_edge(0) + (BURST + 7) * UI
+    def first_edges(self):
+        return np.array([self.first_edge(read) for read in self.reads])
 
     @property
     def stop(self):
-        return self.first_edge(self.reads - 1) + (BURST + 7) * UI
+        return self.first_edge(self.reads[-1]) + (BURST + 7) * UI
 
 
 def word_clock_edge(index):
@@ -146,7 +162,7 @@ def merge(segments):
 def strobe_points(stimulus, complement):
     """DQS_t or DQS_c: undriven (0 V), 4 UI preamble, 16 UI toggling, 3 UI postamble."""
     segments = []
-    for read in range(stimulus.reads):
+    for read in stimulus.reads:
         pattern = [0] * 4 + [1, 0] * (BURST // 2) + [0] * 3
         if complement:
             pattern = [1 - bit for bit in pattern]
@@ -154,17 +170,17 @@ def strobe_points(stimulus, complement):
     return merge(segments)
 
 
-def data_points(stimulus, offset):
-    return merge([driver_levels(stimulus.bits(read, offset), stimulus.first_edge(read), DRIVER_SWING)[1:]
-                  for read in range(stimulus.reads)])
+def data_points(stimulus, offset, skew=0.0):
+    return merge([driver_levels(stimulus.bits(read, offset), stimulus.first_edge(read) + skew, DRIVER_SWING)[1:]
+                  for read in stimulus.reads])
 
 
-def transitions(stimulus, reads, offset=0):
+def transitions(stimulus, reads, offset=0, skew=0.0):
     """Driver edge times of the data line in the given reads."""
     edges = []
     for read in reads:
         bits = [0] + list(stimulus.bits(read, offset)) + [0]
-        first = stimulus.first_edge(read)
+        first = stimulus.first_edge(read) + skew
         edges += [first + (index - 1) * UI for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
     return np.array(edges)
 
@@ -179,14 +195,29 @@ def static_source(node, level):
     return f"v{node} {node}_source 0 {level:.4g}\nr{node} {node}_source {node} {CLOCK_OHM:g}\n"
 
 
-def code_sources(stimulus, vdd):
-    levels = {f"code{k}": b for k, b in enumerate(bits_of(stimulus.code, CODE_BITS))}
-    levels.update({f"cyc{k}": b for k, b in enumerate(bits_of(stimulus.gate.cycle, 3))})
-    levels.update({f"phase{k}": b for k, b in enumerate(bits_of(stimulus.gate.phase, 2))})
+def code_sources(codes, vdd):
+    levels = {f"code{k}": b for k, b in enumerate(bits_of(codes.code, CODE_BITS))}
+    levels.update({f"cyc{k}": b for k, b in enumerate(bits_of(codes.cycle, 3))})
+    levels.update({f"phase{k}": b for k, b in enumerate(bits_of(codes.phase, 2))})
     return {node: vdd * bit for node, bit in levels.items()}
 
 
-def lane_deck(corner, stimulus, vref):
+def gate_enable_points(stimulus, vdd):
+    """gate_en as the logic drives it: one word from the launch edge of each read."""
+    points = []
+    for read in stimulus.reads:
+        launch = stimulus.gate_launch(read)
+        points += [(launch - CLOCK_EDGE / 2, 0.0), (launch + CLOCK_EDGE / 2, vdd),
+                   (launch + WORD_CLOCK - CLOCK_EDGE / 2, vdd), (launch + WORD_CLOCK + CLOCK_EDGE / 2, 0.0)]
+    return merge([points])
+
+
+def simulator_settings(halved=False):
+    scale = 0.5 if halved else 1.0
+    return TRUNCATION_TOLERANCE * scale, MAX_STEP * scale
+
+
+def lane_deck(corner, stimulus, vref, halved=False, table="lane.dat"):
     vdd = corner.vdd
     text = [f"* sheaf-strobe lane, corner {corner.name}\n",
             f".include {corner.header}\n", f".include {corner.netlist}\n",
@@ -197,7 +228,7 @@ def lane_deck(corner, stimulus, vref):
     text.append(f"vip vdd_ip 0 {vdd:.4g}\nvother vdd_other 0 {vdd:.4g}\n")
 
     text.append("\n* DRAM drivers\n")
-    waves = {"dq": data_points(stimulus, 0),
+    waves = {"dq": data_points(stimulus, 0, stimulus.skew),
              "agg_lo": data_points(stimulus, AGGRESSOR_OFFSETS[0]),
              "agg_hi": data_points(stimulus, AGGRESSOR_OFFSETS[1]),
              "dqs_t": strobe_points(stimulus, False),
@@ -219,15 +250,11 @@ def lane_deck(corner, stimulus, vref):
                     f"xdrive_ph{degrees} ph{degrees}_sine ph{degrees} vdd_other 0 clock_driver\n")
     text.append(clock_source("wclk", vdd, FIRST_WORD_CLOCK + PHASE_DRIVER_DELAY, WORD_CLOCK, WORD_CLOCK / 2))
 
-    text.append("\n* logic outputs, launched 0.5 ns after the word clock\n")
-    enable = []
-    for read in range(stimulus.reads):
-        launch = stimulus.gate_launch(read) + 0.5e-9
-        enable += [(launch - CLOCK_EDGE / 2, 0.0), (launch + CLOCK_EDGE / 2, vdd),
-                   (launch + WORD_CLOCK - CLOCK_EDGE / 2, vdd), (launch + WORD_CLOCK + CLOCK_EDGE / 2, 0.0)]
-    text.append(f"vgate_en gate_en_source 0 {pwl(merge([enable]))}\nrgate_en gate_en_source gate_en {CLOCK_OHM:g}\n")
+    text.append("\n* logic outputs\n")
+    text.append(f"vgate_en gate_en_source 0 {pwl(gate_enable_points(stimulus, vdd))}\n"
+                f"rgate_en gate_en_source gate_en {CLOCK_OHM:g}\n")
     text.append(static_source("train", 0.0))
-    for node, level in code_sources(stimulus, vdd).items():
+    for node, level in code_sources(stimulus.codes, vdd).items():
         text.append(static_source(node, level))
 
     text.append("\n* the slice\n")
@@ -242,7 +269,10 @@ def lane_deck(corner, stimulus, vref):
     text.append("\n* the other seven slices on the strobe clocks and reset\n")
     text.append("xbyte clk_e clk_o rst vdd_other 0 byte_load\n")
 
-    text.append(f"\n.options trtol={TRUNCATION_TOLERANCE}\n.tran 10p {stimulus.stop:.6e} 0 {MAX_STEP:.3e}\n.end\n")
+    tolerance, limit = simulator_settings(halved)
+    text.append(f"\n.options trtol={tolerance:g}\n.tran 10p {stimulus.stop:.6e} 0 {limit:.3e}\n")
+    text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nsave " + " ".join(SAVES) +
+                "\nrun\nwrdata " + table + " " + " ".join(SAVES) + "\nrusage cputime\n.endc\n.end\n")
     return "".join(text)
 
 
@@ -265,42 +295,6 @@ def run_batch(deck, folder):
     return output
 
 
-class Session:
-    """One interactive ngspice run, so that the netlist is expanded once."""
-
-    def __init__(self, deck, folder):
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        self.log = (folder / (deck.stem + ".log")).open("w")
-        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-
-    def send(self, *commands):
-        self.process.stdin.write("\n".join(commands) + "\n")
-        self.process.stdin.flush()
-
-    def wait_for(self, marker):
-        self.send(f"echo {marker}")
-        seen = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            seen.append(line)
-            if line.strip() == marker:
-                break
-        else:
-            raise SystemExit(f"lane: ngspice ended before {marker}")
-        bad = spice_errors("".join(seen))
-        if bad:
-            raise SystemExit(f"lane: ngspice failed: {bad[:3]}")
-
-    def close(self):
-        self.send("quit")
-        rest, _ = self.process.communicate()
-        self.log.write(rest)
-        self.log.close()
-        if self.process.returncode != 0 or spice_errors(rest):
-            raise SystemExit(f"lane: ngspice failed at the end: {spice_errors(rest)[:3] or self.process.returncode}")
-
-
 def read_table(path):
     if not path.exists():
         raise SystemExit(f"lane: ngspice wrote no {path.name}")
@@ -311,8 +305,6 @@ def read_table(path):
         raise SystemExit(f"lane: {path.name} is short or garbled")
     return {name: data[:, index] for index, name in enumerate(names)}
 
-
-# block runs
 
 def pad_high(corner, folder):
     """DC level of a driven one at the DQ pad, through the channel and the corner's termination."""
@@ -330,50 +322,172 @@ def pad_high(corner, folder):
     raise SystemExit("lane: the pad level run printed no v(far)")
 
 
-def deskew_slope(corner, folder):
-    """Delay of dq_delay against code, relative to the starting code, loaded by two samplers."""
-    vdd = corner.vdd
-    bits = [0, 1, 0, 1, 1, 0, 0]
-    edges = [1e-9 + k * UI for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
-    pattern = driver_levels(bits, 1e-9, 0.4)
-    positive = [(t, vdd - 0.4 + v) for t, v in pattern]
-    negative = [(t, vdd - v) for t, v in pattern]
-    lines = [f"* deskew line against code, corner {corner.name}\n", f".include {corner.header}\n",
-             f".include {corner.netlist}\n", f"vdd vdd 0 {vdd:.4g}\n", "xbias nbias pbias vdd 0 bias\n",
-             f"vin_p in_p_source 0 {pwl(positive)}\nrin_p in_p_source in_p 1k\ncin_p in_p 0 20f\n",
-             f"vin_n in_n_source 0 {pwl(negative)}\nrin_n in_n_source in_n 1k\ncin_n in_n 0 20f\n"]
-    lines += [f"vcode{k} code{k} 0 {vdd * b:.4g}\n" for k, b in enumerate(bits_of(START_CODE, CODE_BITS))]
-    lines.append("xline in_p in_n code0 code1 code2 code3 code4 code5 code6 out_p out_n nbias vdd 0 dq_delay\n")
-    lines.append("cw_p out_p 0 25f\ncw_n out_n 0 25f\n")
-    lines.append("xsampler_e out_p out_n 0 q_e qb_e vdd 0 sampler\nxsampler_o out_p out_n 0 q_o qb_o vdd 0 sampler\n")
-    lines.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n")
-    for code in SLOPE_CODES:
-        for k, b in enumerate(bits_of(code, CODE_BITS)):
-            lines.append(f"alter vcode{k} dc = {vdd * b:.4g}\n")
-        lines.append(f"tran 5p {1e-9 + len(bits) * UI + 2.5e-9:.4e} 0 20p\n")
-        lines.append(f"wrdata slope_{code}.dat v(out_p) v(out_n)\ndestroy all\n")
-    lines.append("quit\n.endc\n.end\n")
-    deck = folder / "deskew_slope.sp"
-    deck.write_text("".join(lines))
-    run_batch(deck, folder)
-    delays = {}
-    for code in SLOPE_CODES:
-        table = read_table(folder / f"slope_{code}.dat")
-        delays[code] = ordered_delay(edges, table["time"], table["v(out_p)"] - table["v(out_n)"], 0.0)
-    return {code: delays[code] - delays[START_CODE] for code in SLOPE_CODES}
+# what the logic takes
+
+def nibble_value(t, table, side, instant, half):
+    """The four-bit nibble held at an instant, q0 the earliest decision; None if a bit moves across it."""
+    value = 0
+    for slot in range(4):
+        before, after = waveform.sample(t, table[f"v(nibble_{side}{slot})"], [instant - 50e-12, instant + 20e-12])
+        if (before > half) != (after > half):
+            return None
+        value |= int(before > half) << slot
+    return value
 
 
-def mean_delay(reference_times, t, v, level, window=2 * UI):
-    """Mean delay from each reference edge to the next crossing of v within the window."""
-    times = waveform.crossings(t, v, level)
-    delays = []
-    for reference in reference_times:
-        later = times[times > reference]
-        if later.size and later[0] - reference < window:
-            delays.append(later[0] - reference)
-    if len(delays) < 3:
-        raise MeasurementError("too few matched edges for a delay")
-    return float(np.mean(delays)), float(np.ptp(delays))
+def nibble_events(t, table, vdd, start, stop):
+    """The nibbles at each rdqs_div fall and at burst_done within one read, as the logic's 8:16 stage sees them."""
+    half = vdd / 2
+    done = waveform.first_crossing(t, table["v(burst_done)"], half, "rise", after=start, before=stop)
+    falls = waveform.crossings(t, table["v(rdqs_div)"], half, "fall")
+    falls = falls[(falls > start) & (falls < done)]
+    events = [("rdqs_div_fall", edge) for edge in falls] + [("burst_done", done)]
+    return [(name, edge, nibble_value(t, table, "e", edge, half), nibble_value(t, table, "o", edge, half))
+            for name, edge in events]
+
+
+def burst_bits(word):
+    """The 16 bits of a word as the logic delivers it, bit k of the burst in bit k of the word."""
+    return np.array([(word >> k) & 1 for k in range(BURST)])
+
+
+# figures
+
+SAVES = ["v(pad_dq)", "v(vref)", "v(pad_agg_lo)", "v(pad_agg_hi)", "v(xlane.sample_p)", "v(xlane.sample_n)",
+         "v(clk_e)", "v(clk_o)", "v(xlane.xstrobe_gate.strobe)", "v(xlane.gate_open)", "v(rdqs_div)",
+         "v(burst_done)", "v(rst)", "v(xlane.q_e)", "v(xlane.q_o)", "i(vip)"] + \
+        [f"v(nibble_{side}{slot})" for side in "eo" for slot in range(4)]
+
+
+class Lane:
+    """Figures of one transistor run, measured from its saved nodes."""
+
+    def __init__(self, corner, stimulus, table, vref):
+        self.corner, self.stimulus, self.table, self.vref = corner, stimulus, table, vref
+        self.t = table["time"]
+        self.half = corner.vdd / 2
+        self.difference = table["v(xlane.sample_p)"] - table["v(xlane.sample_n)"]
+
+    @property
+    def reads(self):
+        return self.stimulus.reads
+
+    @property
+    def sent(self):
+        return np.concatenate([self.stimulus.bits(read) for read in self.reads])
+
+    def events(self):
+        """Nibble events of every read; a read whose events can't be found is reported and left empty."""
+        found = []
+        for read in self.reads:
+            first = self.stimulus.first_edge(read)
+            try:
+                found.append(nibble_events(self.t, self.table, self.corner.vdd, first, first + (BURST + 8) * UI))
+            except MeasurementError as problem:
+                print(f"read {read}: {problem}", file=sys.stderr)
+                found.append([])
+        return found
+
+    def sampling_read(self, read):
+        first = self.stimulus.first_edge(read)
+        bits = self.stimulus.bits(read)
+        instants, expected = [], []
+        for clock, parity in (("clk_e", 0), ("clk_o", 1)):
+            edges = waveform.crossings(self.t, self.table[f"v({clock})"], self.half, "rise")
+            edges = edges[(edges > first) & (edges < first + (BURST + 8) * UI)]
+            if edges.size != BURST // 2:
+                raise MeasurementError(f"read {read}: {edges.size} rising {clock} edges in the burst")
+            instants += list(edges)
+            expected += list(bits[parity::2])
+        return np.array(instants), np.array(expected)
+
+    def sampling(self):
+        pairs = [self.sampling_read(read) for read in self.reads]
+        return np.concatenate([p[0] for p in pairs]), np.concatenate([p[1] for p in pairs])
+
+    def strobe_first(self, read):
+        first = self.stimulus.first_edge(read)
+        return waveform.first_crossing(self.t, self.table["v(xlane.xstrobe_gate.strobe)"], self.half, "rise",
+                                       after=first)
+
+    def gate_error(self):
+        errors = []
+        for read in self.reads:
+            strobe_first = self.strobe_first(read)
+            opened = waveform.first_crossing(self.t, self.table["v(xlane.gate_open)"], self.half, "rise",
+                                             after=self.stimulus.gate_launch(read), before=strobe_first)
+            errors.append((opened - (strobe_first - 2 * UI)) / UI)
+        return waveform.worst_signed(errors)
+
+    def eye(self):
+        instants, expected = self.sampling()
+        return {"eye_height_mv": 1e3 * waveform.eye_height(self.t, self.difference, instants, expected),
+                "eye_width_ui": waveform.eye_width(self.t, self.difference, instants, UI)}
+
+    def read_delay(self, v, level):
+        """Mean delay from the DQ driver's edges to the crossings of v, paired read by read."""
+        delays = []
+        for read in self.reads:
+            edges = transitions(self.stimulus, [read], skew=self.stimulus.skew)
+            window = (self.t > edges[0]) & (self.t < edges[-1] + 8 * UI)
+            delays.append(ordered_delay(edges, self.t[window], v[window], level))
+        return float(np.mean(delays))
+
+    def data_delay(self):
+        """Mean delay from the DQ driver's edges to the sampler input's crossings."""
+        return self.read_delay(self.difference, 0.0)
+
+    def receiver_eye(self):
+        instants, expected = self.sampling()
+        pad_delay = self.read_delay(self.table["v(pad_dq)"], self.vref)
+        shifted = instants - (self.data_delay() - pad_delay)
+        return 1e3 * waveform.eye_height(self.t, self.table["v(pad_dq)"] - self.table["v(vref)"], shifted, expected)
+
+    def energy(self):
+        """Supply energy and bits over whole read periods, and over the bursts alone."""
+        shift = self.data_delay()
+        current = -self.table["i(vip)"]
+        first = self.stimulus.first_edges + shift
+        periods = [(first[0], first[-1])]
+        bursts = [(edge, edge + BURST * UI) for edge in first]
+        return {"period": (waveform.window_energy(self.t, current, self.corner.vdd, periods), (len(first) - 1) * BURST),
+                "burst": (waveform.window_energy(self.t, current, self.corner.vdd, bursts), len(first) * BURST)}
+
+    def decision_settled(self, edge):
+        latest = edge
+        for node in ("v(xlane.q_e)", "v(xlane.q_o)"):
+            moves = waveform.crossings(self.t, self.table[node], self.half)
+            moves = moves[(moves > edge) & (moves < edge + UI)]
+            if moves.size:
+                latest = max(latest, moves[-1])
+        return latest
+
+    def reset_margins(self):
+        release, assertion = [], []
+        for read in self.reads:
+            instants, _ = self.sampling_read(read)
+            released = waveform.crossings(self.t, self.table["v(rst)"], self.half, "fall")
+            released = released[released < instants.min()]
+            if released.size == 0:
+                raise MeasurementError(f"read {read}: the demux reset was not released before the burst")
+            release.append((instants.min() - released[-1]) / UI)
+            asserted = waveform.first_crossing(self.t, self.table["v(rst)"], self.half, "rise", after=instants.max())
+            assertion.append((asserted - self.decision_settled(instants.max())) / UI)
+        return {"reset_release_ui": min(release), "reset_assert_ui": min(assertion)}
+
+    def aggressor_edges(self):
+        start = self.stimulus.first_edge(self.reads[0]) - 4 * UI
+        inside = self.t > start
+        return sum(waveform.count_edges(self.t[inside], self.table[f"v(pad_{line})"][inside], self.vref)
+                   for line in ("agg_lo", "agg_hi"))
+
+    def path_delays(self):
+        """Delays that the convergence comparison holds to 2 ps."""
+        strobe = [self.strobe_first(read) - self.stimulus.first_edge(read) for read in self.reads]
+        instants, _ = self.sampling()
+        return {"data_delay_ps": 1e12 * self.data_delay(), "strobe_delay_ps": 1e12 * float(np.mean(strobe)),
+                "clock_delay_ps": 1e12 * float(np.mean(instants.reshape(len(self.reads), -1).min(axis=1)
+                                                       - self.stimulus.first_edges))}
 
 
 def ordered_delay(reference_times, t, v, level, direction="both"):
@@ -392,221 +506,156 @@ def ordered_delay(reference_times, t, v, level, direction="both"):
     return float(np.mean(delays))
 
 
-# code choice
+# the logic and the model
 
-def read_zero_delays(corner, stimulus, table):
-    """Path delays and the gate's offset seen in the setting read."""
-    t = table["time"]
-    half = corner.vdd / 2
-    first = stimulus.first_edge(0)
-    difference = table["v(xlane.sample_p)"] - table["v(xlane.sample_n)"]
-    data_delay = ordered_delay(transitions(stimulus, [0]), t, difference, 0.0)
-    rising = [first + 2 * k * UI for k in range(BURST // 2)]
-    strobe = table["v(xlane.xstrobe_gate.strobe)"]
-    strobe_delay = ordered_delay(rising, t, strobe, half, "rise")
-    strobe_rises = waveform.crossings(t, strobe, half, "rise")
-    strobe_rises = strobe_rises[(strobe_rises > first) & (strobe_rises < first + BURST * UI + strobe_delay)]
-    clock_delay, _ = mean_delay(strobe_rises, t, table["v(clk_e)"], half, window=UI)
-    launch = stimulus.gate_launch(0)
-    opened = waveform.first_crossing(t, table["v(xlane.gate_open)"], half, "rise", after=launch)
-    gate_offset = opened - launch - stimulus.gate.cycle * 2 * UI - stimulus.gate.phase * UI / 2
-    return {"data_delay": data_delay, "strobe_delay": strobe_delay, "clock_delay": clock_delay,
-            "gate_offset": gate_offset}
+def logic_words(events):
+    """Bit 0's 16-bit word of each read through the RTL's 8:16 stage; bits that moved at their edge are flagged."""
+    from tb.run_logic import through_logic
+
+    reads, unsettled = [], []
+    for found in events:
+        falls = [(even, odd) for name, _, even, odd in found if name == "rdqs_div_fall"]
+        done = [(even, odd) for name, _, even, odd in found if name == "burst_done"]
+        unsettled.append(not done or any(even is None or odd is None for _, _, even, odd in found))
+        reads.append({"falls": [(even or 0, odd or 0) for even, odd in falls[-2:]],
+                      "done": (done[0][0] or 0, done[0][1] or 0) if done else (0, 0)})
+    words = through_logic(reads)
+    return [np.full(BURST, -1) if bad else burst_bits(word[LANE_BIT]) for word, bad in zip(words, unsettled)]
 
 
-def choose_code(delays, slope, start=START_CODE):
-    """Deskew code that puts each sampler clock half a UI after its data edge."""
-    target = delays["strobe_delay"] + delays["clock_delay"] - UI / 2
-    codes = np.array(sorted(slope), dtype=float)
-    added = np.array([slope[code] for code in sorted(slope)])
-    if np.any(np.diff(added) <= 0):
-        raise MeasurementError("deskew delay does not rise with the code")
-    needed = target - delays["data_delay"]
-    if not added[0] <= needed <= added[-1]:
-        raise MeasurementError(f"deskew needs {1e12 * needed:.0f} ps from code {start}, outside the line's range")
-    return int(round(float(np.interp(needed, added, codes)))), target
+def received_text(received):
+    return "".join("".join("-" if bit < 0 else str(bit) for bit in bits) + "\n" for bits in received)
 
 
-def choose_gate(delays, stimulus):
-    """Cycle and phase that open the gate nearest the preamble centre, 2 UI before the first strobe edge."""
-    target = stimulus.first_edge(1) + delays["strobe_delay"] - 2 * UI
-    base = stimulus.gate_launch(1) + delays["gate_offset"]
-    position = round((target - base) / (UI / 2))
-    if not 0 <= position < CYCLES * PHASES:
-        raise MeasurementError(f"the preamble centre lies {position} half-UI from the window start")
-    gate = Gate(LATENCY, position // PHASES, position % PHASES)
-    return gate, base + position * UI / 2 - target
+def margins(link, parts, codes):
+    """Sampling margin of the transistors and of the model for the same bits and code, worst over the parts."""
+    from model.margin import sampling_margin
+
+    transistor, modelled = [], []
+    for lane in parts:
+        instants, _ = lane.sampling()
+        transistor.append(sampling_margin(lane.t, lane.difference, instants, link.setup, link.hold))
+        stimulus = lane.stimulus
+        first = stimulus.first_edges
+        lines = [[stimulus.bits(read, offset) for read in stimulus.reads] for offset in (0,) + AGGRESSOR_OFFSETS]
+        t, v = link.sampler_waveform(first, *lines, stimulus.skew, codes.code)
+        modelled.append(sampling_margin(t, v, link.sampling_instants(first), link.setup, link.hold))
+    lane_margin, model_margin = min(transistor), min(modelled)
+    if lane_margin <= 0:
+        raise MeasurementError(f"the transistor margin is {1e12 * lane_margin:.1f} ps, so no relative error exists")
+    return {"margin_ps": 1e12 * lane_margin, "model_margin_ps": 1e12 * model_margin,
+            "margin_error_pct": 100 * abs(model_margin - lane_margin) / lane_margin}
 
 
-# figures
-
-def captured_bits(t, table, vdd, start, stop):
-    """Bits as the logic takes them: first nibbles on rdqs_div's fall, second on burst_done."""
-    half = vdd / 2
-    done = waveform.first_crossing(t, table["v(burst_done)"], half, "rise", after=start, before=stop)
-    falls = waveform.crossings(t, table["v(rdqs_div)"], half, "fall")
-    falls = falls[(falls > start) & (falls < done)]
-    if falls.size == 0:
-        raise MeasurementError("rdqs_div did not fall during the burst")
-    bits = np.full(BURST, -1)
-    for edge, base in ((falls[-1], 0), (done, BURST // 2)):
-        for side, parity in (("e", 0), ("o", 1)):
-            for slot in range(4):
-                setup, hold = waveform.sample(t, table[f"v(nibble_{side}{slot})"], [edge - 50e-12, edge + 20e-12])
-                if (setup > half) == (hold > half):
-                    bits[base + 2 * slot + parity] = int(setup > half)
-    return bits
-
-
-def measure(corner, stimulus, table, delays, vref):
-    """Every figure of the measured reads; one that can't be measured is reported and left out."""
-    t = table["time"]
-    half = corner.vdd / 2
-    reads = range(1, stimulus.reads)
+def combine(parts):
+    """Figures of the whole lane from its parts: worst eye, margins and gate error, energy over all periods."""
     figures = {}
-    sent = np.concatenate([stimulus.bits(read) for read in reads])
 
-    received = []
-    for read in reads:
-        first = stimulus.first_edge(read)
-        try:
-            received.append(captured_bits(t, table, corner.vdd, first, first + (BURST + 8) * UI))
-        except MeasurementError as problem:
-            print(f"read {read}: {problem}", file=sys.stderr)
-            received.append(np.full(BURST, -1))
-    figures["bits"] = sent.size
-    figures["bit_errors"] = waveform.bit_errors(sent, np.concatenate(received))
-    start = stimulus.first_edge(1) - 4 * UI
-    inside = t > start
-    figures["aggressor_edges"] = sum(waveform.count_edges(t[inside], table[f"v(pad_{line})"][inside], vref)
-                                     for line in ("agg_lo", "agg_hi"))
+    def each(name, method):
+        values = []
+        for lane in parts:
+            try:
+                values.append(getattr(lane, method)())
+            except MeasurementError as problem:
+                print(f"{name} not measured in reads {lane.reads[0]} to {lane.reads[-1]}: {problem}", file=sys.stderr)
+                return None
+        return values
 
-    def sampling_read(read):
-        first = stimulus.first_edge(read)
-        bits = stimulus.bits(read)
-        instants, expected = [], []
-        for clock, parity in (("clk_e", 0), ("clk_o", 1)):
-            edges = waveform.crossings(t, table[f"v({clock})"], half, "rise")
-            edges = edges[(edges > first) & (edges < first + (BURST + 3) * UI + delays["strobe_delay"])]
-            if edges.size != BURST // 2:
-                raise MeasurementError(f"read {read}: {edges.size} rising {clock} edges in the burst")
-            instants += list(edges)
-            expected += list(bits[parity::2])
-        return np.array(instants), np.array(expected)
-
-    def sampling():
-        pairs = [sampling_read(read) for read in reads]
-        return np.concatenate([p[0] for p in pairs]), np.concatenate([p[1] for p in pairs])
-
-    def gate_error():
-        errors = []
-        for read in reads:
-            first = stimulus.first_edge(read)
-            strobe_first = waveform.first_crossing(t, table["v(xlane.xstrobe_gate.strobe)"], half, "rise",
-                                                   after=first + delays["strobe_delay"] - UI / 2)
-            opened = waveform.first_crossing(t, table["v(xlane.gate_open)"], half, "rise",
-                                             after=first - 8 * UI, before=strobe_first)
-            errors.append((opened - (strobe_first - 2 * UI)) / UI)
-        return waveform.worst_signed(errors)
-
-    def eye():
-        instants, expected = sampling()
-        difference = table["v(xlane.sample_p)"] - table["v(xlane.sample_n)"]
-        return {"eye_height_mv": 1e3 * waveform.eye_height(t, difference, instants, expected),
-                "eye_width_ui": waveform.eye_width(t, difference, instants, UI)}
-
-    def receiver_eye():
-        instants, expected = sampling()
-        pad_delay, _ = mean_delay(transitions(stimulus, reads), t, table["v(pad_dq)"], vref)
-        shifted = instants - (delays["data_delay_chosen"] - pad_delay)
-        return 1e3 * waveform.eye_height(t, table["v(pad_dq)"] - table["v(vref)"], shifted, expected)
-
-    def energy():
-        shift = delays["data_delay_chosen"]
-        windows = [(stimulus.first_edge(read) + shift, stimulus.first_edge(read) + shift + BURST * UI)
-                   for read in reads]
-        return 1e12 * waveform.window_energy(t, -table["i(vip)"], corner.vdd, windows) / sent.size
-
-    def energy_period():
-        shift = delays["data_delay_chosen"]
-        span = [(stimulus.first_edge(1) + shift, stimulus.first_edge(stimulus.reads - 1) + shift)]
-        periods = stimulus.reads - 2
-        return 1e12 * waveform.window_energy(t, -table["i(vip)"], corner.vdd, span) / (periods * BURST)
-
-    def decision_settled(edge):
-        latest = edge
-        for node in ("v(xlane.q_e)", "v(xlane.q_o)"):
-            moves = waveform.crossings(t, table[node], half)
-            moves = moves[(moves > edge) & (moves < edge + UI)]
-            if moves.size:
-                latest = max(latest, moves[-1])
-        return latest
-
-    def reset_margins():
-        release, assertion = [], []
-        for read in reads:
-            instants, _ = sampling_read(read)
-            released = waveform.crossings(t, table["v(rst)"], half, "fall")
-            released = released[released < instants.min()]
-            if released.size == 0:
-                raise MeasurementError(f"read {read}: the demux reset was not released before the burst")
-            release.append((instants.min() - released[-1]) / UI)
-            asserted = waveform.first_crossing(t, table["v(rst)"], half, "rise", after=instants.max())
-            assertion.append((asserted - decision_settled(instants.max())) / UI)
-        return {"reset_release_ui": min(release), "reset_assert_ui": min(assertion)}
-
-    for name, function in (("gate_error_ui", gate_error), ("eye", eye), ("rx_eye_mv", receiver_eye),
-                           ("energy_pj_per_bit", energy), ("energy_period_pj_per_bit", energy_period),
-                           ("reset", reset_margins)):
-        try:
-            value = function()
-        except MeasurementError as problem:
-            print(f"{name} not measured: {problem}", file=sys.stderr)
-            continue
-        figures.update(value if isinstance(value, dict) else {name: value})
+    errors = each("gate_error_ui", "gate_error")
+    if errors:
+        figures["gate_error_ui"] = waveform.worst_signed(errors)
+    eyes = each("eye", "eye")
+    if eyes:
+        figures.update({name: min(eye[name] for eye in eyes) for name in eyes[0]})
+    receiver = each("rx_eye_mv", "receiver_eye")
+    if receiver:
+        figures["rx_eye_mv"] = min(receiver)
+    energies = each("energy", "energy")
+    if energies:
+        for name, key in (("energy_pj_per_bit", "period"), ("energy_burst_pj_per_bit", "burst")):
+            figures[name] = 1e12 * sum(e[key][0] for e in energies) / sum(e[key][1] for e in energies)
+    resets = each("reset", "reset_margins")
+    if resets:
+        figures.update({name: min(r[name] for r in resets) for name in resets[0]})
+    delays = each("delays", "path_delays")
+    if delays:
+        figures.update({name: float(np.mean([d[name] for d in delays])) for name in delays[0]})
     return figures
 
 
-SAVES = ["v(pad_dq)", "v(vref)", "v(pad_agg_lo)", "v(pad_agg_hi)", "v(xlane.sample_p)", "v(xlane.sample_n)",
-         "v(clk_e)", "v(clk_o)", "v(xlane.xstrobe_gate.strobe)", "v(xlane.gate_open)", "v(rdqs_div)",
-         "v(burst_done)", "v(rst)", "v(xlane.q_e)", "v(xlane.q_o)", "i(vip)"] + \
-        [f"v(nibble_{side}{slot})" for side in "eo" for slot in range(4)]
+def run_parts(corner, stimuli, vref, halved):
+    """Every part in its own ngspice process, side by side, one thread each."""
+    folder = corner.folder
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    processes = []
+    for index, stimulus in enumerate(stimuli):
+        deck = folder / f"lane_{index}.sp"
+        deck.write_text(lane_deck(corner, stimulus, vref, halved, table=f"lane_{index}.dat"))
+        log = (folder / f"lane_{index}.log").open("w")
+        processes.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                                      stderr=subprocess.STDOUT, text=True)))
+    for deck, log, process in processes:
+        process.wait()
+        log.close()
+        bad = spice_errors((folder / f"{deck.stem}.log").read_text())
+        if process.returncode != 0 or bad:
+            raise SystemExit(f"lane: ngspice failed on {deck.name}: {bad[:3] or process.returncode}")
+    return [read_table(folder / f"lane_{index}.dat") for index in range(len(stimuli))]
 
 
 def main():
+    bench = sys.argv[1] if len(sys.argv) > 1 else "lane"
+    if bench not in ("model", "lane"):
+        raise SystemExit(f"lane: unknown bench {bench!r}")
+    halved = os.environ.get("LANE_HALVED") == "1"
     corner = Corner.from_environment()
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
+    from model import bench as model_bench
+    from tb.run_logic import train
+
+    step(f"{bench} bench at {corner.name}, step 1: the block runs for the model")
+    link = model_bench.measure(os.environ)
+    link_path = folder / "link.json"
+    link.save(link_path)
+
+    step("step 2: the logic's gate and deskew training in Icarus, on the model")
+    trained = train(link_path, ACCESS_TIME, build_dir=folder / "train")
+    codes = Codes(trained["latency"], trained["cycle"], trained["phase"], trained["codes"][LANE_BIT])
+    print(f"gate_position = {codes.position}")
+    print(f"deskew_code = {codes.code}")
+
+    if bench == "model":
+        step("step 3: gate training over tDQSCK and the margins, on the model")
+        for name, value in model_bench.figures(link, folder).items():
+            print(f"{name} = {value:.6g}")
+        return
+
     vref = pad_high(corner, folder) / 2
-    slope = deskew_slope(corner, folder)
+    share = READS // PARTS
+    stimuli = [Stimulus(codes, skew=link.skew[LANE_BIT], first_read=part * share, count=share)
+               for part in range(PARTS)]
+    tolerance, limit = simulator_settings(halved)
+    step(f"step 3: the transistor lane, {READS} reads in {PARTS} runs side by side, trtol {tolerance:g}, "
+         f"{1e12 * limit:.1f} ps step limit; the longest step")
+    tables = run_parts(corner, stimuli, vref, halved)
+    parts = [Lane(corner, stimulus, table, vref) for stimulus, table in zip(stimuli, tables)]
 
-    stimulus = Stimulus()
-    deck = folder / "lane.sp"
-    deck.write_text(lane_deck(corner, stimulus, vref))
-    session = Session(deck, folder)
-    session.send("set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(SAVES),
-                 f"stop when time > {stimulus.calibrated_at:.6e}", "run", "wrdata setting.dat " + " ".join(SAVES))
-    session.wait_for("SETTING_READ_DONE")
-    delays = read_zero_delays(corner, stimulus, read_table(folder / "setting.dat"))
-    code, _ = choose_code(delays, slope)
-    gate, predicted = choose_gate(delays, stimulus)
-    delays["data_delay_chosen"] = delays["data_delay"] + float(np.interp(code, sorted(slope),
-                                                                         [slope[c] for c in sorted(slope)]))
-    stimulus.code, stimulus.gate = code, gate
-    session.send(*[f"alter v{node} dc = {level:.4g}" for node, level in code_sources(stimulus, corner.vdd).items()])
-    session.send("delete all", "resume", "wrdata lane.dat " + " ".join(SAVES))
-    session.wait_for("LANE_DONE")
-    session.close()
-
+    step("step 4: the bits through the logic's 8:16 stage, and the figures")
+    received = logic_words([events for lane in parts for events in lane.events()])
+    (folder / "received.txt").write_text(received_text(received))
+    sent = np.concatenate([lane.sent for lane in parts])
     print(f"vref_mv = {1e3 * vref:.1f}")
-    print(f"deskew_code = {code}")
-    print(f"gate_position = {gate.position}")
-    print(f"gate_predicted_ui = {predicted / UI:.3f}")
-    for name in ("data_delay", "strobe_delay", "clock_delay", "gate_offset"):
-        print(f"{name}_ps = {1e12 * delays[name]:.1f}")
-    table = read_table(folder / "lane.dat")
-    for name, value in measure(corner, stimulus, table, delays, vref).items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"bits = {sent.size}")
+    print(f"bit_errors = {waveform.bit_errors(sent, np.concatenate(received))}")
+    print(f"aggressor_edges = {sum(lane.aggressor_edges() for lane in parts)}")
+    figures = combine(parts)
+    try:
+        figures.update(margins(link, parts, codes))
+    except MeasurementError as problem:
+        print(f"margins not measured: {problem}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     used = os.times()
     print(f"cpu_seconds = {used.children_user + used.children_system:.0f}")
 

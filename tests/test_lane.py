@@ -11,100 +11,121 @@ spec = importlib.util.spec_from_file_location("lane", Path(__file__).resolve().p
 lane = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lane)
 UI = lane.UI
+CODES = lane.Codes(latency=1, cycle=4, phase=1, code=60)
+
+
+def trace(points):
+    return np.array([p[0] for p in points]), np.array([p[1] for p in points])
 
 
 def test_driver_edges_sit_on_bit_boundaries():
-    points = lane.driver_levels([1, 1, 0, 1], 10e-9, 0.36)
-    t = np.array([p[0] for p in points])
-    v = np.array([p[1] for p in points])
-    rises = lane.waveform.crossings(t, v, 0.18, "rise")
-    falls = lane.waveform.crossings(t, v, 0.18, "fall")
-    assert np.allclose(rises, [10e-9, 10e-9 + 3 * UI])
-    assert np.allclose(falls, [10e-9 + 2 * UI, 10e-9 + 4 * UI])
+    t, v = trace(lane.driver_levels([1, 1, 0, 1], 10e-9, 0.36))
+    assert np.allclose(lane.waveform.crossings(t, v, 0.18, "rise"), [10e-9, 10e-9 + 3 * UI])
+    assert np.allclose(lane.waveform.crossings(t, v, 0.18, "fall"), [10e-9 + 2 * UI, 10e-9 + 4 * UI])
 
 
 def test_strobe_preamble_burst_and_postamble():
-    stimulus = lane.Stimulus(reads=1)
-    stimulus.command_edge = lambda read: 0
+    stimulus = lane.Stimulus(CODES, count=1)
     first = stimulus.first_edge(0)
-    true = lane.strobe_points(stimulus, False)
-    complement = lane.strobe_points(stimulus, True)
-    t = np.array([p[0] for p in true])
-    v = np.array([p[1] for p in true])
+    t, v = trace(lane.strobe_points(stimulus, False))
     rises = lane.waveform.crossings(t, v, 0.18, "rise")
     assert rises.size == 8 and rises[0] == pytest.approx(first)
-    tc = np.array([p[0] for p in complement])
-    vc = np.array([p[1] for p in complement])
+    tc, vc = trace(lane.strobe_points(stimulus, True))
     assert lane.waveform.crossings(tc, vc, 0.18, "rise")[0] == pytest.approx(first - 4 * UI)
     assert lane.waveform.crossings(tc, vc, 0.18, "fall")[-1] == pytest.approx(first + 19 * UI)
     assert np.interp(first - 5 * UI, t, v) == 0 and np.interp(first - 5 * UI, tc, vc) == 0
 
 
-def test_reads_two_word_clocks_apart_after_the_setting_read():
-    stimulus = lane.Stimulus()
-    assert stimulus.reads == 9
-    assert stimulus.first_edge(2) - stimulus.first_edge(1) == pytest.approx(20e-9)
-    assert stimulus.first_edge(1) - stimulus.first_edge(0) == pytest.approx(30e-9)
-    assert stimulus.first_edge(1) == pytest.approx(lane.word_clock_edge(2 + 4) + 2.5e-9)
-    assert stimulus.gate_launch(1) == pytest.approx(lane.word_clock_edge(2 + 2 + lane.LATENCY))
-    assert stimulus.calibrated_at < stimulus.gate_launch(1)
-    sent = np.concatenate([stimulus.bits(read) for read in range(1, 9)])
+def test_reads_two_word_clocks_apart_and_parts_share_the_prbs():
+    whole = lane.Stimulus(CODES)
+    assert whole.first_edge(1) - whole.first_edge(0) == pytest.approx(20e-9)
+    assert whole.first_edge(0) == pytest.approx(lane.word_clock_edge(lane.FIRST_COMMAND + 4) + 2.5e-9)
+    assert whole.gate_launch(0) == pytest.approx(lane.word_clock_edge(lane.FIRST_COMMAND + 2 + 1) + lane.GATE_EN_LAUNCH)
+    early = lane.Stimulus(lane.Codes(0, 4, 1, 60))
+    assert whole.gate_launch(0) - early.gate_launch(0) == pytest.approx(10e-9)
+    first, second = lane.Stimulus(CODES, first_read=0, count=4), lane.Stimulus(CODES, first_read=4, count=4)
+    assert second.first_edge(4) == pytest.approx(first.first_edge(0))
+    sent = np.concatenate([s.bits(read) for s in (first, second) for read in s.reads])
     assert np.array_equal(sent, prbs7(128))
 
 
+def test_codes_position_and_range():
+    assert CODES.position == (8 + 4) * 4 + 1
+    assert lane.Codes(0, 0, 0, 0).position == 0 and lane.Codes(1, 7, 3, 127).position == 63
+    for bad in ((2, 0, 0, 0), (0, 8, 0, 0), (0, 0, 4, 0), (0, 0, 0, 128), (0, 0, -1, 0)):
+        with pytest.raises(MeasurementError):
+            lane.Codes(*bad)
+
+
+def test_skew_delays_the_dq_driver_only():
+    stimulus = lane.Stimulus(CODES, skew=30e-12, count=1)
+    plain = lane.transitions(stimulus, [0])
+    skewed = lane.transitions(stimulus, [0], skew=30e-12)
+    assert np.allclose(skewed - plain, 30e-12)
+    t, v = trace(lane.data_points(stimulus, 0, stimulus.skew))
+    assert lane.waveform.crossings(t, v, 0.18, "rise")[0] == pytest.approx(plain[0] + 30e-12)
+
+
 def test_transitions_follow_the_prbs():
-    stimulus = lane.Stimulus()
+    stimulus = lane.Stimulus(CODES)
     edges = lane.transitions(stimulus, [1])
-    bits = [0] + list(prbs7(16)) + [0]
+    bits = [0] + list(prbs7(16, 16)) + [0]
     assert edges.size == sum(bits[k] != bits[k - 1] for k in range(1, len(bits)))
-    assert edges[0] == pytest.approx(stimulus.first_edge(1))
+    assert edges[0] == pytest.approx(stimulus.first_edge(1) + (bits.index(1) - 1) * UI)
 
 
-def table_for(bits_even, bits_odd, vdd=1.8, late_bit=None):
-    """Nibble traces as the demux gives them, with rdqs_div and burst_done edges."""
-    t = np.linspace(0, 20e-9, 20001)
+def test_code_sources_set_each_bit():
+    levels = lane.code_sources(lane.Codes(1, 5, 2, 0b1000001), 1.8)
+    assert [levels[f"code{k}"] for k in range(7)] == [1.8, 0, 0, 0, 0, 0, 1.8]
+    assert [levels[f"cyc{k}"] for k in range(3)] == [1.8, 0, 1.8]
+    assert [levels["phase0"], levels["phase1"]] == [0, 1.8]
+
+
+def test_halved_settings_halve_both():
+    tolerance, limit = lane.simulator_settings()
+    assert lane.simulator_settings(halved=True) == (tolerance / 2, limit / 2)
+
+
+def nibble_table(even_first, odd_first, even_second, odd_second, vdd=1.8, late=False):
+    """Nibble traces with rdqs_div falls at 3 ns and 8 ns and burst_done rising at 14 ns."""
+    t = np.linspace(0, 20e-9, 40001)
     table = {"time": t}
-    first_load, second_load = 5e-9, 12e-9
-    for side, bits in (("e", bits_even), ("o", bits_odd)):
+    for side, first, second in (("e", even_first, even_second), ("o", odd_first, odd_second)):
         for slot in range(4):
-            level = np.where(t < first_load, 0.0, bits[slot]) * vdd
-            level = np.where(t >= second_load, bits[4 + slot] * vdd, level)
+            level = np.where(t < 5e-9, 0.0, (first >> slot) & 1)
+            change = 14.01e-9 if late else 12e-9
+            level = np.where(t >= change, (second >> slot) & 1, level) * vdd
             table[f"v(nibble_{side}{slot})"] = level
-    low = ((t > 3e-9) & (t < 4e-9)) | ((t > 7e-9) & (t < 9e-9))
+    low = ((t > 3e-9) & (t < 4e-9)) | ((t > 8e-9) & (t < 9e-9))
     table["v(rdqs_div)"] = np.where(low, 0.0, vdd)
-    done = 14e-9 if late_bit is None else 12.01e-9
-    table["v(burst_done)"] = np.where(t > done, vdd, 0.0)
+    table["v(burst_done)"] = np.where(t > 14e-9, vdd, 0.0)
     return t, table
 
 
-def test_captured_bits_interleave_even_and_odd():
-    even = [1, 0, 0, 1, 1, 1, 0, 0]
-    odd = [0, 0, 1, 1, 0, 1, 0, 1]
-    t, table = table_for(even, odd)
-    bits = lane.captured_bits(t, table, 1.8, 1e-9, 19e-9)
-    expected = np.empty(16, dtype=int)
-    expected[0:8:2], expected[1:8:2] = even[:4], odd[:4]
-    expected[8::2], expected[9::2] = even[4:], odd[4:]
-    assert list(bits) == list(expected)
+def test_nibble_events_take_each_fall_and_burst_done():
+    t, table = nibble_table(0b1001, 0b0110, 0b0011, 0b1100)
+    events = lane.nibble_events(t, table, 1.8, 1e-9, 19e-9)
+    assert [e[0] for e in events] == ["rdqs_div_fall", "rdqs_div_fall", "burst_done"]
+    assert events[0][2:] == (0, 0) and events[1][2:] == (0b1001, 0b0110)
+    assert events[2][2:] == (0b0011, 0b1100)
+    assert events[1][1] == pytest.approx(8e-9, abs=1e-12) and events[2][1] == pytest.approx(14e-9, abs=1e-12)
 
 
-def test_captured_bits_flag_a_hold_violation():
-    even = [1, 0, 0, 1, 1, 1, 0, 0]
-    odd = [0, 0, 1, 1, 0, 1, 0, 1]
-    t, table = table_for(even, odd, late_bit=True)
-    bits = lane.captured_bits(t, table, 1.8, 1e-9, 19e-9)
-    assert np.any(bits[8:] == -1)
+def test_nibble_events_flag_a_bit_moving_at_burst_done():
+    t, table = nibble_table(0b1001, 0b0110, 0b0011, 0b1100, late=True)
+    assert lane.nibble_events(t, table, 1.8, 1e-9, 19e-9)[-1][2] is None
 
 
-def test_captured_bits_need_rdqs_div_and_burst_done():
-    t, table = table_for([0] * 8, [1] * 8)
-    table["v(rdqs_div)"] = np.full_like(t, 1.8)
-    with pytest.raises(MeasurementError):
-        lane.captured_bits(t, table, 1.8, 1e-9, 19e-9)
-    t, table = table_for([0] * 8, [1] * 8)
+def test_nibble_events_need_burst_done():
+    t, table = nibble_table(0, 0, 0, 0)
     table["v(burst_done)"] = np.zeros_like(t)
     with pytest.raises(MeasurementError):
-        lane.captured_bits(t, table, 1.8, 1e-9, 19e-9)
+        lane.nibble_events(t, table, 1.8, 1e-9, 19e-9)
+
+
+def test_burst_bits_put_bit_k_in_place_k():
+    assert list(lane.burst_bits(0b1000000000000101)) == [1, 0, 1] + [0] * 12 + [1]
+    assert lane.received_text([np.array([1, 0, -1])]) == "10-\n"
 
 
 def edge_trace(edges, delay, t):
@@ -114,48 +135,91 @@ def edge_trace(edges, delay, t):
     return level
 
 
-def test_mean_delay_known_answer():
-    t = np.linspace(0, 10e-9, 10001)
-    edges = np.array([1e-9, 3e-9, 5e-9, 7e-9])
-    delay, spread = lane.mean_delay(edges, t, edge_trace(edges, 150e-12, t), 0.5)
-    assert delay == pytest.approx(150e-12, abs=2e-12)
-    with pytest.raises(MeasurementError):
-        lane.mean_delay(edges[:1], t, edge_trace(edges, 150e-12, t), 0.5)
-
-
 def test_ordered_delay_pairs_edges_in_flight():
     t = np.linspace(0, 10e-9, 20001)
     edges = np.array([1e-9, 1e-9 + UI, 1e-9 + 2 * UI, 1e-9 + 4 * UI])
     delay = 2.3 * UI
     assert lane.ordered_delay(edges, t, edge_trace(edges, delay, t), 0.5) == pytest.approx(delay, abs=2e-12)
-    assert lane.mean_delay(edges, t, edge_trace(edges, delay, t), 0.5, window=4 * UI)[0] < delay
     with pytest.raises(MeasurementError):
         lane.ordered_delay(edges, t, edge_trace(edges[:2], delay, t), 0.5)
 
 
-def test_choose_code_centres_the_clock_and_rejects_a_falling_line():
-    delays = {"strobe_delay": 1500e-12, "clock_delay": 200e-12, "data_delay": 1100e-12}
-    slope = {0: -512e-12, 64: 0.0, 127: 504e-12}
-    code, target = lane.choose_code(delays, slope)
-    assert target == pytest.approx(1500e-12 + 200e-12 - UI / 2)
-    needed = target - 1100e-12
-    assert code == round(64 + 63 * needed / 504e-12)
-    early = dict(delays, data_delay=1300e-12)
-    assert lane.choose_code(early, slope)[0] < code
-    with pytest.raises(MeasurementError):
-        lane.choose_code(delays, {0: 512e-12, 64: 0.0, 127: -504e-12})
-    with pytest.raises(MeasurementError):
-        lane.choose_code(dict(delays, data_delay=100e-12), slope)
+class Part:
+    """A stand-in for a measured lane part, with figures chosen per test."""
+
+    def __init__(self, reads, **figures):
+        self.reads = reads
+        self.figures = figures
+
+    def __getattr__(self, name):
+        value = self.figures[name]
+        if isinstance(value, Exception):
+            raise value
+        return lambda: value
 
 
-def test_choose_gate_lands_within_a_quarter_ui():
-    stimulus = lane.Stimulus()
-    delays = {"strobe_delay": 1.3e-9, "gate_offset": 7.2e-9}
-    gate, error = lane.choose_gate(delays, stimulus)
-    assert abs(error) <= UI / 4 + 1e-15
-    opened = stimulus.gate_launch(1) + 7.2e-9 + gate.cycle * 2 * UI + gate.phase * UI / 2
-    assert opened - (stimulus.first_edge(1) + 1.3e-9 - 2 * UI) == pytest.approx(error)
-    later, _ = lane.choose_gate(dict(delays, strobe_delay=1.3e-9 + UI / 2), stimulus)
-    assert later.position == gate.position + 1
+def parts_of(first, second):
+    return [Part(range(0, 4), **first), Part(range(4, 8), **second)]
+
+
+FIGURES = {"gate_error": -0.2, "eye": {"eye_height_mv": 400.0, "eye_width_ui": 0.6}, "receiver_eye": 100.0,
+           "energy": {"period": (3e-12 * 48, 48), "burst": (2e-12 * 64, 64)},
+           "reset_margins": {"reset_release_ui": 1.9, "reset_assert_ui": 0.9},
+           "path_delays": {"data_delay_ps": 1400.0, "strobe_delay_ps": 1500.0, "clock_delay_ps": 300.0}}
+
+
+def combined(first, second):
+    return lane.combine(parts_of(first, second))
+
+
+def test_combine_takes_the_worst_part_in_either_order():
+    worse = dict(FIGURES, gate_error=0.3, eye={"eye_height_mv": 300.0, "eye_width_ui": 0.62},
+                 reset_margins={"reset_release_ui": 2.0, "reset_assert_ui": 0.7})
+    for first, second in ((FIGURES, worse), (worse, FIGURES)):
+        figures = combined(first, second)
+        assert figures["gate_error_ui"] == pytest.approx(0.3)
+        assert figures["eye_height_mv"] == 300.0 and figures["eye_width_ui"] == 0.6
+        assert figures["reset_release_ui"] == 1.9 and figures["reset_assert_ui"] == 0.7
+
+
+def test_combine_averages_energy_over_every_period():
+    other = dict(FIGURES, energy={"period": (5e-12 * 48, 48), "burst": (2e-12 * 64, 64)})
+    figures = combined(FIGURES, other)
+    assert figures["energy_pj_per_bit"] == pytest.approx(4.0)
+    assert figures["energy_burst_pj_per_bit"] == pytest.approx(2.0)
+
+
+def test_combine_leaves_out_a_figure_that_one_part_could_not_measure():
+    broken = dict(FIGURES, eye=MeasurementError("no clock"))
+    figures = combined(FIGURES, broken)
+    assert "eye_height_mv" not in figures and "gate_error_ui" in figures
+
+
+def synthetic_lane(gate_lead_ui=1.8, current_ma=5.0):
+    """One read: the strobe's first rise 1.5 ns after the driver's, gate_open gate_lead_ui before it."""
+    stimulus = lane.Stimulus(CODES, count=1)
+    first = stimulus.first_edge(0)
+    t = np.linspace(first - 20e-9, first + 30e-9, 200001)
+    strobe_first = first + 1.5e-9
+    strobe = np.where((t > strobe_first) & (((t - strobe_first) // UI) % 2 == 0) & (t < strobe_first + 16 * UI), 1.8, 0.0)
+    opened = strobe_first - gate_lead_ui * UI
+    table = {"time": t, "v(xlane.sample_p)": np.zeros_like(t), "v(xlane.sample_n)": np.zeros_like(t),
+             "v(xlane.xstrobe_gate.strobe)": strobe,
+             "v(xlane.gate_open)": np.where((t > opened) & (t < opened + 18 * UI), 1.8, 0.0),
+             "i(vip)": np.full_like(t, -current_ma * 1e-3)}
+    corner = lane.Corner("tt", 1.8, "", "", Path("."))
+    return lane.Lane(corner, stimulus, table, 0.108), strobe_first
+
+
+def test_gate_error_sign_early_and_late():
+    early, _ = synthetic_lane(gate_lead_ui=2.3)
+    assert early.gate_error() == pytest.approx(-0.3, abs=0.01)
+    late, _ = synthetic_lane(gate_lead_ui=1.6)
+    assert late.gate_error() == pytest.approx(0.4, abs=0.01)
+
+
+def test_gate_error_fails_without_a_gate():
+    measured, _ = synthetic_lane()
+    measured.table["v(xlane.gate_open)"] = np.zeros_like(measured.t)
     with pytest.raises(MeasurementError):
-        lane.choose_gate(dict(delays, gate_offset=20e-9), stimulus)
+        measured.gate_error()
