@@ -1,0 +1,78 @@
+"""cocotb cases behind run_logic.train and run_logic.through_logic."""
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, Timer
+
+from run_logic import answer, request
+from slice import (BITS, DESKEW_TIMEOUT, GATE_FOUND, GATE_TIMEOUT, WORD_CLOCK_PS, Slice, clocks, link_class,
+                   pack, reset, run_training, start_clock, trained_values)
+
+FALL_PS = (40_000, 45_000)
+DONE_PS = 55_000
+READ_SPACING = 8
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def lane_train(dut):
+    settings = request()
+    link = link_class().load(settings["link"])
+    start_clock(dut)
+    await reset(dut)
+    slice_ = Slice(dut, link, settings["tdqsck"])
+    slice_.start()
+    status = await run_training(dut)
+    assert status is not None, "training did not finish"
+    assert not slice_.problems, "; ".join(slice_.problems)
+    values = await trained_values(dut)
+    position = values["position"]
+    answer({
+        "latency": position >> 5, "cycle": (position >> 2) & 7, "phase": position & 3, "position": position,
+        "first_high": values["first_high"], "codes": values["codes"],
+        "flags": {"gate_timeout": bool(status & GATE_TIMEOUT), "deskew_timeout": bool(status & DESKEW_TIMEOUT),
+                  "gate_found": bool(status & GATE_FOUND),
+                  "no_pass": [b for b in range(BITS) if status >> (8 + b) & 1]},
+        "word_clocks": values["gate_clocks"], "deskew_word_clocks": values["deskew_clocks"],
+    })
+
+
+async def play(dut, command_ps, read):
+    for at, (even, odd) in zip(FALL_PS, read["falls"]):
+        await Timer(command_ps + at - 300 - int(get_sim_time("ps")), unit="ps")
+        dut.nibble_e.value, dut.nibble_o.value, dut.rdqs_div.value = pack(even), pack(odd), 1
+        await Timer(300, unit="ps")
+        dut.rdqs_div.value = 0
+    even, odd = read["done"]
+    await Timer(command_ps + DONE_PS - 300 - int(get_sim_time("ps")), unit="ps")
+    dut.nibble_e.value, dut.nibble_o.value = pack(even), pack(odd)
+    await Timer(300, unit="ps")
+    dut.burst_done.value = 1
+    await Timer(1250, unit="ps")
+    dut.burst_done.value = 0
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def lane_through(dut):
+    reads = request()["reads"]
+    assert all(len(read["falls"]) <= len(FALL_PS) for read in reads), "at most two rdqs_div falls a read"
+    start_clock(dut)
+    await reset(dut)
+    words = []
+
+    async def collect():
+        while True:
+            await FallingEdge(dut.wclk)
+            if int(dut.rd_valid.value):
+                words.append([(int(dut.rd_data.value) >> (16 * b)) & 0xFFFF for b in range(BITS)])
+
+    cocotb.start_soon(collect())
+    for read in reads:
+        await FallingEdge(dut.wclk)
+        dut.rd_cmd.value = 1
+        cocotb.start_soon(play(dut, int(get_sim_time("ps")) + WORD_CLOCK_PS // 2, read))
+        await FallingEdge(dut.wclk)
+        dut.rd_cmd.value = 0
+        await clocks(dut, READ_SPACING - 1)
+    await clocks(dut, 16)
+    assert len(words) == len(reads), f"{len(words)} words for {len(reads)} reads"
+    answer({"words": words})
