@@ -89,8 +89,8 @@ module gate_trainer (
           end else
             slot <= slot + 3'd1;
 
-          // position of this round's read
-          if (slot == 3'd1 && round >= 7'd1 && round <= LAST_READ)
+          // position of this round's read, on the pins from its command edge
+          if (slot == 3'd0 && round >= 7'd1 && round <= LAST_READ)
             position <= 6'(round - 7'd1);
 
           // judge the previous round's read

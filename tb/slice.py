@@ -96,6 +96,7 @@ class Read:
     codes: list = None
     gate_sample: int = None
     expected: list = None
+    done: bool = False
 
 
 @dataclass
@@ -111,6 +112,7 @@ class Slice:
     words: list = field(default_factory=list)
     training_words: list = field(default_factory=list)
     epoch: int = 0
+    settings: tuple = None
     last_fall: tuple = ((0,) * BITS, (0,) * BITS)
 
     def start(self):
@@ -152,6 +154,13 @@ class Slice:
             if int(dut.rd_req.value):
                 self.waiting.append(Read(edge, "training", TRAINING_PATTERN, self.epoch))
 
+            # gate and codes may change at a command edge, never while an earlier read is out
+            settings = tuple(int(getattr(dut, name).value) for name in
+                             ("train", "latency", "cycle", "phase", "deskew_code"))
+            if self.settings is not None and settings != self.settings and self.reads_out(now - WORD_CLOCK_PS):
+                self.note("gate position, train or codes changed during a read")
+            self.settings = settings
+
             gate = int(dut.gate_en.value)
             if gate and gate_before:
                 self.note("gate_en high for more than one word clock")
@@ -162,6 +171,11 @@ class Slice:
             while self.waiting and edge - self.waiting[0].command_ps > 4 * WORD_CLOCK_PS:
                 self.note("a read got no gate_en")
                 self.waiting.popleft()
+
+    def reads_out(self, since):
+        """Whether a read of this epoch, commanded before since, has not had its burst_done yet."""
+        return any(r.command_ps < since for r in self.waiting) or any(
+            r.epoch == self.epoch and not r.done and r.command_ps < since for r in self.reads)
 
     def command(self, sent):
         """A controller read whose rd_cmd is set now, at a falling edge."""
@@ -217,6 +231,7 @@ class Slice:
                 read.expected = [interleave(first_even[b], first_odd[b], even[b], odd[b]) for b in range(BITS)]
                 await self.wait_until(at)
                 dut.burst_done.value = 1
+                read.done = True
                 await Timer(BURST_DONE_WIDTH_PS, unit="ps")
                 dut.burst_done.value = 0
             else:
