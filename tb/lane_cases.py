@@ -5,7 +5,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
 
 from run_logic import answer, request
-from slice import (BITS, DESKEW_TIMEOUT, GATE_FOUND, GATE_TIMEOUT, WORD_CLOCK_PS, Slice, clocks, link_class,
+from dram_slice import (BITS, DESKEW_TIMEOUT, GATE_FOUND, GATE_TIMEOUT, WORD_CLOCK_PS, Slice, clocks, link_class,
                    pack, reset, run_training, start_clock, trained_values)
 
 FALL_PS = (40_000, 45_000)

@@ -5,7 +5,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
 
 from model.prbs import prbs7
-from slice import (BITS, BURST, BUSY, CODE, CONTROL, DESKEW_TIMEOUT, DONE, ERRORS, GATE, GATE_FOUND,
+from dram_slice import (BITS, BURST, BUSY, CODE, CONTROL, DESKEW_TIMEOUT, DONE, ERRORS, GATE, GATE_FOUND,
                    GATE_TIMEOUT, PRBS_ON, RESET, STATUS, TRAINING_PATTERN, UI, Slice, clocks,
                    controller_reads, link_class, read_register, reference_codes, reference_first_high,
                    reset, run_training, start_clock, trained_values, word_of, write_register)

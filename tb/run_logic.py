@@ -53,15 +53,17 @@ def run_cocotb(module, build_dir, testcase=None, extra_env=None, rtl_dir=None):
             sys.path.insert(0, folder)
     from cocotb_tools.runner import get_runner
 
-    build_dir = Path(build_dir)
+    build_dir = Path(build_dir).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
+    # Under pytest the runner judges the results itself and exits; the callers here judge them instead.
+    os.environ.pop("PYTEST_CURRENT_TEST", None)
     runner = get_runner("icarus")
     try:
         runner.build(sources=rtl_sources(rtl_dir), hdl_toplevel=TOP, build_dir=build_dir, always=True,
                      timescale=("1ps", "1ps"), log_file=build_dir / "build.log")
         results = runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build_dir, test_dir=build_dir,
                               testcase=testcase, seed=1, extra_env=extra_env or {},
-                              results_xml="results.xml", log_file=build_dir / "sim.log")
+                              results_xml=str(build_dir / "results.xml"), log_file=build_dir / "sim.log")
     except (RuntimeError, SystemExit, OSError) as error:
         raise LogicError(f"Icarus or cocotb failed in {build_dir}: {error}") from error
     return read_results(results)

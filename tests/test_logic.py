@@ -1,0 +1,158 @@
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+
+import dram_slice as bench  # noqa: E402
+from link_standin import UI, StandinLink  # noqa: E402
+from run_logic import LogicError, read_results  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_bench)
+
+
+# decisions of the bench
+
+def test_first_high_needs_eight_lows_in_a_row():
+    assert bench.first_high([0] * 8 + [1]) == 8
+    assert bench.first_high([1, 0, 0, 0, 1] + [0] * 8 + [1, 1]) == 13
+    assert bench.first_high([0] * 7 + [1] + [0] * 8 + [1]) == 16
+    assert bench.first_high([0] * 20) is None
+    assert bench.first_high([1, 1, 0, 0] * 8) is None
+
+
+def test_longest_run_centre_either_order():
+    early_long = [False] * 128
+    early_long[10:41] = [True] * 31
+    early_long[60:71] = [True] * 11
+    late_long = [False] * 128
+    late_long[10:21] = [True] * 11
+    late_long[40:71] = [True] * 31
+    assert bench.longest_run_centre(early_long) == 25
+    assert bench.longest_run_centre(late_long) == 55
+    assert bench.longest_run_centre([False] * 128) is None
+    assert bench.longest_run_centre([True] * 128) == 63
+    tie = [False] * 128
+    tie[0:5] = tie[20:25] = [True] * 5
+    assert bench.longest_run_centre(tie) == 2
+
+
+def test_interleave_burst_order():
+    assert bench.interleave(0b0001, 0, 0, 0) == 0x0001
+    assert bench.interleave(0, 0b0001, 0, 0) == 0x0002
+    assert bench.interleave(0b1000, 0, 0, 0) == 0x0040
+    assert bench.interleave(0, 0, 0b0001, 0) == 0x0100
+    assert bench.interleave(0, 0, 0, 0b1000) == 0x8000
+    assert bench.interleave(0b0101, 0b0011, 0b1111, 0) == 0x551B
+
+
+def test_pack_puts_bit_zero_lowest():
+    assert bench.pack([1, 0, 0, 0, 0, 0, 0, 15]) == 0xF000_0001
+    assert bench.pack([3, 2, 1, 0, 0, 0, 0, 0]) == 0x123
+
+
+def test_training_pattern_is_the_rtl_one():
+    text = (ROOT / "rtl" / "deskew_trainer.sv").read_text()
+    block = re.search(r"TRAINING_PATTERN = \{(.*?)\};", text, re.DOTALL)
+    rtl_words = [int(word, 16) for word in re.findall(r"16'h([0-9A-Fa-f]{4})", block.group(1))]
+    assert len(rtl_words) == 8
+    bench_words = [bench.word_of(bits) for bits in bench.TRAINING_PATTERN]
+    assert bench_words == rtl_words[::-1]
+    assert bench_words[0] == 0x207F
+
+
+# results of the simulations
+
+def write_results(path, cases):
+    body = "".join(f'<testcase name="{name}">{extra}</testcase>' for name, extra in cases)
+    path.write_text(f'<testsuites><testsuite name="all">{body}</testsuite></testsuites>')
+    return path
+
+
+def test_results_count_failures_and_errors(tmp_path):
+    path = write_results(tmp_path / "results.xml", [("a", ""), ("b", '<failure message="x"/>'),
+                                                     ("c", '<error message="y"/>'), ("d", "")])
+    assert read_results(path) == [("a", True), ("b", False), ("c", False), ("d", True)]
+
+
+def test_results_missing_garbled_or_empty_fail(tmp_path):
+    with pytest.raises(LogicError):
+        read_results(tmp_path / "absent.xml")
+    garbled = tmp_path / "garbled.xml"
+    garbled.write_text("<testsuites><testcase name=")
+    with pytest.raises(LogicError):
+        read_results(garbled)
+    with pytest.raises(LogicError):
+        read_results(write_results(tmp_path / "empty.xml", []))
+
+
+def test_unknown_output_count_is_read_once():
+    assert logic_bench.unknown_outputs("checks = 152\nunknown_outputs = 3\n") == 3
+    assert logic_bench.unknown_outputs("unknown_outputs = 0\n") == 0
+    for text in ("", "unknown_outputs = x\n", "unknown_outputs = 1\nunknown_outputs = 1\n"):
+        with pytest.raises(LogicError):
+            logic_bench.unknown_outputs(text)
+
+
+def test_bench_without_simulator_fails_and_prints_no_figure(tmp_path):
+    env = dict(os.environ, PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path))
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], capture_output=True, text=True,
+                         env=env, cwd=ROOT)
+    assert run.returncode != 0
+    assert "iverilog" in run.stderr
+    assert "failures =" not in run.stdout and "unknown_outputs =" not in run.stdout
+
+
+# stand-in link
+
+def test_standin_trained_gate_lies_within_decision_point():
+    link = StandinLink.typical()
+    s = link.figures["decision_point"] / UI
+    rise = link.figures["train_rise_delay"] / UI
+    for tdqsck in (1.5e-9, 1.9e-9, 2.5e-9, 3.13e-9, 3.5e-9):
+        samples = [link.read(p, [64] * 8, tdqsck, 1, bench.TRAINING_PATTERN).gate_sample for p in range(64)]
+        high = bench.first_high(samples)
+        assert high is not None
+        assert s - 0.5 + rise <= link.gate_error(high - 5, tdqsck) < s + rise
+
+
+def test_standin_without_strobe_still_ends_each_read():
+    link = StandinLink.typical(strobe=False)
+    result = link.read(49, [64] * 8, 2.5e-9, 1, bench.TRAINING_PATTERN)
+    names = [event[1] for event in result.events]
+    assert result.gate_sample == 0
+    assert names.count("burst_done") == 1 and "rdqs_div_fall" not in names
+
+
+def test_standin_full_burst_and_closed_bit():
+    pattern = [bench.word_of(bits) for bits in bench.TRAINING_PATTERN]
+    link = StandinLink.typical()
+    times = [event[0] for event in link.read(49, [60] * 8, 2.5e-9, 0, bench.TRAINING_PATTERN).events]
+    assert times == sorted(times)
+    centres = [60 - round(skew / 8e-12) for skew in link.skew]
+    result = link.read(49, centres, 2.5e-9, 0, bench.TRAINING_PATTERN)
+    assert bench.expected_word(result.events) == pattern
+    closed = StandinLink.typical(closed_bits=(3,))
+    word = bench.expected_word(closed.read(49, centres, 2.5e-9, 0, bench.TRAINING_PATTERN).events)
+    assert word[3] == pattern[3] ^ 0xFFFF
+    assert word[:3] + word[4:] == pattern[:3] + pattern[4:]
+
+
+def test_standin_rejects_bad_reads(tmp_path):
+    link = StandinLink.typical()
+    with pytest.raises(ValueError):
+        link.read(64, [64] * 8, 2.5e-9, 1, bench.TRAINING_PATTERN)
+    with pytest.raises(ValueError):
+        link.read(10, [64] * 7, 2.5e-9, 1, bench.TRAINING_PATTERN)
+    path = tmp_path / "link.json"
+    path.write_text('{"figures": {"gate_base": 2.7e-8}}')
+    with pytest.raises(ValueError):
+        StandinLink.load(path)

@@ -1,0 +1,75 @@
+import importlib.util
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+
+import dram_slice as bench  # noqa: E402
+from run_logic import LogicError, run_cocotb, through_logic, train  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_bench)
+
+
+def rtl_copy(folder, old=None, new=None):
+    """The RTL in folder, with one text replaced in byte_logic.sv."""
+    shutil.copytree(ROOT / "rtl", folder)
+    if old is not None:
+        path = folder / "byte_logic.sv"
+        text = path.read_text()
+        assert text.count(old) == 1
+        path.write_text(text.replace(old, new))
+    return folder
+
+
+def test_reset_test_is_clean_and_counts_a_planted_x(tmp_path):
+    assert logic_bench.run_reset_test(tmp_path / "clean") == 0
+    # rd_valid without its reset stays x until the first word clock after reset
+    planted = rtl_copy(tmp_path / "rtl", "      rd_valid      <= 1'b0;\n      training_word", "      training_word")
+    assert logic_bench.run_reset_test(tmp_path / "planted", planted) == 1
+
+
+def test_cases_fail_loudly_on_broken_rtl(tmp_path):
+    broken = rtl_copy(tmp_path / "rtl", "endmodule", "endmodul")
+    with pytest.raises(LogicError):
+        run_cocotb("logic_cases", tmp_path / "build", testcase="strobe_never_arrives", rtl_dir=broken)
+    missing = rtl_copy(tmp_path / "missing")
+    (missing / "sync2.sv").unlink()
+    with pytest.raises(LogicError):
+        logic_bench.run_reset_test(tmp_path / "reset", missing)
+
+
+def test_through_logic_known_words(tmp_path):
+    bit_seven = [0] * 7 + [15]
+    reads = [
+        {"falls": [(0, 0), (0b0101, 0b0011)], "done": (0b1111, 0)},
+        {"falls": [], "done": (0, bit_seven)},
+        {"falls": [(bit_seven, 0)], "done": (0, 0)},
+    ]
+    words = through_logic(reads, tmp_path)
+    assert words[0] == [0x551B] * 8
+    # no rdqs_div fall: the first nibbles stay from the read before
+    assert words[1] == [0x001B] * 7 + [0xAA1B]
+    assert words[2] == [0] * 7 + [0x0055]
+
+
+def test_train_on_a_saved_link(tmp_path):
+    link_class = bench.link_class()
+    path = tmp_path / "link.json"
+    link_class.typical().save(path)
+    result = train(path, 2.5e-9, tmp_path / "build")
+    reference, _ = bench.reference_first_high(link_class.typical, 2.5e-9)
+    position = reference - 5
+    assert result["first_high"] == reference
+    assert result["position"] == position
+    assert (result["latency"], result["cycle"], result["phase"]) == (position // 32, position // 4 % 8, position % 4)
+    assert result["codes"] == bench.reference_codes(link_class.typical, position, 2.5e-9)
+    assert result["flags"] == {"gate_timeout": False, "deskew_timeout": False, "gate_found": True, "no_pass": []}
+    assert 7 * reference < result["word_clocks"] <= 7 * reference + 28
+    with pytest.raises(LogicError):
+        train(tmp_path / "absent.json", 2.5e-9)
