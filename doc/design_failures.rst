@@ -185,3 +185,21 @@ Pulse sources on the phases set breakpoints
    Four 800 MHz pulse sources added sixteen breakpoints a nanosecond, which cut the time step. The phases are
    now sines squared up by a bench driver of two inverters and 100 ohm, which cut the lane's time points by a
    third.
+
+Byte logic
+----------
+
+These notes come from the logic bench (benches/logic.py), which runs the RTL in Icarus against the
+stand-in link of tb/link_standin.py, and from its reset test.
+
+Gate position moved one word clock after the command edge
+   The gate trainer first loaded each read's position at the read's command edge, and the output flops put
+   it on the pins one word clock later. The bench's check that the gate and codes hold during a read flagged
+   every gate-training read from 435 ns on, at tDQSCK 2.5 ns. The trainer now loads the position one word
+   clock earlier, at the edge that raises rd_req, so it reaches the pins on the command edge. The previous
+   read's burst_done then lies at least 10 ns behind it even at position 63.
+
+Reset test saw 210 unknown output bits
+   The first reset test held rst_n low from time zero. Icarus never saw a falling edge on rst_n, so no
+   asynchronous reset ran until the first clock edge, and 210 output bits were still x 1 ns into reset. The
+   test now drives rst_n from unknown to low, as a real reset does, and counts 0.
