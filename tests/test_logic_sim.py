@@ -1,5 +1,7 @@
 import importlib.util
+import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
 import dram_slice as bench  # noqa: E402
-from run_logic import LogicError, run_cocotb, through_logic, train  # noqa: E402
+from run_logic import RTL_FILES, TOP, LogicError, run_cocotb, through_logic, train  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
 logic_bench = importlib.util.module_from_spec(spec)
@@ -73,3 +75,14 @@ def test_train_on_a_saved_link(tmp_path):
     assert 7 * reference < result["word_clocks"] <= 7 * reference + 28
     with pytest.raises(LogicError):
         train(tmp_path / "absent.json", 2.5e-9)
+
+
+def test_rtl_lint_clean_in_verilator_and_yosys(tmp_path):
+    sources = [str(ROOT / "rtl" / name) for name in RTL_FILES]
+    verilator = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", TOP, *sources],
+                               capture_output=True, text=True)
+    assert verilator.returncode == 0, verilator.stderr
+    script = f"read_slang {' '.join(sources)} --top {TOP}; hierarchy -check -top {TOP}; proc; check -assert"
+    yosys = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
+                           env=dict(os.environ, TMPDIR="/tmp"), cwd=tmp_path)
+    assert yosys.returncode == 0, yosys.stdout + yosys.stderr
