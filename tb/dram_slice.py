@@ -97,6 +97,8 @@ class Read:
     gate_sample: int = None
     expected: list = None
     done: bool = False
+    falls: int = None
+    late: bool = None
 
 
 @dataclass
@@ -199,6 +201,8 @@ class Slice:
         read.codes = [(code_bus >> (7 * b)) & 127 for b in range(BITS)]
         result = self.link.read(read.position, read.codes, self.tdqsck, read.train, read.sent)
         read.gate_sample = int(result.gate_sample)
+        read.falls = sum(event[1] == "rdqs_div_fall" for event in result.events)
+        read.late = self.link.gate_error(read.position, self.tdqsck) > 2
         self.reads.append(read)
         cocotb.start_soon(self.play(read, result.events))
 

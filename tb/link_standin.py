@@ -1,9 +1,6 @@
 """Stand-in for model.link.Link, used by the logic bench while the link model is not in the project.
 
-It has the same interface and conventions but none of the model's physics: the strobe and data are ideal
-edges, delays are typed-in figures near the lane's at tt, and the eye is a fixed width around a centre code
-set by each bit's skew. The demuxes are modelled decision by decision, partial bursts included, so that the
-logic sees the nibbles, rdqs_div falls and burst_done that the circuit would give it.
+Ideal strobe and data edges, typed-in delays near the lane's at tt, and demuxes modelled decision by decision.
 """
 
 import json

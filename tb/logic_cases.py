@@ -200,6 +200,14 @@ async def partial_bursts(dut):
     if wrong:
         failures.append(f"{wrong} of 64 words differ from their nibbles")
     await check_training(dut, slice_, TYPICAL_TDQSCK, failures)
+
+    # the gate scan itself must have had bursts cut short at either end
+    scan = [r for r in slice_.reads if r.source == "training" and r.train]
+    short = sum(r.falls < 2 for r in scan)
+    late = sum(r.late for r in scan)
+    report(dut, f"gate training: {short} reads closed before the burst's end, {late} opened after its first edge")
+    if not short or not late:
+        failures.append("gate training had no partial bursts of one kind")
     finish(dut, slice_, failures)
 
 
