@@ -105,7 +105,7 @@ module byte_logic (
     end
 
   // training sequence
-  assign gate_start   = state == WAIT && hold == '0 && outstanding == '0;
+  assign gate_start   = state == WAIT && hold == '0 && outstanding == '0 && !rd_cmd;
   assign deskew_start = state == GATE && gate_done && gate_found_now && !gate_timeout_now;
 
   always_ff @(posedge wclk or negedge rst_n)

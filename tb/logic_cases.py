@@ -16,11 +16,12 @@ TRAINING_LIMIT = 1023
 # tDQSCK from 1.5 to 3.5 ns in steps of a fifth of the 0.5 UI gate grid
 TDQSCK = [round(1.5e-9 + k * UI / 10, 15) for k in range(33)]
 TYPICAL_TDQSCK = 2.5e-9
+LATE_TDQSCK = 8e-9
 CASE_TIMEOUT_US = 200
 
 
-def link_factory(**options):
-    return lambda: link_class().typical(seed=SEED, **options)
+def link_factory(seed=SEED, **options):
+    return lambda: link_class().typical(seed=seed, **options)
 
 
 async def start(dut, tdqsck, **options):
@@ -136,6 +137,48 @@ async def gate_training(dut, tdqsck):
     failures = []
     if await check_training(dut, slice_, tdqsck, failures) is not None:
         await check_controller_reads(dut, slice_, 4, failures)
+    finish(dut, slice_, failures)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(seed=list(range(2, 10)))
+async def other_skews(dut, seed):
+    """Other per-bit DRAM skews (the link's seed) at the typical tDQSCK."""
+    slice_ = await start(dut, TYPICAL_TDQSCK, seed=seed)
+    failures = []
+    if await check_training(dut, slice_, TYPICAL_TDQSCK, failures, seed=seed) is not None:
+        await check_controller_reads(dut, slice_, 4, failures)
+    finish(dut, slice_, failures)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def strobe_beyond_window(dut):
+    """tDQSCK of 8 ns puts the preamble past position 63: a time-out, with every word still in step."""
+    slice_ = await start(dut, LATE_TDQSCK)
+    failures = []
+    reference, _ = reference_first_high(link_factory(), LATE_TDQSCK)
+    if reference is not None:
+        failures.append(f"the link has a first high at {reference} for tDQSCK {LATE_TDQSCK * 1e9} ns")
+    status = await run_training(dut)
+    if status is None:
+        failures.append("training did not finish")
+    else:
+        if not status & GATE_TIMEOUT or status & GATE_FOUND:
+            failures.append(f"status {status:#06x}: gate time-out not flagged")
+        reads = [r for r in slice_.reads if r.source == "training"]
+        words = [w for _, w in slice_.training_words]
+        if len(reads) != 65 or any(r.train == 0 for r in reads):
+            failures.append(f"{len(reads)} training reads, expected 65 with train high")
+        if words != [r.expected for r in reads]:
+            failures.append("training words out of step")
+        if not any(r.falls < 2 for r in reads):
+            failures.append("no burst was cut short")
+
+        # the gate is untrained, so only the count of words is checked
+        before = len(slice_.words)
+        await controller_reads(dut, slice_, [TRAINING_PATTERN] * 4)
+        if len(slice_.words) - before != 4:
+            failures.append(f"{len(slice_.words) - before} words for 4 reads")
     finish(dut, slice_, failures)
 
 
