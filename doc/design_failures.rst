@@ -196,8 +196,8 @@ Gate position moved one word clock after the command edge
    The gate trainer first loaded each read's position at the read's command edge, and the output flops put
    it on the pins one word clock later. The bench's check that the gate and codes hold during a read flagged
    every gate-training read from 435 ns on, at tDQSCK 2.5 ns. The trainer now loads the position one word
-   clock earlier, at the edge that raises rd_req, so it reaches the pins on the command edge. The previous
-   read's burst_done then lies at least 10 ns behind it even at position 63.
+   clock earlier, at the edge that raises rd_req, so it reaches the pins on the command edge. With the
+   stand-in's delays the previous read's burst_done still comes 10.8 ns before that edge at position 63.
 
 Reset test saw 210 unknown output bits
    The first reset test held rst_n low from time zero. Icarus never saw a falling edge on rst_n, so no

@@ -6,7 +6,7 @@ from cocotb.triggers import FallingEdge, Timer
 
 from run_logic import answer, request
 from dram_slice import (BITS, DESKEW_TIMEOUT, GATE_FOUND, GATE_TIMEOUT, WORD_CLOCK_PS, Slice, clocks, link_class,
-                   pack, reset, run_training, start_clock, trained_values)
+                       pack, reset, run_training, start_clock, trained_values)
 
 FALL_PS = (40_000, 45_000)
 DONE_PS = 55_000

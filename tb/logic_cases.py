@@ -4,11 +4,11 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
 
-from model.prbs import prbs7
 from dram_slice import (BITS, BURST, BUSY, CODE, CONTROL, DESKEW_TIMEOUT, DONE, ERRORS, GATE, GATE_FOUND,
-                   GATE_TIMEOUT, PRBS_ON, RESET, STATUS, TRAINING_PATTERN, UI, Slice, clocks,
-                   controller_reads, link_class, read_register, reference_codes, reference_first_high,
-                   reset, run_training, start_clock, trained_values, word_of, write_register)
+                       GATE_TIMEOUT, PRBS_ON, RESET, STATUS, TRAINING_PATTERN, UI, Slice, clocks, controller_reads,
+                       link_class, read_register, reference_codes, reference_first_high, reset, run_training,
+                       start_clock, trained_values, word_of, write_register)
+from model.prbs import prbs7
 
 SEED = 1
 BACKOFF = 5
