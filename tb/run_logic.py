@@ -51,7 +51,10 @@ def run_cocotb(module, build_dir, testcase=None, extra_env=None, rtl_dir=None):
     for folder in (str(TB), str(ROOT)):
         if folder not in sys.path:
             sys.path.insert(0, folder)
-    from cocotb_tools.runner import get_runner
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise LogicError(f"cocotb is not installed: {error}") from error
 
     build_dir = Path(build_dir).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
