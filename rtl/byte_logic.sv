@@ -6,17 +6,17 @@
 //
 // Registers (reg_rdata follows reg_addr one word clock later):
 //
-//   addr  name          access  bits
-//   0x00  CONTROL       W       0 start training, 1 reset the logic, 2 clear the error counts
-//                       R/W     3 PRBS7 checkers on
-//   0x01  STATUS        R       0 done, 1 busy, 2 gate time-out, 3 deskew time-out, 4 gate found,
-//                               15:8 DQ bit with no passing code
-//   0x02  GATE          R/W     5:0 gate position (latency 5, cycle 4:2, phase 1:0)
-//   0x03  FIRST_HIGH    R       5:0 first high position of the last gate training
-//   0x04  GATE_CLOCKS   R       9:0 word clocks taken by the last gate training
-//   0x05  DESKEW_CLOCKS R       9:0 word clocks taken by the last deskew training
-//   0x08+i CODE i       R/W     6:0 deskew code of DQ bit i
-//   0x10+i ERRORS i     R       PRBS7 errors of DQ bit i on controller reads, saturating
+//   addr    name           access  reset  bits
+//   0x00    CONTROL        W              0 start training, 1 reset the logic, 2 clear the error counts
+//                          R/W     0      3 PRBS7 checkers on
+//   0x01    STATUS         R       0      0 done, 1 busy, 2 gate time-out, 3 deskew time-out, 4 gate found,
+//                                         15:8 DQ bit with no passing code
+//   0x02    GATE           R/W     0      5:0 gate position (latency 5, cycle 4:2, phase 1:0)
+//   0x03    FIRST_HIGH     R       0      5:0 first high position of the last gate training
+//   0x04    GATE_CLOCKS    R       0      9:0 word clocks taken by the last gate training
+//   0x05    DESKEW_CLOCKS  R       0      9:0 word clocks taken by the last deskew training
+//   0x08+i  CODE i         R/W     64     6:0 deskew code of DQ bit i
+//   0x10+i  ERRORS i       R       0      PRBS7 errors of DQ bit i on controller reads, saturating
 //
 // Writes to GATE and CODE are ignored while training runs, and so is rd_cmd. Reset (rst_n or CONTROL bit 1)
 // holds training off for 16 word clocks so that a burst still in flight cannot leave a word behind.
@@ -31,7 +31,7 @@ module byte_logic (
   output logic [127:0] rd_data,
   output logic         rd_valid,
 
-  // demuxes and strobe
+  // demuxes and strobe; DQ bit i has nibble_e[4i+3:4i], deskew_code[7i+6:7i] and rd_data[16i+15:16i]
   input  logic [31:0]  nibble_e,
   input  logic [31:0]  nibble_o,
   input  logic         rdqs_div,
