@@ -31,7 +31,7 @@ module byte_logic (
   output logic [127:0] rd_data,
   output logic         rd_valid,
 
-  // demuxes and strobe; DQ bit i has nibble_e[4i+3:4i], deskew_code[7i+6:7i] and rd_data[16i+15:16i]
+  // demuxes and strobe (DQ bit i on nibble_e[4i+3:4i], deskew_code[7i+6:7i] and rd_data[16i+15:16i])
   input  logic [31:0]  nibble_e,
   input  logic [31:0]  nibble_o,
   input  logic         rdqs_div,
