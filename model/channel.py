@@ -3,7 +3,7 @@
 import shutil
 import subprocess
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -340,3 +340,40 @@ def pulse_match(line=DESIGN, netlist=NETLIST, step=2e-12, stop=15e-9):
     t_spice, v_spice = ladder_pulse(netlist, step=step, stop=stop)
     window = t_fft <= min(stop, t_spice[-1])
     return pulse_error(v_fft[window], np.interp(t_fft[window], t_spice, v_spice))
+
+
+# Pulses with the DRAM driver and the receiver's termination
+
+def terminated_transfers(line, f, source_ohm=40.0, source_farad=200e-15, load_ohm=60.0, load_farad=200e-15):
+    """Pad voltage of dq over driver EMF: dq itself, agg_lo into dq and agg_hi into dq, all lines terminated."""
+    f = frequencies(f)
+    z, y = coupled_matrices(line, f)
+    admittance = chain_to_admittance(chain_matrix(z, y, line.length))
+    s = 2j * np.pi * f
+    ends = np.concatenate([np.repeat((1 / source_ohm + s * source_farad)[:, None], 3, axis=1),
+                           np.repeat((1 / load_ohm + s * load_farad)[:, None], 3, axis=1)], axis=1)
+    total = admittance + ends[:, :, None] * np.eye(6)
+    currents = np.zeros((f.size, 6, 3), dtype=complex)
+    for line_index in range(3):
+        currents[:, line_index, line_index] = 1 / source_ohm
+    voltages = np.linalg.solve(total, currents)
+    return {"dq": voltages[:, 4, 1], "fext_lo": voltages[:, 4, 0], "fext_hi": voltages[:, 4, 2]}
+
+
+def terminated_pulses(line, times, swing, step=2e-12, points=8192, band=25e9, **ends):
+    """Pulse responses at the pads for a one-UI bit of the given swing: dq, the crosstalk from each
+    aggressor into dq, and the uncoupled strobe line. times run from the 50 % point of the driver's rise."""
+    t = np.arange(points) * step
+    f = np.fft.rfftfreq(points, step)
+    inside = f <= band
+    spectrum = np.fft.rfft(trapezoid(t))
+    transfers = terminated_transfers(line, np.maximum(f[inside], 1e3), **ends)
+    transfers["strobe"] = terminated_transfers(replace(line, k_inductive=0.0, k_capacitive=0.0),
+                                               np.maximum(f[inside], 1e3), **ends)["dq"]
+    pulses = {}
+    for name, transfer in transfers.items():
+        h = np.zeros(f.size, complex)
+        h[inside] = transfer
+        v = np.fft.irfft(spectrum * h, points)
+        pulses[name] = swing * np.interp(np.asarray(times) + DRIVER_EDGE / 2, t, v)
+    return pulses

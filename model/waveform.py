@@ -120,3 +120,31 @@ def bit_errors(sent, received):
     if sent.shape != received.shape or sent.size == 0:
         raise MeasurementError("sent and received bits differ in count")
     return int(np.count_nonzero(sent != received))
+
+
+def sampling_margin(t, v, clock_edges, setup, hold, level=0.0):
+    """Smallest setup or hold margin over the sampled bits.
+
+    For each clock edge: the time from the last crossing of v before it, less setup, and the time from
+    the edge to the next crossing, less hold. A side with no crossing in the trace has no margin to count.
+    """
+    t, v = _check_trace(t, v)
+    edges = np.asarray(clock_edges, dtype=float)
+    if edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasurementError("sampling margin needs finite clock edges")
+    if edges.min() < t[0] or edges.max() > t[-1]:
+        raise MeasurementError("a clock edge lies outside the trace")
+    if not (np.isfinite(setup) and np.isfinite(hold)):
+        raise MeasurementError("setup and hold must be finite")
+    times = crossings(t, v, level)
+    margins = []
+    for edge in edges:
+        before = times[times <= edge]
+        after = times[times > edge]
+        if before.size:
+            margins.append(edge - before[-1] - setup)
+        if after.size:
+            margins.append(after[0] - edge - hold)
+    if not margins:
+        raise MeasurementError("the sampler input never crosses its threshold")
+    return float(min(margins))

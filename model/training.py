@@ -1,0 +1,85 @@
+"""Gate and deskew training on the link model, by the plan's rules, for tests, plots and the model bench.
+
+The logic bench runs the RTL trainers instead; these follow the same steps in Python.
+"""
+
+import numpy as np
+
+from .link import BITS, BURST, CODES, POSITIONS, READ_LATENCY
+from .prbs import prbs7
+
+READ_WORD_CLOCKS = 7
+LOWS_BEFORE_HIGH = 8
+BACK_OFF = 5
+COARSE_STEP = 8
+
+
+def words(events):
+    """The 16 bits of each DQ line as the 8:16 stage takes them from one read's events."""
+    done = [event for event in events if event[1] == "burst_done"]
+    if len(done) != 1:
+        raise ValueError(f"{len(done)} burst_done events in one read")
+    falls = [event for event in events if event[1] == "rdqs_div_fall" and event[0] < done[0][0]]
+    first = falls[-1] if falls else done[0]
+    bits = np.zeros((BITS, BURST), dtype=int)
+    for half, (_, _, even, odd) in enumerate((first, done[0])):
+        for line in range(BITS):
+            for slot in range(4):
+                k = 4 * half + slot
+                bits[line, 2 * k] = even[line] >> slot & 1
+                bits[line, 2 * k + 1] = odd[line] >> slot & 1
+    return bits
+
+
+def gate_scan(link, tdqsck, sent=None):
+    """gate_sample at every position in the trainer's order (latency, cycle, phase), train high."""
+    sent = sent if sent is not None else [[0] * BURST] * BITS
+    codes = [CODES // 2] * BITS
+    return [link.read(position, codes, tdqsck, True, sent).gate_sample for position in range(POSITIONS)]
+
+
+def train_gate(link, tdqsck):
+    """First position whose sample is high after at least 8 lows, less 5; None if none is found.
+
+    Returns the trained position, the first high position and the word clocks that the search took.
+    """
+    samples = gate_scan(link, tdqsck)
+    lows = 0
+    for position, sample in enumerate(samples):
+        if sample and lows >= LOWS_BEFORE_HIGH:
+            return position - BACK_OFF, position, (position + 2) * READ_WORD_CLOCKS
+        lows = 0 if sample else lows + 1
+    return None, None, (POSITIONS + 1) * READ_WORD_CLOCKS
+
+
+def pattern(read, offset=0):
+    """PRBS7 bits of one training read, each DQ line at its own offset."""
+    return [list(prbs7(BURST, (BURST * read + 17 * line + offset) % 127)) for line in range(BITS)]
+
+
+def passes(link, position, codes, tdqsck, reads=2):
+    """Per bit, whether every read's word equals the pattern bit for bit."""
+    result = np.ones(BITS, dtype=bool)
+    for read in range(reads):
+        sent = pattern(read)
+        got = words(link.read(position, codes, tdqsck, False, sent).events)
+        result &= np.all(got == np.array(sent), axis=1)
+    return result
+
+
+def train_deskew(link, position, tdqsck):
+    """Each bit's code at the centre of its passing window: steps of 8, then both edges refined by 1."""
+    coarse = {code: passes(link, position, [code] * BITS, tdqsck) for code in range(0, CODES, COARSE_STEP)}
+    codes = []
+    for bit in range(BITS):
+        passing = [code for code, result in coarse.items() if result[bit]]
+        if not passing:
+            codes.append(None)
+            continue
+        low, high = min(passing), max(passing)
+        while low > 0 and passes(link, position, [low - 1] * BITS, tdqsck)[bit]:
+            low -= 1
+        while high < CODES - 1 and passes(link, position, [high + 1] * BITS, tdqsck)[bit]:
+            high += 1
+        codes.append((low + high) // 2)
+    return codes
