@@ -51,12 +51,6 @@ def run_reset_test(build_dir, rtl_dir=None):
     return count
 
 
-def link_name():
-    if (ROOT / "model" / "link.py").exists():
-        return "model.link.Link"
-    return "the stand-in of tb/link_standin.py, not the link model"
-
-
 def main():
     build_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")) / "logic"
     try:
@@ -65,7 +59,6 @@ def main():
     except (LogicError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
-    print(f"logic bench link: {link_name()}", file=sys.stderr)
     for name, passed in cases:
         if not passed:
             print(f"failed case {name.replace('=', ' ')}", file=sys.stderr)

@@ -189,15 +189,15 @@ Pulse sources on the phases set breakpoints
 Byte logic
 ----------
 
-These notes come from the logic bench (benches/logic.py), which runs the RTL in Icarus against the
-stand-in link of tb/link_standin.py, and from its reset test.
+These notes come from the logic bench (benches/logic.py), which runs the RTL in Icarus against the link
+model's typical figures, and from its reset test.
 
 Gate position moved one word clock after the command edge
    The gate trainer first loaded each read's position at the read's command edge, and the output flops put
    it on the pins one word clock later. The bench's check that the gate and codes hold during a read flagged
    every gate-training read from 435 ns on, at tDQSCK 2.5 ns. The trainer now loads the position one word
-   clock earlier, at the edge that raises rd_req, so it reaches the pins on the command edge. With the
-   stand-in's delays the previous read's burst_done still comes 10.8 ns before that edge at position 63.
+   clock earlier, at the edge that raises rd_req, so it reaches the pins on the command edge. The previous
+   read's burst_done still comes 10.6 ns before that edge at position 63 (typical figures).
 
 Reset test saw 210 unknown output bits
    The first reset test held rst_n low from time zero. Icarus never saw a falling edge on rst_n, so no

@@ -35,15 +35,6 @@ START, RESET, CLEAR_ERRORS, PRBS_ON = 1, 2, 4, 8
 DONE, BUSY, GATE_TIMEOUT, DESKEW_TIMEOUT, GATE_FOUND = 1, 2, 4, 8, 16
 
 
-def link_class():
-    """model.link.Link once the link model is in the project, otherwise the stand-in."""
-    if (ROOT / "model" / "link.py").exists():
-        from model.link import Link
-        return Link
-    from link_standin import StandinLink
-    return StandinLink
-
-
 def word_of(bits):
     return sum(int(b) << k for k, b in enumerate(bits))
 

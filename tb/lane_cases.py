@@ -4,9 +4,10 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
 
+from dram_slice import (BITS, DESKEW_TIMEOUT, GATE_FOUND, GATE_TIMEOUT, WORD_CLOCK_PS, Slice, clocks, pack, reset,
+                        run_training, start_clock, trained_values)
+from model.link import Link
 from run_logic import answer, request
-from dram_slice import (BITS, DESKEW_TIMEOUT, GATE_FOUND, GATE_TIMEOUT, WORD_CLOCK_PS, Slice, clocks, link_class,
-                       pack, reset, run_training, start_clock, trained_values)
 
 FALL_PS = (40_000, 45_000)
 DONE_PS = 55_000
@@ -16,7 +17,7 @@ READ_SPACING = 8
 @cocotb.test(timeout_time=100, timeout_unit="us")
 async def lane_train(dut):
     settings = request()
-    link = link_class().load(settings["link"])
+    link = Link.load(settings["link"])
     start_clock(dut)
     await reset(dut)
     slice_ = Slice(dut, link, settings["tdqsck"])

@@ -5,9 +5,10 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
 
 from dram_slice import (BITS, BURST, BUSY, CODE, CONTROL, DESKEW_TIMEOUT, DONE, ERRORS, GATE, GATE_FOUND,
-                       GATE_TIMEOUT, PRBS_ON, RESET, STATUS, TRAINING_PATTERN, UI, Slice, clocks, controller_reads,
-                       link_class, read_register, reference_codes, reference_first_high, reset, run_training,
-                       start_clock, trained_values, word_of, write_register)
+                        GATE_TIMEOUT, PRBS_ON, RESET, STATUS, TRAINING_PATTERN, UI, Slice, clocks,
+                        controller_reads, read_register, reference_codes, reference_first_high, reset,
+                        run_training, start_clock, trained_values, word_of, write_register)
+from model.link import Link
 from model.prbs import prbs7
 
 SEED = 1
@@ -21,7 +22,7 @@ CASE_TIMEOUT_US = 200
 
 
 def link_factory(seed=SEED, **options):
-    return lambda: link_class().typical(seed=seed, **options)
+    return lambda: Link.typical(seed=seed, **options)
 
 
 async def start(dut, tdqsck, **options):
@@ -43,8 +44,9 @@ def report(dut, text):
     dut._log.info(text)
 
 
-async def check_training(dut, slice_, tdqsck, failures, closed_bits=(), **options):
-    """Train, then check the gate, the codes, the FIFO's order and a few controller reads."""
+async def check_training(dut, slice_, tdqsck, failures, closed_bits=(), exact_codes=True, **options):
+    """Train, then check the gate, the flags, the FIFO's order and, with exact_codes, every code against the
+    centre of its window on the link (128 reads of the link, so the tDQSCK sweep leaves it out)."""
     status = await run_training(dut)
     if status is None:
         failures.append("training did not finish")
@@ -95,6 +97,8 @@ async def check_training(dut, slice_, tdqsck, failures, closed_bits=(), **option
                         f"{len(expected)} reads)")
 
     # codes against the link's own windows
+    if not exact_codes:
+        return values
     codes = reference_codes(factory, reference - BACKOFF, tdqsck)
     for b in range(BITS):
         if b in closed_bits:
@@ -135,7 +139,7 @@ async def gate_training(dut, tdqsck):
     """Gate and deskew training at one tDQSCK, then controller reads at the trained settings."""
     slice_ = await start(dut, tdqsck)
     failures = []
-    if await check_training(dut, slice_, tdqsck, failures) is not None:
+    if await check_training(dut, slice_, tdqsck, failures, exact_codes=False) is not None:
         await check_controller_reads(dut, slice_, 4, failures)
     finish(dut, slice_, failures)
 

@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
 import dram_slice as bench  # noqa: E402
-from link_standin import UI, StandinLink  # noqa: E402
 from run_logic import LogicError, read_results  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -109,50 +108,3 @@ def test_bench_without_simulator_fails_and_prints_no_figure(tmp_path):
     assert run.returncode != 0
     assert "iverilog" in run.stderr
     assert "failures =" not in run.stdout and "unknown_outputs =" not in run.stdout
-
-
-# stand-in link
-
-def test_standin_trained_gate_lies_within_decision_point():
-    link = StandinLink.typical()
-    s = link.figures["decision_point"] / UI
-    rise = link.figures["train_rise_delay"] / UI
-    for tdqsck in (1.5e-9, 1.9e-9, 2.5e-9, 3.13e-9, 3.5e-9):
-        samples = [link.read(p, [64] * 8, tdqsck, 1, bench.TRAINING_PATTERN).gate_sample for p in range(64)]
-        high = bench.first_high(samples)
-        assert high is not None
-        assert s - 0.5 + rise <= link.gate_error(high - 5, tdqsck) < s + rise
-
-
-def test_standin_without_strobe_still_ends_each_read():
-    link = StandinLink.typical(strobe=False)
-    result = link.read(49, [64] * 8, 2.5e-9, 1, bench.TRAINING_PATTERN)
-    names = [event[1] for event in result.events]
-    assert result.gate_sample == 0
-    assert names.count("burst_done") == 1 and "rdqs_div_fall" not in names
-
-
-def test_standin_full_burst_and_closed_bit():
-    pattern = [bench.word_of(bits) for bits in bench.TRAINING_PATTERN]
-    link = StandinLink.typical()
-    times = [event[0] for event in link.read(49, [60] * 8, 2.5e-9, 0, bench.TRAINING_PATTERN).events]
-    assert times == sorted(times)
-    centres = [60 - round(skew / 8e-12) for skew in link.skew]
-    result = link.read(49, centres, 2.5e-9, 0, bench.TRAINING_PATTERN)
-    assert bench.expected_word(result.events) == pattern
-    closed = StandinLink.typical(closed_bits=(3,))
-    word = bench.expected_word(closed.read(49, centres, 2.5e-9, 0, bench.TRAINING_PATTERN).events)
-    assert word[3] == pattern[3] ^ 0xFFFF
-    assert word[:3] + word[4:] == pattern[:3] + pattern[4:]
-
-
-def test_standin_rejects_bad_reads(tmp_path):
-    link = StandinLink.typical()
-    with pytest.raises(ValueError):
-        link.read(64, [64] * 8, 2.5e-9, 1, bench.TRAINING_PATTERN)
-    with pytest.raises(ValueError):
-        link.read(10, [64] * 7, 2.5e-9, 1, bench.TRAINING_PATTERN)
-    path = tmp_path / "link.json"
-    path.write_text('{"figures": {"gate_base": 2.7e-8}}')
-    with pytest.raises(ValueError):
-        StandinLink.load(path)

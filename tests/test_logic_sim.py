@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
 import dram_slice as bench  # noqa: E402
+from model.link import Link  # noqa: E402
 from run_logic import RTL_FILES, TOP, LogicError, run_cocotb, through_logic, train  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -61,16 +62,15 @@ def test_through_logic_known_words(tmp_path):
 
 
 def test_train_on_a_saved_link(tmp_path):
-    link_class = bench.link_class()
     path = tmp_path / "link.json"
-    link_class.typical().save(path)
+    Link.typical().save(path)
     result = train(path, 2.5e-9, tmp_path / "build")
-    reference, _ = bench.reference_first_high(link_class.typical, 2.5e-9)
+    reference, _ = bench.reference_first_high(Link.typical, 2.5e-9)
     position = reference - 5
     assert result["first_high"] == reference
     assert result["position"] == position
     assert (result["latency"], result["cycle"], result["phase"]) == (position // 32, position // 4 % 8, position % 4)
-    assert result["codes"] == bench.reference_codes(link_class.typical, position, 2.5e-9)
+    assert result["codes"] == bench.reference_codes(Link.typical, position, 2.5e-9)
     assert result["flags"] == {"gate_timeout": False, "deskew_timeout": False, "gate_found": True, "no_pass": []}
     assert 7 * reference < result["word_clocks"] <= 7 * reference + 28
     with pytest.raises(LogicError):
