@@ -109,7 +109,10 @@ class Slice:
     last_fall: tuple = ((0,) * BITS, (0,) * BITS)
 
     def start(self):
-        cocotb.start_soon(self.monitor())
+        self.monitor_task = cocotb.start_soon(self.monitor())
+
+    def stop(self):
+        self.monitor_task.cancel()
 
     def note(self, text):
         if len(self.problems) < 20:

@@ -37,6 +37,27 @@ async def lane_train(dut):
     })
 
 
+@cocotb.test(timeout_time=20000, timeout_unit="us")
+async def lane_gate_grid(dut):
+    settings = request()
+    link_path = settings["link"]
+    start_clock(dut)
+    results = []
+    for tdqsck in settings["tdqscks"]:
+        await reset(dut)
+        slice_ = Slice(dut, Link.load(link_path), tdqsck)
+        slice_.start()
+        status = await run_training(dut)
+        assert status is not None, f"training did not finish at tDQSCK {tdqsck:g}"
+        assert not slice_.problems, "; ".join(slice_.problems)
+        values = await trained_values(dut)
+        slice_.stop()
+        results.append({"tdqsck": tdqsck, "position": values["position"], "first_high": values["first_high"],
+                        "word_clocks": values["gate_clocks"], "gate_timeout": bool(status & GATE_TIMEOUT)})
+        await clocks(dut, 40)
+    answer({"grid": results})
+
+
 async def play(dut, command_ps, read):
     for at, (even, odd) in zip(FALL_PS, read["falls"]):
         await Timer(command_ps + at - 300 - int(get_sim_time("ps")), unit="ps")

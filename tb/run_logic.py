@@ -92,7 +92,7 @@ def read_results(path):
 
 def _run_lane_case(testcase, request, build_dir, rtl_dir=None):
     own_folder = build_dir is None
-    build_dir = Path(build_dir or tempfile.mkdtemp(prefix="logic_"))
+    build_dir = Path(build_dir or tempfile.mkdtemp(prefix="logic_")).resolve()
     try:
         request_file = build_dir / "request.json"
         result_file = build_dir / "result.json"
@@ -124,6 +124,23 @@ def train(link_path, tdqsck, build_dir=None):
     if not link_path.is_file():
         raise LogicError(f"no link figures at {link_path}")
     return _run_lane_case("lane_train", {"link": str(link_path), "tdqsck": float(tdqsck)}, build_dir)
+
+
+def train_gate_grid(link_path, tdqscks, build_dir=None):
+    """Gate (and deskew) training of the RTL at every tDQSCK of tdqscks, in one Icarus run, from a reset each.
+
+    Returns one dict a tDQSCK: tdqsck, position, first_high, word_clocks and gate_timeout.
+    """
+    link_path = Path(link_path).resolve()
+    if not link_path.is_file():
+        raise LogicError(f"no link figures at {link_path}")
+    values = [float(value) for value in tdqscks]
+    if not values:
+        raise LogicError("no tDQSCK to train at")
+    grid = _run_lane_case("lane_gate_grid", {"link": str(link_path), "tdqscks": values}, build_dir)["grid"]
+    if len(grid) != len(values):
+        raise LogicError(f"{len(grid)} trainings for {len(values)} tDQSCK values")
+    return grid
 
 
 def through_logic(reads, build_dir=None):
