@@ -1,19 +1,38 @@
 PYTHON ?= python3
 CORNER ?= tt
+LANE_OUT = build/lane/$(CORNER)
 
-.PHONY: setup lane test signoff plots clean
+.PHONY: setup lane test signoff converge crossed plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
+# The bench's progress lines are shown while signoff runs it.
 lane: setup
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
+	@mkdir -p $(LANE_OUT); \
+	signoff sim signoff/lane.toml lane --corner $(CORNER) --out $(LANE_OUT) & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(LANE_OUT)/spec/lane/$(CORNER)/command.log 2>/dev/null | grep --line-buffered '^lane:'; \
+	wait $$sim
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
 	signoff run signoff/lane.toml
+
+# Lane at tt and ss, and again with its step limit and truncation tolerance halved (about an hour on 8 cores)
+converge: setup
+	@rm -rf build/converge; mkdir -p build/converge; \
+	signoff sim signoff/lane.toml lane --corner tt,ss -j 2 --out build/converge/base > build/converge/base.log 2>&1 & \
+	LANE_HALVED=1 signoff sim signoff/lane.toml lane --corner tt,ss -j 2 --out build/converge/halved > build/converge/halved.log 2>&1 & \
+	wait; status=0; \
+	for corner in tt ss; do \
+		echo "== $$corner"; \
+		$(PYTHON) benches/converge.py build/converge/base/spec/lane/$$corner build/converge/halved/spec/lane/$$corner || status=1; \
+	done; exit $$status
+
+crossed: setup
+	$(PYTHON) benches/crossed.py
 
 plots: setup
 	$(PYTHON) doc/plot_channel.py

@@ -1,0 +1,36 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("crossed", Path(__file__).resolve().parent.parent / "benches" / "crossed.py")
+crossed = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossed)
+
+HEADER = """* ss
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.temp 125
+"""
+
+
+def test_swap_passives_moves_both_files_and_keeps_the_rest():
+    low = crossed.swap_passives(HEADER, "low")
+    assert "rescap/res_low__cap_low.spice" in low and "rescap/res_low__cap_low__lin.spice" in low
+    assert "high" not in low and "corners/ss.spice" in low and ".temp 125" in low
+    assert crossed.swap_passives(low, "high") == HEADER
+
+
+def test_swap_passives_rejects_a_header_without_rescap_and_a_bad_level():
+    with pytest.raises(crossed.CrossedError):
+        crossed.swap_passives("* tt\n.temp 27\n", "low")
+    with pytest.raises(crossed.CrossedError):
+        crossed.swap_passives(HEADER, "typical")
+
+
+def test_figures_read_name_number_lines():
+    assert crossed.figures("return_loss_db = 15.2\nnoise\nrange_ps = 1e3\n") == {"return_loss_db": 15.2,
+                                                                               "range_ps": 1000.0}
+    with pytest.raises(crossed.CrossedError):
+        crossed.figures("range_ps = wide\n")
