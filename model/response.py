@@ -33,11 +33,13 @@ def superpose(times, pulse, pulse_start, time_step, bit_times, bits):
     times = np.asarray(times, float)
     pulse = np.asarray(pulse, float)
     axis = pulse_start + time_step * np.arange(pulse.size)
-    total = np.zeros_like(times)
-    for when, bit in zip(bit_times, bits):
-        if bit:
-            total += bit * np.interp(times - when, axis, pulse, left=0.0, right=0.0)
-    return total
+    weights = np.asarray(bits, float)
+    starts = np.asarray(bit_times, float)[weights != 0]
+    weights = weights[weights != 0]
+    if starts.size == 0:
+        return np.zeros_like(times)
+    delays = times.reshape(-1, 1) - starts.reshape(1, -1)
+    return (np.interp(delays, axis, pulse, left=0.0, right=0.0) @ weights).reshape(times.shape)
 
 
 def limiter(values, swing, gain):

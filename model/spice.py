@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -143,6 +144,13 @@ def edges(levels, first, period, edge, start=0.0):
 
 # Running ngspice
 
+def ngspice():
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise FileNotFoundError("ngspice is not on PATH")
+    return binary
+
+
 def spice_errors(text):
     bad = []
     for line in text.splitlines():
@@ -160,10 +168,7 @@ def run(deck_text, name, folder):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError as missing:
-        raise FileNotFoundError("ngspice is not on PATH") from missing
+    result = subprocess.run([ngspice(), "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
     bad = spice_errors(output)
@@ -183,11 +188,8 @@ class Session:
         self.folder = folder
         self.log = (folder / f"{name}.log").open("w")
         self.count = 0
-        try:
-            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
-                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        except FileNotFoundError as missing:
-            raise FileNotFoundError("ngspice is not on PATH") from missing
+        self.process = subprocess.Popen([ngspice(), "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
     def command(self, *lines):
         """Send lines and wait until ngspice has done them; returns what it printed."""

@@ -43,9 +43,12 @@ def train_gate(link, tdqsck):
 
     Returns the trained position, the first high position and the word clocks that the search took.
     """
-    samples = gate_scan(link, tdqsck)
+    sent = [[0] * BURST] * BITS
+    codes = [CODES // 2] * BITS
+    link.read(0, codes, tdqsck, True, sent)
     lows = 0
-    for position, sample in enumerate(samples):
+    for position in range(POSITIONS):
+        sample = link.read(position, codes, tdqsck, True, sent).gate_sample
         if sample and lows >= LOWS_BEFORE_HIGH:
             return position - BACK_OFF, position, (position + 2) * READ_WORD_CLOCKS
         lows = 0 if sample else lows + 1
