@@ -185,3 +185,40 @@ Pulse sources on the phases set breakpoints
    Four 800 MHz pulse sources added sixteen breakpoints a nanosecond, which cut the time step. The phases are
    now sines squared up by a bench driver of two inverters and 100 ohm, which cut the lane's time points by a
    third.
+
+Link model
+----------
+
+The figures in this section come from the model's block runs (model/blocks.py) on the schematic at the
+corner named, and from one lane run at tt (``signoff sim signoff/lane.toml lane --corner tt``).
+
+Deskew line taken as a plain delay
+   The first model moved dq_rx's output to the sampler by a constant delay. On the calibration pattern at
+   tt the line's own delay then varied from 1224 to 1268 ps with the pattern, so crossings after long
+   runs came up to 34 ps early in the model. A single pole on the line's input, fitted with the delay, has
+   a time constant of 166 ps at tt (114 ps at ff, 247 ps at ss) and brings the largest crossing error to
+   9 ps at tt and 23 ps at ss.
+
+Codes switched during one transient
+   To save the operating points, all deskew codes were once measured in one run, changing the code between
+   pulses. Codes 16, 32, 64 and 96 came out 20 to 217 ps long (1457 instead of 1241 ps at code 64),
+   because the switched MOS capacitors kick the line when the high code bits flip. Every code now has
+   its own run.
+
+Spurious e0 pulses from gate_cycle's operating point
+   With the read launched on the first word-clock edge, e0 showed pulses at 1.6 and 2.8 ns for cycle codes
+   1 and 2 at tt, left in the flops and the gate_en loop by the operating point. A short first word (two
+   cycles high, four long) now flushes the loop before the read's word, and e0 must have been low for
+   three cycles before its measured rise.
+
+Strobe deck too slow with the slice's samplers and demuxes
+   With both samplers and demuxes on the clocks, the strobe deck held 604 transistors, took 14 s to expand
+   and 55 s in all at tt. A seventh of the byte load now stands for them on clk_e, clk_o and rst. The
+   clock delays moved by less than 0.2 ps (360.9 against 360.7 ps), and rdqs_div's fall is measured in its
+   own small demux deck (208 against 215 ps).
+
+Deskew line delay depends on the step limit
+   At code 64 and tt the line's delay was 1239.6 ps with a 10 ps step limit, 1241.8 ps with 20 ps,
+   1250 ps with 40 ps and 1289 ps with 80 ps, because the error adds up over its 17 stages. The block runs
+   use 20 ps, and halving it with the tolerances moved no delay by more than 5.3 ps. The lane's 30 ps
+   limit probably lengthens its DQ path by a few ps; this was not run.

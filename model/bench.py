@@ -144,7 +144,7 @@ def budget(link, codes, gate_error):
         "jitter_rms_ps": 1e12 * JITTER_RMS,
         "noise_rms_mv": 1e3 * NOISE_RMS,
         "random_allowance_ps": 1e12 * q * random_sigma(link),
-        "gate_error_ui": gate_error,
+        "trained_gate_error_ui": gate_error,
         "gate_error_left_ui": 0.5 - abs(gate_error),
         "margin_pd_ps": 1e12 * min(margins),
         "margin_ps": margin_ps(link, codes),
@@ -197,7 +197,7 @@ def main():
     codes = training.train_deskew(link, position, TYPICAL_TDQSCK)
     print(f"# reference gate and deskew training in Python at corner {corner.name}; "
           f"jitter {JITTER_RMS * 1e12:g} ps rms and noise {NOISE_RMS * 1e3:g} mV rms assumed")
-    print(f"deskew_codes = {' '.join(str(code) for code in codes)}")
+    report({f"deskew_code_dq{bit}": code for bit, code in enumerate(codes)})
     report({"gate_error_reference_ui": error, "train_word_clocks_reference": word_clocks})
     report(budget(link, codes, error))
     used = os.times()

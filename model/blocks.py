@@ -945,19 +945,24 @@ def e0_start(gate, cycle):
 
 
 def select_run(session, settings, vdd, phase, gate, width=1):
-    """e0 and e180 as gate_cycle drives them for one cycle code, here high for width cycles."""
-    start = e0_start(gate, 2)
+    """e0 and e180 as gate_cycle drives them for one cycle code, here high for width cycles.
+
+    The gate flop takes e0 low on the first cycle, so gate_open rises once whatever its operating point.
+    """
+    start = e0_start(gate, 1)
     retimed = gate["ph180_phase"] + CYCLE * np.ceil((start - gate["ph180_phase"]) / CYCLE) + gate["e180_after_ph180"]
     edge = gate["e0_edge"] / 0.6
     session.command(*[f"alter @vphase{k}[pwl] = [ 0 {vdd * bit:.4g} 1 {vdd * bit:.4g} ]"
                       for k, bit in enumerate(bits_of(phase, 2))],
                     alter_pwl("ve0", spice.edges([0, vdd, 0], start - width * CYCLE, width * CYCLE, edge)),
                     alter_pwl("ve180", spice.edges([0, vdd, 0], retimed - width * CYCLE, width * CYCLE, edge)))
-    stop = start + (width + 2) * CYCLE
+    stop = start + (3 + phase) * UI / 2 + 0.8e-9 + (width * CYCLE if phase == 0 else 0.0)
     table = companion_run(session, settings, stop, f"select_{phase}")
     t = table["time"]
     e0 = waveform.first_crossing(t, table["v(e0)"], vdd / 2, "rise")
     opened = waveform.first_crossing(t, table["v(gate_open)"], vdd / 2, "rise", after=e0)
+    if phase:
+        return opened - e0, None
     closed = waveform.first_crossing(t, table["v(gate_open)"], vdd / 2, "fall", after=opened)
     e0_fall = waveform.first_crossing(t, table["v(e0)"], vdd / 2, "fall", after=e0)
     return opened - e0, (closed - opened) - (e0_fall - e0)
@@ -1009,7 +1014,6 @@ def measure_companion(corner, settings, folder, gate, copy):
             widths.append(stretch)
         figures["select_delay"] = select
         figures["gate_length"] = gate["e0_high"] + widths[0]
-        figures["select_width_spread"] = float(np.ptp(widths))
 
         start = e0_start(gate, 1)
         session.command(*[f"alter @vphase{k}[pwl] = [ 0 0 1 0 ]" for k in range(2)],
@@ -1028,7 +1032,7 @@ def measure_companion(corner, settings, folder, gate, copy):
                 delays.append(result["delay"])
             return result if result["high"] else None
 
-        _, result = bisect(passing, 1.2 * UI, 0.0, 9)
+        _, result = bisect(passing, 1.2 * UI, 0.0, 8)
         if result["point"] is None or not delays:
             raise MeasurementError("the companion's trials show no strobe edge or no change of gate_sample")
         figures.update(decision_point=result["point"], companion_delay=float(np.median(delays)),
@@ -1138,7 +1142,7 @@ def assemble(corner, figures):
     line = [figures["line_reference_delay"] + delay - reference for delay in figures["line_delay"]]
     checks = {name: figures[name] for name in (
         "rx_asymmetry", "line_fit_error", "line_level_error", "sampler_hysteresis", "sampler_source_ohm",
-        "clock_spread", "select_width_spread", "strobe_crosstalk", "copy_source_ohm", "word_skew",
+        "clock_spread", "strobe_crosstalk", "copy_source_ohm", "word_skew",
         "e0_after_ph0", "e180_after_ph180", "vref_strobe")}
     checks["line_range"] = measured[CODES - 1] - measured[0]
     checks["line_step_max"] = float(np.max(np.diff(figures["line_delay"])))

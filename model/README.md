@@ -1,0 +1,119 @@
+# Link model
+
+The link model carries the byte's read path from the DRAM driver to the demux nibbles. It is built at
+each corner from block figures that small ngspice decks measure on the transistor cells, so a change to a
+cell reaches the model at the next run. The logic bench closes its training loops around it through
+`model.link.Link`, and the lane bench compares its sampling margin with the transistor lane's.
+
+## Block runs
+
+`blocks.measure_blocks(corner)` runs six decks in two streams of about a minute each, so a corner costs
+about 2 CPU minutes (100 to 140 s at the four corners). Every deck includes `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, places each cell by the port names of its `.subckt` line, and ties a receiver's `en`
+port to vdd. Inputs come through real source resistances with real edges, and outputs carry the next stage
+or the lane's own wire loads. Where the lane fixes a connection (the strobe's copy of the deskew line, the
+phases into gate_cycle and strobe_gate) the deck takes it from `circuits/lane.spice`.
+
+| Deck | Cells | Figures |
+|---|---|---|
+| dq | channel, five rx_pad, bias, dq_rx, dq_delay, two samplers | pulse at the DQ pad, crosstalk from each aggressor, pad level and vref, dq_rx step response and delay, deskew delay at every 8th code and codes 1, 2, 4 and 127, a 24-bit calibration pattern |
+| sampler | two samplers | setup, hold, offset and clock to q, driven like the deskew line's last stage |
+| demux | demux4 | rdqs_div's fall after the odd clock |
+| gate | gate_cycle, phase drivers | e0 and e180 after the word-clock edge for every cycle code, e0's high time |
+| strobe | channel, pads, strobe_gate, copy line, clk_tree, byte load | pad to gating cell for each edge of a burst, gating cell to both sampler clocks, gate to reset and burst_done |
+| companion | channel, pads, strobe_gate | strobe pulse at the pad, receiver thresholds with train low and high, phase-select delay for every phase code, decision point s |
+
+The sampler's and the companion's sources are trimmed so that their edge matches the one measured at the
+same node in the dq and strobe decks. The strobe deck loads the clock tree with this slice's own samplers
+and demuxes as pins, a seventh of the byte load, because the whole cells would double the deck. The
+sampler's q carries the lane's wire and 3 fF for the demux's d pin. gate_cycle starts with a short first
+word, because its gate_en loop holds whatever the operating point left in it, and the read is launched on
+the second word-clock edge, 0.5 ns after it as the logic does.
+
+All transients use a 20 ps step limit (10 ps for the sampler trials), ngspice's default
+truncation tolerance and reltol 1e-3. Operating points use source stepping, which lands on the same
+solution as gmin stepping in a third of the iterations. Halving the step limits, trtol and reltol at tt
+moved no delay by more than 5.3 ps (the deskew line at code 127) and no other timing figure by more
+than 4.7 ps. The trained codes, the gate error (-0.219 against -0.217 UI) and the margins (134.6 against
+133.6 ps) stayed within 1 %.
+
+## Model
+
+Every DQ bit and the strobe are superpositions of measured pulse responses at the pads, so the channel's
+ISI and crosstalk are carried exactly. The DQ pad waveform goes through dq_rx's measured step response,
+which holds its equaliser, and then through the deskew line. The line is a single pole, a delay that
+depends on the code, a small threshold shift for its rise-fall skew, and a tanh limiter. Pole, shift and
+delay are fitted to the crossings of the calibration pattern at the sampler input. With a plain delay the
+model missed the line's own ISI of up to 34 ps, and with the pole the largest crossing error at tt is
+9 ps. A sampler decides at the centre of its aperture, against its offset referred back through the limiter.
+
+The strobe is the difference of the two pad waveforms, cut by the receiver's threshold. With train high
+the threshold rises by about 40 mV, which delays each rising edge at the gating cell by 0.06 to 0.10 UI.
+Each of the eight rising and falling edges then takes its own measured delay to the gating cell. The gate
+opens at `(2 + latency) * 10 ns + e0_delay[cycle] + select_delay[phase]` after the command edge, and
+gate_sample is the strobe at the gating cell a time s before gate_open. The demux model shifts decisions
+on its own clock, counts only out of reset, and loads its nibble register on the other clock's rise at
+count zero and when the reset asserts. That reproduces the partial bursts of gate training and the stale
+nibble that the odd demux loads on its first clkb edge.
+
+The peak-distortion eye follows Casper et al., "An accurate and efficient analysis method for multi-Gb/s
+chip-to-chip signaling schemes", Symposium on VLSI Circuits 2002. We take the worst case over the other
+15 bits of the burst and the 16 bits of each neighbour, because idle zeros surround every burst. The
+sampling margin is the smaller of the time from the eye's last closed point to the clock less setup and
+the time from the clock to the next closed point less hold, for the worst bit. `waveform.sampling_margin`
+gives the same figure for one waveform and its clock edges, and the lane uses it on transistor and model
+waveforms alike. The 1e-12 estimate takes 7.03 sigma off that margin, where sigma adds Gaussian jitter
+of 3 ps rms and receiver noise of 1 mV rms, referred to the DQ receiver's input, through the steepest
+data slope.
+
+## Interface
+
+The logic bench uses `Link.typical()` and `Link.load(path)`, and the model bench `bench.measure`,
+`bench.gate_error_ui`, `bench.margin_ps`, `bench.margin_1e12_ui` and `bench.budget`. Times run from the
+word-clock edge at the gate_cycle port that carries the read command. The lane times its DRAM from its
+sine phase sources, about 130 ps before those edges reach the ports, so the lane's tDQSCK of 2.5 ns is
+2.37 ns here. At that value the model opens position 49 with a gate error of -0.204 UI, and the
+transistor lane measured -0.217 UI at the same position.
+
+For the lane's comparison, `Link.sampler_waveform` and `Link.sampling_instants` take the lane's own first
+DQS edges, bits and code. On the tt lane run at code 53 the model's sampling margin was 129.8 ps against
+137.7 ps on transistors (-5.8 %). The model's clock edges were 2.4 ps early on average and its data
+crossings 13 ps early (9 ps rms).
+
+`model/training.py` follows the plan's gate and deskew training in Python. It serves the tests, the plots
+and the reference figures of the model bench, and the logic bench runs the RTL trainers instead.
+
+## Results
+
+Figures from the model built on the block runs of each corner at this revision (schematic cells). The
+gate error is the worst over tDQSCK from 1.5 to 3.5 ns, five values to each 0.5 UI step, with the Python
+trainer. The margins are at the codes that the Python deskew trainer found at tDQSCK 2.5 ns.
+
+| Figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| gate error, model (UI) | -0.22 | +0.26 | +0.30 | -0.29 |
+| decision point s (UI) | 0.16 | 0.22 | 0.25 | 0.13 |
+| training offset's delay of the rising edge (UI) | 0.10 | 0.10 | 0.06 | 0.09 |
+| strobe threshold, train low / high (mV) | 0.2 / 42.8 | 0.2 / 47.1 | 0.2 / 29.3 | 0.1 / 35.4 |
+| sampler setup / hold (ps) | 14 / 47 | 7 / 49 | 22 / 53 | 29 / 50 |
+| deskew line delay at code 0, range (ps) | 587, 1037 | 668, 1218 | 656, 1195 | 505, 869 |
+| deskew line pole (ps) | 166 | 247 | 196 | 114 |
+| peak-distortion eye width (ps) | 382 | 313 | 363 | 403 |
+| ISI and crosstalk closure (ps) | 161, 82 | 222, 91 | 179, 83 | 134, 88 |
+| sampling margin, peak distortion (ps) | 110 | 55 | 47 | 125 |
+| sampling margin, PRBS7 reads (ps) | 135 | 81 | 93 | 139 |
+| margin at 1e-12, 3 ps rms jitter and 1 mV rms noise (UI) | 0.127 | 0.035 | 0.025 | 0.152 |
+| eye height, peak distortion, at the sampler (mV) | 487 | 403 | 222 | 463 |
+| voltage left after offset and noise (mV) | 154 | 101 | 49 | 148 |
+
+The specification's stretch of 0.3 UI at 1e-12 is not met at any corner. The slow corners lose it to
+the deskew line's slow pole (ISI closure of 180 to 220 ps) and to the clock landing off the centre of the
+worst-case eye, because deskew training centres the window of the PRBS reads it sees. The agreement with
+transistors was checked on one lane run at tt only.
+
+The planted fault that swaps phases 90 and 270 into the phase select was applied to a copy of the tt
+cells. The phase-select delays became 798, 490, 1424 and 1116 ps for phase codes 0 to 3 (798, 1115, 1424
+and 1740 ps without it), and gate training on the model then gave a worst gate error of -1.21 UI.
+
+`bench.budget` gives the byte's timing and voltage budget at a corner, and `python3 -m model.bench`
+prints it with the block figures.
