@@ -235,7 +235,7 @@ def dq_deck(corner, settings):
     text.append("\n* DRAM drivers and channel, or a step source at the pad\n")
     text.append(channel_cards(far))
     text.append("rlink far_dq pad_dq 1e-3\n")
-    text.append(f"vstep step_source 0 PWL(0 0 1 0)\nrstep step_source pad_dq 1e9\n")
+    text.append("vstep step_source 0 PWL(0 0 1 0)\nrstep step_source pad_dq 1e9\n")
     for line in LINES:
         text.append(instance(f"pad_{line}", "rx_pad", {"pad": f"pad_{line}", "vdd": "vdd", "vss": "0"}))
     text.append(source("vref", "vref", "DC 0.1", VREF_OHM))
@@ -266,7 +266,7 @@ SAVED_DQ = "v(pad_dq) v(vref) v(rx_p) v(rx_n) v(s_p) v(s_n)"
 
 def dq_run(session, settings, stop, name, max_step=20e-12):
     session.command(f"save time {SAVED_DQ}", tran(settings, stop, max_step),
-                    f"wrdata {name}.dat {SAVED_DQ}", "destroy all", "rusage time")
+                    f"wrdata {name}.dat {SAVED_DQ}", "destroy all")
     return spice.read_table(session.folder / f"{name}.dat")
 
 
@@ -285,7 +285,7 @@ def pulse_run(session, settings, line, span):
     return resample(table, "v(pad_dq)", FIRST_EDGE + times) - table["v(pad_dq)"][0]
 
 
-def step_response(table, pad_high, vdd):
+def step_response(table):
     """dq_rx output per volt of pad step, from the step's 50 % point, averaged over the rising and falling step."""
     t = table["time"]
     pad = table["v(pad_dq)"]
@@ -305,15 +305,10 @@ def step_response(table, pad_high, vdd):
             "rx_asymmetry": float(np.max(np.abs(rising - falling)) / np.max(np.abs(rising)))}
 
 
-def code_run(session, settings, code, level, vdd, known=None):
-    """Line delay at one code, from a 2 UI pulse at the pad; the stop follows codes 0 and 127 once known."""
+def code_run(session, settings, code, vdd, path):
+    """Line delay at one code, from a 2 UI pulse at the pad; the run ends path seconds after its fall."""
     session.command(*[f"alter v{name} dc = {value:.4g}" for name, value in code_levels(code, vdd).items()])
-    if known:
-        slope = (known[CODES - 1] - known[0]) / (CODES - 1)
-        stop = FIRST_EDGE + 2 * UI + known["rx"] + known[0] + slope * code + 0.3e-9
-    else:
-        stop = FIRST_EDGE + 2 * UI + 3.5e-9
-    table = dq_run(session, settings, stop, f"code_{code}")
+    table = dq_run(session, settings, FIRST_EDGE + 2 * UI + path, f"code_{code}")
     t = table["time"]
     inputs = waveform.crossings(t, difference(table, "rx_p", "rx_n"), 0.0)
     outputs = waveform.crossings(t, difference(table, "s_p", "s_n"), 0.0)
@@ -362,17 +357,15 @@ def measure_dq(corner, settings, folder):
         session.command("alter rlink = 1e9", f"alter rstep = {STEP_OHM:g}")
         session.command(alter_pwl("vstep", spice.edges([0, level, 0], FIRST_EDGE - STEP_SPAN, STEP_SPAN,
                                                        STEP_EDGE)))
-        figures.update(step_response(dq_run(session, settings, FIRST_EDGE + 2 * STEP_SPAN, "step"), pad_high, vdd))
+        figures.update(step_response(dq_run(session, settings, FIRST_EDGE + 2 * STEP_SPAN, "step")))
 
         session.command(alter_pwl("vstep", spice.edges([0, level, level, 0], FIRST_EDGE - UI, UI, STEP_EDGE)))
-        measured = {}
-        for code in (0, CODES - 1):
-            measured[code] = code_run(session, settings, code, level, vdd)
-        measured["rx"] = figures["rx_delay_rise"]
+        measured = {code: code_run(session, settings, code, vdd, 3.5e-9) for code in (0, CODES - 1)}
+        slope = (measured[CODES - 1] - measured[0]) / (CODES - 1)
         for code in LINE_CODES:
             if code not in measured:
-                measured[code] = code_run(session, settings, code, level, vdd, measured)
-        del measured["rx"]
+                path = figures["rx_delay_rise"] + measured[0] + slope * code + 0.3e-9
+                measured[code] = code_run(session, settings, code, vdd, path)
         figures["line_measured"] = measured
     figures["line_delay"] = line_delays(measured)
     return figures
@@ -471,7 +464,8 @@ def line_output_levels(figures):
 
 def sampler_deck(corner, settings):
     text = [header(corner, "sheaf-strobe sampler")]
-    text.append("vsrc_p src_p 0 PWL(0 0 1 0)\nrsrc_p src_p in_p 2k\nvsrc_n src_n 0 PWL(0 0 1 0)\nrsrc_n src_n in_n 2k\n")
+    for side in "pn":
+        text.append(f"vsrc_{side} src_{side} 0 PWL(0 0 1 0)\nrsrc_{side} src_{side} in_{side} 2k\n")
     for name, clock in (("test", "clk"), ("load", "clkb")):
         text.append(instance(f"sampler_{name}", "sampler", {"in_p": "in_p", "in_n": "in_n", "clk": clock,
                                                             "q": f"q_{name}", "qb": f"qb_{name}", "vdd": "vdd",
@@ -587,18 +581,23 @@ def measure_sampler(corner, settings, folder, levels):
                                                                            TEST_CLOCK + offset, CLOCK_EDGE)),
                                -0.25e-9, 0.15e-9, 9)
             setup.append(-result["data"])
-            hold_points = lambda offset: (swing_points(-sign * full, sign * full, settled, CLOCK_EDGE)[:3]
-                                          + swing_points(sign * full, -sign * full, TEST_CLOCK + offset,
-                                                         CLOCK_EDGE)[1:])
+
+            def hold_points(offset):
+                return (swing_points(-sign * full, sign * full, settled, CLOCK_EDGE)[:3]
+                        + swing_points(sign * full, -sign * full, TEST_CLOCK + offset, CLOCK_EDGE)[1:])
+
             _, result = bisect(lambda offset: captured(value, hold_points(offset)), 0.25e-9, -0.15e-9, 9)
             hold.append(result["data"])
 
         def level_search(value):
+            """Smallest input that the sampler still takes as value after deciding the other way."""
             sign = 1 if value else -1
-            points = lambda level: swing_points(-sign * full, level, PREP_CLOCK + CYCLE / 2, CLOCK_EDGE)
-            good, _ = bisect(lambda level: bench.trial(points(level))["decision"] == value or None,
-                             sign * 0.05, -sign * 0.05, 7)
-            return good
+
+            def decides(level):
+                points = swing_points(-sign * full, level, PREP_CLOCK + CYCLE / 2, CLOCK_EDGE)
+                return bench.trial(points)["decision"] == value or None
+
+            return bisect(decides, sign * 0.05, -sign * 0.05, 7)[0]
 
         up, down = level_search(1), level_search(0)
     return {"sampler_setup": max(setup), "sampler_hold": max(hold), "sampler_offset": (up + down) / 2,
@@ -627,6 +626,8 @@ def copy_line_card(nets):
     for port, net in lane_nets.items():
         if net in ("vdd", "vss"):
             mapped[port] = "0" if net == "vss" else "vdd"
+        elif port == "en":
+            mapped[port] = "vdd"
         elif net in nets:
             mapped[port] = nets[net]
         else:
@@ -768,9 +769,12 @@ def lane_card(name, translate, folder=spice.CIRCUITS):
     cell, lane_nets, params = spice.lane_instance(name)
     nets = {}
     for port, net in lane_nets.items():
-        if net not in translate:
+        if port == "en" and cell.startswith(spice.RECEIVERS):
+            nets[port] = "vdd"
+        elif net in translate:
+            nets[port] = translate[net]
+        else:
             raise spice.SpiceError(f"{cell} port {port} meets lane net {net}, which this deck lacks")
-        nets[port] = translate[net]
     return instance(name, cell, nets, folder=folder, params=params)
 
 

@@ -104,7 +104,7 @@ def test_step_response_of_a_known_receiver():
     delayed = np.interp(t - 30e-12, t, pad)
     output = response.one_pole(4.0 * (delayed - 0.1), 50e-12, 1e-12)
     table = {"time": t, "v(pad_dq)": pad, "v(rx_p)": 1.2 + output / 2, "v(rx_n)": 1.2 - output / 2}
-    step = blocks.step_response(table, 0.2, 1.8)
+    step = blocks.step_response(table)
     assert step["rx_step"][-1] == pytest.approx(4.0, rel=0.01)
     assert step["rx_low"] == pytest.approx(-0.4, abs=0.01)
     expected = 30e-12 + 50e-12 * np.log(2)

@@ -95,3 +95,22 @@ def test_margin_1e12_takes_the_stated_noise_and_jitter(link, monkeypatch):
 def test_words_need_exactly_one_burst_done():
     with pytest.raises(ValueError):
         training.words([(1.0, "gate_sample", [0] * 8, [0] * 8)])
+
+
+def test_budget_adds_up(link):
+    position = training.train_gate(link, TDQSCK)[0]
+    codes = training.train_deskew(link, position, TDQSCK)
+    figures = bench.budget(link, codes, -0.2)
+    assert figures["trained_gate_error_ui"] == -0.2 and figures["gate_error_left_ui"] == pytest.approx(0.3)
+    assert figures["jitter_rms_ps"] == 3 and figures["noise_rms_mv"] == 1
+    assert figures["pd_eye_width_ps"] == pytest.approx(625 - figures["isi_closure_ps"]
+                                                       - figures["crosstalk_closure_ps"], abs=1)
+    assert figures["margin_pd_ps"] < figures["pd_eye_width_ps"] / 2
+    assert figures["margin_1e12_ui"] * UI * 1e12 == pytest.approx(figures["margin_pd_ps"]
+                                                                 - figures["random_allowance_ps"], abs=0.1)
+    assert figures["voltage_left_mv"] < figures["eye_height_pd_mv"] / 2
+    assert figures["dqs_dq_skew_trained_ps"] < figures["dqs_dq_skew_untrained_ps"] + 50
+    assert all(np.isfinite(value) for value in figures.values())
+    values = bench.tdqsck_values()
+    assert values[0] == pytest.approx(1.5e-9) and values[-1] == pytest.approx(3.5e-9)
+    assert np.allclose(np.diff(values), UI / 10)
