@@ -1,12 +1,13 @@
 """The read link of one byte, built from the block figures of one corner."""
 
 import json
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import response
+from .waveform import crossings
 from .blocks import Blocks
 
 UI = 625e-12
@@ -117,7 +118,6 @@ class Link:
         return cls(Blocks.from_dict(data["blocks"]), data["seed"], closed_bits, strobe)
 
     def save(self, path):
-        from dataclasses import asdict
         Path(path).write_text(json.dumps({"seed": self.seed, "blocks": asdict(self.blocks)}))
 
     @classmethod
@@ -158,7 +158,6 @@ class Link:
 
     def strobe_edges(self, train):
         """Rising and falling strobe edges at the gating cell, after the first DQS edge at the driver."""
-        from .waveform import crossings
         b = self.blocks
         times = np.arange(-PREAMBLE * UI, (BURST + POSTAMBLE + 4) * UI, self.step / 2)
         level = b.strobe_threshold_train if train else b.strobe_threshold_normal
@@ -255,11 +254,11 @@ class Link:
         odd_decisions = self.decisions(odd_clocks, sent, first, codes, 1)
 
         # events in time order; at equal times the clock edges go before the decisions that follow them
-        queue = [(opened + b.reset_release_delay, 0, "release", None),
-                 (closed + b.reset_assert_delay, 0, "assert", None)]
-        for n, when in enumerate(even_clocks):
+        queue = [(float(opened + b.reset_release_delay), 0, "release", None),
+                 (float(closed + b.reset_assert_delay), 0, "assert", None)]
+        for n, when in enumerate(even_clocks.tolist()):
             queue += [(when, 1, "even_clock", None), (when + b.sampler_clock_to_q, 2, "even_decision", n)]
-        for n, when in enumerate(odd_clocks):
+        for n, when in enumerate(odd_clocks.tolist()):
             queue += [(when, 1, "odd_clock", None), (when + b.sampler_clock_to_q, 2, "odd_decision", n)]
         sample = self.gate_sample(position, tdqsck, train)
         reports = [(opened + b.companion_delay, "gate_sample"), (closed + b.burst_done_delay, "burst_done")]
@@ -286,7 +285,7 @@ class Link:
             elif kind == "odd_clock":
                 even.other_clock, odd.other_clock = True, False
                 if odd.clock():
-                    reports.append((when + b.div_fall_delay, "rdqs_div_fall"))
+                    reports.append((float(when + b.div_fall_delay), "rdqs_div_fall"))
                     reports.sort()
                 even.update_nibble_clock()
             elif kind == "even_decision":
