@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import prbs, waveform  # noqa: E402
+from model.spice import Corner, pwl, read_table, spice_errors  # noqa: E402
 from model.waveform import MeasurementError  # noqa: E402
 
 UI = 625e-12
@@ -29,7 +30,7 @@ CLOCK_EDGE = 50e-12
 CLOCK_OHM = 100.0
 # the logic's gate_en follows its word-clock edge by this much
 GATE_EN_LAUNCH = 0.5e-9
-# the bench's phase driver lags its sine by about this much; wclk is moved with it
+# The bench's phase drivers lag their sines by about this much, so wclk is moved with them.
 PHASE_DRIVER_DELAY = 130e-12
 AGGRESSOR_OFFSETS = (37, 81)
 CODE_BITS = 7
@@ -48,24 +49,6 @@ MAX_STEP = 15e-12
 
 def step(text):
     print(f"lane: {text}", file=sys.stderr, flush=True)
-
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: str
-    netlist: str
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        keys = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-        missing = [key for key in keys if not os.environ.get(key)]
-        if missing:
-            raise SystemExit(f"lane: missing environment {', '.join(missing)}")
-        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                   os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
 
 
 @dataclass
@@ -126,7 +109,8 @@ class Stimulus:
 
 
 def word_clock_edge(index):
-    return FIRST_WORD_CLOCK + index * WORD_CLOCK
+    """The word clock's rising edge at the slice's port, the time reference of the logic and the model."""
+    return FIRST_WORD_CLOCK + PHASE_DRIVER_DELAY + index * WORD_CLOCK
 
 
 def bits_of(value, count):
@@ -134,10 +118,6 @@ def bits_of(value, count):
 
 
 # bench sources
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
-
 
 def driver_levels(bits, first_edge, high):
     """Driver waveform: one level per UI from first_edge, idle low around it."""
@@ -248,7 +228,7 @@ def lane_deck(corner, stimulus, vref, halved=False, table="lane.dat"):
     for degrees in (0, 90, 180, 270):
         text.append(f"vph{degrees} ph{degrees}_sine 0 SIN({vdd / 2:.4g} {vdd / 2:.4g} {1 / (2 * UI):.6e} 0 0 {-degrees})\n"
                     f"xdrive_ph{degrees} ph{degrees}_sine ph{degrees} vdd_other 0 clock_driver\n")
-    text.append(clock_source("wclk", vdd, FIRST_WORD_CLOCK + PHASE_DRIVER_DELAY, WORD_CLOCK, WORD_CLOCK / 2))
+    text.append(clock_source("wclk", vdd, word_clock_edge(0), WORD_CLOCK, WORD_CLOCK / 2))
 
     text.append("\n* logic outputs\n")
     text.append(f"vgate_en gate_en_source 0 {pwl(gate_enable_points(stimulus, vdd))}\n"
@@ -274,52 +254,6 @@ def lane_deck(corner, stimulus, vref, halved=False, table="lane.dat"):
     text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nsave " + " ".join(SAVES) +
                 "\nrun\nwrdata " + table + " " + " ".join(SAVES) + "\nrusage cputime\n.endc\n.end\n")
     return "".join(text)
-
-
-# ngspice
-
-def spice_errors(text):
-    return [line for line in text.splitlines()
-            if line.lower().startswith(("error", "fatal")) or "simulation interrupted due to error" in line.lower()
-            or "timestep too small" in line.lower() or "singular matrix" in line.lower()]
-
-
-def run_batch(deck, folder):
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / (deck.stem + ".log")).write_text(output)
-    bad = spice_errors(output)
-    if result.returncode != 0 or bad:
-        raise SystemExit(f"lane: ngspice failed on {deck.name}: {bad[:3] or result.returncode}")
-    return output
-
-
-def read_table(path):
-    if not path.exists():
-        raise SystemExit(f"lane: ngspice wrote no {path.name}")
-    with path.open() as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != len(names):
-        raise SystemExit(f"lane: {path.name} is short or garbled")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def pad_high(corner, folder):
-    """DC level of a driven one at the DQ pad, through the channel and the corner's termination."""
-    deck = folder / "pad_level.sp"
-    deck.write_text(f"* DQ pad level, corner {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n"
-                    f".include {ROOT / 'benches' / 'channel.spice'}\n"
-                    f"vdd vdd 0 {corner.vdd:.4g}\n"
-                    f"vdrive drive 0 {DRIVER_SWING:g}\nrdrive drive near {DRIVER_OHM:g}\n"
-                    "xchannel 0 near 0 0 0 far_agg_lo far far_agg_hi far_t far_c 0 channel\n"
-                    "xpad far vdd 0 rx_pad\nrlo far_agg_lo 0 60\nrhi far_agg_hi 0 60\nrt far_t 0 60\nrc far_c 0 60\n"
-                    ".control\nop\nprint v(far)\nquit\n.endc\n.end\n")
-    for line in run_batch(deck, folder).splitlines():
-        if line.strip().startswith("v(far)"):
-            return float(line.split("=")[1])
-    raise SystemExit("lane: the pad level run printed no v(far)")
 
 
 # what the logic takes
@@ -529,7 +463,7 @@ def received_text(received):
 
 def margins(link, parts, codes):
     """Sampling margin of the transistors and of the model for the same bits and code, worst over the parts."""
-    from model.margin import sampling_margin
+    from model.waveform import sampling_margin
 
     transistor, modelled = [], []
     for lane in parts:
@@ -603,6 +537,24 @@ def run_parts(corner, stimuli, vref, halved):
     return [read_table(folder / f"lane_{index}.dat") for index in range(len(stimuli))]
 
 
+def model_figures(link, folder, codes):
+    """Gate error and training time over tDQSCK with the RTL's trainer, margins and budget at its codes."""
+    from model import bench as model_bench
+    from tb.run_logic import train_gate_grid
+
+    grid = train_gate_grid(folder / "link.json", model_bench.tdqsck_values(), build_dir=folder / "grid")
+    timed_out = [g["tdqsck"] for g in grid if g["gate_timeout"]]
+    if timed_out:
+        raise MeasurementError(f"gate training timed out at tDQSCK {[f'{1e9 * t:.3f}' for t in timed_out]} ns")
+    positions = {g["tdqsck"]: g["position"] for g in grid}
+    error = model_bench.gate_error_ui(link, lambda tdqsck: positions[min(positions, key=lambda t: abs(t - tdqsck))])
+    figures = {"gate_error_ui": error, "train_word_clocks": max(g["word_clocks"] for g in grid),
+               "margin_ps": model_bench.margin_ps(link, codes), "margin_1e12_ui": model_bench.margin_1e12_ui(link, codes)}
+    figures.update(model_bench.block_figures(link))
+    figures.update(model_bench.budget(link, codes, error))
+    return figures
+
+
 def main():
     bench = sys.argv[1] if len(sys.argv) > 1 else "lane"
     if bench not in ("model", "lane"):
@@ -616,22 +568,28 @@ def main():
 
     step(f"{bench} bench at {corner.name}, step 1: the block runs for the model")
     link = model_bench.measure(os.environ)
-    link_path = folder / "link.json"
-    link.save(link_path)
 
     step("step 2: the logic's gate and deskew training in Icarus, on the model")
-    trained = train(link_path, ACCESS_TIME, build_dir=folder / "train")
+    trained = train(folder / "link.json", ACCESS_TIME, build_dir=folder / "train")
+    if trained["flags"]["gate_timeout"] or trained["flags"]["deskew_timeout"]:
+        raise SystemExit(f"lane: training timed out: {trained['flags']}")
     codes = Codes(trained["latency"], trained["cycle"], trained["phase"], trained["codes"][LANE_BIT])
     print(f"gate_position = {codes.position}")
     print(f"deskew_code = {codes.code}")
+    print("deskew_codes = " + " ".join(str(code) for code in trained["codes"]), file=sys.stderr)
 
     if bench == "model":
-        step("step 3: gate training over tDQSCK and the margins, on the model")
-        for name, value in model_bench.figures(link, folder).items():
+        step("step 3: gate training over tDQSCK, margins and budget, on the model")
+        print(f"# jitter {1e12 * model_bench.JITTER_RMS:g} ps rms and noise {1e3 * model_bench.NOISE_RMS:g} mV rms "
+              "assumed in margin_1e12_ui")
+        try:
+            figures = model_figures(link, folder, trained["codes"])
+        except MeasurementError as problem:
+            raise SystemExit(f"lane: the model bench could not finish: {problem}")
+        for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
-
-    vref = pad_high(corner, folder) / 2
+    vref = link.blocks.vref
     share = READS // PARTS
     stimuli = [Stimulus(codes, skew=link.skew[LANE_BIT], first_read=part * share, count=share)
                for part in range(PARTS)]

@@ -1,7 +1,5 @@
 """The model bench's figures: block runs, gate error over tDQSCK, sampling margins and the byte's budget."""
 
-import os
-import sys
 
 import numpy as np
 from scipy.stats import norm
@@ -177,36 +175,3 @@ def block_figures(link):
         "gate_length_ui": b.gate_length / UI, "decision_point_ui": b.decision_point / UI,
         "train_delay_ui": (link.first_edge(0.0, True) - link.first_edge(0.0)) / UI,
     }
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-def main():
-    corner = Corner.from_environment()
-    link = measure(os.environ)
-    report(block_figures(link))
-
-    def train(tdqsck):
-        return training.train_gate(link, tdqsck)[0]
-
-    error = gate_error_ui(link, train)
-    position, _, word_clocks = training.train_gate(link, TYPICAL_TDQSCK)
-    codes = training.train_deskew(link, position, TYPICAL_TDQSCK)
-    print(f"# reference gate and deskew training in Python at corner {corner.name}; "
-          f"jitter {JITTER_RMS * 1e12:g} ps rms and noise {NOISE_RMS * 1e3:g} mV rms assumed")
-    report({f"deskew_code_dq{bit}": code for bit, code in enumerate(codes)})
-    report({"gate_error_reference_ui": error, "train_word_clocks_reference": word_clocks})
-    report(budget(link, codes, error))
-    used = os.times()
-    print(f"cpu_seconds = {used.children_user + used.children_system + used.user:.0f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except Exception as problem:
-        print(f"model bench: {problem}", file=sys.stderr)
-        sys.exit(1)

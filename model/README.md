@@ -115,7 +115,7 @@ The planted fault that swaps phases 90 and 270 into the phase select was applied
 cells. The phase-select delays became 798, 490, 1424 and 1116 ps for phase codes 0 to 3 (798, 1115, 1424
 and 1740 ps without it), and gate training on the model then gave a worst gate error of -1.21 UI.
 
-`bench.budget` gives the byte's timing and voltage budget at a corner, and `python3 -m model.bench`
-prints it with the block figures. doc/gate_training.png and doc/margin_scan.png were made from the tt
+`bench.budget` gives the byte's timing and voltage budget at a corner, and the model bench
+(`benches/lane.py model`) prints it with the block figures. doc/gate_training.png and doc/margin_scan.png were made from the tt
 block run by `doc/plot_training.py` and `doc/plot_bathtub.py` with the saved link as argument; without
 one they plot `Link.typical()`.
