@@ -576,7 +576,7 @@ def main():
     codes = Codes(trained["latency"], trained["cycle"], trained["phase"], trained["codes"][LANE_BIT])
     print(f"gate_position = {codes.position}")
     print(f"deskew_code = {codes.code}")
-    print("deskew_codes = " + " ".join(str(code) for code in trained["codes"]), file=sys.stderr)
+    print("deskew codes of DQ 0 to 7: " + " ".join(str(code) for code in trained["codes"]), file=sys.stderr)
 
     if bench == "model":
         step("step 3: gate training over tDQSCK, margins and budget, on the model")
@@ -588,6 +588,8 @@ def main():
             raise SystemExit(f"lane: the model bench could not finish: {problem}")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
+        used = os.times()
+        print(f"cpu_seconds = {used.children_user + used.children_system + used.user:.0f}")
         return
     vref = link.blocks.vref
     share = READS // PARTS
@@ -615,7 +617,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     used = os.times()
-    print(f"cpu_seconds = {used.children_user + used.children_system:.0f}")
+    print(f"cpu_seconds = {used.children_user + used.children_system + used.user:.0f}")
 
 
 if __name__ == "__main__":
