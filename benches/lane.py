@@ -568,6 +568,7 @@ def measure(corner, stimulus, table, delays, vref):
 
 
 SAVES = ["v(pad_dq)", "v(vref)", "v(pad_agg_lo)", "v(pad_agg_hi)", "v(xlane.sample_p)", "v(xlane.sample_n)",
+         "v(xlane.rx_dq_p)", "v(xlane.rx_dq_n)", "v(xlane.xdq_delay.st8_p)", "v(xlane.xdq_delay.st8_n)",
          "v(clk_e)", "v(clk_o)", "v(xlane.xstrobe_gate.strobe)", "v(xlane.gate_open)", "v(rdqs_div)",
          "v(burst_done)", "v(rst)", "v(xlane.q_e)", "v(xlane.q_o)", "i(vip)"] + \
         [f"v(nibble_{side}{slot})" for side in "eo" for slot in range(4)]
