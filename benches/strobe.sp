@@ -5,7 +5,7 @@ xbias nbias pbias vdd 0 bias
 
 * dqs_t ramps slowly through dqs_c at the mid level of the pad swing
 * A transient ramp is used because a dc sweep through the gate flops fails to converge at ff.
-vdqs_t dqs_t 0 pwl(0 0.058 5n 0.058 105n 0.158)
+vdqs_t dqs_t 0 pwl(0 0.028 5n 0.028 165n 0.188)
 vdqs_c dqs_c 0 0.108
 
 * the copy of the deskew line stands as a short wire here
@@ -20,7 +20,7 @@ xtrain dqs_t dqs_c vdd train_p train_n train_strobe_p train_strobe_n 0 0 0 0 0 0
 + train_gated train_gate_open train_gate_sample nbias pbias vdd 0 strobe_gate
 
 .control
-tran 100p 105n 0 1n
+tran 100p 165n 0 1n
 let normal_difference = v(normal_p) - v(normal_n)
 let train_difference = v(train_p) - v(train_n)
 meas tran normal find v(dqs_t) when normal_difference=0

@@ -48,27 +48,21 @@ xq s q vdd vss strobe_gate_inv wp=2 wn=1
 
 * DQS receiver
 .subckt strobe_gate_rx dqs_t dqs_c train rx_p rx_n nbias pbias vdd vss
-* tail: 4 pbias units, 200 uA
-xtail common pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail: 3 pbias units, 150 uA
+xtail common pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, bulk tied to source for headroom at ss_cold
 xin_t fold_n dqs_t common common sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43
 xin_c fold_p dqs_c common common sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43
 
-* folding sinks: 6 nbias units each
-xsink_p fold_p nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_n fold_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* folding sinks: 4 nbias units each
+xsink_p fold_p nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_n fold_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * training offset and its dummy
-* One unit plus a stack of six units gives 7/6 of a unit, about 40 mV at the input.
+* 0.9 of a unit (w=1.8), about 43 mV at the input with the 150 uA tail
 xoffset_sw fold_p train offset_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffset_src offset_p nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffset_s1 offset_p nbias offset_1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffset_s2 offset_1 nbias offset_2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffset_s3 offset_2 nbias offset_3 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffset_s4 offset_3 nbias offset_4 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffset_s5 offset_4 nbias offset_5 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffset_s6 offset_5 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffset_src offset_p nbias vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.52 as=0.52 pd=4.18 ps=4.18
 xdummy_sw fold_n vss offset_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdummy_src offset_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -85,38 +79,40 @@ xcb_src vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xcb_diode vcas vcas cb_foot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
 xcb_res cb_foot vss vss sky130_fd_pr__res_high_po_0p35 l=8
 
-* CML stage: 8 nbias units into 1 kohm
-xcml_tail cml_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcml_p rx_n first_p cml_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xcml_n rx_p first_n cml_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xload_p vdd rx_p vss sky130_fd_pr__res_high_po_1p41 l=3.1
-xload_n vdd rx_n vss sky130_fd_pr__res_high_po_1p41 l=3.1
+* CML stage: 4 nbias units into 2 kohm, enough for the half-size copy line
+xcml_tail cml_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcml_p rx_n first_p cml_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xcml_n rx_p first_n cml_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xload_p vdd rx_p vss sky130_fd_pr__res_high_po_1p41 l=7.4
+xload_n vdd rx_n vss sky130_fd_pr__res_high_po_1p41 l=7.4
 .ends strobe_gate_rx
 
 * CML to CMOS
 .subckt strobe_gate_conv in_p in_n out nbias vdd vss
-* tail: 6 nbias units
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail: 3 nbias units
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, loads the line like two sampler inputs
 xin_p d_p in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin_n d_n in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * diode loads, wide to keep the input pair out of deep triode at ss_cold
+* At half the current we kept the width, because narrower diodes raised the duty error at
+* ss_cold from 42 to 63 ps.
 xdiode_p d_p d_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xdiode_n d_n d_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * output a, high with in_p
 xpull_a a d_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xcopy_a mirror_a d_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xmdiode_a mirror_a mirror_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdown_a a mirror_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdiode_a mirror_a mirror_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdown_a a mirror_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output b, high with in_n
 xpull_b b d_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xcopy_b mirror_b d_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xmdiode_b mirror_b mirror_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdown_b b mirror_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdiode_b mirror_b mirror_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdown_b b mirror_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Each output has one slow edge (through two mirrors) and one fast edge. Tying the two
 * complementary inverters together gives every strobe edge one of each, which cancels the duty error.
