@@ -15,9 +15,9 @@ xrx pad vref out_p out_n nbias pbias vdd 0 dq_rx
 * next stage and wire
 cwire_p out_p 0 30f
 cwire_n out_n 0 30f
-xnext_p vdd out_p next_tail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnext_n vdd out_n next_tail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnext_tail next_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnext_p vdd out_p next_tail 0 sky130_fd_pr__nfet_01v8 w=2.01 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xnext_n vdd out_n next_tail 0 sky130_fd_pr__nfet_01v8 w=2.01 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xnext_tail next_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control
 ac dec 100 10e6 800e6
