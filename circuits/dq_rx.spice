@@ -6,7 +6,7 @@ xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=
 
 * input pair
 * wells tied to the tail node to drop the body effect, so the tail keeps about 0.5 V at ss_cold
-* low density for gain at this swing; the pad sees the same gate area as before the equaliser
+* low density for gain at this swing
 xin fold_a in tail tail sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=6 ad=17.4 as=17.4 pd=122.32 ps=122.32
 xref fold_b vref tail tail sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=6 ad=17.4 as=17.4 pd=122.32 ps=122.32
 

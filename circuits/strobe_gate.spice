@@ -97,8 +97,8 @@ xin_p d_p in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 p
 xin_n d_n in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * diode loads, wide to keep the input pair out of deep triode at ss_cold
-* At half the current we kept the width, because narrower diodes raised the duty error at
-* ss_cold from 42 to 63 ps.
+* They stay 12 um at half the former current, because narrower diodes raised the duty error
+* at ss_cold from 42 to 63 ps.
 xdiode_p d_p d_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xdiode_n d_n d_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 

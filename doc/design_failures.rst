@@ -185,3 +185,85 @@ Pulse sources on the phases set breakpoints
    Four 800 MHz pulse sources added sixteen breakpoints a nanosecond, which cut the time step. The phases are
    now sines squared up by a bench driver of two inverters and 100 ohm, which cut the lane's time points by a
    third.
+
+Eye width at the slow corners
+-----------------------------
+
+The figures in this section are from the lane bench on the schematic, with the crossing spread read from
+its lane.dat by benches/spread.py, unless they are named as a block run. Block runs drove the DQ path alone
+(driver, channel, pads, dq_rx, dq_delay and both samplers) with the lane's PRBS reads and aggressors.
+
+Crossings spread through the whole DQ path
+   In the lane at ss with the first cells (code 64, eye width 0.448 UI), the DQ crossings spread over
+   0.256 UI at the pad, 0.277 UI at dq_rx's output, 0.354 UI at stage 8 of dq_delay and 0.469 UI at the
+   sampler input. Rising edges came 26, 32, 48 and 62 ps later than falling ones. Sorted by the run of
+   equal bits before each edge, edges after long runs came late and edges after single bits came early at
+   every node, so the spread was intersymbol interference. The channel's slow tail passed through dq_rx
+   without equalisation, and the last stage of dq_delay drove the samplers and their wire from 2.5 kohm
+   with edges of about half a UI at ss. The fixes are the two entries below.
+
+dq_rx had no equaliser
+   dq_rx is now a folded first stage with a gain near 2.3 followed by an NMOS CML stage whose sources are
+   split and joined by a kit poly resistor and a MIM capacitor (1.66 kohm and 0.47 pF, zero near 200 MHz,
+   about 5 dB of peaking). The values come from block runs at ss and ss_cold over 0.7 to 2.6 kohm and 0.2 to
+   1 pF. We kept a slightly larger resistor than the one that minimises the spread at dq_rx's output,
+   because the limiting stages of dq_delay remove the small overshoot and the sampler input ends up
+   cleaner. Gain at 800 MHz is 4.4 to 5.3 over the corners and the input common mode 0 to 0.25 V, and return
+   loss is unchanged because the input pair is unchanged.
+
+Input pair in triode at 0 V and ss
+   With the fold nodes at 0.55 V at ss, an input at 0 V left the PMOS pair about 0.1 V of drain-source
+   voltage, and the gain at 800 MHz fell to 4.0 (block ac run). A cascode-bias foot twice as wide (w=32)
+   puts the fold nodes lower, and the gain there is 4.44.
+
+Drive stage for the samplers
+   With every stage at 100 uA into 3.75 kohm, the spread at the sampler input was 0.309 UI against
+   0.167 UI in the middle of the line (block run at ss). The last stage now runs at 200 uA into 1.9 kohm, and
+   the spread there is 0.215 UI in the same run.
+
+Crosstalk sets a floor under dq_rx's spread
+   The plan asks for dq_rx's output spread to be at most half the pad's. In the lane at ss it is 0.174 UI
+   against 0.256 UI (0.68). Sorted by what the two neighbours do at each DQ edge, the pad crossings move
+   47 ps late when both switch the same way and 48 ps early when both switch the opposite way. This is the
+   even- and odd-mode delay difference of the coupled lines. Far-end crosstalk follows the time derivative
+   of the aggressor's edge, so after any linear filter it shifts a crossing by the same time, and dq_rx's
+   output still shows -46 and +34 ps for those groups. Without aggressors the spread falls from 0.14 UI at
+   the pad to 0.05 UI at dq_rx's output (block run at ss). The target is therefore not met, and the eye
+   width at the sampler carries the crosstalk instead (0.780 UI at ss, 0.685 UI at ss_cold).
+
+Deskew line adds spread at ss_cold
+   With the equaliser, dq_delay adds -0.009 UI of spread at ss but 0.065 UI at ss_cold, with 23 ps between
+   rising and falling edges at the sampler input. Both are inside the 0.1 UI that the line may add, so the
+   line was left as it is.
+
+Strobe copy out of step with the DQ line
+   A scaled copy whose last stage also ran at the reduced current was about 60 ps slower than one whose
+   last stage is a whole dq_delay stage (block run at tt), because that load (the converter and 25 fF of
+   wire) does not shrink with the line. The last stage is now a whole dq_delay stage. With the leaner
+   strobe receiver and a half-current copy at code 32, the lane chose DQ codes 77, 86, 96 and 68 at tt, ss,
+   ss_cold and ff. The copy now holds code 0 at a third of the deskew stages' current, and the codes are
+   62, 74, 90 and 52.
+
+Training offset grew with the leaner strobe receiver
+   At a tail of 150 uA instead of 200 uA, the 7/6-unit offset current gave 55 mV at tt and 64 mV at ss
+   (strobe bench, widened ramp), which would delay the trained rising edge more than the gate sample point
+   allows for. The offset source is now one device of 0.9 unit (w=1.8), and the offset is 42.5, 50.8, 28.5
+   and 33.9 mV at tt, ss, ss_cold and ff. The bench's ramp now spans +-80 mV, because the first ramp
+   (+-50 mV) did not reach 55 mV.
+
+Narrow converter loads raised the duty error
+   Halving every device of the CML-to-CMOS converter with its current raised the strobe's duty error at
+   ss_cold from 42 to 63 ps (block run of the strobe path through the channel). The diode loads and mirrors
+   keep their 12 um PMOS at half the current, which gives 42 ps.
+
+Energy
+------
+
+Static current set the energy over read periods
+   The first cells drew 8.3 mA between reads at tt (23.0 pJ/bit over read periods). With the equaliser,
+   100 uA deskew stages, a half-current copy and the leaner strobe receiver, the lane at tt drew 5.0 mA
+   between reads and 6.9 mA on average (15.5 pJ/bit). The deskew stages now run at 75 uA into 5 kohm with
+   their unit capacitors scaled to keep the step (largest step 12.3 ps and range 1023 ps at tt), and the
+   copy at a third of that. The lane at tt then draws 4.15 mA between reads and 6.04 mA on average, which
+   is 13.6 pJ/bit (14.6 pJ/bit at ff). The receiver enable was not built, because the lane meets the budget
+   without it.
