@@ -5,7 +5,7 @@ LANE_OUT = build/lane/$(CORNER)
 .PHONY: setup lane test signoff converge crossed plots clean
 
 setup:
-	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
 
 # The bench's progress lines are shown while signoff runs it.
 lane: setup

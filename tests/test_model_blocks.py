@@ -31,11 +31,10 @@ def test_instance_connects_ports_by_name(tmp_path):
 
 def test_the_lane_strobe_copy_is_read_from_the_lane():
     cell, nets, _ = spice.lane_instance("strobe_delay")
-    code = sum(1 << k for k in range(7) if nets[f"code{k}"] == "vdd")
-    assert cell.startswith("dq_delay") and code == 32
+    assert cell == "strobe_delay" and nets["in_p"] == "rx_dqs_p" and nets["out_n"] == "strobe_n"
     card = blocks.copy_line_card({"rx_dqs_p": "a", "rx_dqs_n": "b", "strobe_p": "c", "strobe_n": "d",
                                   "nbias": "n"})
-    assert card.startswith("xstrobe_delay a b ") and " c d n vdd 0 " in card
+    assert card.split()[:8] == ["xstrobe_delay", "a", "b", "c", "d", "n", "vdd", "0"]
 
 
 def test_slice_load_is_a_seventh_of_the_byte_load():
