@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 import dram_slice as bench  # noqa: E402
 from model.link import Link  # noqa: E402
-from run_logic import RTL_FILES, TOP, LogicError, run_cocotb, through_logic, train  # noqa: E402
+from run_logic import RTL_FILES, TOP, LogicError, run_cocotb, through_logic, train, train_gate_grid  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
 logic_bench = importlib.util.module_from_spec(spec)
@@ -75,6 +75,22 @@ def test_train_on_a_saved_link(tmp_path):
     assert 7 * reference < result["word_clocks"] <= 7 * reference + 28
     with pytest.raises(LogicError):
         train(tmp_path / "absent.json", 2.5e-9)
+
+
+def test_gate_grid_trains_each_tdqsck_from_a_reset(tmp_path):
+    path = tmp_path / "link.json"
+    Link.typical().save(path)
+    values = [3.2e-9, 1.6e-9]
+    grid = train_gate_grid(path, values, tmp_path / "grid")
+    assert [g["tdqsck"] for g in grid] == values
+    for g in grid:
+        reference, _ = bench.reference_first_high(Link.typical, g["tdqsck"])
+        assert g["first_high"] == reference and g["position"] == reference - 5 and not g["gate_timeout"]
+    assert grid[0]["position"] > grid[1]["position"]
+    with pytest.raises(LogicError):
+        train_gate_grid(tmp_path / "absent.json", values)
+    with pytest.raises(LogicError):
+        train_gate_grid(path, [])
 
 
 def test_rtl_lint_clean_in_verilator_and_yosys(tmp_path):
