@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-PATH_DELAYS = ("data_delay_ps", "strobe_delay_ps", "clock_delay_ps")
+PATH_DELAYS = ("data_delay_ps", "strobe_delay_ps", "clock_delay_ps", "gate_delay_ps")
 EYE = ("eye_height_mv", "eye_width_ui")
 DELAY_LIMIT_PS = 2.0
 EYE_LIMIT = 0.02

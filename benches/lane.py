@@ -419,8 +419,12 @@ class Lane:
     def path_delays(self):
         """Delays that the convergence comparison holds to 2 ps."""
         strobe = [self.strobe_first(read) - self.stimulus.first_edge(read) for read in self.reads]
+        gate = [waveform.first_crossing(self.t, self.table["v(xlane.gate_open)"], self.half, "rise",
+                                        after=self.stimulus.gate_launch(read)) - self.stimulus.gate_launch(read)
+                for read in self.reads]
         instants, _ = self.sampling()
         return {"data_delay_ps": 1e12 * self.data_delay(), "strobe_delay_ps": 1e12 * float(np.mean(strobe)),
+                "gate_delay_ps": 1e12 * float(np.mean(gate)),
                 "clock_delay_ps": 1e12 * float(np.mean(instants.reshape(len(self.reads), -1).min(axis=1)
                                                        - self.stimulus.first_edges))}
 

@@ -7,7 +7,7 @@ spec = importlib.util.spec_from_file_location("converge", Path(__file__).resolve
 converge = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(converge)
 
-BASE = {"data_delay_ps": 1400.0, "strobe_delay_ps": 1540.0, "clock_delay_ps": 1700.0,
+BASE = {"data_delay_ps": 1400.0, "strobe_delay_ps": 1540.0, "clock_delay_ps": 1700.0, "gate_delay_ps": 7400.0,
         "eye_height_mv": 500.0, "eye_width_ui": 0.60}
 BITS = ["0110" * 4, "1010" * 4]
 
