@@ -23,6 +23,8 @@ OUT = ROOT / "build" / "crossed"
 DECKS = ("rl", "deskew", "strobe", "offset")
 COMMANDS = ("model", "lane")
 RESCAP = re.compile(r"rescap/res_(\w+?)__cap_(\w+?)(__lin)?\.spice")
+PARAMETERS = re.compile(r"continuous/parameters_(res|cap)_(\w+?)\.spice")
+SUMMARY = re.compile(r"res \w+, cap \w+$", re.MULTILINE)
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$", re.MULTILINE)
 CROSSINGS = {
     "ff_hot_low_supply": {"corner": "ff", "at": ["temp=125", "vdd=1.71"]},
@@ -36,13 +38,17 @@ class CrossedError(RuntimeError):
 
 
 def swap_passives(header, level):
-    """The header with its resistor and capacitor corner set to level (low or high)."""
+    """The header with its resistor and capacitor corner set to level (low or high).
+
+    Both the continuous parameter files and the rescap files carry the passives' corner, so all four move.
+    """
     if level not in ("low", "high"):
         raise CrossedError(f"passives must be low or high, not {level!r}")
-    swapped, count = RESCAP.subn(lambda m: f"rescap/res_{level}__cap_{level}{m.group(3) or ''}.spice", header)
-    if count != 2:
-        raise CrossedError(f"the header names {count} rescap files, not 2")
-    return swapped
+    swapped, rescap = RESCAP.subn(lambda m: f"rescap/res_{level}__cap_{level}{m.group(3) or ''}.spice", header)
+    swapped, parameters = PARAMETERS.subn(lambda m: f"continuous/parameters_{m.group(1)}_{level}.spice", swapped)
+    if rescap != 2 or parameters != 2:
+        raise CrossedError(f"the header names {rescap} rescap and {parameters} parameter files for passives, not 2 and 2")
+    return SUMMARY.sub(f"res {level}, cap {level}", swapped)
 
 
 def figures(text):
@@ -69,7 +75,7 @@ def run(argv, cwd, log, env=None):
 def through_signoff(name, crossing, names):
     """Benches at a locked corner with temperature and supply moved, by signoff's own --at."""
     out = OUT / name
-    argv = ["signoff", "sim", str(CONFIG), *names, "--corner", crossing["corner"], "--samples", "1", "--out", str(out)]
+    argv = ["signoff", "sim", str(CONFIG), *names, "--corner", crossing["corner"], "--samples", "2", "--out", str(out)]
     for setting in crossing["at"]:
         argv += ["--at", setting]
     code, text = run(argv, ROOT, OUT / f"{name}.log")
@@ -119,7 +125,9 @@ def with_passives(name, crossing, names):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--benches", default=",".join(DECKS + COMMANDS))
+    parser.add_argument("--crossings", default=",".join(CROSSINGS))
     args = parser.parse_args(argv)
+    crossings = {name: CROSSINGS[name] for name in args.crossings.split(",")}
     names = args.benches.split(",")
     unknown = set(names) - set(benches())
     if unknown:
@@ -130,8 +138,8 @@ def main(argv=None):
         name, crossing = item
         return name, (through_signoff if "at" in crossing else with_passives)(name, crossing, names)
 
-    with ThreadPoolExecutor(len(CROSSINGS)) as pool:
-        results = dict(pool.map(one, CROSSINGS.items()))
+    with ThreadPoolExecutor(len(crossings)) as pool:
+        results = dict(pool.map(one, crossings.items()))
     for name, found in results.items():
         print(f"== {name}")
         for bench, values in found.items():

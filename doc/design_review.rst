@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each fault
 below was shown with a worked case and fixed in the plan. The last column names what covers it in this
-project. A run named there exists only where the status says so; the others are on signoff/pending.
+project. A row of signoff/lane.toml named there is judged by every sign-off run; anything not built yet is on
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,53 +22,54 @@ project. A run named there exists only where the status says so; the others are 
      - Each demux copies its slots to the nibble register on the opposite strobe edge after its fourth
        decision and again when its reset asserts. The logic takes first nibbles on the fall of rdqs_div at
        the odd demux's sixth clock and second nibbles on burst_done.
-     - Lane bench (prbs_errors_typical). At tt it misses one bit of 128 in the last run, on pending. The
-       logic bench case with partial bursts is not built.
+     - Rows prbs_errors_typical and prbs_errors (lane bench, nibbles through the RTL's 8:16 stage), and the
+       logic bench's partial-burst cases.
    * - 2
      - A strobe receiver offset left on in normal reads moves rising and falling crossings about 35 ps apart
        on the channel's slow strobe edges, which no single deskew code corrects.
      - may block eye width and model agreement
      - The +40 mV offset is switched in only while train is high.
-     - Rows strobe_offset_normal and strobe_offset_train of the lane configuration (strobe bench, every
-       corner). The slow-corner eye width and model agreement rows are pending.
+     - Rows strobe_offset_normal and strobe_offset_train (strobe bench), eye_width_slow, and model_agreement,
+       whose model takes both measured thresholds.
    * - 3
      - With the companion flop's decision point only 0.03 to 0.1 UI after the gate edge, the trained gate
        error reached -0.47 UI at ff, and a trainer backing off 4 positions could still pass.
      - may block gate error rows
      - The companion samples the strobe through about 0.2 UI of delay, and the logic bench checks the exact
        back-off over every arrival phase.
-     - Not built: logic bench, model and the back-off fault are pending.
+     - Rows gate_error (model bench, the RTL's trainer) and gate_error_lane, the logic bench's tDQSCK sweep,
+       and the trainer_backoff fault on logic_failures.
    * - 4
      - A DQ path sliced to CMOS in the receiver made the sampler-input eye about 3.4 V at ss, so the eye row
        could not fail on lost voltage margin.
      - row could not fail
      - DQ stays small-swing CML to the StrongARM samplers. The lane prints rx_eye_mv beside the sampler eye.
-     - Lane bench at tt prints eye_height_mv at the sampler input and rx_eye_mv.
+     - Row eye_height_slow and the lane's rx_eye_mv; the model's voltage budget.
    * - 5
      - The PMOS input pairs have about 0.28 V of tail headroom at slow process and -40 C, a combination no
        corner covered.
      - costs margin, untested
      - Corner ss_cold was added.
-     - Every row at ss_cold. The lane's bit errors and eye width there are pending.
+     - Every row at ss_cold.
    * - 6
      - Energy integrated over the idle half of a run with reads two word clocks apart charged static power
        at 0.68 Gb/s.
      - may block energy
-     - Energy is integrated over each burst's 16 UI shifted by the path delay.
-     - energy_typical in the lane bench at tt.
+     - First fix: energy over each burst. Superseded by finding 12.
+     - Row energy_typical, now over whole read periods.
    * - 7
      - A demux reset lagging the gate by the tree and 1 UI more was released about 30 ps before the first
        strobe edge at ss with a +0.35 UI gate error.
      - costs margin at ss
      - The extra lag is about 0.5 UI, with release at least 0.4 UI before the first edge and assertion at
        least 0.5 UI after the last decision.
-     - Rows reset_release and reset_assert of the lane configuration, met at every corner.
+     - Rows reset_release and reset_assert (lane bench).
    * - 8
      - The strobe's copy of the deskew line takes a complementary pair, but the gate block offered one
        output and took back one input, so an extra inverter would skew the rails.
      - minor
      - strobe_gate has rx_p, rx_n, strobe_p and strobe_n, and the copy is loaded like the DQ line.
-     - The lane subcircuit at tt. Model agreement (margin_error_pct) is pending.
+     - The lane subcircuit and row model_agreement.
 
 Second review
 -------------
@@ -88,21 +90,108 @@ review itself.
      - The logic's port table has rd_req only as an output, so a read issued by the memory controller never
        raises gate_en, and only reads that the logic requests itself (training) can be received.
      - blocks normal reads
-     - The logic gets a word-clock input that marks each controller read and starts gate_en at the trained
-       latency. rd_req stays for training reads.
-     - A logic bench case with controller reads two word clocks apart. The logic is not built yet.
+     - rd_cmd marks each controller read, and the logic raises gate_en at the trained latency after it.
+       rd_req stays for training reads.
+     - The logic bench's case of controller reads two word clocks apart.
    * - 10
      - Nothing fixed which demux slot holds the earliest decision, so the demux and the RTL could each read
        a nibble in the opposite order and deskew training would find no passing code.
      - blocks deskew training
      - q0 is the earliest decision of each nibble. Bit 2k of a burst is even nibble slot k mod 4 and bit
        2k+1 is odd nibble slot k mod 4, first nibbles for k below 4.
-     - The lane bench compares the nibbles in this order at tt. Passing the lane's nibbles through the RTL's
-       8:16 stage waits for the logic.
+     - The lane bench passes the transistors' nibbles through the RTL's 8:16 stage before comparing
+       (prbs_errors rows).
    * - 11
      - Energy taken over the burst alone leaves out the always-on CML current in the idle half of the read
        period at the closest read spacing, about 7 pJ/bit more.
      - may block energy at the highest read rate
-     - The lane also prints energy_period_pj_per_bit, the energy over whole read periods at two word clocks
-       per read. Meeting 15 pJ/bit there needs lower CML currents or a power-down between reads.
-     - Open, on signoff/pending.
+     - Energy is taken over whole read periods (finding 12).
+     - Row energy_typical.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as a designer reads it, and each finding below was measured on its
+waveforms or on a rerun of the lane with one setting changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 12 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The lane drew 8.3 mA between reads and 12.0 mA in bursts at tt, so a controller reading every two
+       word clocks paid 23.0 pJ/bit, not the 13.5 pJ/bit over bursts that the row printed.
+     - blocks energy_typical
+     - energy_pj_per_bit is taken over whole read periods at two word clocks. A scaled replica for the
+       strobe's copy line (strobe_delay), deskew stages at 75 uA and a leaner strobe receiver bring the slice
+       to about 6 mA. The receiver enable was not needed and was not built.
+     - Row energy_typical at tt (lane bench); energy_burst_pj_per_bit is printed beside it.
+   * - 13
+     - With trtol=14 and a 60 ps step limit the odd sampler did not resolve bit 15 of read 5 with +273 mV at
+       its input, and the strobe path moved 8 ps with the setting.
+     - every lane figure uncertain
+     - The lane runs at trtol=7 with a 15 ps step limit, and ``make converge`` compares it with a run at
+       half of both at tt and ss. The datasheet records the result.
+     - Row prbs_errors_typical; the convergence target.
+   * - 14
+     - The channel spreads DQ crossings over 0.26 UI at the pad, but the sampler input showed 0.35 to
+       0.47 UI, with rising edges 41 to 60 ps late.
+     - blocks eye_width_slow
+     - dq_rx equalises the channel with source degeneration (kit poly resistor and MIM capacitor), and the
+       deskew line's last stage drives the samplers at twice the current. benches/spread.py measures the
+       spread stage by stage.
+     - Row eye_width_slow at ss and ss_cold.
+   * - 15
+     - The lane centred the clock half a UI after the mean data crossing, which at ss_cold left 0.14 UI
+       before the next crossing, and two bits failed.
+     - blocks prbs_errors at ss_cold
+     - The lane uses the gate position and deskew code that the RTL's trainers find on the model, which
+       centre the passing window, and the model takes the sampler's setup and hold at the corner.
+     - Row prbs_errors at every corner; model_agreement.
+
+Review of the changes that followed
+-----------------------------------
+
+The changes above were read once more, with the as-built cells at hand. Nothing was simulated for this pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 12 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A receiver enable from gate_cycle's shift register leads e0 by at most 2 cycles at cycle code 0, and
+       switching the tails at their gates pulls nbias down by about 0.6 V.
+     - would block every row that needs the strobe
+     - The enable must lead e0 by three cycles and switch the tails through series devices, with a settling
+       bench. The enable was not built, because the other levers met the energy row.
+     - No enable exists, so no bench is needed. Row energy_typical shows the budget met without it.
+   * - 17
+     - An enable on for the lead, 18 UI of gate and the last decision leaves the CML off 19 to 25 % of each
+       period, so the replica alone still needs 15.5 to 16.4 pJ/bit.
+     - may block energy_typical
+     - Leaner DQ stages and strobe receiver, from a per-block operating point at tt.
+     - Row energy_typical at tt.
+   * - 18
+     - The strobe gate's row was worded from gate_open to the strobe edge and ignored the training offset's
+       delay of the rising edge, leaving 0.03 UI of spare.
+     - row could not pass as worded
+     - The row is gate_open's rise less the latest strobe rising edge that reads high, between 0.1 and
+       0.33 UI.
+     - Row gate_sample_point of the drawn gate block, not built yet (signoff/pending). The model bench prints
+       the schematic's decision point as decision_point_ui.
+   * - 19
+     - The model read dq_rx as gain, bandwidth and delay, which has no zero, so it would keep the
+       unequalised ISI and miss the transistors' margin by about 31 % at ss.
+     - blocks model_agreement at ss and ss_cold
+     - The model takes dq_rx's step response measured at the corner.
+     - Row model_agreement at every corner.
