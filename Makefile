@@ -34,9 +34,14 @@ converge: setup
 crossed: setup
 	$(PYTHON) benches/crossed.py
 
+# From the lane and model runs of the last `make signoff`
+RUNS = build/signoff/lane/spec
 plots: setup
 	$(PYTHON) doc/plot_channel.py
-	$(PYTHON) doc/plot_eye.py
+	$(PYTHON) doc/plot_eye.py tt $(RUNS)/lane/tt
+	$(PYTHON) doc/plot_eye.py ss $(RUNS)/lane/ss
+	$(PYTHON) doc/plot_training.py $(RUNS)/model/tt/link.json
+	$(PYTHON) doc/plot_bathtub.py $(RUNS)/model/tt/link.json
 
 clean:
 	rm -rf build

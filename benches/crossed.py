@@ -25,7 +25,7 @@ COMMANDS = ("model", "lane")
 RESCAP = re.compile(r"rescap/res_(\w+?)__cap_(\w+?)(__lin)?\.spice")
 PARAMETERS = re.compile(r"continuous/parameters_(res|cap)_(\w+?)\.spice")
 SUMMARY = re.compile(r"res \w+, cap \w+$", re.MULTILINE)
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$", re.MULTILINE)
+FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s+=\s+(\S+)\s*$", re.MULTILINE)
 CROSSINGS = {
     "ff_hot_low_supply": {"corner": "ff", "at": ["temp=125", "vdd=1.71"]},
     "ss_low_passives": {"corner": "ss", "passives": "low"},

@@ -2,12 +2,12 @@ sheaf-strobe read slice datasheet
 =================================
 
 The slice receives one DQ bit and its differential strobe of an LPDDR-style read at 1.6 Gb/s (UI 625 ps) on
-SKY130 from a 1.8 V supply. Every figure here is from the schematic with estimated wire loads, because no
-block is drawn yet. The lane figures come from one sign-off run of signoff/lane.toml at this revision, and the
-strobe receiver's thresholds from ``signoff sim signoff/lane.toml strobe`` at each corner. Transient noise is
-off in ngspice, so the lane's zero error counts show open eyes at the chosen codes over 128 bits a corner, not
-an error rate. The one error at tt is the last odd bit of one read, which the odd sampler did not resolve
-with about 270 mV at its input. Its cause is not found yet. The byte's timing budget needs the link model, which is not built yet.
+SKY130 from a 1.8 V supply. No block is drawn yet, so every transistor figure here is from the schematic with
+estimated wire loads. Unless a section names another run, the figures come from one sign-off run of
+signoff/lane.toml (``make signoff``) at this revision: the lane and model benches and the block decks at each
+corner. Model figures are computed by the link model from block runs of the schematic at the same corner.
+Transient noise is off in ngspice, so the lane's zero error counts show open eyes at the trained codes over
+128 bits a corner, not an error rate.
 
 Pins
 ----
@@ -35,7 +35,7 @@ Pins
      - word clock (100 MHz) and the four 800 MHz phases
    * - gate_en
      - in
-     - one word long, launched on the word clock
+     - one word long, raised by the logic on word-clock edge 2 + latency after the read command
    * - cyc0..cyc2, phase0, phase1
      - in, static
      - gate cycle (2 UI steps) and phase (0.5 UI steps)
@@ -44,7 +44,7 @@ Pins
      - even and odd nibbles, slot 0 the earliest decision
    * - rdqs_div
      - out
-     - odd demux's divided clock; first nibbles are taken on its fall at the sixth odd clock
+     - odd demux's divided clock; first nibbles are taken on its last fall before burst_done
    * - burst_done
      - out
      - demux reset delayed by about 1 UI; second nibbles are taken on its rise
@@ -94,8 +94,12 @@ Lane
 ----
 
 The lane bench drives all five lines from 40 ohm, 360 mV drivers with 80 ps edges through the channel model
-(5 dB and -25 dB far-end crosstalk at 800 MHz). A first read sets the deskew code and the gate's cycle and
-phase, and eight reads two word clocks apart are then compared bit by bit as the logic would take them.
+(5 dB and -25 dB far-end crosstalk at 800 MHz), tDQSCK 2.5 ns. It first measures the blocks and builds the
+link model, then runs the RTL's gate and deskew training in Icarus on that model, and simulates eight reads two
+word clocks apart at the trained gate position and the code trained for DQ bit 0, whose DRAM skew (+1.2 ps from
+the model's seed) its driver carries. The reads run as two transients of four reads side by side, each from
+power-up. The nibbles at each rdqs_div fall and at burst_done go through the RTL's 8:16 stage and read FIFO,
+and bit 0's words are compared with the bits sent.
 
 .. list-table::
    :header-rows: 1
@@ -106,65 +110,136 @@ phase, and eight reads two word clocks apart are then compared bit by bit as the
      - ss_cold
      - ff
    * - bit errors in 128 bits
-     - 1
      - 0
-     - 2
      - 0
-   * - deskew code chosen
-     - 54
-     - 65
-     - 78
-     - 45
-   * - gate position chosen (latency 1)
-     - 49
-     - 49
+     - 0
+     - 0
+   * - gate position trained (latency x 32 + cycle x 4 + phase)
      - 50
-     - 49
+     - 51
+     - 51
+     - 50
+   * - deskew code trained for DQ bit 0
+     - 61
+     - 72
+     - 94
+     - 52
    * - gate error (UI)
-     - -0.22
-     - -0.34
-     - +0.02
-     - -0.09
+     - -0.05
+     - +0.23
+     - +0.03
+     - +0.14
    * - eye height at the sampler input (mV)
-     - 525
-     - 516
-     - 239
-     - 440
+     - 655
+     - 723
+     - 369
+     - 539
    * - eye width at the sampler input (UI)
-     - 0.64
-     - 0.45
-     - 0.53
+     - 0.83
+     - 0.80
      - 0.68
+     - 0.83
    * - eye height at the receiver input (mV)
-     - 107
+     - 106
      - 113
-     - 116
-     - 96
+     - 102
+     - 93
+   * - sampling margin (ps)
+     - 224
+     - 203
+     - 161
+     - 221
+   * - the model's sampling margin for the same bits and code (ps)
+     - 219
+     - 211
+     - 177
+     - 219
    * - demux reset release before the first clock (UI)
-     - 1.91
-     - 1.91
-     - 1.43
-     - 1.86
+     - 1.74
+     - 1.36
+     - 1.42
+     - 1.66
    * - demux reset assertion after the last decision (UI)
-     - 0.90
-     - 0.88
-     - 1.21
-     - 1.00
+     - 1.09
+     - 1.46
+     - 1.24
+     - 1.24
+   * - DQ driver to sampler input (ps)
+     - 1683
+     - 2071
+     - 2202
+     - 1384
+   * - DQS driver to the converted strobe (ps)
+     - 1664
+     - 1961
+     - 2068
+     - 1429
+   * - DQS driver to the sampler clocks (ps)
+     - 2024
+     - 2432
+     - 2501
+     - 1710
+   * - energy over whole read periods (pJ/bit)
+     - 13.6
+     - 12.8
+     - 9.3
+     - 14.6
    * - energy over each burst (pJ/bit)
-     - 13.5
-     - 12.7
-     - 9.0
-     - 14.4
-   * - energy over whole read periods, reads two word clocks apart (pJ/bit)
-     - 23.0
-     - 21.6
-     - 14.7
-     - 24.5
+     - 8.8
+     - 8.2
+     - 6.3
+     - 9.4
 
-Energy counts the whole slice supply (receivers, both deskew lines, strobe gate, gate timing, clock tree,
-samplers and demuxes) and charges the whole strobe path to the one DQ bit. The bench's DRAM drivers and phase
-drivers are on other supplies. The figure with the strobe path shared by
-eight bits is not given yet, because the slice has one supply pin.
+Energy counts the whole slice supply (receivers, both delay lines, strobe gate, gate timing, clock tree,
+samplers and demuxes) over whole read periods at the closest spacing, two word clocks, and charges the whole
+strobe path to the one DQ bit. The bench's DRAM drivers, phase drivers and byte load are on other supplies.
+In the design runs at tt the slice drew 4.15 mA between reads and 6.04 mA on average, and an operating
+point gave bias 0.17, dq_rx 0.76, dq_delay 1.53, strobe_delay 0.47 and strobe_gate 1.18 mA. The figure with the strobe path shared by
+eight bits is not given, because the slice has one supply pin. The receiver enable of the plan was not built,
+because the scaled copy line, the 75 uA deskew stages and the leaner strobe receiver meet the budget without
+it.
+
+Convergence
+-----------
+
+The lane runs at ngspice's default truncation tolerance (7) with a 15 ps step limit. ``make converge`` runs it
+at tt and ss, and again with both halved (3.5 and 7.5 ps). No captured bit changed, and the figures moved by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - limit
+     - tt
+     - ss
+   * - DQ driver to sampler input
+     - 2 ps
+     - -1.09 ps
+     - -0.91 ps
+   * - DQS driver to the converted strobe
+     - 2 ps
+     - -1.48 ps
+     - -0.94 ps
+   * - DQS driver to the sampler clocks
+     - 2 ps
+     - -1.99 ps
+     - -1.58 ps
+   * - gate_en to gate_open
+     - 2 ps
+     - -1.3 ps
+     - -1.3 ps
+   * - eye height
+     - 2 %
+     - -0.02 %
+     - +0.73 %
+   * - eye width
+     - 2 %
+     - +0.06 %
+     - -0.06 %
+
+The clock path at tt moved 1.99 ps, just inside its 2 ps. The halved runs took 1487 and 1442 CPU s against
+1069 and 1015 s. On the cells before the equaliser, a 30 ps step limit had moved the strobe path by 3 ps and
+the eye height by 1.6 % against 15 ps and trtol 3.5, which is why the step limit is 15 ps.
 
 Blocks
 ------
@@ -180,28 +255,234 @@ Blocks
    * - return loss at the DQ pad, 10 to 800 MHz (dB)
      - 20.2
      - 15.0
-     - 16.6
-     - 31.9
+     - 16.5
+     - 32.0
    * - deskew step, largest (ps)
-     - 9.1
-     - 10.6
-     - 10.6
-     - 7.7
+     - 12.3
+     - 14.7
+     - 15.3
+     - 11.0
    * - deskew range (ps)
-     - 1026
-     - 1182
-     - 1167
-     - 866
+     - 1023
+     - 1160
+     - 1135
+     - 886
+   * - deskew line current (mA)
+     - 1.50
+     - 1.53
+     - 0.94
+     - 1.48
    * - strobe receiver threshold, train low (mV)
      - 0.08
      - 0.10
      - 0.09
      - 0.06
    * - strobe receiver threshold, train high (mV)
-     - 42.6
-     - 47.0
-     - 29.2
-     - 35.3
+     - 42.5
+     - 50.8
+     - 28.5
+     - 33.9
 
 The untrimmed sampler offset over 40 mismatch samples at tt lies between -19.8 and +19.2 mV at mean +- 3 sigma.
-The strobe thresholds are read from a slow ramp of 1 mV/ns, which adds under 0.1 mV.
+The strobe thresholds are read from a slow ramp of 1 mV/ns. A separate ac run of dq_rx during its design gave
+a gain of 4.46 to 5.35 at 800 MHz over the four corners with the input at 0, 0.108 and 0.25 V.
+
+Model
+-----
+
+The model bench measures the blocks at its corner, trains the gate with the RTL's trainer in Icarus at 33
+values of tDQSCK from 1.5 to 3.5 ns (five to each 0.5 UI step of the gate), and takes the worst gate error. The
+margins are at the deskew codes that the RTL trained at tDQSCK 2.5 ns. The 1e-12 estimate adds Gaussian jitter
+of 3 ps rms and receiver noise of 1 mV rms, both assumed, to the peak-distortion margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - gate error, worst over tDQSCK (UI)
+     - +0.24
+     - +0.23
+     - +0.33
+     - -0.28
+   * - gate training time, worst (word clocks)
+     - 431
+     - 438
+     - 438
+     - 431
+   * - companion's decision point s (UI)
+     - 0.19
+     - 0.20
+     - 0.31
+     - 0.13
+   * - training offset's delay of the rising strobe edge (UI)
+     - 0.10
+     - 0.11
+     - 0.06
+     - 0.08
+   * - dq_rx low-frequency gain, from its step response (V/V)
+     - 2.65
+     - 2.45
+     - 2.23
+     - 2.68
+   * - sampler setup / hold (ps)
+     - 8 / 40
+     - 2 / 44
+     - 15 / 48
+     - 21 / 45
+   * - sampler clock to q (ps)
+     - 161
+     - 212
+     - 197
+     - 119
+   * - phase-select delay, codes 0 to 3 (ps)
+     - 798, 1115, 1424, 1740
+     - 865, 1177, 1490, 1802
+     - 860, 1169, 1483, 1794
+     - 761, 1072, 1384, 1696
+   * - sampling margin, PRBS7 reads, worst bit (ps)
+     - 206
+     - 187
+     - 166
+     - 198
+   * - sampling margin, peak distortion, worst bit (ps)
+     - 183
+     - 164
+     - 156
+     - 177
+   * - margin at 1e-12 (UI), estimate
+     - 0.25
+     - 0.22
+     - 0.21
+     - 0.24
+
+The stretch goal of 0.3 UI at 1e-12 is not met at any corner.
+
+Byte budget
+-----------
+
+The model's budget for the whole byte at the trained codes, with per-bit DRAM skew of up to 45 ps drawn from
+the model's fixed seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - DQS-to-DQ skew before and after training (ps)
+     - 76 / 42
+     - 173 / 60
+     - 349 / 92
+     - 141 / 38
+   * - deskew range left at the worst bit (ps)
+     - 443
+     - 485
+     - 288
+     - 301
+   * - ISI closure (ps)
+     - 16
+     - 3
+     - 43
+     - 32
+   * - crosstalk closure (ps)
+     - 87
+     - 87
+     - 87
+     - 85
+   * - sampler offset at 3 sigma, as time (ps)
+     - 6.4
+     - 6.1
+     - 10.1
+     - 6.6
+   * - allowance for jitter and noise at 1e-12 (ps)
+     - 27
+     - 27
+     - 24
+     - 26
+   * - gate error left against +-0.5 UI (UI)
+     - 0.26
+     - 0.27
+     - 0.17
+     - 0.22
+   * - peak-distortion eye height (mV)
+     - 663
+     - 720
+     - 372
+     - 582
+   * - voltage left after offset and noise (mV)
+     - 254
+     - 278
+     - 139
+     - 221
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench once at the crossings that the specification's ranges allow.
+Fast process hot at low supply runs through signoff at ff with 125 C and 1.71 V, which also ran two mismatch
+samples of each bench. Passives against transistors take signoff's header for ss and ff with the resistor and
+capacitor corner swapped. The benches are rl, deskew, strobe, offset, model and lane; demux4 and clk_tree run
+in the lane only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 125 C, 1.71 V
+     - ss, low passives
+     - ff, high passives
+   * - lane bit errors in 128 bits
+     - 0
+     - 0
+     - 0
+   * - eye height / width at the sampler input (mV, UI)
+     - 920 / 0.80
+     - 924 / 0.79
+     - 403 / 0.84
+   * - gate error, lane / model (UI)
+     - +0.16 / +0.25
+     - -0.23 / -0.22
+     - +0.03 / +0.24
+   * - model against transistors (%)
+     - 1.1
+     - 4.8
+     - 2.1
+   * - energy over read periods (pJ/bit)
+     - 16.9
+     - 16.6
+     - 11.2
+   * - return loss (dB)
+     - 26.4
+     - 26.6
+     - 16.5
+   * - deskew step, largest / range (ps)
+     - 11.0 / 913
+     - 11.7 / 907
+     - 14.9 / 1159
+   * - strobe threshold, train low / high (mV)
+     - 0.08 / 64.8
+     - 0.08 / 55.9
+     - 0.08 / 28.0
+   * - sampler offset (mV)
+     - -0.2 and 5.7 (2 samples)
+     - -0.34
+     - 0.03
+   * - companion's decision point s (UI)
+     - 0.14
+     - 0.09
+     - 0.22
+
+No block stopped working and no row that holds at the locked corners was missed at a crossing. Three figures
+need a note. Energy exceeds 15 pJ/bit hot at low supply and with low passives at ss, where the bias current
+rises, but the energy row holds at tt alone. The training offset reaches 65 mV hot at low supply and 56 mV with
+low passives, where it delays the trained rising edge by 0.15 UI (ss, low passives) against the plan's 0.064 UI.
+With low passives at ss the decision point falls to 0.09 UI. The gate error still lies within -0.23 to +0.25 UI
+at all three crossings. The two mismatch samples hot at low supply gave eye widths of 0.47 and 0.63 UI and a
+strobe receiver offset of -13 to -20 mV with train low. No row holds mismatch in the lane or the strobe bench,
+and the strobe receiver's random offset is not yet in the model's budget.

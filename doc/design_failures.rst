@@ -179,7 +179,30 @@ The lane took 20 CPU minutes at tt
 Loosened tolerance lost a decision at tt
    With the byte load redrawn, the lane at tt (trtol=14, 60 ps step) lost the last odd bit of one read: the
    odd sampler did not resolve with about 270 mV at its input. The same run with the default trtol=7 and a
-   30 ps step has no error but takes 658 CPU s. Not fixed yet; the row is on signoff/pending.
+   30 ps step has no error but takes 658 CPU s. Against a run at 15 ps and trtol 3.5, that 30 ps run still
+   moved the strobe path by 3 ps and the eye height by 1.6 %. A 15 ps step at trtol 7 moved the data, strobe
+   and clock paths by at most 1.8 ps against 7.5 ps and 3.5, and the gate path by 3 ps. The lane now runs at
+   15 ps and trtol 7, in two transients of four reads side by side to keep its wall time, and
+   ``make converge`` shows the setting converged at tt and ss on the present cells.
+
+Crossed corners kept the passives
+   The first runner for the crossed corners swapped only the rescap files of signoff's header. The poly and
+   MIM values come from the continuous parameter files, so ss with low passives and ff with high passives
+   gave exactly the figures of ss and ff (return loss 15.03 and 32.03 dB). The runner now swaps both the
+   parameter files and the rescap files, and return loss moved to 26.6 and 16.5 dB.
+
+Companion search too short at ss_cold
+   The model finds the companion's decision point by moving a strobe edge before the gate opening, starting
+   1.2 UI ahead at the copy line's input. With the leaner strobe receiver the converted edge reached the
+   gating cell only 62 ps before gate_open at ss_cold, so no trial read high and the model bench stopped. The
+   search now starts 3 UI ahead, and s at ss_cold is 0.31 UI.
+
+Strobe receiver offset under mismatch
+   The crossed corner at ff, 125 C and 1.71 V also ran two mismatch samples of each bench. They gave a strobe
+   receiver offset of -13 and -20 mV with train low, and eye widths of 0.63 and 0.47 UI at the sampler input,
+   against 0.80 UI without mismatch. The offset skews the strobe's rising and falling crossings apart, as the
+   training offset would. No row holds mismatch in the lane or the strobe bench, and the model takes only the
+   nominal thresholds, so this is not fixed yet.
 
 Pulse sources on the phases set breakpoints
    Four 800 MHz pulse sources added sixteen breakpoints a nanosecond, which cut the time step. The phases are
@@ -238,8 +261,8 @@ Strobe deck too slow with the slice's samplers and demuxes
 Deskew line delay depends on the step limit
    At code 64 and tt the line's delay was 1239.6 ps with a 10 ps step limit, 1241.8 ps with 20 ps,
    1250 ps with 40 ps and 1289 ps with 80 ps, because the error adds up over its 17 stages. The block runs
-   use 20 ps, and halving it with the tolerances moved no delay by more than 5.3 ps. The lane's 30 ps
-   limit probably lengthens its DQ path by a few ps; this was not run.
+   use 20 ps, and halving it with the tolerances moved no delay by more than 5.3 ps. The lane runs at 15 ps
+   (see Loosened tolerance lost a decision at tt).
 
 Eye width at the slow corners
 -----------------------------

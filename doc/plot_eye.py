@@ -18,7 +18,7 @@ from model import waveform  # noqa: E402
 from model.spice import read_table  # noqa: E402
 
 UI = lane.UI
-DEFAULT_RUNS = ROOT / "build" / "lane_all" / "spec" / "lane"
+DEFAULT_RUNS = ROOT / "build" / "signoff" / "lane" / "spec" / "lane"
 
 
 def main(corner="ss", folder=None, vdd=None):

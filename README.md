@@ -2,51 +2,64 @@
 
 sheaf-strobe is the read receive slice of an LPDDR-style DRAM interface on SKY130. It takes one DQ bit and its
 differential strobe at 1.6 Gb/s from a 1.8 V supply, gates the strobe by finding the low of its preamble, and
-hands each BL16 burst to the byte logic as nibbles. The slice is hand-written SPICE for ngspice. The byte logic
-(SystemVerilog) and the Python link model that trains it are not built yet.
+hands each BL16 burst to the byte logic as nibbles. The slice is hand-written SPICE for ngspice, the byte logic
+is SystemVerilog, and a Python link model carries training and the byte's budgets.
 
 ```
-DRAM driver -> channel -> rx_pad -> dq_rx -> dq_delay (trained code) ---------------> sampler x2 -> demux4 x2 -> logic
-DRAM driver -> channel -> rx_pad x2 -> strobe_gate.dqs_rx -> dq_delay (code 32) -> strobe_gate (CMOS, gate) -> clk_tree
+DRAM driver -> channel -> rx_pad -> dq_rx (equaliser) -> dq_delay (trained code) -------> sampler x2 -> demux4 x2 -> logic
+DRAM driver -> channel -> rx_pad x2 -> strobe_gate.dqs_rx -> strobe_delay -> strobe_gate (CMOS, gate) -> clk_tree
 word clock, phases 0/90/180/270 -> gate_cycle (cycle) -> strobe_gate gate flop (phase) -> gating, demux reset
 ```
 
 DQ stays small-swing CML from the receiver through the deskew line, so the StrongARM samplers make the
-decision. The strobe goes through a copy of the deskew line at a fixed code, which tracks the DQ line over
-process, supply and temperature. The gate enable is retimed in two steps: gate_cycle places it to 2 UI within
-the word, and the phase-select flop in strobe_gate places it to 0.5 UI. The demuxes load their nibble
-registers after each fourth decision and again when their reset asserts, so the logic takes the first nibbles
-on the fall of rdqs_div and the second on burst_done.
+decision. dq_rx equalises the channel with source degeneration, and the deskew line's last stage drives the
+samplers. The strobe goes through strobe_delay, a replica of the deskew line at a third of its current, which
+tracks the DQ line over process, supply and temperature. The gate enable is retimed in two steps: gate_cycle
+places it to 2 UI within the word, and the phase-select flop in strobe_gate places it to 0.5 UI. The demuxes
+load their nibble registers after each fourth decision and again when their reset asserts, so the logic takes
+the first nibbles on the fall of rdqs_div and the second on burst_done.
+
+The byte logic (rtl/) trains the gate and then the per-bit deskew codes. The transistor lane runs at the gate
+position and deskew code that the RTL's trainers find in Icarus on the link model of the same corner, and the
+lane's nibbles pass through the RTL's 8:16 stage and read FIFO before they are compared with the bits sent.
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. They come from one sign-off run of
-signoff/lane.toml (`make signoff`) at this revision. The lane compares 128 PRBS7 bits a corner in eight BL16
-reads two word clocks apart, both neighbouring lines switching. ngspice's devices are silent in transient, so
-zero errors over 128 bits shows an open eye at those codes, not an error rate.
+Every figure below comes from one sign-off run of signoff/lane.toml (`make signoff`) at this revision. Lane and
+block figures are from the schematic with estimated wire loads, because no block is drawn yet, and the model
+figures are from the link model built on block runs of the schematic at the same corner. The lane compares 128
+PRBS7 bits a corner in eight BL16 reads two word clocks apart, both neighbouring lines switching. ngspice's
+devices are silent in transient, so zero errors over 128 bits shows an open eye at the trained codes, not an
+error rate.
 
-| Figure | tt | ss | ss_cold | ff | Limit |
-|---|---|---|---|---|---|
-| PRBS7 bit errors / bits | 1 / 128 | 0 / 128 | 2 / 128 | 0 / 128 | 0 / at least 127 |
-| Eye height at the sampler input (mV) | 525 | 516 | 239 | 440 | at least 120 (slow corners) |
-| Eye width at the sampler input (UI) | 0.64 | 0.45 | 0.53 | 0.68 | at least 0.55 (slow corners) |
-| Eye height at the receiver input, rx_eye (mV) | 107 | 113 | 116 | 96 | printed only |
-| Gate error in the lane (UI) | -0.22 | -0.34 | +0.02 | -0.09 | within +-0.5 |
-| Energy over each burst (pJ/bit) | 13.5 | 12.7 | 9.0 | 14.4 | at most 15 (tt) |
-| Energy over whole read periods (pJ/bit) | 23.0 | 21.6 | 14.7 | 24.5 | printed only |
-| Return loss at the DQ pad (dB) | 20.2 | 15.0 | 16.6 | 31.9 | at least 12 |
-| Deskew step, largest (ps) | 9.1 | 10.6 | 10.6 | 7.7 | at most 25 |
-| Deskew range (ps) | 1026 | 1182 | 1167 | 866 | at least 625 |
-| Sampler offset, mean +- 3 sigma, 40 samples (mV) | -19.8 to 19.2 | | | | within +-30 |
-| Lane CPU time (s), varies by about 5 % between runs | 473 | 451 | 483 | 993 | 600 at tt |
+| Figure | Source | tt | ss | ss_cold | ff | Limit |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors / bits | lane, schematic | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / at least 127 |
+| Eye height at the sampler input (mV) | lane, schematic | 655 | 723 | 369 | 539 | at least 120 (slow corners) |
+| Eye width at the sampler input (UI) | lane, schematic | 0.83 | 0.80 | 0.68 | 0.83 | at least 0.55 (slow corners) |
+| Eye height at the receiver input, rx_eye (mV) | lane, schematic | 106 | 113 | 102 | 93 | printed only |
+| Gate error in the lane (UI) | lane, schematic | -0.05 | +0.23 | +0.03 | +0.14 | within +-0.5 |
+| Energy over whole read periods (pJ/bit) | lane, schematic | 13.6 | 12.8 | 9.3 | 14.6 | at most 15 (tt) |
+| Energy over each burst (pJ/bit) | lane, schematic | 8.8 | 8.2 | 6.3 | 9.4 | printed only |
+| Sampling margin (ps) | lane, schematic | 224 | 203 | 161 | 221 | printed only |
+| Sampling margin for the same bits and codes (ps) | model | 219 | 211 | 177 | 219 | within 20 % of the lane's |
+| Model against transistors (%) | model and lane | 2.4 | 4.2 | 9.7 | 0.9 | at most 20 |
+| Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.24 | +0.23 | +0.33 | -0.28 | within +-0.5 |
+| Gate training time (word clocks) | model, RTL trainer | 431 | 438 | 438 | 431 | at most 1023 |
+| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.25 | 0.22 | 0.21 | 0.24 | stretch 0.3, missed |
+| Return loss at the DQ pad (dB) | rl, schematic | 20.2 | 15.0 | 16.5 | 32.0 | at least 12 |
+| Deskew step, largest (ps) | deskew, schematic | 12.3 | 14.7 | 15.3 | 11.0 | at most 25 |
+| Deskew range (ps) | deskew, schematic | 1023 | 1160 | 1135 | 886 | at least 625 |
+| Strobe receiver threshold, train low / high (mV) | strobe, schematic | 0.1 / 42.5 | 0.1 / 50.8 | 0.1 / 28.5 | 0.1 / 33.9 | within +-5 / at least 25 |
+| Sampler offset, mean +- 3 sigma, 40 samples (mV) | offset, schematic | -19.8 to 19.2 | | | | within +-30 |
 
-The rows missed (one bit error at tt, two at ss_cold, eye width at ss and ss_cold) are on signoff/pending
-with their reasons. The tt error is the last odd bit of one read, which the odd sampler did not resolve
-with about 270 mV at its input. The same run with ngspice's default truncation tolerance has no
-error but takes 658 CPU s, so the lane's loosened tolerance is the likely cause. The rows of the model, the logic and its flow,
-which are not built yet, are on the list too, and so are the rows of the model, the logic and its flow, which are not
-built yet. The lane chooses its deskew and gate codes from a short run of the deskew line and from a first
-read in the lane itself, not yet from the logic trained on the model. doc/datasheet.rst has the block figures.
+The logic bench (cocotb on Icarus, on the model's typical figures) runs 48 cases with no failure, and its
+reset test leaves no output bit unknown. The three planted faults (termination drawn ten times too long,
+phases 90 and 270 swapped into the phase select, a trainer backing off 4 positions) are each caught by the
+sign-off's faults check. The run ends SIGNOFF OPEN: the flow rows of the logic and the drawn strobe gate
+block are not built yet and stand on signoff/pending, so prbs_errors is met with the schematic gate block, not
+the extracted one. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
+figures, the byte's budget, the convergence comparison and the crossed corners.
 
 ## Cells
 
@@ -54,29 +67,37 @@ read in the lane itself, not yet from the logic trained on the model. doc/datash
 |---|---|---|
 | rx_pad | circuits/rx_pad.spice | pad capacitance, ESD diodes, 60 ohm poly termination to ground |
 | bias | circuits/bias.spice | constant-gm reference with start-up, nbias and pbias for 50 uA units |
-| dq_rx | circuits/dq_rx.spice | PMOS-input pair against vref, folded into an NMOS CML stage |
-| dq_delay | circuits/dq_delay.spice | 17 CML stages with 127 switched MOS-capacitor units, 7-bit code |
+| dq_rx | circuits/dq_rx.spice | PMOS-input folded stage against vref, then an NMOS CML stage with RC source degeneration |
+| dq_delay | circuits/dq_delay.spice | 16 CML stages at 75 uA with 127 switched MOS-capacitor units, 7-bit code, a 200 uA drive stage |
+| strobe_delay | circuits/strobe_delay.spice | the strobe's copy of dq_delay at a third of its current, held at code 0 |
 | sampler | circuits/sampler.spice | StrongARM with low-Vt input pair and a NAND set-reset latch |
 | demux4 | circuits/demux4.spice | shift register, divide-by-4 held in reset by the closed gate, nibble register |
 | clk_tree | circuits/clk_tree.spice | even and odd sampler clocks for a whole byte, demux reset, burst_done |
 | gate_cycle | circuits/gate_cycle.spice | word-clock alignment, gate_en capture, a delay of 0 to 7 cycles set by the cycle code, e0 and e180 |
 | strobe_gate | circuits/strobe_gate.spice | DQS receiver with training offset, CML-to-CMOS, phase-select gate flop, training companion, gating |
 
-circuits/lane.spice joins them in signal order. The benches are in benches/: the lane script (lane.py), the
-DRAM driver and channel, and plain ngspice decks for return loss, deskew, sampler offset and the strobe
-receiver's thresholds.
+circuits/lane.spice joins them in signal order. The byte logic is in rtl/ (byte_logic.sv at the top, with the
+read FIFO, the gate and deskew trainers, the PRBS7 checkers and the register block), its cocotb bench and
+reset test in tb/, and the link model in model/ (model/README.md). The benches are in benches/: the script that
+serves the model and lane benches (lane.py), the logic bench, the DRAM driver and channel, and plain ngspice
+decks for return loss, deskew, sampler offset and the strobe receiver's thresholds.
 
 ## Tools
 
-The project needs ngspice 45, Python 3.11 with the packages in requirements.txt, GNU make, and `signoff`,
-the sign-off command installed on the machine. `signoff run signoff/lane.toml` runs every bench at every
-corner and judges each figure against the locked limits in signoff/lane.limits.toml. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-signoff/pending, which lists every row not met and every part not built, each with its reason.
+The project needs ngspice 45, Icarus Verilog 13, Verilator and Yosys (for the lint tests), Python 3.11 with the
+packages in requirements.txt (cocotb among them), GNU make, and `signoff`, the sign-off command installed on
+the machine. `signoff run signoff/lane.toml` runs every bench at every corner and judges each figure against
+the locked limits in signoff/lane.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row not met and
+every part not built, each with its reason.
 
 ## Commands
 
-    make lane     # set-up, then the transistor lane at tt: bits, errors, eye
+    make lane     # set-up, then the model and the transistor lane at tt, 10 to 15 minutes on two cores
     make test     # set-up, then the tests
 
-`make signoff` runs the whole sign-off, which is what CI does after the tests (.ci/run).
+`make lane` prints each step as it starts (block runs, training, the transistor lane, the comparison) and
+ends with the figures and the rows they meet. `make signoff` runs the whole sign-off, which is what CI does
+after the tests (.ci/run). `make converge` compares the lane at tt and ss with a run at half its step limit
+and truncation tolerance, `make crossed` runs each block's shortest bench at the crossed corners, and
+`make plots` redraws the figures in doc/ from the last sign-off run.

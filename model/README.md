@@ -70,52 +70,26 @@ data slope.
 
 The logic bench uses `Link.typical()` and `Link.load(path)`, and the model bench `bench.measure`,
 `bench.gate_error_ui`, `bench.margin_ps`, `bench.margin_1e12_ui` and `bench.budget`. Times run from the
-word-clock edge at the gate_cycle port that carries the read command. The lane times its DRAM from its
-sine phase sources, about 130 ps before those edges reach the ports, so the lane's tDQSCK of 2.5 ns is
-2.37 ns here. At that value the model opens position 49 with a gate error of -0.204 UI, and the
-transistor lane measured -0.217 UI at the same position.
+word-clock edge at the gate_cycle port that carries the read command. The lane times its DRAM and gate_en
+from that same edge at its port, so its tDQSCK of 2.5 ns is the model's.
 
 For the lane's comparison, `Link.sampler_waveform` and `Link.sampling_instants` take the lane's own first
-DQS edges, bits and code. On the tt lane run at code 53 the model's sampling margin was 129.8 ps against
-137.7 ps on transistors (-5.8 %). The model's clock edges were 2.4 ps early on average and its data
-crossings 13 ps early (9 ps rms).
+DQS edges, bits and code, and the lane bench prints both margins and their difference (model_agreement).
 
-`model/training.py` follows the plan's gate and deskew training in Python. It serves the tests, the plots
-and the reference figures of the model bench, and the logic bench runs the RTL trainers instead.
+`model/training.py` follows the plan's gate and deskew training in Python. It serves the tests and the
+plots, and the model and logic benches run the RTL trainers instead.
 
 ## Results
 
-Figures from the model built on the block runs of each corner at this revision (schematic cells). The
-gate error is the worst over tDQSCK from 1.5 to 3.5 ns, five values to each 0.5 UI step, with the Python
-trainer. The margins are at the codes that the Python deskew trainer found at tDQSCK 2.5 ns.
+The figures of the model at each corner are in doc/datasheet.rst (Model and Byte budget), from the model
+bench of the last sign-off run: the gate error is the worst over 33 values of tDQSCK from 1.5 to 3.5 ns with
+the RTL's trainer, and the margins are at the deskew codes that the RTL trained at 2.5 ns. The specification's
+stretch of 0.3 UI at 1e-12 is not met at any corner (0.21 to 0.25 UI).
 
-| Figure | tt | ss | ss_cold | ff |
-|---|---|---|---|---|
-| gate error, model (UI) | -0.22 | +0.26 | +0.30 | -0.29 |
-| decision point s (UI) | 0.16 | 0.22 | 0.25 | 0.13 |
-| training offset's delay of the rising edge (UI) | 0.10 | 0.10 | 0.06 | 0.09 |
-| strobe threshold, train low / high (mV) | 0.2 / 42.8 | 0.2 / 47.1 | 0.2 / 29.3 | 0.1 / 35.4 |
-| sampler setup / hold (ps) | 14 / 47 | 7 / 49 | 22 / 53 | 29 / 50 |
-| deskew line delay at code 0, range (ps) | 587, 1037 | 668, 1218 | 656, 1195 | 505, 869 |
-| deskew line pole (ps) | 166 | 247 | 196 | 114 |
-| peak-distortion eye width (ps) | 382 | 313 | 363 | 403 |
-| ISI and crosstalk closure (ps) | 161, 82 | 222, 91 | 179, 83 | 134, 88 |
-| sampling margin, peak distortion (ps) | 110 | 55 | 47 | 125 |
-| sampling margin, PRBS7 reads (ps) | 135 | 81 | 93 | 139 |
-| margin at 1e-12, 3 ps rms jitter and 1 mV rms noise (UI) | 0.127 | 0.035 | 0.025 | 0.152 |
-| eye height, peak distortion, at the sampler (mV) | 487 | 403 | 222 | 463 |
-| voltage left after offset and noise (mV) | 154 | 101 | 49 | 148 |
+The planted fault that swaps phases 90 and 270 into the phase select changes the phase-select delays at tt
+to 798, 490, 1424 and 1116 ps for phase codes 0 to 3 (798, 1115, 1424 and 1740 ps without it), and the model
+bench's gate error becomes +1.24 UI.
 
-The specification's stretch of 0.3 UI at 1e-12 is not met at any corner. The slow corners lose it to
-the deskew line's slow pole (ISI closure of 180 to 220 ps) and to the clock landing off the centre of the
-worst-case eye, because deskew training centres the window of the PRBS reads it sees. The agreement with
-transistors was checked on one lane run at tt only.
-
-The planted fault that swaps phases 90 and 270 into the phase select was applied to a copy of the tt
-cells. The phase-select delays became 798, 490, 1424 and 1116 ps for phase codes 0 to 3 (798, 1115, 1424
-and 1740 ps without it), and gate training on the model then gave a worst gate error of -1.21 UI.
-
-`bench.budget` gives the byte's timing and voltage budget at a corner, and the model bench
-(`benches/lane.py model`) prints it with the block figures. doc/gate_training.png and doc/margin_scan.png were made from the tt
-block run by `doc/plot_training.py` and `doc/plot_bathtub.py` with the saved link as argument; without
-one they plot `Link.typical()`.
+doc/gate_training.png and doc/margin_scan.png are drawn from the tt link of the last sign-off run by
+`doc/plot_training.py` and `doc/plot_bathtub.py` (`make plots`); without an argument they plot
+`Link.typical()`.
