@@ -7,9 +7,9 @@ LANE_OUT = build/lane/$(CORNER)
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
 
-# The bench's progress lines are shown while signoff runs it.
+# The bench's progress lines are shown while signoff runs it. The old run goes first, so tail shows no stale lines.
 lane: setup
-	@mkdir -p $(LANE_OUT); \
+	@rm -rf $(LANE_OUT); mkdir -p $(LANE_OUT); \
 	signoff sim signoff/lane.toml lane --corner $(CORNER) --out $(LANE_OUT) & sim=$$!; \
 	tail -n +1 -F --pid=$$sim $(LANE_OUT)/spec/lane/$(CORNER)/command.log 2>/dev/null | grep --line-buffered '^lane:'; \
 	wait $$sim

@@ -13,27 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import prbs, waveform  # noqa: E402
+from model.blocks import (CLOCK_EDGE, CLOCK_OHM, CODE_BITS, DRIVER_EDGE, DRIVER_OHM, DRIVER_SWING,  # noqa: E402
+                          LOGIC_LAUNCH as GATE_EN_LAUNCH, PAD_FARAD, PHASE_DRIVER_DELAY)
+from model.link import BURST, READ_LATENCY, UI, WORD_CLOCK  # noqa: E402
 from model.spice import Corner, pwl, read_table, spice_errors  # noqa: E402
 from model.waveform import MeasurementError  # noqa: E402
 
-UI = 625e-12
-WORD_CLOCK = 10e-9
 FIRST_WORD_CLOCK = 5e-9
-READ_LATENCY = 4
 ACCESS_TIME = 2.5e-9
-BURST = 16
-DRIVER_OHM = 40.0
-DRIVER_SWING = 0.36
-DRIVER_EDGE = 80e-12
-PAD_FARAD = 200e-15
-CLOCK_EDGE = 50e-12
-CLOCK_OHM = 100.0
-# the logic's gate_en follows its word-clock edge by this much
-GATE_EN_LAUNCH = 0.5e-9
-# The bench's phase drivers lag their sines by about this much, so wclk is moved with them.
-PHASE_DRIVER_DELAY = 130e-12
 AGGRESSOR_OFFSETS = (37, 81)
-CODE_BITS = 7
 READS = 8
 # Two runs of four reads side by side halve the lane's wall time for a fifth more CPU.
 PARTS = 2
