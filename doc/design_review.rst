@@ -176,7 +176,7 @@ The changes above were read once more, with the as-built cells at hand. Nothing 
        bench. The enable was not built, because the other levers met the energy row.
      - No enable exists, so no bench is needed. Row energy_typical shows the budget met without it.
    * - 17
-     - An enable on for the lead, 18 UI of gate and the last decision leaves the CML off 19 to 25 % of each
+     - An enable that stays on through its lead, 18 UI of gate and the last decision leaves the CML off 19 to 25 % of each
        period, so the replica alone still needs 15.5 to 16.4 pJ/bit.
      - may block energy_typical
      - Leaner DQ stages and strobe receiver, from a per-block operating point at tt.

@@ -1036,7 +1036,7 @@ def measure_companion(corner, settings, folder, gate, copy):
                 delays.append(result["delay"])
             return result if result["high"] else None
 
-        # The lead counts from the copy line's input, so it carries the converter's delay as well as the
+        # Each trial's lead counts from the copy line's input, so it carries the converter's delay as well as the
         # decision point, and 1.2 UI did not reach a high sample at ss_cold.
         _, result = bisect(passing, 3 * UI, 0.0, 9)
         if result["point"] is None or not delays:
