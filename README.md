@@ -59,7 +59,9 @@ phases 90 and 270 swapped into the phase select, a trainer backing off 4 positio
 sign-off's faults check. The run ends SIGNOFF OPEN: the flow rows of the logic and the drawn strobe gate
 block are not built yet and stand on signoff/pending, so prbs_errors is met with the schematic gate block, not
 the extracted one. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
-figures, the byte's budget, the convergence comparison and the crossed corners.
+figures, the byte's budget, the convergence comparison and the crossed corners. A clean-clone CI run (.ci/run)
+took 18 minutes on 8 cores and 101 CPU minutes, the lane bench 919 CPU s at tt and 1033 s at ff, block runs,
+training and both transients included.
 
 ## Cells
 
