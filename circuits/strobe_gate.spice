@@ -79,7 +79,7 @@ xcb_src vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xcb_diode vcas vcas cb_foot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
 xcb_res cb_foot vss vss sky130_fd_pr__res_high_po_0p35 l=8
 
-* CML stage: 4 nbias units into 2 kohm, enough for the half-size copy line
+* CML stage: 4 nbias units into 2 kohm, enough for the scaled copy line
 xcml_tail cml_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcml_p rx_n first_p cml_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xcml_n rx_p first_n cml_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
