@@ -10,7 +10,7 @@ PATH_DELAYS = ("data_delay_ps", "strobe_delay_ps", "clock_delay_ps", "gate_delay
 EYE = ("eye_height_mv", "eye_width_ui")
 DELAY_LIMIT_PS = 2.0
 EYE_LIMIT = 0.02
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
+FIGURE = re.compile(r"^([a-z_0-9]+)\s+=\s+(\S+)$")
 
 
 class ComparisonError(ValueError):
@@ -18,7 +18,7 @@ class ComparisonError(ValueError):
 
 
 def figures(text):
-    """The 'name = number' lines of a bench log; a name printed twice keeps its last value."""
+    """The 'name = number' lines of a bench or ngspice log; a name printed twice keeps its last value."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())

@@ -18,6 +18,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from converge import figures  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "lane.toml"
 OUT = ROOT / "build" / "crossed"
 DECKS = ("rl", "deskew", "strobe", "offset")
@@ -25,7 +29,6 @@ COMMANDS = ("model", "lane")
 RESCAP = re.compile(r"rescap/res_(\w+?)__cap_(\w+?)(__lin)?\.spice")
 PARAMETERS = re.compile(r"continuous/parameters_(res|cap)_(\w+?)\.spice")
 SUMMARY = re.compile(r"res \w+, cap \w+$", re.MULTILINE)
-FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s+=\s+(\S+)\s*$", re.MULTILINE)
 CROSSINGS = {
     "ff_hot_low_supply": {"corner": "ff", "at": ["temp=125", "vdd=1.71"]},
     "ss_low_passives": {"corner": "ss", "passives": "low"},
@@ -49,16 +52,6 @@ def swap_passives(header, level):
     if rescap != 2 or parameters != 2:
         raise CrossedError(f"the header names {rescap} rescap and {parameters} parameter files for passives, not 2 and 2")
     return SUMMARY.sub(f"res {level}, cap {level}", swapped)
-
-
-def figures(text):
-    found = {}
-    for name, value in FIGURE.findall(text):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise CrossedError(f"unreadable figure {name} = {value}") from None
-    return found
 
 
 def benches():

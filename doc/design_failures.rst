@@ -197,6 +197,15 @@ Companion search too short at ss_cold
    gating cell only 62 ps before gate_open at ss_cold, so no trial read high and the model bench stopped. The
    search now starts 3 UI ahead, and s at ss_cold is 0.31 UI.
 
+Logic runner lost its request in a relative folder
+   The lane and model benches hand the link and the tDQSCK values to the cocotb cases through a request file
+   in the build folder. Given a relative folder, the runner wrote the file there, but Icarus runs the cases in
+   another folder, which then found no request and failed. The runner now resolves the folder first.
+
+make lane replayed the last run's progress
+   ``make lane`` follows the bench's log with tail while signoff runs it. A log left from the last run was
+   printed first, so the steps showed twice. The target now removes its run folder before it starts.
+
 Strobe receiver offset under mismatch
    The crossed corner at ff, 125 C and 1.71 V also ran two mismatch samples of each bench. They gave a strobe
    receiver offset of -13 and -20 mV with train low, and eye widths of 0.63 and 0.47 UI at the sampler input,

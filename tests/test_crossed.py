@@ -37,9 +37,9 @@ def test_swap_passives_rejects_a_header_without_rescap_and_a_bad_level():
         crossed.swap_passives(HEADER, "typical")
 
 
-def test_figures_read_name_number_lines():
+def test_figures_read_bench_and_ngspice_lines():
     assert crossed.figures("return_loss_db = 15.2\nnoise\nrange_ps = 1e3\n") == {"return_loss_db": 15.2,
                                                                                "range_ps": 1000.0}
     assert crossed.figures("offset_mv           =  -3.42448e-01\n") == {"offset_mv": -0.342448}
-    with pytest.raises(crossed.CrossedError):
+    with pytest.raises(ValueError):
         crossed.figures("range_ps = wide\n")
