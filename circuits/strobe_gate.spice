@@ -1,50 +1,10 @@
 * sheaf-strobe strobe_gate
 
-* logic primitives
+* converter inverter
 .subckt strobe_gate_inv in out vdd vss wp=1 wn=0.5
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends strobe_gate_inv
-
-.subckt strobe_gate_nand2 a b y vdd vss wp=1 wn=1
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends strobe_gate_nand2
-
-.subckt strobe_gate_nor2 a b y vdd vss
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends strobe_gate_nor2
-
-* transmission gate, on while en is high
-.subckt strobe_gate_tg a b en enb vdd vss
-xn a en b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp a enb b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends strobe_gate_tg
-
-* rising-edge master-slave flop
-.subckt strobe_gate_dff d clk q vdd vss
-xckb clk ckb vdd vss strobe_gate_inv wp=1 wn=0.5
-xck ckb ck vdd vss strobe_gate_inv wp=1 wn=0.5
-
-* master, minimum-size keeper
-xtgm d m ckb ck vdd vss strobe_gate_tg
-xmb m mb vdd vss strobe_gate_inv wp=1 wn=0.5
-xmf mb mf vdd vss strobe_gate_inv wp=0.42 wn=0.42
-xtgmf mf m ck ckb vdd vss strobe_gate_tg
-
-* slave, minimum-size keeper
-xtgs mb s ck ckb vdd vss strobe_gate_tg
-xsb s sb vdd vss strobe_gate_inv wp=1 wn=0.5
-xsf sb sf vdd vss strobe_gate_inv wp=0.42 wn=0.42
-xtgsf sf s ckb ck vdd vss strobe_gate_tg
-
-xq s q vdd vss strobe_gate_inv wp=2 wn=1
-.ends strobe_gate_dff
 
 * DQS receiver
 .subckt strobe_gate_rx dqs_t dqs_c train rx_p rx_n nbias pbias vdd vss
@@ -116,8 +76,10 @@ xdown_b b mirror_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * Each output has one slow edge (through two mirrors) and one fast edge. Tying the two
 * complementary inverters together gives every strobe edge one of each, which cancels the duty error.
-xinv_a a a_b vdd vss strobe_gate_inv wp=1.5 wn=0.75
-xinv_b b b_b vdd vss strobe_gate_inv wp=1.5 wn=0.75
+* inv_a and inv_b at 2.4/1.2 um, because with 1.5/0.75 um the drawn wiring on a_b and b_b (3 to 5 fF)
+* delayed the strobe by 100 ps at ss_cold and widened the first edge's error.
+xinv_a a a_b vdd vss strobe_gate_inv wp=2.4 wn=1.2
+xinv_b b b_b vdd vss strobe_gate_inv wp=2.4 wn=1.2
 xtie_ab a_b b_b vdd vss strobe_gate_inv wp=0.6 wn=0.42
 xtie_ba b_b a_b vdd vss strobe_gate_inv wp=0.6 wn=0.42
 
@@ -126,63 +88,62 @@ xout a_b out vdd vss strobe_gate_inv wp=4 wn=2
 
 * phase-select gate flop
 .subckt strobe_gate_select ph0 ph90 ph180 ph270 e0 e180 phase0 phase1 gate_open vdd vss
-* phase decode
-xphase0_b phase0 phase0_b vdd vss strobe_gate_inv
-xphase1_b phase1 phase1_b vdd vss strobe_gate_inv
-xsel0 phase1 phase0 sel0 vdd vss strobe_gate_nor2
-xsel1 phase1 phase0_b sel1 vdd vss strobe_gate_nor2
-xsel2 phase1_b phase0 sel2 vdd vss strobe_gate_nor2
-xsel3 phase1_b phase0_b sel3 vdd vss strobe_gate_nor2
-xsel3_b phase1 phase0 sel3_b vdd vss strobe_gate_nand2
+* phase decode, minimum cells off the timing path
+xphase0_b phase0 vss vss vdd vdd phase0_b sky130_fd_sc_hd__inv_1
+xphase1_b phase1 vss vss vdd vdd phase1_b sky130_fd_sc_hd__inv_1
+xsel0 phase1 phase0 vss vss vdd vdd sel0 sky130_fd_sc_hd__nor2_1
+xsel1 phase1 phase0_b vss vss vdd vdd sel1 sky130_fd_sc_hd__nor2_1
+xsel2 phase1_b phase0 vss vss vdd vdd sel2 sky130_fd_sc_hd__nor2_1
+xsel3 phase1_b phase0_b vss vss vdd vdd sel3 sky130_fd_sc_hd__nor2_1
+xlast_b phase0 phase1 vss vss vdd vdd last_b sky130_fd_sc_hd__nand2_1
+xlast last_b vss vss vdd vdd last sky130_fd_sc_hd__inv_1
 
 * clock select
-* A one-hot transmission-gate mux keeps the four phase paths identical, so every
-* phase code has the same clock-to-q. A NAND4 would be slower from its lower inputs.
-xsel0_b sel0 sel0_b vdd vss strobe_gate_inv
-xsel1_b sel1 sel1_b vdd vss strobe_gate_inv
-xsel2_b sel2 sel2_b vdd vss strobe_gate_inv
-xin0 ph180 pick0 vdd vss strobe_gate_inv wp=2 wn=1
-xin1 ph270 pick1 vdd vss strobe_gate_inv wp=2 wn=1
-xin2 ph0 pick2 vdd vss strobe_gate_inv wp=2 wn=1
-xin3 ph90 pick3 vdd vss strobe_gate_inv wp=2 wn=1
-xpass0 pick0 picked sel0 sel0_b vdd vss strobe_gate_tg
-xpass1 pick1 picked sel1 sel1_b vdd vss strobe_gate_tg
-xpass2 pick2 picked sel2 sel2_b vdd vss strobe_gate_tg
-xpass3 pick3 picked sel3 sel3_b vdd vss strobe_gate_tg
-xgate_clock picked gate_clock vdd vss strobe_gate_inv wp=2 wn=1
-* gate_clock wire, 25 um
-cw_gate_clock gate_clock vss 4f
+* Four identical nands and a nand4: every edge passes one hvt PMOS or an NMOS stack. Tri-state inverters
+* were tried first, and their rise through two hvt PMOS in series left gate_clock too short a low phase
+* for the flop at ss_cold once the drawn wiring loaded it. The nand4's four inputs differ, and the codes'
+* steps lie within 28 ps of 312.5 ps at tt. The model reads every code's delay from its block run.
+xpick0 ph180 sel0 vss vss vdd vdd picked0 sky130_fd_sc_hd__nand2_1
+xpick1 ph270 sel1 vss vss vdd vdd picked1 sky130_fd_sc_hd__nand2_1
+xpick2 ph0 sel2 vss vss vdd vdd picked2 sky130_fd_sc_hd__nand2_1
+xpick3 ph90 sel3 vss vss vdd vdd picked3 sky130_fd_sc_hd__nand2_1
+xgate_clock picked2 picked3 picked0 picked1 vss vss vdd vdd gate_clock sky130_fd_sc_hd__nand4_1
 
-* data select, e180 only for p=3
-xtake_e0 e0 sel3_b take_e0 vdd vss strobe_gate_nand2
-xtake_e180 e180 sel3 take_e180 vdd vss strobe_gate_nand2
-xgate_d take_e0 take_e180 gate_d vdd vss strobe_gate_nand2
+* data select, e180 only for code 3
+* Three nands, because a mux2's falling output took over 300 ps at ss_cold and ate the gate flop's setup.
+xtake_e0 e0 last_b vss vss vdd vdd take_e0 sky130_fd_sc_hd__nand2_1
+xtake_e180 e180 last vss vss vdd vdd take_e180 sky130_fd_sc_hd__nand2_1
+xgate_d take_e0 take_e180 vss vss vdd vdd gate_d sky130_fd_sc_hd__nand2_1
 
-* flop and driver, about 30 fF of load on gate_open
-xgate_flop gate_d gate_clock gate_q vdd vss strobe_gate_dff
-xgate_buf1 gate_q gate_q_b vdd vss strobe_gate_inv wp=2 wn=1
-xgate_buf2 gate_q_b gate_open vdd vss strobe_gate_inv wp=6 wn=3
+* flop and driver, about 40 fF of load on gate_open
+xgate_flop gate_clock gate_d vss vss vdd vdd gate_q sky130_fd_sc_hd__dfxtp_1
+* inv_2 then inv_6, a fanout of about 3 each
+xgate_buf1 gate_q vss vss vdd vdd gate_q_b sky130_fd_sc_hd__inv_2
+xgate_buf2 gate_q_b vss vss vdd vdd gate_open sky130_fd_sc_hd__inv_6
 .ends strobe_gate_select
 
 * training companion
 .subckt strobe_gate_companion strobe gate_open gate_sample vdd vss
-* delay: 8.9 kohm into 9 fF, about 135 ps at tt
-xdelay_in strobe delay_a vdd vss strobe_gate_inv wp=2 wn=1
-xdelay_res delay_a delay_rc vss sky130_fd_pr__res_high_po_0p35 l=8
+* delay: 4.2 kohm with its heads into 8.8 fF, which with the drawn wiring puts s at 0.13 to 0.30 UI
+* The RC hangs on strobe itself, so its node rises with the strobe and the first inverter switches on
+* its NMOS. Behind an inverter the falling node waited for the hvt PMOS, which put s at 0.37 UI at ss_cold.
+xdelay_res strobe delay_rc vss sky130_fd_pr__res_high_po_0p35 l=4.2
 xdelay_cap delay_rc vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.9
-xdelay_out delay_rc sample_d vdd vss strobe_gate_inv
+* inv_1 twice, the same cells as the clock path
+xdelay_a delay_rc vss vss vdd vdd delay_b sky130_fd_sc_hd__inv_1
+xdelay_b delay_b vss vss vdd vdd sample_d sky130_fd_sc_hd__inv_1
 
-* clock delay matched to the two data-path inverters
-xclock_a gate_open clock_a vdd vss strobe_gate_inv
-xclock_b clock_a sample_clock vdd vss strobe_gate_inv
-xsample_flop sample_d sample_clock gate_sample vdd vss strobe_gate_dff
+* clock delay, matched to the data path
+xclock_a gate_open vss vss vdd vdd clock_a sky130_fd_sc_hd__inv_1
+xclock_b clock_a vss vss vdd vdd sample_clock sky130_fd_sc_hd__inv_1
+xsample_flop sample_clock sample_d vss vss vdd vdd gate_sample sky130_fd_sc_hd__dfxtp_1
 .ends strobe_gate_companion
 
 * gating
 .subckt strobe_gate_gating strobe gate_open gated vdd vss
-* driver for 30 fF and the clock tree input
-xnand strobe gate_open gated_b vdd vss strobe_gate_nand2 wp=2 wn=2
-xdrive gated_b gated vdd vss strobe_gate_inv wp=8 wn=4
+* nand2_4 into inv_8, which drives about 36 fF of wire and the clock tree input
+xnand strobe gate_open vss vss vdd vdd gated_b sky130_fd_sc_hd__nand2_4
+xdrive gated_b vss vss vdd vdd gated sky130_fd_sc_hd__inv_8
 .ends strobe_gate_gating
 
 * top
@@ -193,14 +154,4 @@ xselect ph0 ph90 ph180 ph270 e0 e180 phase0 phase1 gate_open vdd vss strobe_gate
 xcompanion strobe gate_open gate_sample vdd vss strobe_gate_companion
 xgating strobe gate_open gated vdd vss strobe_gate_gating
 
-* wires at 0.15 fF/um
-* rx_p, rx_n: 35 um to the cell edge
-cw_rx_p rx_p vss 5f
-cw_rx_n rx_n vss 5f
-* strobe: 40 um to gating and companion
-cw_strobe strobe vss 6f
-* gate_open: 60 um through the cell
-cw_gate_open gate_open vss 9f
-* gated: 40 um to the cell edge
-cw_gated gated vss 6f
 .ends strobe_gate

@@ -2,10 +2,11 @@ sheaf-strobe read slice datasheet
 =================================
 
 The slice receives one DQ bit and its differential strobe of an LPDDR-style read at 1.6 Gb/s (UI 625 ps) on
-SKY130 from a 1.8 V supply. No block is drawn yet, so every transistor figure here is from the schematic with
-estimated wire loads. Unless a section names another run, the figures come from one sign-off run of
-signoff/lane.toml (``make signoff``) at this revision: the lane and model benches and the block decks at each
-corner. Model figures are computed by the link model from block runs of the schematic at the same corner.
+SKY130 from a 1.8 V supply. strobe_gate is drawn, and every lane, model and block run simulates its
+capacitance-only extraction. The other blocks are schematics with estimated wire loads. Unless a section names
+another run, the figures come from one sign-off run of signoff/lane.toml and signoff/strobe_gate.toml
+(``make signoff``) at this revision: the lane and model benches and the block decks at each corner. Model
+figures are computed by the link model from block runs at the same corner.
 Transient noise is off in ngspice, so the lane's zero error counts show open eyes at the trained codes over
 128 bits a corner, not an error rate.
 
@@ -99,7 +100,7 @@ link model, then runs the RTL's gate and deskew training in Icarus on that model
 word clocks apart at the trained gate position and the code trained for DQ bit 0, whose DRAM skew (+1.2 ps from
 the model's seed) its driver carries. The reads run as two transients of four reads side by side, each from
 power-up. The nibbles at each rdqs_div fall and at burst_done go through the RTL's 8:16 stage and read FIFO,
-and bit 0's words are compared with the bits sent.
+and bit 0's words are compared with the bits sent. strobe_gate is simulated from its extracted layout, the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -116,69 +117,69 @@ and bit 0's words are compared with the bits sent.
      - 0
    * - gate position trained (latency x 32 + cycle x 4 + phase)
      - 50
-     - 51
-     - 51
      - 50
+     - 50
+     - 49
    * - deskew code trained for DQ bit 0
-     - 61
-     - 72
-     - 94
-     - 52
+     - 79
+     - 91
+     - 108
+     - 68
    * - gate error (UI)
-     - -0.05
-     - +0.23
+     - +0.11
      - +0.03
-     - +0.14
+     - -0.14
+     - -0.22
    * - eye height at the sampler input (mV)
-     - 655
-     - 723
-     - 369
-     - 539
+     - 631
+     - 677
+     - 371
+     - 548
    * - eye width at the sampler input (UI)
-     - 0.83
-     - 0.80
-     - 0.68
-     - 0.83
+     - 0.81
+     - 0.71
+     - 0.58
+     - 0.82
    * - eye height at the receiver input (mV)
-     - 106
-     - 113
      - 102
+     - 104
+     - 112
      - 93
    * - sampling margin (ps)
-     - 224
-     - 203
-     - 161
-     - 221
+     - 219
+     - 186
+     - 74
+     - 217
    * - the model's sampling margin for the same bits and code (ps)
-     - 219
+     - 218
+     - 210
+     - 109
      - 211
-     - 177
-     - 219
    * - demux reset release before the first clock (UI)
-     - 1.74
-     - 1.36
-     - 1.42
-     - 1.66
+     - 1.64
+     - 1.64
+     - 1.67
+     - 2.05
    * - demux reset assertion after the last decision (UI)
-     - 1.09
-     - 1.46
-     - 1.24
-     - 1.24
+     - 1.22
+     - 1.25
+     - 1.05
+     - 0.84
    * - DQ driver to sampler input (ps)
-     - 1683
-     - 2071
-     - 2202
-     - 1384
+     - 1831
+     - 2252
+     - 2333
+     - 1495
    * - DQS driver to the converted strobe (ps)
-     - 1664
-     - 1961
-     - 2068
-     - 1429
+     - 1778
+     - 2086
+     - 2216
+     - 1523
    * - DQS driver to the sampler clocks (ps)
-     - 2024
-     - 2432
-     - 2501
-     - 1710
+     - 2179
+     - 2619
+     - 2720
+     - 1836
    * - energy over whole read periods (pJ/bit)
      - 13.6
      - 12.8
@@ -186,14 +187,14 @@ and bit 0's words are compared with the bits sent.
      - 14.6
    * - energy over each burst (pJ/bit)
      - 8.8
-     - 8.2
+     - 8.3
      - 6.3
-     - 9.4
+     - 9.5
 
 Energy counts the whole slice supply (receivers, both delay lines, strobe gate, gate timing, clock tree,
 samplers and demuxes) over whole read periods at the closest spacing, two word clocks, and charges the whole
 strobe path to the one DQ bit. The bench's DRAM drivers, phase drivers and byte load are on other supplies.
-In the design runs at tt the slice drew 4.15 mA between reads and 6.04 mA on average, and an operating
+In design runs at tt before strobe_gate was drawn, the slice drew 4.15 mA between reads and 6.04 mA on average, and an operating
 point gave bias 0.17, dq_rx 0.76, dq_delay 1.53, strobe_delay 0.47 and strobe_gate 1.18 mA. The figure with the strobe path shared by
 eight bits is not given, because the slice has one supply pin. The receiver enable of the plan was not built,
 because the scaled copy line, the 75 uA deskew stages and the leaner strobe receiver meet the budget without
@@ -203,7 +204,9 @@ Convergence
 -----------
 
 The lane runs at ngspice's default truncation tolerance (7) with a 15 ps step limit. ``make converge`` runs it
-at tt and ss, and again with both halved (3.5 and 7.5 ps). No captured bit changed, and the figures moved by:
+at tt and ss, and again with both halved (3.5 and 7.5 ps). The comparison below was run before strobe_gate was
+drawn, on its schematic with own-transistor logic and estimated wire loads, and has not been repeated with the
+extracted block. No captured bit changed, and the figures moved by:
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +290,171 @@ The untrimmed sampler offset over 40 mismatch samples at tt lies between -19.8 a
 The strobe thresholds are read from a slow ramp of 1 mV/ns. A separate ac run of dq_rx during its design gave
 a gain of 4.46 to 5.35 at 800 MHz over the four corners with the input at 0, 0.108 and 0.25 V.
 
+Strobe gate block
+-----------------
+
+strobe_gate is the one drawn block. Its strobe receiver and CML-to-CMOS converter are own transistors, and
+the phase select, the training companion's logic and the gating are sky130_fd_sc_hd cells placed from the
+kit's GDS, with the schematic calling the same cells. The clock select is four identical nand2_1, each taking
+one phase and its one-hot select, into a nand4_1, so every edge passes one hvt PMOS or an NMOS stack. e180
+replaces e0 for phase code 3 through three nand2_1. The companion's RC (4.2 kohm of high-resistance poly into
+an 8.8 fF MIM capacitor at tt) hangs on the strobe net ahead of two inv_1, and gate_open reaches the
+companion's dfxtp_1 through two more inv_1.
+
+layout/strobe_gate.py draws the block with klayout.db (``make gds``; ``make plots`` renders
+doc/strobe_gate_layout.png). The receiver, the converter and the cell rows sit side by side in 74 um by 28 um
+(2087 um2), with the copy line's four pins on the top edge between receiver and converter, the
+receiver's inputs and bias on the left edge, the phase-select inputs on the bottom edge and the gate outputs
+on the right. The receiver's input pair is one common-centroid row (A A B B B B A A, 10 um fingers) in its own
+well tied to the common source, and its sinks, cascodes and loads are drawn as pairs side by side. The
+converter's two halves are mirror copies, and the four phase nands are copies in one orientation with equal
+phase wiring. Magic's capacitance-only extraction gives 269 fF of wiring over the block.
+
+The gate bench of signoff/strobe_gate.toml drives strobe_gate alone. The phases come from the bench's clock
+drivers behind 100 ohm, e0 rises once 0.2 ns after ph0 behind 100 ohm at phase code 0, and strobe_p and
+strobe_n see the copy line's drive stage as a 0.375 V step behind 5 kohm with the lane's 25 fF of wire. Ideal
+50 uA currents into diode-connected unit devices stand in for the bias cell. A bisection of 12 short
+transients moves a single rising strobe edge against gate_open's rise and returns s, gate_open's rise less
+the latest strobe edge at the gating cell that gate_sample still reads high. The figures are from the
+extracted block.
+
+Sign-off run of signoff/strobe_gate.toml (``make signoff``), extracted block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - companion's decision point s (UI), limit 0.1 to 0.33
+     - 0.188
+     - 0.304
+     - 0.283
+     - 0.125
+   * - ph180 to gate_open, phase code 0 (ps)
+     - 619
+     - 849
+     - 881
+     - 483
+   * - gate_open to gate_sample (ps)
+     - 428
+     - 664
+     - 669
+     - 320
+
+The same run finds no DRC error in the kit's KLayout deck or in Magic's rules, matches the layout to
+circuits/strobe_gate.spice in LVS, and catches the planted missing contact in LVS. It ends SIGNOFF PASS.
+
+The trials run at a 5 ps step limit, trtol 7 and reltol 1e-3. With the step limit and both tolerances
+halved, s moved by less than 0.0001 UI at tt and ss_cold, against the bench's stated accuracy of 0.01 UI. The
+bisection's resolution is 0.003 UI. The kit cells' spread from ff to ss, and the passives' factor of 2.0 in the
+RC, set the spread of s, which leaves about 0.025 UI to either limit.
+
+Lane from schematic to extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane below ran once with strobe_gate's schematic (``signoff sim signoff/lane.toml lane --schematic`` at
+each corner, the kit cells without junction areas and no wire loads inside the block) and once in the sign-off
+run with its extraction. The other blocks are the same schematics in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, schematic / extracted
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - bit errors in 128 bits
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - gate position trained (latency x 32 + cycle x 4 + phase)
+     - 50 / 50
+     - 51 / 50
+     - 51 / 50
+     - 49 / 49
+   * - deskew code trained for DQ bit 0
+     - 58 / 79
+     - 71 / 91
+     - 89 / 108
+     - 46 / 68
+   * - gate error (UI)
+     - -0.01 / +0.11
+     - +0.30 / +0.03
+     - +0.20 / -0.14
+     - -0.29 / -0.22
+   * - eye height at the sampler input (mV)
+     - 648 / 631
+     - 665 / 677
+     - 378 / 371
+     - 545 / 548
+   * - eye width at the sampler input (UI)
+     - 0.83 / 0.81
+     - 0.74 / 0.71
+     - 0.71 / 0.58
+     - 0.83 / 0.82
+   * - eye height at the receiver input (mV)
+     - 101 / 102
+     - 103 / 104
+     - 104 / 112
+     - 91 / 93
+   * - sampling margin (ps)
+     - 229 / 219
+     - 201 / 186
+     - 173 / 74
+     - 212 / 217
+   * - the model's sampling margin for the same bits and code (ps)
+     - 224 / 218
+     - 215 / 210
+     - 185 / 109
+     - 217 / 211
+   * - demux reset release before the first clock (UI)
+     - 1.71 / 1.64
+     - 1.32 / 1.64
+     - 1.28 / 1.67
+     - 2.08 / 2.05
+   * - demux reset assertion after the last decision (UI)
+     - 1.10 / 1.22
+     - 1.50 / 1.25
+     - 1.29 / 1.05
+     - 0.78 / 0.84
+   * - DQ driver to sampler input (ps)
+     - 1659 / 1831
+     - 2060 / 2252
+     - 2157 / 2333
+     - 1344 / 1495
+   * - DQS driver to the converted strobe (ps)
+     - 1632 / 1778
+     - 1925 / 2086
+     - 2006 / 2216
+     - 1392 / 1523
+   * - DQS driver to the sampler clocks (ps)
+     - 2001 / 2179
+     - 2415 / 2619
+     - 2464 / 2720
+     - 1681 / 1836
+   * - energy over whole read periods (pJ/bit)
+     - 13.5 / 13.6
+     - 12.7 / 12.8
+     - 9.2 / 9.3
+     - 14.5 / 14.6
+   * - energy over each burst (pJ/bit)
+     - 8.7 / 8.8
+     - 8.2 / 8.3
+     - 6.3 / 6.3
+     - 9.4 / 9.5
+
+The extracted converter is what moves the lane. Its 3 to 6 fF of wire on a, b, a_b and b_b slows the strobe
+path by about 150 ps at tt and 210 ps at ss_cold, which the deskew trainer follows with 19 to 22 more codes.
+At ss_cold the lane loses 0.13 UI of eye width and 99 ps of sampling margin, and the strobe block run shows
+the converter's duty error and the error of its first edge after the preamble grown as well (see Design
+failures). The model reads the strobe path from its own block run and
+stays within 13 % of the lane at tt, ss and ff, but misses it by 46 % at ss_cold (signoff/pending).
+
 Model
 -----
 
@@ -304,19 +472,19 @@ of 3 ps rms and receiver noise of 1 mV rms, both assumed, to the peak-distortion
      - ss_cold
      - ff
    * - gate error, worst over tDQSCK (UI)
-     - +0.24
-     - +0.23
-     - +0.33
-     - -0.28
+     - +0.29
+     - +0.41
+     - +0.31
+     - -0.26
    * - gate training time, worst (word clocks)
      - 431
      - 438
      - 438
      - 431
    * - companion's decision point s (UI)
-     - 0.19
      - 0.20
      - 0.31
+     - 0.29
      - 0.13
    * - training offset's delay of the rising strobe edge (UI)
      - 0.10
@@ -329,7 +497,7 @@ of 3 ps rms and receiver noise of 1 mV rms, both assumed, to the peak-distortion
      - 2.23
      - 2.68
    * - sampler setup / hold (ps)
-     - 8 / 40
+     - 9 / 41
      - 2 / 44
      - 15 / 48
      - 21 / 45
@@ -339,25 +507,25 @@ of 3 ps rms and receiver noise of 1 mV rms, both assumed, to the peak-distortion
      - 197
      - 119
    * - phase-select delay, codes 0 to 3 (ps)
-     - 798, 1115, 1424, 1740
-     - 865, 1177, 1490, 1802
-     - 860, 1169, 1483, 1794
-     - 761, 1072, 1384, 1696
+     - 1032, 1349, 1633, 1967
+     - 1193, 1507, 1789, 2128
+     - 1238, 1558, 1834, 2173
+     - 946, 1263, 1550, 1876
    * - sampling margin, PRBS7 reads, worst bit (ps)
-     - 206
-     - 187
-     - 166
-     - 198
-   * - sampling margin, peak distortion, worst bit (ps)
-     - 183
-     - 164
-     - 156
+     - 194
+     - 157
+     - 79
      - 177
+   * - sampling margin, peak distortion, worst bit (ps)
+     - 172
+     - 134
+     - 67
+     - 156
    * - margin at 1e-12 (UI), estimate
-     - 0.25
-     - 0.22
+     - 0.23
+     - 0.17
+     - 0.07
      - 0.21
-     - 0.24
 
 The stretch goal of 0.3 UI at 1e-12 is not met at any corner.
 
@@ -376,29 +544,29 @@ the model's fixed seed.
      - ss_cold
      - ff
    * - DQS-to-DQ skew before and after training (ps)
-     - 76 / 42
-     - 173 / 60
-     - 349 / 92
-     - 141 / 38
+     - 208 / 50
+     - 362 / 90
+     - 556 / 132
+     - 100 / 52
    * - deskew range left at the worst bit (ps)
-     - 443
-     - 485
-     - 288
-     - 301
+     - 356
+     - 317
+     - 165
+     - 377
    * - ISI closure (ps)
-     - 16
+     - 14
      - 3
      - 43
      - 32
    * - crosstalk closure (ps)
      - 87
-     - 87
-     - 87
-     - 85
+     - 86
+     - 88
+     - 86
    * - sampler offset at 3 sigma, as time (ps)
      - 6.4
      - 6.1
-     - 10.1
+     - 10.2
      - 6.6
    * - allowance for jitter and noise at 1e-12 (ps)
      - 27
@@ -406,25 +574,27 @@ the model's fixed seed.
      - 24
      - 26
    * - gate error left against +-0.5 UI (UI)
-     - 0.26
-     - 0.27
-     - 0.17
-     - 0.22
+     - 0.21
+     - 0.09
+     - 0.19
+     - 0.24
    * - peak-distortion eye height (mV)
-     - 663
-     - 720
-     - 372
-     - 582
+     - 664
+     - 717
+     - 388
+     - 583
    * - voltage left after offset and noise (mV)
-     - 254
-     - 278
-     - 139
-     - 221
+     - 257
+     - 276
+     - 147
+     - 222
 
 Crossed corners
 ---------------
 
 ``make crossed`` runs each block's shortest bench once at the crossings that the specification's ranges allow.
+The runs below were made before strobe_gate was drawn, on its schematic with own-transistor logic and
+estimated wire loads, and have not been repeated with the extracted block.
 Fast process hot at low supply runs through signoff at ff with 125 C and 1.71 V, which also ran two mismatch
 samples of each bench. Passives against transistors take signoff's header for ss and ff with the resistor and
 capacitor corner swapped. The benches are rl, deskew, strobe, offset, model and lane; demux4 and clk_tree run

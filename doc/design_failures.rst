@@ -112,8 +112,10 @@ Strobe gate and clocks
 ----------------------
 
 Clock-to-q differed by phase code
-   A NAND clock mux added 21 ps per lower input. A one-hot transmission-gate mux keeps every code within
-   0.3 ps.
+   A NAND clock mux added 21 ps per lower input. A one-hot transmission-gate mux kept every code within
+   0.3 ps. The kit cells have no transmission gate, and the drawn block's clock select is four nand2 into
+   a nand4 (see Drawn strobe gate), whose inputs differ again. The codes' steps at tt are 317, 284 and
+   334 ps, and the model takes every code's delay from its block run.
 
 Companion decision point out of its window
    The first RC delay put the decision point at 0.57 UI at tt. A smaller high-resistance poly RC and a
@@ -121,6 +123,73 @@ Companion decision point out of its window
 
 Companion data inverted
    The delay chain had three inverters. It has two.
+
+Companion behind an hvt inverter
+   With the digital parts in kit standard cells, the companion's first inverter drove the RC, and the falling
+   RC node had to wait for the inv_1's hvt PMOS to turn on. s rose to 0.24 UI at tt and 0.37 UI at ss_cold.
+   The RC now hangs on the strobe net itself, so its node rises and the first inverter switches on its NMOS.
+   With the resistor cut from 8 to 7.5 um, s lies between 0.12 and 0.27 UI.
+
+Companion trials at a 20 ps step limit
+   With the model's 20 ps step limit the companion flop's decision moved in whole time steps. At ff, s read
+   0.133 UI for every resistor length from 6.5 to 8 um, against 0.116 UI at 5 ps. The gate bench runs its
+   trials at 5 ps, where halving the step limit and tolerances moves s by 0.0001 UI.
+
+Drawn strobe gate
+-----------------
+
+Phase select on tri-state inverters stopped at ss_cold
+   On the extracted block the select node rose through the einvp's two hvt PMOS in series, 311 ps after
+   the phase with einvp_2 (einvp_1 did not reach 1.1 V). gate_clock's low phase shrank to 310 ps with slow
+   edges, the dfxtp's inner clock never completed a pulse and gate_open never rose. A mux4_1 in its place
+   was worse, because it is built of 0.42 um tri-state stacks, and failed at tt. Four nand2_1 into a
+   nand4_1 pass every edge through one hvt PMOS or an NMOS stack. A run of these cells alone at ss_cold,
+   with 6 to 8 fF added on each node, kept gate_clock low for 570 ps of the 625 ps.
+
+Data select ate the gate flop's setup
+   mux2_1's output fell 424 ps after e0 at ss_cold on the extracted block, 160 ps before the clock, and
+   the gate closed a cycle late. Three nand2_1 fall in 147 ps.
+
+Decision point rose by 0.1 UI after extraction
+   The kit cells' netlists carry no junction areas, so the schematic's cells were fast. The extracted
+   block put s at 0.28 UI at tt and 0.40 UI at ss. The resistor went from 7.5 to 4.2 um, for 0.13 to
+   0.30 UI.
+
+Bench windows too short for the extracted block
+   gate_sample was read 0.5 ns after the predicted gate_open, and the sample flop and its clock inverters
+   took 0.7 ns at ss_cold, so no trial passed. The model's strobe deck stopped 2.5 ns after the gate's
+   last clock, before burst_done rose. The windows are 1 ns and 4 ns. With the planted phase swap, the
+   phase-select run at ss ended before gate_open rose for the swapped code, so the model bench crashed
+   instead of failing its gate_error row. That run now lasts 1.6 ns past the expected edge.
+
+Layout rules met on the way
+   Facing gate straps 0.26 um apart broke NPC spacing (npc.2), so one NPC band covers a strap channel.
+   Poly contacts on a strap 0.21 um from p+ diffusion broke licon.9 with psdm.5a, so straps sit 0.34 um
+   from the diffusion. m3 landings grown to minimum area across a wire ran into the next track, so a
+   landing now grows along its wire. A 0.3 um wire joining a 0.34 um trunk left a notch, and so did short
+   m2 risers between pads. The MIM moved with the resistor into the 1.34 um keep-out of an m3 track
+   (capm.11), so it has a fixed place. A resistor's rpm within 0.525 um of N+ diffusion (Magic) moved the
+   cascode bias diode.
+
+LVS short through gate_clock's output contact
+   The m1 lane from the select node to gate_clock's input crossed the output contact of the same cell.
+   The lane turns up short of it.
+
+Converter slowed by its own wiring at ss_cold
+   The extracted converter carried 3 to 6 fF of wire on a, b, a_b and b_b, which its 75 uA branches and
+   the weak tie inverters had never seen. At ss_cold the strobe path grew from 1707/1769 ps (rise/fall,
+   converter wiring removed) to 1900/2015 ps, its first edge after the preamble came 120 ps late, and the
+   lane swapped bits 0 and 1 of two reads, with an eye width of 0.46 UI at deskew code 111. Removing those
+   four nets' wiring alone restored the schematic's delays. The load drains of a, b and both mirrors now
+   stay in li, which took about 1 fF off each, and inv_a and inv_b grew from 1.5/0.75 to 2.4/1.2 um. The
+   lane then read every bit at ss_cold with a 0.58 UI eye in a design run, but its sampling margin lay
+   46 % below the model's. Where the model misses it is not found yet.
+
+Operating point at ff with the drawn block
+   Source stepping failed at ff on the extracted block, in the model's strobe deck and in the lane, and
+   ngspice fell back to a transient operating point that ran past the benches' time limits. The block runs
+   now use dynamic gmin stepping before source stepping, and the lane deck puts 1 Gohm from every node to
+   ground, with which gmin stepping converges in about 30 s.
 
 e0 clock-to-q 377 ps at tt
    The e0 flop hung on the loaded clock spine. The e0 and e180 flops are now clocked from the port with a

@@ -187,8 +187,8 @@ The changes above were read once more, with the as-built cells at hand. Nothing 
      - row could not pass as worded
      - The row is gate_open's rise less the latest strobe rising edge that reads high, between 0.1 and
        0.33 UI.
-     - Row gate_sample_point of the drawn gate block, not built yet (signoff/pending). The model bench prints
-       the schematic's decision point as decision_point_ui.
+     - Row gate_sample_point (gate bench of signoff/strobe_gate.toml), on the extracted block at the four
+       corners. The model bench prints its own decision point as decision_point_ui.
    * - 19
      - The model read dq_rx as gain, bandwidth and delay, which has no zero, so it would keep the
        unequalised ISI and miss the transistors' margin by about 31 % at ss.

@@ -712,7 +712,9 @@ def measure_strobe(corner, settings, folder):
         session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=7")
         session.command(alter_pwl("vdrive_dqs_t", strobe_levels(STROBE_FIRST, False)),
                         alter_pwl("vdrive_dqs_c", strobe_levels(STROBE_FIRST, True)))
-        stop = GATE_CLOCKS[1] + 2.5e-9
+        # burst_done follows the gate's close, which the drawn block's gate flop puts 0.9 ns after its clock
+        # at ss_cold
+        stop = GATE_CLOCKS[1] + 4e-9
         session.command(f"save time {SAVED_STROBE}", tran(settings, stop, 20e-12),
                         f"wrdata strobe.dat {SAVED_STROBE}", "destroy all")
         table = spice.read_table(session.folder / "strobe.dat")
@@ -908,8 +910,14 @@ def companion_deck(corner, settings, copy):
     for side in "pn":
         text.append(f"vcopy_{side} copy_{side} 0 PWL(0 {copy['high'][side]:.5g} 1 {copy['high'][side]:.5g})\n"
                     f"rcopy_{side} copy_{side} strobe_{side} 1e9\nrloop_{side} rx_{side} strobe_{side} 1\n")
-    text.append("* the clock tree's gate input and the logic's synchroniser\n")
-    text.append("cpin_gate gate_open 0 3f\ncload_gate_sample gate_sample 0 5f\ncload_gated gated 0 20f\n")
+    text.append(gate_loads(settings))
+    return "".join(text)
+
+
+def gate_loads(settings):
+    """The end of a deck of strobe_gate alone: its output loads, the held logic inputs and the options."""
+    text = ["* the clock tree's gate input and the logic's synchroniser\n",
+            "cpin_gate gate_open 0 3f\ncload_gate_sample gate_sample 0 5f\ncload_gated gated 0 20f\n"]
     for name in ("e0", "e180", "phase0", "phase1", "train"):
         text.append(source(name, name, "PWL(0 0 1 0)", CLOCK_OHM))
     text.append(settings.options())
@@ -960,7 +968,9 @@ def select_run(session, settings, vdd, phase, gate, width=1):
                       for k, bit in enumerate(bits_of(phase, 2))],
                     alter_pwl("ve0", spice.edges([0, vdd, 0], start - width * CYCLE, width * CYCLE, edge)),
                     alter_pwl("ve180", spice.edges([0, vdd, 0], retimed - width * CYCLE, width * CYCLE, edge)))
-    stop = start + (3 + phase) * UI / 2 + 0.8e-9 + (width * CYCLE if phase == 0 else 0.0)
+    # The drawn block's gate flop opens the gate 0.9 ns after its clock at ss_cold, so the window runs
+    # 1.6 ns past the phase's expected edge.
+    stop = start + (3 + phase) * UI / 2 + 1.6e-9 + (width * CYCLE if phase == 0 else 0.0)
     table = companion_run(session, settings, stop, f"select_{phase}")
     t = table["time"]
     e0 = waveform.first_crossing(t, table["v(e0)"], vdd / 2, "rise")
@@ -972,6 +982,11 @@ def select_run(session, settings, vdd, phase, gate, width=1):
     return opened - e0, (closed - opened) - (e0_fall - e0)
 
 
+# gate_sample is read this long after the predicted gate_open: the sample flop's clock-to-q and the
+# clock delay took over 0.5 ns at ss_cold in the drawn block
+SAMPLE_WAIT = 1.0e-9
+
+
 def companion_trial(session, settings, vdd, copy, lead, gate):
     """gate_sample after a strobe rising edge lead seconds before the predicted gate_open."""
     start = e0_start(gate, 1)
@@ -980,7 +995,7 @@ def companion_trial(session, settings, vdd, copy, lead, gate):
     session.command(*[alter_pwl(f"vcopy_{side}", spice.edges(
         [copy["low"][side], copy["high"][side]] if side == "p" else [copy["high"][side], copy["low"][side]],
         when - CYCLE, CYCLE, 10e-12)) for side in "pn"])
-    table = companion_run(session, settings, predicted + 0.5e-9, "companion")
+    table = companion_run(session, settings, predicted + SAMPLE_WAIT, "companion")
     t = table["time"]
     opened = waveform.first_crossing(t, table["v(gate_open)"], vdd / 2, "rise", after=start)
     rising = waveform.crossings(t, table["v(xstrobe_gate.strobe)"], vdd / 2, "rise")

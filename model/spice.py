@@ -54,9 +54,9 @@ class Settings:
         return Settings(self.step_scale / 2, self.trtol / 2, self.reltol / 2)
 
     def options(self):
-        # Source stepping reaches the same operating point as ngspice's default gmin stepping in a third of
-        # the iterations on these decks; the convergence check compares both.
-        return f".options trtol={self.trtol:g} reltol={self.reltol:g} noopiter gminsteps=0 srcsteps=4\n"
+        # Dynamic gmin stepping, then source stepping. Source stepping alone failed at ff on the extracted
+        # strobe gate, and ngspice's slow transient operating point then ran past the bench's time limit.
+        return f".options trtol={self.trtol:g} reltol={self.reltol:g} noopiter srcsteps=4\n"
 
     def step(self, seconds):
         return seconds * self.step_scale

@@ -11,6 +11,10 @@ DRAM driver -> channel -> rx_pad x2 -> strobe_gate.dqs_rx -> strobe_delay -> str
 word clock, phases 0/90/180/270 -> gate_cycle (cycle) -> strobe_gate gate flop (phase) -> gating, demux reset
 ```
 
+strobe_gate is drawn: layout/strobe_gate.py places its devices and the kit's standard cells with klayout.db,
+and the sign-off checks it in KLayout's and Magic's rules, matches it to its schematic in LVS and simulates its
+capacitance-only extraction in every lane and block run. doc/strobe_gate_layout.png shows it.
+
 DQ stays small-swing CML from the receiver through the deskew line, so the StrongARM samplers make the
 decision. dq_rx equalises the channel with source degeneration, and the deskew line's last stage drives the
 samplers. The strobe goes through strobe_delay, a replica of the deskew line at a third of its current, which
@@ -25,43 +29,45 @@ lane's nibbles pass through the RTL's 8:16 stage and read FIFO before they are c
 
 ## Results
 
-Every figure below comes from one sign-off run of signoff/lane.toml (`make signoff`) at this revision. Lane and
-block figures are from the schematic with estimated wire loads, because no block is drawn yet, and the model
-figures are from the link model built on block runs of the schematic at the same corner. The lane compares 128
+Every figure below comes from one sign-off run of signoff/lane.toml and signoff/strobe_gate.toml (`make
+signoff`) at this revision. The lane, model and strobe figures simulate strobe_gate's extracted layout and the
+other blocks' schematics with estimated wire loads, and the model figures are from the link model built on
+block runs at the same corner. The lane compares 128
 PRBS7 bits a corner in eight BL16 reads two word clocks apart, both neighbouring lines switching. ngspice's
 devices are silent in transient, so zero errors over 128 bits shows an open eye at the trained codes, not an
 error rate.
 
 | Figure | Source | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors / bits | lane, schematic | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / at least 127 |
-| Eye height at the sampler input (mV) | lane, schematic | 655 | 723 | 369 | 539 | at least 120 (slow corners) |
-| Eye width at the sampler input (UI) | lane, schematic | 0.83 | 0.80 | 0.68 | 0.83 | at least 0.55 (slow corners) |
-| Eye height at the receiver input, rx_eye (mV) | lane, schematic | 106 | 113 | 102 | 93 | printed only |
-| Gate error in the lane (UI) | lane, schematic | -0.05 | +0.23 | +0.03 | +0.14 | within +-0.5 |
-| Energy over whole read periods (pJ/bit) | lane, schematic | 13.6 | 12.8 | 9.3 | 14.6 | at most 15 (tt) |
-| Energy over each burst (pJ/bit) | lane, schematic | 8.8 | 8.2 | 6.3 | 9.4 | printed only |
-| Sampling margin (ps) | lane, schematic | 224 | 203 | 161 | 221 | printed only |
-| Sampling margin for the same bits and codes (ps) | model | 219 | 211 | 177 | 219 | within 20 % of the lane's |
-| Model against transistors (%) | model and lane | 2.4 | 4.2 | 9.7 | 0.9 | at most 20 |
-| Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.24 | +0.23 | +0.33 | -0.28 | within +-0.5 |
+| PRBS7 bit errors / bits | lane, extracted gate | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / at least 127 |
+| Eye height at the sampler input (mV) | lane, extracted gate | 631 | 677 | 371 | 548 | at least 120 (slow corners) |
+| Eye width at the sampler input (UI) | lane, extracted gate | 0.81 | 0.71 | 0.58 | 0.82 | at least 0.55 (slow corners) |
+| Eye height at the receiver input, rx_eye (mV) | lane, extracted gate | 102 | 104 | 112 | 93 | printed only |
+| Gate error in the lane (UI) | lane, extracted gate | +0.11 | +0.03 | -0.14 | -0.22 | within +-0.5 |
+| Energy over whole read periods (pJ/bit) | lane, extracted gate | 13.6 | 12.8 | 9.3 | 14.6 | at most 15 (tt) |
+| Energy over each burst (pJ/bit) | lane, extracted gate | 8.8 | 8.3 | 6.3 | 9.5 | printed only |
+| Sampling margin (ps) | lane, extracted gate | 219 | 186 | 74 | 217 | printed only |
+| Sampling margin for the same bits and codes (ps) | model | 218 | 210 | 109 | 211 | within 20 % of the lane's |
+| Model against transistors (%) | model and lane | 0.5 | 12.7 | 46.4 | 3.0 | at most 20 (missed at ss_cold, pending) |
+| Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.29 | +0.41 | +0.31 | -0.26 | within +-0.5 |
 | Gate training time (word clocks) | model, RTL trainer | 431 | 438 | 438 | 431 | at most 1023 |
-| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.25 | 0.22 | 0.21 | 0.24 | stretch 0.3, missed |
+| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.23 | 0.17 | 0.07 | 0.21 | stretch 0.3, missed |
 | Return loss at the DQ pad (dB) | rl, schematic | 20.2 | 15.0 | 16.5 | 32.0 | at least 12 |
 | Deskew step, largest (ps) | deskew, schematic | 12.3 | 14.7 | 15.3 | 11.0 | at most 25 |
 | Deskew range (ps) | deskew, schematic | 1023 | 1160 | 1135 | 886 | at least 625 |
-| Strobe receiver threshold, train low / high (mV) | strobe, schematic | 0.1 / 42.5 | 0.1 / 50.8 | 0.1 / 28.5 | 0.1 / 33.9 | within +-5 / at least 25 |
+| Strobe receiver threshold, train low / high (mV) | strobe, extracted gate | 0.1 / 42.5 | 0.1 / 50.8 | 0.1 / 28.5 | 0.1 / 33.9 | within +-5 / at least 25 |
 | Sampler offset, mean +- 3 sigma, 40 samples (mV) | offset, schematic | -19.8 to 19.2 | | | | within +-30 |
 
 The logic bench (cocotb on Icarus, on the model's typical figures) runs 48 cases with no failure, and its
-reset test leaves no output bit unknown. The three planted faults (termination drawn ten times too long,
-phases 90 and 270 swapped into the phase select, a trainer backing off 4 positions) are each caught by the
-sign-off's faults check. The run ends SIGNOFF OPEN: the flow rows of the logic and the drawn strobe gate
-block are not built yet and stand on signoff/pending, so prbs_errors is met with the schematic gate block, not
-the extracted one. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
-figures, the byte's budget, the convergence comparison and the crossed corners. A clean-clone CI run (.ci/run)
-took 18 minutes on 8 cores and 101 CPU minutes, the lane bench 919 CPU s at tt and 1033 s at ff, block runs,
-training and both transients included.
+reset test leaves no output bit unknown. The four planted faults (termination drawn ten times too long,
+phases 90 and 270 swapped where the lane connects strobe_gate, a trainer backing off 4 positions, and a
+contact left out of the strobe gate's layout) are each caught by the sign-off's faults check.
+signoff/strobe_gate.toml ends SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match,
+and the companion's decision point between 0.125 and 0.304 UI on the extracted block (limit 0.1 to 0.33).
+signoff/lane.toml ends SIGNOFF OPEN. The model misses the transistor lane's sampling margin by 46 % at
+ss_cold with the extracted gate block (limit 20 %), and the flow rows of the logic are not built yet, and both
+stand on signoff/pending. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
+figures, the drawn gate block, the byte's budget, the convergence comparison and the crossed corners. CI_TIME
 
 ## Cells
 
@@ -76,20 +82,23 @@ training and both transients included.
 | demux4 | circuits/demux4.spice | shift register, divide-by-4 held in reset by the closed gate, nibble register |
 | clk_tree | circuits/clk_tree.spice | even and odd sampler clocks for a whole byte, demux reset, burst_done |
 | gate_cycle | circuits/gate_cycle.spice | word-clock alignment, gate_en capture, a delay of 0 to 7 cycles set by the cycle code, e0 and e180 |
-| strobe_gate | circuits/strobe_gate.spice | DQS receiver with training offset, CML-to-CMOS, phase-select gate flop, training companion, gating |
+| strobe_gate | circuits/strobe_gate.spice | DQS receiver with training offset, CML-to-CMOS, then the phase-select gate flop, training companion and gating in sky130_fd_sc_hd cells |
 
 circuits/lane.spice joins them in signal order. The byte logic is in rtl/ (byte_logic.sv at the top, with the
 read FIFO, the gate and deskew trainers, the PRBS7 checkers and the register block), its cocotb bench and
 reset test in tb/, and the link model in model/ (model/README.md). The benches are in benches/: the script that
-serves the model and lane benches (lane.py), the logic bench, the DRAM driver and channel, and plain ngspice
-decks for return loss, deskew, sampler offset and the strobe receiver's thresholds.
+serves the model and lane benches (lane.py), the gate bench of signoff/strobe_gate.toml (gate.py), the logic
+bench, the DRAM driver and channel, and plain ngspice decks for return loss, deskew, sampler offset and the
+strobe receiver's thresholds.
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog 13, Verilator and Yosys (for the lint tests), Python 3.11 with the
-packages in requirements.txt (cocotb among them), GNU make, and `signoff`, the sign-off command installed on
-the machine. `signoff run signoff/lane.toml` runs every bench at every corner and judges each figure against
-the locked limits in signoff/lane.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed
+The project needs ngspice 45, Icarus Verilog 13, Verilator and Yosys (for the lint tests), Magic and Netgen
+(through the sign-off), Python 3.11 with the packages in requirements.txt (cocotb and klayout among them), the
+SKY130 kit under $PDK_ROOT, GNU make, and `signoff`, the sign-off command installed on the machine.
+`signoff run signoff/lane.toml` runs every bench at every corner and judges each figure against the locked
+limits in signoff/lane.limits.toml, and `signoff run signoff/strobe_gate.toml` checks the drawn gate block
+against signoff/strobe_gate.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row not met and
 every part not built, each with its reason.
 
@@ -98,7 +107,8 @@ every part not built, each with its reason.
     make lane     # set-up, then the model and the transistor lane at tt, 10 to 15 minutes on two cores
     make test     # set-up, then the tests
 
-`make lane` prints each step as it starts (block runs, training, the transistor lane, the comparison) and
+`make gds` draws strobe_gate into build/gds, which the sign-off extracts; `make lane` and `make signoff` draw
+it first. `make lane` prints each step as it starts (block runs, training, the transistor lane, the comparison) and
 ends with the figures and the rows they meet. `make signoff` runs the whole sign-off, which is what CI does
 after the tests (.ci/run). `make converge` compares the lane at tt and ss with a run at half its step limit
 and truncation tolerance, `make crossed` runs each block's shortest bench at the crossed corners, and

@@ -31,8 +31,9 @@ word, because its gate_en loop holds whatever the operating point left in it, an
 the second word-clock edge, 0.5 ns after it as the logic does.
 
 All transients use a 20 ps step limit (10 ps for the sampler trials), ngspice's default
-truncation tolerance and reltol 1e-3. Operating points use source stepping, which lands on the same
-solution as gmin stepping in a third of the iterations. Halving the step limits, trtol and reltol at tt
+truncation tolerance and reltol 1e-3. Operating points use dynamic gmin stepping and then source stepping.
+Source stepping alone was used first, because it needed a third of the iterations, but it failed at ff on the
+drawn strobe gate. Halving the step limits, trtol and reltol at tt
 moved no delay by more than 5.3 ps (the deskew line at code 127) and no other timing figure by more
 than 4.7 ps. The trained codes, the gate error (-0.219 against -0.217 UI) and the margins (134.6 against
 133.6 ps) stayed within 1 %.
@@ -86,9 +87,10 @@ bench of the last sign-off run: the gate error is the worst over 33 values of tD
 the RTL's trainer, and the margins are at the deskew codes that the RTL trained at 2.5 ns. The specification's
 stretch of 0.3 UI at 1e-12 is not met at any corner (0.21 to 0.25 UI).
 
-The planted fault that swaps phases 90 and 270 into the phase select changes the phase-select delays at tt
-to 798, 490, 1424 and 1116 ps for phase codes 0 to 3 (798, 1115, 1424 and 1740 ps without it), and the model
-bench's gate error becomes +1.24 UI.
+The planted fault that swaps phases 90 and 270 where the lane connects strobe_gate changes the phase-select
+delays at tt to 851, 537, 1474 and 1163 ps for phase codes 0 to 3 (851, 1163, 1474 and 1787 ps without it),
+and the model bench's gate error becomes +1.22 UI. The model's companion deck takes strobe_gate's
+connections from circuits/lane.spice, so the fault reaches the block runs as it reaches the lane.
 
 doc/gate_training.png and doc/margin_scan.png are drawn from the tt link of the last sign-off run by
 `doc/plot_training.py` and `doc/plot_bathtub.py` (`make plots`); without an argument they plot
