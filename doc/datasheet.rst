@@ -453,7 +453,9 @@ path by about 150 ps at tt and 210 ps at ss_cold, which the deskew trainer follo
 At ss_cold the lane loses 0.13 UI of eye width and 99 ps of sampling margin, and the strobe block run shows
 the converter's duty error and the error of its first edge after the preamble grown as well (see Design
 failures). The model reads the strobe path from its own block run and
-stays within 13 % of the lane at tt, ss and ff, but misses it by 46 % at ss_cold (signoff/pending).
+stays within 13 % of the lane at tt, ss and ff, but misses it by 46 % at ss_cold (signoff/pending). There the
+sampler clocks of model and lane agree within 9 ps read by read, and the miss lies in the data: the model's
+deskew line has one pole fitted at code 64, while the lane trains to code 108.
 
 Model
 -----

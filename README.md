@@ -67,7 +67,9 @@ and the companion's decision point between 0.125 and 0.304 UI on the extracted b
 signoff/lane.toml ends SIGNOFF OPEN. The model misses the transistor lane's sampling margin by 46 % at
 ss_cold with the extracted gate block (limit 20 %), and the flow rows of the logic are not built yet, and both
 stand on signoff/pending. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
-figures, the drawn gate block, the byte's budget, the convergence comparison and the crossed corners. CI_TIME
+figures, the drawn gate block, the byte's budget, the convergence comparison and the crossed corners. A clean-clone CI run (.ci/run, empty HOME)
+took 11.4 minutes on 8 cores, the lane bench 527 to 586 CPU s a corner and the model bench 111 to 121 CPU s,
+block runs and training included.
 
 ## Cells
 
