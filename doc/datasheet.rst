@@ -123,8 +123,8 @@ and bit 0's words are compared with the bits sent. strobe_gate is simulated from
    * - deskew code trained for DQ bit 0
      - 79
      - 91
-     - 108
-     - 68
+     - 109
+     - 69
    * - gate error (UI)
      - +0.11
      - +0.03
@@ -133,8 +133,8 @@ and bit 0's words are compared with the bits sent. strobe_gate is simulated from
    * - eye height at the sampler input (mV)
      - 631
      - 677
-     - 371
-     - 548
+     - 369
+     - 545
    * - eye width at the sampler input (UI)
      - 0.81
      - 0.71
@@ -143,17 +143,17 @@ and bit 0's words are compared with the bits sent. strobe_gate is simulated from
    * - eye height at the receiver input (mV)
      - 102
      - 104
-     - 112
-     - 93
+     - 110
+     - 91
    * - sampling margin (ps)
      - 219
-     - 186
-     - 74
-     - 217
+     - 187
+     - 81
+     - 211
    * - the model's sampling margin for the same bits and code (ps)
-     - 218
-     - 210
-     - 109
+     - 205
+     - 182
+     - 95
      - 211
    * - demux reset release before the first clock (UI)
      - 1.64
@@ -164,12 +164,12 @@ and bit 0's words are compared with the bits sent. strobe_gate is simulated from
      - 1.22
      - 1.25
      - 1.05
-     - 0.84
+     - 0.85
    * - DQ driver to sampler input (ps)
      - 1831
      - 2252
-     - 2333
-     - 1495
+     - 2342
+     - 1501
    * - DQS driver to the converted strobe (ps)
      - 1778
      - 2086
@@ -188,7 +188,7 @@ and bit 0's words are compared with the bits sent. strobe_gate is simulated from
    * - energy over each burst (pJ/bit)
      - 8.8
      - 8.3
-     - 6.3
+     - 6.4
      - 9.5
 
 Energy counts the whole slice supply (receivers, both delay lines, strobe gate, gate timing, clock tree,
@@ -380,8 +380,8 @@ run with its extraction. The other blocks are the same schematics in both.
    * - deskew code trained for DQ bit 0
      - 58 / 79
      - 71 / 91
-     - 89 / 108
-     - 46 / 68
+     - 91 / 109
+     - 46 / 69
    * - gate error (UI)
      - -0.01 / +0.11
      - +0.30 / +0.03
@@ -390,8 +390,8 @@ run with its extraction. The other blocks are the same schematics in both.
    * - eye height at the sampler input (mV)
      - 648 / 631
      - 665 / 677
-     - 378 / 371
-     - 545 / 548
+     - 356 / 369
+     - 545 / 545
    * - eye width at the sampler input (UI)
      - 0.83 / 0.81
      - 0.74 / 0.71
@@ -400,18 +400,18 @@ run with its extraction. The other blocks are the same schematics in both.
    * - eye height at the receiver input (mV)
      - 101 / 102
      - 103 / 104
-     - 104 / 112
-     - 91 / 93
+     - 99 / 110
+     - 91 / 91
    * - sampling margin (ps)
      - 229 / 219
-     - 201 / 186
-     - 173 / 74
-     - 212 / 217
+     - 201 / 187
+     - 182 / 81
+     - 213 / 211
    * - the model's sampling margin for the same bits and code (ps)
-     - 224 / 218
-     - 215 / 210
-     - 185 / 109
-     - 217 / 211
+     - 210 / 205
+     - 187 / 182
+     - 181 / 95
+     - 211 / 211
    * - demux reset release before the first clock (UI)
      - 1.71 / 1.64
      - 1.32 / 1.64
@@ -421,12 +421,12 @@ run with its extraction. The other blocks are the same schematics in both.
      - 1.10 / 1.22
      - 1.50 / 1.25
      - 1.29 / 1.05
-     - 0.78 / 0.84
+     - 0.78 / 0.85
    * - DQ driver to sampler input (ps)
      - 1659 / 1831
      - 2060 / 2252
-     - 2157 / 2333
-     - 1344 / 1495
+     - 2176 / 2342
+     - 1344 / 1501
    * - DQS driver to the converted strobe (ps)
      - 1632 / 1778
      - 1925 / 2086
@@ -445,17 +445,17 @@ run with its extraction. The other blocks are the same schematics in both.
    * - energy over each burst (pJ/bit)
      - 8.7 / 8.8
      - 8.2 / 8.3
-     - 6.3 / 6.3
+     - 6.3 / 6.4
      - 9.4 / 9.5
 
 The extracted converter is what moves the lane. Its 3 to 6 fF of wire on a, b, a_b and b_b slows the strobe
-path by about 150 ps at tt and 210 ps at ss_cold, which the deskew trainer follows with 19 to 22 more codes.
-At ss_cold the lane loses 0.13 UI of eye width and 99 ps of sampling margin, and the strobe block run shows
+path by about 150 ps at tt and 210 ps at ss_cold, which the deskew trainer follows with 18 to 23 more codes.
+At ss_cold the lane loses 0.13 UI of eye width and 101 ps of sampling margin, and the strobe block run shows
 the converter's duty error and the error of its first edge after the preamble grown as well (see Design
 failures). The model reads the strobe path from its own block run and
-stays within 13 % of the lane at tt, ss and ff, but misses it by 46 % at ss_cold (signoff/pending). There the
-sampler clocks of model and lane agree within 9 ps read by read, and the miss lies in the data: the model's
-deskew line has one pole fitted at code 64, while the lane trains to code 108.
+stays within 17 % of the lane at every corner. It fits the deskew line's pole at code 96, nearer the codes
+that the extracted block trains to. With the pole fitted at code 64 it missed the lane by 46 % at ss_cold,
+where the lane trained to code 108 (see Design failures).
 
 Model
 -----
@@ -500,9 +500,9 @@ of 3 ps rms and receiver noise of 1 mV rms, both assumed, to the peak-distortion
      - 2.68
    * - sampler setup / hold (ps)
      - 9 / 41
-     - 2 / 44
-     - 15 / 48
-     - 21 / 45
+     - 2 / 43
+     - 16 / 48
+     - 20 / 45
    * - sampler clock to q (ps)
      - 161
      - 212
@@ -514,20 +514,20 @@ of 3 ps rms and receiver noise of 1 mV rms, both assumed, to the peak-distortion
      - 1238, 1558, 1834, 2173
      - 946, 1263, 1550, 1876
    * - sampling margin, PRBS7 reads, worst bit (ps)
-     - 194
-     - 157
-     - 79
-     - 177
+     - 181
+     - 138
+     - 65
+     - 169
    * - sampling margin, peak distortion, worst bit (ps)
-     - 172
-     - 134
-     - 67
-     - 156
+     - 158
+     - 114
+     - 51
+     - 148
    * - margin at 1e-12 (UI), estimate
-     - 0.23
-     - 0.17
-     - 0.07
      - 0.21
+     - 0.14
+     - 0.04
+     - 0.19
 
 The stretch goal of 0.3 UI at 1e-12 is not met at any corner.
 
@@ -546,50 +546,50 @@ the model's fixed seed.
      - ss_cold
      - ff
    * - DQS-to-DQ skew before and after training (ps)
-     - 208 / 50
-     - 362 / 90
-     - 556 / 132
-     - 100 / 52
+     - 215 / 56
+     - 376 / 94
+     - 576 / 133
+     - 104 / 56
    * - deskew range left at the worst bit (ps)
-     - 356
+     - 347
      - 317
-     - 165
-     - 377
+     - 155
+     - 370
    * - ISI closure (ps)
-     - 14
-     - 3
-     - 43
-     - 32
+     - 26
+     - 34
+     - 70
+     - 39
    * - crosstalk closure (ps)
-     - 87
-     - 86
      - 88
-     - 86
+     - 88
+     - 92
+     - 88
    * - sampler offset at 3 sigma, as time (ps)
-     - 6.4
-     - 6.1
-     - 10.2
+     - 6.3
+     - 5.9
+     - 10.7
      - 6.6
    * - allowance for jitter and noise at 1e-12 (ps)
+     - 28
+     - 29
+     - 28
      - 27
-     - 27
-     - 24
-     - 26
    * - gate error left against +-0.5 UI (UI)
      - 0.21
      - 0.09
      - 0.19
      - 0.24
    * - peak-distortion eye height (mV)
-     - 664
-     - 717
-     - 388
+     - 661
+     - 683
+     - 335
      - 583
    * - voltage left after offset and noise (mV)
-     - 257
-     - 276
-     - 147
-     - 222
+     - 248
+     - 250
+     - 110
+     - 216
 
 Crossed corners
 ---------------

@@ -182,11 +182,13 @@ Converter slowed by its own wiring at ss_cold
    lane swapped bits 0 and 1 of two reads, with an eye width of 0.46 UI at deskew code 111. Removing those
    four nets' wiring alone restored the schematic's delays. The load drains of a, b and both mirrors now
    stay in li, which took about 1 fF off each, and inv_a and inv_b grew from 1.5/0.75 to 2.4/1.2 um. The
-   lane then read every bit at ss_cold with a 0.58 UI eye, but its sampling margin lies 46 % below the
+   lane then read every bit at ss_cold with a 0.58 UI eye, but its sampling margin lay 46 % below the
    model's. Read by read, the lane's sampler clocks match the model's within 9 ps, and the margins differ
-   by 1 to 47 ps on mid-burst bits, so the miss is in the data at the sampler input. The model gives the
+   by 1 to 47 ps on mid-burst bits, so the miss was in the data at the sampler input. The model gives the
    deskew line one pole, fitted at code 64 (0 ps at ss_cold), and the slower strobe path now trains the
-   lane to code 108, where the line's added load slows it. The pole is to be fitted against the code.
+   lane to code 108, where the line's added load slows it. The pole is now fitted at code 96, which gives
+   140 to 330 ps over the corners and brings the model within 17 % of the lane at every corner. One pole for
+   every code remains a simplification.
 
 Operating point at ff with the drawn block
    Source stepping failed at ff on the extracted block, in the model's strobe deck and in the lane, and

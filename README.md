@@ -40,18 +40,18 @@ error rate.
 | Figure | Source | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors / bits | lane, extracted gate | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / at least 127 |
-| Eye height at the sampler input (mV) | lane, extracted gate | 631 | 677 | 371 | 548 | at least 120 (slow corners) |
+| Eye height at the sampler input (mV) | lane, extracted gate | 631 | 677 | 369 | 545 | at least 120 (slow corners) |
 | Eye width at the sampler input (UI) | lane, extracted gate | 0.81 | 0.71 | 0.58 | 0.82 | at least 0.55 (slow corners) |
-| Eye height at the receiver input, rx_eye (mV) | lane, extracted gate | 102 | 104 | 112 | 93 | printed only |
+| Eye height at the receiver input, rx_eye (mV) | lane, extracted gate | 102 | 104 | 110 | 91 | printed only |
 | Gate error in the lane (UI) | lane, extracted gate | +0.11 | +0.03 | -0.14 | -0.22 | within +-0.5 |
 | Energy over whole read periods (pJ/bit) | lane, extracted gate | 13.6 | 12.8 | 9.3 | 14.6 | at most 15 (tt) |
-| Energy over each burst (pJ/bit) | lane, extracted gate | 8.8 | 8.3 | 6.3 | 9.5 | printed only |
-| Sampling margin (ps) | lane, extracted gate | 219 | 186 | 74 | 217 | printed only |
-| Sampling margin for the same bits and codes (ps) | model | 218 | 210 | 109 | 211 | within 20 % of the lane's |
-| Model against transistors (%) | model and lane | 0.5 | 12.7 | 46.4 | 3.0 | at most 20 (missed at ss_cold, pending) |
+| Energy over each burst (pJ/bit) | lane, extracted gate | 8.8 | 8.3 | 6.4 | 9.5 | printed only |
+| Sampling margin (ps) | lane, extracted gate | 219 | 187 | 81 | 211 | printed only |
+| Sampling margin for the same bits and codes (ps) | model | 205 | 182 | 95 | 211 | within 20 % of the lane's |
+| Model against transistors (%) | model and lane | 6.3 | 2.8 | 16.8 | 0.0 | at most 20 |
 | Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.29 | +0.41 | +0.31 | -0.26 | within +-0.5 |
 | Gate training time (word clocks) | model, RTL trainer | 431 | 438 | 438 | 431 | at most 1023 |
-| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.23 | 0.17 | 0.07 | 0.21 | stretch 0.3, missed |
+| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.21 | 0.14 | 0.04 | 0.19 | stretch 0.3, missed |
 | Return loss at the DQ pad (dB) | rl, schematic | 20.2 | 15.0 | 16.5 | 32.0 | at least 12 |
 | Deskew step, largest (ps) | deskew, schematic | 12.3 | 14.7 | 15.3 | 11.0 | at most 25 |
 | Deskew range (ps) | deskew, schematic | 1023 | 1160 | 1135 | 886 | at least 625 |
@@ -64,9 +64,8 @@ phases 90 and 270 swapped where the lane connects strobe_gate, a trainer backing
 contact left out of the strobe gate's layout) are each caught by the sign-off's faults check.
 signoff/strobe_gate.toml ends SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match,
 and the companion's decision point between 0.125 and 0.304 UI on the extracted block (limit 0.1 to 0.33).
-signoff/lane.toml ends SIGNOFF OPEN. The model misses the transistor lane's sampling margin by 46 % at
-ss_cold with the extracted gate block (limit 20 %), and the flow rows of the logic are not built yet, and both
-stand on signoff/pending. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
+signoff/lane.toml ends SIGNOFF OPEN, because the flow rows of the logic are not built yet and stand on
+signoff/pending. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
 figures, the drawn gate block, the byte's budget, the convergence comparison and the crossed corners. A clean-clone CI run (.ci/run, empty HOME)
 took 11.4 minutes on 8 cores, the lane bench 527 to 586 CPU s a corner and the model bench 111 to 121 CPU s,
 block runs and training included.

@@ -16,7 +16,7 @@ phases into gate_cycle and strobe_gate) the deck takes it from `circuits/lane.sp
 
 | Deck | Cells | Figures |
 |---|---|---|
-| dq | channel, five rx_pad, bias, dq_rx, dq_delay, two samplers | pulse at the DQ pad, crosstalk from each aggressor, pad level and vref, dq_rx step response and delay, deskew delay at every 8th code and codes 1, 2, 4 and 127, a 24-bit calibration pattern |
+| dq | channel, five rx_pad, bias, dq_rx, dq_delay, two samplers | pulse at the DQ pad, crosstalk from each aggressor, pad level and vref, dq_rx step response and delay, deskew delay at every 8th code and codes 1, 2, 4 and 127, a 24-bit calibration pattern at code 96 |
 | sampler | two samplers | setup, hold, offset and clock to q, driven like the deskew line's last stage |
 | demux | demux4 | rdqs_div's fall after the odd clock |
 | gate | gate_cycle, phase drivers | e0 and e180 after the word-clock edge for every cycle code, e0's high time |
