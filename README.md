@@ -67,7 +67,7 @@ and the companion's decision point between 0.125 and 0.304 UI on the extracted b
 signoff/lane.toml ends SIGNOFF OPEN, because the flow rows of the logic are not built yet and stand on
 signoff/pending. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
 figures, the drawn gate block, the byte's budget, the convergence comparison and the crossed corners. A clean-clone CI run (.ci/run, empty HOME)
-took 11.4 minutes on 8 cores, the lane bench 527 to 586 CPU s a corner and the model bench 111 to 121 CPU s,
+took 12.2 minutes on 8 cores, the lane bench 591 to 680 CPU s a corner and the model bench 103 to 119 CPU s,
 block runs and training included.
 
 ## Cells
