@@ -95,6 +95,7 @@ xsel0 phase1 phase0 vss vss vdd vdd sel0 sky130_fd_sc_hd__nor2_1
 xsel1 phase1 phase0_b vss vss vdd vdd sel1 sky130_fd_sc_hd__nor2_1
 xsel2 phase1_b phase0 vss vss vdd vdd sel2 sky130_fd_sc_hd__nor2_1
 xsel3 phase1_b phase0_b vss vss vdd vdd sel3 sky130_fd_sc_hd__nor2_1
+* code 3 once more, beside the data select, so that the data select's wires stay out of the decode rows
 xlast_b phase0 phase1 vss vss vdd vdd last_b sky130_fd_sc_hd__nand2_1
 xlast last_b vss vss vdd vdd last sky130_fd_sc_hd__inv_1
 
