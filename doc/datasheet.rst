@@ -275,16 +275,16 @@ Blocks
      - 1.53
      - 0.94
      - 1.48
-   * - strobe receiver threshold, train low (mV)
-     - 0.08
-     - 0.10
+   * - strobe receiver threshold, train low (mV), extracted block
+     - 0.11
+     - 0.14
+     - 0.13
      - 0.09
-     - 0.06
-   * - strobe receiver threshold, train high (mV)
+   * - strobe receiver threshold, train high (mV), extracted block
      - 42.5
      - 50.8
-     - 28.5
-     - 33.9
+     - 28.6
+     - 34.0
 
 The untrimmed sampler offset over 40 mismatch samples at tt lies between -19.8 and +19.2 mV at mean +- 3 sigma.
 The strobe thresholds are read from a slow ramp of 1 mV/ns. A separate ac run of dq_rx during its design gave

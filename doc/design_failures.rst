@@ -128,7 +128,7 @@ Companion behind an hvt inverter
    With the digital parts in kit standard cells, the companion's first inverter drove the RC, and the falling
    RC node had to wait for the inv_1's hvt PMOS to turn on. s rose to 0.24 UI at tt and 0.37 UI at ss_cold.
    The RC now hangs on the strobe net itself, so its node rises and the first inverter switches on its NMOS.
-   With the resistor cut from 8 to 7.5 um, s lies between 0.12 and 0.27 UI.
+   With the resistor cut from 8 to 7.5 um, s lay between 0.12 and 0.27 UI on the schematic.
 
 Companion trials at a 20 ps step limit
    With the model's 20 ps step limit the companion flop's decision moved in whole time steps. At ff, s read
@@ -148,7 +148,8 @@ Phase select on tri-state inverters stopped at ss_cold
 
 Data select ate the gate flop's setup
    mux2_1's output fell 424 ps after e0 at ss_cold on the extracted block, 160 ps before the clock, and
-   the gate closed a cycle late. Three nand2_1 fall in 147 ps.
+   the gate closed a cycle late. In a run of the cells alone at ss_cold into 10 fF, three nand2_1 fell in
+   147 ps against the mux2_1's 311 ps.
 
 Decision point rose by 0.1 UI after extraction
    The kit cells' netlists carry no junction areas, so the schematic's cells were fast. The extracted

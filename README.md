@@ -55,7 +55,7 @@ error rate.
 | Return loss at the DQ pad (dB) | rl, schematic | 20.2 | 15.0 | 16.5 | 32.0 | at least 12 |
 | Deskew step, largest (ps) | deskew, schematic | 12.3 | 14.7 | 15.3 | 11.0 | at most 25 |
 | Deskew range (ps) | deskew, schematic | 1023 | 1160 | 1135 | 886 | at least 625 |
-| Strobe receiver threshold, train low / high (mV) | strobe, extracted gate | 0.1 / 42.5 | 0.1 / 50.8 | 0.1 / 28.5 | 0.1 / 33.9 | within +-5 / at least 25 |
+| Strobe receiver threshold, train low / high (mV) | strobe, extracted gate | 0.1 / 42.5 | 0.1 / 50.8 | 0.1 / 28.6 | 0.1 / 34.0 | within +-5 / at least 25 |
 | Sampler offset, mean +- 3 sigma, 40 samples (mV) | offset, schematic | -19.8 to 19.2 | | | | within +-30 |
 
 The logic bench (cocotb on Icarus, on the model's typical figures) runs 48 cases with no failure, and its
