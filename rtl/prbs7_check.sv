@@ -16,7 +16,8 @@ module prbs7_check (
   logic [6:0]  history;
   logic        primed;
   logic [22:0] stream;
-  logic [4:0]  count;
+  logic [4:0]  count, count_held;
+  logic        counted;
   logic [16:0] total;
 
   assign stream = {bits, history};
@@ -28,21 +29,32 @@ module prbs7_check (
         count = count + 5'd1;
   end
 
-  assign total = {1'b0, errors} + {12'd0, count};
+  // A word's count is added one word clock later, because the count and the sum in one clock miss the word
+  // clock at the slow corner.
+  assign total = {1'b0, errors} + {12'd0, count_held};
 
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
-      history <= '0;
-      primed  <= 1'b0;
-      errors  <= '0;
+      history    <= '0;
+      primed     <= 1'b0;
+      count_held <= '0;
+      counted    <= 1'b0;
+      errors     <= '0;
     end else if (clear) begin
-      history <= '0;
-      primed  <= 1'b0;
-      errors  <= '0;
-    end else if (enable && valid) begin
-      history <= bits[15:9];
-      primed  <= 1'b1;
-      errors  <= total[16] ? 16'hFFFF : total[15:0];
+      history    <= '0;
+      primed     <= 1'b0;
+      count_held <= '0;
+      counted    <= 1'b0;
+      errors     <= '0;
+    end else begin
+      counted    <= enable && valid;
+      count_held <= count;
+      if (enable && valid) begin
+        history <= bits[15:9];
+        primed  <= 1'b1;
+      end
+      if (counted)
+        errors <= total[16] ? 16'hFFFF : total[15:0];
     end
 
 endmodule
