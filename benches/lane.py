@@ -270,6 +270,31 @@ def nibble_events(t, table, vdd, start, stop):
             for name, edge in events]
 
 
+NIBBLE_NODES = [f"v(nibble_{side}{slot})" for side in "eo" for slot in range(4)]
+
+
+def nibble_timing(t, table, vdd, start, stop):
+    """The nibbles' timing at the logic's pins in one read (s).
+
+    Settling before and holding after the last rdqs_div fall, settling before burst_done, and burst_done's rise
+    after that fall. An item for which no nibble bit moved is None.
+    """
+    half = vdd / 2
+    done = waveform.first_crossing(t, table["v(burst_done)"], half, "rise", after=start, before=stop)
+    falls = waveform.crossings(t, table["v(rdqs_div)"], half, "fall")
+    falls = falls[(falls > start) & (falls < done)]
+    if falls.size == 0:
+        raise MeasurementError("no rdqs_div fall before burst_done")
+    last = falls[-1]
+    changes = np.sort(np.concatenate([waveform.crossings(t, table[node], half) for node in NIBBLE_NODES]))
+    before = changes[(changes > start) & (changes < last)]
+    between = changes[(changes > last) & (changes < done)]
+    return {"nibble_settle_fall": last - before[-1] if before.size else None,
+            "nibble_hold_fall": between[0] - last if between.size else None,
+            "nibble_settle_done": done - between[-1] if between.size else None,
+            "done_after_fall": done - last}
+
+
 def burst_bits(word):
     """The 16 bits of a word as the logic delivers it, bit k of the burst in bit k of the word."""
     return np.array([(word >> k) & 1 for k in range(BURST)])
@@ -406,6 +431,17 @@ class Lane:
         return sum(waveform.count_edges(self.t[inside], self.table[f"v(pad_{line})"][inside], self.vref)
                    for line in ("agg_lo", "agg_hi"))
 
+    def nibble_timing(self):
+        """Worst nibble timing over the reads (ps)."""
+        timings = [nibble_timing(self.t, self.table, self.corner.vdd, first, first + (BURST + 8) * UI)
+                   for first in map(self.stimulus.first_edge, self.reads)]
+        worst = {}
+        for name in timings[0]:
+            values = [timing[name] for timing in timings if timing[name] is not None]
+            if values:
+                worst[f"{name}_ps"] = 1e12 * min(values)
+        return worst
+
     def path_delays(self):
         """Delays that the convergence comparison holds to 2 ps."""
         strobe = [self.strobe_first(read) - self.stimulus.first_edge(read) for read in self.reads]
@@ -509,6 +545,9 @@ def combine(parts):
     delays = each("delays", "path_delays")
     if delays:
         figures.update({name: float(np.mean([d[name] for d in delays])) for name in delays[0]})
+    nibbles = each("nibble timing", "nibble_timing")
+    if nibbles:
+        figures.update({name: min(n[name] for n in nibbles if name in n) for name in set().union(*nibbles)})
     return figures
 
 

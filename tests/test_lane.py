@@ -116,6 +116,24 @@ def test_nibble_events_flag_a_bit_moving_at_burst_done():
     assert lane.nibble_events(t, table, 1.8, 1e-9, 19e-9)[-1][2] is None
 
 
+def test_nibble_timing_around_the_last_fall_and_burst_done():
+    t, table = nibble_table(0b1001, 0b0110, 0b0011, 0b1100)
+    timing = lane.nibble_timing(t, table, 1.8, 1e-9, 19e-9)
+    assert timing["nibble_settle_fall"] == pytest.approx(3e-9, abs=2e-12)
+    assert timing["nibble_hold_fall"] == pytest.approx(4e-9, abs=2e-12)
+    assert timing["nibble_settle_done"] == pytest.approx(2e-9, abs=2e-12)
+    assert timing["done_after_fall"] == pytest.approx(6e-9, abs=2e-12)
+
+
+def test_nibble_timing_of_still_nibbles_and_a_missing_fall():
+    t, table = nibble_table(0, 0, 0, 0)
+    timing = lane.nibble_timing(t, table, 1.8, 1e-9, 19e-9)
+    assert timing["nibble_settle_fall"] is None and timing["nibble_hold_fall"] is None
+    table["v(rdqs_div)"] = np.full_like(t, 1.8)
+    with pytest.raises(MeasurementError):
+        lane.nibble_timing(t, table, 1.8, 1e-9, 19e-9)
+
+
 def test_nibble_events_need_burst_done():
     t, table = nibble_table(0, 0, 0, 0)
     table["v(burst_done)"] = np.zeros_like(t)
@@ -165,7 +183,8 @@ def parts_of(first, second):
 FIGURES = {"gate_error": -0.2, "eye": {"eye_height_mv": 400.0, "eye_width_ui": 0.6}, "receiver_eye": 100.0,
            "energy": {"period": (3e-12 * 48, 48), "burst": (2e-12 * 64, 64)},
            "reset_margins": {"reset_release_ui": 1.9, "reset_assert_ui": 0.9},
-           "path_delays": {"data_delay_ps": 1400.0, "strobe_delay_ps": 1500.0, "clock_delay_ps": 300.0}}
+           "path_delays": {"data_delay_ps": 1400.0, "strobe_delay_ps": 1500.0, "clock_delay_ps": 300.0},
+           "nibble_timing": {"nibble_settle_fall_ps": 1900.0, "done_after_fall_ps": 3500.0}}
 
 
 def combined(first, second):
@@ -174,12 +193,14 @@ def combined(first, second):
 
 def test_combine_takes_the_worst_part_in_either_order():
     worse = dict(FIGURES, gate_error=0.3, eye={"eye_height_mv": 300.0, "eye_width_ui": 0.62},
-                 reset_margins={"reset_release_ui": 2.0, "reset_assert_ui": 0.7})
+                 reset_margins={"reset_release_ui": 2.0, "reset_assert_ui": 0.7},
+                 nibble_timing={"nibble_settle_fall_ps": 1800.0})
     for first, second in ((FIGURES, worse), (worse, FIGURES)):
         figures = combined(first, second)
         assert figures["gate_error_ui"] == pytest.approx(0.3)
         assert figures["eye_height_mv"] == 300.0 and figures["eye_width_ui"] == 0.6
         assert figures["reset_release_ui"] == 1.9 and figures["reset_assert_ui"] == 0.7
+        assert figures["nibble_settle_fall_ps"] == 1800.0 and figures["done_after_fall_ps"] == 3500.0
 
 
 def test_combine_averages_energy_over_every_period():
