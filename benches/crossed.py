@@ -78,19 +78,23 @@ def through_signoff(name, crossing, names):
 
 
 def with_passives(name, crossing, names):
-    """Benches on signoff's header for the corner with its passives swapped."""
+    """Benches on signoff's header for the corner with its passives swapped.
+
+    The model bench's netlist from signoff serves every bench, because it holds every cell and strobe_gate's
+    extraction.
+    """
     out = OUT / name
     base = out / "base"
-    argv = ["signoff", "sim", str(CONFIG), "rl", "--corner", crossing["corner"], "--out", str(base)]
+    argv = ["signoff", "sim", str(CONFIG), "rl", "model", "--corner", crossing["corner"], "--out", str(base)]
     code, _ = run(argv, ROOT, OUT / f"{name}.header.log")
     decks = sorted(base.glob(f"spec/rl/{crossing['corner']}*/run.sp"))
-    if not decks:
-        raise CrossedError(f"signoff wrote no rl deck for {crossing['corner']} (exit {code})")
+    netlists = sorted(base.glob(f"spec/model/{crossing['corner']}*/cells.spice"))
+    if not decks or not netlists:
+        raise CrossedError(f"signoff wrote no rl deck or model netlist for {crossing['corner']} (exit {code})")
     text = decks[0].read_text()
     header = swap_passives(text[:text.index(".include cells.spice")], crossing["passives"])
     cells = out / "cells.spice"
-    cells.write_text("".join((ROOT / "circuits" / f"{cell}.spice").read_text()
-                             for cell in tomllib.loads(CONFIG.read_text())["library"]["cells"]))
+    shutil.copyfile(netlists[0], cells)
     (out / "header.spice").write_text(header)
     vdd = re.search(r"^\.param vdd=(\S+)", header, re.MULTILINE).group(1)
     temp = re.search(r"^\.temp (\S+)", header, re.MULTILINE).group(1)
