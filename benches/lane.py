@@ -276,8 +276,9 @@ NIBBLE_NODES = [f"v(nibble_{side}{slot})" for side in "eo" for slot in range(4)]
 def nibble_timing(t, table, vdd, start, stop):
     """The nibbles' timing at the logic's pins in one read (s).
 
-    Settling before and holding after the last rdqs_div fall, settling before burst_done, and burst_done's rise
-    after that fall. An item for which no nibble bit moved is None.
+    Settling before and holding after the last rdqs_div fall, settling before and holding after burst_done,
+    and burst_done's rise after that fall. An item for which no nibble bit moved is None. The hold after
+    burst_done ends at the next read's first nibbles, so it is looked for past stop.
     """
     half = vdd / 2
     done = waveform.first_crossing(t, table["v(burst_done)"], half, "rise", after=start, before=stop)
@@ -289,9 +290,11 @@ def nibble_timing(t, table, vdd, start, stop):
     changes = np.sort(np.concatenate([waveform.crossings(t, table[node], half) for node in NIBBLE_NODES]))
     before = changes[(changes > start) & (changes < last)]
     between = changes[(changes > last) & (changes < done)]
+    later = changes[changes > done]
     return {"nibble_settle_fall": last - before[-1] if before.size else None,
             "nibble_hold_fall": between[0] - last if between.size else None,
             "nibble_settle_done": done - between[-1] if between.size else None,
+            "nibble_hold_done": later[0] - done if later.size else None,
             "done_after_fall": done - last}
 
 

@@ -123,6 +123,9 @@ def test_nibble_timing_around_the_last_fall_and_burst_done():
     assert timing["nibble_hold_fall"] == pytest.approx(4e-9, abs=2e-12)
     assert timing["nibble_settle_done"] == pytest.approx(2e-9, abs=2e-12)
     assert timing["done_after_fall"] == pytest.approx(6e-9, abs=2e-12)
+    assert timing["nibble_hold_done"] is None
+    table["v(nibble_o3)"] = np.where(t > 18e-9, 1.8 - table["v(nibble_o3)"], table["v(nibble_o3)"])
+    assert lane.nibble_timing(t, table, 1.8, 1e-9, 16e-9)["nibble_hold_done"] == pytest.approx(4e-9, abs=2e-12)
 
 
 def test_nibble_timing_of_still_nibbles_and_a_missing_fall():
