@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 LANE_OUT = build/lane/$(CORNER)
 
-.PHONY: setup gds lane test signoff converge crossed plots clean
+.PHONY: setup gds lane flow test signoff converge crossed plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
@@ -19,6 +19,10 @@ lane: setup gds
 	signoff sim signoff/lane.toml lane --corner $(CORNER) --out $(LANE_OUT) & sim=$$!; \
 	tail -n +1 -F --pid=$$sim $(LANE_OUT)/spec/lane/$(CORNER)/command.log 2>/dev/null | grep --line-buffered '^lane:'; \
 	wait $$sim
+
+# byte_logic through the stock OpenROAD flow, 15 to 25 minutes on four cores
+flow:
+	flow/run.sh build/flow
 
 test: setup
 	$(PYTHON) -m pytest -q tests

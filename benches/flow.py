@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+"""Flow bench: byte_logic through flow/run.sh, judged on the stock flow's own reports."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "flow" / "run.sh"
+PLATFORM, DESIGN, VARIANT = "sky130hd", "byte_logic", "base"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def folder(work, kind):
+    return Path(work) / kind / PLATFORM / DESIGN / VARIANT
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path.name} is missing")
+    return path.read_text(errors="replace")
+
+
+def number(text, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise FlowError(f"{what} is not a number: {text!r}") from None
+
+
+# report sections
+
+def section(report, title):
+    """Body of the section headed title in a report of the flow's report_metrics."""
+    pattern = r"^=+\n" + re.escape(title) + r"\n-+\n(.*?)(?=^=+$|\Z)"
+    found = re.findall(pattern, report, re.MULTILINE | re.DOTALL)
+    if len(found) != 1:
+        raise FlowError(f"the report has {len(found)} sections '{title}', not one")
+    return found[0]
+
+
+def setup_slack(report):
+    """Worst setup slack over every corner the flow loaded (ns)."""
+    body = section(report, "finish report_worst_slack")
+    found = re.findall(r"^worst slack max (\S+)\s*$", body, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError("the worst-slack section has no single 'worst slack max' line")
+    return number(found[0], "worst slack max")
+
+
+def hold_slack(report):
+    """Worst slack of the minimum-delay paths, one path a group over every corner (ns)."""
+    body = section(report, "finish report_checks -path_delay min")
+    if not re.search(r"^Path Type: min$", body, re.MULTILINE):
+        raise FlowError("the minimum-delay section has no path")
+    slacks = re.findall(r"^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)\s*$", body, re.MULTILINE)
+    paths = re.findall(r"^Startpoint: ", body, re.MULTILINE)
+    if len(slacks) != len(paths):
+        raise FlowError(f"the minimum-delay section has {len(paths)} paths but {len(slacks)} slacks")
+    return min(number(slack, "a hold slack") for slack in slacks)
+
+
+def violation_count(report, title):
+    body = section(report, f"finish {title}")
+    found = re.findall(rf"^{re.escape(title.replace('_', ' '))} (\d+)\s*$", body, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"the section '{title}' has no count")
+    return int(found[0])
+
+
+# route log
+
+def route_violations(log):
+    """Detailed-route DRC violations after the router's last pass."""
+    found = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", log)
+    if not found:
+        raise FlowError("the route log has no count of violations")
+    if "[INFO DRT-0198] Complete detail routing." not in log:
+        raise FlowError("the route log does not show detailed routing complete")
+    return int(found[-1])
+
+
+def antenna_violations(log):
+    """(nets, pins) that break the antenna rule in the last check after detailed routing."""
+    nets = re.findall(r"\[INFO ANT-0002\] Found (\d+) net violations\.", log)
+    pins = re.findall(r"\[INFO ANT-0001\] Found (\d+) pin violations\.", log)
+    if not nets or not pins:
+        raise FlowError("the route log has no antenna check")
+    return int(nets[-1]), int(pins[-1])
+
+
+# derate
+
+DERATE = re.compile(r"^set_timing_derate\s+(.*?)\s+(" + NUMBER + r")\s*$")
+DERATE_OPTIONS = {"-early", "-late", "-cell_delay", "-net_delay", "-cell_check", "-clock", "-data", "-rise", "-fall"}
+
+
+def derate_pct(sdc):
+    """Smallest on-chip variation derate (%) on cell and net delays of clock and data paths, early and late.
+
+    A later line wins, as when the flow reads it. A delay that no line derates fails.
+    """
+    factors = {}
+    for line in sdc.replace("\\\n", " ").splitlines():
+        if not line.startswith("set_timing_derate"):
+            continue
+        match = DERATE.match(line.strip())
+        if not match:
+            raise FlowError(f"unread derate line: {line.strip()}")
+        options = match.group(1).split()
+        unknown = set(options) - DERATE_OPTIONS
+        if unknown:
+            raise FlowError(f"derate option not read: {' '.join(sorted(unknown))}")
+        if "-cell_check" in options or "-rise" in options or "-fall" in options:
+            continue
+        edges = [edge for edge in ("early", "late") if f"-{edge}" in options] or ["early", "late"]
+        kinds = [kind for kind in ("cell_delay", "net_delay") if f"-{kind}" in options] or ["cell_delay", "net_delay"]
+        paths = [path for path in ("clock", "data") if f"-{path}" in options] or ["clock", "data"]
+        value = float(match.group(2))
+        for edge in edges:
+            for kind in kinds:
+                for path in paths:
+                    factors[edge, kind, path] = value
+    needed = [(edge, kind, path) for edge in ("early", "late") for kind in ("cell_delay", "net_delay")
+              for path in ("clock", "data")]
+    missing = [" ".join(key) for key in needed if key not in factors]
+    if missing:
+        raise FlowError(f"no derate on {', '.join(missing)}")
+    return min(100 * (1 - factors[key]) if key[0] == "early" else 100 * (factors[key] - 1) for key in needed)
+
+
+# size
+
+def design_area(log):
+    """(area in um2, utilisation in %) from the final report's log."""
+    found = re.findall(r"^Design area (" + NUMBER + r") um\^2 (" + NUMBER + r")% utilization\.", log, re.MULTILINE)
+    if not found:
+        raise FlowError("the final log has no design area")
+    area, utilisation = found[-1]
+    return float(area), float(utilisation)
+
+
+def cell_count(log):
+    """Instances other than fill and taps, from the final report's cell usage."""
+    found = re.findall(r"^\s*Total\s+(\d+)\s+(" + NUMBER + r")", log, re.MULTILINE)
+    if not found:
+        raise FlowError("the final log has no cell usage")
+    physical = re.findall(r"^\s*(?:Fill cell|Tap cell|Antenna cell)\s+(\d+)", log, re.MULTILINE)
+    return int(found[-1][0]) - sum(int(count) for count in physical)
+
+
+# figures
+
+def figures(work):
+    reports, logs, results = (folder(work, kind) for kind in ("reports", "logs", "results"))
+    finish = read(reports / "6_finish.rpt")
+    route_log = read(logs / "5_2_route.log")
+    final_log = read(logs / "6_report.log")
+    nets, pins = antenna_violations(route_log)
+    area, utilisation = design_area(final_log)
+    return {
+        "route_violations": route_violations(route_log),
+        "antenna_violations": nets,
+        "antenna_pin_violations": pins,
+        "setup_slack_ns": setup_slack(finish),
+        "hold_slack_ns": hold_slack(finish),
+        "setup_violations": violation_count(finish, "setup_violation_count"),
+        "hold_violations": violation_count(finish, "hold_violation_count"),
+        "derate_pct": round(derate_pct(read(results / "6_final.sdc")), 3),
+        "cells": cell_count(final_log),
+        "area_um2": area,
+        "utilisation_pct": utilisation,
+    }
+
+
+def run_flow(work):
+    work.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+    with open(work / "flow.log", "w") as log:
+        process = subprocess.run([str(RUN), str(work)], stdout=log, stderr=subprocess.STDOUT)
+    if process.returncode != 0:
+        raise FlowError(f"flow/run.sh failed (exit {process.returncode}); see {work / 'flow.log'}")
+    return time.monotonic() - started
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "flow"
+    try:
+        seconds = run_flow(work)
+        found = figures(work)
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:g}")
+    print(f"run_minutes = {seconds / 60:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,16 @@
+#!/bin/sh
+# byte_logic through the stock OpenROAD flow: flow/run.sh [work folder]
+set -eu
+
+flow_dir=$(cd "$(dirname "$0")" && pwd)
+work=${1:-$flow_dir/../build/flow}
+: "${FLOW_HOME:?must name the OpenROAD flow scripts}"
+: "${PDK_ROOT:?must name the PDK}"
+
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+
+# Yosys's abc hangs under a long TMPDIR
+export TMPDIR=/tmp
+
+make -C "$FLOW_HOME" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-4}" finish
