@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 LANE_OUT = build/lane/$(CORNER)
 
-.PHONY: setup gds lane flow test signoff converge crossed plots clean
+.PHONY: setup gds lane flow test signoff converge crossed offset_samples deskew_scan plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
@@ -44,6 +44,31 @@ converge: setup gds
 
 crossed: setup gds
 	$(PYTHON) benches/crossed.py
+
+# Sampler offset over 200 mismatch samples at tt. signoff's status does not tell a failed run from a row
+# missed at 200 samples, so it is not used. The script reads every sample's log and fails on a bad one.
+OFFSET_SAMPLES = 200
+offset_samples: setup
+	@rm -rf build/offset_samples; mkdir -p build; \
+	signoff sim signoff/lane.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j 2 --out build/offset_samples \
+		> build/offset_samples.log 2>&1; \
+	tail -n 3 build/offset_samples.log; \
+	$(PYTHON) benches/offset_samples.py build/offset_samples --samples $(OFFSET_SAMPLES)
+
+# Deskew scan of the transistor lane at tt, in code offsets from the code trained for DQ 0 (about 70 minutes on
+# two cores). Each group is one lane run with its own block runs and training, because the bench's 30 minutes
+# hold at most four codes of reads. A scan run leaves out the lane's own figures, which fails signoff's rows,
+# so its status is not used and the script checks that every offset was read after the same training.
+DESKEW_OFFSETS = -40,-36,-32,-28 -24,-16,0 16,24,28 32,36,40
+deskew_scan: setup gds
+	@rm -rf build/deskew_scan; mkdir -p build/deskew_scan; \
+	run=0; for offsets in $(DESKEW_OFFSETS); do \
+		run=$$((run + 1)); out=build/deskew_scan/run$$run; \
+		LANE_SCAN=$$offsets signoff sim signoff/lane.toml lane --corner tt --out $$out > $$out.log 2>&1 & sim=$$!; \
+		tail -n +1 -F --pid=$$sim $$out/spec/lane/tt/command.log 2>/dev/null | grep --line-buffered '^lane:'; \
+		wait $$sim; grep '^cpu_seconds' $$out/spec/lane/tt/command.log; \
+	done; \
+	$(PYTHON) benches/deskew_scan.py --offsets="$(DESKEW_OFFSETS)" build/deskew_scan/run*/spec/lane/tt/deskew_scan.csv
 
 # From the lane and model runs of the last `make signoff`
 RUNS = build/signoff/lane/spec

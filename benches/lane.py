@@ -4,7 +4,7 @@
 import os
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -495,8 +495,8 @@ def received_text(received):
     return "".join("".join("-" if bit < 0 else str(bit) for bit in bits) + "\n" for bits in received)
 
 
-def margins(link, parts, codes):
-    """Sampling margin of the transistors and of the model for the same bits and code, worst over the parts."""
+def margin_pair(link, parts, codes):
+    """Sampling margin of the transistors and of the model for the same bits and code, worst over the parts (s)."""
     from model.waveform import sampling_margin
 
     transistor, modelled = [], []
@@ -508,7 +508,11 @@ def margins(link, parts, codes):
         lines = [[stimulus.bits(read, offset) for read in stimulus.reads] for offset in (0,) + AGGRESSOR_OFFSETS]
         t, v = link.sampler_waveform(first, *lines, stimulus.skew, codes.code)
         modelled.append(sampling_margin(t, v, link.sampling_instants(first), link.setup, link.hold))
-    lane_margin, model_margin = min(transistor), min(modelled)
+    return min(transistor), min(modelled)
+
+
+def margins(link, parts, codes):
+    lane_margin, model_margin = margin_pair(link, parts, codes)
     if lane_margin <= 0:
         raise MeasurementError(f"the transistor margin is {1e12 * lane_margin:.1f} ps, so no relative error exists")
     return {"margin_ps": 1e12 * lane_margin, "model_margin_ps": 1e12 * model_margin,
@@ -574,6 +578,71 @@ def run_parts(corner, stimuli, vref, halved):
     return [read_table(folder / f"lane_{index}.dat") for index in range(len(stimuli))]
 
 
+# deskew scan
+
+SCAN_COLUMNS = ("offset", "code", "bits", "bit_errors", "margin_ps", "model_margin_ps")
+
+
+def scan_offsets(text):
+    """Code offsets from the trained code, as LANE_SCAN gives them ("-8,0,8")."""
+    try:
+        offsets = [int(word) for word in text.split(",")]
+    except ValueError:
+        raise SystemExit(f"lane: LANE_SCAN must be whole code offsets with commas between them, not {text!r}")
+    if len(set(offsets)) != len(offsets):
+        raise SystemExit(f"lane: LANE_SCAN repeats an offset: {text!r}")
+    return offsets
+
+
+def scan_row(offset, code, sent, received, pair):
+    transistor, modelled = pair
+    return {"offset": offset, "code": code, "bits": int(sent.size),
+            "bit_errors": waveform.bit_errors(sent, np.concatenate(received)),
+            "margin_ps": 1e12 * transistor, "model_margin_ps": 1e12 * modelled}
+
+
+def scan_text(rows):
+    lines = [",".join(SCAN_COLUMNS)]
+    for row in rows:
+        lines.append(",".join(f"{row[name]:.2f}" if isinstance(row[name], float) else str(row[name])
+                              for name in SCAN_COLUMNS))
+    return "\n".join(lines) + "\n"
+
+
+def deskew_scan(corner, link, codes, offsets, halved):
+    """The transistor reads at each code offset from the trained one, after one set of block runs and training.
+
+    A row per code goes into deskew_scan.csv as soon as its reads are measured.
+    """
+    if any(not 0 <= codes.code + offset < 2 ** CODE_BITS for offset in offsets):
+        raise SystemExit(f"lane: offsets {offsets} leave the codes 0 to {2 ** CODE_BITS - 1} "
+                         f"from the trained code {codes.code}")
+    scanned = [replace(codes, code=codes.code + offset) for offset in offsets]
+    folder = corner.folder
+    vref = link.blocks.vref
+    share = READS // PARTS
+    rows = []
+    for offset, at in zip(offsets, scanned):
+        step(f"deskew scan, code {at.code} ({offset:+d}): the transistor lane, {READS} reads in {PARTS} runs")
+        stimuli = [Stimulus(at, skew=link.skew[LANE_BIT], first_read=part * share, count=share)
+                   for part in range(PARTS)]
+        tables = run_parts(corner, stimuli, vref, halved)
+        parts = [Lane(corner, stimulus, table, vref) for stimulus, table in zip(stimuli, tables)]
+        received = logic_words([events for lane in parts for events in lane.events()])
+        (folder / f"received_{at.code}.txt").write_text(received_text(received))
+        sent = np.concatenate([lane.sent for lane in parts])
+        try:
+            pair = margin_pair(link, parts, at)
+        except MeasurementError as problem:
+            print(f"margins at code {at.code} not measured: {problem}", file=sys.stderr)
+            pair = (float("nan"), float("nan"))
+        rows.append(scan_row(offset, at.code, sent, received, pair))
+        (folder / "deskew_scan.csv").write_text(scan_text(rows))
+        row = rows[-1]
+        step(f"code {at.code}: {row['bit_errors']} bit errors in {row['bits']}, margin {row['margin_ps']:.1f} ps, "
+             f"model {row['model_margin_ps']:.1f} ps")
+
+
 def model_figures(link, folder, codes):
     """Gate error and training time over tDQSCK with the RTL's trainer, margins and budget at its codes."""
     from model import bench as model_bench
@@ -590,6 +659,11 @@ def model_figures(link, folder, codes):
     figures.update(model_bench.block_figures(link))
     figures.update(model_bench.budget(link, codes, error))
     return figures
+
+
+def print_cpu_seconds():
+    used = os.times()
+    print(f"cpu_seconds = {used.children_user + used.children_system + used.user:.0f}")
 
 
 def main():
@@ -625,8 +699,12 @@ def main():
             raise SystemExit(f"lane: the model bench could not finish: {problem}")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-        used = os.times()
-        print(f"cpu_seconds = {used.children_user + used.children_system + used.user:.0f}")
+        print_cpu_seconds()
+        return
+    # LANE_SCAN replaces the lane's own reads with a deskew scan and is never set in the sign-off.
+    if os.environ.get("LANE_SCAN"):
+        deskew_scan(corner, link, codes, scan_offsets(os.environ["LANE_SCAN"]), halved)
+        print_cpu_seconds()
         return
     vref = link.blocks.vref
     share = READS // PARTS
@@ -653,8 +731,7 @@ def main():
         print(f"margins not measured: {problem}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    used = os.times()
-    print(f"cpu_seconds = {used.children_user + used.children_system + used.user:.0f}")
+    print_cpu_seconds()
 
 
 if __name__ == "__main__":
