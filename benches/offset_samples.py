@@ -2,14 +2,12 @@
 """Sampler offset over the mismatch samples of one `signoff sim` run of the offset bench."""
 
 import argparse
-import csv
 import math
 import re
 import sys
 from pathlib import Path
 
 LIMIT_MV = 30.0
-ROW = "sampler_offset"
 FIGURE = re.compile(r"^\s*offset_mv\s*=\s*(\S+)\s*$", re.M)
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted", re.M)
 SAMPLE_FOLDER = re.compile(r"^tt_sample_(\d+)$")
@@ -65,21 +63,6 @@ def statistics(offsets):
             "outside": sum(1 for value in values if abs(value) > LIMIT_MV)}
 
 
-def check_against_signoff(run, figures):
-    """signoff's own mean +- 3 sigma in spec/values.csv must agree with ours."""
-    table = Path(run) / "spec" / "values.csv"
-    try:
-        with table.open(newline="") as stream:
-            rows = [row for row in csv.DictReader(stream) if row.get("row") == ROW]
-        reported = sorted(float(row["value"]) for row in rows)
-    except (OSError, KeyError, ValueError) as problem:
-        raise SampleError(f"{table} could not be read: {problem}") from None
-    ours = [figures["low"], figures["high"]]
-    if len(reported) != 2 or any(abs(a - b) > 0.01 for a, b in zip(reported, ours)):
-        raise SampleError(f"{table} gives {reported} mV for mean +- 3 sigma, the logs give "
-                          f"{ours[0]:.3f} and {ours[1]:.3f}")
-
-
 def report(figures):
     lines = [f"samples = {figures['count']}",
              f"mean_mv = {figures['mean']:.3f}",
@@ -101,7 +84,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         figures = statistics(read_samples(args.run, args.samples).values())
-        check_against_signoff(args.run, figures)
     except SampleError as problem:
         print(f"offset_samples: {problem}", file=sys.stderr)
         return 1

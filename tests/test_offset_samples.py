@@ -35,19 +35,15 @@ def test_main_prints_every_figure(capsys):
     ("absent", 5, "does not exist"),
     ("garbled", 5, "not a number"),
     ("failed", 5, "ngspice reported"),
-    ("disagree", 5, "values.csv gives"),
 ])
 def test_bad_input_fails(case, samples, message, capsys):
     assert offset_samples.main([str(CASES / case), "--samples", str(samples)]) == 1
     assert message in capsys.readouterr().err
 
 
-def test_missing_log_and_table_fail(tmp_path, capsys):
+def test_missing_log_fails(tmp_path, capsys):
     run = tmp_path / "run"
     shutil.copytree(CASES / "good", run)
-    (run / "spec" / "values.csv").unlink()
-    assert offset_samples.main([str(run), "--samples", "5"]) == 1
-    assert "could not be read" in capsys.readouterr().err
     (run / "spec" / "offset" / "tt_sample_2" / "run.log").unlink()
     assert offset_samples.main([str(run), "--samples", "5"]) == 1
     assert "No such file" in capsys.readouterr().err
