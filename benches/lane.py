@@ -554,7 +554,8 @@ def combine(parts):
         figures.update({name: float(np.mean([d[name] for d in delays])) for name in delays[0]})
     nibbles = each("nibble timing", "nibble_timing")
     if nibbles:
-        figures.update({name: min(n[name] for n in nibbles if name in n) for name in set().union(*nibbles)})
+        names = dict.fromkeys(name for timing in nibbles for name in timing)
+        figures.update({name: min(n[name] for n in nibbles if name in n) for name in names})
     return figures
 
 

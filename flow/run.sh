@@ -13,4 +13,4 @@ work=$(cd "$work" && pwd)
 # Yosys's abc hangs under a long TMPDIR
 export TMPDIR=/tmp
 
-make -C "$FLOW_HOME" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-4}" finish
+make -C "$FLOW_HOME" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-$(nproc)}" finish
