@@ -4,8 +4,8 @@ sheaf-strobe read slice datasheet
 The slice receives one DQ bit and its differential strobe of an LPDDR-style read at 1.6 Gb/s (UI 625 ps) on
 SKY130 from a 1.8 V supply. strobe_gate is drawn, and every lane, model and block run simulates its
 capacitance-only extraction. The other blocks are schematics with estimated wire loads. Unless a section names
-another run, the figures come from one sign-off run of signoff/lane.toml and signoff/strobe_gate.toml
-(``make signoff``) at this revision: the lane and model benches and the block decks at each corner. Model
+another run, the figures come from one sign-off run of signoff/lane.toml and signoff/strobe_gate.toml, the
+clean-clone CI run at revision 95d2123: the lane and model benches and the block decks at each corner. Model
 figures are computed by the link model from block runs at the same corner.
 Transient noise is off in ngspice, so the lane's zero error counts show open eyes at the trained codes over
 128 bits a corner, not an error rate.
@@ -204,9 +204,9 @@ Convergence
 -----------
 
 The lane runs at ngspice's default truncation tolerance (7) with a 15 ps step limit. ``make converge`` runs it
-at tt and ss, and again with both halved (3.5 and 7.5 ps). The comparison below was run before strobe_gate was
-drawn, on its schematic with own-transistor logic and estimated wire loads, and has not been repeated with the
-extracted block. No captured bit changed, and the figures moved by:
+at tt and ss, and again with both halved (3.5 and 7.5 ps). The run below was made at revision bcf7437 with the
+extracted strobe_gate, as in every other lane run here. None of the 128 captured bits changed at either corner,
+and the figures moved by:
 
 .. list-table::
    :header-rows: 1
@@ -217,32 +217,34 @@ extracted block. No captured bit changed, and the figures moved by:
      - ss
    * - DQ driver to sampler input
      - 2 ps
-     - -1.09 ps
-     - -0.91 ps
+     - -0.96 ps
+     - -0.88 ps
    * - DQS driver to the converted strobe
      - 2 ps
-     - -1.48 ps
-     - -0.94 ps
+     - -1.53 ps
+     - -1.37 ps
    * - DQS driver to the sampler clocks
      - 2 ps
-     - -1.99 ps
-     - -1.58 ps
+     - -1.87 ps
+     - -1.51 ps
    * - gate_en to gate_open
      - 2 ps
-     - -1.3 ps
-     - -1.3 ps
+     - -0.7 ps
+     - -0.4 ps
    * - eye height
      - 2 %
-     - -0.02 %
-     - +0.73 %
+     - +1.22 %
+     - +0.22 %
    * - eye width
      - 2 %
-     - +0.06 %
-     - -0.06 %
+     - -0.01 %
+     - +0.02 %
 
-The clock path at tt moved 1.99 ps, just inside its 2 ps. The halved runs took 1487 and 1442 CPU s against
-1069 and 1015 s. On the cells before the equaliser, a 30 ps step limit had moved the strobe path by 3 ps and
-the eye height by 1.6 % against 15 ps and trtol 3.5, which is why the step limit is 15 ps.
+The clock path at tt moved 1.87 ps, inside its 2 ps but by little, and the eye height at tt 1.2 %. The halved
+runs took 996 and 969 CPU s against 706 and 672 s. On the schematic gate block before it was drawn, the same
+comparison had moved the clock path by 1.99 ps and the eye height by 0.73 %. On the cells before the
+equaliser, a 30 ps step limit had moved the strobe path by 3 ps and the eye height by 1.6 % against 15 ps and
+trtol 3.5, which is why the step limit is 15 ps.
 
 Blocks
 ------
@@ -534,73 +536,619 @@ The stretch goal of 0.3 UI at 1e-12 is not met at any corner.
 Byte budget
 -----------
 
-The model's budget for the whole byte at the trained codes, with per-bit DRAM skew of up to 45 ps drawn from
-the model's fixed seed.
+The budget follows one bit from the DRAM's pins to the sampler's decision, for the whole byte at the codes
+that the RTL trained. The model column comes from the model bench of the sign-off run at each corner, which
+builds the link model on block runs of the schematics and of the extracted strobe_gate, and draws a per-bit
+DRAM skew of up to 45 ps with its fixed seed. The lane column gives the transistor lane's own figure for the
+same item where it measures one, on DQ 0 over 128 PRBS7 bits, with schematic blocks and the extracted
+strobe_gate. ngspice's devices are silent in transient, so jitter of 3 ps rms and noise of 1 mV rms at the
+pad are assumed and enter as allowances at 1e-12 (7.0 sigma a side).
+
+The items are not simply added. The model takes the margin from each bit's eye after ISI, crosstalk and the
+residual skew, less the sampler's setup and hold, so the DQS-to-DQ and deskew items show where the unit
+interval goes and how much range the trainer has left. The sampling margin is the smaller of the two sides
+of the worst bit's sampling instant.
+
+Timing at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 10 34
+
+   * - Item
+     - Model
+     - Lane
+     - Source
+   * - per-bit DRAM skew, largest in the byte (ps)
+     - 45
+     - 
+     - assumed, drawn with the model's seed
+   * - DQS-to-DQ skew with every code at 64 (ps)
+     - 215
+     - 
+     - model
+   * - DQS-to-DQ skew left after deskew training (ps)
+     - 56
+     - 
+     - model, codes from the RTL trainer
+   * - deskew range left at the worst bit (ps)
+     - 347
+     - 
+     - model, dq_delay block run
+   * - channel ISI closure (ps)
+     - 26
+     - 
+     - model, pulse responses
+   * - crosstalk closure (ps)
+     - 88
+     - 
+     - model, pulse responses
+   * - eye width at the sampler input (ps)
+     - 511
+     - 508
+     - model by peak distortion, lane over 128 PRBS7 bits
+   * - sampler setup / hold (ps)
+     - 9 / 41
+     - 
+     - sampler block run
+   * - sampler offset as time, 3 sigma (ps)
+     - 6.3
+     - 
+     - model, 7 mV sigma
+   * - jitter and noise at 1e-12 (ps)
+     - 28
+     - 
+     - assumed 3 ps and 1 mV rms
+   * - trained gate error against the preamble (UI)
+     - +0.29
+     - +0.11
+     - model worst over tDQSCK, lane at 2.5 ns
+   * - gate error left against +-0.5 UI (UI)
+     - 0.21
+     - 0.39
+     - model, lane
+   * - sampling margin left, peak distortion, worst bit (ps)
+     - 158
+     - 
+     - model
+   * - sampling margin over PRBS7 reads (ps)
+     - 181
+     - 219
+     - model worst bit, lane DQ 0
+   * - sampling margin at 1e-12, estimate (UI)
+     - 0.21
+     - 
+     - model
+
+Timing at ss:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 10 34
+
+   * - Item
+     - Model
+     - Lane
+     - Source
+   * - per-bit DRAM skew, largest in the byte (ps)
+     - 45
+     - 
+     - assumed, drawn with the model's seed
+   * - DQS-to-DQ skew with every code at 64 (ps)
+     - 376
+     - 
+     - model
+   * - DQS-to-DQ skew left after deskew training (ps)
+     - 94
+     - 
+     - model, codes from the RTL trainer
+   * - deskew range left at the worst bit (ps)
+     - 317
+     - 
+     - model, dq_delay block run
+   * - channel ISI closure (ps)
+     - 34
+     - 
+     - model, pulse responses
+   * - crosstalk closure (ps)
+     - 88
+     - 
+     - model, pulse responses
+   * - eye width at the sampler input (ps)
+     - 503
+     - 442
+     - model by peak distortion, lane over 128 PRBS7 bits
+   * - sampler setup / hold (ps)
+     - 2 / 43
+     - 
+     - sampler block run
+   * - sampler offset as time, 3 sigma (ps)
+     - 5.9
+     - 
+     - model, 7 mV sigma
+   * - jitter and noise at 1e-12 (ps)
+     - 29
+     - 
+     - assumed 3 ps and 1 mV rms
+   * - trained gate error against the preamble (UI)
+     - +0.41
+     - +0.03
+     - model worst over tDQSCK, lane at 2.5 ns
+   * - gate error left against +-0.5 UI (UI)
+     - 0.09
+     - 0.47
+     - model, lane
+   * - sampling margin left, peak distortion, worst bit (ps)
+     - 114
+     - 
+     - model
+   * - sampling margin over PRBS7 reads (ps)
+     - 138
+     - 187
+     - model worst bit, lane DQ 0
+   * - sampling margin at 1e-12, estimate (UI)
+     - 0.14
+     - 
+     - model
+
+Timing at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 10 34
+
+   * - Item
+     - Model
+     - Lane
+     - Source
+   * - per-bit DRAM skew, largest in the byte (ps)
+     - 45
+     - 
+     - assumed, drawn with the model's seed
+   * - DQS-to-DQ skew with every code at 64 (ps)
+     - 576
+     - 
+     - model
+   * - DQS-to-DQ skew left after deskew training (ps)
+     - 133
+     - 
+     - model, codes from the RTL trainer
+   * - deskew range left at the worst bit (ps)
+     - 155
+     - 
+     - model, dq_delay block run
+   * - channel ISI closure (ps)
+     - 70
+     - 
+     - model, pulse responses
+   * - crosstalk closure (ps)
+     - 92
+     - 
+     - model, pulse responses
+   * - eye width at the sampler input (ps)
+     - 464
+     - 361
+     - model by peak distortion, lane over 128 PRBS7 bits
+   * - sampler setup / hold (ps)
+     - 16 / 48
+     - 
+     - sampler block run
+   * - sampler offset as time, 3 sigma (ps)
+     - 10.7
+     - 
+     - model, 7 mV sigma
+   * - jitter and noise at 1e-12 (ps)
+     - 28
+     - 
+     - assumed 3 ps and 1 mV rms
+   * - trained gate error against the preamble (UI)
+     - +0.31
+     - -0.14
+     - model worst over tDQSCK, lane at 2.5 ns
+   * - gate error left against +-0.5 UI (UI)
+     - 0.19
+     - 0.36
+     - model, lane
+   * - sampling margin left, peak distortion, worst bit (ps)
+     - 51
+     - 
+     - model
+   * - sampling margin over PRBS7 reads (ps)
+     - 65
+     - 81
+     - model worst bit, lane DQ 0
+   * - sampling margin at 1e-12, estimate (UI)
+     - 0.04
+     - 
+     - model
+
+Timing at ff:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 10 34
+
+   * - Item
+     - Model
+     - Lane
+     - Source
+   * - per-bit DRAM skew, largest in the byte (ps)
+     - 45
+     - 
+     - assumed, drawn with the model's seed
+   * - DQS-to-DQ skew with every code at 64 (ps)
+     - 104
+     - 
+     - model
+   * - DQS-to-DQ skew left after deskew training (ps)
+     - 56
+     - 
+     - model, codes from the RTL trainer
+   * - deskew range left at the worst bit (ps)
+     - 370
+     - 
+     - model, dq_delay block run
+   * - channel ISI closure (ps)
+     - 39
+     - 
+     - model, pulse responses
+   * - crosstalk closure (ps)
+     - 88
+     - 
+     - model, pulse responses
+   * - eye width at the sampler input (ps)
+     - 498
+     - 515
+     - model by peak distortion, lane over 128 PRBS7 bits
+   * - sampler setup / hold (ps)
+     - 20 / 45
+     - 
+     - sampler block run
+   * - sampler offset as time, 3 sigma (ps)
+     - 6.6
+     - 
+     - model, 7 mV sigma
+   * - jitter and noise at 1e-12 (ps)
+     - 27
+     - 
+     - assumed 3 ps and 1 mV rms
+   * - trained gate error against the preamble (UI)
+     - -0.26
+     - -0.22
+     - model worst over tDQSCK, lane at 2.5 ns
+   * - gate error left against +-0.5 UI (UI)
+     - 0.24
+     - 0.28
+     - model, lane
+   * - sampling margin left, peak distortion, worst bit (ps)
+     - 148
+     - 
+     - model
+   * - sampling margin over PRBS7 reads (ps)
+     - 169
+     - 211
+     - model worst bit, lane DQ 0
+   * - sampling margin at 1e-12, estimate (UI)
+     - 0.19
+     - 
+     - model
+
+The voltage budget at the sampler input follows, corners across. Half the eye must cover the sampler's
+offset and the noise allowance. The lane's half-eye is taken against the model's offset and noise.
 
 .. list-table::
    :header-rows: 1
 
-   * - Item
+   * - Item (mV)
      - tt
      - ss
      - ss_cold
      - ff
-   * - DQS-to-DQ skew before and after training (ps)
-     - 215 / 56
-     - 376 / 94
-     - 576 / 133
-     - 104 / 56
-   * - deskew range left at the worst bit (ps)
-     - 347
-     - 317
-     - 155
-     - 370
-   * - ISI closure (ps)
-     - 26
-     - 34
-     - 70
-     - 39
-   * - crosstalk closure (ps)
-     - 88
-     - 88
-     - 92
-     - 88
-   * - sampler offset at 3 sigma, as time (ps)
-     - 6.3
-     - 5.9
-     - 10.7
-     - 6.6
-   * - allowance for jitter and noise at 1e-12 (ps)
-     - 28
-     - 29
-     - 28
-     - 27
-   * - gate error left against +-0.5 UI (UI)
-     - 0.21
-     - 0.09
-     - 0.19
-     - 0.24
-   * - peak-distortion eye height (mV)
+   * - eye height at the sampler input, model by peak distortion
      - 661
      - 683
      - 335
      - 583
-   * - voltage left after offset and noise (mV)
+   * - eye height at the sampler input, lane
+     - 631
+     - 677
+     - 369
+     - 545
+   * - sampler offset, mean plus 3 sigma of 7 mV
+     - 21.4
+     - 21.0
+     - 21.4
+     - 21.0
+   * - dq_rx offset, referred to its input
+     - 0.21
+     - 1.88
+     - 0.18
+     - 0.03
+   * - noise at 1e-12 at the sampler, 1 mV rms at the pad
+     - 61
+     - 71
+     - 36
+     - 55
+   * - half-eye left, model
      - 248
      - 250
      - 110
      - 216
+   * - half-eye left, lane
+     - 234
+     - 246
+     - 127
+     - 197
+
+The estimate at 1e-12 adds Gaussian jitter of 3 ps rms and receiver noise of 1 mV rms, both assumed, to the
+model's peak-distortion margin. It reaches 0.21 UI at tt, 0.14 at ss, 0.04 at ss_cold and 0.19 at ff, so the
+stretch goal of 0.3 UI is missed at every corner. At ss_cold the eye is already narrow before any random
+term (51 ps of peak-distortion margin), because the channel's ISI is largest there (70 ps) and 133 ps of
+DQS-to-DQ skew is left after training.
+
+Byte logic
+----------
+
+The byte logic (rtl/, top module byte_logic) serves the eight slices of a byte. It assembles each burst's
+nibbles into 16-bit words, crosses them to the word clock through a four-entry FIFO with Gray pointers, trains
+the gate and then every bit's deskew code, and checks PRBS7 on controller reads. The logic bench (cocotb on
+Icarus around the link model's typical figures) ran 48 cases with no failure in the sign-off run, and the
+reset test left no output bit unknown.
+
+It goes through the stock OpenROAD flow scripts on sky130hd with flow/run.sh, its configuration flow/config.mk
+and the constraints flow/byte_logic.sdc. The flow repairs and times the slow and fast corners together, with
+the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, a hold margin of 0.1 ns and a 5 % derate early and
+late on cells and nets. The flow bench (benches/flow.py) runs the script and reads its figures from the
+flow's own reports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - standard cells, fill, taps and diodes aside
+     - 7954 (1555 of them registers)
+     -
+   * - cell area and core utilisation
+     - 92 200 um2, 47 %
+     -
+   * - die
+     - 448 um x 448 um
+     -
+   * - detailed-route violations
+     - 0
+     - 0
+   * - antenna violations, nets / pins (after 4 diodes)
+     - 0 / 0
+     - 0
+   * - worst setup slack over slow and fast
+     - +0.15 ns, nibble_o to a FIFO entry on burst_done, slow
+     - at least 0
+   * - worst hold slack over slow and fast
+     - +0.15 ns, gate_sample's synchroniser, fast
+     - at least 0
+   * - derate, early and late, cells and nets
+     - 5 %
+     - at least 5 %
+   * - run time of the flow
+     - 19.6 min on four threads
+     -
+
+The run time is from the clean-clone CI run at revision 95d2123, where the flow ran beside the lane benches.
+flow/run.sh now gives the flow every core of the machine (FLOW_CORES sets another count). The flow's results
+were the same at two and at four threads. The routed block is not signed off as a layout
+here: no DRC or LVS of it is run beyond the router's own checks, because the flow's ``make lvs`` fails as
+installed and the specification asks for the flow's violations and slack.
+
+Clocks and crossings
+~~~~~~~~~~~~~~~~~~~~
+
+The word clock wclk runs at 100 MHz. rdqs_div and burst_done come from the slice, so they are strobe-domain
+clocks with no phase relation to wclk. rdqs_div is timed as a 200 MHz clock, its rate through a burst, and
+burst_done as a 50 MHz clock whose rise is placed 3.0 ns after an rdqs_div fall, which gives the first
+nibbles 3.0 ns from their register to the FIFO. Setup and hold uncertainty are 0.1 and 0.05 ns.
+
+Only these paths cross between the two domains, each with a bound on its delay and no hold check:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bound
+     - Why the bound holds
+   * - FIFO write pointer (Gray), burst_done to the two-flop synchroniser on wclk
+     - 5 ns
+     - the pointer moves one bit a write, and its bits land within half a word clock of each other
+   * - FIFO entries, burst_done to the word-clock registers
+     - 10 ns
+     - an entry is read two word clocks after its pointer is taken
+   * - gate_sample, asynchronous, to its two-flop synchroniser on wclk
+     - 5 ns
+     - the trainer reads the synchronised sample several word clocks after the read
+   * - rst_n to the strobe-domain registers' resets
+     - 10 ns
+     - the controller asserts and releases rst_n with no read in flight
+
+Port budgets
+~~~~~~~~~~~~
+
+Inputs are driven by sky130_fd_sc_hd__buf_2 (clocks by clkbuf_8) and outputs load 20 fF. The lane column gives
+the worst over the four corners of the sign-off run's lane bench, at the logic's pins of one slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Reference
+     - Budget
+     - Lane
+   * - nibble_e, nibble_o
+     - last rdqs_div fall
+     - settled 1.5 ns before, held 2.0 ns after
+     - 1.89 ns before, 2.40 ns after
+   * - nibble_e, nibble_o
+     - burst_done rise
+     - settled 0.25 ns before, held 13.0 ns after
+     - 0.30 ns before, 13.4 ns after
+   * - burst_done
+     - last rdqs_div fall
+     - rises at least 3.0 ns after
+     - 3.46 to 4.02 ns after
+   * - rst_n, rd_cmd, reg_addr, reg_wdata, reg_we
+     - wclk rise
+     - arrive 3.0 ns after at most, 0.5 ns at least
+     -
+   * - rd_req, rd_data, rd_valid, reg_rdata
+     - wclk rise
+     - 3.0 ns outside the logic, held from the edge
+     -
+   * - gate_en
+     - wclk rise
+     - 6.5 ns outside, because gate_cycle takes it 3.75 ns after the word clock
+     -
+   * - train, latency, cycle, phase, deskew_code
+     - wclk rise
+     - 5.0 ns outside, and they change only between reads
+     -
+
+The PRBS7 checkers add each word's count of errors one word clock after the word, because the count and the
+16-bit sum in one word clock did not meet it at the slow corner.
+
+Sampler offset over 200 samples
+-------------------------------
+
+The sign-off row holds the untrimmed sampler offset over 40 mismatch samples. ``make offset_samples`` runs the
+same offset bench on the sampler schematic over 200 fixed-seed mismatch samples at tt, and
+benches/offset_samples.py reads the offset of every sample from its log. The figures below are from ``make
+offset_samples`` at revision bcf7437. Sigma is the sample standard deviation (n - 1), as in the row's 3-sigma
+statistic. With five times the samples the
+bound is slightly narrower than the 40-sample row's (-19.8 to +19.2 mV), and every sample lies within
++-17.2 mV. The run took 9.8 minutes on two cores and 1156 CPU s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 200 samples
+   * - mean (mV)
+     - -0.42
+   * - sigma (mV)
+     - 5.78
+   * - mean +- 3 sigma (mV)
+     - -17.8 to +16.9
+   * - smallest and largest sample (mV)
+     - -17.1 and +16.5
+   * - samples beyond +-30 mV
+     - 0 of 200
+
+Deskew margin scan
+------------------
+
+The lane table gives the sampling margin at the trained code only. ``make deskew_scan`` moves DQ 0's deskew
+code away from the code trained at tt (79) and repeats the lane's eight BL16 PRBS7 reads on transistors at each
+code, with the trained gate position and the lane's own step limit and tolerances. The lane bench does this
+when LANE_SCAN is set. It runs the block runs and training once for each group of three or four codes, then
+reads at those codes in place of its own reads. The model's margin is computed for the same bits and code, as
+in the lane table. The figures below are from ``make deskew_scan`` with the scan code of revision 742db10 on the lane, model
+and cells of revision bcf7437, schematic lane with the extracted strobe_gate block, at tt. Every group trained the gate to position 50 and DQ 0 to code 79.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - From the trained code
+     - Bit errors in 128
+     - Sampling margin (ps)
+     - The model's margin (ps)
+   * - 39
+     - -40
+     - 47
+     - -40.8
+     - -40.9
+   * - 43
+     - -36
+     - 16
+     - -34.5
+     - -41.1
+   * - 47
+     - -32
+     - 4
+     - -23.6
+     - -32.6
+   * - 51
+     - -28
+     - 0
+     - -9.6
+     - -22.2
+   * - 55
+     - -24
+     - 0
+     - +27.6
+     - +10.8
+   * - 63
+     - -16
+     - 0
+     - +86.9
+     - +73.4
+   * - 79
+     - 0 (trained)
+     - 0
+     - +218.7
+     - +205.0
+   * - 95
+     - +16
+     - 0
+     - +99.7
+     - +109.0
+   * - 103
+     - +24
+     - 0
+     - +33.5
+     - +40.6
+   * - 107
+     - +28
+     - 0
+     - -0.8
+     - +6.2
+   * - 111
+     - +32
+     - 1
+     - -40.9
+     - -40.4
+   * - 115
+     - +36
+     - 12
+     - -40.5
+     - -40.3
+   * - 119
+     - +40
+     - 46
+     - -37.0
+     - -36.4
+
+Every bit is read from code 51 to code 107 (28 codes either side of the trained code), and the first errors
+come at code 47 (-32) and code 111 (+32). The trained code therefore sits in the middle of the working range to
+within the scan's 4-code steps. The transistor margin falls by about 8 ps a code on both sides and reaches zero
+near code 52.0 below and 106.9 above, interpolated between scanned codes. That is 27.0 and 27.9 codes from the
+trained code. The margin counts the sampler's setup and hold times from the block runs (8.8 ps and 41.1 ps at
+tt), so bits still read correctly at a small negative margin (-9.6 ps at code 51).
+
+Within the working range the model's margin follows the transistors' to within 17 ps. At and below the trained
+code the model reads 13 to 17 ps low, and above it 7 to 9 ps high. Past the first errors the negative margins settle near
+-41 ps, the hold time, because some crossing then always lies just after a clock edge. There the error count,
+not the margin, shows how far the code has moved. Each code took 3.4 to 6.0 minutes on two cores, and each
+group's block runs and training about a minute. The whole scan took 70 minutes and 7960 CPU s.
 
 Crossed corners
 ---------------
 
 ``make crossed`` runs each block's shortest bench once at the crossings that the specification's ranges allow.
-The runs below were made before strobe_gate was drawn, on its schematic with own-transistor logic and
-estimated wire loads, and have not been repeated with the extracted block.
-Fast process hot at low supply runs through signoff at ff with 125 C and 1.71 V, which also ran two mismatch
-samples of each bench. Passives against transistors take signoff's header for ss and ff with the resistor and
-capacitor corner swapped. The benches are rl, deskew, strobe, offset, model and lane; demux4 and clk_tree run
-in the lane only.
+The runs below were made at revision bcf7437 with the extracted strobe_gate (the passives crossings at
+revision 0d47438 of benches/crossed.py, which takes signoff's netlist). Fast process hot at low supply runs
+through signoff at ff with 125 C and 1.71 V, which also ran two mismatch samples of each bench. Passives
+against transistors take signoff's header for ss and ff with the resistor and capacitor corner swapped. The
+benches are rl, deskew, strobe, offset, model and lane; demux4 and clk_tree run in the lane only.
 
 .. list-table::
    :header-rows: 1
@@ -614,17 +1162,17 @@ in the lane only.
      - 0
      - 0
    * - eye height / width at the sampler input (mV, UI)
-     - 920 / 0.80
-     - 924 / 0.79
-     - 403 / 0.84
+     - 914 / 0.80
+     - 992 / 0.76
+     - 393 / 0.79
    * - gate error, lane / model (UI)
-     - +0.16 / +0.25
-     - -0.23 / -0.22
-     - +0.03 / +0.24
+     - +0.33 / +0.34
+     - +0.15 / +0.35
+     - +0.14 / -0.26
    * - model against transistors (%)
-     - 1.1
-     - 4.8
-     - 2.1
+     - 3.9
+     - 3.9
+     - 12.0
    * - energy over read periods (pJ/bit)
      - 16.9
      - 16.6
@@ -638,23 +1186,31 @@ in the lane only.
      - 11.7 / 907
      - 14.9 / 1159
    * - strobe threshold, train low / high (mV)
-     - 0.08 / 64.8
-     - 0.08 / 55.9
-     - 0.08 / 28.0
+     - 0.11 / 64.8
+     - 0.11 / 55.9
+     - 0.12 / 28.0
    * - sampler offset (mV)
-     - -0.2 and 5.7 (2 samples)
+     - -9.6 to 15.2, mean +- 3 sigma of 2 samples
      - -0.34
      - 0.03
-   * - companion's decision point s (UI)
-     - 0.14
-     - 0.09
-     - 0.22
+   * - companion's decision point s, model (UI)
+     - 0.16
+     - 0.23
+     - 0.19
+   * - training offset's delay of the rising edge, model (UI)
+     - 0.18
+     - 0.15
+     - 0.06
 
-No block stopped working and no row that holds at the locked corners was missed at a crossing. Three figures
-need a note. Energy exceeds 15 pJ/bit hot at low supply and with low passives at ss, where the bias current
-rises, but the energy row holds at tt alone. The training offset reaches 65 mV hot at low supply and 56 mV with
-low passives, where it delays the trained rising edge by 0.15 UI (ss, low passives) against the plan's 0.064 UI.
-With low passives at ss the decision point falls to 0.09 UI. The gate error still lies within -0.23 to +0.25 UI
-at all three crossings. The two mismatch samples hot at low supply gave eye widths of 0.47 and 0.63 UI and a
-strobe receiver offset of -13 to -20 mV with train low. No row holds mismatch in the lane or the strobe bench,
-and the strobe receiver's random offset is not yet in the model's budget.
+No block stopped working and no row that holds at the locked corners was missed at a crossing. Energy
+exceeds 15 pJ/bit hot at low supply and with low passives at ss, where the bias current rises, but the energy
+row holds at tt alone. The gate error comes closest to its limit hot at low supply, at +0.33 UI in the lane
+and +0.34 UI in the model, because the training offset reaches 65 mV there and delays the trained rising edge
+by 0.18 UI against the plan's 0.064 UI.
+
+The two mismatch samples hot at low supply read all 128 bits in the lane, with eye widths of 0.72 and 0.76
+UI, strobe receiver offsets of 1.4 and 0.2 mV with train low, and lane gate errors of -0.18 and +0.41 UI. In
+the first sample the model's margin was 83 ps against the lane's 183 ps (55 %). The model was built on that
+sample's block runs, but its fit of the deskew line's pole gave 0 and 1.1 ps in the two samples against 232 ps
+without mismatch, which is the likeliest cause and was not traced further. No row holds mismatch in the lane
+or the model, so this stays recorded here.

@@ -281,12 +281,19 @@ make lane replayed the last run's progress
    ``make lane`` follows the bench's log with tail while signoff runs it. A log left from the last run was
    printed first, so the steps showed twice. The target now removes its run folder before it starts.
 
+Crossed corners without the drawn block
+   With strobe_gate drawn, the runner for the passives crossings still built its netlist from the schematics
+   in circuits/, whose strobe_gate calls the kit's standard cells, and ngspice stopped on the first unknown
+   subcircuit. The runner now takes the netlist that signoff writes for the model bench at the same corner,
+   which holds every cell and strobe_gate's extraction.
+
 Strobe receiver offset under mismatch
    The crossed corner at ff, 125 C and 1.71 V also ran two mismatch samples of each bench. They gave a strobe
    receiver offset of -13 and -20 mV with train low, and eye widths of 0.63 and 0.47 UI at the sampler input,
    against 0.80 UI without mismatch. The offset skews the strobe's rising and falling crossings apart, as the
-   training offset would. No row holds mismatch in the lane or the strobe bench, and the model takes only the
-   nominal thresholds, so this is not fixed yet.
+   training offset would. No row holds mismatch in the lane or the strobe bench, so nothing was changed for
+   it. With the drawn strobe_gate the same crossing and seeds
+   gave 1.4 and 0.2 mV and eye widths of 0.72 and 0.76 UI (make crossed at revision bcf7437).
 
 Pulse sources on the phases set breakpoints
    Four 800 MHz pulse sources added sixteen breakpoints a nanosecond, which cut the time step. The phases are
@@ -310,6 +317,19 @@ Reset test saw 210 unknown output bits
    The first reset test held rst_n low from time zero. Icarus never saw a falling edge on rst_n, so no
    asynchronous reset ran until the first clock edge, and 210 output bits were still x 1 ns into reset. The
    test now drives rst_n from unknown to low, as a real reset does, and counts 0.
+
+PRBS7 error count missed the word clock by 7.5 ns
+   The checker counted a word's mismatches and added them to its total in one word clock. Synthesis mapped the
+   count and the sum onto a chain of the kit's full- and half-adder cells, about 18.8 ns at the slow Liberty
+   corner (ss, 100 C, 1.60 V) after placement, against 10 ns. The count is now registered and added one word
+   clock later, and the flow leaves adders to ABC instead of the adder cells. The worst setup slack after
+   routing is then +0.15 ns, on a nibble input, and the logic bench still passes its 48 cases.
+
+Nibble budgets timed against the wrong strobe clock
+   Each nibble input carries two budgets, one against the fall of rdqs_div and one against the rise of
+   burst_done. The first SDC let both reach every register, so the timer held burst_done's budget against
+   rdqs_div's registers and reported -17.7 ns on the first nibbles. Each budget is now cut from the other
+   clock's registers by a false path through the nibble pins, because no nibble bit reaches both.
 
 Link model
 ----------

@@ -195,3 +195,36 @@ The changes above were read once more, with the as-built cells at hand. Nothing 
      - blocks model_agreement at ss and ss_cold
      - The model takes dq_rx's step response measured at the corner.
      - Row model_agreement at every corner.
+
+Review of the byte logic's timing
+---------------------------------
+
+The logic's constraints were read against the nibble timing that the lane bench prints at the logic's pins,
+and each case below was checked in the flow's timing reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 12 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The demuxes copy their second nibbles when their reset asserts, and burst_done is that reset delayed
+       by about 1 UI, so the nibbles settle only 0.30 ns before burst_done at ff. A FIFO entry (edfxtp, 0.58
+       ns setup at the slow corner) would miss it by about 0.3 ns with an ideal clock.
+     - may block flow_setup_slack
+     - The SDC gives the nibbles 0.25 ns before burst_done, and the logic's own burst_done tree (1.17 ns at
+       the slow corner) delays the capture. No slice change was made, so the byte's nibble wiring must stay
+       within 50 ps of skew against burst_done.
+     - Row flow_setup_slack (burst_done group, +0.15 ns); the lane bench's nibble_settle_done_ps.
+   * - 21
+     - rst_n comes from the controller on the word clock but also resets the strobe-domain registers, a
+       crossing that the plan did not list. Timed as a word-clock input, its recovery check against rdqs_div
+       and burst_done takes a made-up phase between unrelated clocks.
+     - untimed crossing
+     - The reset is released only with no read in flight, so the SDC bounds its delay to those registers at
+       10 ns and drops the removal check, as for the other crossings.
+     - Row flow_setup_slack (asynchronous group); the logic bench's reset test.

@@ -6,36 +6,26 @@ hands each BL16 burst to the byte logic as nibbles. The slice is hand-written SP
 is SystemVerilog, and a Python link model carries training and the byte's budgets.
 
 ```
-DRAM driver -> channel -> rx_pad -> dq_rx (equaliser) -> dq_delay (trained code) -------> sampler x2 -> demux4 x2 -> logic
-DRAM driver -> channel -> rx_pad x2 -> strobe_gate.dqs_rx -> strobe_delay -> strobe_gate (CMOS, gate) -> clk_tree
-word clock, phases 0/90/180/270 -> gate_cycle (cycle) -> strobe_gate gate flop (phase) -> gating, demux reset
+read slice, one DQ in transistors
+  DQ:    (bench: DRAM driver, channel) -> rx_pad -> dq_rx (equaliser) -> dq_delay (deskew code) -> sampler x2 -> demux4 x2
+  DQS:   (bench: DRAM driver, channel) -> rx_pad x2 -> strobe_gate (receiver) -> strobe_delay
+             -> strobe_gate (CML to CMOS, gate flop, gating) -> clk_tree -> sampler and demux clocks, demux reset
+  gate:  word clock, phases 0/90/180/270 -> gate_cycle (cycle code) -> strobe_gate gate flop (phase code)
+
+byte_logic, SystemVerilog, eight slices
+  nibbles, rdqs_div, burst_done -> 8:16 stages -> read FIFO (Gray pointers) -> rd_data to the controller
+  gate_sample -> synchroniser -> gate trainer, deskew trainer -> gate_en, cycle, phase, deskew codes to the slices
+  PRBS7 checkers and registers on the word clock
 ```
-
-strobe_gate is drawn: layout/strobe_gate.py places its devices and the kit's standard cells with klayout.db,
-and the sign-off checks it in KLayout's and Magic's rules, matches it to its schematic in LVS and simulates its
-capacitance-only extraction in every lane and block run. doc/strobe_gate_layout.png shows it.
-
-DQ stays small-swing CML from the receiver through the deskew line, so the StrongARM samplers make the
-decision. dq_rx equalises the channel with source degeneration, and the deskew line's last stage drives the
-samplers. The strobe goes through strobe_delay, a replica of the deskew line at a third of its current, which
-tracks the DQ line over process, supply and temperature. The gate enable is retimed in two steps: gate_cycle
-places it to 2 UI within the word, and the phase-select flop in strobe_gate places it to 0.5 UI. The demuxes
-load their nibble registers after each fourth decision and again when their reset asserts, so the logic takes
-the first nibbles on the fall of rdqs_div and the second on burst_done.
-
-The byte logic (rtl/) trains the gate and then the per-bit deskew codes. The transistor lane runs at the gate
-position and deskew code that the RTL's trainers find in Icarus on the link model of the same corner, and the
-lane's nibbles pass through the RTL's 8:16 stage and read FIFO before they are compared with the bits sent.
 
 ## Results
 
-Every figure below comes from one sign-off run of signoff/lane.toml and signoff/strobe_gate.toml (`make
-signoff`) at this revision. The lane, model and strobe figures simulate strobe_gate's extracted layout and the
-other blocks' schematics with estimated wire loads, and the model figures are from the link model built on
-block runs at the same corner. The lane compares 128
-PRBS7 bits a corner in eight BL16 reads two word clocks apart, both neighbouring lines switching. ngspice's
-devices are silent in transient, so zero errors over 128 bits shows an open eye at the trained codes, not an
-error rate.
+Every figure below comes from one sign-off run of signoff/lane.toml and signoff/strobe_gate.toml (the
+clean-clone CI run at revision 95d2123), unless the source says otherwise. The lane, model and strobe figures
+simulate strobe_gate's extracted layout and the other blocks' schematics with estimated wire loads, and the
+model figures are from the link model built on block runs at the same corner. The lane compares 128 PRBS7 bits
+a corner in eight BL16 reads two word clocks apart, both neighbouring lines switching. ngspice's devices are
+silent in transient, so zero errors over 128 bits shows an open eye at the trained codes, not an error rate.
 
 | Figure | Source | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|
@@ -57,18 +47,61 @@ error rate.
 | Deskew range (ps) | deskew, schematic | 1023 | 1160 | 1135 | 886 | at least 625 |
 | Strobe receiver threshold, train low / high (mV) | strobe, extracted gate | 0.1 / 42.5 | 0.1 / 50.8 | 0.1 / 28.6 | 0.1 / 34.0 | within +-5 / at least 25 |
 | Sampler offset, mean +- 3 sigma, 40 samples (mV) | offset, schematic | -19.8 to 19.2 | | | | within +-30 |
+| Companion's decision point s (UI) | gate, extracted gate | 0.188 | 0.304 | 0.283 | 0.125 | 0.1 to 0.33 |
+| Logic bench failures / cases, unknown outputs after reset | logic, RTL in Icarus | 0 / 48, 0 | | | | 0, 0 |
+| Route / antenna violations of the routed logic | flow, sky130hd | 0 / 0 | | | | 0 / 0 |
+| Worst setup / hold slack over slow and fast corners, 5 % derate (ns) | flow, sky130hd | +0.15 / +0.15 | | | | at least 0 |
 
-The logic bench (cocotb on Icarus, on the model's typical figures) runs 48 cases with no failure, and its
-reset test leaves no output bit unknown. The four planted faults (termination drawn ten times too long,
-phases 90 and 270 swapped where the lane connects strobe_gate, a trainer backing off 4 positions, and a
-contact left out of the strobe gate's layout) are each caught by the sign-off's faults check.
-signoff/strobe_gate.toml ends SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules, an LVS match,
-and the companion's decision point between 0.125 and 0.304 UI on the extracted block (limit 0.1 to 0.33).
-signoff/lane.toml ends SIGNOFF OPEN, because the flow rows of the logic are not built yet and stand on
-signoff/pending. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
-figures, the drawn gate block, the byte's budget, the convergence comparison and the crossed corners. A clean-clone CI run (.ci/run, empty HOME)
-took 12.2 minutes on 8 cores, the lane bench 591 to 680 CPU s a corner and the model bench 103 to 119 CPU s,
-block runs and training included.
+Both configurations end in their verdicts: signoff/strobe_gate.toml with SIGNOFF PASS (no DRC error in
+KLayout's deck or Magic's rules, an LVS match), and signoff/lane.toml with SIGNOFF PASS, nothing pending. The four planted
+faults (termination drawn ten times too long, phases 90 and 270 swapped where the lane connects strobe_gate, a
+trainer backing off 4 positions, and a contact left out of the strobe gate's layout) are each caught by the
+sign-off's faults check. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
+figures, the drawn gate block, the byte logic and its flow, the byte's timing and voltage budgets, and the
+longer sweeps.
+
+## Running it
+
+    make test       # the tests, about two minutes
+    make signoff    # the whole sign-off of both configurations, the logic's flow included
+
+.ci/run does both in a clean clone. A clean-clone run with an empty HOME at revision 95d2123 took 29.9
+minutes on 8 cores, 19.6 of them in the flow bench, which ran beside the lane benches. Only SIGNOFF PASS on the
+last line of `signoff run` is signed off. SIGNOFF OPEN would mean that everything that failed stands on
+signoff/pending with its reason, and signoff/pending is empty now. The longer sweeps are make targets whose
+results are in the datasheet:
+
+| Target | What it runs |
+|---|---|
+| `make lane` | the model and the transistor lane at one corner (CORNER=tt), 10 to 15 minutes on two cores |
+| `make flow` | byte_logic through the stock OpenROAD flow into build/flow |
+| `make converge` | the lane at tt and ss against a run at half its step limit and truncation tolerance |
+| `make crossed` | each block's shortest bench at the crossed corners |
+| `make offset_samples` | the sampler offset over 200 mismatch samples at tt |
+| `make deskew_scan` | the transistor lane at tt at codes either side of the trained one |
+| `make plots` | the figures in doc/ from the last sign-off run |
+
+`make gds` draws strobe_gate into build/gds, which the sign-off extracts; `make lane` and `make signoff` draw
+it first.
+
+## Design
+
+DQ stays small-swing CML from the receiver through the deskew line, so the StrongARM samplers make the
+decision. dq_rx equalises the channel with source degeneration, and the deskew line's last stage drives the
+samplers. The strobe goes through strobe_delay, a replica of the deskew line at a third of its current, which
+tracks the DQ line over process, supply and temperature. The gate enable is retimed in two steps: gate_cycle
+places it to 2 UI within the word, and the phase-select flop in strobe_gate places it to 0.5 UI. The demuxes
+load their nibble registers after each fourth decision and again when their reset asserts, so the logic takes
+the first nibbles on the fall of rdqs_div and the second on burst_done.
+
+strobe_gate is drawn: layout/strobe_gate.py places its devices and the kit's standard cells with klayout.db,
+and the sign-off checks it in KLayout's and Magic's rules, matches it to its schematic in LVS and simulates its
+capacitance-only extraction in every lane and block run. doc/strobe_gate_layout.png shows it.
+
+The byte logic (rtl/) trains the gate and then the per-bit deskew codes. The transistor lane runs at the gate
+position and deskew code that the RTL's trainers find in Icarus on the link model of the same corner, and the
+lane's nibbles pass through the RTL's 8:16 stage and read FIFO before they are compared with the bits sent.
+flow/run.sh takes the logic through the stock OpenROAD flow on sky130hd at its slow and fast corners.
 
 ## Cells
 
@@ -89,28 +122,15 @@ circuits/lane.spice joins them in signal order. The byte logic is in rtl/ (byte_
 read FIFO, the gate and deskew trainers, the PRBS7 checkers and the register block), its cocotb bench and
 reset test in tb/, and the link model in model/ (model/README.md). The benches are in benches/: the script that
 serves the model and lane benches (lane.py), the gate bench of signoff/strobe_gate.toml (gate.py), the logic
-bench, the DRAM driver and channel, and plain ngspice decks for return loss, deskew, sampler offset and the
-strobe receiver's thresholds.
+and flow benches, the DRAM driver and channel, and plain ngspice decks for return loss, deskew, sampler offset
+and the strobe receiver's thresholds. flow/ holds the flow script, its configuration and the logic's SDC.
 
 ## Tools
 
 The project needs ngspice 45, Icarus Verilog 13, Verilator and Yosys (for the lint tests), Magic and Netgen
-(through the sign-off), Python 3.11 with the packages in requirements.txt (cocotb and klayout among them), the
-SKY130 kit under $PDK_ROOT, GNU make, and `signoff`, the sign-off command installed on the machine.
-`signoff run signoff/lane.toml` runs every bench at every corner and judges each figure against the locked
-limits in signoff/lane.limits.toml, and `signoff run signoff/strobe_gate.toml` checks the drawn gate block
-against signoff/strobe_gate.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row not met and
-every part not built, each with its reason.
-
-## Commands
-
-    make lane     # set-up, then the model and the transistor lane at tt, 10 to 15 minutes on two cores
-    make test     # set-up, then the tests
-
-`make gds` draws strobe_gate into build/gds, which the sign-off extracts; `make lane` and `make signoff` draw
-it first. `make lane` prints each step as it starts (block runs, training, the transistor lane, the comparison) and
-ends with the figures and the rows they meet. `make signoff` runs the whole sign-off, which is what CI does
-after the tests (.ci/run). `make converge` compares the lane at tt and ss with a run at half its step limit
-and truncation tolerance, `make crossed` runs each block's shortest bench at the crossed corners, and
-`make plots` redraws the figures in doc/ from the last sign-off run.
+(through the sign-off), OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3.11 with the packages
+in requirements.txt (cocotb and klayout among them), the SKY130 kit under $PDK_ROOT, GNU make, and `signoff`,
+the sign-off command installed on the machine. `signoff run signoff/lane.toml` runs every bench at every
+corner and judges each figure against the locked limits in signoff/lane.limits.toml, and `signoff run
+signoff/strobe_gate.toml` checks the drawn gate block against signoff/strobe_gate.limits.toml. Its last line
+is the verdict, and only SIGNOFF PASS is signed off.
