@@ -20,7 +20,7 @@ lane: setup gds
 	tail -n +1 -F --pid=$$sim $(LANE_OUT)/spec/lane/$(CORNER)/command.log 2>/dev/null | grep --line-buffered '^lane:'; \
 	wait $$sim
 
-# byte_logic through the stock OpenROAD flow, 15 to 25 minutes on four cores
+# byte_logic through the stock OpenROAD flow on every core (FLOW_CORES sets fewer)
 flow:
 	flow/run.sh build/flow
 
