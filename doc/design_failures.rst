@@ -325,6 +325,12 @@ PRBS7 error count missed the word clock by 7.5 ns
    clock later, and the flow leaves adders to ABC instead of the adder cells. The worst setup slack after
    routing is then +0.15 ns, on a nibble input, and the logic bench still passes its 48 cases.
 
+Flow on one thread under the sign-off
+   The flow script gave the flow nproc threads. The sign-off runs each bench with OMP_NUM_THREADS set to its
+   share of cores, 1 for the flow bench, and nproc follows it, so the whole flow ran on one thread and
+   detailed routing alone took over 14 minutes before the run was stopped. The script now asks getconf for
+   the number of online processors.
+
 Nibble budgets timed against the wrong strobe clock
    Each nibble input carries two budgets, one against the fall of rdqs_div and one against the rise of
    burst_done. The first SDC let both reach every register, so the timer held burst_done's budget against

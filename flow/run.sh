@@ -13,4 +13,6 @@ work=$(cd "$work" && pwd)
 # Yosys's abc hangs under a long TMPDIR
 export TMPDIR=/tmp
 
-make -C "$FLOW_HOME" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-$(nproc)}" finish
+# Every core by default, because nproc follows OMP_NUM_THREADS, which the sign-off sets to 1 for a bench
+
+make -C "$FLOW_HOME" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-$(getconf _NPROCESSORS_ONLN)}" finish
