@@ -292,8 +292,8 @@ Strobe receiver offset under mismatch
    receiver offset of -13 and -20 mV with train low, and eye widths of 0.63 and 0.47 UI at the sampler input,
    against 0.80 UI without mismatch. The offset skews the strobe's rising and falling crossings apart, as the
    training offset would. No row holds mismatch in the lane or the strobe bench, so nothing was changed for
-   it. With the drawn strobe_gate the same crossing and seeds
-   gave 1.4 and 0.2 mV and eye widths of 0.72 and 0.76 UI (make crossed at revision bcf7437).
+   it. With the drawn strobe_gate the same crossing and seeds gave 1.4 and 0.2 mV and eye widths of 0.72 and
+   0.76 UI (make crossed at revision bcf7437).
 
 Pulse sources on the phases set breakpoints
    Four 800 MHz pulse sources added sixteen breakpoints a nanosecond, which cut the time step. The phases are
@@ -304,7 +304,8 @@ Byte logic
 ----------
 
 These notes come from the logic bench (benches/logic.py), which runs the RTL in Icarus against the link
-model's typical figures, and from its reset test.
+model's typical figures, from its reset test, and from development runs of flow/run.sh with OpenSTA read on
+their results at the flow's slow and fast corners.
 
 Gate position moved one word clock after the command edge
    The gate trainer first loaded each read's position at the read's command edge, and the output flops put
@@ -321,7 +322,7 @@ Reset test saw 210 unknown output bits
 PRBS7 error count missed the word clock by 7.5 ns
    The checker counted a word's mismatches and added them to its total in one word clock. Synthesis mapped the
    count and the sum onto a chain of the kit's full- and half-adder cells, about 18.8 ns at the slow Liberty
-   corner (ss, 100 C, 1.60 V) after placement, against 10 ns. The count is now registered and added one word
+   corner (ss, 100 C, 1.60 V) after clock tree synthesis with placement parasitics, against 10 ns. The count is now registered and added one word
    clock later, and the flow leaves adders to ABC instead of the adder cells. The worst setup slack after
    routing is then +0.15 ns, on a nibble input, and the logic bench still passes its 48 cases.
 

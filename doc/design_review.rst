@@ -200,7 +200,8 @@ Review of the byte logic's timing
 ---------------------------------
 
 The logic's constraints were read against the nibble timing that the lane bench prints at the logic's pins,
-and each case below was checked in the flow's timing reports.
+and each case below was checked in the flow's timing reports. The figures are from the sign-off run's lane
+and flow benches.
 
 .. list-table::
    :header-rows: 1
@@ -213,8 +214,8 @@ and each case below was checked in the flow's timing reports.
      - Covered by
    * - 20
      - The demuxes copy their second nibbles when their reset asserts, and burst_done is that reset delayed
-       by about 1 UI, so the nibbles settle only 0.30 ns before burst_done at ff. A FIFO entry (edfxtp, 0.58
-       ns setup at the slow corner) would miss it by about 0.3 ns with an ideal clock.
+       by about 1 UI, so the nibbles settle only 0.30 ns before burst_done at ff. A FIFO entry (edfxtp) needs
+       0.58 ns of setup at the slow corner, so with an ideal burst_done it would miss by about 0.3 ns.
      - may block flow_setup_slack
      - The SDC gives the nibbles 0.25 ns before burst_done, and the logic's own burst_done tree (1.17 ns at
        the slow corner) delays the capture. No slice change was made, so the byte's nibble wiring must stay
@@ -227,4 +228,4 @@ and each case below was checked in the flow's timing reports.
      - untimed crossing
      - The reset is released only with no read in flight, so the SDC bounds its delay to those registers at
        10 ns and drops the removal check, as for the other crossings.
-     - Row flow_setup_slack (asynchronous group); the logic bench's reset test.
+     - Row flow_setup_slack, whose timing holds the bounded rst_n paths; the logic bench's reset test.

@@ -53,10 +53,10 @@ silent in transient, so zero errors over 128 bits shows an open eye at the train
 | Worst setup / hold slack over slow and fast corners, 5 % derate (ns) | flow, sky130hd | +0.15 / +0.15 | | | | at least 0 |
 
 Both configurations end in their verdicts: signoff/strobe_gate.toml with SIGNOFF PASS (no DRC error in
-KLayout's deck or Magic's rules, an LVS match), and signoff/lane.toml with SIGNOFF PASS, nothing pending. The four planted
-faults (termination drawn ten times too long, phases 90 and 270 swapped where the lane connects strobe_gate, a
-trainer backing off 4 positions, and a contact left out of the strobe gate's layout) are each caught by the
-sign-off's faults check. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
+KLayout's deck or Magic's rules, an LVS match), and signoff/lane.toml with SIGNOFF PASS, nothing pending.
+The four planted faults (termination drawn ten times too long, phases 90 and 270 swapped where the lane
+connects strobe_gate, a trainer backing off 4 positions, and a contact left out of the strobe gate's layout)
+are each caught by the sign-off's faults check. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
 figures, the drawn gate block, the byte logic and its flow, the byte's timing and voltage budgets, and the
 longer sweeps.
 
