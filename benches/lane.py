@@ -644,22 +644,50 @@ def deskew_scan(corner, link, codes, offsets, halved):
              f"model {row['model_margin_ps']:.1f} ps")
 
 
-def model_figures(link, folder, codes):
-    """Gate error and training time over tDQSCK with the RTL's trainer, margins and budget at its codes."""
+def model_figures(link, folder, codes, position):
+    """Gate error and training time over tDQSCK with the RTL's trainer, windows at its gate, margins and budget."""
     from model import bench as model_bench
+    from model import training
     from tb.run_logic import train_gate_grid
 
-    grid = train_gate_grid(folder / "link.json", model_bench.tdqsck_values(), build_dir=folder / "grid")
+    values = model_bench.gate_tdqsck_values(link).tolist()
+    grid = train_gate_grid(folder / "link.json", values, build_dir=folder / "grid")
     timed_out = [g["tdqsck"] for g in grid if g["gate_timeout"]]
     if timed_out:
         raise MeasurementError(f"gate training timed out at tDQSCK {[f'{1e9 * t:.3f}' for t in timed_out]} ns")
-    positions = {g["tdqsck"]: g["position"] for g in grid}
-    error = model_bench.gate_error_ui(link, lambda tdqsck: positions[min(positions, key=lambda t: abs(t - tdqsck))])
+    positions = dict(zip(values, (g["position"] for g in grid)))
+    error = model_bench.gate_error_ui(link, positions.__getitem__, values)
+    (folder / "gate_errors.csv").write_text(gate_error_text(link, values, grid))
+    differ = [g["tdqsck"] for g in grid if g["first_high"] != training.first_high(link, g["tdqsck"])]
+    if differ:
+        print(f"the logic's first high position differs from the model's at {len(differ)} tDQSCK values, "
+              f"first at {1e9 * differ[0]:.4f} ns", file=sys.stderr)
+
+    windows = training.deskew_windows(link, position, ACCESS_TIME)
+    print("passing windows of DQ 0 to 7: " + " ".join("none" if w is None else f"{w[0]}-{w[1]}" for w in windows),
+          file=sys.stderr)
     figures = {"gate_error_ui": error, "train_word_clocks": max(g["word_clocks"] for g in grid),
-               "margin_ps": model_bench.margin_ps(link, codes), "margin_1e12_ui": model_bench.margin_1e12_ui(link, codes)}
+               "clipped_windows": training.clipped_windows(windows)}
+    found = [window for window in windows if window is not None]
+    if found:
+        figures.update({"window_low_code": min(w[0] for w in found), "window_high_code": max(w[1] for w in found)})
+    figures.update({"margin_ps": model_bench.margin_ps(link, codes),
+                    "margin_1e12_ui": model_bench.margin_1e12_ui(link, codes)})
     figures.update(model_bench.block_figures(link))
     figures.update(model_bench.budget(link, codes, error))
     return figures
+
+
+def gate_error_text(link, values, grid):
+    """One row per tDQSCK of the gate error scan, the grid's own values marked."""
+    from model import bench as model_bench
+
+    on_grid = set(model_bench.tdqsck_values().tolist())
+    lines = ["tdqsck_ns,on_grid,first_high,position,gate_error_ui"]
+    for tdqsck, trained in zip(values, grid):
+        lines.append(f"{1e9 * tdqsck:.6f},{int(tdqsck in on_grid)},{trained['first_high']},{trained['position']},"
+                     f"{link.gate_error(trained['position'], tdqsck):+.4f}")
+    return "\n".join(lines) + "\n"
 
 
 def print_cpu_seconds():
@@ -695,7 +723,7 @@ def main():
         print(f"# jitter {1e12 * model_bench.JITTER_RMS:g} ps rms and noise {1e3 * model_bench.NOISE_RMS:g} mV rms "
               "assumed in margin_1e12_ui")
         try:
-            figures = model_figures(link, folder, trained["codes"])
+            figures = model_figures(link, folder, trained["codes"], trained["position"])
         except MeasurementError as problem:
             raise SystemExit(f"lane: the model bench could not finish: {problem}")
         for name, value in figures.items():

@@ -1,6 +1,8 @@
 """The model bench's figures: block runs, gate error over tDQSCK, sampling margins and the byte's budget."""
 
 
+from dataclasses import dataclass
+
 import numpy as np
 from scipy.stats import norm
 
@@ -18,6 +20,8 @@ ERROR_RATE = 1e-12
 SAMPLER_OFFSET_SIGMA = 7e-3
 TDQSCK_RANGE = (1.5e-9, 3.5e-9)
 TDQSCK_PER_STEP = 5
+# the first high position is bracketed to this in tDQSCK, so each jump of the gate error is seen from both sides
+CHANGE_RESOLUTION = 0.5e-12
 READS = 8
 READ_SPACING = 2 * WORD_CLOCK
 TYPICAL_TDQSCK = 2.5e-9
@@ -37,10 +41,45 @@ def tdqsck_values():
     return TDQSCK_RANGE[0] + step * np.arange(int(round((TDQSCK_RANGE[1] - TDQSCK_RANGE[0]) / step)) + 1)
 
 
-def gate_error_ui(link, train):
-    """Worst signed gate error over tDQSCK, the position at each from train(tdqsck)."""
+def position_changes(link, values=None, resolution=CHANGE_RESOLUTION):
+    """Pairs of tDQSCK values, at most resolution apart, between which the model's first high position changes.
+
+    Every neighbouring pair of values that differ in first high position is bisected, both halves where their
+    ends differ. Two changes that cancel inside one interval are missed, because its ends agree.
+    """
+    values = tdqsck_values() if values is None else np.sort(np.asarray(values, float))
+    first = lambda tdqsck: training.first_high(link, tdqsck)
+
+    def split(low, low_high, high, high_high):
+        if high - low <= resolution:
+            return [(float(low), float(high))]
+        middle = (low + high) / 2
+        found = first(middle)
+        pairs = []
+        if found != low_high:
+            pairs += split(low, low_high, middle, found)
+        if found != high_high:
+            pairs += split(middle, found, high, high_high)
+        return pairs
+
+    highs = [first(tdqsck) for tdqsck in values]
+    pairs = []
+    for k in range(len(values) - 1):
+        if highs[k] != highs[k + 1]:
+            pairs += split(values[k], highs[k], values[k + 1], highs[k + 1])
+    return pairs
+
+
+def gate_tdqsck_values(link):
+    """The grid of tDQSCK values and both sides of every change of first high position on the model."""
+    sides = [tdqsck for pair in position_changes(link) for tdqsck in pair]
+    return np.unique(np.concatenate([tdqsck_values(), sides]))
+
+
+def gate_error_ui(link, train, values=None):
+    """Worst signed gate error over tDQSCK (the grid unless values are given), the position at each from train."""
     errors = []
-    for tdqsck in tdqsck_values():
+    for tdqsck in tdqsck_values() if values is None else values:
         position = train(tdqsck)
         if position is None:
             raise ValueError(f"gate training found no position at tDQSCK {tdqsck * 1e9:.3f} ns")
@@ -82,20 +121,64 @@ def margin_pd_ps(link, codes):
 
 
 def edge_slope(link):
-    """Steepest slope of a data transition at the line input, in V/s."""
+    """Steepest slope of an isolated data transition at the line input, in V/s."""
     return float(np.max(np.abs(np.gradient(link.data_pulse, link.step))))
 
 
-def random_sigma(link):
-    """Jitter and receiver noise (referred to the DQ receiver input) as one timing sigma."""
+def random_sigma(link, slope=None):
+    """Jitter and receiver noise (referred to the DQ receiver input) as one timing sigma.
+
+    slope is that of the signal at the line input where noise moves the crossing, the isolated pulse's
+    steepest when not given.
+    """
     gain = link.blocks.rx_step[-1]
-    return float(np.hypot(JITTER_RMS, NOISE_RMS * gain / edge_slope(link)))
+    slope = edge_slope(link) if slope is None else slope
+    if not slope > 0:
+        raise ValueError(f"a slope of {slope!r} V/s converts no noise to time")
+    return float(np.hypot(JITTER_RMS, NOISE_RMS * gain / slope))
+
+
+@dataclass
+class EdgeMargin:
+    """One side of one bit's eye at 1e-12: its peak-distortion margin, the closing slope and the allowance."""
+
+    line: int
+    cursor: int
+    side: str
+    margin: float
+    slope: float
+    allowance: float
+
+    @property
+    def left(self):
+        return self.margin - self.allowance
+
+
+def edge_margins(link, codes):
+    """Both sides of every bit's eye, each with the allowance at the slope of the level that closes it."""
+    eye = ByteEye(link, check_codes(codes))
+    q = norm.isf(ERROR_RATE)
+    found = []
+    for line in range(BITS):
+        for cursor in range(BURST):
+            opening = eye.opening(line, cursor)
+            for side, margin, slope in (
+                    ("setup", opening.clock - opening.early - link.setup, opening.early_slope),
+                    ("hold", opening.late - opening.clock - link.hold, opening.late_slope)):
+                # A closed eye has no edge to take a slope at, and its margin is below -1 UI already.
+                sigma = JITTER_RMS if slope is None else random_sigma(link, slope)
+                found.append(EdgeMargin(line, cursor, side, margin, slope, q * sigma))
+    return found
+
+
+def worst_edge(link, codes):
+    """The side of a bit's eye with the least margin left at 1e-12."""
+    return min(edge_margins(link, codes), key=lambda edge: edge.left)
 
 
 def margin_1e12_ui(link, codes):
-    """Peak-distortion margin less the Gaussian allowance for a 1e-12 error rate, worst bit, in UI."""
-    allowance = norm.isf(ERROR_RATE) * random_sigma(link)
-    return (min(ByteEye(link, check_codes(codes)).margins()) - allowance) / UI
+    """Peak-distortion margin less the Gaussian allowance for a 1e-12 error rate, worst side of any bit, in UI."""
+    return worst_edge(link, codes).left / UI
 
 
 def check_codes(codes):
@@ -119,7 +202,8 @@ def budget(link, codes, gate_error):
                    for k in range(BITS) for n in range(BURST)))
     delays = b.line_delay
     left = min(min(delays[code] - delays[0], delays[-1] - delays[code]) for code in codes)
-    slope = edge_slope(link)
+    closing = worst_edge(link, codes)
+    slope = closing.slope or edge_slope(link)
     gain = b.rx_step[-1]
     referred = b.line_swing * np.arctanh(min(3 * SAMPLER_OFFSET_SIGMA / b.line_swing, 0.99)) / b.line_gain
     q = norm.isf(ERROR_RATE)
@@ -141,12 +225,13 @@ def budget(link, codes, gate_error):
         "sampler_offset_3sigma_ps": 1e12 * referred / slope,
         "jitter_rms_ps": 1e12 * JITTER_RMS,
         "noise_rms_mv": 1e3 * NOISE_RMS,
-        "random_allowance_ps": 1e12 * q * random_sigma(link),
+        "closing_slope_mv_per_ps": 1e-9 * slope,
+        "random_allowance_ps": 1e12 * closing.allowance,
         "trained_gate_error_ui": gate_error,
         "gate_error_left_ui": 0.5 - abs(gate_error),
         "margin_pd_ps": 1e12 * min(margins),
         "margin_ps": margin_ps(link, codes),
-        "margin_1e12_ui": margin_1e12_ui(link, codes),
+        "margin_1e12_ui": closing.left / UI,
         "eye_height_pd_mv": 1e3 * height,
         "sampler_offset_3sigma_mv": 1e3 * offset,
         "rx_offset_mv": 1e3 * (b.rx_low / gain + b.vref),

@@ -43,11 +43,17 @@ def worst_levels(pulse, axis, phases, cursor, count=BURST, crosstalk=(), isi=Tru
 
 @dataclass
 class Opening:
-    """Open interval of a peak-distortion eye around a clock phase."""
+    """Open interval of a peak-distortion eye around a clock phase.
+
+    early_slope and late_slope are the slopes (V/s, unsigned) of the worst level that closes each edge, or
+    None where the eye does not close inside the phases searched.
+    """
 
     early: float
     late: float
     clock: float
+    early_slope: float = None
+    late_slope: float = None
 
     @property
     def width(self):
@@ -70,6 +76,25 @@ def opening(phases, is_open, clock):
                 for a, b in runs]
     a, b = runs[int(np.argmin(distance))]
     return Opening(float(phases[a]), float(phases[b - 1]), clock)
+
+
+def closing_slope(phases, one, zero, threshold, inside, outside):
+    """Slope of the worst level that crosses the threshold between an open phase and the closed one beside it.
+
+    When both levels are on the wrong side at the closed phase, the one that crosses nearer the open phase
+    closes the eye. Returns None when outside is not a phase of the search.
+    """
+    if not 0 <= outside < len(phases):
+        return None
+    step = phases[inside] - phases[outside]
+    crossing = []
+    for level, closed in ((one, one[outside] <= threshold), (zero, zero[outside] >= threshold)):
+        if closed:
+            slope = (level[inside] - level[outside]) / step
+            crossing.append((abs((level[inside] - threshold) / slope), abs(float(slope))))
+    if not crossing:
+        raise ValueError("an eye edge with neither worst level past the threshold")
+    return min(crossing)[1]
 
 
 class ByteEye:
@@ -107,7 +132,14 @@ class ByteEye:
         phases = np.arange(clock - 1.5 * UI, clock + 1.5 * UI, PHASE_STEP)
         one, zero = self.levels(line, cursor, phases)
         threshold = self.link.threshold
-        return opening(phases, (one > threshold) & (zero < threshold), clock)
+        is_open = (one > threshold) & (zero < threshold)
+        found = opening(phases, is_open, clock)
+        if is_open.any():
+            a = int(np.searchsorted(phases, found.early))
+            b = int(np.searchsorted(phases, found.late))
+            found.early_slope = closing_slope(phases, one, zero, threshold, a, a - 1)
+            found.late_slope = closing_slope(phases, one, zero, threshold, b, b + 1)
+        return found
 
     def margins(self):
         """Sampling margin of each line's worst bit."""

@@ -12,6 +12,8 @@ READ_WORD_CLOCKS = 7
 LOWS_BEFORE_HIGH = 8
 BACK_OFF = 5
 COARSE_STEP = 8
+# The RTL trainer's pattern: DQ bit i sends bits 16i to 16i + 15 of PRBS7 from the all-ones state in every read.
+TRAINER_PATTERN = [[int(bit) for bit in prbs7(BURST, BURST * line)] for line in range(BITS)]
 
 
 def words(events):
@@ -38,21 +40,26 @@ def gate_scan(link, tdqsck, sent=None):
     return [link.read(position, codes, tdqsck, True, sent).gate_sample for position in range(POSITIONS)]
 
 
+def first_high(link, tdqsck):
+    """The first position whose gate_sample is high after at least 8 lows, train high; None if none is."""
+    lows = 0
+    for position in range(POSITIONS):
+        sample = link.gate_sample(position, tdqsck, True)
+        if sample and lows >= LOWS_BEFORE_HIGH:
+            return position
+        lows = 0 if sample else lows + 1
+    return None
+
+
 def train_gate(link, tdqsck):
     """First position whose sample is high after at least 8 lows, less 5; None if none is found.
 
     Returns the trained position, the first high position and the word clocks that the search took.
     """
-    sent = [[0] * BURST] * BITS
-    codes = [CODES // 2] * BITS
-    link.read(0, codes, tdqsck, True, sent)
-    lows = 0
-    for position in range(POSITIONS):
-        sample = link.read(position, codes, tdqsck, True, sent).gate_sample
-        if sample and lows >= LOWS_BEFORE_HIGH:
-            return position - BACK_OFF, position, (position + 2) * READ_WORD_CLOCKS
-        lows = 0 if sample else lows + 1
-    return None, None, (POSITIONS + 1) * READ_WORD_CLOCKS
+    first = first_high(link, tdqsck)
+    if first is None:
+        return None, None, (POSITIONS + 1) * READ_WORD_CLOCKS
+    return first - BACK_OFF, first, (first + 2) * READ_WORD_CLOCKS
 
 
 def pattern(read, offset=0):
@@ -68,6 +75,46 @@ def passes(link, position, codes, tdqsck, reads=2):
         got = words(link.read(position, codes, tdqsck, False, sent).events)
         result &= np.all(got == np.array(sent), axis=1)
     return result
+
+
+def trainer_words(events):
+    """The words of a read as the deskew trainer compares them, or None for a read with no rdqs_div fall."""
+    done = [event for event in events if event[1] == "burst_done"]
+    if len(done) == 1 and not any(event[1] == "rdqs_div_fall" and event[0] < done[0][0] for event in events):
+        return None
+    return words(events)
+
+
+def deskew_windows(link, position, tdqsck):
+    """Each bit's passing window (lowest, highest code) at the gate position, or None for a bit that never passes.
+
+    Every code is read once with train low and the trainer's pattern. A code passes for a bit when its word
+    equals the pattern bit for bit, and the window is the bit's longest run of passing codes, the lower of equals.
+    """
+    expected = np.array(TRAINER_PATTERN)
+    passing = np.zeros((CODES, BITS), dtype=bool)
+    for code in range(CODES):
+        got = trainer_words(link.read(position, [code] * BITS, tdqsck, False, TRAINER_PATTERN).events)
+        if got is not None:
+            passing[code] = np.all(got == expected, axis=1)
+    return [longest_run(passing[:, bit]) for bit in range(BITS)]
+
+
+def longest_run(passing):
+    best, start = None, None
+    for code, ok in enumerate(list(passing) + [False]):
+        if ok and start is None:
+            start = code
+        elif not ok and start is not None:
+            if best is None or code - start > best[1] - best[0] + 1:
+                best = (start, code - 1)
+            start = None
+    return best
+
+
+def clipped_windows(windows):
+    """Bits whose window touches code 0 or the last code; a bit with no window counts too."""
+    return sum(1 for window in windows if window is None or window[0] == 0 or window[1] == CODES - 1)
 
 
 def train_deskew(link, position, tdqsck):

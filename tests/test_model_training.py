@@ -106,8 +106,11 @@ def test_budget_adds_up(link):
     assert figures["pd_eye_width_ps"] == pytest.approx(625 - figures["isi_closure_ps"]
                                                        - figures["crosstalk_closure_ps"], abs=1)
     assert figures["margin_pd_ps"] < figures["pd_eye_width_ps"] / 2
-    assert figures["margin_1e12_ui"] * UI * 1e12 == pytest.approx(figures["margin_pd_ps"]
-                                                                 - figures["random_allowance_ps"], abs=0.1)
+    # the side that sets the 1e-12 margin can be a wider one than the worst, with a shallower edge
+    margin_1e12_ps = figures["margin_1e12_ui"] * UI * 1e12
+    assert figures["margin_pd_ps"] - figures["random_allowance_ps"] - 0.1 < margin_1e12_ps
+    assert margin_1e12_ps < figures["margin_pd_ps"] - 7 * figures["jitter_rms_ps"]
+    assert 0 < figures["closing_slope_mv_per_ps"] < 1e-9 * bench.edge_slope(link)
     assert figures["voltage_left_mv"] < figures["eye_height_pd_mv"] / 2
     assert figures["dqs_dq_skew_trained_ps"] < figures["dqs_dq_skew_untrained_ps"] + 50
     assert all(np.isfinite(value) for value in figures.values())
