@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -6,6 +9,10 @@ from model.link import BITS, CODES, UI, Link
 
 TDQSCK = 2.5e-9
 PS = 1e-12
+
+spec = importlib.util.spec_from_file_location("lane", Path(__file__).resolve().parent.parent / "benches" / "lane.py")
+lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane)
 
 
 @pytest.fixture(scope="module")
@@ -65,6 +72,23 @@ def test_gate_error_takes_the_top_of_each_jump(link):
     assert abs(bench.gate_error_ui(link, train) - worst) > 0.01
 
 
+class Offset:
+    def gate_error(self, position, tdqsck):
+        return (position - 50) * 0.5 - (tdqsck - 2.5e-9) / UI
+
+
+def test_gate_error_rows_mark_the_grid():
+    grid = bench.tdqsck_values()
+    values = [grid[16], grid[16] + 0.3 * PS, grid[17]]
+    trained = [{"first_high": 55, "position": 50}, {"first_high": 56, "position": 51},
+               {"first_high": 56, "position": 51}]
+    rows = lane.gate_error_text(Offset(), values, trained).splitlines()
+    assert rows[0] == "tdqsck_ns,on_grid,first_high,position,gate_error_ui"
+    assert rows[1] == "2.500000,1,55,50,+0.0000"
+    assert rows[2].startswith("2.500300,0,56,51,+0.499")
+    assert rows[3] == "2.562500,1,56,51,+0.4000"
+
+
 def test_first_high_matches_the_trained_scan(link):
     for tdqsck in (1.6e-9, TDQSCK, 3.4e-9):
         assert training.first_high(link, tdqsck) == training.train_gate(link, tdqsck)[1]
@@ -99,10 +123,27 @@ def test_closing_slope_takes_the_later_crossing_in_either_order():
 
 
 def test_byte_eye_gives_the_slopes_of_the_closing_levels(link):
-    opening = bench.ByteEye(link, [64] * BITS).opening(0, 5)
-    steepest = bench.edge_slope(link)
-    assert 0.2 * steepest < opening.early_slope <= steepest
-    assert 0.2 * steepest < opening.late_slope <= steepest
+    byte = bench.ByteEye(link, [64] * BITS)
+    opening = byte.opening(0, 5)
+    for edge, outside, slope in ((opening.early, -eye.PHASE_STEP, opening.early_slope),
+                                 (opening.late, eye.PHASE_STEP, opening.late_slope)):
+        one, zero = byte.levels(0, 5, np.array([edge + outside, edge]))
+        closing = one if one[0] <= link.threshold else zero
+        assert slope == pytest.approx(abs(closing[1] - closing[0]) / eye.PHASE_STEP, rel=1e-3)
+    assert opening.late_slope > 1.05 * opening.early_slope
+    assert opening.late_slope < bench.edge_slope(link)
+
+
+def test_edge_margins_pair_each_side_with_its_own_edge(link):
+    byte = bench.ByteEye(link, [64] * BITS)
+    edges = bench.edge_margins(link, [64] * BITS)
+    assert len(edges) == 2 * BITS * 16
+    opening = byte.opening(2, 7)
+    setup, hold = [edge for edge in edges if (edge.line, edge.cursor) == (2, 7)]
+    assert (setup.side, setup.slope) == ("setup", opening.early_slope)
+    assert setup.margin == pytest.approx(opening.clock - opening.early - link.setup)
+    assert (hold.side, hold.slope) == ("hold", opening.late_slope)
+    assert hold.margin == pytest.approx(opening.late - opening.clock - link.hold)
 
 
 def test_random_sigma_at_a_given_slope(link):

@@ -63,14 +63,36 @@ chip-to-chip signaling schemes", Symposium on VLSI Circuits 2002. We take the wo
 sampling margin is the smaller of the time from the eye's last closed point to the clock less setup and
 the time from the clock to the next closed point less hold, for the worst bit. `waveform.sampling_margin`
 gives the same figure for one waveform and its clock edges, and the lane uses it on transistor and model
-waveforms alike. The 1e-12 estimate takes 7.03 sigma off that margin, where sigma adds Gaussian jitter
-of 3 ps rms and receiver noise of 1 mV rms, referred to the DQ receiver's input, through the steepest
-data slope.
+waveforms alike.
+
+The 1e-12 estimate takes 7.03 sigma off the margin of each side of every bit's eye and keeps the smallest
+result. Sigma adds Gaussian jitter of 3 ps rms and receiver noise of 1 mV rms, referred to the DQ receiver's
+input. The noise is turned into time through the slope of the worst level that closes that side of the eye,
+where it crosses the threshold. The isolated pulse's steepest slope would understate the allowance, because
+the closing edge of a worst-case eye can be much shallower (0.68 against 0.87 mV/ps at ss).
+
+## Gate error and deskew windows
+
+The gate error is a sawtooth in tDQSCK. While the first high position stays put, the error falls by 1 UI
+for every UI of tDQSCK, and where the position changes it jumps up by one position step. The steps are
+0.44 to 0.54 UI, because the phase-select delays are not evenly spaced. A grid alone misses the top and
+bottom of each tooth. The model bench therefore finds every change of the first high position on the
+model by bisection to 0.5 ps and trains the RTL on both sides of it, as well as on a grid of 33 values from
+1.5 to 3.5 ns (five to each position step). Every value, with the RTL's first high and trained positions
+and the error, goes into gate_errors.csv in the run folder.
+
+The deskew windows are taken on the model at the gate that the RTL trained at 2.5 ns, with the DRAM's
+per-bit skew. Every code from 0 to 127 is read once with train low and the RTL trainer's own pattern, and a
+code passes for a bit when the bit's word equals the pattern bit for bit, as in the trainer. A bit's window
+is its longest run of passing codes. clipped_windows counts the bits whose window touches code 0 or 127, a
+bit with no passing code included, and window_low_code and window_high_code are the lowest and highest
+window edges over the byte.
 
 ## Interface
 
 The logic bench uses `Link.typical()` and `Link.load(path)`, and the model bench `bench.measure`,
-`bench.gate_error_ui`, `bench.margin_ps`, `bench.margin_1e12_ui` and `bench.budget`. Times run from the
+`bench.gate_tdqsck_values`, `bench.gate_error_ui`, `bench.margin_ps`, `bench.margin_1e12_ui`,
+`bench.budget`, `training.deskew_windows` and `training.clipped_windows`. Times run from the
 word-clock edge at the gate_cycle port that carries the read command. The lane times its DRAM and gate_en
 from that same edge at its port, so its tDQSCK of 2.5 ns is the model's.
 
@@ -83,9 +105,11 @@ plots, and the model and logic benches run the RTL trainers instead.
 ## Results
 
 The figures of the model at each corner are in doc/datasheet.rst (Model and Byte budget), from the model
-bench of the last sign-off run: the gate error is the worst over 33 values of tDQSCK from 1.5 to 3.5 ns with
-the RTL's trainer, and the margins are at the deskew codes that the RTL trained at 2.5 ns. The specification's
-stretch of 0.3 UI at 1e-12 is not met at any corner (0.21 to 0.25 UI).
+bench of the last sign-off run. The gate error is the worst over the grid and both sides of every change of
+first high position, with the RTL's trainer, and the margins and windows are at the gate and deskew codes
+that the RTL trained at 2.5 ns. In the model bench's runs at this revision, one corner at a time, the
+specification's stretch of 0.3 UI at 1e-12 is not met at any corner (0.04 UI at ss_cold to 0.21 UI at
+tt), and every bit's window ends at code 127 at ss_cold, so deskew_windows_whole is not met there.
 
 The planted fault that swaps phases 90 and 270 where the lane connects strobe_gate changes the phase-select
 delays at tt to 851, 537, 1474 and 1163 ps for phase codes 0 to 3 (851, 1163, 1474 and 1787 ps without it),
