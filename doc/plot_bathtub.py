@@ -9,7 +9,6 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
-from scipy.stats import norm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -28,7 +27,8 @@ def main(path=None):
     trained = training.train_deskew(link, position, TDQSCK)
     codes = np.arange(0, 128, 2)
     margins = np.array([ByteEye(link, [int(code)] * BITS).margins() for code in codes])
-    allowance = norm.isf(bench.ERROR_RATE) * bench.random_sigma(link)
+    # the allowance at the slope of the level that closes the worst eye at the trained codes
+    allowance = bench.worst_edge(link, trained).allowance
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     for bit in range(BITS):
         line, = axis.plot(codes, 1e12 * margins[:, bit], lw=0.9, label=f"DQ{bit}")
