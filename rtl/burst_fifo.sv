@@ -2,12 +2,11 @@
 // Every fall of rdqs_div takes the first nibbles of both demuxes, so the last fall before burst_done is the one
 // that counts. The rise of burst_done takes the second nibbles, puts each DQ bit's 16 decisions in burst order
 // and writes the byte's 128 bits into a four-entry FIFO, whose Gray write pointer crosses to the word clock
-// through two flops.
+// through two flops. The strobe side has its own reset, which must only be released while the strobe is idle.
 
 module burst_fifo (
-  input  logic         rst_n,
-
   // strobe domain
+  input  logic         strobe_rst_n,
   input  logic         rdqs_div,
   input  logic         burst_done,
   input  logic [31:0]  nibble_e,
@@ -15,6 +14,7 @@ module burst_fifo (
 
   // word clock
   input  logic         wclk,
+  input  logic         rst_n,
   input  logic         pop,
   output logic         empty,
   output logic [127:0] head
@@ -27,8 +27,8 @@ module burst_fifo (
   logic [2:0]   read_bin, read_gray;
 
   // first nibbles
-  always_ff @(negedge rdqs_div or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(negedge rdqs_div or negedge strobe_rst_n)
+    if (!strobe_rst_n) begin
       first_e <= '0;
       first_o <= '0;
     end else begin
@@ -50,8 +50,8 @@ module burst_fifo (
   always_ff @(posedge burst_done)
     entry[write_bin[1:0]] <= word;
 
-  always_ff @(posedge burst_done or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge burst_done or negedge strobe_rst_n)
+    if (!strobe_rst_n) begin
       write_bin  <= '0;
       write_gray <= '0;
     end else begin

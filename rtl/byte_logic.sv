@@ -10,16 +10,19 @@
 //   0x00    CONTROL        W              0 start training, 1 reset the logic, 2 clear the error counts
 //                          R/W     0      3 PRBS7 checkers on
 //   0x01    STATUS         R       0      0 done, 1 busy, 2 gate time-out, 3 deskew time-out, 4 gate found,
-//                                         15:8 DQ bit with no passing code
+//                                         5 wait time-out, 15:8 DQ bit with no passing code
 //   0x02    GATE           R/W     0      5:0 gate position (latency 5, cycle 4:2, phase 1:0)
 //   0x03    FIRST_HIGH     R       0      5:0 first high position of the last gate training
-//   0x04    GATE_CLOCKS    R       0      9:0 word clocks taken by the last gate training
-//   0x05    DESKEW_CLOCKS  R       0      9:0 word clocks taken by the last deskew training
+//   0x04    GATE_CLOCKS    R       0      9:0 word clocks from the START write to the trained gate, saturating
+//   0x05    DESKEW_CLOCKS  R       0      9:0 word clocks taken by the last deskew training, saturating
+//   0x06    CLIPPED        R       0      7:0 DQ bit whose passing window touches code 0 or 127
 //   0x08+i  CODE i         R/W     64     6:0 deskew code of DQ bit i
 //   0x10+i  ERRORS i       R       0      PRBS7 errors of DQ bit i on controller reads, saturating
 //
-// Writes to GATE and CODE are ignored while training runs, and so is rd_cmd. Reset (rst_n or CONTROL bit 1)
-// holds training off for 16 word clocks so that a burst still in flight cannot leave a word behind.
+// Writes to GATE and CODE are ignored while training runs. rd_cmd is ignored from the START write until done
+// and during the 16 word clocks that follow a reset (rst_n or CONTROL bit 1), so that a burst still in flight
+// cannot leave a word behind. Training waits at most 48 word clocks for earlier reads to return their words,
+// and a time-out of the wait or of either trainer forgets every read still outstanding.
 
 module byte_logic (
   input  logic         wclk,
@@ -57,14 +60,16 @@ module byte_logic (
 
   localparam logic [6:0] CODE_RESET   = 7'd64;
   localparam logic [4:0] HOLD_CLOCKS  = 5'd16;
+  localparam logic [5:0] WAIT_LIMIT   = 6'd48;
 
   typedef enum logic [1:0] {IDLE, WAIT, GATE, DESKEW} state_t;
 
   state_t       state;
   logic         clear, start_request, prbs_on, clear_errors;
   logic [4:0]   hold;
-  logic         done, gate_timeout, deskew_timeout, gate_found;
-  logic [7:0]   no_pass;
+  logic [5:0]   wait_clocks;
+  logic         done, gate_timeout, deskew_timeout, gate_found, wait_timeout;
+  logic [7:0]   no_pass, clipped;
   logic [5:0]   position, first_high;
   logic [9:0]   gate_clocks, deskew_clocks;
   logic [6:0]   code [8];
@@ -72,6 +77,7 @@ module byte_logic (
   logic         command;
   logic [2:0]   command_pipe;
   logic [3:0]   outstanding;
+  logic         abandon, strobe_run;
   logic         fifo_empty, pop, word_owned;
   logic [127:0] fifo_head;
   logic         training_word;
@@ -82,12 +88,16 @@ module byte_logic (
   logic [9:0]   gate_clocks_now;
   logic         deskew_start, deskew_issue, deskew_active, deskew_done, deskew_timeout_now;
   logic [55:0]  deskew_codes;
-  logic [7:0]   deskew_no_pass;
+  logic [7:0]   deskew_no_pass, deskew_clipped;
   logic [9:0]   deskew_clocks_now;
   logic [15:0]  errors [8];
-  logic         training;
+  logic         training, wait_timeout_now;
 
   assign training = state == GATE || state == DESKEW;
+
+  function automatic logic [9:0] saturated(input logic [10:0] count);
+    return count > 11'd1023 ? 10'd1023 : count[9:0];
+  endfunction
 
   // register writes
   always_ff @(posedge wclk or negedge rst_n)
@@ -105,18 +115,22 @@ module byte_logic (
     end
 
   // training sequence
-  assign gate_start   = state == WAIT && hold == '0 && outstanding == '0 && !rd_cmd;
-  assign deskew_start = state == GATE && gate_done && gate_found_now && !gate_timeout_now;
+  assign gate_start       = state == WAIT && hold == '0 && outstanding == '0;
+  assign wait_timeout_now = state == WAIT && !gate_start && wait_clocks == WAIT_LIMIT;
+  assign deskew_start     = state == GATE && gate_done && gate_found_now && !gate_timeout_now;
 
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
       state          <= IDLE;
       hold           <= HOLD_CLOCKS;
+      wait_clocks    <= '0;
       done           <= 1'b0;
       gate_timeout   <= 1'b0;
       deskew_timeout <= 1'b0;
       gate_found     <= 1'b0;
+      wait_timeout   <= 1'b0;
       no_pass        <= '0;
+      clipped        <= '0;
       position       <= '0;
       first_high     <= '0;
       gate_clocks    <= '0;
@@ -126,11 +140,14 @@ module byte_logic (
     end else if (clear) begin
       state          <= IDLE;
       hold           <= HOLD_CLOCKS;
+      wait_clocks    <= '0;
       done           <= 1'b0;
       gate_timeout   <= 1'b0;
       deskew_timeout <= 1'b0;
       gate_found     <= 1'b0;
+      wait_timeout   <= 1'b0;
       no_pass        <= '0;
+      clipped        <= '0;
       position       <= '0;
       first_high     <= '0;
       gate_clocks    <= '0;
@@ -145,23 +162,34 @@ module byte_logic (
         IDLE:
           if (start_request) begin
             state          <= WAIT;
+            wait_clocks    <= '0;
             done           <= 1'b0;
             gate_timeout   <= 1'b0;
             deskew_timeout <= 1'b0;
             gate_found     <= 1'b0;
+            wait_timeout   <= 1'b0;
             no_pass        <= '0;
+            clipped        <= '0;
           end else if (reg_we && reg_addr == 6'h02)
             position <= reg_wdata[5:0];
           else if (reg_we && reg_addr[5:3] == 3'b001)
             code[reg_addr[2:0]] <= reg_wdata[6:0];
 
-        WAIT:
+        WAIT: begin
+          wait_clocks <= wait_clocks + 6'd1;
           if (gate_start)
             state <= GATE;
+          else if (wait_timeout_now) begin
+            state        <= IDLE;
+            done         <= 1'b1;
+            wait_timeout <= 1'b1;
+          end
+        end
 
         GATE:
           if (gate_done) begin
-            gate_clocks  <= gate_clocks_now;
+            // the START write's clock and the clock that drops train are counted too
+            gate_clocks  <= saturated(11'(wait_clocks) + 11'(gate_clocks_now) + 11'd2);
             first_high   <= gate_first_high;
             gate_found   <= gate_found_now;
             gate_timeout <= gate_timeout_now;
@@ -179,10 +207,12 @@ module byte_logic (
             deskew_clocks  <= deskew_clocks_now;
             deskew_timeout <= deskew_timeout_now;
             no_pass        <= deskew_no_pass;
-            if (!deskew_timeout_now)
+            if (!deskew_timeout_now) begin
+              clipped <= deskew_clipped;
               for (int i = 0; i < 8; i++)
                 if (!deskew_no_pass[i])
                   code[i] <= deskew_codes[7*i +: 7];
+            end
             state <= IDLE;
             done  <= 1'b1;
           end
@@ -221,11 +251,12 @@ module byte_logic (
     .done(deskew_done),
     .timeout(deskew_timeout_now),
     .no_pass(deskew_no_pass),
+    .clipped(deskew_clipped),
     .clocks(deskew_clocks_now)
   );
 
   // commands and gate_en
-  assign command = rd_req || (rd_cmd && !training);
+  assign command = rd_req || (rd_cmd && state == IDLE && hold == '0);
 
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
@@ -258,14 +289,26 @@ module byte_logic (
     end
 
   // read FIFO and words
-  // A word that arrives with no read outstanding is left over from a read cut off by reset, and is dropped.
+  // The FIFO's strobe side leaves reset one word clock after the hold that follows rst_n. No read is commanded
+  // during the hold and every burst in flight has ended by then, so no strobe edge can meet the release. A
+  // synchroniser clocked by the strobe could not do this, because the strobe clocks stop between reads.
+  always_ff @(posedge wclk or negedge rst_n)
+    if (!rst_n)
+      strobe_run <= 1'b0;
+    else if (hold == '0)
+      strobe_run <= 1'b1;
+
   burst_fifo fifo (
-    .rst_n, .rdqs_div, .burst_done, .nibble_e, .nibble_o,
+    .rst_n, .strobe_rst_n(strobe_run), .rdqs_div, .burst_done, .nibble_e, .nibble_o,
     .wclk, .pop, .empty(fifo_empty), .head(fifo_head)
   );
 
+  // A word that arrives with no read outstanding is left over from a read cut off by reset or given up by a
+  // time-out, and is dropped.
   assign pop        = !fifo_empty;
   assign word_owned = outstanding != '0;
+  assign abandon    = clear || wait_timeout_now || (gate_done && gate_timeout_now)
+                      || (deskew_done && deskew_timeout_now);
 
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
@@ -279,9 +322,9 @@ module byte_logic (
       if (pop)
         rd_data <= fifo_head;
 
-      if (clear)
+      if (abandon)
         outstanding <= '0;
-      else if (command && !(pop && word_owned))
+      else if (command && !(pop && word_owned) && outstanding != '1)
         outstanding <= outstanding + 4'd1;
       else if (!command && pop && word_owned)
         outstanding <= outstanding - 4'd1;
@@ -308,12 +351,13 @@ module byte_logic (
         3'b000:
           case (reg_addr[2:0])
             3'd0:    reg_rdata <= {12'd0, prbs_on, 3'd0};
-            3'd1:    reg_rdata <= {no_pass, 3'd0, gate_found, deskew_timeout, gate_timeout,
+            3'd1:    reg_rdata <= {no_pass, 2'd0, wait_timeout, gate_found, deskew_timeout, gate_timeout,
                                    state != IDLE, done};
             3'd2:    reg_rdata <= {10'd0, position};
             3'd3:    reg_rdata <= {10'd0, first_high};
             3'd4:    reg_rdata <= {6'd0, gate_clocks};
             3'd5:    reg_rdata <= {6'd0, deskew_clocks};
+            3'd6:    reg_rdata <= {8'd0, clipped};
             default: reg_rdata <= '0;
           endcase
         3'b001:  reg_rdata <= {9'd0, code[reg_addr[2:0]]};

@@ -2,7 +2,8 @@
 // With train low and the gate at its trained position, every bit's code steps from 0 to 120 by 8 and each bit
 // keeps its longest run of passing codes. Both edges of that run are then moved out one code at a time, seven
 // reads for each edge, and every bit is set to the centre of its window. A read passes for a bit when the
-// bit's 16-bit word equals the training pattern exactly, and a bit that never passes is flagged.
+// bit's 16-bit word equals the training pattern exactly. A bit that never passes is flagged, and so is a bit
+// whose window still passes at code 0 or 127, because its centre is then placed early or late.
 
 module deskew_trainer (
   input  logic         wclk,
@@ -17,6 +18,7 @@ module deskew_trainer (
   output logic         done,
   output logic         timeout,
   output logic [7:0]   no_pass,
+  output logic [7:0]   clipped,
   output logic [9:0]   clocks
 );
 
@@ -64,6 +66,7 @@ module deskew_trainer (
       done       <= 1'b0;
       timeout    <= 1'b0;
       no_pass    <= '0;
+      clipped    <= '0;
       clocks     <= '0;
       lower_stop <= '0;
       upper_stop <= '0;
@@ -80,10 +83,11 @@ module deskew_trainer (
       done    <= 1'b0;
       timeout <= 1'b0;
       no_pass <= '0;
+      clipped <= '0;
       clocks  <= '0;
     end else begin
       done <= 1'b0;
-      if (state != IDLE)
+      if (state != IDLE && clocks != '1)
         clocks <= clocks + 10'd1;
 
       case (state)
@@ -94,6 +98,7 @@ module deskew_trainer (
             step    <= '0;
             timeout <= 1'b0;
             no_pass <= '0;
+            clipped <= '0;
             clocks  <= '0;
             for (int i = 0; i < 8; i++) begin
               run_length[i]  <= '0;
@@ -195,8 +200,10 @@ module deskew_trainer (
         end
 
         FINISH: begin
-          for (int i = 0; i < 8; i++)
+          for (int i = 0; i < 8; i++) begin
             codes[7*i +: 7] <= 7'(({1'b0, lower[i]} + {1'b0, upper[i]}) >> 1);
+            clipped[i]      <= !no_pass[i] && (lower[i] == '0 || upper[i] == '1);
+          end
           state <= IDLE;
           done  <= 1'b1;
         end

@@ -81,7 +81,8 @@ module gate_trainer (
           end
 
         SCAN: begin
-          clocks <= clocks + 10'd1;
+          if (clocks != '1)
+            clocks <= clocks + 10'd1;
 
           if (slot == LAST_SLOT) begin
             slot  <= '0;
@@ -114,7 +115,8 @@ module gate_trainer (
         end
 
         DRAIN: begin
-          clocks <= clocks + 10'd1;
+          if (clocks != '1)
+            clocks <= clocks + 10'd1;
           drain  <= drain + 5'd1;
 
           if (idle) begin
