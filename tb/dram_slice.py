@@ -24,15 +24,18 @@ BURST = 16
 POSITIONS = 64
 NIBBLE_SETUP_PS = 300
 BURST_DONE_WIDTH_PS = 1250
+# the logic's hold after rst_n, and the clock on which the FIFO's strobe side leaves reset
+HOLD_CLOCKS = 16
 
 # Training pattern. In every training read DQ bit i sends bits 16i to 16i + 15 of PRBS7 (x^7 + x^6 + 1)
 # started from the all-ones state, the earliest bit first.
 TRAINING_PATTERN = [[int(b) for b in prbs7(BURST, BURST * bit)] for bit in range(BITS)]
 
-CONTROL, STATUS, GATE, FIRST_HIGH, GATE_CLOCKS, DESKEW_CLOCKS = range(6)
+CONTROL, STATUS, GATE, FIRST_HIGH, GATE_CLOCKS, DESKEW_CLOCKS, CLIPPED = range(7)
 CODE, ERRORS = 0x08, 0x10
 START, RESET, CLEAR_ERRORS, PRBS_ON = 1, 2, 4, 8
-DONE, BUSY, GATE_TIMEOUT, DESKEW_TIMEOUT, GATE_FOUND = 1, 2, 4, 8, 16
+DONE, BUSY, GATE_TIMEOUT, DESKEW_TIMEOUT, GATE_FOUND, WAIT_TIMEOUT = 1, 2, 4, 8, 16, 32
+COUNT_LIMIT = 1023
 
 
 def word_of(bits):
@@ -62,8 +65,8 @@ def first_high(samples, lows_needed=8):
     return None
 
 
-def longest_run_centre(passes):
-    """Centre code of the longest run of passing codes (the first of equals), or None."""
+def longest_run(passes):
+    """First and last code of the longest run of passing codes (the first of equals), or None."""
     best, start = None, None
     for code, ok in enumerate(list(passes) + [False]):
         if ok and start is None:
@@ -72,7 +75,25 @@ def longest_run_centre(passes):
             if best is None or code - start > best[1] - best[0] + 1:
                 best = (start, code - 1)
             start = None
+    return best
+
+
+def longest_run_centre(passes):
+    """Centre code of the longest run of passing codes (the first of equals), or None."""
+    best = longest_run(passes)
     return None if best is None else (best[0] + best[1]) // 2
+
+
+def nth_read(count, **fields):
+    """A test of reads that is true for the count-th read whose attributes equal fields."""
+    seen = [0]
+
+    def match(read):
+        if all(getattr(read, name) == value for name, value in fields.items()):
+            seen[0] += 1
+            return seen[0] == count
+        return False
+    return match
 
 
 @dataclass
@@ -90,6 +111,13 @@ class Read:
     done: bool = False
     falls: int = None
     late: bool = None
+    event_ps: dict = None
+    # burst_done: None plays it on time, LOST never, and a number that many ps late
+    burst_done_delay: object = None
+    burst_done_played: bool = False
+
+
+LOST = "lost"
 
 
 @dataclass
@@ -107,6 +135,9 @@ class Slice:
     epoch: int = 0
     settings: tuple = None
     last_fall: tuple = ((0,) * BITS, (0,) * BITS)
+    commands: int = 0
+    strobe_release_ps: int = 0
+    burst_done_faults: list = field(default_factory=list)
 
     def start(self):
         self.monitor_task = cocotb.start_soon(self.monitor())
@@ -127,6 +158,21 @@ class Slice:
         self.epoch += 1
         if strobe_registers:
             self.last_fall = ((0,) * BITS, (0,) * BITS)
+            self.strobe_release_ps = 1 << 62
+
+    def released(self):
+        """rst_n was released now. The FIFO's strobe side stays in reset until the hold after it has ended."""
+        self.strobe_release_ps = int(get_sim_time("ps")) + (HOLD_CLOCKS + 1) * WORD_CLOCK_PS
+
+    def strobe_side_running(self):
+        return bool(int(self.dut.rst_n.value)) and int(get_sim_time("ps")) >= self.strobe_release_ps
+
+    def fault_burst_done(self, match, delay):
+        """The first later read for which match(read) is true gets its burst_done LOST or delay ps late."""
+        self.burst_done_faults.append((match, delay))
+
+    def faults_waiting(self):
+        return len(self.burst_done_faults)
 
     def gate_position(self, latency):
         cycle = int(self.dut.cycle.value)
@@ -143,6 +189,8 @@ class Slice:
 
             if int(dut.rd_valid.value):
                 self.words.append([(int(dut.rd_data.value) >> (16 * b)) & 0xFFFF for b in range(BITS)])
+                if len(self.words) > self.commands:
+                    self.note("rd_valid without rd_cmd")
             if int(dut.training_word.value):
                 self.training_words.append((self.epoch, [(int(dut.rd_data.value) >> (16 * b)) & 0xFFFF
                                                          for b in range(BITS)]))
@@ -176,6 +224,7 @@ class Slice:
     def command(self, sent):
         """A controller read whose rd_cmd is set now, at a falling edge."""
         edge = int(get_sim_time("ps")) + WORD_CLOCK_PS // 2
+        self.commands += 1
         self.waiting.append(Read(edge, "controller", sent, self.epoch))
 
     def gate_opened(self, rise_ps):
@@ -197,6 +246,14 @@ class Slice:
         read.gate_sample = int(result.gate_sample)
         read.falls = sum(event[1] == "rdqs_div_fall" for event in result.events)
         read.late = self.link.gate_error(read.position, self.tdqsck) > 2
+        read.event_ps = {}
+        for when, name, _, _ in result.events:
+            read.event_ps.setdefault(name, []).append(read.command_ps + round(when * 1e12))
+        for fault in self.burst_done_faults:
+            if fault[0](read):
+                read.burst_done_delay = fault[1]
+                self.burst_done_faults.remove(fault)
+                break
         self.reads.append(read)
         cocotb.start_soon(self.play(read, result.events))
 
@@ -222,14 +279,20 @@ class Slice:
                 dut.rdqs_div.value = 1
                 await self.wait_until(at)
                 dut.rdqs_div.value = 0
-                if int(dut.rst_n.value):
+                if self.strobe_side_running():
                     self.last_fall = (tuple(even), tuple(odd))
             elif name == "burst_done":
                 first_even, first_odd = self.last_fall
                 read.expected = [interleave(first_even[b], first_odd[b], even[b], odd[b]) for b in range(BITS)]
                 await self.wait_until(at)
-                dut.burst_done.value = 1
+                # the burst itself is over even when its burst_done is late or lost
                 read.done = True
+                if read.burst_done_delay == LOST:
+                    continue
+                if read.burst_done_delay:
+                    await Timer(read.burst_done_delay, unit="ps")
+                dut.burst_done.value = 1
+                read.burst_done_played = True
                 await Timer(BURST_DONE_WIDTH_PS, unit="ps")
                 dut.burst_done.value = 0
             else:
@@ -284,15 +347,32 @@ async def read_register(dut, address):
     return int(dut.reg_rdata.value)
 
 
-async def run_training(dut, limit=3000, control=0):
-    """Start training and wait for done; returns STATUS, or None if it never came."""
+async def run_training(dut, limit=3000, control=0, timing=None):
+    """Start training and wait for done; returns STATUS, or None if it never came within limit word clocks.
+
+    The bench keeps its own time in word clocks from the rising edge that takes the START write: timing["gate"]
+    to the edge that drops train, which ends gate training (None if train never rose), and timing["total"] to
+    the edge that sets done.
+    """
+    timing = {} if timing is None else timing
+    timing.update(gate=None, total=None)
     await write_register(dut, CONTROL, START | control)
-    waited = 0
-    while waited < limit:
-        await clocks(dut, 16)
-        waited += 19
-        status = await read_register(dut, STATUS)
-        if status & DONE and not status & BUSY:
+    dut.reg_addr.value = STATUS
+
+    # reg_rdata shows STATUS as it was one edge earlier
+    train_seen, busy_seen = False, False
+    for count in range(1, limit + 1):
+        await FallingEdge(dut.wclk)
+        train = int(dut.train.value)
+        if train:
+            train_seen = True
+        elif train_seen and timing["gate"] is None:
+            timing["gate"] = count
+        status = int(dut.reg_rdata.value)
+        if status & BUSY:
+            busy_seen = True
+        elif busy_seen and status & DONE:
+            timing["total"] = count - 1
             return status
     return None
 
@@ -300,7 +380,7 @@ async def run_training(dut, limit=3000, control=0):
 async def trained_values(dut):
     values = {name: await read_register(dut, address) for name, address in
               (("status", STATUS), ("position", GATE), ("first_high", FIRST_HIGH),
-               ("gate_clocks", GATE_CLOCKS), ("deskew_clocks", DESKEW_CLOCKS))}
+               ("gate_clocks", GATE_CLOCKS), ("deskew_clocks", DESKEW_CLOCKS), ("clipped", CLIPPED))}
     values["codes"] = [await read_register(dut, CODE + b) for b in range(BITS)]
     return values
 
@@ -324,8 +404,8 @@ def reference_first_high(link_factory, tdqsck):
     return first_high(samples), samples
 
 
-def reference_codes(link_factory, position, tdqsck):
-    """Centre of each bit's longest passing window on a fresh link, by reading at every code."""
+def reference_windows(link_factory, position, tdqsck):
+    """First and last code of each bit's longest passing window on a fresh link (or None), read at every code."""
     link = link_factory()
     passes = [[] for _ in range(BITS)]
     for code in range(128):
@@ -333,7 +413,18 @@ def reference_codes(link_factory, position, tdqsck):
         word = expected_word(result.events)
         for b in range(BITS):
             passes[b].append(word is not None and word[b] == word_of(TRAINING_PATTERN[b]))
-    return [longest_run_centre(p) for p in passes]
+    return [longest_run(p) for p in passes]
+
+
+def reference_codes(link_factory, position, tdqsck):
+    """Centre of each bit's longest passing window on a fresh link."""
+    return [None if window is None else sum(window) // 2
+            for window in reference_windows(link_factory, position, tdqsck)]
+
+
+def clipped_bits(windows):
+    """Bits whose window reaches code 0 or 127."""
+    return [b for b, window in enumerate(windows) if window is not None and (window[0] == 0 or window[1] == 127)]
 
 
 def expected_word(events):

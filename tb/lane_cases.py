@@ -4,8 +4,8 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
 
-from dram_slice import (BITS, DESKEW_TIMEOUT, GATE_FOUND, GATE_TIMEOUT, WORD_CLOCK_PS, Slice, clocks, pack, reset,
-                        run_training, start_clock, trained_values)
+from dram_slice import (BITS, DESKEW_TIMEOUT, GATE_FOUND, GATE_TIMEOUT, WAIT_TIMEOUT, WORD_CLOCK_PS, Slice, clocks,
+                        pack, reset, run_training, start_clock, trained_values)
 from model.link import Link
 from run_logic import answer, request
 
@@ -22,8 +22,10 @@ async def lane_train(dut):
     await reset(dut)
     slice_ = Slice(dut, link, settings["tdqsck"])
     slice_.start()
-    status = await run_training(dut)
+    timing = {}
+    status = await run_training(dut, timing=timing)
     assert status is not None, "training did not finish"
+    assert timing["gate"] is not None, "train never rose and fell"
     assert not slice_.problems, "; ".join(slice_.problems)
     values = await trained_values(dut)
     position = values["position"]
@@ -31,9 +33,11 @@ async def lane_train(dut):
         "latency": position >> 5, "cycle": (position >> 2) & 7, "phase": position & 3, "position": position,
         "first_high": values["first_high"], "codes": values["codes"],
         "flags": {"gate_timeout": bool(status & GATE_TIMEOUT), "deskew_timeout": bool(status & DESKEW_TIMEOUT),
-                  "gate_found": bool(status & GATE_FOUND),
-                  "no_pass": [b for b in range(BITS) if status >> (8 + b) & 1]},
-        "word_clocks": values["gate_clocks"], "deskew_word_clocks": values["deskew_clocks"],
+                  "gate_found": bool(status & GATE_FOUND), "wait_timeout": bool(status & WAIT_TIMEOUT),
+                  "no_pass": [b for b in range(BITS) if status >> (8 + b) & 1],
+                  "clipped": [b for b in range(BITS) if values["clipped"] >> b & 1]},
+        "word_clocks": timing["gate"], "logic_word_clocks": values["gate_clocks"],
+        "deskew_word_clocks": values["deskew_clocks"],
     })
 
 
@@ -47,13 +51,16 @@ async def lane_gate_grid(dut):
         await reset(dut)
         slice_ = Slice(dut, Link.load(link_path), tdqsck)
         slice_.start()
-        status = await run_training(dut)
+        timing = {}
+        status = await run_training(dut, timing=timing)
         assert status is not None, f"training did not finish at tDQSCK {tdqsck:g}"
+        assert timing["gate"] is not None, f"train never rose and fell at tDQSCK {tdqsck:g}"
         assert not slice_.problems, "; ".join(slice_.problems)
         values = await trained_values(dut)
         slice_.stop()
         results.append({"tdqsck": tdqsck, "position": values["position"], "first_high": values["first_high"],
-                        "word_clocks": values["gate_clocks"], "gate_timeout": bool(status & GATE_TIMEOUT)})
+                        "word_clocks": timing["gate"], "logic_word_clocks": values["gate_clocks"],
+                        "gate_timeout": bool(status & GATE_TIMEOUT)})
         await clocks(dut, 40)
     answer({"grid": results})
 

@@ -4,16 +4,21 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
 
-from dram_slice import (BITS, BURST, BUSY, CODE, CONTROL, DESKEW_TIMEOUT, DONE, ERRORS, GATE, GATE_FOUND,
-                        GATE_TIMEOUT, PRBS_ON, RESET, STATUS, TRAINING_PATTERN, UI, Slice, clocks,
-                        controller_reads, read_register, reference_codes, reference_first_high, reset,
-                        run_training, start_clock, trained_values, word_of, write_register)
+from dram_slice import (BITS, BURST, BUSY, CODE, CONTROL, COUNT_LIMIT, DESKEW_TIMEOUT, DONE, ERRORS, GATE,
+                        GATE_FOUND, GATE_TIMEOUT, LOST, PRBS_ON, RESET, STATUS, TRAINING_PATTERN, UI, WAIT_TIMEOUT,
+                        Slice, clipped_bits, clocks, controller_reads, nth_read, read_register, reference_first_high,
+                        reference_windows, reset, run_training, start_clock, trained_values, word_of,
+                        write_register)
 from model.link import Link
 from model.prbs import prbs7
 
 SEED = 1
 BACKOFF = 5
 TRAINING_LIMIT = 1023
+# the wait before the scan, and a whole training that gives up on a read, in word clocks
+WAIT_LIMIT = 64
+ABANDON_LIMIT = 1023
+LATE_BURST_DONE_PS = 400_000
 # tDQSCK from 1.5 to 3.5 ns in steps of a fifth of the 0.5 UI gate grid
 TDQSCK = [round(1.5e-9 + k * UI / 10, 15) for k in range(33)]
 TYPICAL_TDQSCK = 2.5e-9
@@ -25,10 +30,21 @@ def link_factory(seed=SEED, **options):
     return lambda: Link.typical(seed=seed, **options)
 
 
-async def start(dut, tdqsck, **options):
+def clipped_link():
+    """The typical link with DQ 1 250 ps late and DQ 6 420 ps early, so that their windows run into code 0
+    and code 127."""
+    link = Link.typical(seed=SEED)
+    skew = list(link.skew)
+    skew[1] += 250e-12
+    skew[6] -= 420e-12
+    link.skew = tuple(skew)
+    return link
+
+
+async def start(dut, tdqsck, factory=None, **options):
     start_clock(dut)
     await reset(dut)
-    slice_ = Slice(dut, link_factory(**options)(), tdqsck)
+    slice_ = Slice(dut, (factory or link_factory(**options))(), tdqsck)
     slice_.start()
     return slice_
 
@@ -44,27 +60,41 @@ def report(dut, text):
     dut._log.info(text)
 
 
-async def check_training(dut, slice_, tdqsck, failures, closed_bits=(), exact_codes=True, **options):
+def check_gate_time(timing, values, failures):
+    """The bench's own gate training time within the limit, and the logic's register equal to it."""
+    if timing["gate"] is None:
+        failures.append("train never rose and fell")
+        return
+    if timing["gate"] > TRAINING_LIMIT:
+        failures.append(f"gate training took {timing['gate']} word clocks")
+    if values["gate_clocks"] != min(timing["gate"], COUNT_LIMIT):
+        failures.append(f"GATE_CLOCKS reads {values['gate_clocks']}, the bench counted {timing['gate']}")
+
+
+async def check_training(dut, slice_, tdqsck, failures, closed_bits=(), exact_codes=True, factory=None,
+                         **options):
     """Train, then check the gate, the flags, the FIFO's order and, with exact_codes, every code against the
     centre of its window on the link (128 reads of the link, so the tDQSCK sweep leaves it out)."""
-    status = await run_training(dut)
+    timing = {}
+    status = await run_training(dut, timing=timing)
     if status is None:
         failures.append("training did not finish")
         return None
     values = await trained_values(dut)
-    factory = link_factory(closed_bits=closed_bits, **options)
+    factory = factory or link_factory(closed_bits=closed_bits, **options)
     reference, _ = reference_first_high(factory, tdqsck)
     report(dut, f"tdqsck {tdqsck * 1e9:.4f} ns: first high {values['first_high']} (reference {reference}), "
-                f"gate {values['position']}, codes {values['codes']}, gate training "
-                f"{values['gate_clocks']} word clocks, deskew {values['deskew_clocks']}")
+                f"gate {values['position']}, codes {values['codes']}, gate training {timing['gate']} word "
+                f"clocks ({values['gate_clocks']} in GATE_CLOCKS), deskew {values['deskew_clocks']}")
 
     # status and gate
     flags = status >> 8
     expected_flags = sum(1 << b for b in closed_bits)
-    if status & (GATE_TIMEOUT | DESKEW_TIMEOUT) or not status & GATE_FOUND:
+    if status & (GATE_TIMEOUT | DESKEW_TIMEOUT | WAIT_TIMEOUT) or not status & GATE_FOUND:
         failures.append(f"status {status:#06x}: time-out or gate not found")
     if flags != expected_flags:
         failures.append(f"per-bit flags {flags:#04x}, expected {expected_flags:#04x}")
+    check_gate_time(timing, values, failures)
     if reference is None:
         failures.append("the link has no high position after 8 lows")
         return values
@@ -72,8 +102,6 @@ async def check_training(dut, slice_, tdqsck, failures, closed_bits=(), exact_co
         failures.append(f"first high {values['first_high']}, reference {reference}")
     if values["position"] != reference - BACKOFF:
         failures.append(f"trained position {values['position']}, expected {reference - BACKOFF}")
-    if values["gate_clocks"] > TRAINING_LIMIT:
-        failures.append(f"gate training took {values['gate_clocks']} word clocks")
     error = factory().gate_error(values["position"], tdqsck)
     report(dut, f"gate error {error:+.3f} UI")
     if abs(error) >= 0.5:
@@ -96,10 +124,14 @@ async def check_training(dut, slice_, tdqsck, failures, closed_bits=(), exact_co
         failures.append(f"training words out of step from read {mismatch} ({len(words)} words, "
                         f"{len(expected)} reads)")
 
-    # codes against the link's own windows
+    # codes and clipped windows against the link's own windows
     if not exact_codes:
         return values
-    codes = reference_codes(factory, reference - BACKOFF, tdqsck)
+    windows = reference_windows(factory, reference - BACKOFF, tdqsck)
+    codes = [None if window is None else sum(window) // 2 for window in windows]
+    clipped = sum(1 << b for b in clipped_bits(windows))
+    if values["clipped"] != clipped:
+        failures.append(f"CLIPPED reads {values['clipped']:#04x}, the link's windows give {clipped:#04x}")
     for b in range(BITS):
         if b in closed_bits:
             if codes[b] is not None:
@@ -191,16 +223,16 @@ async def strobe_never_arrives(dut):
     """No DQS at all: training must end with the gate time-out, and reads must still return one word each."""
     slice_ = await start(dut, TYPICAL_TDQSCK, strobe=False)
     failures = []
-    status = await run_training(dut)
+    timing = {}
+    status = await run_training(dut, timing=timing)
     if status is None:
         failures.append("training did not finish")
     else:
         values = await trained_values(dut)
-        report(dut, f"status {status:#06x}, gate training {values['gate_clocks']} word clocks")
+        report(dut, f"status {status:#06x}, gate training {timing['gate']} word clocks")
         if not status & GATE_TIMEOUT or status & GATE_FOUND:
             failures.append(f"status {status:#06x}: gate time-out not flagged")
-        if values["gate_clocks"] > TRAINING_LIMIT:
-            failures.append(f"gate training took {values['gate_clocks']} word clocks")
+        check_gate_time(timing, values, failures)
         if any(r.train == 0 for r in slice_.reads):
             failures.append("deskew training ran without a gate")
         if values["codes"] != [64] * BITS:
@@ -308,6 +340,7 @@ async def reset_during_gate_training(dut):
     slice_.restart(strobe_registers=True)
     await Timer(25_000, unit="ps")
     dut.rst_n.value = 1
+    slice_.released()
     await FallingEdge(dut.wclk)
     await check_reset_state(dut, failures)
     await clocks(dut, 20)
@@ -335,4 +368,205 @@ async def reset_during_deskew_training(dut):
     if await check_training(dut, slice_, TYPICAL_TDQSCK, failures) is not None:
         await check_controller_reads(dut, slice_, 4, failures)
     report(dut, f"finished at {get_sim_time('us'):.1f} us")
+    finish(dut, slice_, failures)
+
+
+# reads that lose their burst_done or get it late
+
+async def check_given_up(dut, slice_, status, timing, flag, failures, limit=ABANDON_LIMIT):
+    """Training that met a lost or late burst_done: done with flag set, within limit word clocks of START."""
+    if slice_.faults_waiting():
+        failures.append("no read met the burst_done fault")
+    if status is None:
+        failures.append("training did not finish")
+        return False
+    report(dut, f"status {status:#06x} after {timing['total']} word clocks")
+    if not status & flag:
+        failures.append(f"status {status:#06x}: the time-out {flag:#04x} is not flagged")
+    if timing["total"] > limit:
+        failures.append(f"training gave up after {timing['total']} word clocks, more than {limit}")
+    return True
+
+
+async def train_again(dut, slice_, failures):
+    """After a quiet while with no word on rd_valid, a second training finds the gate and reads work."""
+    await clocks(dut, 64)
+    if slice_.words:
+        failures.append(f"{len(slice_.words)} words on rd_valid, and no controller read was made")
+    slice_.restart()
+    if await check_training(dut, slice_, TYPICAL_TDQSCK, failures, exact_codes=False) is not None:
+        await check_controller_reads(dut, slice_, 4, failures)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def burst_done_lost_in_gate_training(dut):
+    """The tenth read of the gate scan never gets its burst_done: the drain times out and forgets the read."""
+    slice_ = await start(dut, TYPICAL_TDQSCK)
+    failures = []
+    slice_.fault_burst_done(nth_read(10, source="training", train=1), LOST)
+    timing = {}
+    status = await run_training(dut, timing=timing)
+    if await check_given_up(dut, slice_, status, timing, GATE_TIMEOUT, failures):
+        if any(r.train == 0 for r in slice_.reads):
+            failures.append("deskew training ran after the gate time-out")
+        codes = [await read_register(dut, CODE + b) for b in range(BITS)]
+        if codes != [64] * BITS:
+            failures.append(f"codes changed to {codes}")
+        await train_again(dut, slice_, failures)
+    finish(dut, slice_, failures)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def burst_done_lost_in_deskew_training(dut):
+    """The third deskew read never gets its burst_done: the word time-out ends training and keeps the codes."""
+    slice_ = await start(dut, TYPICAL_TDQSCK)
+    failures = []
+    slice_.fault_burst_done(nth_read(3, source="training", train=0), LOST)
+    timing = {}
+    status = await run_training(dut, timing=timing)
+    if await check_given_up(dut, slice_, status, timing, DESKEW_TIMEOUT, failures):
+        if status & GATE_TIMEOUT or not status & GATE_FOUND:
+            failures.append(f"status {status:#06x}: gate training should have found the gate")
+        deskew_reads = [r for r in slice_.reads if r.train == 0]
+        if len(deskew_reads) != 3:
+            failures.append(f"{len(deskew_reads)} deskew reads, expected 3 before the time-out")
+        codes = [await read_register(dut, CODE + b) for b in range(BITS)]
+        if codes != [64] * BITS:
+            failures.append(f"codes changed to {codes}")
+        await train_again(dut, slice_, failures)
+    finish(dut, slice_, failures)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def burst_done_late_in_deskew_training(dut):
+    """The third deskew read's burst_done comes 400 ns late, after the word time-out. Its word must be dropped."""
+    slice_ = await start(dut, TYPICAL_TDQSCK)
+    failures = []
+    slice_.fault_burst_done(nth_read(3, source="training", train=0), LATE_BURST_DONE_PS)
+    timing = {}
+    status = await run_training(dut, timing=timing)
+    if await check_given_up(dut, slice_, status, timing, DESKEW_TIMEOUT, failures):
+        late = [r for r in slice_.reads if r.burst_done_delay == LATE_BURST_DONE_PS]
+        for _ in range(100):
+            if all(r.burst_done_played for r in late):
+                break
+            await clocks(dut, 1)
+        if not late or not all(r.burst_done_played for r in late):
+            failures.append("the late burst_done was never played")
+        await train_again(dut, slice_, failures)
+    finish(dut, slice_, failures)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def burst_done_lost_before_training(dut):
+    """A controller read loses its burst_done just before START: the wait before the scan times out."""
+    slice_ = await start(dut, TYPICAL_TDQSCK)
+    failures = []
+    slice_.fault_burst_done(nth_read(1, source="controller"), LOST)
+    await controller_reads(dut, slice_, prbs_reads(1))
+    timing = {}
+    status = await run_training(dut, timing=timing)
+    if await check_given_up(dut, slice_, status, timing, WAIT_TIMEOUT, failures, limit=WAIT_LIMIT):
+        if status & (GATE_TIMEOUT | GATE_FOUND | DESKEW_TIMEOUT):
+            failures.append(f"status {status:#06x}: a trainer ran after the wait timed out")
+        if any(r.source == "training" for r in slice_.reads):
+            failures.append("a training read was made after the wait timed out")
+        await train_again(dut, slice_, failures)
+    finish(dut, slice_, failures)
+
+
+# reset in the middle of a burst
+
+RESET_RELEASE_PS = (-2500, -1, 0, 1, 2500)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def reset_inside_burst(dut):
+    """rst_n asserted after a read's first rdqs_div fall and released around its burst_done, at each offset of
+    RESET_RELEASE_PS. With the trained settings written back, every later read must return its own word."""
+    slice_ = await start(dut, TYPICAL_TDQSCK)
+    failures = []
+    values = await check_training(dut, slice_, TYPICAL_TDQSCK, failures, exact_codes=False)
+    first = 0
+    for offset in RESET_RELEASE_PS if values is not None else ():
+        before = len(slice_.reads)
+        await FallingEdge(dut.wclk)
+        dut.rd_cmd.value = 1
+        slice_.command(prbs_reads(1, first)[0])
+        await FallingEdge(dut.wclk)
+        dut.rd_cmd.value = 0
+        for _ in range(4):
+            if len(slice_.reads) > before:
+                break
+            await clocks(dut, 1)
+        if len(slice_.reads) == before or "rdqs_div_fall" not in slice_.reads[-1].event_ps:
+            failures.append("the controller read made no burst to cut")
+            break
+        read = slice_.reads[-1]
+        await Timer(read.event_ps["rdqs_div_fall"][0] + 1000 - int(get_sim_time("ps")), unit="ps")
+        dut.rst_n.value = 0
+        slice_.restart(strobe_registers=True)
+        await Timer(read.event_ps["burst_done"][0] + offset - int(get_sim_time("ps")), unit="ps")
+        dut.rst_n.value = 1
+        slice_.released()
+        await FallingEdge(dut.wclk)
+        await check_reset_state(dut, failures)
+
+        # trained settings back, then reads after the hold
+        await write_register(dut, GATE, values["position"])
+        for b in range(BITS):
+            await write_register(dut, CODE + b, values["codes"][b])
+        await clocks(dut, 20)
+        await check_controller_reads(dut, slice_, 4, failures, first=first + 1)
+        first += 5
+    report(dut, f"{len(slice_.words)} words for {slice_.commands} controller reads, {len(RESET_RELEASE_PS)} cut")
+    if values is not None:
+        await check_training(dut, slice_, TYPICAL_TDQSCK, failures, exact_codes=False)
+    finish(dut, slice_, failures)
+
+
+# deskew windows that reach the end of the code range
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def clipped_windows(dut):
+    """On a stand-in link DQ 1's window runs into code 0 and DQ 6's into code 127. Both are flagged in CLIPPED
+    and set to the centre of what passes, and every bit reads right at its code."""
+    slice_ = await start(dut, TYPICAL_TDQSCK, factory=clipped_link)
+    failures = []
+    values = await check_training(dut, slice_, TYPICAL_TDQSCK, failures, factory=clipped_link)
+    if values is not None:
+        if values["clipped"] != 1 << 1 | 1 << 6:
+            failures.append(f"CLIPPED reads {values['clipped']:#04x}, expected DQ 1 and DQ 6 (0x42)")
+        await check_controller_reads(dut, slice_, 4, failures)
+    finish(dut, slice_, failures)
+
+
+# the logic's gate training count
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def gate_clock_count_saturates(dut):
+    """The gate trainer's count is set to 1000 early in the scan. GATE_CLOCKS must stop at 1023 instead of
+    wrapping, and the bench's own count must stay within the limit."""
+    slice_ = await start(dut, TYPICAL_TDQSCK)
+    failures = []
+    timing = {}
+    training = cocotb.start_soon(run_training(dut, timing=timing))
+    for _ in range(100):
+        if int(dut.train.value):
+            break
+        await clocks(dut, 1)
+    await clocks(dut, 20)
+    dut.gate_training.clocks.value = 1000
+    status = await training
+    if status is None:
+        failures.append("training did not finish")
+    else:
+        values = await trained_values(dut)
+        report(dut, f"status {status:#06x}, GATE_CLOCKS {values['gate_clocks']}, bench {timing['gate']}")
+        if status & (GATE_TIMEOUT | DESKEW_TIMEOUT | WAIT_TIMEOUT) or not status & GATE_FOUND:
+            failures.append(f"status {status:#06x}: time-out or gate not found")
+        if values["gate_clocks"] != COUNT_LIMIT:
+            failures.append(f"GATE_CLOCKS reads {values['gate_clocks']}, expected {COUNT_LIMIT}")
+        if timing["gate"] is None or timing["gate"] > TRAINING_LIMIT:
+            failures.append(f"the bench counted {timing['gate']} word clocks of gate training")
     finish(dut, slice_, failures)

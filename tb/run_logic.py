@@ -116,9 +116,11 @@ def train(link_path, tdqsck, build_dir=None):
     """Gate training, then deskew training, of the RTL against Link.load(link_path) at tdqsck (seconds).
 
     Returns a dict: latency, cycle, phase, position (0 to 63), first_high (the position that stopped the scan),
-    codes (8 deskew codes), flags (gate_timeout, deskew_timeout, gate_found and no_pass, the DQ bits without
-    a passing code), word_clocks (gate training, from its start to the trained gate) and deskew_word_clocks.
-    A time-out is returned in flags, not raised.
+    codes (8 deskew codes), flags (gate_timeout, deskew_timeout, gate_found, wait_timeout, no_pass, the DQ bits
+    without a passing code, and clipped, the DQ bits whose window reaches code 0 or 127), word_clocks (gate
+    training in word clocks from the START write to the trained gate, counted by the bench),
+    logic_word_clocks (the same from the logic's GATE_CLOCKS register) and deskew_word_clocks (from
+    DESKEW_CLOCKS). A time-out or a clipped window is returned in flags, not raised.
     """
     link_path = Path(link_path).resolve()
     if not link_path.is_file():
@@ -129,7 +131,8 @@ def train(link_path, tdqsck, build_dir=None):
 def train_gate_grid(link_path, tdqscks, build_dir=None):
     """Gate (and deskew) training of the RTL at every tDQSCK of tdqscks, in one Icarus run, from a reset each.
 
-    Returns one dict a tDQSCK: tdqsck, position, first_high, word_clocks and gate_timeout.
+    Returns one dict a tDQSCK: tdqsck, position, first_high, word_clocks and logic_word_clocks (as in train) and
+    gate_timeout.
     """
     link_path = Path(link_path).resolve()
     if not link_path.is_file():
