@@ -44,6 +44,31 @@ def test_longest_run_centre_either_order():
     assert bench.longest_run_centre(tie) == 2
 
 
+def test_windows_at_either_end_are_clipped():
+    low = [False] * 128
+    low[0:40] = [True] * 40
+    high = [False] * 128
+    high[90:128] = [True] * 38
+    inside = [False] * 128
+    inside[1:127] = [True] * 126
+    assert bench.longest_run(low) == (0, 39)
+    assert bench.longest_run(high) == (90, 127)
+    assert bench.longest_run(inside) == (1, 126)
+    assert bench.longest_run([False] * 128) is None
+    windows = [bench.longest_run(p) for p in (inside, low, high, [False] * 128)]
+    assert bench.clipped_bits(windows) == [1, 2]
+    assert bench.clipped_bits(windows[::-1]) == [1, 2]
+    assert bench.clipped_bits([(0, 127)]) == [0]
+
+
+def test_nth_read_counts_matching_reads_only():
+    match = bench.nth_read(2, source="training", train=0)
+    reads = [bench.Read(0, "training", None, 0, train=0), bench.Read(0, "controller", None, 0, train=0),
+             bench.Read(0, "training", None, 0, train=1), bench.Read(0, "training", None, 0, train=0),
+             bench.Read(0, "training", None, 0, train=0)]
+    assert [match(read) for read in reads] == [False, False, False, True, False]
+
+
 def test_interleave_burst_order():
     assert bench.interleave(0b0001, 0, 0, 0) == 0x0001
     assert bench.interleave(0, 0b0001, 0, 0) == 0x0002

@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 import dram_slice as bench  # noqa: E402
 from model.link import Link  # noqa: E402
-from run_logic import RTL_FILES, TOP, LogicError, run_cocotb, through_logic, train, train_gate_grid  # noqa: E402
+from run_logic import (RTL_FILES, TOP, LogicError, _run_lane_case, run_cocotb, through_logic, train,  # noqa: E402
+                       train_gate_grid)
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
 logic_bench = importlib.util.module_from_spec(spec)
@@ -71,10 +72,23 @@ def test_train_on_a_saved_link(tmp_path):
     assert result["position"] == position
     assert (result["latency"], result["cycle"], result["phase"]) == (position // 32, position // 4 % 8, position % 4)
     assert result["codes"] == bench.reference_codes(Link.typical, position, 2.5e-9)
-    assert result["flags"] == {"gate_timeout": False, "deskew_timeout": False, "gate_found": True, "no_pass": []}
-    assert 7 * reference < result["word_clocks"] <= 7 * reference + 28
+    assert result["flags"] == {"gate_timeout": False, "deskew_timeout": False, "gate_found": True,
+                               "wait_timeout": False, "no_pass": [], "clipped": []}
+    # the scan judges the first high two rounds of 7 word clocks after its own read, then drains
+    assert 7 * (reference + 2) < result["word_clocks"] <= 7 * (reference + 2) + 20
+    assert result["logic_word_clocks"] == result["word_clocks"]
     with pytest.raises(LogicError):
         train(tmp_path / "absent.json", 2.5e-9)
+
+
+def test_gate_training_time_is_the_bench_own_count(tmp_path):
+    path = tmp_path / "link.json"
+    Link.typical().save(path)
+    planted = rtl_copy(tmp_path / "rtl", "11'(gate_clocks_now) + 11'd2", "11'(gate_clocks_now) + 11'd1002")
+    result = _run_lane_case("lane_train", {"link": str(path), "tdqsck": 2.5e-9}, tmp_path / "build", planted)
+    reference, _ = bench.reference_first_high(Link.typical, 2.5e-9)
+    assert result["logic_word_clocks"] == 1023
+    assert 7 * (reference + 2) < result["word_clocks"] <= 7 * (reference + 2) + 20
 
 
 def test_gate_grid_trains_each_tdqsck_from_a_reset(tmp_path):
@@ -86,6 +100,8 @@ def test_gate_grid_trains_each_tdqsck_from_a_reset(tmp_path):
     for g in grid:
         reference, _ = bench.reference_first_high(Link.typical, g["tdqsck"])
         assert g["first_high"] == reference and g["position"] == reference - 5 and not g["gate_timeout"]
+        assert 7 * (reference + 2) < g["word_clocks"] <= 7 * (reference + 2) + 20
+        assert g["logic_word_clocks"] == g["word_clocks"]
     assert grid[0]["position"] > grid[1]["position"]
     with pytest.raises(LogicError):
         train_gate_grid(tmp_path / "absent.json", values)
