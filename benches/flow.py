@@ -76,6 +76,115 @@ def violation_count(report, title):
     return int(found[0])
 
 
+# slew, capacitance and fanout
+
+LIMITS = {"slew": "max_slew", "capacitance": "max_cap", "fanout": "max_fanout"}
+NO_LIMIT = 1e30
+VIOLATOR = re.compile(r"^\S+(?:\s+" + NUMBER + r"){2,3}\s+\(VIOLATED\)$")
+
+
+def limit_violators(report):
+    """Pins listed against each limit by report_check_types -violators, worst over every corner the flow loaded."""
+    body = section(report, "finish report_check_types -max_slew -max_cap -max_fanout -violators")
+    listed = {kind: 0 for kind in LIMITS}
+    kind = None
+    for line in body.splitlines():
+        line = line.rstrip()
+        heading = re.fullmatch(r"max (slew|capacitance|fanout)", line)
+        if heading:
+            kind = heading.group(1)
+        elif not line or re.fullmatch(r"-+", line) or (kind and re.fullmatch(r"Pin\s+Limit\s+\w+\s+Slack", line)):
+            continue
+        elif kind and VIOLATOR.match(line):
+            listed[kind] += 1
+        else:
+            raise FlowError(f"unread line in the limit violators: {line}")
+    return listed
+
+
+def limit(report, kind):
+    """Limit at the pin nearest its own limit, 1e30 where nothing sets one (slew in ns, capacitance in pF)."""
+    name = "max_capacitance" if kind == "capacitance" else LIMITS[kind]
+    lines = section(report, f"finish {name}_check_limit").split()
+    if len(lines) != 1:
+        raise FlowError(f"the section '{name}_check_limit' has no single value")
+    return number(lines[0], f"the {kind} limit")
+
+
+def limit_violations(report):
+    """Pins over their slew, capacitance and fanout limits, where the report's counts must agree with its lists.
+
+    A kind that no Liberty or SDC limits gives None, because its count of zero would check nothing.
+    """
+    listed = limit_violators(report)
+    counts = {}
+    for kind, name in LIMITS.items():
+        counts[kind] = violation_count(report, f"{name}_violation_count")
+        if counts[kind] != listed[kind]:
+            raise FlowError(f"the report counts {counts[kind]} {kind} violations but lists {listed[kind]}")
+        if limit(report, kind) >= NO_LIMIT:
+            counts[kind] = None
+    return counts
+
+
+# unconstrained endpoints
+
+# The stock flow runs check_setup only at the floorplan, so the bench runs it on the final database.
+CHECK_SETUP = """\
+source $::env(SCRIPTS_DIR)/load.tcl
+load_design 6_final.odb 6_final.sdc
+puts "check_setup begin"
+check_setup -verbose -unconstrained_endpoints
+flush stdout
+puts "check_setup end"
+"""
+CHECK_SETUP_LOG = "6_check_setup"
+
+
+def unconstrained_endpoints(log):
+    found = re.findall(r"^check_setup begin\n(.*?)^check_setup end$", log, re.MULTILINE | re.DOTALL)
+    if len(found) != 1:
+        raise FlowError("the check_setup log does not show one complete check")
+    lines = [line for line in found[0].splitlines() if line.strip()]
+    if not lines:
+        return 0
+    head = re.fullmatch(r"Warning: There (?:is|are) (\d+) unconstrained endpoints?\.", lines[0].strip())
+    if not head:
+        raise FlowError(f"unread line in check_setup: {lines[0].strip()}")
+    names = lines[1:]
+    if len(names) != int(head.group(1)) or not all(re.fullmatch(r"\s+\S+", name) for name in names):
+        raise FlowError(f"check_setup counts {head.group(1)} unconstrained endpoints but lists {len(names)} lines")
+    return len(names)
+
+
+# SDC queries
+
+# OpenSTA only warns when a get_* query of an SDC command matches nothing, and drops the exception that used it.
+QUERY_WARNINGS = {349, 351, 354, 359, 361, 363, 366, 471, 472, 473}
+WARNING = re.compile(r"^\[WARNING STA-(\d+)\] (.*)$", re.MULTILINE)
+UNMATCHED = re.compile(r"\w+ '.*' not found\.|no valid objects specified for ")
+
+
+def unmatched_queries(log):
+    """Warnings of OpenSTA that an SDC object query matched nothing."""
+    return [f"[WARNING STA-{code}] {message}" for code, message in WARNING.findall(log)
+            if int(code) in QUERY_WARNINGS or UNMATCHED.match(message)]
+
+
+def check_queries(logs):
+    """Fails on an SDC query that matches nothing in any log that reads an SDC.
+
+    One of those logs must be the read of the flow's copy of byte_logic.sdc, where a dropped exception would show.
+    """
+    readers = {name: text for name, text in logs.items() if re.search(r"^read_sdc ", text, re.MULTILINE)}
+    if not any(re.search(r"^read_sdc \S*1_2_yosys\.sdc\s*$", text, re.MULTILINE) for text in readers.values()):
+        raise FlowError("no log shows the flow reading byte_logic.sdc")
+    found = [f"{name}: {warning}" for name, text in sorted(readers.items()) for warning in unmatched_queries(text)]
+    if found:
+        shown = "\n  ".join(found[:10])
+        raise FlowError(f"{len(found)} SDC object queries match nothing, so their commands are dropped:\n  {shown}")
+
+
 # route log
 
 def route_violations(log):
@@ -161,11 +270,16 @@ def cell_count(log):
 
 def figures(work):
     reports, logs, results = (folder(work, kind) for kind in ("reports", "logs", "results"))
+    check_queries({path.name: read(path) for path in sorted(logs.glob("*.log"))})
     finish = read(reports / "6_finish.rpt")
     route_log = read(logs / "5_2_route.log")
     final_log = read(logs / "6_report.log")
     nets, pins = antenna_violations(route_log)
     area, utilisation = design_area(final_log)
+    limits = limit_violations(finish)
+    for kind, count in limits.items():
+        if count is None:
+            print(f"flow: nothing limits {kind}, so {kind}_violations is not printed", file=sys.stderr)
     return {
         "route_violations": route_violations(route_log),
         "antenna_violations": nets,
@@ -174,6 +288,8 @@ def figures(work):
         "hold_slack_ns": hold_slack(finish),
         "setup_violations": violation_count(finish, "setup_violation_count"),
         "hold_violations": violation_count(finish, "hold_violation_count"),
+        **{f"{kind}_violations": count for kind, count in limits.items() if count is not None},
+        "unconstrained_endpoints": unconstrained_endpoints(read(logs / f"{CHECK_SETUP_LOG}.log")),
         "derate_pct": round(derate_pct(read(results / "6_final.sdc")), 3),
         "cells": cell_count(final_log),
         "area_um2": area,
@@ -191,10 +307,21 @@ def run_flow(work):
     return time.monotonic() - started
 
 
+def run_check_setup(work):
+    script = work / "check_setup.tcl"
+    script.write_text(CHECK_SETUP)
+    with open(work / "check_setup.out", "w") as log:
+        process = subprocess.run([str(RUN), str(work), "run", f"RUN_SCRIPT={script}",
+                                  f"RUN_LOG_NAME_STEM={CHECK_SETUP_LOG}"], stdout=log, stderr=subprocess.STDOUT)
+    if process.returncode != 0:
+        raise FlowError(f"check_setup on the final database failed (exit {process.returncode})")
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "flow"
     try:
         seconds = run_flow(work)
+        run_check_setup(work)
         found = figures(work)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
