@@ -182,7 +182,8 @@ def check_queries(logs):
     found = [f"{name}: {warning}" for name, text in sorted(readers.items()) for warning in unmatched_queries(text)]
     if found:
         shown = "\n  ".join(found[:10])
-        raise FlowError(f"{len(found)} SDC object queries match nothing, so their commands are dropped:\n  {shown}")
+        raise FlowError(f"SDC queries match nothing, and OpenSTA drops the commands that use them "
+                        f"({len(found)} warnings):\n  {shown}")
 
 
 # route log

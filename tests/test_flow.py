@@ -89,7 +89,8 @@ def test_limit_groups_in_either_order():
     slew, capacitance = body.split("\nmax capacitance\n")
     swapped = FINISH.replace(body, "max capacitance\n" + capacitance.rstrip("\n") + "\n\n" + slew.lstrip("\n") + "\n")
     assert flow.limit_violations(swapped) == {"slew": 2, "capacitance": 1, "fanout": None}
-    moved = FANOUT_LIMITED.replace("max slew\n", "max fanout\n").replace("max slew violation count 2", "max slew violation count 0")
+    moved = FANOUT_LIMITED.replace("max slew\n", "max fanout\n")
+    moved = moved.replace("max slew violation count 2", "max slew violation count 0")
     moved = moved.replace("max fanout violation count 0", "max fanout violation count 2")
     assert flow.limit_violations(moved) == {"slew": 0, "capacitance": 1, "fanout": 2}
 
@@ -155,7 +156,7 @@ def test_clean_logs_pass():
 
 def test_unmatched_query_fails():
     assert len(flow.unmatched_queries(UNMATCHED)) == 4
-    with pytest.raises(flow.FlowError, match="4 SDC object queries"):
+    with pytest.raises(flow.FlowError, match="4 warnings"):
         flow.check_queries({"1_synth.log": UNMATCHED})
 
 
