@@ -10,7 +10,8 @@ rport port pad 50
 xpad pad vdd 0 rx_pad
 vref vref_source 0 0.108
 rvref vref_source vref 500
-xrx pad vref out_p out_n nbias pbias vdd 0 dq_rx
+xprotect pad gate vdd 0 rx_protect
+xrx gate vref out_p out_n nbias pbias vdd 0 dq_rx
 
 * next stage and wire
 cwire_p out_p 0 30f

@@ -9,12 +9,21 @@ xpad_dq dq vdd vss rx_pad
 xpad_dqs_t dqs_t vdd vss rx_pad
 xpad_dqs_c dqs_c vdd vss rx_pad
 
+* secondary protection at the receiver gates
+* strobe_gate is drawn, so the strobe's stage sits here rather than inside it
+xprotect_dq dq gate_dq vdd vss rx_protect
+xprotect_dqs_t dqs_t gate_dqs_t vdd vss rx_protect
+xprotect_dqs_c dqs_c gate_dqs_c vdd vss rx_protect
+
+* this slice's share of the byte's decoupling
+xdecap vdd vss decap
+
 * bias; vref is decoupled inside dq_rx
 xbias nbias pbias vdd vss bias
 cw_vref vref vss 30f
 
 * DQ path
-xdq_rx dq vref rx_dq_p rx_dq_n nbias pbias vdd vss dq_rx
+xdq_rx gate_dq vref rx_dq_p rx_dq_n nbias pbias vdd vss dq_rx
 cw_rx_dq_p rx_dq_p vss 15f
 cw_rx_dq_n rx_dq_n vss 15f
 xdq_delay rx_dq_p rx_dq_n code0 code1 code2 code3 code4 code5 code6 sample_p sample_n nbias vdd vss dq_delay
@@ -23,7 +32,7 @@ cw_sample_p sample_p vss 25f
 cw_sample_n sample_n vss 25f
 
 * strobe path
-xstrobe_gate dqs_t dqs_c train rx_dqs_p rx_dqs_n strobe_p strobe_n ph0 ph90 ph180 ph270 e0 e180 phase0 phase1
+xstrobe_gate gate_dqs_t gate_dqs_c train rx_dqs_p rx_dqs_n strobe_p strobe_n ph0 ph90 ph180 ph270 e0 e180 phase0 phase1
 + gated gate_open gate_sample nbias pbias vdd vss strobe_gate
 cw_rx_dqs_p rx_dqs_p vss 15f
 cw_rx_dqs_n rx_dqs_n vss 15f

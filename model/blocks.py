@@ -243,7 +243,8 @@ def dq_deck(corner, settings):
     text.append(source("vref", "vref", "DC 0.1", VREF_OHM))
 
     text.append("\n* receiver, deskew line and both samplers, clocks idle as between reads\n")
-    text.append(instance("dq_rx", "dq_rx", {"in": "pad_dq", "vref": "vref", "out_p": "rx_p", "out_n": "rx_n",
+    text.append(instance("protect_dq", "rx_protect", {"pad": "pad_dq", "gate": "gate_dq", "vdd": "vdd", "vss": "0"}))
+    text.append(instance("dq_rx", "dq_rx", {"in": "gate_dq", "vref": "vref", "out_p": "rx_p", "out_n": "rx_n",
                                             "nbias": "nbias", "pbias": "pbias", "vdd": "vdd", "vss": "0"}))
     nets = {"in_p": "rx_p", "in_n": "rx_n", "out_p": "s_p", "out_n": "s_n", "nbias": "nbias", "vdd": "vdd",
             "vss": "0"}
@@ -661,6 +662,13 @@ def strobe_gate_nets(**changes):
     return nets
 
 
+def strobe_protection():
+    """The secondary protection between the strobe pads and strobe_gate's receiver, as in the lane."""
+    return "".join(instance(f"protect_{line}", "rx_protect",
+                            {"pad": f"pad_{line}", "gate": f"gate_{line}", "vdd": "vdd", "vss": "0"})
+                   for line in ("dqs_t", "dqs_c"))
+
+
 def strobe_deck(corner, settings):
     vdd = corner.vdd
     text = [header(corner, "sheaf-strobe strobe path", ["channel.spice", "byte_load.spice"])]
@@ -670,7 +678,8 @@ def strobe_deck(corner, settings):
         text.append(instance(f"pad_{line}", "rx_pad", {"pad": f"pad_{line}", "vdd": "vdd", "vss": "0"}))
 
     text.append("\n* strobe path and clocks, loaded as in the lane\n")
-    text.append(instance("strobe_gate", "strobe_gate", strobe_gate_nets()))
+    text.append(strobe_protection())
+    text.append(instance("strobe_gate", "strobe_gate", strobe_gate_nets(dqs_t="gate_dqs_t", dqs_c="gate_dqs_c")))
     text.append(copy_line_card({"rx_dqs_p": "rx_p", "rx_dqs_n": "rx_n", "strobe_p": "strobe_p",
                                 "strobe_n": "strobe_n", "nbias": "nbias"}))
     text.append(instance("clk_tree", "clk_tree", {"in": "gated", "gate": "gate_open", "clk_e": "clk_e",
@@ -891,10 +900,10 @@ def measure_gate(corner, settings, folder):
 
 # DQS receiver thresholds, strobe pulse, phase select and the training companion, on strobe_gate alone
 
-COMPANION = {"rx_dqs_p": "rx_p", "rx_dqs_n": "rx_n", "dqs_t": "pad_dqs_t", "dqs_c": "pad_dqs_c", "nbias": "nbias",
-             "pbias": "pbias", **{net: net for net in ("train", "strobe_p", "strobe_n", "ph0", "ph90", "ph180",
-                                                       "ph270", "e0", "e180", "phase0", "phase1", "gated",
-                                                       "gate_open", "gate_sample", "vdd")}, "vss": "0"}
+COMPANION = {"rx_dqs_p": "rx_p", "rx_dqs_n": "rx_n", "nbias": "nbias", "pbias": "pbias",
+             **{net: net for net in ("gate_dqs_t", "gate_dqs_c", "train", "strobe_p", "strobe_n", "ph0", "ph90",
+                                     "ph180", "ph270", "e0", "e180", "phase0", "phase1", "gated", "gate_open",
+                                     "gate_sample", "vdd")}, "vss": "0"}
 
 
 def companion_deck(corner, settings, copy):
@@ -905,6 +914,7 @@ def companion_deck(corner, settings, copy):
     for line in LINES:
         text.append(instance(f"pad_{line}", "rx_pad", {"pad": f"pad_{line}", "vdd": "vdd", "vss": "0"}))
     text.append(phase_cards(vdd, running=False))
+    text.append(strobe_protection())
     text.append(lane_card("strobe_gate", COMPANION))
     text.append(lane_wires({"rx_dqs_p": "rx_p", "rx_dqs_n": "rx_n", "strobe_p": "strobe_p", "strobe_n": "strobe_n",
                             "gated": "gated", "gate_open": "gate_open"}))
