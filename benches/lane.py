@@ -34,6 +34,16 @@ LANE_BIT = 0
 TRUNCATION_TOLERANCE = 7
 MAX_STEP = 15e-12
 
+# package of the byte's vdd and vss pins, and the slices that share them
+PIN_HENRY = 1e-9
+PIN_OHM = 0.2
+OTHER_SLICES = 7
+
+# The demux outputs drive about 60 fF of logic input and route. burst_done's route is inside clk_tree,
+# so only the logic's pin is added here.
+LOGIC_LOADS = {**{f"nibble_{side}{slot}": 60e-15 for side in "eo" for slot in range(4)},
+               "div_e": 60e-15, "rdqs_div": 60e-15, "gate_sample": 60e-15, "burst_done": 10e-15}
+
 
 def step(text):
     print(f"lane: {text}", file=sys.stderr, flush=True)
@@ -192,8 +202,17 @@ def lane_deck(corner, stimulus, vref, halved=False, table="lane.dat"):
             f".include {ROOT / 'circuits' / 'lane.spice'}\n", f".include {ROOT / 'benches' / 'channel.spice'}\n",
             f".include {ROOT / 'benches' / 'byte_load.spice'}\n", f".include {ROOT / 'benches' / 'clock_driver.spice'}\n"]
 
-    text.append("\n* supplies, the slice's own and the neighbours'\n")
-    text.append(f"vip vdd_ip 0 {vdd:.4g}\nvother vdd_other 0 {vdd:.4g}\n")
+    text.append("\n* the byte's vdd and vss pins\n")
+    text.append(f"vsupply vdd_board 0 {vdd:.4g}\n"
+                f"lpin_vdd vdd_board vdd_pin {PIN_HENRY:g}\nrpin_vdd vdd_pin vdd_chip {PIN_OHM:g}\n"
+                f"lpin_vss 0 vss_pin {PIN_HENRY:g}\nrpin_vss vss_pin vss_chip {PIN_OHM:g}\n")
+    # vip senses the slice, decoupling included, and the other seven slices draw seven times that through
+    # the same pins. The copy takes the strobe path and clock tree eight times where a byte has them once,
+    # so the droop it gives errs high. The other slices' clock pins (byte_load) and the logic's input pins
+    # sit on the byte's own rails behind the pins, outside the copy. The phase drivers, the vref source and
+    # the neighbouring lines' pads stand for parts outside this supply and stay on the board's.
+    text.append(f"vip vdd_chip vdd_ip 0\nfbyte vdd_chip vss_chip vip {OTHER_SLICES}\n"
+                f"vother vdd_other 0 {vdd:.4g}\n")
 
     text.append("\n* DRAM drivers\n")
     waves = {"dq": data_points(stimulus, 0, stimulus.skew),
@@ -229,13 +248,12 @@ def lane_deck(corner, stimulus, vref, halved=False, table="lane.dat"):
     text.append("xlane pad_dq pad_dqs_t pad_dqs_c vref train code0 code1 code2 code3 code4 code5 code6\n"
                 "+ wclk ph0 ph90 ph180 ph270 gate_en cyc0 cyc1 cyc2 phase0 phase1\n"
                 "+ nibble_e0 nibble_e1 nibble_e2 nibble_e3 nibble_o0 nibble_o1 nibble_o2 nibble_o3\n"
-                "+ div_e rdqs_div burst_done gate_sample clk_e clk_o rst vdd_ip 0 lane\n")
-    text.append("\n* logic inputs\n")
-    for node in ["nibble_e0", "nibble_e1", "nibble_e2", "nibble_e3", "nibble_o0", "nibble_o1", "nibble_o2",
-                 "nibble_o3", "div_e", "rdqs_div", "burst_done", "gate_sample"]:
-        text.append(f"cload_{node} {node} 0 5f\n")
+                "+ div_e rdqs_div burst_done gate_sample clk_e clk_o rst vdd_ip vss_chip lane\n")
+    text.append("\n* logic inputs and their routes\n")
+    for node, farad in LOGIC_LOADS.items():
+        text.append(f"cload_{node} {node} vss_chip {farad:g}\n")
     text.append("\n* the other seven slices on the strobe clocks and reset\n")
-    text.append("xbyte clk_e clk_o rst vdd_other 0 byte_load\n")
+    text.append("xbyte clk_e clk_o rst vdd_chip vss_chip byte_load\n")
 
     # A 1 Gohm shunt on every node lets gmin stepping find the operating point at ff with the drawn strobe
     # gate. Without it ngspice fell back to a transient operating point that ran for over ten minutes.
@@ -298,6 +316,25 @@ def nibble_timing(t, table, vdd, start, stop):
             "done_after_fall": done - last}
 
 
+def supply_droop(t, vdd_node, vss_node, vdd, start, stop):
+    """Largest amount by which the on-chip vdd less the on-chip vss falls below vdd within start to stop (V).
+
+    A supply that stays above vdd throughout gives a negative droop.
+    """
+    t, vdd_node, vss_node = (np.asarray(trace, dtype=float) for trace in (t, vdd_node, vss_node))
+    if t.ndim != 1 or t.shape != vdd_node.shape or t.shape != vss_node.shape:
+        raise MeasurementError("the droop needs time, vdd and vss traces of one length")
+    rails = vdd_node - vss_node
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(rails))):
+        raise MeasurementError("a supply trace holds a non-finite value")
+    if t.size < 2 or not (t[0] <= start < stop <= t[-1]):
+        raise MeasurementError(f"droop window {start:g}..{stop:g} lies outside the trace")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("fewer than two time points in the droop window")
+    return float(vdd - rails[inside].min())
+
+
 def burst_bits(word):
     """The 16 bits of a word as the logic delivers it, bit k of the burst in bit k of the word."""
     return np.array([(word >> k) & 1 for k in range(BURST)])
@@ -308,7 +345,7 @@ def burst_bits(word):
 SAVES = ["v(pad_dq)", "v(vref)", "v(pad_agg_lo)", "v(pad_agg_hi)", "v(xlane.sample_p)", "v(xlane.sample_n)",
          "v(xlane.rx_dq_p)", "v(xlane.rx_dq_n)", "v(xlane.xdq_delay.st8_p)", "v(xlane.xdq_delay.st8_n)",
          "v(clk_e)", "v(clk_o)", "v(xlane.xstrobe_gate.strobe)", "v(xlane.gate_open)", "v(rdqs_div)",
-         "v(burst_done)", "v(rst)", "v(xlane.q_e)", "v(xlane.q_o)", "i(vip)"] + \
+         "v(burst_done)", "v(rst)", "v(xlane.q_e)", "v(xlane.q_o)", "i(vip)", "v(vdd_ip)", "v(vss_chip)"] + \
         [f"v(nibble_{side}{slot})" for side in "eo" for slot in range(4)]
 
 
@@ -399,7 +436,7 @@ class Lane:
     def energy(self):
         """Supply energy and bits over whole read periods, and over the bursts alone."""
         shift = self.data_delay()
-        current = -self.table["i(vip)"]
+        current = self.table["i(vip)"]
         first = self.stimulus.first_edges + shift
         periods = [(first[0], first[-1])]
         bursts = [(edge, edge + BURST * UI) for edge in first]
@@ -427,6 +464,12 @@ class Lane:
             asserted = waveform.first_crossing(self.t, self.table["v(rst)"], self.half, "rise", after=instants.max())
             assertion.append((asserted - self.decision_settled(instants.max())) / UI)
         return {"reset_release_ui": min(release), "reset_assert_ui": min(assertion)}
+
+    def supply_droop(self):
+        """Largest droop of the slice's rails below vdd, from the first gate launch to the last read's end (V)."""
+        start = self.stimulus.gate_launch(self.reads[0])
+        stop = self.stimulus.first_edge(self.reads[-1]) + (BURST + 8) * UI
+        return supply_droop(self.t, self.table["v(vdd_ip)"], self.table["v(vss_chip)"], self.corner.vdd, start, stop)
 
     def aggressor_edges(self):
         start = self.stimulus.first_edge(self.reads[0]) - 4 * UI
@@ -552,6 +595,9 @@ def combine(parts):
     delays = each("delays", "path_delays")
     if delays:
         figures.update({name: float(np.mean([d[name] for d in delays])) for name in delays[0]})
+    droops = each("supply_droop_mv", "supply_droop")
+    if droops:
+        figures["supply_droop_mv"] = 1e3 * max(droops)
     nibbles = each("nibble timing", "nibble_timing")
     if nibbles:
         names = dict.fromkeys(name for timing in nibbles for name in timing)

@@ -187,7 +187,8 @@ FIGURES = {"gate_error": -0.2, "eye": {"eye_height_mv": 400.0, "eye_width_ui": 0
            "energy": {"period": (3e-12 * 48, 48), "burst": (2e-12 * 64, 64)},
            "reset_margins": {"reset_release_ui": 1.9, "reset_assert_ui": 0.9},
            "path_delays": {"data_delay_ps": 1400.0, "strobe_delay_ps": 1500.0, "clock_delay_ps": 300.0},
-           "nibble_timing": {"nibble_settle_fall_ps": 1900.0, "done_after_fall_ps": 3500.0}}
+           "nibble_timing": {"nibble_settle_fall_ps": 1900.0, "done_after_fall_ps": 3500.0},
+           "supply_droop": 0.030}
 
 
 def combined(first, second):
@@ -197,13 +198,14 @@ def combined(first, second):
 def test_combine_takes_the_worst_part_in_either_order():
     worse = dict(FIGURES, gate_error=0.3, eye={"eye_height_mv": 300.0, "eye_width_ui": 0.62},
                  reset_margins={"reset_release_ui": 2.0, "reset_assert_ui": 0.7},
-                 nibble_timing={"nibble_settle_fall_ps": 1800.0})
+                 nibble_timing={"nibble_settle_fall_ps": 1800.0}, supply_droop=0.055)
     for first, second in ((FIGURES, worse), (worse, FIGURES)):
         figures = combined(first, second)
         assert figures["gate_error_ui"] == pytest.approx(0.3)
         assert figures["eye_height_mv"] == 300.0 and figures["eye_width_ui"] == 0.6
         assert figures["reset_release_ui"] == 1.9 and figures["reset_assert_ui"] == 0.7
         assert figures["nibble_settle_fall_ps"] == 1800.0 and figures["done_after_fall_ps"] == 3500.0
+        assert figures["supply_droop_mv"] == pytest.approx(55.0)
 
 
 def test_combine_averages_energy_over_every_period():
@@ -230,7 +232,7 @@ def synthetic_lane(gate_lead_ui=1.8, current_ma=5.0):
     table = {"time": t, "v(xlane.sample_p)": np.zeros_like(t), "v(xlane.sample_n)": np.zeros_like(t),
              "v(xlane.xstrobe_gate.strobe)": strobe,
              "v(xlane.gate_open)": np.where((t > opened) & (t < opened + 18 * UI), 1.8, 0.0),
-             "i(vip)": np.full_like(t, -current_ma * 1e-3)}
+             "i(vip)": np.full_like(t, current_ma * 1e-3)}
     corner = lane.Corner("tt", 1.8, "", "", Path("."))
     return lane.Lane(corner, stimulus, table, 0.108), strobe_first
 
@@ -247,3 +249,71 @@ def test_gate_error_fails_without_a_gate():
     measured.table["v(xlane.gate_open)"] = np.zeros_like(measured.t)
     with pytest.raises(MeasurementError):
         measured.gate_error()
+
+
+# supply droop
+
+def rails(dip_vdd=0.0, rise_vss=0.0, peak_over=0.0, dip_at=5e-9):
+    """On-chip rails at 1.8 V: vdd dips and vss rises by the given amounts in a 1 ns triangle at dip_at,
+    and vdd overshoots by peak_over at 8 ns."""
+    t = np.linspace(0, 10e-9, 10001)
+    dip = np.clip(1 - np.abs(t - dip_at) / 0.5e-9, 0, None)
+    over = np.clip(1 - np.abs(t - 8e-9) / 0.5e-9, 0, None)
+    return t, 1.8 - dip_vdd * dip + peak_over * over, rise_vss * dip
+
+
+def test_supply_droop_known_answer():
+    t, vdd, vss = rails(dip_vdd=0.040)
+    assert lane.supply_droop(t, vdd, vss, 1.8, 1e-9, 9e-9) == pytest.approx(0.040, abs=1e-6)
+
+
+def test_supply_droop_counts_ground_bounce_too():
+    t, vdd, vss = rails(dip_vdd=0.030, rise_vss=0.030)
+    assert lane.supply_droop(t, vdd, vss, 1.8, 1e-9, 9e-9) == pytest.approx(0.060, abs=1e-6)
+
+
+def test_supply_droop_ignores_overshoot_and_the_time_outside_its_window():
+    t, vdd, vss = rails(dip_vdd=0.010, peak_over=0.080)
+    assert lane.supply_droop(t, vdd, vss, 1.8, 1e-9, 9e-9) == pytest.approx(0.010, abs=1e-6)
+    t, vdd, vss = rails(dip_vdd=0.070, dip_at=0.6e-9)
+    assert lane.supply_droop(t, vdd, vss, 1.8, 2e-9, 9e-9) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_supply_droop_above_vdd_is_negative():
+    t, vdd, vss = rails()
+    assert lane.supply_droop(t, vdd + 0.02, vss, 1.8, 1e-9, 9e-9) == pytest.approx(-0.02, abs=1e-6)
+
+
+def test_supply_droop_fails_on_missing_or_garbled_traces():
+    t, vdd, vss = rails(dip_vdd=0.040)
+    with pytest.raises(MeasurementError):
+        lane.supply_droop(t, vdd[:-5], vss, 1.8, 1e-9, 9e-9)
+    with pytest.raises(MeasurementError):
+        lane.supply_droop(t, np.where(t > 4e-9, np.nan, vdd), vss, 1.8, 1e-9, 9e-9)
+    with pytest.raises(MeasurementError):
+        lane.supply_droop(t, vdd, vss, 1.8, 5e-9, 12e-9)
+    with pytest.raises(MeasurementError):
+        lane.supply_droop(t[:0], vdd[:0], vss[:0], 1.8, 1e-9, 9e-9)
+
+
+def test_supply_droop_of_a_lane_needs_its_rails():
+    measured, _ = synthetic_lane()
+    measured.table["v(vdd_ip)"] = np.full_like(measured.t, 1.75)
+    measured.table["v(vss_chip)"] = np.full_like(measured.t, 0.01)
+    assert measured.supply_droop() == pytest.approx(0.06, abs=1e-9)
+    del measured.table["v(vss_chip)"]
+    with pytest.raises(KeyError):
+        measured.supply_droop()
+
+
+def test_lane_deck_feeds_the_byte_through_its_pins():
+    corner = lane.Corner("tt", 1.8, Path("header.spice"), Path("cells.spice"), Path("."))
+    deck = lane.lane_deck(corner, lane.Stimulus(CODES, count=1), 0.108)
+    cards = {line.split()[0]: line.split()[1:] for line in deck.splitlines() if line and line[0] in "vlrfcx"}
+    assert cards["lpin_vdd"] == ["vdd_board", "vdd_pin", "1e-09"] and cards["rpin_vdd"] == ["vdd_pin", "vdd_chip", "0.2"]
+    assert cards["lpin_vss"] == ["0", "vss_pin", "1e-09"] and cards["rpin_vss"] == ["vss_pin", "vss_chip", "0.2"]
+    assert cards["vip"] == ["vdd_chip", "vdd_ip", "0"] and cards["fbyte"] == ["vdd_chip", "vss_chip", "vip", "7"]
+    assert cards["xbyte"][-3:] == ["vdd_chip", "vss_chip", "byte_load"]
+    assert "+ div_e rdqs_div burst_done gate_sample clk_e clk_o rst vdd_ip vss_chip lane" in deck
+    assert cards["cload_nibble_o3"] == ["nibble_o3", "vss_chip", "6e-14"]
+    assert cards["cload_rdqs_div"] == ["rdqs_div", "vss_chip", "6e-14"]
