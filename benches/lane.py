@@ -466,10 +466,9 @@ class Lane:
         return {"reset_release_ui": min(release), "reset_assert_ui": min(assertion)}
 
     def supply_droop(self):
-        """Largest droop of the slice's rails below vdd, from the first gate launch to the last read's end (V)."""
-        start = self.stimulus.gate_launch(self.reads[0])
-        stop = self.stimulus.first_edge(self.reads[-1]) + (BURST + 8) * UI
-        return supply_droop(self.t, self.table["v(vdd_ip)"], self.table["v(vss_chip)"], self.corner.vdd, start, stop)
+        """Largest droop of the slice's rails below vdd, from the first gate launch to the end of the run (V)."""
+        return supply_droop(self.t, self.table["v(vdd_ip)"], self.table["v(vss_chip)"], self.corner.vdd,
+                            self.stimulus.gate_launch(self.reads[0]), self.t[-1])
 
     def aggressor_edges(self):
         start = self.stimulus.first_edge(self.reads[0]) - 4 * UI
