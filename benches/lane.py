@@ -206,13 +206,13 @@ def lane_deck(corner, stimulus, vref, halved=False, table="lane.dat"):
     text.append(f"vsupply vdd_board 0 {vdd:.4g}\n"
                 f"lpin_vdd vdd_board vdd_pin {PIN_HENRY:g}\nrpin_vdd vdd_pin vdd_chip {PIN_OHM:g}\n"
                 f"lpin_vss 0 vss_pin {PIN_HENRY:g}\nrpin_vss vss_pin vss_chip {PIN_OHM:g}\n")
-    # vip senses the slice, decoupling included, and the other seven slices draw seven times that through
-    # the same pins. The copy takes the strobe path and clock tree eight times where a byte has them once,
-    # so the droop it gives errs high. The other slices' clock pins (byte_load) and the logic's input pins
-    # sit on the byte's own rails behind the pins, outside the copy. The phase drivers, the vref source and
-    # the neighbouring lines' pads stand for parts outside this supply and stay on the board's.
-    text.append(f"vip vdd_chip vdd_ip 0\nfbyte vdd_chip vss_chip vip {OTHER_SLICES}\n"
-                f"vother vdd_other 0 {vdd:.4g}\n")
+    # vdq senses this DQ's own blocks, decoupling included, and the other seven DQs draw seven times that
+    # through the same pins. The strobe path and clock tree (vstrobe) are the byte's own and are not copied.
+    # The other slices' clock pins (byte_load) and the logic's input pins sit on the byte's rails behind the
+    # pins. The phase drivers, the vref source and the neighbouring lines' pads stand for parts outside this
+    # supply and stay on the board's.
+    text.append(f"vdq vdd_chip vdd_dq 0\nvstrobe vdd_chip vdd_strobe 0\n"
+                f"fbyte vdd_chip vss_chip vdq {OTHER_SLICES}\nvother vdd_other 0 {vdd:.4g}\n")
 
     text.append("\n* DRAM drivers\n")
     waves = {"dq": data_points(stimulus, 0, stimulus.skew),
@@ -248,7 +248,7 @@ def lane_deck(corner, stimulus, vref, halved=False, table="lane.dat"):
     text.append("xlane pad_dq pad_dqs_t pad_dqs_c vref train code0 code1 code2 code3 code4 code5 code6\n"
                 "+ wclk ph0 ph90 ph180 ph270 gate_en cyc0 cyc1 cyc2 phase0 phase1\n"
                 "+ nibble_e0 nibble_e1 nibble_e2 nibble_e3 nibble_o0 nibble_o1 nibble_o2 nibble_o3\n"
-                "+ div_e rdqs_div burst_done gate_sample clk_e clk_o rst vdd_ip vss_chip lane\n")
+                "+ div_e rdqs_div burst_done gate_sample clk_e clk_o rst vdd_dq vdd_strobe vss_chip lane\n")
     text.append("\n* logic inputs and their routes\n")
     for node, farad in LOGIC_LOADS.items():
         text.append(f"cload_{node} {node} vss_chip {farad:g}\n")
@@ -345,7 +345,8 @@ def burst_bits(word):
 SAVES = ["v(pad_dq)", "v(vref)", "v(pad_agg_lo)", "v(pad_agg_hi)", "v(xlane.sample_p)", "v(xlane.sample_n)",
          "v(xlane.rx_dq_p)", "v(xlane.rx_dq_n)", "v(xlane.xdq_delay.st8_p)", "v(xlane.xdq_delay.st8_n)",
          "v(clk_e)", "v(clk_o)", "v(xlane.xstrobe_gate.strobe)", "v(xlane.gate_open)", "v(rdqs_div)",
-         "v(burst_done)", "v(rst)", "v(xlane.q_e)", "v(xlane.q_o)", "i(vip)", "v(vdd_ip)", "v(vss_chip)"] + \
+         "v(burst_done)", "v(rst)", "v(xlane.q_e)", "v(xlane.q_o)", "i(vdq)", "i(vstrobe)", "v(vdd_chip)",
+         "v(vss_chip)"] + \
         [f"v(nibble_{side}{slot})" for side in "eo" for slot in range(4)]
 
 
@@ -436,7 +437,7 @@ class Lane:
     def energy(self):
         """Supply energy and bits over whole read periods, and over the bursts alone."""
         shift = self.data_delay()
-        current = self.table["i(vip)"]
+        current = self.table["i(vdq)"] + self.table["i(vstrobe)"]
         first = self.stimulus.first_edges + shift
         periods = [(first[0], first[-1])]
         bursts = [(edge, edge + BURST * UI) for edge in first]
@@ -467,7 +468,7 @@ class Lane:
 
     def supply_droop(self):
         """Largest droop of the slice's rails below vdd, from the first gate launch to the end of the run (V)."""
-        return supply_droop(self.t, self.table["v(vdd_ip)"], self.table["v(vss_chip)"], self.corner.vdd,
+        return supply_droop(self.t, self.table["v(vdd_chip)"], self.table["v(vss_chip)"], self.corner.vdd,
                             self.stimulus.gate_launch(self.reads[0]), self.t[-1])
 
     def aggressor_edges(self):

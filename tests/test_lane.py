@@ -232,7 +232,7 @@ def synthetic_lane(gate_lead_ui=1.8, current_ma=5.0):
     table = {"time": t, "v(xlane.sample_p)": np.zeros_like(t), "v(xlane.sample_n)": np.zeros_like(t),
              "v(xlane.xstrobe_gate.strobe)": strobe,
              "v(xlane.gate_open)": np.where((t > opened) & (t < opened + 18 * UI), 1.8, 0.0),
-             "i(vip)": np.full_like(t, current_ma * 1e-3)}
+             "i(vdq)": np.full_like(t, 0.6 * current_ma * 1e-3), "i(vstrobe)": np.full_like(t, 0.4 * current_ma * 1e-3)}
     corner = lane.Corner("tt", 1.8, "", "", Path("."))
     return lane.Lane(corner, stimulus, table, 0.108), strobe_first
 
@@ -298,7 +298,7 @@ def test_supply_droop_fails_on_missing_or_garbled_traces():
 
 def test_supply_droop_of_a_lane_needs_its_rails():
     measured, _ = synthetic_lane()
-    measured.table["v(vdd_ip)"] = np.full_like(measured.t, 1.75)
+    measured.table["v(vdd_chip)"] = np.full_like(measured.t, 1.75)
     measured.table["v(vss_chip)"] = np.full_like(measured.t, 0.01)
     assert measured.supply_droop() == pytest.approx(0.06, abs=1e-9)
     del measured.table["v(vss_chip)"]
@@ -312,8 +312,9 @@ def test_lane_deck_feeds_the_byte_through_its_pins():
     cards = {line.split()[0]: line.split()[1:] for line in deck.splitlines() if line and line[0] in "vlrfcx"}
     assert cards["lpin_vdd"] == ["vdd_board", "vdd_pin", "1e-09"] and cards["rpin_vdd"] == ["vdd_pin", "vdd_chip", "0.2"]
     assert cards["lpin_vss"] == ["0", "vss_pin", "1e-09"] and cards["rpin_vss"] == ["vss_pin", "vss_chip", "0.2"]
-    assert cards["vip"] == ["vdd_chip", "vdd_ip", "0"] and cards["fbyte"] == ["vdd_chip", "vss_chip", "vip", "7"]
+    assert cards["vdq"] == ["vdd_chip", "vdd_dq", "0"] and cards["vstrobe"] == ["vdd_chip", "vdd_strobe", "0"]
+    assert cards["fbyte"] == ["vdd_chip", "vss_chip", "vdq", "7"]
     assert cards["xbyte"][-3:] == ["vdd_chip", "vss_chip", "byte_load"]
-    assert "+ div_e rdqs_div burst_done gate_sample clk_e clk_o rst vdd_ip vss_chip lane" in deck
+    assert "+ div_e rdqs_div burst_done gate_sample clk_e clk_o rst vdd_dq vdd_strobe vss_chip lane" in deck
     assert cards["cload_nibble_o3"] == ["nibble_o3", "vss_chip", "6e-14"]
     assert cards["cload_rdqs_div"] == ["rdqs_div", "vss_chip", "6e-14"]
