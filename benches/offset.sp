@@ -1,17 +1,32 @@
 * sheaf-strobe sampler offset search
 
-.param cm=1.5
-
-* supply and 800 MHz clock
+* supply and 800 MHz clocks, the other sampler's a half period later
 vsup vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 500p 60p 60p 565p 1250p)
+vclkb clkb 0 pulse(0 {vdd} 1125p 60p 60p 565p 1250p)
 
-* device under test, loaded like the lane
-bpos in_p 0 v = {cm} + v(vd)/2
-bneg in_n 0 v = {cm} - v(vd)/2
+* deskew line's output common mode
+* A copy of the drive stage's load (dq_delay_drive, 1.9 kohm) carries half of its 200 uA tail.
+xcm_load vdd cm 0 sky130_fd_pr__res_high_po_0p69 l=2.86
+icm cm 0 100u
+
+* deskew line's output
+* The input level drives each side through a copy of the drive stage's load resistor, the
+* line's output impedance.
+bpos src_p 0 v = v(cm) + v(vd)/2
+bneg src_n 0 v = v(cm) - v(vd)/2
+xout_p src_p in_p 0 sky130_fd_pr__res_high_po_0p69 l=2.86
+xout_n src_n in_n 0 sky130_fd_pr__res_high_po_0p69 l=2.86
+cw_in_p in_p 0 25f
+cw_in_n in_n 0 25f
+
+* sampler and the lane's other sampler on the same inputs
 xdut in_p in_n clk q qb vdd 0 sampler
+xother in_p in_n clkb q_other qb_other vdd 0 sampler
 cq q 0 25f
 cqb qb 0 25f
+cq_other q_other 0 25f
+cqb_other qb_other 0 25f
 
 * decision held from the end of each precharge
 vwin win 0 pulse(0 1 1150p 20p 20p 60p 1250p)
