@@ -1,24 +1,28 @@
 * sheaf-strobe bias
 .subckt bias nbias pbias vdd vss
 
-* beta-multiplier core
-xcore_p1 ncore pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcore_p2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* core runs at a quarter of the unit density to keep pgate light and fast
-xcore_n1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcore_n2 pgate ncore degen vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sets the unit current, 50 uA at tt
-xdegen degen vss vss sky130_fd_pr__res_high_po_1p41 l=28.6
+* beta-multiplier core, 1.5 units a branch
+* With the kit's threshold mismatch (a slope over sqrt(WL)) a mirror's current error goes as 1/(L sqrt(I))
+* and the core's settling as L^2. We run the core at 1.5 units with l=1 to get 3 % sigma/mean and a
+* start-up near 30 ns. Wide single devices are used rather than m=, because m= copies share one draw.
+xcore_p1 ncore pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
+xcore_p2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
+* 20 um2 for the diode, about 0.25 V of overdrive
+xcore_n1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=1.2 nf=2 ad=2.39 as=2.39 pd=17.66 ps=17.66
+* four times n1
+xcore_n2 pgate ncore degen vss sky130_fd_pr__nfet_01v8 w=66 l=1.2 nf=8 ad=9.57 as=9.57 pd=67.16 ps=67.16
+* sets the unit current, 50 uA at tt; wide poly for 0.3 % mismatch
+xdegen degen vss vss sky130_fd_pr__res_high_po_2p85 l=8.9
 
 * nbias output
-* four times the core branch
-xnout_p nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* one unit device
+* two thirds of the core branch
+xnout_p nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* one unit device, the same as every tail on nbias
 xnout_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pbias output
-xpref_p pref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpref_n pref pref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpref_p pref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+xpref_n pref pref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * pbias sits near 0.15 V, so this sink runs at low density to stay saturated
 xpout_n pbias pref vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * 1.5 units for a faster pbias line
@@ -29,7 +33,8 @@ xpclamp pbias pbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 * start-up
 xstart_p kick nbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstart_n kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstart_pull pgate kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* w=1, because w=2 overdrives pgate and the core settles 3 to 7 ns later
+xstart_pull pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling, 0.5 pF each
 xdecap_n nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
