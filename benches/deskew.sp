@@ -38,14 +38,14 @@ cwire_n out_n 0 40f
 * Starting guess for the chain at its t=0 state. Without it most operating points
 * fall back to gmin stepping, which doubles the run time.
 .nodeset v(nbias)=1 v(in_p)={vdd-0.35} v(in_n)={vdd}
-+ v(xline.st1_p)={vdd-0.35} v(xline.st1_n)={vdd} v(xline.st2_p)={vdd-0.35} v(xline.st2_n)={vdd}
-+ v(xline.st3_p)={vdd-0.35} v(xline.st3_n)={vdd} v(xline.st4_p)={vdd-0.35} v(xline.st4_n)={vdd}
-+ v(xline.st5_p)={vdd-0.35} v(xline.st5_n)={vdd} v(xline.st6_p)={vdd-0.35} v(xline.st6_n)={vdd}
-+ v(xline.st7_p)={vdd-0.35} v(xline.st7_n)={vdd} v(xline.st8_p)={vdd-0.35} v(xline.st8_n)={vdd}
-+ v(xline.st9_p)={vdd-0.35} v(xline.st9_n)={vdd} v(xline.st10_p)={vdd-0.35} v(xline.st10_n)={vdd}
-+ v(xline.st11_p)={vdd-0.35} v(xline.st11_n)={vdd} v(xline.st12_p)={vdd-0.35} v(xline.st12_n)={vdd}
-+ v(xline.st13_p)={vdd-0.35} v(xline.st13_n)={vdd} v(xline.st14_p)={vdd-0.35} v(xline.st14_n)={vdd}
-+ v(xline.st15_p)={vdd-0.35} v(xline.st15_n)={vdd} v(xline.st16_p)={vdd-0.35} v(xline.st16_n)={vdd}
++ v(xline.st1_p)={vdd-0.5} v(xline.st1_n)={vdd} v(xline.st2_p)={vdd-0.5} v(xline.st2_n)={vdd}
++ v(xline.st3_p)={vdd-0.5} v(xline.st3_n)={vdd} v(xline.st4_p)={vdd-0.5} v(xline.st4_n)={vdd}
++ v(xline.st5_p)={vdd-0.5} v(xline.st5_n)={vdd} v(xline.st6_p)={vdd-0.5} v(xline.st6_n)={vdd}
++ v(xline.st7_p)={vdd-0.5} v(xline.st7_n)={vdd} v(xline.st8_p)={vdd-0.5} v(xline.st8_n)={vdd}
++ v(xline.st9_p)={vdd-0.5} v(xline.st9_n)={vdd} v(xline.st10_p)={vdd-0.5} v(xline.st10_n)={vdd}
++ v(xline.st11_p)={vdd-0.5} v(xline.st11_n)={vdd} v(xline.st12_p)={vdd-0.5} v(xline.st12_n)={vdd}
++ v(xline.st13_p)={vdd-0.5} v(xline.st13_n)={vdd} v(xline.st14_p)={vdd-0.5} v(xline.st14_n)={vdd}
++ v(xline.st15_p)={vdd-0.5} v(xline.st15_n)={vdd} v(xline.st16_p)={vdd-0.5} v(xline.st16_n)={vdd}
 + v(out_p)={vdd-0.35} v(out_n)={vdd}
 
 .control

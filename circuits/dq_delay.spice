@@ -1,14 +1,21 @@
 * sheaf-strobe dq_delay
 
 .subckt dq_delay_stage in_p in_n out_p out_n nbias vdd vss
-* 5 kohm loads, 0.375 V swing at 75 uA
+* 5 kohm loads, 0.5 V swing at 100 uA, about 0.35 V at ss_cold
 xload_p vdd out_p vss sky130_fd_pr__res_high_po_0p69 l=9.5
 xload_n vdd out_n vss sky130_fd_pr__res_high_po_0p69 l=9.5
-* pair: small-signal gain near 2, so every stage limits
-xpair_p out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=2.01 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpair_n out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=2.01 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* tail: 1.5 units, 75 uA
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Pair twice the former width, because its offset over the edge rate is the duty error that
+* every stage adds.
+xpair_p out_n in_p src_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_n out_p in_n src_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Split tails with a bypassed source resistor (about 2 kohm) halve the DC gain, so an offset
+* no longer doubles from stage to stage, while the 100 fF keeps the full gain at 800 MHz.
+* The same pairs and current without it gave more than twice the duty error at ss_cold.
+xdegen src_p src_n vss sky130_fd_pr__res_high_po_0p69 l=3.1
+xdegen_c src_p src_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* tails: one unit each
+xtail_p src_p nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_n src_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends dq_delay_stage
 
 .subckt dq_delay_drive in_p in_n out_p out_n nbias vdd vss
@@ -103,46 +110,46 @@ cw_st16_p st16_p vss 2f
 cw_st16_n st16_n vss 2f
 
 * switched loads
-* Unit: NMOS capacitor, about 2.8 fF in inversion when its bit is set and 0.2 fF when clear.
+* Unit: NMOS capacitor, about 4 fF in inversion when its bit is set and 0.3 fF when clear.
 * One instance per bit, stage and side, because every kit FET instance is costly in the lane run.
 * Bit 6 is on the odd stages and bits 0-5 on the even ones, so at the 63 to 64 carry the load
 * moves between stages that have no loaded neighbour and that step stays near one unit.
-* Units on stage 16 are worth a few per cent more, since stage 17 is the heavier drive stage.
-* We put bits 0-2 there, where the excess only shortens the steps into multiples of 8.
-xload1_p6 code_b6 st1_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload1_n6 code_b6 st1_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload2_p5 code_b5 st2_p code_b5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload2_n5 code_b5 st2_n code_b5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload3_p6 code_b6 st3_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload3_n6 code_b6 st3_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload4_p4 code_b4 st4_p code_b4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload4_n4 code_b4 st4_n code_b4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload5_p6 code_b6 st5_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload5_n6 code_b6 st5_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload6_p5 code_b5 st6_p code_b5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload6_n5 code_b5 st6_n code_b5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload7_p6 code_b6 st7_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload7_n6 code_b6 st7_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload8_p3 code_b3 st8_p code_b3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload8_n3 code_b3 st8_n code_b3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload9_p6 code_b6 st9_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload9_n6 code_b6 st9_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload10_p5 code_b5 st10_p code_b5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload10_n5 code_b5 st10_n code_b5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload11_p6 code_b6 st11_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload11_n6 code_b6 st11_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload12_p4 code_b4 st12_p code_b4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload12_n4 code_b4 st12_n code_b4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload13_p6 code_b6 st13_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload13_n6 code_b6 st13_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload14_p5 code_b5 st14_p code_b5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload14_n5 code_b5 st14_n code_b5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload15_p6 code_b6 st15_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload15_n6 code_b6 st15_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xload16_p2 code_b2 st16_p code_b2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-xload16_n2 code_b2 st16_n code_b2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-xload16_p1 code_b1 st16_p code_b1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-xload16_n1 code_b1 st16_n code_b1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-xload16_p0 code_b0 st16_p code_b0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xload16_n0 code_b0 st16_n code_b0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.67 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Units on stage 16 are 0.56 um wide, because ahead of the drive stage a full-size unit is
+* worth a quarter more than elsewhere, and every eighth step would go negative.
+xload1_p6 code_b6 st1_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload1_n6 code_b6 st1_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload2_p5 code_b5 st2_p code_b5 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload2_n5 code_b5 st2_n code_b5 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload3_p6 code_b6 st3_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload3_n6 code_b6 st3_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload4_p4 code_b4 st4_p code_b4 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload4_n4 code_b4 st4_n code_b4 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload5_p6 code_b6 st5_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload5_n6 code_b6 st5_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload6_p5 code_b5 st6_p code_b5 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload6_n5 code_b5 st6_n code_b5 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload7_p6 code_b6 st7_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload7_n6 code_b6 st7_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload8_p3 code_b3 st8_p code_b3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload8_n3 code_b3 st8_n code_b3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload9_p6 code_b6 st9_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload9_n6 code_b6 st9_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload10_p5 code_b5 st10_p code_b5 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload10_n5 code_b5 st10_n code_b5 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload11_p6 code_b6 st11_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload11_n6 code_b6 st11_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload12_p4 code_b4 st12_p code_b4 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload12_n4 code_b4 st12_n code_b4 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload13_p6 code_b6 st13_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload13_n6 code_b6 st13_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload14_p5 code_b5 st14_p code_b5 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload14_n5 code_b5 st14_n code_b5 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload15_p6 code_b6 st15_p code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload15_n6 code_b6 st15_n code_b6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.67 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
+xload16_p2 code_b2 st16_p code_b2 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.67 ad=0.162 as=0.162 pd=1.7 ps=1.7 m=4
+xload16_n2 code_b2 st16_n code_b2 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.67 ad=0.162 as=0.162 pd=1.7 ps=1.7 m=4
+xload16_p1 code_b1 st16_p code_b1 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.67 ad=0.162 as=0.162 pd=1.7 ps=1.7 m=2
+xload16_n1 code_b1 st16_n code_b1 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.67 ad=0.162 as=0.162 pd=1.7 ps=1.7 m=2
+xload16_p0 code_b0 st16_p code_b0 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.67 ad=0.162 as=0.162 pd=1.7 ps=1.7
+xload16_n0 code_b0 st16_n code_b0 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.67 ad=0.162 as=0.162 pd=1.7 ps=1.7
 .ends dq_delay
