@@ -106,7 +106,7 @@ def deck(corner, table="mismatch.dat"):
     text.append("xlane pad_dq pad_dqs_t pad_dqs_c vref train code0 code1 code2 code3 code4 code5 code6\n"
                 "+ wclk ph0 ph90 ph180 ph270 gate_en cyc0 cyc1 cyc2 phase0 phase1\n"
                 "+ nibble_e0 nibble_e1 nibble_e2 nibble_e3 nibble_o0 nibble_o1 nibble_o2 nibble_o3\n"
-                "+ div_e rdqs_div burst_done gate_sample clk_e clk_o rst vdd_ip 0 lane\n")
+                "+ div_e rdqs_div burst_done gate_sample clk_e clk_o rst vdd_ip vdd_ip 0 lane\n")
     for node in ["nibble_e0", "nibble_e1", "nibble_e2", "nibble_e3", "nibble_o0", "nibble_o1", "nibble_o2",
                  "nibble_o3", "div_e", "rdqs_div", "burst_done", "gate_sample"]:
         text.append(f"cload_{node} {node} 0 60f\n")
