@@ -24,7 +24,7 @@ BURST = 16
 POSITIONS = 64
 NIBBLE_SETUP_PS = 300
 BURST_DONE_WIDTH_PS = 1250
-# the logic's hold after rst_n, and the clock on which the FIFO's strobe side leaves reset
+# word clocks of the logic's hold after a reset; the FIFO's strobe side leaves reset one clock later
 HOLD_CLOCKS = 16
 
 # Training pattern. In every training read DQ bit i sends bits 16i to 16i + 15 of PRBS7 (x^7 + x^6 + 1)
@@ -136,7 +136,7 @@ class Slice:
     settings: tuple = None
     last_fall: tuple = ((0,) * BITS, (0,) * BITS)
     commands: int = 0
-    strobe_release_ps: int = 0
+    strobe_release_ps: float = 0
     burst_done_faults: list = field(default_factory=list)
 
     def start(self):
@@ -158,7 +158,7 @@ class Slice:
         self.epoch += 1
         if strobe_registers:
             self.last_fall = ((0,) * BITS, (0,) * BITS)
-            self.strobe_release_ps = 1 << 62
+            self.strobe_release_ps = float("inf")
 
     def released(self):
         """rst_n was released now. The FIFO's strobe side stays in reset until the hold after it has ended."""
