@@ -75,3 +75,8 @@ set_false_path -hold -from [get_ports gate_sample] -to [get_cells sample_synchro
 # edges of the reset at the strobe-domain registers. Only its delay is bounded there.
 set_max_delay 10.0 -from [get_ports rst_n] -to [get_clocks {rdqs_div burst_done}]
 set_false_path -hold -from [get_ports rst_n] -to [get_clocks {rdqs_div burst_done}]
+
+# The FIFO's strobe side leaves reset from a word-clock flop one clock after the reset hold, when no burst can
+# be in flight, so that release is bounded like rst_n and has no hold check.
+set_max_delay 10.0 -from [get_cells strobe_run*] -to [get_clocks {rdqs_div burst_done}]
+set_false_path -hold -from [get_cells strobe_run*] -to [get_clocks {rdqs_div burst_done}]
