@@ -2,7 +2,7 @@
 .subckt rx_protect pad gate vdd vss
 
 * series poly, about 150 ohm at tt with its heads (130 at ff, 170 at ss)
-* kept 5.73 um wide so that it survives the discharge current that the secondary diodes pass
+* the wide body carries the discharge current that the secondary diodes pass
 xseries pad gate vss sky130_fd_pr__res_high_po_5p73 l=1.35
 
 * secondary diodes at the receiver gate, 2 x 2 um each
