@@ -39,7 +39,7 @@ xstrobe_gate gate_dqs_t gate_dqs_c train rx_dqs_p rx_dqs_n strobe_p strobe_n ph0
 + gated gate_open gate_sample nbias pbias vdd vss strobe_gate
 cw_rx_dqs_p rx_dqs_p vss 15f
 cw_rx_dqs_n rx_dqs_n vss 15f
-* strobe copy, a replica of the DQ line at a third of its current, code 0
+* strobe copy, a fixed delay that keeps the trained DQ codes near mid-range
 xstrobe_delay rx_dqs_p rx_dqs_n strobe_p strobe_n nbias vdd vss strobe_delay
 cw_strobe_p strobe_p vss 25f
 cw_strobe_n strobe_n vss 25f

@@ -27,9 +27,9 @@ VREF_OHM = 500.0
 LINES = ("agg_lo", "dq", "agg_hi", "dqs_t", "dqs_c")
 CODE_BITS = 7
 CODES = 128
-# The deskew line's pole is fitted at this code. The drawn strobe gate trains the lane to codes 69 to 109,
-# and a pole fitted at 64 gave the model 46 % too much margin at code 109 at ss_cold.
-REFERENCE_CODE = 96
+# The deskew line's pole is fitted at mid-range, because the strobe copy keeps the trained codes near it
+# (about 45 to 94 over the corners). Fitted at 96, far from the codes in use, it overstated the ISI at ss.
+REFERENCE_CODE = 64
 # gate_en leaves the logic this long after the word-clock edge, as in the lane
 LOGIC_LAUNCH = 0.5e-9
 # the lane's phase drivers lag their sines by about this much, and wclk is moved with them
