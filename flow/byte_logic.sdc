@@ -5,7 +5,7 @@ current_design byte_logic
 create_clock -name wclk -period 10 [get_ports wclk]
 
 # The odd demux's divided clock runs at 200 MHz through a burst, and the logic takes the first nibbles on its
-# falls. burst_done rises once a read, at least two word clocks apart. The lane puts it 3.39 to 3.83 ns after
+# falls. burst_done rises once a read, at least two word clocks apart. The lane puts it 3.39 to 3.88 ns after
 # the last rdqs_div fall, so its rise is placed 3.0 ns after a fall to give the first nibbles that budget.
 create_clock -name rdqs_div -period 5 -waveform {0 2.5} [get_ports rdqs_div]
 create_clock -name burst_done -period 20 -waveform {5.5 14} [get_ports burst_done]
@@ -44,14 +44,14 @@ set_output_delay -clock wclk -max 5.0 $slice_codes
 set_output_delay -clock wclk -min 0 $slice_codes
 
 # nibbles from the demuxes
-# With 60 fF of logic input and route on each demux output, the lane at tt, ss_cold and ff has them settle
+# With 60 fF of logic input and route on each demux output, the lane at its four corners has them settle
 # 1.42 ns before the last rdqs_div fall and hold 2.38 ns after it, and settle 0.24 ns before burst_done and
-# hold 13.58 ns after it. Each budget takes 0.1 ns more from the logic for the spread between slices.
+# hold 13.54 ns after it. Each budget takes 0.1 ns more from the logic for the spread between slices.
 set nibbles [get_ports {nibble_e* nibble_o*}]
 set_input_delay -clock rdqs_div -clock_fall -max 3.7 $nibbles
 set_input_delay -clock rdqs_div -clock_fall -min 2.25 $nibbles
 set_input_delay -clock burst_done -max 19.9 -add_delay $nibbles
-set_input_delay -clock burst_done -min 13.45 -add_delay $nibbles
+set_input_delay -clock burst_done -min 13.4 -add_delay $nibbles
 
 # Each budget holds for its own clock's registers alone, because the first nibbles go only to rdqs_div's
 # registers and the second only to burst_done's.
