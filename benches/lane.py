@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import prbs, waveform  # noqa: E402
 from model.blocks import (CLOCK_EDGE, CLOCK_OHM, CODE_BITS, DRIVER_EDGE, DRIVER_OHM, DRIVER_SWING,  # noqa: E402
-                          LOGIC_LAUNCH as GATE_EN_LAUNCH, PAD_FARAD, PHASE_DRIVER_DELAY)
+                          LOGIC_LAUNCH as GATE_EN_LAUNCH, LOGIC_LOADS, PAD_FARAD,
+                          PHASE_DRIVER_DELAY)
 from model.link import BURST, READ_LATENCY, UI, WORD_CLOCK  # noqa: E402
 from model.spice import Corner, pwl, read_table, spice_errors  # noqa: E402
 from model.waveform import MeasurementError  # noqa: E402
@@ -39,10 +40,6 @@ PIN_HENRY = 1e-9
 PIN_OHM = 0.2
 OTHER_SLICES = 7
 
-# The demux outputs drive about 60 fF of logic input and route. burst_done's route is inside clk_tree,
-# so only the logic's pin is added here.
-LOGIC_LOADS = {**{f"nibble_{side}{slot}": 60e-15 for side in "eo" for slot in range(4)},
-               "div_e": 60e-15, "rdqs_div": 60e-15, "gate_sample": 60e-15, "burst_done": 10e-15}
 
 
 def step(text):

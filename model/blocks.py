@@ -30,6 +30,11 @@ CODES = 128
 # The deskew line's pole is fitted at mid-range, because the strobe copy keeps the trained codes near it
 # (about 45 to 94 over the corners). Fitted at 96, far from the codes in use, it overstated the ISI at ss.
 REFERENCE_CODE = 64
+
+# The demux outputs drive about 60 fF of logic input and route. burst_done's route is inside clk_tree,
+# so only the logic's pin is added here.
+LOGIC_LOADS = {**{f"nibble_{side}{slot}": 60e-15 for side in "eo" for slot in range(4)},
+               "div_e": 60e-15, "rdqs_div": 60e-15, "gate_sample": 60e-15, "burst_done": 10e-15}
 # gate_en leaves the logic this long after the word-clock edge, as in the lane
 LOGIC_LAUNCH = 0.5e-9
 # the lane's phase drivers lag their sines by about this much, and wclk is moved with them
@@ -690,7 +695,8 @@ def strobe_deck(corner, settings):
     text.append(slice_load({"clk_e": "clk_e", "clk_o": "clk_o", "rst": "rst", "vdd": "vdd", "vss": "0"}))
     text.append(lane_wires({"rx_dqs_p": "rx_p", "rx_dqs_n": "rx_n", **{name: name for name in (
         "strobe_p", "strobe_n", "gated", "gate_open")}}))
-    text.append("* logic inputs\ncload_burst_done burst_done 0 5f\ncload_gate_sample gate_sample 0 5f\n")
+    text.append("* logic inputs\n" + "".join(f"cload_{node} {node} 0 {LOGIC_LOADS[node]:g}\n"
+                                             for node in ("burst_done", "gate_sample")))
 
     text.append("\n* phase select at code 0: ph180 takes e0 once to open the gate and once to close it\n")
     ph180 = spice.edges([0, vdd, 0, vdd, 0], GATE_CLOCKS[0] - UI, UI, CLOCK_EDGE)
@@ -929,7 +935,8 @@ def companion_deck(corner, settings, copy):
 def gate_loads(settings):
     """The end of a deck of strobe_gate alone: its output loads, the held logic inputs and the options."""
     text = ["* the clock tree's gate input and the logic's synchroniser\n",
-            "cpin_gate gate_open 0 3f\ncload_gate_sample gate_sample 0 5f\ncload_gated gated 0 20f\n"]
+            f"cpin_gate gate_open 0 3f\ncload_gate_sample gate_sample 0 {LOGIC_LOADS['gate_sample']:g}\n"
+            "cload_gated gated 0 20f\n"]
     for name in ("e0", "e180", "phase0", "phase1", "train"):
         text.append(source(name, name, "PWL(0 0 1 0)", CLOCK_OHM))
     text.append(settings.options())
@@ -1100,7 +1107,7 @@ def demux_deck(corner, settings):
     nets.update({f"q{k}": f"nibble_o{k}" for k in range(4)})
     text.append(instance("demux_o", "demux4", nets))
     for node in [f"nibble_o{k}" for k in range(4)] + ["rdqs_div"]:
-        text.append(f"cload_{node} {node} 0 5f\n")
+        text.append(f"cload_{node} {node} 0 {LOGIC_LOADS[node]:g}\n")
     text.append(lane_wires({"q_o": "d"}))
     first = 1.0e-9
     even = spice.edges([0] + [vdd, 0] * 8, first - UI, UI, CLOCK_EDGE)
