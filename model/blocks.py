@@ -1001,9 +1001,9 @@ def select_run(session, settings, vdd, phase, gate, width=1):
     return opened - e0, (closed - opened) - (e0_fall - e0)
 
 
-# gate_sample is read this long after the predicted gate_open: the sample flop's clock-to-q and the
-# clock delay took over 0.5 ns at ss_cold in the drawn block
-SAMPLE_WAIT = 1.0e-9
+# gate_sample is read this long after the predicted gate_open. The sample flop's clock delay and its
+# clock-to-q into the logic's 60 fF take over 1 ns at the slow corners in the drawn block.
+SAMPLE_WAIT = 2.0e-9
 
 
 def companion_trial(session, settings, vdd, copy, lead, gate):
