@@ -11,7 +11,7 @@ xcore_p2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=4.
 xcore_n1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=1.2 nf=2 ad=2.39 as=2.39 pd=17.66 ps=17.66
 * four times n1
 xcore_n2 pgate ncore degen vss sky130_fd_pr__nfet_01v8 w=66 l=1.2 nf=8 ad=9.57 as=9.57 pd=67.16 ps=67.16
-* sets the unit current, 50 uA at tt; wide poly for 0.3 % mismatch
+* sets the unit current, about 51 uA at tt and 35 uA at ss_cold; wide poly for 0.3 % mismatch
 xdegen degen vss vss sky130_fd_pr__res_high_po_2p85 l=8.9
 
 * nbias output

@@ -456,3 +456,79 @@ Static current set the energy over read periods
    copy at a third of that. The lane at tt then draws 4.15 mA between reads and 6.04 mA on average, which
    is 13.6 pJ/bit (14.6 pJ/bit at ff). The receiver enable was not built, because the lane meets the budget
    without it.
+
+Mismatch, supply and protection
+-------------------------------
+
+The figures in this section come from development runs of the mismatch, deskew, lane and offset benches
+(``signoff sim`` with the kit's local mismatch and fixed seeds where samples are named), and from scratch
+decks of single blocks where an entry says so. strobe_gate is the extracted block in every lane run.
+
+Lines that amplified their own offsets
+   The deskew line's 16 stages (2 um pairs at 75 uA, DC gain near 2) and the strobe copy (0.67 um pairs at
+   25 uA) limited at nominal devices, but under mismatch every stage's offset was amplified down the chain
+   while the 800 MHz swing fell at slow corners. On 20 samples the strobe path's skew was 31 +- 107 ps at
+   tt, and at ss_cold 15 of 20 samples lost the sampler clocks. Both lines now have source-degenerated
+   stages with wider pairs: the DQ line runs 100 uA a stage with 4 um pairs, a bypassed source resistor and
+   0.5 V of swing, and the copy nine 50 uA stages with 5 um pairs. On ten fixed seeds at ss_cold (scratch
+   deck of the DQ line alone, code 64) the duty error's sigma fell from 202 to 77 ps. The rows
+   strobe_skew_mismatch and dq_skew_mismatch are still missed (see signoff/pending).
+
+A ten-stage line lost isolated bits
+   Ten stages at 150 uA with 0.75 um units lost 1-UI bits from code 96 upwards at ss_cold, and its steps at
+   ff were -30 and +28 ps. Each stage carried too much load. With 0.6 um units the range at ss_cold fell to
+   630 ps with 30 ps steps. The line went back to 16 stages.
+
+Wide undegenerated pairs did not help
+   Without degeneration, 6 um pairs at 100 uA gave a duty-error sigma of 73 ps against 29 ps for the
+   degenerated 4 um stage on the same seeds, and 8 um pairs did worse because of their gate capacitance.
+
+Smaller units widened the windows in codes
+   With 0.62 um units the range at ff was 832 ps and the windows at ff reached codes 0 to 7. The units are
+   0.7 um, and those on stage 16 are 0.56 um, because units worth 25 % more there made every eighth step
+   -10 ps.
+
+Clipped deskew windows
+   With the drawn strobe gate the strobe path grew 150 to 210 ps slower, and at ss_cold every bit's window
+   on the model ended at code 127 (window edges 87 to 127). The copy is now shorter (nine stages and an
+   11 fF trim), so the byte's windows lie between codes 27 and 95 at tt and 63 and 115 at ss_cold.
+
+Bias spread
+   The beta-multiplier's unit current had a sigma of 8.6 % at tt and 12 % at ss_cold in the lane (20
+   samples), and 11.8 % at tt for the cell alone. The core now runs 1.5 units a branch with l=1 mirrors and
+   wide devices, and the spread is 2.5 % at tt. A first resize (0.5 units a branch, PMOS w=40 l=2) met the
+   spread but took 100 to 130 ns to start, because the core's slow mode grows as L squared over the
+   overdrive and the strong start-up pull made the current overshoot. l=1 mirrors, the 1.5-unit core and a
+   w=1 pull start it in 28 to 36 ns (cell alone, supply ramped from 0 V).
+
+Copies written with m share one mismatch draw
+   In the kit's models ``mult`` defaults to 1, so the ``m=`` copies of a transistor share one draw and get
+   one unit's sigma. The bias cell's wide devices are single instances. The tails still written with m (the
+   drive stage's and the strobe receiver's) are simulated with a larger spread than four or three separate
+   devices would have.
+
+Whole-slice current copied for the byte
+   With the slice's whole current copied seven times behind the package, the strobe path and clock tree were
+   counted eight times. At ss_cold the lane then showed 4 bit errors, a 0.37 UI eye and 54 mV of droop: each
+   error was an isolated '1' lost in a 0-to-1 write into the odd demux's nibble master. With an ideal supply
+   the same bench had no error. The lane's supply now has two ports, and only the DQ blocks' current is
+   copied, because the byte has its strobe path and clock tree once.
+
+Droop window past the end of the run
+   The first supply_droop_mv was not printed, because its window ran 1 UI past the end of the run. The
+   window now ends with the run.
+
+Gate held open had no rising edge
+   With gate_en held high in the mismatch bench, gate_open is high from the operating point, so a window
+   started on its rise found none. The window starts at the first clock edge.
+
+Deskew-line pole fitted far from the trained codes
+   With the new copy the lane trains codes 45 to 94, but the model still fitted the deskew line's pole at
+   code 96. At ss the model then overstated the ISI at the trained codes and gave 23.9 % less margin than the
+   lane (lane at ss before the supply network was added). The pole is now fitted at code 64, mid-range.
+
+gate_sample read too early with its real load
+   With 60 fF on gate_sample, the gate bench read the sample 1 ns after the predicted gate opening and found
+   no passing end at ss and ss_cold, because the flop's clock delay and clock-to-q now take 1.14 and 1.31 ns
+   there. The sample is read 2 ns after the opening, and the decision point is unchanged (0.188, 0.304,
+   0.281 and 0.125 UI at tt, ss, ss_cold and ff).

@@ -229,3 +229,158 @@ and flow benches.
      - The reset is released only with no read in flight, so the SDC bounds its delay to those registers at
        10 ns and drops the removal check, as for the other crossings.
      - Row flow_setup_slack, whose timing holds the bounded rst_n paths; the logic bench's reset test.
+
+Review of the released read path
+--------------------------------
+
+The read path met every row on nominal devices. This review read every cell, the benches, the logic, the flow
+and the model, reran parts of them with the kit's local mismatch on (fixed seeds, schematic block runs), and
+measured what the sign-off rows did not judge. Each finding was measured unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 12 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The strobe's copy line (0.67 um pairs at 25 uA, DC gain near 2 a stage) lost the strobe in 5 of 10
+       mismatch samples at ss_cold. Where it survived, its duty error was 62 to 210 ps rms, and the DQ
+       line's 37 to 106 ps rms. At slow corners the stages stop limiting at 800 MHz while their DC gain
+       still amplifies offsets.
+     - blocks silicon at ss_cold
+     - Both lines have source-degenerated stages with wider pairs (the DQ line 4 um pairs at 100 uA and 0.5 V
+       of swing, the copy nine 50 uA stages with 5 um pairs). No sample loses an edge any more, but both
+       rows are still missed (first of three attempts, on signoff/pending).
+     - Rows strobe_skew_mismatch and dq_skew_mismatch (mismatch bench, 20 samples at tt and at ss_cold). A
+       sample that loses an edge fails its run.
+   * - 23
+     - The bias cell's unit current had a sigma of 16 % at tt and 21 % at ss_cold over 20 samples, and every
+       CML swing and edge follows it.
+     - costs margin in every CML block
+     - A larger beta-multiplier core (1.5 units a branch, l=1 mirrors, wide single devices), 2.5 % at tt.
+     - Row bias_spread (mismatch bench, 20 samples at tt).
+   * - 24
+     - The lane loaded the nibble outputs and rdqs_div with 5 fF, although the demux was sized for 60 fF.
+       At 60 fF the nibbles settle about 0.21 ns before burst_done, against the 0.25 ns the SDC assumed.
+     - flow slack rested on a light bench
+     - The lane loads every demux and clock-tree output to the logic with 60 fF, and the SDC's input delays
+       come from that lane.
+     - Row flow_setup_slack with the new input delays; the lane bench's nibble timing.
+   * - 25
+     - Thin-oxide receiver gates connected straight to the pads behind only the primary diodes (read, not
+       simulated).
+     - charged-device ESD risk
+     - A secondary stage (kit poly in series and a small diode pair at the gate) in front of dq_rx and the
+       strobe receiver, in its own cell between pad and receiver.
+     - Row return_loss (rl bench with the stage), and every lane row, whose lane and block runs include it.
+   * - 26
+     - The lane ran the slice from an ideal supply while the clock tree switches 0.5 to 1 pF an edge (read,
+       estimated).
+     - supply noise unjudged
+     - Package R and L on vdd and vss, on-chip decoupling as a cell, and the byte's current through the
+       shared package.
+     - Row supply_droop (lane bench).
+   * - 27
+     - At ss_cold every bit's deskew window on the model ended at code 127 and the trainer centred the
+       clipped window 3 to 8 codes early, which cost most of the margin. Nothing flagged it.
+     - costs most of the ss_cold margin
+     - The deskew trainer flags a window that touches code 0 or 127, and the strobe copy's delay keeps every
+       window at least 8 codes inside the range.
+     - Row deskew_windows_whole (model bench, clipped_windows); the logic bench's clipped-window case.
+   * - 28
+     - The gate error was sampled every 62.5 ps of tDQSCK, but it is a sawtooth that jumps by up to 0.53 UI
+       at each change of first-high position, so the row was understated by up to 0.05 UI.
+     - row understated
+     - The model bench also trains at the tDQSCK values either side of each change, found by bisection on
+       the model to 0.5 ps.
+     - Row gate_error (model bench).
+   * - 29
+     - The 1e-12 estimate converted noise to time with the isolated pulse's steepest slope, while the worst
+       eye's closing edge is shallower (0.68 against 0.87 mV/ps at ss).
+     - minor
+     - Each side of every bit's eye takes the slope of its own closing level.
+     - Stretch row timing_margin_1e12 (model bench).
+   * - 30
+     - A lost or late burst_done hung the next training: the count of outstanding reads was never cleared
+       on a time-out and wrapped at 16, and its wait had no time-out. A burst_done 400 ns late returned a
+       word with rd_valid and no rd_cmd.
+     - the byte needed a reset to recover
+     - A trainer's time-out clears the count, which saturates, the wait before a scan is bounded, and rd_cmd
+       is ignored during the reset hold.
+     - Row logic_failures: the logic bench's lost and late burst_done cases.
+   * - 31
+     - No case reached the gate trainer's drain limit or the deskew trainer's word limit, so a word
+       time-out counter one bit short passed every case.
+     - row could not fail on that slip
+     - Cases with burst_done lost in each trainer, and the short counter as a planted fault.
+     - Row logic_failures; fault deskew_timeout_width.
+   * - 32
+     - The gate training time was read from the logic's own 10-bit counter, which wrapped at 1024 and left
+       out the hold and the wait before the scan.
+     - row could not fail
+     - The bench counts word clocks from the START write to done, and the logic's counter saturates.
+     - Row gate_training_time (model bench).
+   * - 33
+     - The FIFO's strobe-domain side left reset on rst_n while reads could still arrive, so a burst_done in
+       the recovery window could part the binary and Gray write pointers (read, not simulated).
+     - a word lost after reset
+     - The FIFO's strobe side is held in reset until the hold ends, and rd_cmd is ignored meanwhile.
+     - Row logic_failures: the logic bench's reset-inside-a-burst case.
+   * - 34
+     - The flow bench did not read slew, capacitance and fanout violations or unconstrained endpoints, and an
+       SDC query that matches nothing only warns and drops its exception.
+     - a timing exception could vanish silently
+     - The flow bench reads and prints those sections and fails on an SDC query that matches nothing.
+     - The flow bench's own figures and its tests; rows flow_setup_slack and flow_hold_slack.
+
+Review of the plan's extension
+------------------------------
+
+The plan gained the repairs above, the Vref DAC and its training, and the write path. A reader with no part
+in it worked cases by arithmetic. Nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 12 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The supply row was to be judged on one slice. The byte's CML switched on together is about 22 mA,
+       which droops vdd by 102 mV through 1 nH and 0.2 ohm with 100 pF, while one slice gives 20 mV.
+     - row could not fail on the planned bench
+     - The package carries the byte's current (the other seven slices as seven times the slice's current),
+       with at least 300 pF on vdd for the byte.
+     - Row supply_droop (lane bench).
+   * - 36
+     - vddq had no decoupling budget. A burst start draws about 30 mA for the byte, and with 100 pF vddq
+       droops 96 to 169 mV.
+     - blocks the write eye in hardware
+     - At least 1 nF on vddq for the byte, with the other seven DQ's vddq current through the shared pin.
+     - Row vddq_droop (write bench), not built yet and listed on signoff/pending.
+   * - 37
+     - A rule on the trained code alone (at least 8 codes from either end) lets a clipped window pass: at
+       ss_cold a 20-code window trained at 118 ends at 128.
+     - blocks deskew_windows_whole
+     - The rule is stated on the window edges, with the DRAM's per-bit skew included.
+     - Row deskew_windows_whole (model bench).
+   * - 38
+     - The write serializer's divide-by-4 had no reset, so the byte's nine dividers can power up 0 to 3
+       cycles apart, which training cannot remove in time.
+     - blocks the write rows in hardware
+     - Every divider is held in reset and released on one retimed phase-0 edge, with a bench case that
+       starts them in different states.
+     - Write rows and the serializer's reset case, not built yet and listed on signoff/pending.
+   * - 39
+     - A termination fault on a ballast resistor cannot move return loss, and ZQ calibration trims a shared
+       error away.
+     - the fault would go uncaught
+     - The fault selects three ODT units instead of four, which the odt_impedance row catches.
+     - Row odt_impedance and its fault, not built yet and listed on signoff/pending.
