@@ -192,12 +192,17 @@ def simulator_settings(halved=False):
     return TRUNCATION_TOLERANCE * scale, MAX_STEP * scale
 
 
-def lane_deck(corner, stimulus, vref, halved=False, table="lane.dat"):
-    vdd = corner.vdd
-    text = [f"* sheaf-strobe lane, corner {corner.name}\n",
+def deck_head(corner, title):
+    """Title line and includes of a deck around the lane subcircuit."""
+    return [f"* sheaf-strobe {title}, corner {corner.name}\n",
             f".include {corner.header}\n", f".include {corner.netlist}\n",
             f".include {ROOT / 'circuits' / 'lane.spice'}\n", f".include {ROOT / 'benches' / 'channel.spice'}\n",
             f".include {ROOT / 'benches' / 'byte_load.spice'}\n", f".include {ROOT / 'benches' / 'clock_driver.spice'}\n"]
+
+
+def lane_deck(corner, stimulus, vref, halved=False, table="lane.dat"):
+    vdd = corner.vdd
+    text = deck_head(corner, "lane")
 
     text.append("\n* the byte's vdd and vss pins\n")
     text.append(f"vsupply vdd_board 0 {vdd:.4g}\n"

@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from lane import Codes, clock_source, code_sources, driver_levels, simulator_settings, static_source  # noqa: E402
+from lane import (Codes, clock_source, code_sources, deck_head, driver_levels, simulator_settings,  # noqa: E402
+                  static_source)
 from model import spice, waveform  # noqa: E402
 from model.blocks import DRIVER_OHM, DRIVER_SWING, PAD_FARAD, PHASE_DRIVER_DELAY  # noqa: E402
 from model.link import UI, WORD_CLOCK  # noqa: E402
@@ -65,10 +66,7 @@ def dq_bits():
 
 def deck(corner, table="mismatch.dat"):
     vdd = corner.vdd
-    text = [f"* sheaf-strobe mismatch bench, corner {corner.name}\n",
-            f".include {corner.header}\n", f".include {corner.netlist}\n",
-            f".include {ROOT / 'circuits' / 'lane.spice'}\n", f".include {ROOT / 'benches' / 'channel.spice'}\n",
-            f".include {ROOT / 'benches' / 'byte_load.spice'}\n", f".include {ROOT / 'benches' / 'clock_driver.spice'}\n"]
+    text = deck_head(corner, "mismatch bench")
 
     text.append("\n* supplies, the slice's own and the bench's\n")
     text.append(f"vip vdd_ip 0 {vdd:.4g}\nvother vdd_other 0 {vdd:.4g}\n")

@@ -101,6 +101,7 @@ def deskew_windows(link, position, tdqsck):
 
 
 def longest_run(passing):
+    """First and last code of the longest run of passing codes (the first of equals), or None."""
     best, start = None, None
     for code, ok in enumerate(list(passing) + [False]):
         if ok and start is None:

@@ -16,6 +16,7 @@ for folder in (ROOT, ROOT / "tb"):
         sys.path.insert(0, str(folder))
 
 from model.prbs import prbs7  # noqa: E402
+from model.training import longest_run  # noqa: E402
 
 WORD_CLOCK_PS = 10_000
 UI = 625e-12
@@ -63,19 +64,6 @@ def first_high(samples, lows_needed=8):
             return position
         lows = 0 if sample else lows + 1
     return None
-
-
-def longest_run(passes):
-    """First and last code of the longest run of passing codes (the first of equals), or None."""
-    best, start = None, None
-    for code, ok in enumerate(list(passes) + [False]):
-        if ok and start is None:
-            start = code
-        elif not ok and start is not None:
-            if best is None or code - start > best[1] - best[0] + 1:
-                best = (start, code - 1)
-            start = None
-    return best
 
 
 def longest_run_centre(passes):
