@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from lane import (Codes, clock_source, code_sources, deck_head, driver_levels, simulator_settings,  # noqa: E402
                   static_source)
 from model import spice, waveform  # noqa: E402
-from model.blocks import DRIVER_OHM, DRIVER_SWING, PAD_FARAD, PHASE_DRIVER_DELAY  # noqa: E402
+from model.blocks import DRIVER_OHM, DRIVER_SWING, LOGIC_LOADS, PAD_FARAD, PHASE_DRIVER_DELAY  # noqa: E402
 from model.link import UI, WORD_CLOCK  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 from model.waveform import MeasurementError  # noqa: E402
@@ -105,9 +105,8 @@ def deck(corner, table="mismatch.dat"):
                 "+ wclk ph0 ph90 ph180 ph270 gate_en cyc0 cyc1 cyc2 phase0 phase1\n"
                 "+ nibble_e0 nibble_e1 nibble_e2 nibble_e3 nibble_o0 nibble_o1 nibble_o2 nibble_o3\n"
                 "+ div_e rdqs_div burst_done gate_sample clk_e clk_o rst vdd_ip vdd_ip 0 lane\n")
-    for node in ["nibble_e0", "nibble_e1", "nibble_e2", "nibble_e3", "nibble_o0", "nibble_o1", "nibble_o2",
-                 "nibble_o3", "div_e", "rdqs_div", "burst_done", "gate_sample"]:
-        text.append(f"cload_{node} {node} 0 60f\n")
+    for node, farad in LOGIC_LOADS.items():
+        text.append(f"cload_{node} {node} 0 {farad:g}\n")
     text.append("xbyte clk_e clk_o rst vdd_other 0 byte_load\n")
 
     text.append("\n* unit tails on the lane's nbias\n")

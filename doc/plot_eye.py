@@ -39,7 +39,7 @@ def main(corner="ss", folder=None, vdd=None):
     axis.axhline(0, color="k", lw=0.8)
     axis.set_xlabel("time from the sampler clock edge (UI)")
     axis.set_ylabel("sampler input, differential (mV)")
-    axis.set_title(f"Sampler input at {corner}, extracted strobe_gate, 128 bits (even blue, odd orange)")
+    axis.set_title(f"Sampler input at {corner}, strobe_gate extracted, 128 bits", fontsize=10)
     axis.set_xlim(-1, 1)
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -46,14 +46,14 @@ set_output_delay -clock wclk -min 0 $slice_codes
 # nibbles from the demuxes
 # With 60 fF of logic input and route on each demux output, the lane at its four corners has them settle
 # 1.42 ns before the last rdqs_div fall and hold 2.38 ns after it, and settle 0.24 ns before burst_done and
-# hold 13.54 ns after it. The rdqs_div budgets and the hold after burst_done take 0.1 ns more from the logic
+# hold 13.23 ns after it. The rdqs_div budgets and the hold after burst_done take 0.1 ns more from the logic
 # for the spread between slices. Before burst_done only 50 ps is taken, so the byte's nibble wiring must
 # stay within 50 ps of skew against burst_done.
 set nibbles [get_ports {nibble_e* nibble_o*}]
 set_input_delay -clock rdqs_div -clock_fall -max 3.7 $nibbles
 set_input_delay -clock rdqs_div -clock_fall -min 2.25 $nibbles
 set_input_delay -clock burst_done -max 19.81 -add_delay $nibbles
-set_input_delay -clock burst_done -min 13.4 -add_delay $nibbles
+set_input_delay -clock burst_done -min 13.1 -add_delay $nibbles
 
 # Each budget holds for its own clock's registers alone, because the first nibbles go only to rdqs_div's
 # registers and the second only to burst_done's.
