@@ -4,11 +4,17 @@ sheaf-strobe read slice datasheet
 The slice receives one DQ bit and its differential strobe of an LPDDR-style read at 1.6 Gb/s (UI 625 ps) on
 SKY130 from a 1.8 V supply. strobe_gate is drawn, and every lane, model and block run simulates its
 capacitance-only extraction. The other blocks are schematics with estimated wire loads. Unless a section names
-another run, the figures come from one sign-off run of signoff/lane.toml and signoff/strobe_gate.toml, the
-clean-clone CI run at revision 95d2123: the lane and model benches and the block decks at each corner. Model
-figures are computed by the link model from block runs at the same corner.
-Transient noise is off in ngspice, so the lane's zero error counts show open eyes at the trained codes over
-128 bits a corner, not an error rate.
+another run, the figures come from one sign-off run of signoff/lane.toml, signoff/strobe_gate.toml and
+signoff/write.toml, the clean-clone CI run at revision a65d772, with schematic blocks and strobe_gate
+extracted. Model figures are computed by the link model from block runs at the same corner, and they are
+estimates. Transient noise is off in ngspice, so the lane's zero error counts show open eyes at the trained
+codes over 128 bits a corner, not an error rate. That run ended SIGNOFF FAIL for signoff/lane.toml, because
+the lane bench at ff reached its time bound, the routed logic missed setup by 0.02 ns and the planted phase
+swap no longer applies to the lane.
+
+The read path was repaired for local mismatch, given a supply network and decoupling, and put behind
+secondary protection. The convergence runs, the crossed corners, the 200-sample offset sweep and the deskew
+scan were not rerun after those repairs, and their sections name the older run they come from.
 
 Pins
 ----
@@ -21,7 +27,7 @@ Pins
      - Function
    * - dq, dqs_t, dqs_c
      - in
-     - pads, 60 ohm to ground, about 200 fF
+     - pads, 60 ohm to ground, about 200 fF, each behind rx_protect to its receiver
    * - vref
      - in
      - mid-swing reference from a 500 ohm source, decoupled inside dq_rx
@@ -42,22 +48,36 @@ Pins
      - gate cycle (2 UI steps) and phase (0.5 UI steps)
    * - nibble_e0..3, nibble_o0..3
      - out
-     - even and odd nibbles, slot 0 the earliest decision
+     - even and odd nibbles, slot 0 the earliest decision, 60 fF of logic input and route
+   * - div_e
+     - out
+     - even demux's divided clock (60 fF), not used by the logic
    * - rdqs_div
      - out
-     - odd demux's divided clock; first nibbles are taken on its last fall before burst_done
+     - odd demux's divided clock (60 fF), the first nibbles are taken on its last fall before burst_done
    * - burst_done
      - out
-     - demux reset delayed by about 1 UI; second nibbles are taken on its rise
+     - demux reset delayed by about 1 UI (10 fF at the logic), the second nibbles are taken on its rise
    * - gate_sample
      - out
-     - training companion's sample of the strobe at the gate opening
+     - training companion's sample of the strobe at the gate opening (60 fF)
    * - clk_e, clk_o, rst
      - out
      - strobe clocks and demux reset for the other seven slices of the byte
+   * - vdd_dq
+     - supply
+     - pads, protection, decoupling, bias, dq_rx, dq_delay, samplers and demuxes
+   * - vdd
+     - supply
+     - strobe path, strobe copy, gate_cycle and clk_tree
+   * - vss
+     - supply
+     - ground of both
 
 Bit 2k of a burst is even nibble slot k and bit 2k+1 is odd nibble slot k for k below 4 (first nibbles), and
-slot k-4 of the second nibbles otherwise.
+slot k-4 of the second nibbles otherwise. vdd_dq and vdd are the byte's one vdd net. They are separate pins
+only so that a bench can tell the current of the blocks that every DQ has from that of the strobe path, which
+the byte has once. div_e (the even demux's divided clock) carries 60 fF as well and is not used by the logic.
 
 Operating corners
 -----------------
@@ -70,26 +90,33 @@ Operating corners
      - Supply
      - Temperature
      - Poly and MIM
+     - vddq
    * - tt
      - typical
      - 1.80 V
      - 27 C
      - typical
+     - 0.60 V
    * - ss
      - slow
      - 1.71 V
      - 125 C
      - high
+     - 0.57 V
    * - ss_cold
      - slow
      - 1.71 V
      - -40 C
      - high
+     - 0.57 V
    * - ff
      - fast
      - 1.89 V
      - -40 C
      - low
+     - 0.63 V
+
+vddq is given to every bench with its corner for the write path, and no read cell uses it yet.
 
 Lane
 ----
@@ -100,7 +127,14 @@ link model, then runs the RTL's gate and deskew training in Icarus on that model
 word clocks apart at the trained gate position and the code trained for DQ bit 0, whose DRAM skew (+1.2 ps from
 the model's seed) its driver carries. The reads run as two transients of four reads side by side, each from
 power-up. The nibbles at each rdqs_div fall and at burst_done go through the RTL's 8:16 stage and read FIFO,
-and bit 0's words are compared with the bits sent. strobe_gate is simulated from its extracted layout, the other blocks from their schematics.
+and bit 0's words are compared with the bits sent. The slice is fed through the byte's package with the other
+seven DQs' current copied onto it (see Supply network and decoupling), and every pad reaches its receiver
+through rx_protect. strobe_gate is simulated from its extracted layout, the other blocks from their schematics.
+
+In this run the lane bench at ff gave no transistor figure. It was stopped at its bound of 30 minutes with
+its two transients at 122 and 127 ns of 132 ns, while the four lane benches, the four model benches, the flow
+and the mismatch samples shared the machine's 8 cores (the lane at tt took 1905 CPU s). The ff column holds
+only the trained gate position and code, which come from the model before the transient.
 
 .. list-table::
    :header-rows: 1
@@ -114,99 +148,216 @@ and bit 0's words are compared with the bits sent. strobe_gate is simulated from
      - 0
      - 0
      - 0
-     - 0
+     - no figure
    * - gate position trained (latency x 32 + cycle x 4 + phase)
      - 50
      - 50
      - 50
      - 49
    * - deskew code trained for DQ bit 0
-     - 79
-     - 91
-     - 109
-     - 69
+     - 60
+     - 73
+     - 85
+     - 50
    * - gate error (UI)
-     - +0.11
-     - +0.03
-     - -0.14
-     - -0.22
+     - +0.31
+     - +0.25
+     - +0.31
+     - no figure
    * - eye height at the sampler input (mV)
-     - 631
-     - 677
-     - 369
-     - 545
+     - 667
+     - 665
+     - 451
+     - no figure
    * - eye width at the sampler input (UI)
-     - 0.81
-     - 0.71
-     - 0.58
-     - 0.82
+     - 0.74
+     - 0.69
+     - 0.72
+     - no figure
    * - eye height at the receiver input (mV)
-     - 102
-     - 104
-     - 110
-     - 91
+     - 103
+     - 108
+     - 109
+     - no figure
    * - sampling margin (ps)
-     - 219
-     - 187
-     - 81
-     - 211
+     - 166
+     - 168
+     - 183
+     - no figure
    * - the model's sampling margin for the same bits and code (ps)
-     - 205
+     - 170
      - 182
-     - 95
-     - 211
+     - 193
+     - no figure
+   * - model against transistors (%)
+     - 2.1
+     - 8.4
+     - 5.1
+     - no figure
    * - demux reset release before the first clock (UI)
-     - 1.64
-     - 1.64
-     - 1.67
-     - 2.05
+     - 1.43
+     - 1.42
+     - 1.23
+     - no figure
    * - demux reset assertion after the last decision (UI)
-     - 1.22
-     - 1.25
-     - 1.05
-     - 0.85
+     - 1.48
+     - 1.53
+     - 1.53
+     - no figure
    * - DQ driver to sampler input (ps)
-     - 1831
-     - 2252
-     - 2342
-     - 1501
+     - 1661
+     - 2080
+     - 2092
+     - no figure
    * - DQS driver to the converted strobe (ps)
-     - 1778
-     - 2086
-     - 2216
-     - 1523
+     - 1667
+     - 1962
+     - 1961
+     - no figure
    * - DQS driver to the sampler clocks (ps)
-     - 2179
-     - 2619
-     - 2720
-     - 1836
+     - 2071
+     - 2501
+     - 2469
+     - no figure
    * - energy over whole read periods (pJ/bit)
-     - 13.6
-     - 12.8
-     - 9.3
-     - 14.6
+     - 14.9995
+     - 13.67
+     - 10.62
+     - no figure
    * - energy over each burst (pJ/bit)
-     - 8.8
-     - 8.3
-     - 6.4
-     - 9.5
+     - 9.48
+     - 8.66
+     - 7.01
+     - no figure
 
-Energy counts the whole slice supply (receivers, both delay lines, strobe gate, gate timing, clock tree,
-samplers and demuxes) over whole read periods at the closest spacing, two word clocks, and charges the whole
-strobe path to the one DQ bit. The bench's DRAM drivers, phase drivers and byte load are on other supplies.
-In design runs at tt before strobe_gate was drawn, the slice drew 4.15 mA between reads and 6.04 mA on average, and an operating
-point gave bias 0.17, dq_rx 0.76, dq_delay 1.53, strobe_delay 0.47 and strobe_gate 1.18 mA. The figure with the strobe path shared by
-eight bits is not given, because the slice has one supply pin. The receiver enable of the plan was not built,
-because the scaled copy line, the 75 uA deskew stages and the leaner strobe receiver meet the budget without
-it.
+Energy counts both supply ports of the slice (receivers, both delay lines, the strobe path, gate timing,
+clock tree, samplers, demuxes, the bias cell and the decoupling) over whole read periods at the closest
+spacing, two word clocks, and charges the whole strobe path to the one DQ bit. The copy for the other seven
+DQs, the bench's DRAM drivers, phase drivers and byte load are not counted. At tt the lane gives 14.9995
+pJ/bit, so the slice sits at the specification's limit of 15 pJ/bit with almost nothing to spare. In the
+clean-clone CI run at revision 95d2123 it was 13.6 pJ/bit. The rise comes mostly from the repairs for
+mismatch, which by design estimates add about 0.6 mA at tt (0.4 mA in the DQ line, whose stages now run 100
+uA, 0.08 mA in the strobe copy and 0.13 mA in the larger bias cell). The receiver enable, which would switch
+the CML tails off between reads, is not built. The bench prints the two ports' energy together, so the
+figure with the strobe path shared by eight bits is not given.
+
+.. figure:: eye_tt.png
+
+   Sampler input at tt over the lane bench's 128 bits, clean-clone CI run at revision a65d772, schematic
+   blocks with the extracted strobe_gate.
+
+.. figure:: eye_ss.png
+
+   Sampler input at ss, from the same run and blocks.
+
+.. figure:: channel_loss.png
+
+   Insertion loss and far-end crosstalk of the bench's channel model, which every lane and model run uses.
+
+Supply network and decoupling
+-----------------------------
+
+In the lane bench the byte's vdd and vss pins each have 1 nH and 0.2 ohm of package, and the whole byte draws
+through them. On chip, vdd_dq feeds the blocks that every DQ has (pads, protection, decoupling, bias, dq_rx,
+dq_delay, samplers and demuxes) and vdd feeds the strobe path, the strobe copy, gate_cycle and clk_tree. The
+bench senses the current into vdd_dq and draws seven times that current between the chip's rails, behind the
+package, for the other seven DQs. We copy only the DQ blocks' current because the byte has its strobe path and
+clock tree once. A copy of the whole slice counted them eight times, and in a development run at ss_cold it
+gave 4 bit errors and 54 mV of droop (see Design failures). The other slices' clock pins and the logic's
+input pins also load the chip's rails. The phase drivers, the vref source and the neighbouring lines' pads
+stand for parts outside this supply and stay on the board's supply.
+
+The decap cell is one slice's share of the byte's decoupling. It sits on vdd_dq, so the bench's copy counts
+it seven more times, as the byte has it. Its thin-oxide NMOS capacitors in inversion give 8.3 fF/um2, and the
+MIM capacitors on metal 3 (2.0 fF/um2) are placed above the MOS array, so the footprint is the array's.
+The capacitance is from ac runs of the cell during its design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Capacitance
+   * - MOS capacitors
+     - sky130_fd_pr__nfet_01v8 w=5 l=2, 960 devices, 9600 um2 of gate
+     - 77 pF
+   * - MIM capacitors
+     - 11 sky130_fd_pr__cap_mim_m3_1 of 30 um x 30 um
+     - 20 pF
+   * - slice, at tt
+     - about 110 um x 110 um
+     - 97 pF (95 to 99 pF over the corners)
+   * - byte, eight slices
+     - about 0.1 mm2
+     - about 780 pF
+
+Note that the kit's MOS model is quasi-static and leaves out the channel resistance, so the cell's series
+resistance in simulation is only about 4 mohm. The short l=2 gates keep the real resistance low, but a
+drawn decap should be extracted before the droop is taken as final.
+
+The droop is the largest fall of the on-chip vdd against the on-chip vss from the first gate launch to the
+end of the run. The specification allows 90 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - supply droop in the reads (mV)
+     - 25.3
+     - 23.7
+     - 20.3
+     - no figure
+
+The droop at tt, ss and ss_cold stays between 20 and 26 mV, less than a third of the allowance. The lane
+at ff gave no figure in this run (see Lane). The only droop at ff is from a development run with the old
+delay lines and the whole slice copied for the byte, which overstates the byte's current, and it was 66.5 mV.
+
+Input protection
+----------------
+
+Every receiver gate that reaches a pad sits behind rx_protect. Its series resistor is
+sky130_fd_pr__res_high_po_5p73 with l=1.35, about 150 ohm at tt with its heads (130 ohm at ff and 170 ohm at
+ss), and two 2 um x 2 um diodes (pw2nd and pd2nw) clamp the gate side to vss and vdd. The wide resistor body
+carries the current that the secondary diodes pass in a discharge. The primary diodes and the 60 ohm
+termination stay in rx_pad, ahead of the resistor, so the termination still sets the return loss. The lane
+has one stage on dq and one on each strobe input. The strobe's stages sit in the lane rather than inside
+strobe_gate, because strobe_gate is drawn.
+
+The resistor and the receiver's input capacitance add a small RC delay. By ac runs of the input during the
+design, it is 10.6 ps on DQ at tt (9.0 to 12.7 ps over the corners) and 5.2 ps on each strobe input (4.3 to
+6.2 ps). Both are common to every DQ and to the strobe, so training removes the difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Return loss at the DQ pad, 10 to 800 MHz (dB)
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - without rx_protect, clean-clone CI run at revision 95d2123
+     - 20.2
+     - 15.0
+     - 16.5
+     - 32.0
+   * - with rx_protect, this run
+     - 20.2
+     - 15.0
+     - 16.5
+     - 31.6
 
 Convergence
 -----------
 
 The lane runs at ngspice's default truncation tolerance (7) with a 15 ps step limit. ``make converge`` runs it
 at tt and ss, and again with both halved (3.5 and 7.5 ps). The run below was made at revision bcf7437 with the
-extracted strobe_gate, as in every other lane run here. None of the 128 captured bits changed at either corner,
-and the figures moved by:
+extracted strobe_gate, before the delay lines, the bias cell, the supply network and the protection were
+changed, and it was not rerun after them. None of the 128 captured bits changed at either corner, and the
+figures moved by:
 
 .. list-table::
    :header-rows: 1
@@ -257,40 +408,194 @@ Blocks
      - ss
      - ss_cold
      - ff
-   * - return loss at the DQ pad, 10 to 800 MHz (dB)
-     - 20.2
-     - 15.0
-     - 16.5
-     - 32.0
    * - deskew step, largest (ps)
-     - 12.3
-     - 14.7
-     - 15.3
-     - 11.0
+     - 12.2
+     - 13.0
+     - 13.9
+     - 10.7
    * - deskew range (ps)
-     - 1023
-     - 1160
-     - 1135
-     - 886
+     - 1042
+     - 1165
+     - 1139
+     - 906
    * - deskew line current (mA)
-     - 1.50
-     - 1.53
-     - 0.94
-     - 1.48
+     - 1.96
+     - 1.88
+     - 1.33
+     - 2.10
    * - strobe receiver threshold, train low (mV), extracted block
      - 0.11
      - 0.14
      - 0.13
      - 0.09
    * - strobe receiver threshold, train high (mV), extracted block
-     - 42.5
-     - 50.8
-     - 28.6
-     - 34.0
+     - 43.9
+     - 50.6
+     - 33.1
+     - 37.2
 
-The untrimmed sampler offset over 40 mismatch samples at tt lies between -19.8 and +19.2 mV at mean +- 3 sigma.
-The strobe thresholds are read from a slow ramp of 1 mV/ns. A separate ac run of dq_rx during its design gave
-a gain of 4.46 to 5.35 at 800 MHz over the four corners with the input at 0, 0.108 and 0.25 V.
+The deskew line now has 16 source-degenerated stages at 100 uA with 4 um pairs and 0.5 V of swing at tt, and
+the strobe copy nine 50 uA stages, a 150 uA last stage and an 11 fF trim load. The strobe thresholds are read
+from a slow ramp of 1 mV/ns. A separate ac run of dq_rx during its design gave a gain of 4.46 to 5.35 at 800
+MHz over the four corners with the input at 0, 0.108 and 0.25 V.
+
+The untrimmed sampler offset over 40 fixed-seed mismatch samples at tt has a mean of -0.13 mV and a sigma of
+8.05 mV, so mean +- 3 sigma lies between -24.3 and +24.0 mV, inside the specification's +-30 mV. The largest
+sample is +25.5 mV. The offset bench drives each sampler input through a copy of the deskew line's 1.9 kohm
+load resistor from the line's output common mode, with 25 fF of wire a side and the other sampler clocked
+half a period later. With ideal sources it gave -19.8 to +19.2 mV in the clean-clone CI run at revision
+95d2123. The model's budget still assumes a sigma of 7 mV.
+
+Bias cell
+~~~~~~~~~
+
+bias is a beta-multiplier that runs its core at 1.5 units a branch with l=1 mirrors and wide single devices,
+because the kit's copies written with m= share one mismatch draw. The unit current is set by a
+sky130_fd_pr__res_high_po_2p85 degeneration resistor. The cell draws about 308 uA at tt (176 uA before it was
+enlarged). Its spread under local mismatch is the bias_spread row, read in the mismatch bench (see Mismatch).
+The levels and the start-up below come from design runs of the cell alone on a deck that is not part of the
+sign-off. Start-up is taken from a supply ramp of 0 V to its corner value in 1 ns until the unit current
+stays within 2 % of its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - unit current, cell alone (uA)
+     - 51.2
+     - 49.8
+     - 34.9
+     - 54.4
+   * - start-up time, cell alone (ns)
+     - 28.2
+     - 35.6
+     - 33.5
+     - 29.1
+
+Mismatch
+--------
+
+The mismatch bench (benches/mismatch.py) runs the whole lane with the kit's local mismatch on, over 20
+fixed-seed samples at tt and 20 at ss_cold. The gate is held open (gate_en high, the word clock and phases
+running) and the deskew code is 64. The channel, the DRAM drivers, the clock drivers and the byte load are
+the lane bench's, at its 15 ps step limit and truncation tolerance of 7, but the slice runs from an ideal
+supply, so the figures show the devices' own spread and no droop. The strobe toggles at 800 MHz from 1 ns.
+DQ sends eight bits of 1010 and then PRBS7, and goes idle 4 ns before the 22 ns run ends, while the
+neighbouring lines stay idle. vref is set to half the pad's high level by an operating point in the same
+ngspice process, so it sees the same mismatch draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - Figure
+     - Definition
+     - Limit
+   * - strobe_skew_ps
+     - every rising clk_o edge less the clk_e rise before it, less 1 UI, averaged over the clock pairs from
+       8 UI after the first clock edge to the end of the run
+     - within +-40 ps at mean +- 3 sigma, tt and ss_cold
+   * - dq_skew_ps
+     - mean delay of the rising crossings less that of the falling ones, from the pad (pad_dq against vref)
+       to the sampler input (sample_p against sample_n), over the pad edges from 4 UI after the pattern starts
+     - within +-40 ps at mean +- 3 sigma, tt and ss_cold
+   * - bias_ua
+     - drain current of a unit tail (nfet w=2 l=1) mirrored from the lane's nbias with its drain at 0.6 V, at
+       the operating point, read on 16 units in parallel so that the bench device's own mismatch is a quarter
+       of one unit's
+     - sigma/mean at most 6 % at tt
+
+A sample fails and prints no figure when the clocks stop, when a gap between clock edges falls outside 1.5
+to 2.5 UI, when two even clock edges do not hold exactly one odd edge between them, when fewer than 8 clock pairs
+or 16 settled DQ edges are left to measure, or when a DQ crossing is missing, runs against its pad edge or
+lies more than UI/2 from the others. Sigma below is the sample standard deviation.
+
+The figures below are from this run's 40 samples, 20 at each corner, with the statistics taken over the
+samples that printed a figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 10 14 18 14
+
+   * - Figure
+     - Corner
+     - Samples
+     - Mean
+     - Sigma
+     - Mean +- 3 sigma
+     - Worst sample
+   * - strobe path skew (ps)
+     - tt
+     - 20 of 20
+     - +14.8
+     - 48.9
+     - -132.0 to +161.7
+     - +128.6
+   * - strobe path skew (ps)
+     - ss_cold
+     - 19 of 20
+     - +80.2
+     - 91.9
+     - -195.5 to +355.8
+     - +298.8
+   * - DQ path skew (ps)
+     - tt
+     - 20 of 20
+     - -7.7
+     - 29.7
+     - -96.8 to +81.4
+     - -73.1
+   * - DQ path skew (ps)
+     - ss_cold
+     - 19 of 20
+     - -16.0
+     - 41.5
+     - -140.5 to +108.5
+     - -99.7
+   * - unit bias current (uA)
+     - tt
+     - 20 of 20
+     - 51.01
+     - 1.65 (3.2 % sigma/mean)
+     - 46.05 to 55.97
+     - 47.54
+   * - unit bias current (uA)
+     - ss_cold
+     - 19 of 20
+     - 34.86
+     - 1.25 (3.6 % sigma/mean)
+     - 31.10 to 38.62
+     - 37.77
+
+One sample failed. At ss_cold, sample 15 lost the sampler clocks: with the gate open, clk_e stayed high and
+clk_o low for the whole run, so the bench found no rising clock edge after 1 ns and printed no figure. No
+sample at tt failed, and no DQ crossing was lost in any sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Result
+     - Status
+   * - strobe_skew_mismatch
+     - -132 to +162 ps at tt, -196 to +356 ps at ss_cold, one sample without clocks
+     - missed, attempt 1 of 3, listed on signoff/pending
+   * - dq_skew_mismatch
+     - -97 to +81 ps at tt, -141 to +109 ps at ss_cold
+     - missed, attempt 1 of 3, listed on signoff/pending
+   * - bias_spread
+     - 3.2 % at tt
+     - met
+
+At ss_cold the strobe path's mean alone is +80 ps, twice the allowance, so the strobe path has a systematic
+duty error there as well as its spread. The design failures record the causes found so far. The strobe copy
+alone gives a sigma of 38 ps at ss_cold, and strobe_gate's CML-to-CMOS converter behind it 73 ps, and the DQ
+line's sixteen stages each add their pair's offset at 0.5 V of swing. The bias cell's spread is 3.6 % at
+ss_cold, where no row holds it.
 
 Strobe gate block
 -----------------
@@ -320,7 +625,7 @@ transients moves a single rising strobe edge against gate_open's rise and return
 the latest strobe edge at the gating cell that gate_sample still reads high. The figures are from the
 extracted block.
 
-Sign-off run of signoff/strobe_gate.toml (``make signoff``), extracted block:
+This run of signoff/strobe_gate.toml, extracted block:
 
 .. list-table::
    :header-rows: 1
@@ -333,21 +638,23 @@ Sign-off run of signoff/strobe_gate.toml (``make signoff``), extracted block:
    * - companion's decision point s (UI), limit 0.1 to 0.33
      - 0.188
      - 0.304
-     - 0.283
+     - 0.281
      - 0.125
    * - ph180 to gate_open, phase code 0 (ps)
-     - 619
+     - 620
      - 849
      - 881
      - 483
    * - gate_open to gate_sample (ps)
-     - 428
-     - 664
-     - 669
-     - 320
+     - 611
+     - 1136
+     - 1309
+     - 454
 
-The same run finds no DRC error in the kit's KLayout deck or in Magic's rules, matches the layout to
-circuits/strobe_gate.spice in LVS, and catches the planted missing contact in LVS. It ends SIGNOFF PASS.
+gate_sample now carries the logic's 60 fF of input and route, as in the lane, so gate_open to gate_sample is
+longer than the 428 ps (tt) to 669 ps (ss_cold) of the clean-clone CI run at revision 95d2123, while s moves
+by at most 0.002 UI. The same run finds no DRC error in the kit's KLayout deck or in Magic's rules, matches the layout
+to circuits/strobe_gate.spice in LVS, and catches the planted missing contact in LVS. It ends SIGNOFF PASS.
 
 The trials run at a 5 ps step limit, trtol 7 and reltol 1e-3. With the step limit and both tolerances
 halved, s moved by less than 0.0001 UI at tt and ss_cold, against the bench's stated accuracy of 0.01 UI. The
@@ -357,9 +664,11 @@ RC, set the spread of s, which leaves about 0.025 UI to either limit.
 Lane from schematic to extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The lane below ran once with strobe_gate's schematic (``signoff sim signoff/lane.toml lane --schematic`` at
-each corner, the kit cells without junction areas and no wire loads inside the block) and once in the sign-off
-run with its extraction. The other blocks are the same schematics in both.
+This comparison is kept from revision 95d2123, before the delay lines, the bias cell, the supply network
+and the protection were changed, and it was not rerun after them. The lane ran once with strobe_gate's
+schematic (``signoff sim signoff/lane.toml lane --schematic`` at each corner, the kit cells without junction
+areas and no wire loads inside the block) and once in that revision's clean-clone CI run with its extraction.
+The other blocks are the same schematics in both.
 
 .. list-table::
    :header-rows: 1
@@ -454,18 +763,24 @@ The extracted converter is what moves the lane. Its 3 to 6 fF of wire on a, b, a
 path by about 150 ps at tt and 210 ps at ss_cold, which the deskew trainer follows with 18 to 23 more codes.
 At ss_cold the lane loses 0.13 UI of eye width and 101 ps of sampling margin, and the strobe block run shows
 the converter's duty error and the error of its first edge after the preamble grown as well (see Design
-failures). The model reads the strobe path from its own block run and
-stays within 17 % of the lane at every corner. It fits the deskew line's pole at code 96, nearer the codes
-that the extracted block trains to. With the pole fitted at code 64 it missed the lane by 46 % at ss_cold,
-where the lane trained to code 108 (see Design failures).
+failures). The model reads the strobe path from its own block run and stayed within 17 % of the lane at
+every corner. At that revision it fitted the deskew line's pole at code 96, near the codes that the extracted
+block trained to, because with the pole at code 64 it missed the lane by 46 % at ss_cold, where the lane
+trained to code 108. The shorter strobe copy has since brought the trained codes back near mid-range, and the
+pole is fitted at code 64 again (see Design failures).
 
 Model
 -----
 
-The model bench measures the blocks at its corner, trains the gate with the RTL's trainer in Icarus at 33
-values of tDQSCK from 1.5 to 3.5 ns (five to each 0.5 UI step of the gate), and takes the worst gate error. The
-margins are at the deskew codes that the RTL trained at tDQSCK 2.5 ns. The 1e-12 estimate adds Gaussian jitter
-of 3 ps rms and receiver noise of 1 mV rms, both assumed, to the peak-distortion margin.
+The model bench measures the blocks at its corner and trains the gate with the RTL's trainer in Icarus at 33
+values of tDQSCK from 1.5 to 3.5 ns (five to each 0.5 UI step of the gate). The gate error is a sawtooth in
+tDQSCK, so the bench also finds every change of the first high position by bisection to 0.5 ps and trains on
+both sides of it, and it keeps the worst error of all these values. The margins and the deskew windows are
+taken at the gate and the codes that the RTL trained at tDQSCK 2.5 ns. A bit's window is its longest run of
+codes from 0 to 127 that return the trainer's pattern, and a window that touches code 0 or 127 is clipped.
+The 1e-12 estimate takes 7.03 sigma off each side of every bit's eye, with Gaussian jitter of 3 ps rms and
+receiver noise of 1 mV rms, both assumed, and turns the noise into time at the slope of the level that closes
+that side of the eye.
 
 .. list-table::
    :header-rows: 1
@@ -476,62 +791,95 @@ of 3 ps rms and receiver noise of 1 mV rms, both assumed, to the peak-distortion
      - ss_cold
      - ff
    * - gate error, worst over tDQSCK (UI)
-     - +0.29
+     - +0.30
      - +0.41
-     - +0.31
-     - -0.26
+     - +0.35
+     - -0.31
    * - gate training time, worst (word clocks)
-     - 431
-     - 438
-     - 438
-     - 431
+     - 434
+     - 434
+     - 434
+     - 427
+   * - bits with a clipped deskew window
+     - 0
+     - 0
+     - 0
+     - 0
+   * - lowest and highest window edge over the byte (code)
+     - 23 to 97
+     - 43 to 102
+     - 55 to 113
+     - 5 to 93
    * - companion's decision point s (UI)
      - 0.20
-     - 0.31
-     - 0.29
+     - 0.30
+     - 0.28
      - 0.13
    * - training offset's delay of the rising strobe edge (UI)
      - 0.10
      - 0.11
-     - 0.06
-     - 0.08
+     - 0.07
+     - 0.09
    * - dq_rx low-frequency gain, from its step response (V/V)
-     - 2.65
-     - 2.45
-     - 2.23
-     - 2.68
+     - 2.64
+     - 2.37
+     - 2.34
+     - 2.84
    * - sampler setup / hold (ps)
-     - 9 / 41
+     - 8 / 39
      - 2 / 43
-     - 16 / 48
-     - 20 / 45
+     - 10 / 43
+     - 17 / 41
    * - sampler clock to q (ps)
      - 161
      - 212
      - 197
-     - 119
+     - 120
    * - phase-select delay, codes 0 to 3 (ps)
      - 1032, 1349, 1633, 1967
      - 1193, 1507, 1789, 2128
      - 1238, 1558, 1834, 2173
-     - 946, 1263, 1550, 1876
+     - 946, 1262, 1550, 1876
+   * - closing-edge slope at the worst bit (mV/ps)
+     - 0.97
+     - 1.26
+     - 1.52
+     - 0.97
    * - sampling margin, PRBS7 reads, worst bit (ps)
-     - 181
-     - 138
-     - 65
-     - 169
+     - 145
+     - 120
+     - 166
+     - 129
    * - sampling margin, peak distortion, worst bit (ps)
-     - 158
-     - 114
-     - 51
-     - 148
+     - 122
+     - 101
+     - 154
+     - 107
    * - margin at 1e-12 (UI), estimate
+     - 0.15
+     - 0.12
      - 0.21
-     - 0.14
-     - 0.04
-     - 0.19
+     - 0.12
 
-The stretch goal of 0.3 UI at 1e-12 is not met at any corner.
+The stretch goal of 0.3 UI at 1e-12 is not met at any corner, and the estimate lies between 0.12 UI (ss and
+ff) and 0.21 UI (ss_cold). No bit's deskew window is clipped at any corner. The byte's windows reach down to
+code 5 at ff and up to code 113 at ss_cold. The strobe copy was sized to keep every window at least 8 codes
+inside the line's range, so at ff that aim is missed by 3 codes, although the row holds.
+The gate error comes closest to its limit at ss, with 0.09 UI left. Note that at ss_cold the fit of the
+deskew line's pole returns 0 ps, against 140 to 194 ps at the other corners, so the model carries no ISI
+of the line's own there. This was not traced further.
+
+.. figure:: gate_training.png
+
+   gate_sample at every gate position with train high at tDQSCK 2.5 ns, and the position that the model's
+   Python trainer picks, on the link model of this run's model bench at tt (block runs of the schematics and
+   the extracted strobe_gate).
+
+.. figure:: margin_scan.png
+
+   The model's peak-distortion margin of every bit against deskew code at tt, from the same link, with the
+   1e-12 estimate's allowance for 3 ps rms jitter and 1 mV rms noise. The dotted codes are those of the
+   model's Python trainer, which follows the RTL's.
 
 Byte budget
 -----------
@@ -541,8 +889,9 @@ that the RTL trained. The model column comes from the model bench of the sign-of
 builds the link model on block runs of the schematics and of the extracted strobe_gate, and draws a per-bit
 DRAM skew of up to 45 ps with its fixed seed. The lane column gives the transistor lane's own figure for the
 same item where it measures one, on DQ 0 over 128 PRBS7 bits, with schematic blocks and the extracted
-strobe_gate. ngspice's devices are silent in transient, so jitter of 3 ps rms and noise of 1 mV rms at the
-pad are assumed and enter as allowances at 1e-12 (7.0 sigma a side).
+strobe_gate. Note that the model's block runs have an ideal supply, while the lane runs behind the package
+with the byte's current. ngspice's devices are silent in transient, so jitter of 3 ps rms and noise of 1 mV
+rms at the pad are assumed and enter as allowances at 1e-12 (7.03 sigma a side).
 
 The items are not simply added. The model takes the margin from each bit's eye after ISI, crosstalk and the
 residual skew, less the sampler's setup and hold, so the DQS-to-DQ and deskew items show where the unit
@@ -561,63 +910,63 @@ Timing at tt:
      - Source
    * - per-bit DRAM skew, largest in the byte (ps)
      - 45
-     - 
+     -
      - assumed, drawn with the model's seed
    * - DQS-to-DQ skew with every code at 64 (ps)
-     - 215
-     - 
+     - 100
+     -
      - model
    * - DQS-to-DQ skew left after deskew training (ps)
-     - 56
-     - 
+     - 99
+     -
      - model, codes from the RTL trainer
    * - deskew range left at the worst bit (ps)
-     - 347
-     - 
+     - 454
+     -
      - model, dq_delay block run
    * - channel ISI closure (ps)
-     - 26
-     - 
+     - 16
+     -
      - model, pulse responses
    * - crosstalk closure (ps)
-     - 88
-     - 
+     - 87
+     -
      - model, pulse responses
    * - eye width at the sampler input (ps)
-     - 511
-     - 508
+     - 522
+     - 464
      - model by peak distortion, lane over 128 PRBS7 bits
    * - sampler setup / hold (ps)
-     - 9 / 41
-     - 
+     - 8 / 39
+     -
      - sampler block run
    * - sampler offset as time, 3 sigma (ps)
-     - 6.3
-     - 
+     - 6.6
+     -
      - model, 7 mV sigma
    * - jitter and noise at 1e-12 (ps)
      - 28
-     - 
-     - assumed 3 ps and 1 mV rms
+     -
+     - assumed 3 ps and 1 mV rms, at the closing edge's slope
    * - trained gate error against the preamble (UI)
-     - +0.29
-     - +0.11
+     - +0.30
+     - +0.31
      - model worst over tDQSCK, lane at 2.5 ns
    * - gate error left against +-0.5 UI (UI)
-     - 0.21
-     - 0.39
+     - 0.20
+     - 0.19
      - model, lane
    * - sampling margin left, peak distortion, worst bit (ps)
-     - 158
-     - 
+     - 122
+     -
      - model
    * - sampling margin over PRBS7 reads (ps)
-     - 181
-     - 219
+     - 145
+     - 166
      - model worst bit, lane DQ 0
    * - sampling margin at 1e-12, estimate (UI)
-     - 0.21
-     - 
+     - 0.15
+     -
      - model
 
 Timing at ss:
@@ -632,63 +981,63 @@ Timing at ss:
      - Source
    * - per-bit DRAM skew, largest in the byte (ps)
      - 45
-     - 
+     -
      - assumed, drawn with the model's seed
    * - DQS-to-DQ skew with every code at 64 (ps)
-     - 376
-     - 
+     - 239
+     -
      - model
    * - DQS-to-DQ skew left after deskew training (ps)
-     - 94
-     - 
+     - 128
+     -
      - model, codes from the RTL trainer
    * - deskew range left at the worst bit (ps)
-     - 317
-     - 
+     - 543
+     -
      - model, dq_delay block run
    * - channel ISI closure (ps)
-     - 34
-     - 
+     - 0
+     -
      - model, pulse responses
    * - crosstalk closure (ps)
-     - 88
-     - 
+     - 81
+     -
      - model, pulse responses
    * - eye width at the sampler input (ps)
-     - 503
-     - 442
+     - 544
+     - 428
      - model by peak distortion, lane over 128 PRBS7 bits
    * - sampler setup / hold (ps)
      - 2 / 43
-     - 
+     -
      - sampler block run
    * - sampler offset as time, 3 sigma (ps)
-     - 5.9
-     - 
+     - 6.2
+     -
      - model, 7 mV sigma
    * - jitter and noise at 1e-12 (ps)
-     - 29
-     - 
-     - assumed 3 ps and 1 mV rms
+     - 25
+     -
+     - assumed 3 ps and 1 mV rms, at the closing edge's slope
    * - trained gate error against the preamble (UI)
      - +0.41
-     - +0.03
+     - +0.25
      - model worst over tDQSCK, lane at 2.5 ns
    * - gate error left against +-0.5 UI (UI)
      - 0.09
-     - 0.47
+     - 0.25
      - model, lane
    * - sampling margin left, peak distortion, worst bit (ps)
-     - 114
-     - 
+     - 101
+     -
      - model
    * - sampling margin over PRBS7 reads (ps)
-     - 138
-     - 187
+     - 120
+     - 168
      - model worst bit, lane DQ 0
    * - sampling margin at 1e-12, estimate (UI)
-     - 0.14
-     - 
+     - 0.12
+     -
      - model
 
 Timing at ss_cold:
@@ -703,63 +1052,63 @@ Timing at ss_cold:
      - Source
    * - per-bit DRAM skew, largest in the byte (ps)
      - 45
-     - 
+     -
      - assumed, drawn with the model's seed
    * - DQS-to-DQ skew with every code at 64 (ps)
-     - 576
-     - 
+     - 300
+     -
      - model
    * - DQS-to-DQ skew left after deskew training (ps)
-     - 133
-     - 
+     - 68
+     -
      - model, codes from the RTL trainer
    * - deskew range left at the worst bit (ps)
-     - 155
-     - 
+     - 412
+     -
      - model, dq_delay block run
    * - channel ISI closure (ps)
-     - 70
-     - 
+     - 13
+     -
      - model, pulse responses
    * - crosstalk closure (ps)
-     - 92
-     - 
+     - 88
+     -
      - model, pulse responses
    * - eye width at the sampler input (ps)
-     - 464
-     - 361
+     - 524
+     - 451
      - model by peak distortion, lane over 128 PRBS7 bits
    * - sampler setup / hold (ps)
-     - 16 / 48
-     - 
+     - 10 / 43
+     -
      - sampler block run
    * - sampler offset as time, 3 sigma (ps)
-     - 10.7
-     - 
+     - 7.7
+     -
      - model, 7 mV sigma
    * - jitter and noise at 1e-12 (ps)
-     - 28
-     - 
-     - assumed 3 ps and 1 mV rms
+     - 24
+     -
+     - assumed 3 ps and 1 mV rms, at the closing edge's slope
    * - trained gate error against the preamble (UI)
+     - +0.35
      - +0.31
-     - -0.14
      - model worst over tDQSCK, lane at 2.5 ns
    * - gate error left against +-0.5 UI (UI)
+     - 0.15
      - 0.19
-     - 0.36
      - model, lane
    * - sampling margin left, peak distortion, worst bit (ps)
-     - 51
-     - 
+     - 154
+     -
      - model
    * - sampling margin over PRBS7 reads (ps)
-     - 65
-     - 81
+     - 166
+     - 183
      - model worst bit, lane DQ 0
    * - sampling margin at 1e-12, estimate (UI)
-     - 0.04
-     - 
+     - 0.21
+     -
      - model
 
 Timing at ff:
@@ -774,63 +1123,63 @@ Timing at ff:
      - Source
    * - per-bit DRAM skew, largest in the byte (ps)
      - 45
-     - 
+     -
      - assumed, drawn with the model's seed
    * - DQS-to-DQ skew with every code at 64 (ps)
-     - 104
-     - 
+     - 173
+     -
      - model
    * - DQS-to-DQ skew left after deskew training (ps)
-     - 56
-     - 
+     - 96
+     -
      - model, codes from the RTL trainer
    * - deskew range left at the worst bit (ps)
-     - 370
-     - 
+     - 302
+     -
      - model, dq_delay block run
    * - channel ISI closure (ps)
-     - 39
-     - 
+     - 48
+     -
      - model, pulse responses
    * - crosstalk closure (ps)
-     - 88
-     - 
+     - 90
+     -
      - model, pulse responses
    * - eye width at the sampler input (ps)
-     - 498
-     - 515
+     - 488
+     -
      - model by peak distortion, lane over 128 PRBS7 bits
    * - sampler setup / hold (ps)
-     - 20 / 45
-     - 
+     - 17 / 41
+     -
      - sampler block run
    * - sampler offset as time, 3 sigma (ps)
-     - 6.6
-     - 
+     - 5.9
+     -
      - model, 7 mV sigma
    * - jitter and noise at 1e-12 (ps)
-     - 27
-     - 
-     - assumed 3 ps and 1 mV rms
+     - 29
+     -
+     - assumed 3 ps and 1 mV rms, at the closing edge's slope
    * - trained gate error against the preamble (UI)
-     - -0.26
-     - -0.22
+     - -0.31
+     -
      - model worst over tDQSCK, lane at 2.5 ns
    * - gate error left against +-0.5 UI (UI)
-     - 0.24
-     - 0.28
+     - 0.19
+     -
      - model, lane
    * - sampling margin left, peak distortion, worst bit (ps)
-     - 148
-     - 
+     - 107
+     -
      - model
    * - sampling margin over PRBS7 reads (ps)
-     - 169
-     - 211
+     - 129
+     -
      - model worst bit, lane DQ 0
    * - sampling margin at 1e-12, estimate (UI)
-     - 0.19
-     - 
+     - 0.12
+     -
      - model
 
 The voltage budget at the sampler input follows, corners across. Half the eye must cover the sampler's
@@ -845,61 +1194,72 @@ offset and the noise allowance. The lane's half-eye is taken against the model's
      - ss_cold
      - ff
    * - eye height at the sampler input, model by peak distortion
-     - 661
-     - 683
-     - 335
-     - 583
+     - 681
+     - 698
+     - 449
+     - 650
    * - eye height at the sampler input, lane
-     - 631
-     - 677
-     - 369
-     - 545
+     - 667
+     - 665
+     - 451
+     -
    * - sampler offset, mean plus 3 sigma of 7 mV
-     - 21.4
      - 21.0
-     - 21.4
+     - 21.0
+     - 21.0
      - 21.0
    * - dq_rx offset, referred to its input
-     - 0.21
-     - 1.88
-     - 0.18
-     - 0.03
+     - 0.23
+     - 2.34
+     - 0.09
+     - 0.00
    * - noise at 1e-12 at the sampler, 1 mV rms at the pad
      - 61
-     - 71
-     - 36
-     - 55
+     - 45
+     - 30
+     - 73
    * - half-eye left, model
-     - 248
-     - 250
-     - 110
-     - 216
+     - 259
+     - 283
+     - 174
+     - 231
    * - half-eye left, lane
-     - 234
-     - 246
-     - 127
-     - 197
+     - 252
+     - 267
+     - 175
+     -
 
-The estimate at 1e-12 adds Gaussian jitter of 3 ps rms and receiver noise of 1 mV rms, both assumed, to the
-model's peak-distortion margin. It reaches 0.21 UI at tt, 0.14 at ss, 0.04 at ss_cold and 0.19 at ff, so the
-stretch goal of 0.3 UI is missed at every corner. At ss_cold the eye is already narrow before any random
-term (51 ps of peak-distortion margin), because the channel's ISI is largest there (70 ps) and 133 ps of
-DQS-to-DQ skew is left after training.
+The estimate at 1e-12 reaches 0.15 UI at tt, 0.12 UI at ss, 0.21 UI at ss_cold and 0.12 UI at ff, so the
+stretch goal of 0.3 UI is missed at every corner. At ss the model's trained gate error leaves only 0.09 UI
+to its limit. The lane column at ff is empty, because the lane bench gave no figure there in this run.
 
 Byte logic
 ----------
 
 The byte logic (rtl/, top module byte_logic) serves the eight slices of a byte. It assembles each burst's
 nibbles into 16-bit words, crosses them to the word clock through a four-entry FIFO with Gray pointers, trains
-the gate and then every bit's deskew code, and checks PRBS7 on controller reads. The logic bench (cocotb on
-Icarus around the link model's typical figures) ran 48 cases with no failure in the sign-off run, and the
-reset test left no output bit unknown.
+the gate and then every bit's deskew code, and checks PRBS7 on controller reads. A read that never returns its
+burst_done is forgotten when the wait or either trainer times out, the count of outstanding reads saturates at
+15, and rd_cmd is taken only when the logic is idle and the 16 word clocks of reset hold have passed. The
+FIFO's strobe side leaves reset from its own word-clock flop one clock after that hold, so that no burst in
+flight can leave a word behind.
+
+The logic bench (cocotb on Icarus around the link model's typical figures) ran 55 cases
+with 0 failures in this run, and the reset test left 0
+output bits unknown. Among the cases are a burst_done lost in gate training, in deskew training and before
+training, a burst_done that comes late in deskew training, a reset inside a burst, clipped windows and a
+GATE_CLOCKS count that saturates. Note that RTL simulation has no recovery timing, so the reset inside a
+burst checks the FIFO's reset structure only through GATE_CLOCKS. In development runs of the bench with a
+typical link at tDQSCK 2.5 ns, gate training took 413 word clocks by the bench's own count and by GATE_CLOCKS.
 
 It goes through the stock OpenROAD flow scripts on sky130hd with flow/run.sh, its configuration flow/config.mk
 and the constraints flow/byte_logic.sdc. The flow repairs and times the slow and fast corners together, with
 the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, a hold margin of 0.1 ns and a 5 % derate early and
 late on cells and nets. The flow bench (benches/flow.py) runs the script and reads its figures from the
-flow's own reports.
+flow's own reports. It fails when any SDC query in a log that reads the SDC matches nothing (OpenSTA warnings
+STA-0349, 0351, 0354, 0359, 0361, 0363, 0366 and 0471 to 0473), because OpenSTA then drops the exception
+that uses it without an error. Fanout violations are not printed, because neither the sky130hd Liberty nor
+the SDC sets a fanout limit.
 
 .. list-table::
    :header-rows: 1
@@ -908,38 +1268,116 @@ flow's own reports.
      - Value
      - Limit
    * - standard cells, fill, taps and diodes aside
-     - 7954 (1555 of them registers)
+     - 7950
      -
    * - cell area and core utilisation
-     - 92 200 um2, 47 %
-     -
-   * - die
-     - 448 um x 448 um
+     - 92526 um2, 46 %
      -
    * - detailed-route violations
      - 0
      - 0
-   * - antenna violations, nets / pins (after 4 diodes)
+   * - antenna violations, nets / pins
      - 0 / 0
      - 0
    * - worst setup slack over slow and fast
-     - +0.15 ns, nibble_o to a FIFO entry on burst_done, slow
+     - -0.02 ns
      - at least 0
    * - worst hold slack over slow and fast
-     - +0.15 ns, gate_sample's synchroniser, fast
+     - +0.16 ns
      - at least 0
+   * - setup / hold violations
+     - 4 / 0
+     -
+   * - slew / capacitance violations
+     - 0 / 0
+     -
+   * - unconstrained endpoints
+     - 0
+     -
    * - derate, early and late, cells and nets
      - 5 %
      - at least 5 %
    * - run time of the flow
-     - 19.6 min on four threads
+     - 33.0 min
      -
 
-The run time is from the clean-clone CI run at revision 95d2123, where the flow ran beside the lane benches.
-flow/run.sh now gives the flow every core of the machine (FLOW_CORES sets another count). The flow's results
-were the same at two and at four threads. The routed block is not signed off as a layout
-here: no DRC or LVS of it is run beyond the router's own checks, because the flow's ``make lvs`` fails as
-installed and the specification asks for the flow's violations and slack.
+In this run the flow misses setup at its slow corner by 0.02 ns, with four failing endpoints and a total of
+-0.06 ns, so the row flow_setup_slack is not met. The worst path runs from the input nibble_o[28], whose
+input delay places it 0.1 ns before the burst_done rise, through its input buffer (0.50 ns) to a FIFO entry
+that needs 0.59 ns of setup. Hold, routing and antenna are met, and no slew or capacitance limit is
+violated. The flow ran beside the lane and mismatch benches and took 33.0 minutes.
+
+The routed block is not signed off as a layout here. No DRC or LVS of it is run beyond the router's own
+checks, because the flow's ``make lvs`` fails as installed and the specification asks for the flow's
+violations and slack.
+
+Registers
+~~~~~~~~~
+
+reg_rdata follows reg_addr one word clock later. Writes to GATE and CODE are ignored while training runs, and
+rd_cmd is ignored from the START write until done and for 16 word clocks after a reset (rst_n or CONTROL bit
+1). Training waits at most 48 word clocks for earlier reads to return their words, and a time-out of the wait
+or of either trainer forgets every read still outstanding. Every count saturates rather than wrapping.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 8 8 56
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0x00
+     - CONTROL
+     - W, R/W
+     - 0
+     - 0 start training, 1 reset the logic, 2 clear the error counts (write only), 3 PRBS7 checkers on
+   * - 0x01
+     - STATUS
+     - R
+     - 0
+     - 0 done, 1 busy, 2 gate time-out, 3 deskew time-out, 4 gate found, 5 wait time-out, 15:8 DQ bits with
+       no passing code
+   * - 0x02
+     - GATE
+     - R/W
+     - 0
+     - 5:0 gate position (latency 5, cycle 4:2, phase 1:0)
+   * - 0x03
+     - FIRST_HIGH
+     - R
+     - 0
+     - 5:0 first high position of the last gate training
+   * - 0x04
+     - GATE_CLOCKS
+     - R
+     - 0
+     - 9:0 word clocks from the START write to the trained gate, saturating at 1023
+   * - 0x05
+     - DESKEW_CLOCKS
+     - R
+     - 0
+     - 9:0 word clocks taken by the last deskew training, saturating at 1023
+   * - 0x06
+     - CLIPPED
+     - R
+     - 0
+     - 7:0 DQ bits whose passing window touches code 0 or 127
+   * - 0x08 + i
+     - CODE i
+     - R/W
+     - 64
+     - 6:0 deskew code of DQ bit i
+   * - 0x10 + i
+     - ERRORS i
+     - R
+     - 0
+     - PRBS7 errors of DQ bit i on controller reads, saturating
+
+For example, in the same development runs a read lost in gate training ended the training with STATUS 0x15
+(done, gate time-out, gate found) after 431 word clocks, one lost in deskew training with 0x19 after 465, and
+a wait time-out with 0x21 after 50.
 
 Clocks and crossings
 ~~~~~~~~~~~~~~~~~~~~
@@ -969,12 +1407,17 @@ Only these paths cross between the two domains, each with a bound on its delay a
    * - rst_n to the strobe-domain registers' resets
      - 10 ns
      - the controller asserts and releases rst_n with no read in flight
+   * - strobe_run, the FIFO strobe side's reset from its word-clock flop
+     - 10 ns
+     - it is released one word clock after the reset hold, when no burst can be in flight
 
 Port budgets
 ~~~~~~~~~~~~
 
 Inputs are driven by sky130_fd_sc_hd__buf_2 (clocks by clkbuf_8) and outputs load 20 fF. The lane column gives
-the worst over the four corners of the sign-off run's lane bench, at the logic's pins of one slice.
+the worst over the corners of this run's lane bench, at the logic's pins of one slice, where each input
+carries 60 fF of pin and route (burst_done 10 fF beside clk_tree's own 50 fF of route). Each nibble budget
+keeps 0.1 ns from the lane's worst for the spread between slices.
 
 .. list-table::
    :header-rows: 1
@@ -985,16 +1428,16 @@ the worst over the four corners of the sign-off run's lane bench, at the logic's
      - Lane
    * - nibble_e, nibble_o
      - last rdqs_div fall
-     - settled 1.5 ns before, held 2.0 ns after
-     - 1.89 ns before, 2.40 ns after
+     - settled 1.3 ns before, held 2.25 ns after
+     - 1.92 ns before, 2.42 ns after (tt, ss, ss_cold)
    * - nibble_e, nibble_o
      - burst_done rise
-     - settled 0.25 ns before, held 13.0 ns after
-     - 0.30 ns before, 13.4 ns after
+     - settled 0.1 ns before, held 13.4 ns after
+     - 0.34 ns before, 13.23 ns after (tt, ss, ss_cold)
    * - burst_done
      - last rdqs_div fall
      - rises at least 3.0 ns after
-     - 3.46 to 4.02 ns after
+     - 3.91 to 4.18 ns after (tt, ss, ss_cold)
    * - rst_n, rd_cmd, reg_addr, reg_wdata, reg_we
      - wclk rise
      - arrive 3.0 ns after at most, 0.5 ns at least
@@ -1012,6 +1455,10 @@ the worst over the four corners of the sign-off run's lane bench, at the logic's
      - 5.0 ns outside, and they change only between reads
      -
 
+At ss and ss_cold the lane holds the second nibbles only 13.36 and 13.23 ns after the burst_done rise,
+which is less than the 13.4 ns that the hold budget assumes, so the flow's hold check on those inputs does not
+cover this run's lane. The lane at ff gave no figure in this run.
+
 The PRBS7 checkers add each word's count of errors one word clock after the word, because the count and the
 16-bit sum in one word clock did not meet it at the slow corner.
 
@@ -1021,10 +1468,12 @@ Sampler offset over 200 samples
 The sign-off row holds the untrimmed sampler offset over 40 mismatch samples. ``make offset_samples`` runs the
 same offset bench on the sampler schematic over 200 fixed-seed mismatch samples at tt, and
 benches/offset_samples.py reads the offset of every sample from its log. The figures below are from ``make
-offset_samples`` at revision bcf7437. Sigma is the sample standard deviation (n - 1), as in the row's 3-sigma
-statistic. With five times the samples the
-bound is slightly narrower than the 40-sample row's (-19.8 to +19.2 mV), and every sample lies within
-+-17.2 mV. The run took 9.8 minutes on two cores and 1156 CPU s.
+offset_samples`` at revision bcf7437, when the offset bench still drove the sampler from ideal sources. The
+bench now drives it through a copy of the deskew line's load resistor at the line's output common mode, and
+the sweep was not rerun after that change. Sigma is the sample standard deviation (n - 1), as in the row's
+3-sigma statistic. With five times the samples the bound was slightly narrower than that revision's
+40-sample row (-19.8 to +19.2 mV), and every sample lay within +-17.2 mV. The run took 9.8 minutes on two
+cores and 1156 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -1050,8 +1499,11 @@ code away from the code trained at tt (79) and repeats the lane's eight BL16 PRB
 code, with the trained gate position and the lane's own step limit and tolerances. The lane bench does this
 when LANE_SCAN is set. It runs the block runs and training once for each group of three or four codes, then
 reads at those codes in place of its own reads. The model's margin is computed for the same bits and code, as
-in the lane table. The figures below are from ``make deskew_scan`` with the scan code of revision 742db10 on the lane, model
-and cells of revision bcf7437, schematic lane with the extracted strobe_gate block, at tt. Every group trained the gate to position 50 and DQ 0 to code 79.
+in the lane table. The figures below are from ``make deskew_scan`` with the scan code of revision 742db10 on
+the lane, model and cells of revision bcf7437, schematic lane with the extracted strobe_gate block, at tt.
+Every group trained the gate to position 50 and DQ 0 to code 79. The scan was not rerun after the delay
+lines, the bias cell, the supply network and the protection were changed. The new lines train different
+codes, so the codes below belong to the old lines only.
 
 .. list-table::
    :header-rows: 1
@@ -1144,7 +1596,8 @@ Crossed corners
 ---------------
 
 ``make crossed`` runs each block's shortest bench once at the crossings that the specification's ranges allow.
-The runs below were made at revision bcf7437 with the extracted strobe_gate (the passives crossings at
+The runs below were made at revision bcf7437 with the extracted strobe_gate, before the delay lines, the bias
+cell, the supply network and the protection were changed, and they were not rerun after them (the passives crossings at
 revision 0d47438 of benches/crossed.py, which takes signoff's netlist). Fast process hot at low supply runs
 through signoff at ff with 125 C and 1.71 V, which also ran two mismatch samples of each bench. Passives
 against transistors take signoff's header for ss and ff with the resistor and capacitor corner swapped. The
@@ -1213,4 +1666,4 @@ UI, strobe receiver offsets of 1.4 and 0.2 mV with train low, and lane gate erro
 the first sample the model's margin was 83 ps against the lane's 183 ps (55 %). The model was built on that
 sample's block runs, but its fit of the deskew line's pole gave 0 and 1.1 ps in the two samples against 232 ps
 without mismatch, which is the likeliest cause and was not traced further. No row holds mismatch in the lane
-or the model, so this stays recorded here.
+bench or the model (the mismatch rows have their own bench), so this stays recorded here.

@@ -107,14 +107,17 @@ plots, and the model and logic benches run the RTL trainers instead.
 The figures of the model at each corner are in doc/datasheet.rst (Model and Byte budget), from the model
 bench of the last sign-off run. The gate error is the worst over the grid and both sides of every change of
 first high position, with the RTL's trainer, and the margins and windows are at the gate and deskew codes
-that the RTL trained at 2.5 ns. In the model bench's runs at this revision, one corner at a time, the
-specification's stretch of 0.3 UI at 1e-12 is not met at any corner (0.04 UI at ss_cold to 0.21 UI at
-tt), and every bit's window ends at code 127 at ss_cold, so deskew_windows_whole is not met there.
+that the RTL trained at 2.5 ns. In the model bench of the clean-clone CI run at
+revision a65d772, the specification's stretch of 0.3 UI at 1e-12 is not met at any corner (0.12 UI at ss
+and ff to 0.21 UI at ss_cold), and no bit's window is clipped at any corner (window edges from code 5 at ff
+to code 113 at ss_cold).
 
 The planted fault that swaps phases 90 and 270 where the lane connects strobe_gate changes the phase-select
 delays at tt to 851, 537, 1474 and 1163 ps for phase codes 0 to 3 (851, 1163, 1474 and 1787 ps without it),
 and the model bench's gate error becomes +1.22 UI. The model's companion deck takes strobe_gate's
-connections from circuits/lane.spice, so the fault reaches the block runs as it reaches the lane.
+connections from circuits/lane.spice, so the fault reaches the block runs as it reaches the lane. These
+delays are from an earlier revision. In the clean-clone CI run at revision a65d772 the patch no longer
+applied to circuits/lane.spice, whose strobe inputs now come through rx_protect, so the fault was not run.
 
 doc/gate_training.png and doc/margin_scan.png are drawn from the tt link of the last sign-off run by
 `doc/plot_training.py` and `doc/plot_bathtub.py` (`make plots`); without an argument they plot
