@@ -657,7 +657,8 @@ by at most 0.002 UI. The same run finds no DRC error in the kit's KLayout deck o
 to circuits/strobe_gate.spice in LVS, and catches the planted missing contact in LVS. It ends SIGNOFF PASS.
 
 The trials run at a 5 ps step limit, trtol 7 and reltol 1e-3. With the step limit and both tolerances
-halved, s moved by less than 0.0001 UI at tt and ss_cold, against the bench's stated accuracy of 0.01 UI. The
+halved, in a run made before gate_sample carried its 60 fF and not repeated since, s moved by less than 0.0001
+UI at tt and ss_cold, against the bench's stated accuracy of 0.01 UI. The
 bisection's resolution is 0.003 UI. The kit cells' spread from ff to ss, and the passives' factor of 2.0 in the
 RC, set the spread of s, which leaves about 0.025 UI to either limit.
 
@@ -1244,12 +1245,14 @@ burst_done is forgotten when the wait or either trainer times out, the count of 
 FIFO's strobe side leaves reset from its own word-clock flop one clock after that hold, so that no burst in
 flight can leave a word behind.
 
-The logic bench (cocotb on Icarus around the link model's typical figures) ran 55 cases
-with 0 failures in this run, and the reset test left 0
-output bits unknown. Among the cases are a burst_done lost in gate training, in deskew training and before
-training, a burst_done that comes late in deskew training, a reset inside a burst, clipped windows and a
-GATE_CLOCKS count that saturates. Note that RTL simulation has no recovery timing, so the reset inside a
-burst checks the FIFO's reset structure only through GATE_CLOCKS. In development runs of the bench with a
+The logic bench (cocotb on Icarus around the link model's typical figures) ran 55 cases with no failure in
+this run, and the reset test left no output bit unknown. Among the cases are a burst_done lost in gate
+training, in deskew training and before training, a burst_done that comes late in deskew training, a reset
+inside a burst, clipped windows and a GATE_CLOCKS count that saturates. Note that RTL simulation has no
+recovery timing, so the case of a reset inside a burst cannot show the FIFO pointers splitting as the reset
+is released. The strobe side's own reset flop is a structural fix, and that case checks only the rest of the
+read. The planted deskew trainer with a time-out counter one bit short fails 2 of the 55 cases, and the
+trainer backing off 4 positions fails 52. In development runs of the bench with a
 typical link at tDQSCK 2.5 ns, gate training took 413 word clocks by the bench's own count and by GATE_CLOCKS.
 
 It goes through the stock OpenROAD flow scripts on sky130hd with flow/run.sh, its configuration flow/config.mk
@@ -1305,7 +1308,7 @@ In this run the flow misses setup at its slow corner by 0.02 ns, with four faili
 -0.06 ns, so the row flow_setup_slack is not met. The worst path runs from the input nibble_o[28], whose
 input delay places it 0.1 ns before the burst_done rise, through its input buffer (0.50 ns) to a FIFO entry
 that needs 0.59 ns of setup. Hold, routing and antenna are met, and no slew or capacitance limit is
-violated. The flow ran beside the lane and mismatch benches and took 33.0 minutes.
+violated. The flow ran beside the lane and mismatch benches.
 
 The routed block is not signed off as a layout here. No DRC or LVS of it is run beyond the router's own
 checks, because the flow's ``make lvs`` fails as installed and the specification asks for the flow's
