@@ -83,14 +83,13 @@ its flow, the byte's timing and voltage budgets, and the longer sweeps.
 
 ## Running it
 
-    make test                                    # the tests, about two minutes
-    make signoff                                 # the whole sign-off of every configuration, the logic's flow included
+    make test                                        # the tests, about two minutes
+    make signoff                                     # signoff/strobe_gate.toml and signoff/lane.toml, the flow included
     signoff sim signoff/lane.toml lane --corner tt   # one bench at one corner while designing
 
-.ci/run does `make test`, `make gds` and `signoff run` of every configuration in a clean clone. The clean-clone run at
-revision a65d772 took about 50 minutes on 8 cores, from the clone's file times to the last line of its log,
-and the flow took 33.0 of them beside the lane benches.
-Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every row that
+.ci/run does `make test`, `make gds` and `signoff run` of every configuration in a clean clone. The
+clean-clone run at revision a65d772 took about 50 minutes on 8 cores, from the clone's file times to the last
+line of its log, and the flow took 33.0 of them beside the lane benches. Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every row that
 failed or was not built stands on signoff/pending with its reason. The longer sweeps are make targets whose
 results are in the datasheet:
 
