@@ -89,9 +89,9 @@ its flow, the byte's timing and voltage budgets, and the longer sweeps.
 
 .ci/run does `make test`, `make gds` and `signoff run` of every configuration in a clean clone. The
 clean-clone run at revision a65d772 took about 50 minutes on 8 cores, from the clone's file times to the last
-line of its log, and the flow took 33.0 of them beside the lane benches. Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every row that
-failed or was not built stands on signoff/pending with its reason. The longer sweeps are make targets whose
-results are in the datasheet:
+line of its log, and the flow took 33.0 of them beside the lane benches. Only SIGNOFF PASS on the last line of
+`signoff run` is signed off. SIGNOFF OPEN means that every row that failed or was not built stands on
+signoff/pending with its reason. The longer sweeps are make targets whose results are in the datasheet:
 
 | Target | What it runs |
 |---|---|
