@@ -9,8 +9,12 @@ signoff/write.toml, the clean-clone CI run at revision a65d772, with schematic b
 extracted. Model figures are computed by the link model from block runs at the same corner, and they are
 estimates. Transient noise is off in ngspice, so the lane's zero error counts show open eyes at the trained
 codes over 128 bits a corner, not an error rate. That run ended SIGNOFF FAIL for signoff/lane.toml, because
-the lane bench at ff reached its time bound, the routed logic missed setup by 0.02 ns and the planted phase
-swap no longer applies to the lane.
+the lane bench at ff reached its 30-minute bound, the routed logic missed setup by 0.02 ns and the planted
+phase swap no longer applied to the lane. All three were mended after it: the lane's bound is 60 minutes,
+the nibbles' budget before burst_done keeps 50 ps for the byte's wiring, and the patch swaps the phases on
+the protected strobe inputs. Where a table gives ff lane or flow figures after the mend, they come from
+development runs at the mended revision (``signoff sim``), and the table says so. With the phase swap
+applied, the model bench at tt gives a gate error of +1.33 UI.
 
 The read path was repaired for local mismatch, given a supply network and decoupling, and put behind
 secondary protection. The convergence runs, the crossed corners, the 200-sample offset sweep and the deskew
@@ -134,7 +138,9 @@ through rx_protect. strobe_gate is simulated from its extracted layout, the othe
 In this run the lane bench at ff gave no transistor figure. It was stopped at its bound of 30 minutes with
 its two transients at 122 and 127 ns of 132 ns, while the four lane benches, the four model benches, the flow
 and the mismatch samples shared the machine's 8 cores (the lane at tt took 1905 CPU s). The ff column holds
-only the trained gate position and code, which come from the model before the transient.
+only the trained gate position and code, which come from the model before the transient. The bound is now
+60 minutes, and the ff column below comes from a development run of the lane bench at ff at the mended
+revision (1591 CPU s), which trained the same gate position and codes.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +154,7 @@ only the trained gate position and code, which come from the model before the tr
      - 0
      - 0
      - 0
-     - no figure
+     - 0
    * - gate position trained (latency x 32 + cycle x 4 + phase)
      - 50
      - 50
@@ -163,72 +169,72 @@ only the trained gate position and code, which come from the model before the tr
      - +0.31
      - +0.25
      - +0.31
-     - no figure
+     - -0.04
    * - eye height at the sampler input (mV)
      - 667
      - 665
      - 451
-     - no figure
+     - 598
    * - eye width at the sampler input (UI)
      - 0.74
      - 0.69
      - 0.72
-     - no figure
+     - 0.77
    * - eye height at the receiver input (mV)
      - 103
      - 108
      - 109
-     - no figure
+     - 90
    * - sampling margin (ps)
      - 166
      - 168
      - 183
-     - no figure
+     - 185
    * - the model's sampling margin for the same bits and code (ps)
      - 170
      - 182
      - 193
-     - no figure
+     - 171
    * - model against transistors (%)
      - 2.1
      - 8.4
      - 5.1
-     - no figure
+     - 7.6
    * - demux reset release before the first clock (UI)
      - 1.43
      - 1.42
      - 1.23
-     - no figure
+     - 1.85
    * - demux reset assertion after the last decision (UI)
      - 1.48
      - 1.53
      - 1.53
-     - no figure
+     - 1.10
    * - DQ driver to sampler input (ps)
      - 1661
      - 2080
      - 2092
-     - no figure
+     - 1341
    * - DQS driver to the converted strobe (ps)
      - 1667
      - 1962
      - 1961
-     - no figure
+     - 1409
    * - DQS driver to the sampler clocks (ps)
      - 2071
      - 2501
      - 2469
-     - no figure
+     - 1725
    * - energy over whole read periods (pJ/bit)
      - 14.9995
      - 13.67
      - 10.62
-     - no figure
+     - 16.8
    * - energy over each burst (pJ/bit)
      - 9.48
      - 8.66
      - 7.01
-     - no figure
+     - 10.6
 
 Energy counts both supply ports of the slice (receivers, both delay lines, the strobe path, gate timing,
 clock tree, samplers, demuxes, the bias cell and the decoupling) over whole read periods at the closest
@@ -310,11 +316,11 @@ end of the run. The specification allows 90 mV.
      - 25.3
      - 23.7
      - 20.3
-     - no figure
+     - 26.7
 
-The droop at tt, ss and ss_cold stays between 20 and 26 mV, less than a third of the allowance. The lane
-at ff gave no figure in this run (see Lane). The only droop at ff is from a development run with the old
-delay lines and the whole slice copied for the byte, which overstates the byte's current, and it was 66.5 mV.
+The droop stays between 20 and 27 mV, less than a third of the allowance. The ff figure is from the
+development run of the lane at the mended revision (see Lane). An earlier development run at ff, with the old
+delay lines and the whole slice copied for the byte, which overstates the byte's current, gave 66.5 mV.
 
 Input protection
 ----------------
@@ -1232,7 +1238,8 @@ offset and the noise allowance. The lane's half-eye is taken against the model's
 
 The estimate at 1e-12 reaches 0.15 UI at tt, 0.12 UI at ss, 0.21 UI at ss_cold and 0.12 UI at ff, so the
 stretch goal of 0.3 UI is missed at every corner. At ss the model's trained gate error leaves only 0.09 UI
-to its limit. The lane column at ff is empty, because the lane bench gave no figure there in this run.
+to its limit. The lane column at ff is empty, because the lane bench gave no figure there in this run (the
+development run at ff gives a lane margin of 185 ps).
 
 Byte logic
 ----------
@@ -1283,13 +1290,13 @@ the SDC sets a fanout limit.
      - 0 / 0
      - 0
    * - worst setup slack over slow and fast
-     - -0.02 ns
+     - -0.02 ns (+0.07 ns in the development run with the mended budget)
      - at least 0
    * - worst hold slack over slow and fast
      - +0.16 ns
      - at least 0
    * - setup / hold violations
-     - 4 / 0
+     - 4 / 0 (0 / 0 in the development run with the mended budget)
      -
    * - slew / capacitance violations
      - 0 / 0
@@ -1308,7 +1315,8 @@ In this run the flow misses setup at its slow corner by 0.02 ns, with four faili
 -0.06 ns, so the row flow_setup_slack is not met. The worst path runs from the input nibble_o[28], whose
 input delay places it 0.1 ns before the burst_done rise, through its input buffer (0.50 ns) to a FIFO entry
 that needs 0.59 ns of setup. Hold, routing and antenna are met, and no slew or capacitance limit is
-violated. The flow ran beside the lane and mismatch benches.
+violated. The flow ran beside the lane and mismatch benches. With the nibbles' budget mended (see Port
+budgets) the development run of the flow bench met setup by 0.07 ns.
 
 The routed block is not signed off as a layout here. No DRC or LVS of it is run beyond the router's own
 checks, because the flow's ``make lvs`` fails as installed and the specification asks for the flow's
@@ -1435,8 +1443,8 @@ keeps 0.1 ns from the lane's worst for the spread between slices.
      - 1.92 ns before, 2.42 ns after (tt, ss, ss_cold)
    * - nibble_e, nibble_o
      - burst_done rise
-     - settled 0.1 ns before, held 13.4 ns after
-     - 0.34 ns before, 13.23 ns after (tt, ss, ss_cold)
+     - settled 0.19 ns before, held 13.1 ns after
+     - 0.24 ns before (ff), 13.23 ns after (ss_cold)
    * - burst_done
      - last rdqs_div fall
      - rises at least 3.0 ns after
@@ -1458,9 +1466,13 @@ keeps 0.1 ns from the lane's worst for the spread between slices.
      - 5.0 ns outside, and they change only between reads
      -
 
-At ss and ss_cold the lane holds the second nibbles only 13.36 and 13.23 ns after the burst_done rise,
-which is less than the 13.4 ns that the hold budget assumes, so the flow's hold check on those inputs does not
-cover this run's lane. The lane at ff gave no figure in this run.
+The sign-off run's SDC took 0.1 ns from the lane's settling before burst_done for the spread between slices
+and held the nibbles 13.4 ns after it, which missed setup by 0.02 ns and did not cover the lane's 13.23 ns at
+ss_cold. The budget before burst_done now keeps the 50 ps of nibble wiring skew that the byte budget allows,
+and the hold budget is 13.1 ns. The development run of the flow bench with the new setup budget (before the
+hold budget was lowered) gave +0.07 ns of setup and +0.16 ns of hold slack, no violation of route, antenna,
+slew or capacitance, no unconstrained endpoint and 7954 cells, in 18.9 minutes on 8 cores. The lane's ff
+figures in this table are from the development run of the lane at the mended revision.
 
 The PRBS7 checkers add each word's count of errors one word clock after the word, because the count and the
 16-bit sum in one word clock did not meet it at the slow corner.

@@ -31,17 +31,17 @@ transient, so zero errors over 128 bits shows an open eye at the trained codes, 
 
 | Figure | Source | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors / bits | lane | 0 / 128 | 0 / 128 | 0 / 128 | no figure | 0 / at least 127 |
-| Eye height at the sampler input (mV) | lane | 667 | 665 | 451 | no figure | at least 120 (slow corners) |
-| Eye width at the sampler input (UI) | lane | 0.74 | 0.69 | 0.72 | no figure | at least 0.55 (slow corners) |
-| Eye height at the receiver input, rx_eye (mV) | lane | 103 | 108 | 109 | no figure | printed only |
-| Gate error in the lane (UI) | lane | +0.31 | +0.25 | +0.31 | no figure | within +-0.5 |
-| Energy over whole read periods (pJ/bit) | lane | 14.9995 | 13.67 | 10.62 | no figure | at most 15 (tt) |
-| Energy over each burst (pJ/bit) | lane | 9.48 | 8.66 | 7.01 | no figure | printed only |
-| Supply droop in the reads (mV) | lane | 25.3 | 23.7 | 20.3 | no figure | at most 90 |
-| Sampling margin (ps) | lane | 166 | 168 | 183 | no figure | printed only |
-| Sampling margin for the same bits and codes (ps) | model | 170 | 182 | 193 | no figure | printed only |
-| Model against transistors (%) | model and lane | 2.1 | 8.4 | 5.1 | no figure | at most 20 |
+| PRBS7 bit errors / bits | lane | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 (a) | 0 / at least 127 |
+| Eye height at the sampler input (mV) | lane | 667 | 665 | 451 | 598 (a) | at least 120 (slow corners) |
+| Eye width at the sampler input (UI) | lane | 0.74 | 0.69 | 0.72 | 0.77 (a) | at least 0.55 (slow corners) |
+| Eye height at the receiver input, rx_eye (mV) | lane | 103 | 108 | 109 | 90 (a) | printed only |
+| Gate error in the lane (UI) | lane | +0.31 | +0.25 | +0.31 | -0.04 (a) | within +-0.5 |
+| Energy over whole read periods (pJ/bit) | lane | 14.9995 | 13.67 | 10.62 | 16.8 (a) | at most 15 (tt) |
+| Energy over each burst (pJ/bit) | lane | 9.48 | 8.66 | 7.01 | 10.6 (a) | printed only |
+| Supply droop in the reads (mV) | lane | 25.3 | 23.7 | 20.3 | 26.7 (a) | at most 90 |
+| Sampling margin (ps) | lane | 166 | 168 | 183 | 185 (a) | printed only |
+| Sampling margin for the same bits and codes (ps) | model | 170 | 182 | 193 | 171 (a) | printed only |
+| Model against transistors (%) | model and lane | 2.1 | 8.4 | 5.1 | 7.6 (a) | at most 20 |
 | Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.30 | +0.41 | +0.35 | -0.31 | within +-0.5 |
 | Gate training time (word clocks) | model, RTL trainer | 434 | 434 | 434 | 427 | at most 1023 |
 | Bits with a clipped deskew window | model, RTL trainer | 0 | 0 | 0 | 0 | 0 |
@@ -57,24 +57,32 @@ transient, so zero errors over 128 bits shows an open eye at the trained codes, 
 | Companion's decision point s (UI) | gate, extracted gate | 0.188 | 0.304 | 0.281 | 0.125 | 0.1 to 0.33 |
 | Logic bench failures / cases, unknown outputs after reset | logic, RTL in Icarus | 0 / 55, 0 | | | | 0, at least 6, 0 |
 | Route / antenna violations of the routed logic | flow, sky130hd | 0 / 0 | | | | 0 / 0 |
-| Worst setup / hold slack over slow and fast corners, 5 % derate (ns) | flow, sky130hd | -0.02 / +0.16 | | | | at least 0, setup missed |
+| Worst setup / hold slack over slow and fast corners, 5 % derate (ns) | flow, sky130hd | +0.07 / +0.16 (b) | | | | at least 0 |
 | Slew / capacitance violations, unconstrained endpoints | flow, sky130hd | 0 / 0, 0 | | | | printed only |
 
-In this run signoff/lane.toml ended SIGNOFF FAIL, so the read slice is not signed off. Three things
-failed:
+In that run signoff/lane.toml ended SIGNOFF FAIL on three things, each mended after it:
 
 - The lane bench at ff reached its 30-minute bound while the lane, model, flow and mismatch benches shared
-  the machine's 8 cores, so it gave no figure and eight rows have no value at ff (prbs_errors, prbs_bits,
-  aggressor_edges, gate_error_lane, model_agreement, supply_droop, reset_release and reset_assert).
-- The routed logic misses setup by 0.02 ns at its slow corner (flow_setup_slack), on the second nibbles'
-  inputs into the FIFO entries.
-- The planted phase swap no longer applies to circuits/lane.spice, whose strobe inputs now come through
-  rx_protect, so the faults check could not run it. The other three planted faults of the configuration
-  (termination drawn ten times too long, a gate trainer backing off 4 positions, a deskew time-out counter one
-  bit short) were caught.
+  the machine's 8 cores, so eight rows had no value at ff. The bound is now 60 minutes. The ff column marked
+  (a) is a development run of the lane bench at ff at the mended revision (`signoff sim signoff/lane.toml
+  lane --corner ff`, 1591 CPU s), with the same trained codes as the sign-off run. Its reset release and
+  assertion are 1.85 and 1.10 UI.
+- The routed logic missed setup by 0.02 ns at its slow corner on the second nibbles' inputs into the FIFO
+  entries, because the SDC took 0.1 ns from the lane's 0.24 ns of settling before burst_done for the spread
+  between slices. It now takes the 50 ps of nibble wiring skew that the byte budget allows. Figures marked
+  (b) are from a development run of the flow bench with that budget (18.9 minutes on 8 cores, 7954 cells, no
+  slew, capacitance or route violation, no unconstrained endpoint). The hold budget after burst_done was
+  lowered from 13.4 to 13.1 ns after that run, to the lane's 13.23 ns at ss_cold less 0.1 ns.
+- The planted phase swap no longer applied to circuits/lane.spice, whose strobe inputs now come through
+  rx_protect. The patch now swaps the phases on the new line, and a development run of the model bench at tt
+  with it applied gives a gate error of +1.33 UI against the row's 0.5. The other three planted faults of the
+  configuration (termination drawn ten times too long, a gate trainer backing off 4 positions, a deskew
+  time-out counter one bit short) were caught in the sign-off run.
 
 Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch (attempt 1 of 3), where one ss_cold
-sample also lost its clocks, and the five Vref rows, whose DAC and trainer are not built. signoff/strobe_gate.toml ended
+sample also lost its clocks, and the five Vref rows, whose DAC and trainer are not built. The list also names the deskew windows'
+8-code guard band, missed at ff (lowest edge at code 5), and the receiver enable, which the energy at tt
+(14.9995 pJ/bit) needs before the Vref DAC is added. signoff/strobe_gate.toml ended
 SIGNOFF PASS, with no DRC error in KLayout's deck or Magic's rules, an LVS match and the planted missing
 contact caught. signoff/write.toml ended SIGNOFF OPEN, with every write row pending because the write path is
 not built. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block

@@ -117,7 +117,9 @@ delays at tt to 851, 537, 1474 and 1163 ps for phase codes 0 to 3 (851, 1163, 14
 and the model bench's gate error becomes +1.22 UI. The model's companion deck takes strobe_gate's
 connections from circuits/lane.spice, so the fault reaches the block runs as it reaches the lane. These
 delays are from an earlier revision. In the clean-clone CI run at revision a65d772 the patch no longer
-applied to circuits/lane.spice, whose strobe inputs now come through rx_protect, so the fault was not run.
+applied to circuits/lane.spice, whose strobe inputs now come through rx_protect. The patch now swaps the
+phases on the protected line, and a development run of the model bench at tt with it applied gives a gate
+error of +1.33 UI.
 
 doc/gate_training.png and doc/margin_scan.png are drawn from the tt link of the last sign-off run by
 `doc/plot_training.py` and `doc/plot_bathtub.py` (`make plots`); without an argument they plot
