@@ -31,8 +31,9 @@ xtail_n src_n nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6
 .subckt strobe_delay in_p in_n out_p out_n nbias vdd vss
 
 * chain
-* Nine stages and the trim load set the copy's delay so that every DQ bit's deskew window, with
-* the DRAM's per-bit skew, ends at least 8 codes inside the line's range at every corner.
+* Nine stages and the trim load set the copy's delay so that no DQ bit's deskew window, with the
+* DRAM's per-bit skew, touches either end of the line's range. At ff the lowest edge is code 5,
+* short of an 8-code guard.
 xstage1 in_p in_n st1_p st1_n nbias vdd vss strobe_delay_stage
 xstage2 st1_p st1_n st2_p st2_n nbias vdd vss strobe_delay_stage
 xstage3 st2_p st2_n st3_p st3_n nbias vdd vss strobe_delay_stage
