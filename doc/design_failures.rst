@@ -532,3 +532,20 @@ gate_sample read too early with its real load
    no passing end at ss and ss_cold, because the flop's clock delay and clock-to-q now take 1.14 and 1.31 ns
    there. The sample is read 2 ns after the opening, and the decision point is unchanged (0.188, 0.304,
    0.281 and 0.125 UI at tt, ss, ss_cold and ff).
+
+Lane at ff past its time bound
+   In the clean-clone sign-off run at revision a65d772 the lane at ff was stopped at the bench's 30-minute
+   bound with both transients at 122 and 127 ns of 132 ns. The supply network and the new lines raised the
+   lane's cost from about 920 to 1600-2000 CPU s, and the mismatch samples, the flow and the other lanes shared
+   the cores. The bound is now 60 minutes. The step limit and tolerances did not change.
+
+Nibble budget before burst_done too tight for the flow
+   The same run missed setup by 0.02 ns on the second nibbles into the FIFO entries, because the SDC took
+   0.1 ns from the lane's 0.24 ns of settling before burst_done for the spread between slices. The budget now
+   keeps the 50 ps of nibble wiring skew that the byte budget allows, and a development flow run met setup
+   by 0.07 ns.
+
+Planted phase swap stale after the protection stage
+   The same run could not apply the phase-swap patch, because the strobe inputs of strobe_gate now come
+   through rx_protect and the patched line had changed. No test checked that the patches still apply. The
+   patch now swaps the phases on the new line.
