@@ -114,7 +114,8 @@ def deck(corner, table="mismatch.dat"):
                 f"xunit unit_drain xlane.nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m={UNIT_COPIES} "
                 f"mult={UNIT_COPIES} ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
 
-    tolerance, limit = simulator_settings()
+    # LANE_HALVED=1 halves the step limit and truncation tolerance for a convergence check, as in the lane
+    tolerance, limit = simulator_settings(os.environ.get("LANE_HALVED") == "1")
     text.append(f"\n.options trtol={tolerance:g} rshunt=1e9\n")
     text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
                 f"dc vdrive_dq {DRIVER_SWING:g} {DRIVER_SWING:g} 0.1\n"

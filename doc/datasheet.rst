@@ -17,8 +17,9 @@ development runs at the mended revision (``signoff sim``), and the table says so
 applied, the model bench at tt gives a gate error of +1.33 UI.
 
 The read path was repaired for local mismatch, given a supply network and decoupling, and put behind
-secondary protection. The convergence runs, the crossed corners, the 200-sample offset sweep and the deskew
-scan were not rerun after those repairs, and their sections name the older run they come from.
+secondary protection. The convergence runs were repeated on the repaired cells. The crossed corners, the
+200-sample offset sweep and the deskew scan were not rerun after those repairs, and their sections name the
+older run they come from.
 
 Pins
 ----
@@ -360,10 +361,9 @@ Convergence
 -----------
 
 The lane runs at ngspice's default truncation tolerance (7) with a 15 ps step limit. ``make converge`` runs it
-at tt and ss, and again with both halved (3.5 and 7.5 ps). The run below was made at revision bcf7437 with the
-extracted strobe_gate, before the delay lines, the bias cell, the supply network and the protection were
-changed, and it was not rerun after them. None of the 128 captured bits changed at either corner, and the
-figures moved by:
+at tt and ss, and again with both halved (3.5 and 7.5 ps). The run below is a development run of those two
+commands on the cells of revision 0d88fc0, with the supply network, the protection stages and the repaired
+lines. None of the 128 captured bits changed at either corner, and the figures moved by:
 
 .. list-table::
    :header-rows: 1
@@ -374,34 +374,34 @@ figures moved by:
      - ss
    * - DQ driver to sampler input
      - 2 ps
-     - -0.96 ps
-     - -0.88 ps
+     - -1.06 ps
+     - -0.87 ps
    * - DQS driver to the converted strobe
      - 2 ps
-     - -1.53 ps
-     - -1.37 ps
+     - -0.85 ps
+     - -0.58 ps
    * - DQS driver to the sampler clocks
      - 2 ps
-     - -1.87 ps
-     - -1.51 ps
+     - -1.21 ps
+     - -0.88 ps
    * - gate_en to gate_open
      - 2 ps
-     - -0.7 ps
-     - -0.4 ps
+     - -0.8 ps
+     - -0.6 ps
    * - eye height
      - 2 %
-     - +1.22 %
-     - +0.22 %
+     - -0.03 %
+     - +0.43 %
    * - eye width
      - 2 %
-     - -0.01 %
-     - +0.02 %
+     - -0.03 %
+     - -0.05 %
 
-The clock path at tt moved 1.87 ps, inside its 2 ps but by little, and the eye height at tt 1.2 %. The halved
-runs took 996 and 969 CPU s against 706 and 672 s. On the schematic gate block before it was drawn, the same
-comparison had moved the clock path by 1.99 ps and the eye height by 0.73 %. On the cells before the
-equaliser, a 30 ps step limit had moved the strobe path by 3 ps and the eye height by 1.6 % against 15 ps and
-trtol 3.5, which is why the step limit is 15 ps.
+The halved runs took 2648 and 2451 CPU s against 1807 and 1707 s. At revision bcf7437, before the lines, the
+bias cell, the supply network and the protection were changed, the same comparison had moved the clock path
+at tt by 1.87 ps and the eye height by 1.2 %. On the cells before the equaliser, a 30 ps step limit had moved
+the strobe path by 3 ps and the eye height by 1.6 % against 15 ps and trtol 3.5, which is why the step limit
+is 15 ps. The mismatch bench uses the same settings, and its own check is given under Mismatch.
 
 Blocks
 ------
@@ -519,6 +519,11 @@ A sample fails and prints no figure when the clocks stop, when a gap between clo
 to 2.5 UI, when two even clock edges do not hold exactly one odd edge between them, when fewer than 8 clock pairs
 or 16 settled DQ edges are left to measure, or when a DQ crossing is missing, runs against its pad edge or
 lies more than UI/2 from the others. Sigma below is the sample standard deviation.
+
+The bench is converged at its settings. With the step limit and truncation tolerance halved (LANE_HALVED=1,
+7.5 ps and 3.5), samples 1 and 2 at ss_cold moved by 0.07 and 0.24 ps in strobe_skew_ps (110.69 and 45.11
+ps) and by 0.14 and 0.08 ps in dq_skew_ps (31.56 and 22.61 ps), and bias_ua did not change (development
+runs of the cells at revision 0d88fc0).
 
 The figures below are from this run's 40 samples, 20 at each corner, with the statistics taken over the
 samples that printed a figure.
@@ -874,7 +879,10 @@ code 5 at ff and up to code 113 at ss_cold. The strobe copy was sized to keep ev
 inside the line's range, so at ff that aim is missed by 3 codes, although the row holds.
 The gate error comes closest to its limit at ss, with 0.09 UI left. Note that at ss_cold the fit of the
 deskew line's pole returns 0 ps, against 140 to 194 ps at the other corners, so the model carries no ISI
-of the line's own there. This was not traced further.
+of the line's own there. The fit is not stuck. On the ss_cold block run of a development model run, the
+spread of the crossing errors of the calibration pattern grows steadily with the pole, from 11.2 ps at 0 ps
+to 23.2 ps at 200 ps (threshold shift 0). We read this as the degenerated stages' peaking making up
+for the line's roll-off at ss_cold. A single pole cannot describe that, and a pole-zero fit was not tried.
 
 .. figure:: gate_training.png
 

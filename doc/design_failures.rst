@@ -549,3 +549,44 @@ Planted phase swap stale after the protection stage
    The same run could not apply the phase-swap patch, because the strobe inputs of strobe_gate now come
    through rx_protect and the patched line had changed. No test checked that the patches still apply. The
    patch now swaps the phases on the new line.
+
+Mismatch rows, second attempt
+-----------------------------
+
+The figures in this section come from scratch decks of one line cell at code 64, driven by an 800 MHz
+differential square wave (0.35 V swing, 80 ps edges) through 40 ohm and loaded like the lane, with the
+kit's local mismatch on seeds 1 to 13 (seed 0 nominal). The skew is half the difference of the output's
+high and low times, which is the rows' rising-less-falling figure up to its sign. The present DQ line gives
+3.9 +- 48.3 ps (mean, sigma) at ss_cold on seeds 1 to 10 of this deck.
+
+CMOS deskew line with a CML head
+   A line of 32 inverters (1 um NMOS, 2.2 to 3 um PMOS) with switched capacitors spread evenly over every
+   node was tried behind a CML-to-CMOS head, because a rail-to-rail edge is about ten times steeper than the
+   CML line's output at ss_cold. The chain itself added up to 60 ps of duty error over 32 stages at ss_cold,
+   but every head added more than the whole CML line:
+
+   * A diode-loaded pair with long mirrors, fed straight from dq_rx's 1.55 V common mode, sat in triode
+     (tail 0.62 V, drains 0.65 V at tt) and did not switch at ss_cold.
+   * A resistive preamp (4 units into 4.5 kohm, 0.9 V a side) ahead of a mirror converter and a tied
+     inverter pair, with NMOS-switched MOS capacitors, gave 38 +- 16 ps at tt and 87 +- 31 ps at ss_cold
+     (10 seeds). Each switched node had about 68 ps of rise-fall difference, because the switch passes a
+     low level but not a high one, and it cancelled pair by pair only on nominal devices.
+   * With complementary MOS capacitors (NMOS on the inverted bit, PMOS on the bit) and a single-ended output
+     against a mid-supply reference, the nominal error was 5 to 13 ps, but the mismatch gave -3.0 +- 30.4 ps
+     at tt and 4.1 +- 52.5 ps at ss_cold (13 seeds). At ss_cold the converter's output alone had high-less-low
+     times from -110 to +121 ps over seeds 0 to 6, because its high-impedance nodes slew with currents set by minimum-size mirrors.
+   * A compensated 1:2 poly divider and two inverters joined by a cross-coupled pair gave -12.3 +- 26.6 ps
+     at tt and -14.5 +- 47.7 ps at ss_cold, and 2 of 13 samples stopped toggling. A tie strong enough to
+     average the two sides latched at ss_cold.
+   * A complementary self-biased amplifier on the divided signal had 100 to 200 ps of nominal duty error at
+     tt and ff and did not toggle at ss_cold.
+
+   With dq_rx's outputs at 1.55 V and PMOS thresholds near 1 V, no head was found whose offset and slewing
+   stay below a few millivolts and picoseconds at ss_cold. The lines stay CML.
+
+Longer strobe copy for the window guard
+   A trim of 19 fF a side instead of 11 fF raised the lowest window edge at ff from code 5 to 9 and the
+   highest at ss_cold only from 113 to 115, but the model's peak-distortion margin fell from 144.6 to 86.8 ps
+   at tt and from 166.4 to 111.3 ps at ss_cold (model bench, development runs). The windows' upper edges did
+   not move with the strobe, so every window lost width at its lower edge. The trim stays at 11 fF and the
+   guard at ff is missed by 3 codes.
