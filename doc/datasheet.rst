@@ -17,9 +17,9 @@ development runs at the mended revision (``signoff sim``), and the table says so
 applied, the model bench at tt gives a gate error of +1.33 UI.
 
 The read path was repaired for local mismatch, given a supply network and decoupling, and put behind
-secondary protection. The convergence runs were repeated on the repaired cells. The crossed corners, the
-200-sample offset sweep and the deskew scan were not rerun after those repairs, and their sections name the
-older run they come from.
+secondary protection. The convergence runs and the 200-sample offset sweep were repeated on the repaired
+cells. The crossed corners and the deskew scan were not rerun after those repairs, and their sections name
+the older run they come from.
 
 Pins
 ----
@@ -594,10 +594,10 @@ sample at tt failed, and no DQ crossing was lost in any sample.
      - Status
    * - strobe_skew_mismatch
      - -132 to +162 ps at tt, -196 to +356 ps at ss_cold, one sample without clocks
-     - missed, attempt 1 of 3, listed on signoff/pending
+     - missed after three attempts, listed on signoff/pending
    * - dq_skew_mismatch
      - -97 to +81 ps at tt, -141 to +109 ps at ss_cold
-     - missed, attempt 1 of 3, listed on signoff/pending
+     - missed after three attempts, listed on signoff/pending
    * - bias_spread
      - 3.2 % at tt
      - met
@@ -607,6 +607,13 @@ duty error there as well as its spread. The design failures record the causes fo
 alone gives a sigma of 38 ps at ss_cold, and strobe_gate's CML-to-CMOS converter behind it 73 ps, and the DQ
 line's sixteen stages each add their pair's offset at 0.5 V of swing. The bias cell's spread is 3.6 % at
 ss_cold, where no row holds it.
+
+The figures in the tables above are from the first of three attempts, the only one taken into the lane. The
+second (a CMOS line behind a CML-to-CMOS head) and the third (larger CML stages) were measured on scratch
+decks of one line and are recorded with their figures in the design failures. The best DQ line of the third
+attempt reaches -42.8 to +39.8 ps at ss_cold on the line alone, but draws 1.1 mA more than the present line,
+which energy_typical cannot carry. The strobe path cannot meet its row while strobe_gate's converter adds 65
+ps of skew at ss_cold on nominal devices and a sigma of 55 to 73 ps.
 
 Strobe gate block
 -----------------
@@ -1490,13 +1497,12 @@ Sampler offset over 200 samples
 
 The sign-off row holds the untrimmed sampler offset over 40 mismatch samples. ``make offset_samples`` runs the
 same offset bench on the sampler schematic over 200 fixed-seed mismatch samples at tt, and
-benches/offset_samples.py reads the offset of every sample from its log. The figures below are from ``make
-offset_samples`` at revision bcf7437, when the offset bench still drove the sampler from ideal sources. The
-bench now drives it through a copy of the deskew line's load resistor at the line's output common mode, and
-the sweep was not rerun after that change. Sigma is the sample standard deviation (n - 1), as in the row's
-3-sigma statistic. With five times the samples the bound was slightly narrower than that revision's
-40-sample row (-19.8 to +19.2 mV), and every sample lay within +-17.2 mV. The run took 9.8 minutes on two
-cores and 1156 CPU s.
+benches/offset_samples.py reads the offset of every sample from its log. The figures below are from a
+development run of its two commands (``signoff sim`` with four jobs) on the cells of revision 0d88fc0, where
+the bench drives the sampler through a copy of the deskew line's load resistor at the line's output common
+mode. Sigma is the sample standard deviation (n - 1), as in the row's 3-sigma statistic. Over these 200
+samples the bound is narrower than over the row's 40 (-24.3 to +24.0 mV), and no sample lies beyond 30 mV.
+At revision bcf7437, with ideal sources, the same sweep had given -17.8 to +16.9 mV.
 
 .. list-table::
    :header-rows: 1
@@ -1504,13 +1510,13 @@ cores and 1156 CPU s.
    * - Figure
      - tt, 200 samples
    * - mean (mV)
-     - -0.42
+     - +0.46
    * - sigma (mV)
-     - 5.78
+     - 6.02
    * - mean +- 3 sigma (mV)
-     - -17.8 to +16.9
+     - -17.6 to +18.5
    * - smallest and largest sample (mV)
-     - -17.1 and +16.5
+     - -15.5 and +25.5
    * - samples beyond +-30 mV
      - 0 of 200
 

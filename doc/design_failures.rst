@@ -590,3 +590,42 @@ Longer strobe copy for the window guard
    at tt and from 166.4 to 111.3 ps at ss_cold (model bench, development runs). The windows' upper edges did
    not move with the strobe, so every window lost width at its lower edge. The trim stays at 11 fF and the
    guard at ff is missed by 3 codes.
+
+Mismatch rows, third attempt
+----------------------------
+
+The third attempt kept the CML lines and searched their sizes on the same scratch decks (13 seeds at
+ss_cold, code 64; runs of 20 ns with the first 10 ns left out), with a PRBS7 run at code 127 that must keep
+every bit within 312 ps of the others at ss_cold and a run over all 128 codes for step and range. The
+present DQ line gives 1.7 +- 45.2 ps there and draws 1.9 mA at tt.
+
+Best DQ line, still short at ss_cold and over the energy budget
+   Split tails of about 1.65 units with l=4 (w=10.7), 6 um pairs, a 3.5 kohm source resistor, 1.08 um load
+   units with bits 6, 5 and 4 on every stage, and a 10 um pair in the drive stage gave -1.5 +- 13.8 ps at
+   ss_cold (-42.8 to +39.8 ps at mean +- 3 sigma) and -1.6 +- 11.8 ps at tt, with a range of 903 ps at ff
+   and 1097 ps at ss_cold, monotonic, and the PRBS spread at 296 ps on seeds 0 to 6. It draws 3.0 mA at tt,
+   1.1 mA more than the present line, which would add about 2.5 pJ/bit at the closest read spacing to a
+   lane that sits at 14.9995 pJ/bit. The longer tails did the most, because about 30 % of the variance came
+   from the tail devices' mismatch between the split halves. It was not put into the lane, since it misses
+   the row on the line alone and would miss energy_typical.
+
+Ideas that did not help the DQ line
+   * A 7.5 or 10 kohm load for more swing raised the skew to 65 to 126 ps, because the loaded nodes' edges
+     are set by current over capacitance and the larger resistor only raised the DC gain.
+   * A larger or stronger degeneration (14x14 or 10x10 um capacitors, 3 to 4 kohm) brought the skew down
+     to 16 to 22 ps, but the stage's delay then depended on the bits before it, and isolated bits were lost
+     or the PRBS spread passed 312 ps.
+   * 6 and 8 um pairs in a stage with a 3 kohm source resistor gave 26.1 and 27.5 ps against 27.7 ps with
+     4 um pairs, because their gate capacitance took back what their lower offset gave.
+   * 32 stages gave 18.7 to 23.2 ps but drew 2.7 to 3.6 mA, added 0.46 to 1.1 ns at code 127 and failed the
+     PRBS run.
+   * Faster stages with the old load placement had steps of -8.9 and -12.3 ps, because the units on stage
+     16 were worth up to 1.5 times a unit elsewhere. Spreading bit 6 over every stage fixed it.
+
+Strobe copy
+   Long split tails (w=3.25 l=4, and w=9.7 l=4 in the last stage) took the copy alone from -10.5 +- 31.4 to
+   -9.7 +- 21.4 ps at ss_cold (-8.8 +- 15.5 ps at tt) at the same delay. More current, wider pairs and lower
+   loads did no better, and large degeneration capacitors (10.2 to 13.9 ps) lost the first two strobe
+   cycles after idle. strobe_gate's converter behind the copy adds 65 ps at ss_cold on nominal devices and a
+   sigma of 55 to 73 ps, so no copy alone can bring the strobe path within the row. The converter, which is
+   part of the drawn block, must be redesigned and redrawn for its offset and its mirrors' slewing.

@@ -79,8 +79,9 @@ In that run signoff/lane.toml ended SIGNOFF FAIL on three things, each mended af
   configuration (termination drawn ten times too long, a gate trainer backing off 4 positions, a deskew
   time-out counter one bit short) were caught in the sign-off run.
 
-Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch (attempt 1 of 3), where one ss_cold
-sample also lost its clocks, and the five Vref rows, whose DAC and trainer are not built. The list also names the deskew windows'
+Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch, missed after three attempts (the
+lane's lines from the first, and two more measured on scratch decks of one line), where one ss_cold sample
+also lost its clocks, and the five Vref rows, whose DAC and trainer are not built. The list also names the deskew windows'
 8-code guard band, missed at ff (lowest edge at code 5), and the receiver enable, which the energy at tt
 (14.9995 pJ/bit) needs before the Vref DAC is added. signoff/strobe_gate.toml ended
 SIGNOFF PASS, with no DRC error in KLayout's deck or Magic's rules, an LVS match and the planted missing
