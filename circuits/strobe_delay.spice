@@ -31,9 +31,8 @@ xtail_n src_n nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6
 .subckt strobe_delay in_p in_n out_p out_n nbias vdd vss
 
 * chain
-* Nine stages and the trim load set the copy's delay so that no DQ bit's deskew window, with the
-* DRAM's per-bit skew, touches either end of the line's range. At ff the lowest edge is code 5,
-* short of an 8-code guard.
+* Nine stages and the trim loads set the copy's delay so that every DQ bit's deskew window, with the
+* DRAM's per-bit skew, ends at least 8 codes inside the line's range at every corner.
 xstage1 in_p in_n st1_p st1_n nbias vdd vss strobe_delay_stage
 xstage2 st1_p st1_n st2_p st2_n nbias vdd vss strobe_delay_stage
 xstage3 st2_p st2_n st3_p st3_n nbias vdd vss strobe_delay_stage
@@ -48,9 +47,19 @@ xstage9 st8_p st8_n st9_p st9_n nbias vdd vss strobe_delay_stage
 * duty error.
 xstage10 st9_p st9_n out_p out_n nbias vdd vss strobe_delay_drive
 
-* trim load, NMOS capacitors in inversion of about 11 fF a side
-xtrim_p vss st9_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.67 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n vss st9_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.67 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trim loads, NMOS capacitors in inversion of about 3 fF a side on every other stage
+* The trim is spread over five stages. Lumped on st9, a larger trim narrowed every bit's window on
+* the model instead of moving it.
+xtrim1_p vss st1_p vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.67 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xtrim1_n vss st1_n vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.67 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xtrim3_p vss st3_p vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.67 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xtrim3_n vss st3_n vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.67 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xtrim5_p vss st5_p vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.67 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xtrim5_n vss st5_n vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.67 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xtrim7_p vss st7_p vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.67 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xtrim7_n vss st7_n vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.67 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xtrim9_p vss st9_p vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.67 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xtrim9_n vss st9_n vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.67 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * stage-to-stage wires, about 10 um each
 cw_st1_p st1_p vss 2f

@@ -881,9 +881,12 @@ that side of the eye.
      - 0.12
 
 The stretch goal of 0.3 UI at 1e-12 is not met at any corner, and the estimate lies between 0.12 UI (ss and
-ff) and 0.21 UI (ss_cold). No bit's deskew window is clipped at any corner. The byte's windows reach down to
-code 5 at ff and up to code 113 at ss_cold. The strobe copy was sized to keep every window at least 8 codes
-inside the line's range, so at ff that aim is missed by 3 codes, although the row holds.
+ff) and 0.21 UI (ss_cold). No bit's deskew window is clipped at any corner. In that run the byte's windows
+reached down to code 5 at ff, 3 codes short of the 8-code guard that the strobe copy is sized for. The copy's
+trim was then spread over five stages (3 fF a side on each of st1, st3, st5, st7 and st9, against 11 fF on
+st9 alone). Development runs of the model bench with it put the byte's windows between codes 27 and 100 at
+tt, 46 and 105 at ss, 59 and 116 at ss_cold and 9 and 96 at ff, and the peak-distortion margin at 163, 147,
+173 and 147 ps.
 The gate error comes closest to its limit at ss, with 0.09 UI left. Note that at ss_cold the fit of the
 deskew line's pole returns 0 ps, against 140 to 194 ps at the other corners, so the model carries no ISI
 of the line's own there. The fit is not stuck. On the ss_cold block run of a development model run, the

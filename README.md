@@ -81,9 +81,8 @@ In that run signoff/lane.toml ended SIGNOFF FAIL on three things, each mended af
 
 Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch, missed after three attempts (the
 lane's lines from the first, and two more measured on scratch decks of one line), where one ss_cold sample
-also lost its clocks, and the five Vref rows, whose DAC and trainer are not built. The list also names the deskew windows'
-8-code guard band, missed at ff (lowest edge at code 5), and the receiver enable, which the energy at tt
-(14.9995 pJ/bit) needs before the Vref DAC is added. signoff/strobe_gate.toml ended
+also lost its clocks, and the five Vref rows, whose DAC and trainer are not built. The list also names the receiver enable, which the energy at tt (14.9995 pJ/bit) needs before the Vref
+DAC is added. signoff/strobe_gate.toml ended
 SIGNOFF PASS, with no DRC error in KLayout's deck or Magic's rules, an LVS match and the planted missing
 contact caught. signoff/write.toml ended SIGNOFF OPEN, with every write row pending because the write path is
 not built. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
