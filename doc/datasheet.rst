@@ -12,9 +12,11 @@ codes over 128 bits a corner, not an error rate. That run ended SIGNOFF FAIL for
 the lane bench at ff reached its 30-minute bound, the routed logic missed setup by 0.02 ns and the planted
 phase swap no longer applied to the lane. All three were mended after it: the lane's bound is 60 minutes,
 the nibbles' budget before burst_done keeps 50 ps for the byte's wiring, and the patch swaps the phases on
-the protected strobe inputs. Where a table gives ff lane or flow figures after the mend, they come from
-development runs at the mended revision (``signoff sim``), and the table says so. With the phase swap
-applied, the model bench at tt gives a gate error of +1.33 UI.
+the protected strobe inputs. The clean-clone run at revision 36946a4 ended SIGNOFF OPEN with only the
+pending rows open, and it reproduced that run's figures to the printed digits, so the ff lane and flow
+figures marked as development runs below are also its own. The strobe copy's trim was then spread over five
+stages, and the last section, Strobe copy with a spread trim, gives the clean-clone run of that revision
+(3957bf6) for every figure it moved.
 
 The read path was repaired for local mismatch, given a supply network and decoupling, and put behind
 secondary protection. The convergence runs and the 200-sample offset sweep were repeated on the repaired
@@ -1699,3 +1701,111 @@ the first sample the model's margin was 83 ps against the lane's 183 ps (55 %). 
 sample's block runs, but its fit of the deskew line's pole gave 0 and 1.1 ps in the two samples against 232 ps
 without mismatch, which is the likeliest cause and was not traced further. No row holds mismatch in the lane
 bench or the model (the mismatch rows have their own bench), so this stays recorded here.
+
+Strobe copy with a spread trim
+------------------------------
+
+At revision 3957bf6 the strobe copy's trim is 3 fF a side on each of stages 1, 3, 5, 7 and 9 instead of
+11 fF on stage 9 alone, so that every bit's deskew window, with the DRAM's per-bit skew, ends at least 8
+codes inside the deskew line's range at every corner (see Design failures). The figures below come from the
+clean-clone run of .ci/run at that revision, which ended SIGNOFF OPEN for signoff/lane.toml with only the
+pending rows open, SIGNOFF PASS for signoff/strobe_gate.toml and SIGNOFF OPEN for signoff/write.toml. The
+return loss, the deskew line, the strobe receiver, the sampler offset, the gate bench, the logic bench and
+the flow gave the same figures as before to the printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - bit errors in 128 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - deskew code trained for DQ bit 0
+     - 63
+     - 77
+     - 88
+     - 53
+   * - gate error in the lane (UI)
+     - +0.29
+     - +0.23
+     - +0.30
+     - -0.05
+   * - eye height / width at the sampler input (mV, UI)
+     - 670 / 0.77
+     - 662 / 0.74
+     - 457 / 0.71
+     - 599 / 0.80
+   * - sampling margin, lane / model (ps)
+     - 178 / 183
+     - 192 / 209
+     - 170 / 192
+     - 195 / 182
+   * - model against transistors (%)
+     - 3.2
+     - 8.8
+     - 12.5
+     - 6.8
+   * - energy over whole read periods (pJ/bit)
+     - 14.997
+     - 13.68
+     - 10.62
+     - 16.80
+   * - supply droop (mV)
+     - 25.7
+     - 26.5
+     - 20.9
+     - 27.1
+   * - demux reset release / assertion (UI)
+     - 1.45 / 1.43
+     - 1.44 / 1.47
+     - 1.24 / 1.47
+     - 1.87 / 1.06
+   * - model gate error, worst over tDQSCK (UI)
+     - +0.30
+     - +0.42
+     - +0.35
+     - -0.31
+   * - deskew window edges of the byte (code)
+     - 27 to 100
+     - 46 to 105
+     - 59 to 116
+     - 9 to 96
+   * - model peak-distortion margin (ps)
+     - 163
+     - 147
+     - 173
+     - 147
+   * - margin at 1e-12 (UI), estimate
+     - 0.18
+     - 0.16
+     - 0.23
+     - 0.15
+
+The windows' lowest edge at ff rose from code 5 to 9 and their highest at ss_cold from 113 to 116, and the
+lane's sampling margin rose at tt, ss and ff while it fell from 183 to 170 ps at ss_cold. The model's margin
+rose at every corner. Energy at tt is 14.997 pJ/bit.
+
+The mismatch bench over the same 20 samples a corner gave these figures. Sample 15 at ss_cold again lost the
+sampler clocks, so the statistics there are over 19 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, mean +- 3 sigma
+     - ss_cold, mean +- 3 sigma
+   * - strobe path skew (ps)
+     - +16.1 +- 145.7 (-129.6 to +161.7)
+     - +80.2 +- 263.2 (-183.0 to +343.4)
+   * - DQ path skew (ps)
+     - -8.2 +- 92.7 (-100.9 to +84.5)
+     - -18.0 +- 117.2 (-135.2 to +99.2)
+   * - unit bias current, sigma/mean
+     - 3.3 %
+     - 3.7 %

@@ -22,7 +22,7 @@ byte_logic, SystemVerilog, eight slices
 ## Results
 
 Every figure below comes from one sign-off run of signoff/lane.toml, signoff/strobe_gate.toml and
-signoff/write.toml (the clean-clone CI run at revision a65d772), unless the source says otherwise. The lane,
+signoff/write.toml (a clean-clone run of .ci/run at revision 3957bf6), unless the source says otherwise. The lane,
 model, mismatch and strobe figures simulate strobe_gate's extracted layout and the other blocks' schematics
 with estimated wire loads, and the model figures are estimates from the link model built on block runs at the
 same corner. The lane compares 128 PRBS7 bits a corner in eight BL16 reads two word clocks apart, both
@@ -31,63 +31,53 @@ transient, so zero errors over 128 bits shows an open eye at the trained codes, 
 
 | Figure | Source | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors / bits | lane | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 (a) | 0 / at least 127 |
-| Eye height at the sampler input (mV) | lane | 667 | 665 | 451 | 598 (a) | at least 120 (slow corners) |
-| Eye width at the sampler input (UI) | lane | 0.74 | 0.69 | 0.72 | 0.77 (a) | at least 0.55 (slow corners) |
-| Eye height at the receiver input, rx_eye (mV) | lane | 103 | 108 | 109 | 90 (a) | printed only |
-| Gate error in the lane (UI) | lane | +0.31 | +0.25 | +0.31 | -0.04 (a) | within +-0.5 |
-| Energy over whole read periods (pJ/bit) | lane | 14.9995 | 13.67 | 10.62 | 16.8 (a) | at most 15 (tt) |
-| Energy over each burst (pJ/bit) | lane | 9.48 | 8.66 | 7.01 | 10.6 (a) | printed only |
-| Supply droop in the reads (mV) | lane | 25.3 | 23.7 | 20.3 | 26.7 (a) | at most 90 |
-| Sampling margin (ps) | lane | 166 | 168 | 183 | 185 (a) | printed only |
-| Sampling margin for the same bits and codes (ps) | model | 170 | 182 | 193 | 171 (a) | printed only |
-| Model against transistors (%) | model and lane | 2.1 | 8.4 | 5.1 | 7.6 (a) | at most 20 |
-| Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.30 | +0.41 | +0.35 | -0.31 | within +-0.5 |
+| PRBS7 bit errors / bits | lane | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / at least 127 |
+| Eye height at the sampler input (mV) | lane | 670 | 662 | 457 | 599 | at least 120 (slow corners) |
+| Eye width at the sampler input (UI) | lane | 0.77 | 0.74 | 0.71 | 0.80 | at least 0.55 (slow corners) |
+| Eye height at the receiver input, rx_eye (mV) | lane | 105 | 106 | 112 | 90 | printed only |
+| Gate error in the lane (UI) | lane | +0.29 | +0.23 | +0.30 | -0.05 | within +-0.5 |
+| Energy over whole read periods (pJ/bit) | lane | 14.997 | 13.68 | 10.62 | 16.80 | at most 15 (tt) |
+| Energy over each burst (pJ/bit) | lane | 9.47 | 8.66 | 7.01 | 10.56 | printed only |
+| Supply droop in the reads (mV) | lane | 25.7 | 26.5 | 20.9 | 27.1 | at most 90 |
+| Sampling margin (ps) | lane | 178 | 192 | 170 | 195 | printed only |
+| Sampling margin for the same bits and codes (ps) | model | 183 | 209 | 192 | 182 | printed only |
+| Model against transistors (%) | model and lane | 3.2 | 8.8 | 12.5 | 6.8 | at most 20 |
+| Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.30 | +0.42 | +0.35 | -0.31 | within +-0.5 |
 | Gate training time (word clocks) | model, RTL trainer | 434 | 434 | 434 | 427 | at most 1023 |
 | Bits with a clipped deskew window | model, RTL trainer | 0 | 0 | 0 | 0 | 0 |
-| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.15 | 0.12 | 0.21 | 0.12 | stretch 0.3 |
+| Lowest and highest deskew window edge (code) | model, RTL trainer | 27 to 100 | 46 to 105 | 59 to 116 | 9 to 96 | 8 to 119 (the plan's guard) |
+| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.18 | 0.16 | 0.23 | 0.15 | stretch 0.3 |
 | Return loss at the DQ pad (dB) | rl, schematic | 20.2 | 15.0 | 16.5 | 31.6 | at least 12 |
 | Deskew step, largest (ps) | deskew, schematic | 12.2 | 13.0 | 13.9 | 10.7 | at most 25 |
 | Deskew range (ps) | deskew, schematic | 1042 | 1165 | 1139 | 906 | at least 625 |
 | Strobe receiver threshold, train low / high (mV) | strobe, extracted gate | 0.1 / 43.9 | 0.1 / 50.6 | 0.1 / 33.1 | 0.1 / 37.2 | within +-5 / at least 25 |
 | Sampler offset, mean +- 3 sigma, 40 samples (mV) | offset, schematic | -24.3 to 24.0 | | | | within +-30 |
-| Strobe path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -132 to 162 | | -196 to 356, one sample lost its clocks | | within +-40, missed, pending |
-| DQ path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -97 to 81 | | -141 to 109 | | within +-40, missed, pending |
-| Unit bias current spread, sigma/mean, 20 samples | mismatch | 3.2 % | | | | at most 6 %, met |
+| Strobe path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -130 to 162 | | -183 to 343, one sample lost its clocks | | within +-40, missed, pending |
+| DQ path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -101 to 85 | | -135 to 99 | | within +-40, missed, pending |
+| Unit bias current spread, sigma/mean, 20 samples | mismatch | 3.3 % | | | | at most 6 %, met |
 | Companion's decision point s (UI) | gate, extracted gate | 0.188 | 0.304 | 0.281 | 0.125 | 0.1 to 0.33 |
 | Logic bench failures / cases, unknown outputs after reset | logic, RTL in Icarus | 0 / 55, 0 | | | | 0, at least 6, 0 |
 | Route / antenna violations of the routed logic | flow, sky130hd | 0 / 0 | | | | 0 / 0 |
-| Worst setup / hold slack over slow and fast corners, 5 % derate (ns) | flow, sky130hd | +0.07 / +0.16 (b) | | | | at least 0 |
+| Worst setup / hold slack over slow and fast corners, 5 % derate (ns) | flow, sky130hd | +0.07 / +0.16 | | | | at least 0 |
 | Slew / capacitance violations, unconstrained endpoints | flow, sky130hd | 0 / 0, 0 | | | | printed only |
 
-In that run signoff/lane.toml ended SIGNOFF FAIL on three things, each mended after it:
-
-- The lane bench at ff reached its 30-minute bound while the lane, model, flow and mismatch benches shared
-  the machine's 8 cores, so eight rows had no value at ff. The bound is now 60 minutes. The ff column marked
-  (a) is a development run of the lane bench at ff at the mended revision (`signoff sim signoff/lane.toml
-  lane --corner ff`, 1591 CPU s), with the same trained codes as the sign-off run. Its reset release and
-  assertion are 1.85 and 1.10 UI.
-- The routed logic missed setup by 0.02 ns at its slow corner on the second nibbles' inputs into the FIFO
-  entries, because the SDC took 0.1 ns from the lane's 0.24 ns of settling before burst_done for the spread
-  between slices. It now takes the 50 ps of nibble wiring skew that the byte budget allows. Figures marked
-  (b) are from a development run of the flow bench with that budget (18.9 minutes on 8 cores, 7954 cells, no
-  slew, capacitance or route violation, no unconstrained endpoint). The hold budget after burst_done was
-  lowered from 13.4 to 13.1 ns after that run, to the lane's 13.23 ns at ss_cold less 0.1 ns.
-- The planted phase swap no longer applied to circuits/lane.spice, whose strobe inputs now come through
-  rx_protect. The patch now swaps the phases on the new line, and a development run of the model bench at tt
-  with it applied gives a gate error of +1.33 UI against the row's 0.5. The other three planted faults of the
-  configuration (termination drawn ten times too long, a gate trainer backing off 4 positions, a deskew
-  time-out counter one bit short) were caught in the sign-off run.
+In that run signoff/lane.toml ended SIGNOFF OPEN, with every row met except those on signoff/pending, and
+its four planted faults (termination drawn ten times too long, a gate trainer backing off 4 positions, a
+deskew time-out counter one bit short, the phases swapped at strobe_gate) caught. The mismatch rows print no
+value, because sample 15 at ss_cold loses its sampler clocks, and the figures above are taken over the other
+samples. The strobe copy's trim is spread over five stages at this revision, which keeps every deskew window
+at least 8 codes inside the line's range and raised the model's margins. The run before it, at revision
+36946a4 with the trim on one stage, gave the figures of doc/datasheet.rst's main tables.
 
 Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch, missed after three attempts (the
 lane's lines from the first, and two more measured on scratch decks of one line), where one ss_cold sample
-also lost its clocks, and the five Vref rows, whose DAC and trainer are not built. The list also names the receiver enable, which the energy at tt (14.9995 pJ/bit) needs before the Vref
-DAC is added. signoff/strobe_gate.toml ended
-SIGNOFF PASS, with no DRC error in KLayout's deck or Magic's rules, an LVS match and the planted missing
-contact caught. signoff/write.toml ended SIGNOFF OPEN, with every write row pending because the write path is
-not built. The 1e-12 stretch row is printed and gates nothing. doc/datasheet.rst has the block
-figures, the supply network, the protection, the mismatch results, the drawn gate block, the byte logic and
-its flow, the byte's timing and voltage budgets, and the longer sweeps.
+also lost its clocks, and the five Vref rows, whose DAC and trainer are not built. The list also names the
+receiver enable, which the energy at tt (14.997 pJ/bit) needs before the Vref DAC is added.
+signoff/strobe_gate.toml ended SIGNOFF PASS, with no DRC error in KLayout's deck or Magic's rules, an LVS
+match and the planted missing contact caught. signoff/write.toml ended SIGNOFF OPEN, with every write row
+pending because the write path is not built. The 1e-12 stretch row is printed and gates nothing.
+doc/datasheet.rst has the block figures, the supply network, the protection, the mismatch results, the drawn
+gate block, the byte logic and its flow, the byte's timing and voltage budgets, and the longer sweeps.
 
 ## Running it
 
@@ -96,8 +86,8 @@ its flow, the byte's timing and voltage budgets, and the longer sweeps.
     signoff sim signoff/lane.toml lane --corner tt   # one bench at one corner while designing
 
 .ci/run does `make test`, `make gds` and `signoff run` of every configuration in a clean clone. The
-clean-clone run at revision a65d772 took about 50 minutes on 8 cores, from the clone's file times to the last
-line of its log, and the flow took 33.0 of them beside the lane benches. Only SIGNOFF PASS on the last line of
+clean-clone run at revision 3957bf6 took 56 minutes on 8 cores, from its start to the last line of its log,
+and the flow took 34.4 of them beside the lane benches. Only SIGNOFF PASS on the last line of
 `signoff run` is signed off. SIGNOFF OPEN means that every row that failed or was not built stands on
 signoff/pending with its reason. The longer sweeps are make targets whose results are in the datasheet:
 
