@@ -403,7 +403,9 @@ The halved runs took 2648 and 2451 CPU s against 1807 and 1707 s. At revision bc
 bias cell, the supply network and the protection were changed, the same comparison had moved the clock path
 at tt by 1.87 ps and the eye height by 1.2 %. On the cells before the equaliser, a 30 ps step limit had moved
 the strobe path by 3 ps and the eye height by 1.6 % against 15 ps and trtol 3.5, which is why the step limit
-is 15 ps. The mismatch bench uses the same settings, and its own check is given under Mismatch.
+is 15 ps. The mismatch bench uses the same settings, and its own check is given under Mismatch. The
+comparison was not repeated after the strobe copy's trim was spread over five stages (revision 3957bf6),
+which changed only the copy's load capacitors.
 
 Blocks
 ------
@@ -888,10 +890,11 @@ reached down to code 5 at ff, 3 codes short of the 8-code guard that the strobe 
 trim was then spread over five stages (3 fF a side on each of st1, st3, st5, st7 and st9, against 11 fF on
 st9 alone). Development runs of the model bench with it put the byte's windows between codes 27 and 100 at
 tt, 46 and 105 at ss, 59 and 116 at ss_cold and 9 and 96 at ff, and the peak-distortion margin at 163, 147,
-173 and 147 ps.
+173 and 147 ps, and the clean-clone run of that revision gave the same figures.
 The gate error comes closest to its limit at ss, with 0.09 UI left. Note that at ss_cold the fit of the
 deskew line's pole returns 0 ps, against 140 to 194 ps at the other corners, so the model carries no ISI
-of the line's own there. The fit is not stuck. On the ss_cold block run of a development model run, the
+of the line's own there. The fit is not stuck. On the ss_cold block run of a development model run on the
+cells of revision 0d88fc0, the
 spread of the crossing errors of the calibration pattern grows steadily with the pole, from 11.2 ps at 0 ps
 to 23.2 ps at 200 ps (threshold shift 0). We read this as the degenerated stages' peaking making up
 for the line's roll-off at ss_cold. A single pole cannot describe that, and a pole-zero fit was not tried.

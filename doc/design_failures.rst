@@ -562,19 +562,21 @@ high and low times, which is the rows' rising-less-falling figure up to its sign
 CMOS deskew line with a CML head
    A line of 32 inverters (1 um NMOS, 2.2 to 3 um PMOS) with switched capacitors spread evenly over every
    node was tried behind a CML-to-CMOS head, because a rail-to-rail edge is about ten times steeper than the
-   CML line's output at ss_cold. The chain itself added up to 60 ps of duty error over 32 stages at ss_cold,
-   but every head added more than the whole CML line:
+   CML line's output at ss_cold. Over its 32 stages the chain itself moved the high-less-low time by up to
+   63 ps at ss_cold (seeds 0 to 6, about 32 ps in the rows' terms), but every head added more than the
+   whole CML line:
 
    * A diode-loaded pair with long mirrors, fed straight from dq_rx's 1.55 V common mode, sat in triode
      (tail 0.62 V, drains 0.65 V at tt) and did not switch at ss_cold.
    * A resistive preamp (4 units into 4.5 kohm, 0.9 V a side) ahead of a mirror converter and a tied
      inverter pair, with NMOS-switched MOS capacitors, gave 38 +- 16 ps at tt and 87 +- 31 ps at ss_cold
-     (10 seeds). Each switched node had about 68 ps of rise-fall difference, because the switch passes a
-     low level but not a high one, and it cancelled pair by pair only on nominal devices.
+     (10 seeds). Each switched node had about 68 ps of rise-fall difference at tt, because the switch
+     passes a low level but not a high one, and that difference cancels only pair by pair.
    * With complementary MOS capacitors (NMOS on the inverted bit, PMOS on the bit) and a single-ended output
-     against a mid-supply reference, the nominal error was 5 to 13 ps, but the mismatch gave -3.0 +- 30.4 ps
-     at tt and 4.1 +- 52.5 ps at ss_cold (13 seeds). At ss_cold the converter's output alone had high-less-low
-     times from -110 to +121 ps over seeds 0 to 6, because its high-impedance nodes slew with currents set by minimum-size mirrors.
+     against a mid-supply reference, the nominal error was -4 to +13 ps over tt, ss_cold and ff, but the
+     mismatch gave -3.0 +- 30.4 ps at tt and 4.1 +- 52.5 ps at ss_cold (13 seeds). At ss_cold the
+     converter's output alone had high-less-low times from -110 to +121 ps over seeds 0 to 6. We put this
+     down to its high-impedance nodes, which slew with currents set by 1 um mirrors.
    * A compensated 1:2 poly divider and two inverters joined by a cross-coupled pair gave -12.3 +- 26.6 ps
      at tt and -14.5 +- 47.7 ps at ss_cold, and 2 of 13 samples stopped toggling. A tie strong enough to
      average the two sides latched at ss_cold.

@@ -255,7 +255,8 @@ measured what the sign-off rows did not judge. Each finding was measured unless 
      - Both lines have source-degenerated stages with wider pairs (the DQ line 4 um pairs at 100 uA and 0.5 V
        of swing, the copy nine 50 uA stages with 5 um pairs). No sample loses an edge any more, but both
        rows are still missed. Two more attempts (a CMOS line behind a CML head, and larger CML stages) were
-       measured on scratch decks and did not meet the rows within the energy budget. Both rows stay on
+       measured on scratch decks. Neither met the rows, and the larger CML line would also exceed
+       energy_typical. Both rows stay on
        signoff/pending after three attempts.
      - Rows strobe_skew_mismatch and dq_skew_mismatch (mismatch bench, 20 samples at tt and at ss_cold). A
        sample that loses an edge fails its run.
