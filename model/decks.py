@@ -1,6 +1,5 @@
 """Block runs as plain ngspice decks under benches/blocks, each run in its own folder."""
 
-import shutil
 from pathlib import Path
 
 from . import spice
@@ -36,6 +35,3 @@ def table(name, folder, file=None, columns=None):
     """A table that the deck NAME wrote with wrdata (default NAME.dat)."""
     return spice.read_table(Path(folder) / name / (file or f"{name}.dat"), columns)
 
-
-def remove(folder, name):
-    shutil.rmtree(Path(folder) / name, ignore_errors=True)
