@@ -27,6 +27,7 @@ VREF_OHM = 500.0
 LINES = ("agg_lo", "dq", "agg_hi", "dqs_t", "dqs_c")
 CODE_BITS = 7
 CODES = 128
+VREF_CODES = 64
 # The deskew line's pole is fitted at mid-range, because the strobe copy keeps the trained codes near it
 # (about 45 to 94 over the corners). Fitted at 96, far from the codes in use, it overstated the ISI at ss.
 REFERENCE_CODE = 64
@@ -105,6 +106,11 @@ class Blocks:
     reset_assert_delay: float
     burst_done_delay: float
     div_fall_delay: float
+    # vertical: dq_rx's DC output (rx_transfer[vref][input]) and the Vref DAC's levels by code
+    rx_inputs: list = field(default_factory=list)
+    rx_vrefs: list = field(default_factory=list)
+    rx_transfer: list = field(default_factory=list)
+    vref_levels: list = field(default_factory=list)
     checks: dict = field(default_factory=dict)
 
     def save(self, path):
@@ -140,6 +146,14 @@ class Blocks:
                 raise ValueError(f"block figure {name} needs {length} values")
         if self.time_step <= 0 or self.pad_high <= 0 or self.line_swing <= 0:
             raise ValueError("time step, pad level and line swing must be positive")
+        if len(self.vref_levels) != VREF_CODES or np.any(np.diff(self.vref_levels) <= 0):
+            raise ValueError(f"block figure vref_levels needs {VREF_CODES} rising levels")
+        for name in ("rx_inputs", "rx_vrefs"):
+            grid = np.asarray(getattr(self, name), dtype=float)
+            if grid.size < 2 or np.any(np.diff(grid) <= 0):
+                raise ValueError(f"block figure {name} needs two or more rising levels")
+        if np.shape(self.rx_transfer) != (len(self.rx_vrefs), len(self.rx_inputs)):
+            raise ValueError("block figure rx_transfer needs a row of outputs for each Vref of rx_vrefs")
 
 
 # Deck pieces

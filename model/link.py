@@ -5,10 +5,11 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import RegularGridInterpolator
 
 from . import response
 from .waveform import crossings
-from .blocks import Blocks
+from .blocks import VREF_CODES, Blocks
 
 UI = 625e-12
 WORD_CLOCK = 10e-9
@@ -105,6 +106,9 @@ class Link:
         self.crosstalk_pulse = {side: np.interp(self.axis, crosstalk_axis, line_input(getattr(blocks, f"fext_{side}")),
                                                 right=0.0) for side in ("lo", "hi")}
         self.threshold = blocks.line_offset + self.sampler_offset_at_line()
+        self.transfer = RegularGridInterpolator((np.asarray(blocks.rx_vrefs, float), np.asarray(blocks.rx_inputs, float)),
+                                                np.asarray(blocks.rx_transfer, float), bounds_error=False,
+                                                fill_value=None)
         self.edges = {train: self.strobe_edges(train) for train in (False, True)}
         self.demux = {"even": Demux(), "odd": Demux()}
 
@@ -140,6 +144,39 @@ class Link:
         b = self.blocks
         ratio = np.clip(b.sampler_offset / b.line_swing, -0.99, 0.99)
         return float(b.line_swing * np.arctanh(ratio) / b.line_gain)
+
+    def vref_level(self, code):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < VREF_CODES:
+            raise ValueError(f"Vref code {code!r} is not an integer from 0 to {VREF_CODES - 1}")
+        return float(self.blocks.vref_levels[int(code)])
+
+    def receiver_output(self, inputs, vref):
+        """dq_rx's DC output for pad levels at one Vref, from its measured transfer."""
+        inputs = np.asarray(inputs, float)
+        points = np.stack([np.full(inputs.size, float(vref)), inputs.ravel()], axis=-1)
+        return self.transfer(points).reshape(inputs.shape)
+
+    def at_vref(self, values, vref):
+        """Line input values found at the bench's Vref, moved to another Vref.
+
+        Each value is taken back to the pad level that gives it at the bench's Vref through dq_rx's DC
+        transfer, and the transfer's change at that level is added. At the bench's Vref nothing moves, and the
+        threshold follows the Vref at dq_rx's gain near the crossing, compression near 0 V included.
+        """
+        values = np.asarray(values, float)
+        if vref is None:
+            return values
+        inputs = np.asarray(self.blocks.rx_inputs, float)
+        nominal = self.receiver_output(inputs, self.blocks.vref)
+        if np.any(np.diff(nominal) <= 0):
+            raise ValueError("dq_rx's transfer at the bench's Vref does not rise with its input")
+        levels = np.interp(values, nominal, inputs)
+        # beyond the table the pad level follows the end slopes
+        low_slope = (nominal[1] - nominal[0]) / (inputs[1] - inputs[0])
+        high_slope = (nominal[-1] - nominal[-2]) / (inputs[-1] - inputs[-2])
+        levels = np.where(values < nominal[0], inputs[0] + (values - nominal[0]) / low_slope, levels)
+        levels = np.where(values > nominal[-1], inputs[-1] + (values - nominal[-1]) / high_slope, levels)
+        return values + self.receiver_output(levels, vref) - self.receiver_output(levels, self.blocks.vref)
 
     def line_delay(self, code):
         if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
@@ -213,8 +250,8 @@ class Link:
                                             begin + UI * np.arange(BURST), sent[neighbour])
         return total
 
-    def decisions(self, clocks, sent, first, codes, parity):
-        """Each bit's decisions at the given sampler clock edges; closed bits decide wrong."""
+    def decisions(self, clocks, sent, first, codes, parity, vref=None):
+        """Each bit's decisions at the given sampler clock edges and Vref (volts); closed bits decide wrong."""
         clocks = np.asarray(clocks, float)
         instants = clocks + (self.hold - self.setup) / 2
         result = np.zeros((len(clocks), BITS), dtype=int)
@@ -223,13 +260,19 @@ class Link:
                 expected = [sent[bit][2 * n + parity] if 2 * n + parity < BURST else 0 for n in range(len(clocks))]
                 result[:, bit] = 1 - np.array(expected, dtype=int)
             elif clocks.size:
-                values = self.line_input(instants, bit, sent, first, codes[bit])
+                values = self.at_vref(self.line_input(instants, bit, sent, first, codes[bit]), vref)
                 result[:, bit] = values > self.threshold
         return result
 
     # reads
 
-    def read(self, position, codes, tdqsck, train, sent):
+    def read(self, position, codes, tdqsck, train, sent, vref_code=None):
+        """One BL16 read at a gate position and deskew codes; vref_code None reads at the bench's Vref."""
+        vref = None if vref_code is None else self.vref_level(vref_code)
+        return self.read_at(position, codes, tdqsck, train, sent, vref)
+
+    def read_at(self, position, codes, tdqsck, train, sent, vref):
+        """One BL16 read with dq_rx at a Vref level in volts (None: the bench's)."""
         codes = [int(code) for code in check_codes(codes)]
         sent = check_sent(sent)
         b = self.blocks
@@ -250,8 +293,8 @@ class Link:
                 downs.append(closed)
         even_clocks = np.array(ups) + b.clock_even_delay
         odd_clocks = np.array(downs) + b.clock_odd_delay
-        even_decisions = self.decisions(even_clocks, sent, first, codes, 0)
-        odd_decisions = self.decisions(odd_clocks, sent, first, codes, 1)
+        even_decisions = self.decisions(even_clocks, sent, first, codes, 0, vref)
+        odd_decisions = self.decisions(odd_clocks, sent, first, codes, 1, vref)
 
         # events in time order; at equal times the clock edges go before the decisions that follow them
         queue = [(float(opened + b.reset_release_delay), 0, "release", None),
@@ -299,8 +342,8 @@ class Link:
 
     # the lane's stimulus
 
-    def sampler_waveform(self, first_edges, dq, agg_lo, agg_hi, skew, code, step=None):
-        """Model sampler input (volts, differential) for the lane's reads on its DQ line."""
+    def sampler_waveform(self, first_edges, dq, agg_lo, agg_hi, skew, code, step=None, vref=None):
+        """Model sampler input (volts, differential) for the lane's reads on its DQ line, at a Vref in volts."""
         step = step or self.step
         first_edges = np.atleast_1d(np.asarray(first_edges, float))
         reads = [check_bits(bits, len(first_edges), name) for bits, name in
@@ -316,6 +359,7 @@ class Link:
                 total += response.superpose(times, self.crosstalk_pulse[side], self.blocks.pulse_start, self.step,
                                             bit_times, bits)
         b = self.blocks
+        total = self.at_vref(total, vref)
         return times, response.limiter(total - b.line_offset, b.line_swing, b.line_gain)
 
     def sampling_instants(self, first_edges):

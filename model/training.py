@@ -5,6 +5,7 @@ The logic bench runs the RTL trainers instead; these follow the same steps in Py
 
 import numpy as np
 
+from .blocks import VREF_CODES
 from .link import BITS, BURST, CODES, POSITIONS, READ_LATENCY
 from .prbs import prbs7
 
@@ -12,6 +13,7 @@ READ_WORD_CLOCKS = 7
 LOWS_BEFORE_HIGH = 8
 BACK_OFF = 5
 COARSE_STEP = 8
+VREF_RESOLUTION = 0.5e-3
 # The RTL trainer's pattern: DQ bit i sends bits 16i to 16i + 15 of PRBS7 from the all-ones state in every read.
 TRAINER_PATTERN = [[int(bit) for bit in prbs7(BURST, BURST * line)] for line in range(BITS)]
 
@@ -134,3 +136,24 @@ def train_deskew(link, position, tdqsck):
             high += 1
         codes.append((low + high) // 2)
     return codes
+
+
+def byte_passes_at(link, position, codes, tdqsck, vref):
+    """Whether all eight bits read the trainer's pattern at their codes, with dq_rx at a Vref in volts."""
+    got = trainer_words(link.read_at(position, codes, tdqsck, False, TRAINER_PATTERN, vref).events)
+    return got is not None and bool(np.all(got == np.array(TRAINER_PATTERN)))
+
+
+def vref_passes(link, position, codes, tdqsck):
+    """Whether the byte passes at each Vref DAC code, one read a code as the trainer reads."""
+    return [byte_passes_at(link, position, codes, tdqsck, link.vref_level(code)) for code in range(VREF_CODES)]
+
+
+def vertical_window(link, position, codes, tdqsck, low, high, resolution=VREF_RESOLUTION):
+    """Lowest and highest Vref (volts) of the byte's longest passing run from low to high, or None.
+
+    The window is clipped when it reaches low or high; the caller scans wider than the DAC.
+    """
+    levels = low + resolution * np.arange(int(round((high - low) / resolution)) + 1)
+    run = longest_run([byte_passes_at(link, position, codes, tdqsck, level) for level in levels])
+    return None if run is None else (float(levels[run[0]]), float(levels[run[1]]))

@@ -21,6 +21,21 @@ RX_DELAY = 16.6 * PS
 RX_SPAN = 3.6e-9
 
 
+# dq_rx's DC transfer: the step's gain, limited softly at RX_LIMIT
+RX_LIMIT = 1.0
+RX_INPUTS = np.round(np.arange(-0.06, 0.305, 0.01), 3)
+RX_VREFS = np.round(np.arange(0.0, 0.265, 0.01), 3)
+
+# Vref DAC levels: 20 mV at code 0, 3 mV a code
+VREF_LOW = 20e-3
+VREF_STEP = 3e-3
+
+
+def receiver_transfer():
+    difference = RX_INPUTS[None, :] - RX_VREFS[:, None]
+    return RX_LIMIT * np.tanh(RX_GAIN * difference / RX_LIMIT)
+
+
 def receiver_step():
     t = TIME_STEP * np.arange(int(RX_SPAN / TIME_STEP) + 1)
     x = np.clip(t - RX_DELAY, 0.0, None)
@@ -54,4 +69,6 @@ def typical_blocks():
         select_delay=[798 * PS, 1115 * PS, 1424 * PS, 1740 * PS], gate_length=11253 * PS,
         decision_point=101 * PS, companion_delay=323 * PS,
         reset_release_delay=554 * PS, reset_assert_delay=581 * PS, burst_done_delay=1202 * PS,
-        div_fall_delay=208 * PS)
+        div_fall_delay=208 * PS,
+        rx_inputs=RX_INPUTS.tolist(), rx_vrefs=RX_VREFS.tolist(), rx_transfer=receiver_transfer().tolist(),
+        vref_levels=[VREF_LOW + VREF_STEP * code for code in range(64)])
