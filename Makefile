@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 LANE_OUT = build/lane/$(CORNER)
 
-.PHONY: setup gds lane flow test signoff converge crossed offset_samples deskew_scan plots clean
+.PHONY: setup gds lane flow test signoff converge crossed offset_samples deskew_scan vref_scan plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
@@ -69,6 +69,20 @@ deskew_scan: setup gds
 		wait $$sim; grep '^cpu_seconds' $$out/spec/lane/tt/command.log; \
 	done; \
 	$(PYTHON) benches/deskew_scan.py --offsets="$(DESKEW_OFFSETS)" build/deskew_scan/run*/spec/lane/tt/deskew_scan.csv
+
+# Vref scan of the transistor lane at tt, in DAC code offsets from the trained code, against the model's vertical
+# window (about 50 minutes on four cores). The groups run side by side, each with its own block runs and training,
+# and the script checks that every offset was read after the same training.
+VREF_OFFSETS = -12,-6,0 6,12
+vref_scan: setup gds
+	@rm -rf build/vref_scan; mkdir -p build/vref_scan; \
+	run=0; for offsets in $(VREF_OFFSETS); do \
+		run=$$((run + 1)); out=build/vref_scan/run$$run; \
+		LANE_VREF_SCAN=$$offsets signoff sim signoff/lane.toml lane --corner tt --out $$out > $$out.log 2>&1 & \
+	done; wait; \
+	grep -h '^cpu_seconds\|^vref_\|^model' build/vref_scan/run*/spec/lane/tt/command.log; \
+	$(PYTHON) benches/deskew_scan.py --field=vref_code --offsets="$(VREF_OFFSETS)" \
+		build/vref_scan/run*/spec/lane/tt/vref_scan.csv
 
 # From the lane and model runs of the last `make signoff`
 RUNS = build/signoff/lane/spec

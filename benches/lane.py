@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import prbs, waveform  # noqa: E402
 from model.blocks import (CLOCK_EDGE, CLOCK_OHM, CODE_BITS, DRIVER_EDGE, DRIVER_OHM, DRIVER_SWING,  # noqa: E402
                           LOGIC_LAUNCH as GATE_EN_LAUNCH, LOGIC_LOADS, PAD_FARAD,
-                          PHASE_DRIVER_DELAY)
+                          PHASE_DRIVER_DELAY, VREF_CODES)
 from model.link import BURST, READ_LATENCY, UI, WORD_CLOCK  # noqa: E402
 from model.spice import Corner, pwl, read_table, spice_errors  # noqa: E402
 from model.waveform import MeasurementError  # noqa: E402
@@ -29,6 +29,9 @@ PARTS = 2
 # The first read waits two words, so gate_cycle's dynamic flops are flushed before gate_en comes.
 FIRST_COMMAND = 1
 LANE_BIT = 0
+# the logic's Vref code out of reset
+VREF_RESET = 32
+VREF_BITS = 6
 
 # Step limit and truncation tolerance, shown converged by `make converge`. LANE_HALVED=1 halves both for
 # that comparison and is never set in the sign-off.
@@ -54,9 +57,11 @@ class Codes:
     cycle: int
     phase: int
     code: int
+    vref: int = VREF_RESET
 
     def __post_init__(self):
-        if not (self.latency in (0, 1) and 0 <= self.cycle < 8 and 0 <= self.phase < 4 and 0 <= self.code < 128):
+        if not (self.latency in (0, 1) and 0 <= self.cycle < 8 and 0 <= self.phase < 4 and 0 <= self.code < 128
+                and 0 <= self.vref < VREF_CODES):
             raise MeasurementError(f"codes out of range: {self}")
 
     @property
@@ -174,6 +179,7 @@ def code_sources(codes, vdd):
     levels = {f"code{k}": b for k, b in enumerate(bits_of(codes.code, CODE_BITS))}
     levels.update({f"cyc{k}": b for k, b in enumerate(bits_of(codes.cycle, 3))})
     levels.update({f"phase{k}": b for k, b in enumerate(bits_of(codes.phase, 2))})
+    levels.update({f"vcode{k}": b for k, b in enumerate(bits_of(codes.vref, VREF_BITS))})
     return {node: vdd * bit for node, bit in levels.items()}
 
 
@@ -200,7 +206,7 @@ def deck_head(corner, title):
             f".include {ROOT / 'benches' / 'byte_load.spice'}\n", f".include {ROOT / 'benches' / 'clock_driver.spice'}\n"]
 
 
-def lane_deck(corner, stimulus, vref, halved=False, table="lane.dat"):
+def lane_deck(corner, stimulus, halved=False, table="lane.dat"):
     vdd = corner.vdd
     text = deck_head(corner, "lane")
 
@@ -209,9 +215,9 @@ def lane_deck(corner, stimulus, vref, halved=False, table="lane.dat"):
                 f"lpin_vdd vdd_board vdd_pin {PIN_HENRY:g}\nrpin_vdd vdd_pin vdd_chip {PIN_OHM:g}\n"
                 f"lpin_vss 0 vss_pin {PIN_HENRY:g}\nrpin_vss vss_pin vss_chip {PIN_OHM:g}\n")
     # vdq senses this DQ's own blocks, decoupling included, and the other seven DQs draw seven times that
-    # through the same pins. The strobe path and clock tree (vstrobe) are the byte's own and are not copied.
-    # The other slices' clock pins (byte_load) and the logic's input pins sit on the byte's rails behind the
-    # pins. The phase drivers, the vref source and the neighbouring lines' pads stand for parts outside this
+    # through the same pins. The strobe path, clock tree and Vref DAC (vstrobe) are the byte's own and are
+    # not copied. The other slices' clock pins (byte_load) and the logic's input pins sit on the byte's rails
+    # behind the pins. The phase drivers and the neighbouring lines' pads stand for parts outside this
     # supply and stay on the board's.
     text.append(f"vdq vdd_chip vdd_dq 0\nvstrobe vdd_chip vdd_strobe 0\n"
                 f"fbyte vdd_chip vss_chip vdq {OTHER_SLICES}\nvother vdd_other 0 {vdd:.4g}\n")
@@ -230,8 +236,9 @@ def lane_deck(corner, stimulus, vref, halved=False, table="lane.dat"):
                 "pad_agg_lo pad_dq pad_agg_hi pad_dqs_t pad_dqs_c 0 channel\n")
     text.append("xpad_agg_lo pad_agg_lo vdd_other 0 rx_pad\nxpad_agg_hi pad_agg_hi vdd_other 0 rx_pad\n")
 
-    text.append("\n* vref through 500 ohm\n")
-    text.append(f"vvref vref_source 0 {vref:.5g}\nrvref vref_source vref 500\n")
+    text.append("\n* the byte's Vref DAC and the other seven receivers' Vref inputs\n")
+    text.append("xvref_dac vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vref vdd_strobe vss_chip vref_dac\n"
+                "xvref_load vref vss_chip vref_load\n")
 
     text.append("\n* phases: sines squared up by a bench driver, whose edges set no breakpoints\n")
     for degrees in (0, 90, 180, 270):
@@ -355,15 +362,23 @@ SAVES = ["v(pad_dq)", "v(vref)", "v(pad_agg_lo)", "v(pad_agg_hi)", "v(xlane.samp
 class Lane:
     """Figures of one transistor run, measured from its saved nodes."""
 
-    def __init__(self, corner, stimulus, table, vref):
-        self.corner, self.stimulus, self.table, self.vref = corner, stimulus, table, vref
+    def __init__(self, corner, stimulus, table):
+        self.corner, self.stimulus, self.table = corner, stimulus, table
         self.t = table["time"]
+        self.vref = self.vref_level()
         self.half = corner.vdd / 2
         self.difference = table["v(xlane.sample_p)"] - table["v(xlane.sample_n)"]
 
     @property
     def reads(self):
         return self.stimulus.reads
+
+    def vref_level(self):
+        """The DAC's mean level over the reads, from the first gate launch to the end of the run (V)."""
+        inside = self.t >= self.stimulus.gate_launch(self.reads[0])
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError("the run ends before the first read")
+        return float(np.mean(self.table["v(vref)"][inside]))
 
     @property
     def sent(self):
@@ -551,7 +566,7 @@ def margin_pair(link, parts, codes):
         stimulus = lane.stimulus
         first = stimulus.first_edges
         lines = [[stimulus.bits(read, offset) for read in stimulus.reads] for offset in (0,) + AGGRESSOR_OFFSETS]
-        t, v = link.sampler_waveform(first, *lines, stimulus.skew, codes.code)
+        t, v = link.sampler_waveform(first, *lines, stimulus.skew, codes.code, vref=link.vref_level(codes.vref))
         modelled.append(sampling_margin(t, v, link.sampling_instants(first), link.setup, link.hold))
     return min(transistor), min(modelled)
 
@@ -607,14 +622,14 @@ def combine(parts):
     return figures
 
 
-def run_parts(corner, stimuli, vref, halved):
+def run_parts(corner, stimuli, halved):
     """Every part in its own ngspice process, side by side, one thread each."""
     folder = corner.folder
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     processes = []
     for index, stimulus in enumerate(stimuli):
         deck = folder / f"lane_{index}.sp"
-        deck.write_text(lane_deck(corner, stimulus, vref, halved, table=f"lane_{index}.dat"))
+        deck.write_text(lane_deck(corner, stimulus, halved, table=f"lane_{index}.dat"))
         log = (folder / f"lane_{index}.log").open("w")
         processes.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                                       stderr=subprocess.STDOUT, text=True)))
@@ -629,23 +644,24 @@ def run_parts(corner, stimuli, vref, halved):
 
 # deskew scan
 
-SCAN_COLUMNS = ("offset", "code", "bits", "bit_errors", "margin_ps", "model_margin_ps")
+SCAN_COLUMNS = ("offset", "code", "vref_code", "vref_mv", "bits", "bit_errors", "margin_ps", "model_margin_ps")
 
 
-def scan_offsets(text):
-    """Code offsets from the trained code, as LANE_SCAN gives them ("-8,0,8")."""
+def scan_offsets(text, name="LANE_SCAN"):
+    """Code offsets from the trained code, as LANE_SCAN or LANE_VREF_SCAN gives them ("-8,0,8")."""
     try:
         offsets = [int(word) for word in text.split(",")]
     except ValueError:
-        raise SystemExit(f"lane: LANE_SCAN must be whole code offsets with commas between them, not {text!r}")
+        raise SystemExit(f"lane: {name} must be whole code offsets with commas between them, not {text!r}")
     if len(set(offsets)) != len(offsets):
-        raise SystemExit(f"lane: LANE_SCAN repeats an offset: {text!r}")
+        raise SystemExit(f"lane: {name} repeats an offset: {text!r}")
     return offsets
 
 
-def scan_row(offset, code, sent, received, pair):
+def scan_row(offset, codes, vref, sent, received, pair):
     transistor, modelled = pair
-    return {"offset": offset, "code": code, "bits": int(sent.size),
+    return {"offset": offset, "code": codes.code, "vref_code": codes.vref, "vref_mv": 1e3 * vref,
+            "bits": int(sent.size),
             "bit_errors": waveform.bit_errors(sent, np.concatenate(received)),
             "margin_ps": 1e12 * transistor, "model_margin_ps": 1e12 * modelled}
 
@@ -658,38 +674,61 @@ def scan_text(rows):
     return "\n".join(lines) + "\n"
 
 
-def deskew_scan(corner, link, codes, offsets, halved):
-    """The transistor reads at each code offset from the trained one, after one set of block runs and training.
+def code_scan(corner, link, codes, field, offsets, halved):
+    """The transistor reads at each offset of one code (field "code" for deskew, "vref" for the Vref DAC) from
+    the trained one, after one set of block runs and training.
 
-    A row per code goes into deskew_scan.csv as soon as its reads are measured.
+    A row per code goes into deskew_scan.csv or vref_scan.csv as soon as its reads are measured.
     """
-    if any(not 0 <= codes.code + offset < 2 ** CODE_BITS for offset in offsets):
-        raise SystemExit(f"lane: offsets {offsets} leave the codes 0 to {2 ** CODE_BITS - 1} "
-                         f"from the trained code {codes.code}")
-    scanned = [replace(codes, code=codes.code + offset) for offset in offsets]
+    trained, count = getattr(codes, field), 2 ** CODE_BITS if field == "code" else VREF_CODES
+    if any(not 0 <= trained + offset < count for offset in offsets):
+        raise SystemExit(f"lane: offsets {offsets} leave the codes 0 to {count - 1} from the trained code {trained}")
+    scanned = [replace(codes, **{field: trained + offset}) for offset in offsets]
+    name = "deskew_scan" if field == "code" else "vref_scan"
     folder = corner.folder
-    vref = link.blocks.vref
     share = READS // PARTS
     rows = []
     for offset, at in zip(offsets, scanned):
-        step(f"deskew scan, code {at.code} ({offset:+d}): the transistor lane, {READS} reads in {PARTS} runs")
+        scanned_code = getattr(at, field)
+        step(f"{name}, code {scanned_code} ({offset:+d}): the transistor lane, {READS} reads in {PARTS} runs")
         stimuli = [Stimulus(at, skew=link.skew[LANE_BIT], first_read=part * share, count=share)
                    for part in range(PARTS)]
-        tables = run_parts(corner, stimuli, vref, halved)
-        parts = [Lane(corner, stimulus, table, vref) for stimulus, table in zip(stimuli, tables)]
+        tables = run_parts(corner, stimuli, halved)
+        parts = [Lane(corner, stimulus, table) for stimulus, table in zip(stimuli, tables)]
         received = logic_words([events for lane in parts for events in lane.events()])
-        (folder / f"received_{at.code}.txt").write_text(received_text(received))
+        (folder / f"received_{field}_{scanned_code}.txt").write_text(received_text(received))
         sent = np.concatenate([lane.sent for lane in parts])
         try:
             pair = margin_pair(link, parts, at)
         except MeasurementError as problem:
-            print(f"margins at code {at.code} not measured: {problem}", file=sys.stderr)
+            print(f"margins at code {scanned_code} not measured: {problem}", file=sys.stderr)
             pair = (float("nan"), float("nan"))
-        rows.append(scan_row(offset, at.code, sent, received, pair))
-        (folder / "deskew_scan.csv").write_text(scan_text(rows))
+        vref = float(np.mean([lane.vref for lane in parts]))
+        rows.append(scan_row(offset, at, vref, sent, received, pair))
+        (folder / f"{name}.csv").write_text(scan_text(rows))
         row = rows[-1]
-        step(f"code {at.code}: {row['bit_errors']} bit errors in {row['bits']}, margin {row['margin_ps']:.1f} ps, "
+        step(f"code {scanned_code}: {row['bit_errors']} bit errors in {row['bits']}, margin {row['margin_ps']:.1f} ps, "
              f"model {row['model_margin_ps']:.1f} ps")
+
+
+def vref_figures(link, trained):
+    """The trained Vref against the byte's vertical window at the trained gate and deskew codes (volts to mV)."""
+    from model import training
+
+    low, high = link.blocks.rx_vrefs[0], link.blocks.rx_vrefs[-1]
+    window = training.vertical_window(link, trained["position"], trained["codes"], ACCESS_TIME, low, high)
+    if window is None:
+        raise MeasurementError("no Vref passes at the trained codes")
+    if window[0] <= low or window[1] >= high:
+        raise MeasurementError(f"the vertical window {window} reaches the end of dq_rx's measured transfer")
+    level = link.vref_level(trained["vref_code"])
+    first, last = trained["vref_window"]
+    return {"vref_code": trained["vref_code"], "vref_level_mv": 1e3 * level,
+            "vref_run_low_mv": 1e3 * link.vref_level(first), "vref_run_high_mv": 1e3 * link.vref_level(last),
+            "vref_window_low_mv": 1e3 * window[0], "vref_window_high_mv": 1e3 * window[1],
+            "vref_window_mv": 1e3 * (window[1] - window[0]),
+            "vref_error_mv": 1e3 * (level - (window[0] + window[1]) / 2),
+            "vref_train_word_clocks": trained["vref_word_clocks"]}
 
 
 def model_figures(link, folder, codes, position):
@@ -757,11 +796,12 @@ def main():
     step(f"{bench} bench at {corner.name}, step 1: the block runs for the model")
     link = model_bench.measure(os.environ)
 
-    step("step 2: the logic's gate and deskew training in Icarus, on the model")
+    step("step 2: the logic's gate, deskew and Vref training in Icarus, on the model")
     trained = train(folder / "link.json", ACCESS_TIME, build_dir=folder / "train")
-    if trained["flags"]["gate_timeout"] or trained["flags"]["deskew_timeout"]:
+    if any(trained["flags"][flag] for flag in ("gate_timeout", "deskew_timeout", "vref_timeout")):
         raise SystemExit(f"lane: training timed out: {trained['flags']}")
-    codes = Codes(trained["latency"], trained["cycle"], trained["phase"], trained["codes"][LANE_BIT])
+    codes = Codes(trained["latency"], trained["cycle"], trained["phase"], trained["codes"][LANE_BIT],
+                  trained["vref_code"])
     print(f"gate_position = {codes.position}")
     print(f"deskew_code = {codes.code}")
     print("deskew codes of DQ 0 to 7: " + " ".join(str(code) for code in trained["codes"]), file=sys.stderr)
@@ -772,32 +812,38 @@ def main():
               "assumed in margin_1e12_ui")
         try:
             figures = model_figures(link, folder, trained["codes"], trained["position"])
+            figures.update(vref_figures(link, trained))
         except MeasurementError as problem:
             raise SystemExit(f"lane: the model bench could not finish: {problem}")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         print_cpu_seconds()
         return
-    # LANE_SCAN replaces the lane's own reads with a deskew scan and is never set in the sign-off.
-    if os.environ.get("LANE_SCAN"):
-        deskew_scan(corner, link, codes, scan_offsets(os.environ["LANE_SCAN"]), halved)
-        print_cpu_seconds()
-        return
-    vref = link.blocks.vref
+    # LANE_SCAN and LANE_VREF_SCAN replace the lane's own reads with a scan of the deskew or Vref code, and are
+    # never set in the sign-off.
+    for name, field in (("LANE_SCAN", "code"), ("LANE_VREF_SCAN", "vref")):
+        if os.environ.get(name):
+            if field == "vref":
+                for figure, value in vref_figures(link, trained).items():
+                    print(f"model_{figure} = {value:.6g}")
+            code_scan(corner, link, codes, field, scan_offsets(os.environ[name], name), halved)
+            print_cpu_seconds()
+            return
     share = READS // PARTS
     stimuli = [Stimulus(codes, skew=link.skew[LANE_BIT], first_read=part * share, count=share)
                for part in range(PARTS)]
     tolerance, limit = simulator_settings(halved)
     step(f"step 3: the transistor lane, {READS} reads in {PARTS} runs side by side, trtol {tolerance:g}, "
          f"{1e12 * limit:.1f} ps step limit; the longest step")
-    tables = run_parts(corner, stimuli, vref, halved)
-    parts = [Lane(corner, stimulus, table, vref) for stimulus, table in zip(stimuli, tables)]
+    tables = run_parts(corner, stimuli, halved)
+    parts = [Lane(corner, stimulus, table) for stimulus, table in zip(stimuli, tables)]
 
     step("step 4: the bits through the logic's 8:16 stage, and the figures")
     received = logic_words([events for lane in parts for events in lane.events()])
     (folder / "received.txt").write_text(received_text(received))
     sent = np.concatenate([lane.sent for lane in parts])
-    print(f"vref_mv = {1e3 * vref:.1f}")
+    print(f"vref_code = {codes.vref}")
+    print(f"vref_mv = {1e3 * float(np.mean([lane.vref for lane in parts])):.2f}")
     print(f"bits = {sent.size}")
     print(f"bit_errors = {waveform.bit_errors(sent, np.concatenate(received))}")
     print(f"aggressor_edges = {sum(lane.aggressor_edges() for lane in parts)}")

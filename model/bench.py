@@ -1,7 +1,7 @@
 """The model bench's figures: block runs, gate error over tDQSCK, sampling margins and the byte's budget."""
 
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.stats import norm
@@ -12,6 +12,7 @@ from .eye import ByteEye
 from .link import BITS, BURST, CODES, READ_LATENCY, UI, WORD_CLOCK, Link
 from .response import limiter
 from .spice import Corner
+from .vertical import measure_vertical
 
 JITTER_RMS = 3e-12
 NOISE_RMS = 1e-3
@@ -30,7 +31,8 @@ TYPICAL_TDQSCK = 2.5e-9
 def measure(corner_env):
     """Run every block at the corner named in corner_env (SIGNOFF_* variables) and build its link."""
     corner = Corner.from_environment(corner_env)
-    link = Link(measure_blocks(corner))
+    blocks = replace(measure_blocks(corner), **measure_vertical(corner, corner.folder / "blocks"))
+    link = Link(blocks)
     link.save(corner.folder / "link.json")
     return link
 

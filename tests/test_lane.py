@@ -232,9 +232,10 @@ def synthetic_lane(gate_lead_ui=1.8, current_ma=5.0):
     table = {"time": t, "v(xlane.sample_p)": np.zeros_like(t), "v(xlane.sample_n)": np.zeros_like(t),
              "v(xlane.xstrobe_gate.strobe)": strobe,
              "v(xlane.gate_open)": np.where((t > opened) & (t < opened + 18 * UI), 1.8, 0.0),
-             "i(vdq)": np.full_like(t, 0.6 * current_ma * 1e-3), "i(vstrobe)": np.full_like(t, 0.4 * current_ma * 1e-3)}
+             "i(vdq)": np.full_like(t, 0.6 * current_ma * 1e-3), "i(vstrobe)": np.full_like(t, 0.4 * current_ma * 1e-3),
+             "v(vref)": np.full_like(t, 0.108)}
     corner = lane.Corner("tt", 1.8, "", "", Path("."))
-    return lane.Lane(corner, stimulus, table, 0.108), strobe_first
+    return lane.Lane(corner, stimulus, table), strobe_first
 
 
 def test_gate_error_sign_early_and_late():
@@ -308,7 +309,7 @@ def test_supply_droop_of_a_lane_needs_its_rails():
 
 def test_lane_deck_feeds_the_byte_through_its_pins():
     corner = lane.Corner("tt", 1.8, Path("header.spice"), Path("cells.spice"), Path("."))
-    deck = lane.lane_deck(corner, lane.Stimulus(CODES, count=1), 0.108)
+    deck = lane.lane_deck(corner, lane.Stimulus(CODES, count=1))
     cards = {line.split()[0]: line.split()[1:] for line in deck.splitlines() if line and line[0] in "vlrfcx"}
     assert cards["lpin_vdd"] == ["vdd_board", "vdd_pin", "1e-09"] and cards["rpin_vdd"] == ["vdd_pin", "vdd_chip", "0.2"]
     assert cards["lpin_vss"] == ["0", "vss_pin", "1e-09"] and cards["rpin_vss"] == ["vss_pin", "vss_chip", "0.2"]
@@ -318,3 +319,17 @@ def test_lane_deck_feeds_the_byte_through_its_pins():
     assert "+ div_e rdqs_div burst_done gate_sample clk_e clk_o rst vdd_dq vdd_strobe vss_chip lane" in deck
     assert cards["cload_nibble_o3"] == ["nibble_o3", "vss_chip", "6e-14"]
     assert cards["cload_rdqs_div"] == ["rdqs_div", "vss_chip", "6e-14"]
+    assert cards["xvref_dac"] == ["vcode0", "vcode1", "vcode2", "vcode3", "vcode4", "vcode5", "vref", "vdd_strobe",
+                                  "vss_chip", "vref_dac"]
+    assert cards["rvcode5"] == ["vcode5_source", "vcode5", "100"] and "vvref" not in cards
+
+
+def test_vref_code_bits_and_level():
+    levels = lane.code_sources(lane.Codes(0, 0, 0, 0, 37), 1.8)
+    assert [levels[f"vcode{k}"] for k in range(6)] == [1.8, 0.0, 1.8, 0.0, 0.0, 1.8]
+    with pytest.raises(lane.MeasurementError):
+        lane.Codes(0, 0, 0, 0, 64)
+    measured, _ = synthetic_lane()
+    launch = measured.stimulus.gate_launch(0)
+    measured.table["v(vref)"] = np.where(measured.t < launch, 0.0, 0.12)
+    assert measured.vref_level() == pytest.approx(0.12)
