@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 LANE_OUT = build/lane/$(CORNER)
 
-.PHONY: setup gds lane flow test signoff converge crossed offset_samples deskew_scan vref_scan plots clean
+.PHONY: setup gds lane flow test signoff release converge crossed offset_samples deskew_scan vref_scan plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
@@ -30,6 +30,12 @@ test: setup
 signoff: setup gds
 	signoff run signoff/strobe_gate.toml
 	signoff run signoff/lane.toml
+
+# Configurations cut as releases; .ci/run runs these with --release. signoff/lane.toml joins them once its
+# unmet rows carry their attempts in the locked limits.
+RELEASED = signoff/strobe_gate.toml
+release: setup gds
+	@for config in $(RELEASED); do signoff run --release $$config || exit 1; done
 
 # Lane at tt and ss, and again with its step limit and truncation tolerance halved (about an hour on 8 cores)
 converge: setup gds
@@ -93,6 +99,8 @@ plots: setup
 	$(PYTHON) doc/plot_eye.py ss $(RUNS)/lane/ss
 	$(PYTHON) doc/plot_training.py $(RUNS)/model/tt/link.json
 	$(PYTHON) doc/plot_bathtub.py $(RUNS)/model/tt/link.json
+	$(PYTHON) doc/plot_eye2d.py $(RUNS)/model/tt/link.json $(RUNS)/model/tt/command.log \
+		$(RUNS)/model/ss_cold/link.json $(RUNS)/model/ss_cold/command.log
 
 clean:
 	rm -rf build
