@@ -1,8 +1,9 @@
 // Read logic of one byte (8 DQ, one DQS).
 // Each burst's nibbles are assembled into 16-bit words and cross from the strobe to the word clock through
 // the read FIFO. Reads come from the controller on rd_cmd or from the trainers on rd_req, and gate_en follows
-// the command by 2 + latency word clocks. A start bit in the register block runs gate training and then
-// deskew training, whose results sit in registers that can also be written as an override.
+// the command by 2 + latency word clocks. A start bit in the register block runs gate training, deskew
+// training, Vref training and deskew training once more at the new Vref. The results sit in registers that can
+// also be written as an override.
 //
 // Registers (reg_rdata follows reg_addr one word clock later):
 //
@@ -10,7 +11,7 @@
 //   0x00    CONTROL        W              0 start training, 1 reset the logic, 2 clear the error counts
 //                          R/W     0      3 PRBS7 checkers on
 //   0x01    STATUS         R       0      0 done, 1 busy, 2 gate time-out, 3 deskew time-out, 4 gate found,
-//                                         5 wait time-out, 15:8 DQ bit with no passing code
+//                                         5 wait time-out, 6 Vref time-out, 15:8 DQ bit with no passing code
 //   0x02    GATE           R/W     0      5:0 gate position (latency 5, cycle 4:2, phase 1:0)
 //   0x03    FIRST_HIGH     R       0      5:0 first high position of the last gate training
 //   0x04    GATE_CLOCKS    R       0      9:0 word clocks from the START write to the trained gate, saturating
@@ -18,8 +19,14 @@
 //   0x06    CLIPPED        R       0      7:0 DQ bit whose passing window touches code 0 or 127
 //   0x08+i  CODE i         R/W     64     6:0 deskew code of DQ bit i
 //   0x10+i  ERRORS i       R       0      PRBS7 errors of DQ bit i on controller reads, saturating
+//   0x18    VREF           R/W     32     5:0 Vref code
+//   0x19    VREF_WINDOW    R       0      5:0 first and 13:8 last code of the passing run of the last Vref training
+//   0x1A    VREF_CLOCKS    R       0      9:0 word clocks of Vref training and the deskew training after it,
+//                                         saturating
 //
-// Writes to GATE and CODE are ignored while training runs. rd_cmd is ignored from the START write until done
+// Vref training is skipped when gate or deskew training timed out or no DQ bit has a passing deskew code, and
+// bits without one are left out of its judgement. On a Vref time-out VREF and the codes keep their values.
+// Writes to GATE, CODE and VREF are ignored while training runs. rd_cmd is ignored from the START write until done
 // and during the 16 word clocks that follow a reset (rst_n or CONTROL bit 1), so that a burst still in flight
 // cannot leave a word behind. Training waits at most 48 word clocks for earlier reads to return their words,
 // and a time-out of the wait or of either trainer forgets every read still outstanding.
@@ -48,6 +55,7 @@ module byte_logic (
   output logic [2:0]   cycle,
   output logic [1:0]   phase,
   output logic [55:0]  deskew_code,
+  output logic [5:0]   vref_code,
 
   // registers
   input  logic [5:0]   reg_addr,
@@ -61,18 +69,20 @@ module byte_logic (
   localparam logic [6:0] CODE_RESET   = 7'd64;
   localparam logic [4:0] HOLD_CLOCKS  = 5'd16;
   localparam logic [5:0] WAIT_LIMIT   = 6'd48;
+  localparam logic [5:0] VREF_RESET   = 6'd32;
 
-  typedef enum logic [1:0] {IDLE, WAIT, GATE, DESKEW} state_t;
+  typedef enum logic [2:0] {IDLE, WAIT, GATE, DESKEW, VREF, RECENTRE} state_t;
 
   state_t       state;
   logic         clear, start_request, prbs_on, clear_errors;
   logic [4:0]   hold;
   logic [5:0]   wait_clocks;
-  logic         done, gate_timeout, deskew_timeout, gate_found, wait_timeout;
+  logic         done, gate_timeout, deskew_timeout, gate_found, wait_timeout, vref_timeout;
   logic [7:0]   no_pass, clipped;
   logic [5:0]   position, first_high;
-  logic [9:0]   gate_clocks, deskew_clocks;
+  logic [9:0]   gate_clocks, deskew_clocks, vref_clocks;
   logic [6:0]   code [8];
+  logic [5:0]   vref, vref_first, vref_last;
 
   logic         command;
   logic [2:0]   command_pipe;
@@ -88,12 +98,14 @@ module byte_logic (
   logic [9:0]   gate_clocks_now;
   logic         deskew_start, deskew_issue, deskew_active, deskew_done, deskew_timeout_now;
   logic [55:0]  deskew_codes;
-  logic [7:0]   deskew_no_pass, deskew_clipped;
+  logic [7:0]   deskew_no_pass, deskew_clipped, word_pass;
   logic [9:0]   deskew_clocks_now;
+  logic         vref_start, vref_issue, vref_done, vref_timeout_now;
+  logic [5:0]   vref_scan, vref_first_now, vref_last_now, vref_trained;
   logic [15:0]  errors [8];
   logic         training, wait_timeout_now;
 
-  assign training = state == GATE || state == DESKEW;
+  assign training = state != IDLE && state != WAIT;
 
   function automatic logic [9:0] saturated(input logic [10:0] count);
     return count > 11'd1023 ? 10'd1023 : count[9:0];
@@ -117,7 +129,9 @@ module byte_logic (
   // training sequence
   assign gate_start       = state == WAIT && hold == '0 && outstanding == '0;
   assign wait_timeout_now = state == WAIT && !gate_start && wait_clocks == WAIT_LIMIT;
-  assign deskew_start     = state == GATE && gate_done && gate_found_now && !gate_timeout_now;
+  assign vref_start       = state == DESKEW && deskew_done && !deskew_timeout_now && deskew_no_pass != '1;
+  assign deskew_start     = (state == GATE && gate_done && gate_found_now && !gate_timeout_now)
+                            || (state == VREF && vref_done && !vref_timeout_now);
 
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
@@ -129,12 +143,17 @@ module byte_logic (
       deskew_timeout <= 1'b0;
       gate_found     <= 1'b0;
       wait_timeout   <= 1'b0;
+      vref_timeout   <= 1'b0;
       no_pass        <= '0;
       clipped        <= '0;
       position       <= '0;
       first_high     <= '0;
       gate_clocks    <= '0;
       deskew_clocks  <= '0;
+      vref_clocks    <= '0;
+      vref           <= VREF_RESET;
+      vref_first     <= '0;
+      vref_last      <= '0;
       for (int i = 0; i < 8; i++)
         code[i] <= CODE_RESET;
     end else if (clear) begin
@@ -146,17 +165,24 @@ module byte_logic (
       deskew_timeout <= 1'b0;
       gate_found     <= 1'b0;
       wait_timeout   <= 1'b0;
+      vref_timeout   <= 1'b0;
       no_pass        <= '0;
       clipped        <= '0;
       position       <= '0;
       first_high     <= '0;
       gate_clocks    <= '0;
       deskew_clocks  <= '0;
+      vref_clocks    <= '0;
+      vref           <= VREF_RESET;
+      vref_first     <= '0;
+      vref_last      <= '0;
       for (int i = 0; i < 8; i++)
         code[i] <= CODE_RESET;
     end else begin
       if (hold != '0)
         hold <= hold - 5'd1;
+      if ((state == VREF || state == RECENTRE) && vref_clocks != '1)
+        vref_clocks <= vref_clocks + 10'd1;
 
       case (state)
         IDLE:
@@ -168,10 +194,16 @@ module byte_logic (
             deskew_timeout <= 1'b0;
             gate_found     <= 1'b0;
             wait_timeout   <= 1'b0;
+            vref_timeout   <= 1'b0;
             no_pass        <= '0;
             clipped        <= '0;
+            vref_clocks    <= '0;
+            vref_first     <= '0;
+            vref_last      <= '0;
           end else if (reg_we && reg_addr == 6'h02)
             position <= reg_wdata[5:0];
+          else if (reg_we && reg_addr == 6'h18)
+            vref <= reg_wdata[5:0];
           else if (reg_we && reg_addr[5:3] == 3'b001)
             code[reg_addr[2:0]] <= reg_wdata[6:0];
 
@@ -202,7 +234,7 @@ module byte_logic (
             end
           end
 
-        DESKEW:
+        DESKEW, RECENTRE:
           if (deskew_done) begin
             deskew_clocks  <= deskew_clocks_now;
             deskew_timeout <= deskew_timeout_now;
@@ -213,8 +245,26 @@ module byte_logic (
                 if (!deskew_no_pass[i])
                   code[i] <= deskew_codes[7*i +: 7];
             end
-            state <= IDLE;
-            done  <= 1'b1;
+            if (vref_start)
+              state <= VREF;
+            else begin
+              state <= IDLE;
+              done  <= 1'b1;
+            end
+          end
+
+        VREF:
+          if (vref_done) begin
+            vref_timeout <= vref_timeout_now;
+            if (deskew_start) begin
+              vref       <= vref_trained;
+              vref_first <= vref_first_now;
+              vref_last  <= vref_last_now;
+              state      <= RECENTRE;
+            end else begin
+              state <= IDLE;
+              done  <= 1'b1;
+            end
           end
 
         default: state <= IDLE;
@@ -245,6 +295,7 @@ module byte_logic (
     .start(deskew_start),
     .word_valid(training_word),
     .word(rd_data),
+    .word_pass,
     .issue(deskew_issue),
     .active(deskew_active),
     .codes(deskew_codes),
@@ -253,6 +304,21 @@ module byte_logic (
     .no_pass(deskew_no_pass),
     .clipped(deskew_clipped),
     .clocks(deskew_clocks_now)
+  );
+
+  vref_trainer vref_training (
+    .wclk, .rst_n, .clear,
+    .start(vref_start),
+    .word_valid(training_word),
+    .word_pass,
+    .ignore(no_pass),
+    .issue(vref_issue),
+    .code(vref_scan),
+    .done(vref_done),
+    .timeout(vref_timeout_now),
+    .first(vref_first_now),
+    .last(vref_last_now),
+    .trained(vref_trained)
   );
 
   // commands and gate_en
@@ -268,7 +334,7 @@ module byte_logic (
       command_pipe <= '0;
       gate_en      <= 1'b0;
     end else begin
-      rd_req       <= gate_issue || deskew_issue;
+      rd_req       <= gate_issue || deskew_issue || vref_issue;
       command_pipe <= {command_pipe[1:0], command};
       gate_en      <= latency ? command_pipe[2] : command_pipe[1];
     end
@@ -281,11 +347,13 @@ module byte_logic (
       cycle       <= '0;
       phase       <= '0;
       deskew_code <= {8{CODE_RESET}};
+      vref_code   <= VREF_RESET;
     end else begin
       train                   <= gate_active;
       {latency, cycle, phase} <= gate_active ? gate_position : position;
       for (int i = 0; i < 8; i++)
         deskew_code[7*i +: 7] <= deskew_active ? deskew_codes[7*i +: 7] : code[i];
+      vref_code               <= state == VREF ? vref_scan : vref;
     end
 
   // read FIFO and words
@@ -308,7 +376,7 @@ module byte_logic (
   assign pop        = !fifo_empty;
   assign word_owned = outstanding != '0;
   assign abandon    = clear || wait_timeout_now || (gate_done && gate_timeout_now)
-                      || (deskew_done && deskew_timeout_now);
+                      || (deskew_done && deskew_timeout_now) || (vref_done && vref_timeout_now);
 
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
@@ -351,8 +419,8 @@ module byte_logic (
         3'b000:
           case (reg_addr[2:0])
             3'd0:    reg_rdata <= {12'd0, prbs_on, 3'd0};
-            3'd1:    reg_rdata <= {no_pass, 2'd0, wait_timeout, gate_found, deskew_timeout, gate_timeout,
-                                   state != IDLE, done};
+            3'd1:    reg_rdata <= {no_pass, 1'b0, vref_timeout, wait_timeout, gate_found, deskew_timeout,
+                                   gate_timeout, state != IDLE, done};
             3'd2:    reg_rdata <= {10'd0, position};
             3'd3:    reg_rdata <= {10'd0, first_high};
             3'd4:    reg_rdata <= {6'd0, gate_clocks};
@@ -362,6 +430,13 @@ module byte_logic (
           endcase
         3'b001:  reg_rdata <= {9'd0, code[reg_addr[2:0]]};
         3'b010:  reg_rdata <= errors[reg_addr[2:0]];
+        3'b011:
+          case (reg_addr[2:0])
+            3'd0:    reg_rdata <= {10'd0, vref};
+            3'd1:    reg_rdata <= {2'd0, vref_last, 2'd0, vref_first};
+            3'd2:    reg_rdata <= {6'd0, vref_clocks};
+            default: reg_rdata <= '0;
+          endcase
         default: reg_rdata <= '0;
       endcase
 

@@ -12,6 +12,7 @@ module deskew_trainer (
   input  logic         start,
   input  logic         word_valid,
   input  logic [127:0] word,
+  output logic [7:0]   word_pass,
   output logic         issue,
   output logic         active,
   output logic [55:0]  codes,
@@ -55,6 +56,8 @@ module deskew_trainer (
   always_comb
     for (int i = 0; i < 8; i++)
       pass[i] = word[16*i +: 16] == TRAINING_PATTERN[16*i +: 16];
+
+  assign word_pass = pass;
 
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
