@@ -23,6 +23,8 @@ UI = 625e-12
 BITS = 8
 BURST = 16
 POSITIONS = 64
+VREF_CODES = 64
+VREF_RESET = 32
 NIBBLE_SETUP_PS = 300
 BURST_DONE_WIDTH_PS = 1250
 # word clocks of the logic's hold after a reset; the FIFO's strobe side leaves reset one clock later
@@ -34,8 +36,9 @@ TRAINING_PATTERN = [[int(b) for b in prbs7(BURST, BURST * bit)] for bit in range
 
 CONTROL, STATUS, GATE, FIRST_HIGH, GATE_CLOCKS, DESKEW_CLOCKS, CLIPPED = range(7)
 CODE, ERRORS = 0x08, 0x10
+VREF, VREF_WINDOW, VREF_CLOCKS = 0x18, 0x19, 0x1A
 START, RESET, CLEAR_ERRORS, PRBS_ON = 1, 2, 4, 8
-DONE, BUSY, GATE_TIMEOUT, DESKEW_TIMEOUT, GATE_FOUND, WAIT_TIMEOUT = 1, 2, 4, 8, 16, 32
+DONE, BUSY, GATE_TIMEOUT, DESKEW_TIMEOUT, GATE_FOUND, WAIT_TIMEOUT, VREF_TIMEOUT = 1, 2, 4, 8, 16, 32, 64
 COUNT_LIMIT = 1023
 
 
@@ -94,6 +97,7 @@ class Read:
     latency: int = None
     train: int = None
     codes: list = None
+    vref_code: int = None
     gate_sample: int = None
     expected: list = None
     done: bool = False
@@ -188,7 +192,7 @@ class Slice:
 
             # gate and codes may change at a command edge, never while an earlier read is out
             settings = tuple(int(getattr(dut, name).value) for name in
-                             ("train", "latency", "cycle", "phase", "deskew_code"))
+                             ("train", "latency", "cycle", "phase", "deskew_code", "vref_code"))
             if self.settings is not None and settings != self.settings and self.reads_out(now - WORD_CLOCK_PS):
                 self.note("gate position, train or codes changed during a read")
             self.settings = settings
@@ -230,7 +234,9 @@ class Slice:
         read.train = int(self.dut.train.value)
         code_bus = int(self.dut.deskew_code.value)
         read.codes = [(code_bus >> (7 * b)) & 127 for b in range(BITS)]
-        result = self.link.read(read.position, read.codes, self.tdqsck, read.train, read.sent)
+        read.vref_code = int(self.dut.vref_code.value)
+        result = self.link.read(read.position, read.codes, self.tdqsck, read.train, read.sent,
+                                vref_code=read.vref_code)
         read.gate_sample = int(result.gate_sample)
         read.falls = sum(event[1] == "rdqs_div_fall" for event in result.events)
         read.late = self.link.gate_error(read.position, self.tdqsck) > 2
@@ -340,11 +346,12 @@ async def run_training(dut, limit=3000, control=0, timing=None):
 
     The bench keeps its own time in word clocks from the rising edge that takes the START write: timing["gate"]
     to the edge that drops train, which ends gate training (None if train never rose), and timing["total"] to
-    the edge that sets done.
+    the edge that sets done. timing["start_ps"] is the time of the START edge.
     """
     timing = {} if timing is None else timing
     timing.update(gate=None, total=None)
     await write_register(dut, CONTROL, START | control)
+    timing["start_ps"] = int(get_sim_time("ps")) - WORD_CLOCK_PS // 2
     dut.reg_addr.value = STATUS
 
     # reg_rdata shows STATUS as it was one edge earlier
@@ -368,8 +375,11 @@ async def run_training(dut, limit=3000, control=0, timing=None):
 async def trained_values(dut):
     values = {name: await read_register(dut, address) for name, address in
               (("status", STATUS), ("position", GATE), ("first_high", FIRST_HIGH),
-               ("gate_clocks", GATE_CLOCKS), ("deskew_clocks", DESKEW_CLOCKS), ("clipped", CLIPPED))}
+               ("gate_clocks", GATE_CLOCKS), ("deskew_clocks", DESKEW_CLOCKS), ("clipped", CLIPPED),
+               ("vref", VREF), ("vref_clocks", VREF_CLOCKS))}
     values["codes"] = [await read_register(dut, CODE + b) for b in range(BITS)]
+    window = await read_register(dut, VREF_WINDOW)
+    values["vref_window"] = (window & 63, window >> 8 & 63)
     return values
 
 
@@ -388,26 +398,44 @@ async def controller_reads(dut, slice_, sent_list, spacing=2):
 def reference_first_high(link_factory, tdqsck):
     """First high position of a fresh link scanned over every position with train high."""
     link = link_factory()
-    samples = [link.read(p, [64] * BITS, tdqsck, 1, TRAINING_PATTERN).gate_sample for p in range(POSITIONS)]
+    samples = [link.read(p, [64] * BITS, tdqsck, 1, TRAINING_PATTERN, vref_code=VREF_RESET).gate_sample
+               for p in range(POSITIONS)]
     return first_high(samples), samples
 
 
-def reference_windows(link_factory, position, tdqsck):
+def passing_bits(result):
+    """Per bit, whether a training read's word is the training pattern."""
+    word = expected_word(result.events)
+    return [word is not None and word[b] == word_of(TRAINING_PATTERN[b]) for b in range(BITS)]
+
+
+def reference_windows(link_factory, position, tdqsck, vref_code=VREF_RESET):
     """First and last code of each bit's longest passing window on a fresh link (or None), read at every code."""
     link = link_factory()
     passes = [[] for _ in range(BITS)]
     for code in range(128):
-        result = link.read(position, [code] * BITS, tdqsck, 0, TRAINING_PATTERN)
-        word = expected_word(result.events)
+        bits = passing_bits(link.read(position, [code] * BITS, tdqsck, 0, TRAINING_PATTERN, vref_code=vref_code))
         for b in range(BITS):
-            passes[b].append(word is not None and word[b] == word_of(TRAINING_PATTERN[b]))
+            passes[b].append(bits[b])
     return [longest_run(p) for p in passes]
 
 
-def reference_codes(link_factory, position, tdqsck):
+def reference_codes(link_factory, position, tdqsck, vref_code=VREF_RESET):
     """Centre of each bit's longest passing window on a fresh link."""
     return [None if window is None else sum(window) // 2
-            for window in reference_windows(link_factory, position, tdqsck)]
+            for window in reference_windows(link_factory, position, tdqsck, vref_code)]
+
+
+def reference_vref_scan(link_factory, position, codes, tdqsck):
+    """Per bit, whether it passes at each Vref code with the given deskew codes, on a fresh link."""
+    link = link_factory()
+    return [passing_bits(link.read(position, codes, tdqsck, 0, TRAINING_PATTERN, vref_code=vref_code))
+            for vref_code in range(VREF_CODES)]
+
+
+def vref_window(scan, ignore=()):
+    """First and last code of the longest run over which every bit outside ignore passes, or None."""
+    return longest_run([all(bits[b] for b in range(BITS) if b not in ignore) for bits in scan])
 
 
 def clipped_bits(windows):

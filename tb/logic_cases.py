@@ -4,13 +4,17 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
 
+import dataclasses
+
 from dram_slice import (BITS, BURST, BUSY, CODE, CONTROL, COUNT_LIMIT, DESKEW_TIMEOUT, DONE, ERRORS, GATE,
-                        GATE_FOUND, GATE_TIMEOUT, LOST, PRBS_ON, RESET, STATUS, TRAINING_PATTERN, UI, WAIT_TIMEOUT,
-                        Slice, clipped_bits, clocks, controller_reads, nth_read, read_register, reference_first_high,
-                        reference_windows, reset, run_training, start_clock, trained_values, word_of,
-                        write_register)
+                        GATE_FOUND, GATE_TIMEOUT, LOST, PRBS_ON, RESET, STATUS, TRAINING_PATTERN, UI, VREF,
+                        VREF_CLOCKS, VREF_CODES, VREF_RESET, VREF_TIMEOUT, VREF_WINDOW, WAIT_TIMEOUT,
+                        WORD_CLOCK_PS, Slice, clipped_bits, clocks, controller_reads, nth_read, read_register,
+                        reference_codes, reference_first_high, reference_vref_scan, reference_windows, reset,
+                        run_training, start_clock, trained_values, vref_window, word_of, write_register)
 from model.link import Link
 from model.prbs import prbs7
+from model.typical import typical_blocks
 
 SEED = 1
 BACKOFF = 5
@@ -24,6 +28,12 @@ TDQSCK = [round(1.5e-9 + k * UI / 10, 15) for k in range(33)]
 TYPICAL_TDQSCK = 2.5e-9
 LATE_TDQSCK = 8e-9
 CASE_TIMEOUT_US = 200
+# reads of one deskew training (16 coarse, 7 at each edge), and the word clocks between Vref reads
+DESKEW_READS = 30
+VREF_READ_CLOCKS = 7
+ALL_TIMEOUTS = GATE_TIMEOUT | DESKEW_TIMEOUT | WAIT_TIMEOUT | VREF_TIMEOUT
+# the pad's high level over the corners' terminations, typical in the middle
+PAD_SWINGS = [0.200, 0.216, 0.231]
 
 
 def link_factory(seed=SEED, **options):
@@ -39,6 +49,55 @@ def clipped_link():
     skew[6] -= 420e-12
     link.skew = tuple(skew)
     return link
+
+
+def swing_link(swing):
+    """The typical link with its data pulses scaled to a pad high level of swing volts."""
+    blocks = typical_blocks()
+    scale = swing / blocks.pad_high
+    blocks = dataclasses.replace(blocks, pad_high=swing, dq_pulse=[scale * v for v in blocks.dq_pulse],
+                                 fext_lo=[scale * v for v in blocks.fext_lo],
+                                 fext_hi=[scale * v for v in blocks.fext_hi])
+    return Link(blocks, seed=SEED)
+
+
+def inverted(result, bits):
+    """A read's events with the nibbles of the given DQ bits inverted."""
+    def flip(nibbles):
+        return [n ^ 15 if b in bits else n for b, n in enumerate(nibbles)]
+    return dataclasses.replace(result, events=[(when, name, flip(even), flip(odd))
+                                               for when, name, even, odd in result.events])
+
+
+class NarrowLink(Link):
+    """The typical link on which one DQ bit reads wrong at every Vref code outside band, so that its vertical
+    window is band and the others' are wider."""
+
+    def __init__(self, bit, band):
+        super().__init__(typical_blocks(), seed=SEED)
+        self.narrow_bit, self.band = bit, band
+
+    def read(self, position, codes, tdqsck, train, sent, *, vref_code):
+        result = super().read(position, codes, tdqsck, train, sent, vref_code=vref_code)
+        if self.band[0] <= vref_code <= self.band[1]:
+            return result
+        return inverted(result, {self.narrow_bit})
+
+
+class ClosingLink(Link):
+    """The typical link on which every DQ bit reads wrong after the first deskew pass, so that the Vref scan
+    finds no passing code."""
+
+    def __init__(self):
+        super().__init__(typical_blocks(), seed=SEED)
+        self.data_reads = 0
+
+    def read(self, position, codes, tdqsck, train, sent, *, vref_code):
+        result = super().read(position, codes, tdqsck, train, sent, vref_code=vref_code)
+        if train:
+            return result
+        self.data_reads += 1
+        return result if self.data_reads <= DESKEW_READS else inverted(result, set(range(BITS)))
 
 
 async def start(dut, tdqsck, factory=None, **options):
@@ -72,9 +131,10 @@ def check_gate_time(timing, values, failures):
 
 
 async def check_training(dut, slice_, tdqsck, failures, closed_bits=(), exact_codes=True, factory=None,
-                         **options):
-    """Train, then check the gate, the flags, the FIFO's order and, with exact_codes, every code against the
-    centre of its window on the link (128 reads of the link, so the tDQSCK sweep leaves it out)."""
+                         vref_before=VREF_RESET, **options):
+    """Train, then check the gate, the flags, the FIFO's order, the Vref scan's reads and time and, with
+    exact_codes, the Vref code and every deskew code against the centres of their windows on the link (some
+    450 reads of the link, so the tDQSCK sweep leaves it out)."""
     timing = {}
     status = await run_training(dut, timing=timing)
     if status is None:
@@ -85,12 +145,13 @@ async def check_training(dut, slice_, tdqsck, failures, closed_bits=(), exact_co
     reference, _ = reference_first_high(factory, tdqsck)
     report(dut, f"tdqsck {tdqsck * 1e9:.4f} ns: first high {values['first_high']} (reference {reference}), "
                 f"gate {values['position']}, codes {values['codes']}, gate training {timing['gate']} word "
-                f"clocks ({values['gate_clocks']} in GATE_CLOCKS), deskew {values['deskew_clocks']}")
+                f"clocks ({values['gate_clocks']} in GATE_CLOCKS), deskew {values['deskew_clocks']}, "
+                f"Vref {values['vref']} in {values['vref_window']}, {values['vref_clocks']} word clocks")
 
     # status and gate
     flags = status >> 8
     expected_flags = sum(1 << b for b in closed_bits)
-    if status & (GATE_TIMEOUT | DESKEW_TIMEOUT | WAIT_TIMEOUT) or not status & GATE_FOUND:
+    if status & ALL_TIMEOUTS or not status & GATE_FOUND:
         failures.append(f"status {status:#06x}: time-out or gate not found")
     if flags != expected_flags:
         failures.append(f"per-bit flags {flags:#04x}, expected {expected_flags:#04x}")
@@ -123,11 +184,23 @@ async def check_training(dut, slice_, tdqsck, failures, closed_bits=(), exact_co
                                                                                              len(expected)))
         failures.append(f"training words out of step from read {mismatch} ({len(words)} words, "
                         f"{len(expected)} reads)")
+    vref_reads = check_vref_reads(deskew_reads, values, vref_before, timing, failures)
 
     # codes and clipped windows against the link's own windows
-    if not exact_codes:
+    if not exact_codes or vref_reads is None:
         return values
-    windows = reference_windows(factory, reference - BACKOFF, tdqsck)
+    first_codes = [64 if b in closed_bits else code for b, code in
+                   enumerate(reference_codes(factory, reference - BACKOFF, tdqsck, vref_before))]
+    if any(r.codes != first_codes for r in vref_reads):
+        failures.append(f"Vref scan at codes {vref_reads[0].codes}, the first deskew windows give {first_codes}")
+    vertical = vref_window(reference_vref_scan(factory, reference - BACKOFF, first_codes, tdqsck), closed_bits)
+    if vertical is None:
+        failures.append("the link has no Vref code at which every bit passes")
+        return values
+    if values["vref_window"] != vertical or values["vref"] != sum(vertical) // 2:
+        failures.append(f"Vref {values['vref']} in {values['vref_window']}, the link's window {vertical} gives "
+                        f"{sum(vertical) // 2}")
+    windows = reference_windows(factory, reference - BACKOFF, tdqsck, values["vref"])
     codes = [None if window is None else sum(window) // 2 for window in windows]
     clipped = sum(1 << b for b in clipped_bits(windows))
     if values["clipped"] != clipped:
@@ -141,6 +214,45 @@ async def check_training(dut, slice_, tdqsck, failures, closed_bits=(), exact_co
         elif values["codes"][b] != codes[b]:
             failures.append(f"bit {b} code {values['codes'][b]}, window centre {codes[b]}")
     return values
+
+
+def vref_clocks_counted(timing, vref_reads):
+    """The bench's count of Vref training and the deskew pass after it, in word clocks.
+
+    The logic counts from the edge that ends the first deskew pass, two edges before the first Vref read's
+    command edge, to the edge that sets done."""
+    done_ps = timing["start_ps"] + timing["total"] * WORD_CLOCK_PS
+    return (done_ps - vref_reads[0].command_ps) // WORD_CLOCK_PS + 2
+
+
+def check_vref_reads(deskew_reads, values, vref_before, timing, failures):
+    """Reads with train low: a deskew pass at the Vref before training, one read at each Vref code 0 to 63
+    every 7 word clocks with the codes held, and a deskew pass at the trained Vref. VREF_CLOCKS must be the
+    bench's own count and within the limit. Returns the Vref reads, or None when they are out of order."""
+    if len(deskew_reads) != 2 * DESKEW_READS + VREF_CODES:
+        failures.append(f"{len(deskew_reads)} reads with train low, expected {2 * DESKEW_READS + VREF_CODES}")
+        return None
+    first, vref_reads, second = (deskew_reads[:DESKEW_READS], deskew_reads[DESKEW_READS:-DESKEW_READS],
+                                 deskew_reads[-DESKEW_READS:])
+    if any(r.vref_code != vref_before for r in first):
+        failures.append(f"first deskew pass at Vref codes {sorted({r.vref_code for r in first})}, "
+                        f"expected {vref_before}")
+    if [r.vref_code for r in vref_reads] != list(range(VREF_CODES)):
+        failures.append(f"Vref scan codes {[r.vref_code for r in vref_reads][:8]}... are not 0, 1, 2 and so on")
+    if any(r.codes != vref_reads[0].codes for r in vref_reads):
+        failures.append("the deskew codes changed during the Vref scan")
+    spacing = {(b.command_ps - a.command_ps) // WORD_CLOCK_PS for a, b in zip(vref_reads, vref_reads[1:])}
+    if spacing != {VREF_READ_CLOCKS}:
+        failures.append(f"Vref reads {sorted(spacing)} word clocks apart, expected {VREF_READ_CLOCKS}")
+    if any(r.vref_code != values["vref"] for r in second):
+        failures.append(f"second deskew pass at Vref codes {sorted({r.vref_code for r in second})}, "
+                        f"trained {values['vref']}")
+    counted = vref_clocks_counted(timing, vref_reads)
+    if counted > TRAINING_LIMIT:
+        failures.append(f"Vref training and the deskew pass after it took {counted} word clocks")
+    if values["vref_clocks"] != min(counted, COUNT_LIMIT):
+        failures.append(f"VREF_CLOCKS reads {values['vref_clocks']}, the bench counted {counted}")
+    return vref_reads
 
 
 async def check_controller_reads(dut, slice_, count, failures, first=0, spacing=2, skip_bits=()):
@@ -315,7 +427,7 @@ async def controller_reads_two_apart(dut):
 
 async def check_reset_state(dut, failures):
     outputs = ("rd_req", "rd_valid", "gate_en", "train", "latency", "cycle", "phase", "rd_data", "deskew_code",
-               "reg_rdata")
+               "vref_code", "reg_rdata")
     for name in outputs:
         value = getattr(dut, name).value
         if not value.is_resolvable:
@@ -323,6 +435,8 @@ async def check_reset_state(dut, failures):
     for name in ("rd_req", "gate_en", "train", "rd_valid"):
         if getattr(dut, name).value.is_resolvable and int(getattr(dut, name).value):
             failures.append(f"{name} high after reset")
+    if dut.vref_code.value.is_resolvable and int(dut.vref_code.value) != VREF_RESET:
+        failures.append(f"vref_code {int(dut.vref_code.value)} after reset, expected {VREF_RESET}")
     status = await read_register(dut, STATUS)
     if status & (DONE | BUSY):
         failures.append(f"status {status:#06x} after reset")
@@ -361,8 +475,8 @@ async def reset_during_deskew_training(dut):
     await write_register(dut, CONTROL, RESET)
     slice_.restart()
     values = {"status": await read_register(dut, STATUS), "gate": await read_register(dut, GATE),
-              "code": await read_register(dut, CODE)}
-    if values != {"status": 0, "gate": 0, "code": 64}:
+              "code": await read_register(dut, CODE), "vref": await read_register(dut, VREF)}
+    if values != {"status": 0, "gate": 0, "code": 64, "vref": VREF_RESET}:
         failures.append(f"registers after the reset bit: {values}")
     await clocks(dut, 20)
     if await check_training(dut, slice_, TYPICAL_TDQSCK, failures) is not None:
@@ -569,4 +683,186 @@ async def gate_clock_count_saturates(dut):
             failures.append(f"GATE_CLOCKS reads {values['gate_clocks']}, expected {COUNT_LIMIT}")
         if timing["gate"] is None or timing["gate"] > TRAINING_LIMIT:
             failures.append(f"the bench counted {timing['gate']} word clocks of gate training")
+    finish(dut, slice_, failures)
+
+
+# Vref training
+
+def vref_reads_of(slice_):
+    """Training reads of this epoch at the Vref codes of the scan."""
+    reads = [r for r in slice_.reads if r.source == "training" and r.epoch == slice_.epoch and not r.train]
+    return reads[DESKEW_READS:DESKEW_READS + VREF_CODES]
+
+
+async def training_reads(dut, slice_, count):
+    """Wait until count reads with train low have been made since the last restart."""
+    for _ in range(3000):
+        if sum(r.epoch == slice_.epoch and r.train == 0 and r.source == "training" for r in slice_.reads) >= count:
+            return True
+        await clocks(dut, 1)
+    return False
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(swing=PAD_SWINGS)
+async def vref_pad_swing(dut, swing):
+    """Vref training on a link whose pad swings to swing volts: the trained code is the centre of the byte's
+    passing run of Vref codes on the link, and deskew training at that code gives the centres of the windows."""
+    factory = lambda: swing_link(swing)  # noqa: E731
+    slice_ = await start(dut, TYPICAL_TDQSCK, factory=factory)
+    failures = []
+    values = await check_training(dut, slice_, TYPICAL_TDQSCK, failures, factory=factory)
+    if values is not None:
+        level = factory().vref_level(values["vref"])
+        report(dut, f"pad swing {swing * 1e3:.0f} mV: Vref code {values['vref']} ({level * 1e3:.1f} mV), window "
+                    f"{values['vref_window']}")
+        await check_controller_reads(dut, slice_, 4, failures)
+    finish(dut, slice_, failures)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def vref_eye_closed(dut):
+    """No Vref code passes: the Vref time-out is flagged, training ends without the second deskew pass, VREF
+    and the codes keep their values, and the registers stay readable and writable."""
+    slice_ = await start(dut, TYPICAL_TDQSCK, factory=ClosingLink)
+    failures = []
+    timing = {}
+    status = await run_training(dut, timing=timing)
+    if status is None:
+        failures.append("training did not finish")
+    else:
+        values = await trained_values(dut)
+        report(dut, f"status {status:#06x}, VREF {values['vref']}, window {values['vref_window']}, "
+                    f"{values['vref_clocks']} word clocks, codes {values['codes']}")
+        if not status & VREF_TIMEOUT or status & (GATE_TIMEOUT | DESKEW_TIMEOUT | WAIT_TIMEOUT):
+            failures.append(f"status {status:#06x}: the Vref time-out alone should be flagged")
+        if not status & GATE_FOUND or status >> 8:
+            failures.append(f"status {status:#06x}: gate not found or a bit flagged")
+        low = [r for r in slice_.reads if r.source == "training" and not r.train]
+        if len(low) != DESKEW_READS + VREF_CODES:
+            failures.append(f"{len(low)} reads with train low, expected {DESKEW_READS + VREF_CODES} and no second "
+                            f"deskew pass")
+        scan = vref_reads_of(slice_)
+        if [r.vref_code for r in scan] != list(range(VREF_CODES)):
+            failures.append("the Vref scan did not read at every code 0 to 63")
+        elif values["vref_clocks"] != vref_clocks_counted(timing, scan):
+            failures.append(f"VREF_CLOCKS reads {values['vref_clocks']}, the bench counted "
+                            f"{vref_clocks_counted(timing, scan)}")
+        elif vref_clocks_counted(timing, scan) > TRAINING_LIMIT:
+            failures.append(f"the Vref scan took {vref_clocks_counted(timing, scan)} word clocks")
+        codes = reference_codes(link_factory(), values["position"], TYPICAL_TDQSCK)
+        if values["codes"] != codes:
+            failures.append(f"codes {values['codes']}, the first deskew pass gives {codes}")
+        if values["vref"] != VREF_RESET or values["vref_window"] != (0, 0) or int(dut.vref_code.value) != VREF_RESET:
+            failures.append(f"VREF {values['vref']}, window {values['vref_window']} and vref_code "
+                            f"{int(dut.vref_code.value)} after the time-out")
+
+        # registers and reads after the time-out
+        await write_register(dut, VREF, 20)
+        if await read_register(dut, VREF) != 20 or int(dut.vref_code.value) != 20:
+            failures.append("VREF written after the time-out does not read back or reach vref_code")
+        before = len(slice_.words)
+        await controller_reads(dut, slice_, [TRAINING_PATTERN] * 4)
+        if len(slice_.words) - before != 4:
+            failures.append(f"{len(slice_.words) - before} words for 4 reads")
+    finish(dut, slice_, failures)
+
+
+NARROW_BIT = 3
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def vref_narrow_bit(dut):
+    """DQ 3's vertical window is narrowed, off centre, inside the others': the byte's window is the
+    intersection of the bits' windows, and the trained code its centre."""
+    failures = []
+    reference, _ = reference_first_high(link_factory(), TYPICAL_TDQSCK)
+    position = reference - BACKOFF
+    codes = reference_codes(link_factory(), position, TYPICAL_TDQSCK)
+    plain = vref_window(reference_vref_scan(link_factory(), position, codes, TYPICAL_TDQSCK))
+    band = (plain[0] + 5, plain[1] - 9)
+    factory = lambda: NarrowLink(NARROW_BIT, band)  # noqa: E731
+    report(dut, f"byte window {plain} on the typical link, DQ {NARROW_BIT} narrowed to {band}")
+    if not band[0] <= VREF_RESET <= band[1]:
+        failures.append(f"the narrowed window {band} leaves out the Vref of the first deskew pass")
+
+    slice_ = await start(dut, TYPICAL_TDQSCK, factory=factory)
+    values = await check_training(dut, slice_, TYPICAL_TDQSCK, failures, factory=factory)
+    if values is not None:
+        scan = reference_vref_scan(factory, position, codes, TYPICAL_TDQSCK)
+        windows = [vref_window(scan, set(range(BITS)) - {b}) for b in range(BITS)]
+        intersection = (max(w[0] for w in windows), min(w[1] for w in windows))
+        report(dut, f"bit windows {windows}, trained {values['vref']} in {values['vref_window']}")
+        if windows[NARROW_BIT] != band or any(not (w[0] < band[0] and w[1] > band[1])
+                                              for b, w in enumerate(windows) if b != NARROW_BIT):
+            failures.append(f"DQ {NARROW_BIT} is not the one narrow bit: windows {windows}")
+        if values["vref_window"] != intersection or values["vref"] != sum(intersection) // 2:
+            failures.append(f"Vref {values['vref']} in {values['vref_window']}, the intersection is {intersection}")
+        await check_controller_reads(dut, slice_, 4, failures)
+    finish(dut, slice_, failures)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(kind=["rst_n", "reset_bit"])
+async def reset_during_vref_training(dut, kind):
+    """rst_n, off the clock edges, or the reset bit in the middle of the Vref scan with reads in flight: the
+    Vref registers and vref_code return to their reset values, and training then starts over."""
+    slice_ = await start(dut, TYPICAL_TDQSCK)
+    failures = []
+    await write_register(dut, CONTROL, 1)
+    if not await training_reads(dut, slice_, DESKEW_READS + VREF_CODES // 2):
+        failures.append("the Vref scan never began")
+    await clocks(dut, 3)
+    if kind == "rst_n":
+        await Timer(4100, unit="ps")
+        dut.rst_n.value = 0
+        slice_.restart(strobe_registers=True)
+        await Timer(25_000, unit="ps")
+        dut.rst_n.value = 1
+        slice_.released()
+        await FallingEdge(dut.wclk)
+        await check_reset_state(dut, failures)
+    else:
+        await write_register(dut, CONTROL, RESET)
+        slice_.restart()
+        if int(dut.vref_code.value) != VREF_RESET:
+            failures.append(f"vref_code {int(dut.vref_code.value)} after the reset bit")
+    await clocks(dut, 20)
+    values = {name: await read_register(dut, address) for name, address in
+              (("status", STATUS), ("vref", VREF), ("window", VREF_WINDOW), ("clocks", VREF_CLOCKS))}
+    if values != {"status": 0, "vref": VREF_RESET, "window": 0, "clocks": 0}:
+        failures.append(f"registers after the reset: {values}")
+    if await check_training(dut, slice_, TYPICAL_TDQSCK, failures) is not None:
+        await check_controller_reads(dut, slice_, 4, failures)
+    finish(dut, slice_, failures)
+
+
+VREF_WRITTEN = 40
+VREF_DURING_TRAINING = 4
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def vref_register(dut):
+    """VREF written before training sets vref_code and the first deskew pass's Vref. A write during the scan
+    is ignored, and training leaves the centre of the passing run in VREF."""
+    slice_ = await start(dut, TYPICAL_TDQSCK)
+    failures = []
+    await write_register(dut, VREF, VREF_WRITTEN)
+    await clocks(dut, 2)
+    if await read_register(dut, VREF) != VREF_WRITTEN or int(dut.vref_code.value) != VREF_WRITTEN:
+        failures.append(f"VREF reads {await read_register(dut, VREF)} and vref_code {int(dut.vref_code.value)}, "
+                        f"{VREF_WRITTEN} written")
+
+    async def write_during_scan():
+        await training_reads(dut, slice_, DESKEW_READS + 10)
+        await FallingEdge(dut.wclk)
+        dut.reg_addr.value, dut.reg_wdata.value, dut.reg_we.value = VREF, VREF_DURING_TRAINING, 1
+        await FallingEdge(dut.wclk)
+        dut.reg_addr.value, dut.reg_we.value = STATUS, 0
+
+    writer = cocotb.start_soon(write_during_scan())
+    values = await check_training(dut, slice_, TYPICAL_TDQSCK, failures, vref_before=VREF_WRITTEN)
+    writer.cancel()
+    if values is not None and values["vref"] == VREF_DURING_TRAINING:
+        failures.append("the VREF write during training was taken")
     finish(dut, slice_, failures)

@@ -22,7 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 RTL_FILES = ("sync2.sv", "burst_fifo.sv", "prbs7_check.sv", "gate_trainer.sv", "deskew_trainer.sv",
-             "byte_logic.sv")
+             "vref_trainer.sv", "byte_logic.sv")
 TOP = "byte_logic"
 
 
