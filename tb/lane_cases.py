@@ -4,8 +4,8 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
 
-from dram_slice import (BITS, DESKEW_TIMEOUT, GATE_FOUND, GATE_TIMEOUT, WAIT_TIMEOUT, WORD_CLOCK_PS, Slice, clocks,
-                        pack, reset, run_training, start_clock, trained_values)
+from dram_slice import (BITS, DESKEW_TIMEOUT, GATE_FOUND, GATE_TIMEOUT, VREF_TIMEOUT, WAIT_TIMEOUT, WORD_CLOCK_PS,
+                        Slice, clocks, pack, reset, run_training, start_clock, trained_values)
 from model.link import Link
 from run_logic import answer, request
 
@@ -29,15 +29,21 @@ async def lane_train(dut):
     assert not slice_.problems, "; ".join(slice_.problems)
     values = await trained_values(dut)
     position = values["position"]
+    # the window is only meaningful when Vref training ran to its end
+    vref_trained = (not status & (GATE_TIMEOUT | DESKEW_TIMEOUT | WAIT_TIMEOUT | VREF_TIMEOUT)
+                    and status & GATE_FOUND and status >> 8 != 0xFF)
     answer({
         "latency": position >> 5, "cycle": (position >> 2) & 7, "phase": position & 3, "position": position,
         "first_high": values["first_high"], "codes": values["codes"],
         "flags": {"gate_timeout": bool(status & GATE_TIMEOUT), "deskew_timeout": bool(status & DESKEW_TIMEOUT),
                   "gate_found": bool(status & GATE_FOUND), "wait_timeout": bool(status & WAIT_TIMEOUT),
+                  "vref_timeout": bool(status & VREF_TIMEOUT),
                   "no_pass": [b for b in range(BITS) if status >> (8 + b) & 1],
                   "clipped": [b for b in range(BITS) if values["clipped"] >> b & 1]},
         "word_clocks": timing["gate"], "logic_word_clocks": values["gate_clocks"],
-        "deskew_word_clocks": values["deskew_clocks"],
+        "deskew_word_clocks": values["deskew_clocks"], "vref_code": values["vref"],
+        "vref_window": list(values["vref_window"]) if vref_trained else None,
+        "vref_word_clocks": values["vref_clocks"],
     })
 
 

@@ -17,6 +17,7 @@ module reset_tb;
   logic [2:0]   cycle;
   logic [1:0]   phase;
   logic [55:0]  deskew_code;
+  logic [5:0]   vref_code;
   logic [15:0]  reg_rdata;
 
   byte_logic dut (.*);
@@ -24,11 +25,12 @@ module reset_tb;
   always #5000 wclk = !wclk;
 
   // every output bit in one vector, and the bits ever seen unknown
-  localparam int WIDTH = 1 + 128 + 1 + 1 + 1 + 1 + 3 + 2 + 56 + 16;
+  localparam int WIDTH = 1 + 128 + 1 + 1 + 1 + 1 + 3 + 2 + 56 + 6 + 16;
   logic [WIDTH-1:0] outputs, seen;
   int               checks = 0;
 
-  assign outputs = {rd_req, rd_data, rd_valid, gate_en, train, latency, cycle, phase, deskew_code, reg_rdata};
+  assign outputs = {rd_req, rd_data, rd_valid, gate_en, train, latency, cycle, phase, deskew_code, vref_code,
+                    reg_rdata};
 
   task automatic check();
     for (int i = 0; i < WIDTH; i++)

@@ -2,7 +2,7 @@
 
 The lane bench uses two entry points:
 
-* ``train(link_path, tdqsck)`` trains the gate and then the deskew codes against ``Link.load(link_path)`` and
+* ``train(link_path, tdqsck)`` trains the gate, the deskew codes and Vref against ``Link.load(link_path)`` and
   returns what the logic found.
 * ``through_logic(reads)`` passes the nibbles of the transistor lane through the RTL's 8:16 stage and read FIFO
   and returns the words that rd_data delivers.
@@ -113,14 +113,17 @@ def _run_lane_case(testcase, request, build_dir, rtl_dir=None):
 
 
 def train(link_path, tdqsck, build_dir=None):
-    """Gate training, then deskew training, of the RTL against Link.load(link_path) at tdqsck (seconds).
+    """Gate, deskew, Vref and second deskew training of the RTL against Link.load(link_path) at tdqsck (seconds).
 
     Returns a dict: latency, cycle, phase, position (0 to 63), first_high (the position that stopped the scan),
-    codes (8 deskew codes), flags (gate_timeout, deskew_timeout, gate_found, wait_timeout, no_pass, the DQ bits
-    without a passing code, and clipped, the DQ bits whose window reaches code 0 or 127), word_clocks (gate
-    training in word clocks from the START write to the trained gate, counted by the bench),
-    logic_word_clocks (the same from the logic's GATE_CLOCKS register) and deskew_word_clocks (from
-    DESKEW_CLOCKS). A time-out or a clipped window is returned in flags, not raised.
+    codes (8 deskew codes), vref_code (0 to 63), vref_window ([first, last] of the passing run of Vref codes, or
+    None when Vref training did not finish), flags (gate_timeout, deskew_timeout, gate_found, wait_timeout,
+    vref_timeout, no_pass, the DQ bits without a passing code, and clipped, the DQ bits whose window reaches
+    code 0 or 127), word_clocks (gate training in word clocks from the START write to the trained gate, counted
+    by the bench), logic_word_clocks (the same from the logic's GATE_CLOCKS register), deskew_word_clocks (from
+    DESKEW_CLOCKS, the second deskew pass when Vref training finished) and vref_word_clocks (from VREF_CLOCKS,
+    Vref training and the deskew pass after it). A time-out or a clipped window is returned in flags, not
+    raised.
     """
     link_path = Path(link_path).resolve()
     if not link_path.is_file():

@@ -61,6 +61,20 @@ def test_windows_at_either_end_are_clipped():
     assert bench.clipped_bits([(0, 127)]) == [0]
 
 
+def test_vref_window_is_the_longest_run_of_the_bits_not_ignored():
+    # bit 0 passes at codes 10 to 40, bit 1 at 20 to 50, bit 2 nowhere
+    scan = [[10 <= code <= 40, 20 <= code <= 50, False] + [True] * 5 for code in range(64)]
+    assert bench.vref_window(scan, ignore=(2,)) == (20, 40)
+    assert bench.vref_window(scan, ignore=(0, 2)) == (20, 50)
+    assert bench.vref_window(scan, ignore=(1, 2)) == (10, 40)
+    assert bench.vref_window(scan) is None
+    # the longer of two runs, in either order
+    early = [[code in range(5, 30) or code in range(40, 50)] * 8 for code in range(64)]
+    late = [[code in range(5, 15) or code in range(30, 60)] * 8 for code in range(64)]
+    assert bench.vref_window(early) == (5, 29)
+    assert bench.vref_window(late) == (30, 59)
+
+
 def test_nth_read_counts_matching_reads_only():
     match = bench.nth_read(2, source="training", train=0)
     reads = [bench.Read(0, "training", None, 0, train=0), bench.Read(0, "controller", None, 0, train=0),

@@ -71,14 +71,32 @@ def test_train_on_a_saved_link(tmp_path):
     assert result["first_high"] == reference
     assert result["position"] == position
     assert (result["latency"], result["cycle"], result["phase"]) == (position // 32, position // 4 % 8, position % 4)
-    assert result["codes"] == bench.reference_codes(Link.typical, position, 2.5e-9)
+    # Vref at the centre of the byte's passing run, then the codes of the second deskew pass at that Vref
+    first_codes = bench.reference_codes(Link.typical, position, 2.5e-9)
+    window = bench.vref_window(bench.reference_vref_scan(Link.typical, position, first_codes, 2.5e-9))
+    assert result["vref_window"] == list(window)
+    assert result["vref_code"] == sum(window) // 2
+    assert result["codes"] == bench.reference_codes(Link.typical, position, 2.5e-9, result["vref_code"])
     assert result["flags"] == {"gate_timeout": False, "deskew_timeout": False, "gate_found": True,
-                               "wait_timeout": False, "no_pass": [], "clipped": []}
+                               "wait_timeout": False, "vref_timeout": False, "no_pass": [], "clipped": []}
+    # 64 Vref reads 7 word clocks apart, then 30 deskew reads
+    assert 64 * 7 + 30 * 7 < result["vref_word_clocks"] <= 1023
     # the scan judges the first high two rounds of 7 word clocks after its own read, then drains
     assert 7 * (reference + 2) < result["word_clocks"] <= 7 * (reference + 2) + 20
     assert result["logic_word_clocks"] == result["word_clocks"]
     with pytest.raises(LogicError):
         train(tmp_path / "absent.json", 2.5e-9)
+
+
+def test_narrow_bit_case_fails_when_dq3_is_not_judged(tmp_path):
+    planted = rtl_copy(tmp_path / "rtl")
+    path = planted / "vref_trainer.sv"
+    text = path.read_text()
+    old = "&(word_pass | ignore)"
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, "&(word_pass | ignore | 8'h08)"))
+    assert run_cocotb("logic_cases", tmp_path / "build", testcase="vref_narrow_bit", rtl_dir=planted) == [
+        ("vref_narrow_bit", False)]
 
 
 def test_gate_training_time_is_the_bench_own_count(tmp_path):
