@@ -20,16 +20,16 @@
 //   0x08+i  CODE i         R/W     64     6:0 deskew code of DQ bit i
 //   0x10+i  ERRORS i       R       0      PRBS7 errors of DQ bit i on controller reads, saturating
 //   0x18    VREF           R/W     32     5:0 Vref code
-//   0x19    VREF_WINDOW    R       0      5:0 first and 13:8 last code of the passing run of the last Vref training
+//   0x19    VREF_WINDOW    R       0      5:0 first and 13:8 last code of the passing run, last Vref training
 //   0x1A    VREF_CLOCKS    R       0      9:0 word clocks of Vref training and the deskew training after it,
 //                                         saturating
 //
 // Vref training is skipped when gate or deskew training timed out or no DQ bit has a passing deskew code, and
 // bits without one are left out of its judgement. On a Vref time-out VREF and the codes keep their values.
-// Writes to GATE, CODE and VREF are ignored while training runs. rd_cmd is ignored from the START write until done
-// and during the 16 word clocks that follow a reset (rst_n or CONTROL bit 1), so that a burst still in flight
-// cannot leave a word behind. Training waits at most 48 word clocks for earlier reads to return their words,
-// and a time-out of the wait or of either trainer forgets every read still outstanding.
+// Writes to GATE, CODE and VREF are ignored while training runs. rd_cmd is ignored from the START write until
+// done and during the 16 word clocks that follow a reset (rst_n or CONTROL bit 1), so that a burst still in
+// flight cannot leave a word behind. Training waits at most 48 word clocks for earlier reads to return their
+// words, and a time-out of the wait or of any trainer forgets every read still outstanding.
 
 module byte_logic (
   input  logic         wclk,
@@ -82,7 +82,7 @@ module byte_logic (
   logic [5:0]   position, first_high;
   logic [9:0]   gate_clocks, deskew_clocks, vref_clocks;
   logic [6:0]   code [8];
-  logic [5:0]   vref, vref_first, vref_last;
+  logic [5:0]   vref;
 
   logic         command;
   logic [2:0]   command_pipe;
@@ -101,7 +101,7 @@ module byte_logic (
   logic [7:0]   deskew_no_pass, deskew_clipped, word_pass;
   logic [9:0]   deskew_clocks_now;
   logic         vref_start, vref_issue, vref_done, vref_timeout_now;
-  logic [5:0]   vref_scan, vref_first_now, vref_last_now, vref_trained;
+  logic [5:0]   vref_scan, vref_first, vref_last, vref_trained;
   logic [15:0]  errors [8];
   logic         training, wait_timeout_now;
 
@@ -152,8 +152,6 @@ module byte_logic (
       deskew_clocks  <= '0;
       vref_clocks    <= '0;
       vref           <= VREF_RESET;
-      vref_first     <= '0;
-      vref_last      <= '0;
       for (int i = 0; i < 8; i++)
         code[i] <= CODE_RESET;
     end else if (clear) begin
@@ -174,8 +172,6 @@ module byte_logic (
       deskew_clocks  <= '0;
       vref_clocks    <= '0;
       vref           <= VREF_RESET;
-      vref_first     <= '0;
-      vref_last      <= '0;
       for (int i = 0; i < 8; i++)
         code[i] <= CODE_RESET;
     end else begin
@@ -198,8 +194,6 @@ module byte_logic (
             no_pass        <= '0;
             clipped        <= '0;
             vref_clocks    <= '0;
-            vref_first     <= '0;
-            vref_last      <= '0;
           end else if (reg_we && reg_addr == 6'h02)
             position <= reg_wdata[5:0];
           else if (reg_we && reg_addr == 6'h18)
@@ -257,10 +251,8 @@ module byte_logic (
           if (vref_done) begin
             vref_timeout <= vref_timeout_now;
             if (deskew_start) begin
-              vref       <= vref_trained;
-              vref_first <= vref_first_now;
-              vref_last  <= vref_last_now;
-              state      <= RECENTRE;
+              vref  <= vref_trained;
+              state <= RECENTRE;
             end else begin
               state <= IDLE;
               done  <= 1'b1;
@@ -316,8 +308,8 @@ module byte_logic (
     .code(vref_scan),
     .done(vref_done),
     .timeout(vref_timeout_now),
-    .first(vref_first_now),
-    .last(vref_last_now),
+    .first(vref_first),
+    .last(vref_last),
     .trained(vref_trained)
   );
 

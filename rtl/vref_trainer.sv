@@ -37,7 +37,7 @@ module vref_trainer (
   logic [5:0] run_start, best_start;
   logic [6:0] run_length, best_length;
 
-  // Round r reads at code r. Its word returns 9 to 11 word clocks after the issue, in round r + 1, so at the
+  // Round r reads at code r. Its word returns about 10 word clocks after the issue, in round r + 1, so at the
   // start of round r every word up to round r - 2 must be in. A missing word is caught there, before a later
   // word could be judged at its code, and the read of that round is not issued.
   assign missing = slot == 3'd0 && round >= 6'd2 && judged < 7'(round) - 7'd1;
@@ -65,6 +65,8 @@ module vref_trainer (
       state   <= IDLE;
       done    <= 1'b0;
       timeout <= 1'b0;
+      first   <= '0;
+      last    <= '0;
     end else begin
       done <= 1'b0;
 
@@ -93,14 +95,16 @@ module vref_trainer (
             run_length  <= '0;
             best_length <= '0;
             timeout     <= 1'b0;
+            first       <= '0;
+            last        <= '0;
           end
 
         SCAN: begin
+          // the code stays at 63 until the last word is in
           slot <= slot == LAST_SLOT ? 3'd0 : slot + 3'd1;
           if (slot == LAST_SLOT && round != LAST_ROUND)
             round <= round + 6'd1;
 
-          // the code stays at 63 until the last word is in
           if (missing) begin
             state   <= IDLE;
             done    <= 1'b1;
@@ -124,8 +128,10 @@ module vref_trainer (
 
         // window of the longest run
         FINISH: begin
-          first   <= best_start;
-          last    <= 6'(7'(best_start) + best_length - 7'd1);
+          if (best_length != '0) begin
+            first <= best_start;
+            last  <= 6'(7'(best_start) + best_length - 7'd1);
+          end
           timeout <= best_length == '0;
           state   <= IDLE;
           done    <= 1'b1;
