@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 LANE_OUT = build/lane/$(CORNER)
 
-.PHONY: setup gds lane flow test signoff converge crossed offset_samples deskew_scan plots clean
+.PHONY: setup gds lane flow test signoff release converge crossed offset_samples deskew_scan vref_scan plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
@@ -30,6 +30,12 @@ test: setup
 signoff: setup gds
 	signoff run signoff/strobe_gate.toml
 	signoff run signoff/lane.toml
+
+# Configurations cut as releases; .ci/run runs these with --release. signoff/lane.toml joins them once its
+# unmet rows carry their attempts in the locked limits.
+RELEASED = signoff/strobe_gate.toml
+release: setup gds
+	@for config in $(RELEASED); do signoff run --release $$config || exit 1; done
 
 # Lane at tt and ss, and again with its step limit and truncation tolerance halved (about an hour on 8 cores)
 converge: setup gds
@@ -70,6 +76,20 @@ deskew_scan: setup gds
 	done; \
 	$(PYTHON) benches/deskew_scan.py --offsets="$(DESKEW_OFFSETS)" build/deskew_scan/run*/spec/lane/tt/deskew_scan.csv
 
+# Vref scan of the transistor lane at tt, in DAC code offsets from the trained code, against the model's vertical
+# window (about 50 minutes on four cores). The groups run side by side, each with its own block runs and training,
+# and the script checks that every offset was read after the same training.
+VREF_OFFSETS = -12,-6,0 6,12
+vref_scan: setup gds
+	@rm -rf build/vref_scan; mkdir -p build/vref_scan; \
+	run=0; for offsets in $(VREF_OFFSETS); do \
+		run=$$((run + 1)); out=build/vref_scan/run$$run; \
+		LANE_VREF_SCAN=$$offsets signoff sim signoff/lane.toml lane --corner tt --out $$out > $$out.log 2>&1 & \
+	done; wait; \
+	grep -h '^cpu_seconds\|^vref_\|^model' build/vref_scan/run*/spec/lane/tt/command.log; \
+	$(PYTHON) benches/deskew_scan.py --field=vref_code --offsets="$(VREF_OFFSETS)" \
+		build/vref_scan/run*/spec/lane/tt/vref_scan.csv
+
 # From the lane and model runs of the last `make signoff`
 RUNS = build/signoff/lane/spec
 plots: setup
@@ -79,6 +99,8 @@ plots: setup
 	$(PYTHON) doc/plot_eye.py ss $(RUNS)/lane/ss
 	$(PYTHON) doc/plot_training.py $(RUNS)/model/tt/link.json
 	$(PYTHON) doc/plot_bathtub.py $(RUNS)/model/tt/link.json
+	$(PYTHON) doc/plot_eye2d.py $(RUNS)/model/tt/link.json $(RUNS)/model/tt/command.log \
+		$(RUNS)/model/ss_cold/link.json $(RUNS)/model/ss_cold/command.log
 
 clean:
 	rm -rf build
