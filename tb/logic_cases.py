@@ -69,19 +69,19 @@ def inverted(result, bits):
                                                for when, name, even, odd in result.events])
 
 
-class NarrowLink(Link):
-    """The typical link on which one DQ bit reads wrong at every Vref code outside band, so that its vertical
-    window is band and the others' are wider."""
+class WeakBitLink(Link):
+    """The typical link with one DQ bit's pad swing scaled by swing, as from a weaker DRAM driver, which
+    narrows that bit's vertical window."""
 
-    def __init__(self, bit, band):
+    def __init__(self, bit, swing):
         super().__init__(typical_blocks(), seed=SEED)
-        self.narrow_bit, self.band = bit, band
+        self.weak_bit, self.swing = bit, swing
 
-    def read(self, position, codes, tdqsck, train, sent, *, vref_code):
-        result = super().read(position, codes, tdqsck, train, sent, vref_code=vref_code)
-        if self.band[0] <= vref_code <= self.band[1]:
-            return result
-        return inverted(result, {self.narrow_bit})
+    def line_input(self, times, bit, sent, first, code):
+        total = super().line_input(times, bit, sent, first, code)
+        if bit != self.weak_bit:
+            return total
+        return self.blocks.rx_low + self.swing * (total - self.blocks.rx_low)
 
 
 class ClosingLink(Link):
@@ -769,35 +769,32 @@ async def vref_eye_closed(dut):
 
 
 NARROW_BIT = 3
+NARROW_SWING = 0.85
 
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
 async def vref_narrow_bit(dut):
-    """DQ 3's vertical window is narrowed, off centre, inside the others': the byte's window is the
+    """DQ 3's driver gives 85 % of the swing, so its vertical window is the narrowest: the byte's window is the
     intersection of the bits' windows, and the trained code its centre."""
     failures = []
-    reference, _ = reference_first_high(link_factory(), TYPICAL_TDQSCK)
-    position = reference - BACKOFF
-    codes = reference_codes(link_factory(), position, TYPICAL_TDQSCK)
-    plain = vref_window(reference_vref_scan(link_factory(), position, codes, TYPICAL_TDQSCK))
-    band = (plain[0] + 5, plain[1] - 9)
-    factory = lambda: NarrowLink(NARROW_BIT, band)  # noqa: E731
-    report(dut, f"byte window {plain} on the typical link, DQ {NARROW_BIT} narrowed to {band}")
-    if not band[0] <= VREF_RESET <= band[1]:
-        failures.append(f"the narrowed window {band} leaves out the Vref of the first deskew pass")
-
+    factory = lambda: WeakBitLink(NARROW_BIT, NARROW_SWING)  # noqa: E731
     slice_ = await start(dut, TYPICAL_TDQSCK, factory=factory)
     values = await check_training(dut, slice_, TYPICAL_TDQSCK, failures, factory=factory)
     if values is not None:
-        scan = reference_vref_scan(factory, position, codes, TYPICAL_TDQSCK)
+        codes = reference_codes(factory, values["position"], TYPICAL_TDQSCK)
+        scan = reference_vref_scan(factory, values["position"], codes, TYPICAL_TDQSCK)
         windows = [vref_window(scan, set(range(BITS)) - {b}) for b in range(BITS)]
-        intersection = (max(w[0] for w in windows), min(w[1] for w in windows))
         report(dut, f"bit windows {windows}, trained {values['vref']} in {values['vref_window']}")
-        if windows[NARROW_BIT] != band or any(not (w[0] < band[0] and w[1] > band[1])
-                                              for b, w in enumerate(windows) if b != NARROW_BIT):
-            failures.append(f"DQ {NARROW_BIT} is not the one narrow bit: windows {windows}")
-        if values["vref_window"] != intersection or values["vref"] != sum(intersection) // 2:
-            failures.append(f"Vref {values['vref']} in {values['vref_window']}, the intersection is {intersection}")
+        if None in windows:
+            failures.append(f"a bit has no vertical window: {windows}")
+        else:
+            widths = [last - first for first, last in windows]
+            intersection = (max(w[0] for w in windows), min(w[1] for w in windows))
+            if any(widths[b] <= widths[NARROW_BIT] for b in range(BITS) if b != NARROW_BIT):
+                failures.append(f"DQ {NARROW_BIT} does not have the narrowest window: {windows}")
+            if values["vref_window"] != intersection or values["vref"] != sum(intersection) // 2:
+                failures.append(f"Vref {values['vref']} in {values['vref_window']}, the intersection is "
+                                f"{intersection}")
         await check_controller_reads(dut, slice_, 4, failures)
     finish(dut, slice_, failures)
 
