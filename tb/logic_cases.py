@@ -863,3 +863,60 @@ async def vref_register(dut):
     if values is not None and values["vref"] == VREF_DURING_TRAINING:
         failures.append("the VREF write during training was taken")
     finish(dut, slice_, failures)
+
+
+# Vref reads that lose their burst_done or get it late
+
+async def check_vref_given_up(dut, slice_, status, timing, failures, reads):
+    """Vref training that met a lost or late burst_done: the Vref time-out after reads Vref reads, VREF and the
+    first pass's codes kept, and another training afterwards."""
+    if not await check_given_up(dut, slice_, status, timing, VREF_TIMEOUT, failures, limit=2 * ABANDON_LIMIT):
+        return
+    if status & (GATE_TIMEOUT | DESKEW_TIMEOUT | WAIT_TIMEOUT):
+        failures.append(f"status {status:#06x}: only the Vref time-out should be flagged")
+    values = await trained_values(dut)
+    scan = vref_reads_of(slice_)
+    if len(scan) != reads:
+        failures.append(f"{len(scan)} Vref reads, expected {reads} before the time-out")
+    elif vref_clocks_counted(timing, scan) > TRAINING_LIMIT or values["vref_clocks"] != vref_clocks_counted(timing,
+                                                                                                            scan):
+        failures.append(f"VREF_CLOCKS {values['vref_clocks']}, the bench counted {vref_clocks_counted(timing, scan)}")
+    codes = reference_codes(link_factory(), values["position"], TYPICAL_TDQSCK)
+    if values["codes"] != codes or values["vref"] != VREF_RESET or values["vref_window"] != (0, 0):
+        failures.append(f"codes {values['codes']}, VREF {values['vref']} and window {values['vref_window']} "
+                        f"after the time-out, expected {codes}, {VREF_RESET} and (0, 0)")
+    await train_again(dut, slice_, failures)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(read=[10, VREF_CODES - 1])
+async def burst_done_lost_in_vref_training(dut, read):
+    """The Vref read at code read never gets its burst_done. Mid-scan it is missed two rounds later and no
+    further read is issued, and the last read is given up after the drain."""
+    slice_ = await start(dut, TYPICAL_TDQSCK)
+    failures = []
+    slice_.fault_burst_done(nth_read(DESKEW_READS + read + 1, source="training", train=0), LOST)
+    timing = {}
+    status = await run_training(dut, timing=timing)
+    await check_vref_given_up(dut, slice_, status, timing, failures, min(read + 2, VREF_CODES))
+    finish(dut, slice_, failures)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def burst_done_late_in_vref_training(dut):
+    """The burst_done of the Vref read at code 10 comes 400 ns late, after the next read's word. Training must
+    give up rather than judge a word at the wrong code, and the late words must be dropped."""
+    slice_ = await start(dut, TYPICAL_TDQSCK)
+    failures = []
+    slice_.fault_burst_done(nth_read(DESKEW_READS + 11, source="training", train=0), LATE_BURST_DONE_PS)
+    timing = {}
+    status = await run_training(dut, timing=timing)
+    late = [r for r in slice_.reads if r.burst_done_delay == LATE_BURST_DONE_PS]
+    for _ in range(100):
+        if all(r.burst_done_played for r in late):
+            break
+        await clocks(dut, 1)
+    if not late or not all(r.burst_done_played for r in late):
+        failures.append("the late burst_done was never played")
+    await check_vref_given_up(dut, slice_, status, timing, failures, 12)
+    finish(dut, slice_, failures)
