@@ -1,10 +1,10 @@
 """Cases of the logic bench: byte_logic trained around the link model, every result checked here."""
 
+import dataclasses
+
 import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
-
-import dataclasses
 
 from dram_slice import (BITS, BURST, BUSY, CODE, CONTROL, COUNT_LIMIT, DESKEW_TIMEOUT, DONE, ERRORS, GATE,
                         GATE_FOUND, GATE_TIMEOUT, LOST, PRBS_ON, RESET, STATUS, TRAINING_PATTERN, UI, VREF,
