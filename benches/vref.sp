@@ -5,8 +5,8 @@ vdac vdd vdd_dac 0
 xbias nbias pbias vdd 0 bias
 
 * codes from the logic
-* In the transient the code counts down one step every 400 ns from 63 and wraps from 0 back to 63,
-* so each one-code change and the full-range rise are seen once.
+* The op runs set the code with the sources' dc values. In the transients the code steps every 400 ns,
+* and the control section's times follow step and start.
 .param step=400n edge=150p start=400n
 vcode0 drive0 0 dc 0 pulse({vdd} 0 {start+step} {edge} {edge} {step-edge} {2*step})
 vcode1 drive1 0 dc 0 pulse({vdd} 0 {start+2*step} {edge} {edge} {2*step-edge} {4*step})
@@ -83,7 +83,7 @@ crx7_n rx7_n 0 15f
 let supply = 0
 let levels = vector(64)
 let current = vector(64)
-let settle = vector(65)
+let settle = vector(130) * 0
 
 * levels and current at every code
 op
@@ -116,33 +116,57 @@ wrdata vref_levels.dat level
 destroy all
 
 * settling at the far receiver after each code change
-* Change n takes the code from 64 - n to 63 - n, and change 64 from 0 to 63. The settling time is the
-* last crossing into the 1 mV band, interpolated between time points; a wave still outside it at the
-* end of its 400 ns counts as 400 ns.
-tran 100p 26.4u 0 5n
-let last_point = length(time) - 1
-let before_last = last_point - 1
-let t0 = time[0,$&before_last]
-let t1 = time[1,$&last_point]
-let n = 1
-while n < 65
-  let target = 63 - n
-  if n = 64
-    let target = 63
+* The first run counts down and the second up, by the pulses' levels swapped. Change n of the first
+* takes the code from 64 - n to 63 - n, and of the second from n - 1 to n; change 64 wraps from 0 to
+* 63 and from 63 to 0. The settling time is the last crossing into the 1 mV band, interpolated
+* between time points; a wave still outside it at the end of its 400 ns counts as 400 ns.
+let pass = 0
+while pass < 2
+  if pass = 1
+    let bit = 0
+    while bit < 6
+      let width = 2^bit * 400e-9
+      let delay = 400e-9 + width
+      let high = width - 150e-12
+      let period = 2 * width
+      alter @vcode{$&bit}[pulse] = [ 0 $&supply $&delay 150e-12 150e-12 $&high $&period ]
+      let bit = bit + 1
+    end
   end
-  let edge_at = 400e-9 + n * 400e-9
-  let window_end = edge_at + 400e-9
-  let outside = abs(v(vref7) - levels[target]) - 1e-3 + (time le edge_at)
-  let e0 = outside[0,$&before_last]
-  let e1 = outside[1,$&last_point]
-  let entry = (e0 gt 0) and (e1 le 0) and (t1 gt edge_at) and (t1 lt window_end)
-  let crossing = t0 + e0 / (e0 - e1 + (entry eq 0)) * (t1 - t0)
-  let settle[n] = vecmax(crossing * entry) - edge_at
-  let exit = (e0 le 0) and (e1 gt 0) and (t1 gt edge_at) and (t1 lt window_end)
-  if vecmax(t1 * exit) > vecmax(t1 * entry)
-    let settle[n] = 400e-9
+  tran 100p 26.4u 0 5n
+  let last_point = length(time) - 1
+  let before_last = last_point - 1
+  let t0 = time[0,$&before_last]
+  let t1 = time[1,$&last_point]
+  let n = 1
+  while n < 65
+    let target = 63 - n
+    if n = 64
+      let target = 63
+    end
+    if pass = 1
+      let target = n
+      if n = 64
+        let target = 0
+      end
+    end
+    let edge_at = 400e-9 + n * 400e-9
+    let window_end = edge_at + 400e-9
+    let outside = abs(v(vref7) - levels[target]) - 1e-3 + (time le edge_at)
+    let e0 = outside[0,$&before_last]
+    let e1 = outside[1,$&last_point]
+    let entry = (e0 gt 0) and (e1 le 0) and (t1 gt edge_at) and (t1 lt window_end)
+    let crossing = t0 + e0 / (e0 - e1 + (entry eq 0)) * (t1 - t0)
+    let index = n + 65 * pass
+    let settle[index] = vecmax(crossing * entry) - edge_at
+    let exit = (e0 le 0) and (e1 gt 0) and (t1 gt edge_at) and (t1 lt window_end)
+    if vecmax(t1 * exit) > vecmax(t1 * entry)
+      let settle[index] = 400e-9
+    end
+    let n = n + 1
   end
-  let n = n + 1
+  destroy all
+  let pass = pass + 1
 end
 
 let steps = levels[1,63] - levels[0,62]
@@ -151,9 +175,14 @@ let high_mv = levels[63] * 1e3
 let step_max_mv = vecmax(steps) * 1e3
 let step_min_mv = vecmin(steps) * 1e3
 let supply_ua = vecmax(current) * 1e6
-let settle_ns = settle[1] * 1e9
+let top = settle[1]
+if settle[128] > top
+  let top = settle[128]
+end
+let settle_ns = top * 1e9
 let settle_full_ns = settle[64] * 1e9
-let settle_worst_ns = vecmax(settle[1,63]) * 1e9
+let settle_worst_down_ns = vecmax(settle[1,63]) * 1e9
+let settle_worst_up_ns = vecmax(settle[66,128]) * 1e9
 echo "low_mv = $&low_mv"
 echo "high_mv = $&high_mv"
 echo "step_max_mv = $&step_max_mv"
@@ -161,7 +190,8 @@ echo "step_min_mv = $&step_min_mv"
 echo "supply_ua = $&supply_ua"
 echo "settle_ns = $&settle_ns"
 echo "settle_full_ns = $&settle_full_ns"
-echo "settle_worst_ns = $&settle_worst_ns"
+echo "settle_worst_down_ns = $&settle_worst_down_ns"
+echo "settle_worst_up_ns = $&settle_worst_up_ns"
 rusage cputime
 .endc
 .end

@@ -3,13 +3,13 @@
 
 * string
 * Every piece is 48 ohm/sq poly, so the taps hold their fraction of vdd at every corner (the top's
-* narrower width shifts them by 0.6 % at ss and ff). A high_po unit would not do: its heads alone
-* are over 50 ohm.
+* narrower width shifts them by 0.6 % at ss and ff). A high_po unit would not do, because its head
+* alone is about 60 ohm at the widest and a unit is 27 to 36 ohm.
 * bottom, code 0 near 37 mV at 1.8 V
 xbottom vss tap0 sky130_fd_pr__res_generic_po w=5 l=50
 * units, 2.65 mV per step at 1.8 V up to code 35, then shorter towards the top
 * The source resistance seen at a tap grows with its level, so the upper units are shorter and the
-* steps there settle to 1 mV in the same time. w=5 keeps a unit's mismatch near 2.7 % (1 sigma).
+* steps there settle to 1 mV in the same time. w=5 keeps a unit's mismatch near 3 % (1 sigma).
 xunit0 tap0 tap1 sky130_fd_pr__res_generic_po w=5 l=3.60
 xunit1 tap1 tap2 sky130_fd_pr__res_generic_po w=5 l=3.60
 xunit2 tap2 tap3 sky130_fd_pr__res_generic_po w=5 l=3.60
@@ -92,7 +92,7 @@ xinv5_p code5b code5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xinv5_n code5b code5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tap group select, one of four from codes 4 and 5
-* Each output drives sixteen tap switches, about 0.35 pF, in under 1 ns.
+* Each output drives sixteen tap switches, about 0.35 pF, in about 1 ns.
 xsel0_pa sel0_mid code4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsel0_pb sel0 code5 sel0_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsel0_na sel0 code4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -180,7 +180,8 @@ xtap62 tap62 sel3 mod16_14 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 
 xtap63 tap63 sel3 mod16_15 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
 
 * binary tree, code 3 nearest the taps and code 0 at the output
-* Code 0 changes at every step, so a one-code change moves only the two output switches.
+* Code 0 sits at the output, so a change of code 0 alone, every other step, moves only the two
+* output switches.
 * w=20, about 70 ohm each at ss and 125 C; the path of five switches adds about 0.4 kohm to the
 * string's 2.9 kohm at the top tap
 xmod16_0 mod16_0 code3b mod8_0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
