@@ -2,7 +2,6 @@
 
 import concurrent.futures
 import json
-import re
 from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
@@ -10,9 +9,9 @@ import numpy as np
 
 from scipy import optimize
 
-from . import response, spice, waveform
+from . import decks, response, spice, waveform
 from .prbs import prbs7
-from .spice import BENCHES, Settings, instance, pwl, source
+from .spice import BENCHES, instance, source
 from .waveform import MeasurementError
 
 UI = 625e-12
@@ -23,7 +22,6 @@ DRIVER_EDGE = 80e-12
 PAD_FARAD = 200e-15
 CLOCK_EDGE = 50e-12
 CLOCK_OHM = 100.0
-VREF_OHM = 500.0
 LINES = ("agg_lo", "dq", "agg_hi", "dqs_t", "dqs_c")
 CODE_BITS = 7
 CODES = 128
@@ -47,10 +45,8 @@ PULSE_SPAN = 11e-9
 CROSSTALK_SPAN = 5e-9
 STEP_SPAN = 4e-9
 
-# stimulus
+# stimulus of the DQ deck
 FIRST_EDGE = 0.3e-9
-STEP_EDGE = 20e-12
-STEP_OHM = 50.0
 PATTERN_BITS = 32
 PATTERN_OFFSET = 37
 LINE_CODES = sorted(set(range(0, CODES, 8)) | {1, 2, 4, CODES - 1})
@@ -142,66 +138,7 @@ class Blocks:
             raise ValueError("time step, pad level and line swing must be positive")
 
 
-# Deck pieces
-
-def header(corner, title, benches=()):
-    text = [f"* {title}, corner {corner.name}\n", f".include {corner.header}\n", f".include {corner.netlist}\n"]
-    text += [f".include {BENCHES / name}\n" for name in benches]
-    text.append(f"vdd vdd 0 {corner.vdd:.4g}\n")
-    return "".join(text)
-
-
-def lane_wires(mapping):
-    """The lane's estimated wire capacitors on the lane nets that a deck reproduces."""
-    cards = []
-    text = (spice.CIRCUITS / "lane.spice").read_text()
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0].lower().startswith("cw_") and words[2] == "vss" and words[1] in mapping:
-            cards.append(f"{words[0]} {mapping[words[1]]} 0 {words[3]}\n")
-    return "".join(cards)
-
-
-def static(name, level):
-    return source(name, name, f"DC {level:.4g}", CLOCK_OHM)
-
-
-def bits_of(value, count):
-    return [(value >> index) & 1 for index in range(count)]
-
-
-def code_levels(code, vdd):
-    if not 0 <= code < CODES:
-        raise ValueError(f"code {code} outside 0..{CODES - 1}")
-    return {f"code{k}": vdd * bit for k, bit in enumerate(bits_of(code, CODE_BITS))}
-
-
-def channel_cards(far):
-    """DRAM drivers (idle) into the channel; far maps each line to its far-end node."""
-    cards = []
-    for line in LINES:
-        cards.append(f"vdrive_{line} drive_{line} 0 PWL(0 0 1 0)\n"
-                     f"rdrive_{line} drive_{line} near_{line} {DRIVER_OHM:g}\n"
-                     f"cdrive_{line} near_{line} 0 {PAD_FARAD:.3e}\n")
-    nets = {f"{line}_in": f"near_{line}" for line in LINES}
-    nets.update({f"{line}_out": far[line] for line in LINES})
-    nets["vss"] = "0"
-    cards.append(instance("channel", "channel", nets, folder=BENCHES))
-    return "".join(cards)
-
-
-def alter_pwl(name, points):
-    return f"alter @{name}[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + " ]"
-
-
-def driver_points(bits, first, high=DRIVER_SWING):
-    """Driver levels, one bit a UI from first (bit edges centred on first + k UI), idle low around them."""
-    return spice.edges([0] + [high * bit for bit in bits] + [0], first - UI, UI, DRIVER_EDGE)
-
-
-def tran(settings, stop, max_step, step=1e-12):
-    return f"tran {step:.3e} {stop:.6e} 0 {settings.step(max_step):.3e}"
-
+# Reading the decks' tables
 
 def grid(start, span, step=TIME_STEP):
     return start + step * np.arange(int(round(span / step)) + 1)
@@ -231,66 +168,30 @@ def mean_delays(inputs, outputs):
     return delays
 
 
+def stimulus_parameters(title, values):
+    """A stimulus file that hands figures of an earlier deck to the next as .param lines."""
+    lines = [f"* {title}, written by the model bench\n"]
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+        lines.append(f".param {name}={float(value)!r}\n")
+    return "".join(lines)
+
+
+def printed_figures(text, names):
+    return {name: spice.printed(text, name) for name in names}
+
+
 # DQ path: channel pulses at the DQ pad, dq_rx step, deskew line against code
 
-def dq_deck(corner, settings):
-    far = {line: f"pad_{line}" for line in LINES}
-    far["dq"] = "far_dq"
-    text = [header(corner, "sheaf-strobe DQ path blocks", ["channel.spice"])]
-    text.append(instance("bias", "bias", {"nbias": "nbias", "pbias": "pbias", "vdd": "vdd", "vss": "0"}))
-
-    text.append("\n* DRAM drivers and channel, or a step source at the pad\n")
-    text.append(channel_cards(far))
-    text.append("rlink far_dq pad_dq 1e-3\n")
-    text.append("vstep step_source 0 PWL(0 0 1 0)\nrstep step_source pad_dq 1e9\n")
-    for line in LINES:
-        text.append(instance(f"pad_{line}", "rx_pad", {"pad": f"pad_{line}", "vdd": "vdd", "vss": "0"}))
-    text.append(source("vref", "vref", "DC 0.1", VREF_OHM))
-
-    text.append("\n* receiver, deskew line and both samplers, clocks idle as between reads\n")
-    text.append(instance("protect_dq", "rx_protect", {"pad": "pad_dq", "gate": "gate_dq", "vdd": "vdd", "vss": "0"}))
-    text.append(instance("dq_rx", "dq_rx", {"in": "gate_dq", "vref": "vref", "out_p": "rx_p", "out_n": "rx_n",
-                                            "nbias": "nbias", "pbias": "pbias", "vdd": "vdd", "vss": "0"}))
-    nets = {"in_p": "rx_p", "in_n": "rx_n", "out_p": "s_p", "out_n": "s_n", "nbias": "nbias", "vdd": "vdd",
-            "vss": "0"}
-    nets.update({f"code{k}": f"code{k}" for k in range(CODE_BITS)})
-    text.append(instance("dq_delay", "dq_delay", nets))
-    for side, clock in (("e", 0.0), ("o", corner.vdd)):
-        text.append(instance(f"sampler_{side}", "sampler", {"in_p": "s_p", "in_n": "s_n", "clk": f"clk_{side}",
-                                                           "q": f"q_{side}", "qb": f"qb_{side}", "vdd": "vdd",
-                                                           "vss": "0"}))
-        text.append(static(f"clk_{side}", clock))
-    for name, level in code_levels(REFERENCE_CODE, corner.vdd).items():
-        text.append(static(name, level))
-    text.append(lane_wires({"dq": "pad_dq", "vref": "vref", "rx_dq_p": "rx_p", "rx_dq_n": "rx_n",
-                            "sample_p": "s_p", "sample_n": "s_n", "q_e": "q_e", "q_o": "q_o"}))
-    text.append(settings.options())
-    text.append(".end\n")
-    return "".join(text)
+# each pulse figure, from the driver and span of its run
+PULSES = {"dq_pulse": ("dq", PULSE_SPAN), "fext_lo": ("agg_lo", CROSSTALK_SPAN), "fext_hi": ("agg_hi", CROSSTALK_SPAN)}
 
 
-SAVED_DQ = "v(pad_dq) v(vref) v(rx_p) v(rx_n) v(s_p) v(s_n)"
-
-
-def dq_run(session, settings, stop, name, max_step=20e-12):
-    session.command(f"save time {SAVED_DQ}", tran(settings, stop, max_step),
-                    f"wrdata {name}.dat {SAVED_DQ}", "destroy all")
-    return spice.read_table(session.folder / f"{name}.dat")
-
-
-def pad_level(session):
-    session.command(alter_pwl("vdrive_dq", [(0, DRIVER_SWING), (1, DRIVER_SWING)]))
-    text = session.command("op", "print v(pad_dq)")
-    session.command(alter_pwl("vdrive_dq", [(0, 0), (1, 0)]))
-    return spice.printed(text, "v(pad_dq)")
-
-
-def pulse_run(session, settings, line, span):
-    session.command(alter_pwl(f"vdrive_{line}", driver_points([1], FIRST_EDGE)))
-    table = dq_run(session, settings, FIRST_EDGE + PULSE_START + span, f"pulse_{line}")
-    session.command(alter_pwl(f"vdrive_{line}", [(0, 0), (1, 0)]))
-    times = grid(PULSE_START, span)
-    return resample(table, "v(pad_dq)", FIRST_EDGE + times) - table["v(pad_dq)"][0]
+def pad_pulse(table, span):
+    """The pad's response to a single bit of one driver, on the sampled grid."""
+    times = FIRST_EDGE + grid(PULSE_START, span)
+    return resample(table, "v(pad_dq)", times) - table["v(pad_dq)"][0]
 
 
 def step_response(table):
@@ -313,10 +214,8 @@ def step_response(table):
             "rx_asymmetry": float(np.max(np.abs(rising - falling)) / np.max(np.abs(rising)))}
 
 
-def code_run(session, settings, code, vdd, path):
-    """Line delay at one code, from a 2 UI pulse at the pad; the run ends path seconds after its fall."""
-    session.command(*[f"alter v{name} dc = {value:.4g}" for name, value in code_levels(code, vdd).items()])
-    table = dq_run(session, settings, FIRST_EDGE + 2 * UI + path, f"code_{code}")
+def code_delay(table, code):
+    """Line delay at one code, from a 2 UI pulse at the pad."""
     t = table["time"]
     inputs = waveform.crossings(t, difference(table, "rx_p", "rx_n"), 0.0)
     outputs = waveform.crossings(t, difference(table, "s_p", "s_n"), 0.0)
@@ -338,43 +237,17 @@ def line_delays(measured):
     return delays
 
 
-def measure_dq(corner, settings, folder):
-    vdd = corner.vdd
-    figures = {}
-    with spice.Session(dq_deck(corner, settings), "dq", folder) as session:
-        session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=7")
-
-        pad_high = pad_level(session)
-        vref = pad_high / 2
-        session.command(f"alter vvref dc = {vref:.6g}")
-        figures.update(pad_high=pad_high, vref=vref)
-
-        figures["dq_pulse"] = pulse_run(session, settings, "dq", PULSE_SPAN)
-        figures["fext_lo"] = pulse_run(session, settings, "agg_lo", CROSSTALK_SPAN)
-        figures["fext_hi"] = pulse_run(session, settings, "agg_hi", CROSSTALK_SPAN)
-
-        bits = prbs7(PATTERN_BITS, PATTERN_OFFSET)
-        session.command(alter_pwl("vdrive_dq", driver_points(bits, FIRST_EDGE)))
-        figures["pattern_bits"] = bits
-        figures["pattern"] = dq_run(session, settings, FIRST_EDGE + (PATTERN_BITS + 4) * UI, "pattern")
-        session.command(alter_pwl("vdrive_dq", [(0, 0), (1, 0)]))
-
-        # step source behind 50 ohm, like the line, with the channel cut off
-        termination = DRIVER_OHM * pad_high / (DRIVER_SWING - pad_high)
-        level = pad_high * (1 + STEP_OHM / termination)
-        session.command("alter rlink = 1e9", f"alter rstep = {STEP_OHM:g}")
-        session.command(alter_pwl("vstep", spice.edges([0, level, 0], FIRST_EDGE - STEP_SPAN, STEP_SPAN,
-                                                       STEP_EDGE)))
-        figures.update(step_response(dq_run(session, settings, FIRST_EDGE + 2 * STEP_SPAN, "step")))
-
-        session.command(alter_pwl("vstep", spice.edges([0, level, level, 0], FIRST_EDGE - UI, UI, STEP_EDGE)))
-        measured = {code: code_run(session, settings, code, vdd, 3.5e-9) for code in (0, CODES - 1)}
-        slope = (measured[CODES - 1] - measured[0]) / (CODES - 1)
-        for code in LINE_CODES:
-            if code not in measured:
-                path = figures["rx_delay_rise"] + measured[0] + slope * code + 0.3e-9
-                measured[code] = code_run(session, settings, code, vdd, path)
-        figures["line_measured"] = measured
+def measure_dq(corner, folder):
+    output = decks.run_deck("dq", folder, corner, bench_files=("channel.spice",))
+    pad_high = spice.printed(output, "pad_high")
+    figures = {"pad_high": pad_high, "vref": pad_high / 2}
+    for name, (line, span) in PULSES.items():
+        figures[name] = pad_pulse(decks.table("dq", folder, f"pulse_{line}.dat"), span)
+    figures["pattern_bits"] = prbs7(PATTERN_BITS, PATTERN_OFFSET)
+    figures["pattern"] = decks.table("dq", folder, "pattern.dat")
+    figures.update(step_response(decks.table("dq", folder, "step.dat")))
+    measured = {code: code_delay(decks.table("dq", folder, f"code_{code}.dat"), code) for code in LINE_CODES}
+    figures["line_measured"] = measured
     figures["line_delay"] = line_delays(measured)
     return figures
 
@@ -438,11 +311,6 @@ def fit_line(figures):
 # Sampler: setup, hold, offset and clock to q, driven like the deskew line's last stage
 
 CYCLE = 2 * UI
-PREP_CLOCK = 0.15e-9
-TEST_CLOCK = PREP_CLOCK + CYCLE
-TRIAL_STOP = TEST_CLOCK + 0.6e-9
-DEMUX_PIN_FARAD = 3e-15
-PUSH_OUT = 1.1
 
 
 def edge_time(t, v, low, high):
@@ -470,147 +338,28 @@ def line_output_levels(figures):
             "edge": edge_time(table["time"], swing, float(np.min(swing)), float(np.max(swing)))}
 
 
-def sampler_deck(corner, settings):
-    text = [header(corner, "sheaf-strobe sampler")]
-    for side in "pn":
-        text.append(f"vsrc_{side} src_{side} 0 PWL(0 0 1 0)\nrsrc_{side} src_{side} in_{side} 2k\n")
-    for name, clock in (("test", "clk"), ("load", "clkb")):
-        text.append(instance(f"sampler_{name}", "sampler", {"in_p": "in_p", "in_n": "in_n", "clk": clock,
-                                                            "q": f"q_{name}", "qb": f"qb_{name}", "vdd": "vdd",
-                                                            "vss": "0"}))
-    text.append("vclk clk_source 0 PWL(0 0 1 0)\nrclk clk_source clk 100\n")
-    text.append("vclkb clkb_source 0 PWL(0 0 1 0)\nrclkb clkb_source clkb 100\n")
-    text.append(lane_wires({"sample_p": "in_p", "sample_n": "in_n", "q_e": "q_test", "q_o": "q_load"}))
-    text.append("* the demux's d pin, gates and junctions\n")
-    text.append(f"cdemux_test q_test 0 {DEMUX_PIN_FARAD:.3g}\ncdemux_load q_load 0 {DEMUX_PIN_FARAD:.3g}\n")
-    text.append(settings.options())
-    text.append(".end\n")
-    return "".join(text)
+SAMPLER_PRINTED = ("sampler_source_ohm", "nominal_0", "nominal_1", "setup_0", "setup_1", "hold_0", "hold_1",
+                   "level_0", "level_1", "trials")
 
 
-class SamplerBench:
-    """Two-clock trials: a prep decision, then the decision under test."""
-
-    def __init__(self, session, settings, vdd, levels):
-        self.session, self.settings, self.vdd, self.levels = session, settings, vdd, levels
-        clock = spice.edges([0, vdd, 0, vdd, 0], PREP_CLOCK - CYCLE / 2, CYCLE / 2, CLOCK_EDGE)
-        clockb = [(t, vdd - v) for t, v in clock]
-        session.command(alter_pwl("vclk", clock + [(1.0, 0.0)]), alter_pwl("vclkb", clockb + [(1.0, vdd)]))
-        self.count = 0
-
-    def drive(self, points):
-        """points: (time, differential) of the source; the common mode is the line's."""
-        high, low = self.levels["high"], self.levels["low"]
-        middle = {side: (high[side] + low[side]) / 2 for side in "pn"}
-        half = {side: (high[side] - low[side]) / 2 for side in "pn"}
-        full = (half["p"] + half["n"])
-        positive = [(t, middle["p"] + half["p"] * v / full) for t, v in points]
-        negative = [(t, middle["n"] - half["n"] * v / full) for t, v in points]
-        self.session.command(alter_pwl("vsrc_p", positive), alter_pwl("vsrc_n", negative))
-
-    def trial(self, points):
-        self.drive(points)
-        self.count += 1
-        name = f"trial_{self.count % 2}"
-        self.session.command("save time v(in_p) v(in_n) v(clk) v(q_test)",
-                             tran(self.settings, TRIAL_STOP, 10e-12),
-                             f"wrdata {name}.dat v(in_p) v(in_n) v(clk) v(q_test)", "destroy all")
-        table = spice.read_table(self.session.folder / f"{name}.dat")
-        t, half = table["time"], self.vdd / 2
-        prep = np.interp(TEST_CLOCK - 0.05e-9, t, table["v(q_test)"]) > half
-        decision = np.interp(TRIAL_STOP, t, table["v(q_test)"]) > half
-        clock = waveform.first_crossing(t, table["v(clk)"], half, "rise", after=TEST_CLOCK - UI / 2)
-        moved = waveform.crossings(t, table["v(q_test)"], half)
-        moved = moved[moved > clock]
-        crossings = waveform.crossings(t, difference(table, "in_p", "in_n"), 0.0)
-        crossings = crossings[crossings > PREP_CLOCK + CYCLE / 4]
-        return {"prep": int(prep), "decision": int(decision), "clock": clock,
-                "clock_to_q": moved[0] - clock if moved.size else None,
-                "data": crossings[-1] - clock if crossings.size else None}
+def sampler_figures(printed):
+    up, down = printed["level_1"], printed["level_0"]
+    if not up > down:
+        raise MeasurementError(f"the sampler takes a one from {1e3 * up:.1f} mV and a zero from "
+                               f"{1e3 * down:.1f} mV")
+    return {"sampler_setup": max(printed["setup_0"], printed["setup_1"]),
+            "sampler_hold": max(printed["hold_0"], printed["hold_1"]),
+            "sampler_offset": (up + down) / 2, "sampler_hysteresis": (up - down) / 2,
+            "sampler_clock_to_q": max(printed["nominal_0"], printed["nominal_1"]),
+            "sampler_source_ohm": printed["sampler_source_ohm"], "sampler_trials": int(printed["trials"])}
 
 
-def swing_points(before, after, when, edge):
-    return [(0.0, before), (when - edge / 2, before), (when + edge / 2, after), (TRIAL_STOP + 1e-9, after)]
-
-
-def bisect(passes, good, bad, steps):
-    """Boundary between a passing and a failing value; returns the last passing value and its result."""
-    result = passes(good)
-    if not result:
-        raise MeasurementError(f"the search does not pass at its passing end {good:g}")
-    if passes(bad):
-        raise MeasurementError(f"the search passes at its failing end {bad:g}")
-    for _ in range(steps):
-        middle = (good + bad) / 2
-        outcome = passes(middle)
-        if outcome:
-            good, result = middle, outcome
-        else:
-            bad = middle
-    return good, result
-
-
-def measure_sampler(corner, settings, folder, levels):
-    swing = levels["high"]["p"] - levels["low"]["p"] + levels["high"]["n"] - levels["low"]["n"]
-    full = swing / 2
-    with spice.Session(sampler_deck(corner, settings), "sampler", folder) as session:
-        session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=7")
-        bench = SamplerBench(session, settings, corner.vdd, levels)
-
-        # source resistance that gives the line's own edge at the sampler input
-        bench.drive(swing_points(-full, full, PREP_CLOCK + CYCLE / 2, 10e-12))
-        session.command("save time v(in_p) v(in_n)", tran(settings, TRIAL_STOP, 10e-12),
-                        "wrdata edge.dat v(in_p) v(in_n)", "destroy all")
-        table = spice.read_table(session.folder / "edge.dat")
-        trial_edge = edge_time(table["time"], difference(table, "in_p", "in_n"), -full * 0.98, full * 0.98)
-        resistance = 2e3 * levels["edge"] / trial_edge
-        session.command(f"alter rsrc_p = {resistance:.5g}", f"alter rsrc_n = {resistance:.5g}")
-
-        settled = TEST_CLOCK - 0.4e-9
-        nominal = {}
-        for value in (0, 1):
-            sign = 1 if value else -1
-            result = bench.trial(swing_points(-sign * full, sign * full, settled, CLOCK_EDGE))
-            if result["decision"] != value or result["prep"] == value or result["clock_to_q"] is None:
-                raise MeasurementError(f"the sampler did not take a settled {value}")
-            nominal[value] = result["clock_to_q"]
-
-        def captured(value, points):
-            result = bench.trial(points)
-            if result["prep"] == value:
-                raise MeasurementError("the prep decision went the wrong way")
-            fast = result["clock_to_q"] is not None and result["clock_to_q"] <= PUSH_OUT * nominal[value]
-            return result if result["decision"] == value and fast else None
-
-        setup, hold = [], []
-        for value in (0, 1):
-            sign = 1 if value else -1
-            _, result = bisect(lambda offset: captured(value, swing_points(-sign * full, sign * full,
-                                                                           TEST_CLOCK + offset, CLOCK_EDGE)),
-                               -0.25e-9, 0.15e-9, 9)
-            setup.append(-result["data"])
-
-            def hold_points(offset):
-                return (swing_points(-sign * full, sign * full, settled, CLOCK_EDGE)[:3]
-                        + swing_points(sign * full, -sign * full, TEST_CLOCK + offset, CLOCK_EDGE)[1:])
-
-            _, result = bisect(lambda offset: captured(value, hold_points(offset)), 0.25e-9, -0.15e-9, 9)
-            hold.append(result["data"])
-
-        def level_search(value):
-            """Smallest input that the sampler still takes as value after deciding the other way."""
-            sign = 1 if value else -1
-
-            def decides(level):
-                points = swing_points(-sign * full, level, PREP_CLOCK + CYCLE / 2, CLOCK_EDGE)
-                return bench.trial(points)["decision"] == value or None
-
-            return bisect(decides, sign * 0.05, -sign * 0.05, 7)[0]
-
-        up, down = level_search(1), level_search(0)
-    return {"sampler_setup": max(setup), "sampler_hold": max(hold), "sampler_offset": (up + down) / 2,
-            "sampler_hysteresis": (up - down) / 2, "sampler_clock_to_q": max(nominal.values()),
-            "sampler_source_ohm": resistance, "sampler_trials": bench.count}
+def measure_sampler(corner, folder, levels):
+    stimulus = stimulus_parameters("line output levels and edge of the DQ deck's pattern", {
+        "line_high_p": levels["high"]["p"], "line_high_n": levels["high"]["n"], "line_low_p": levels["low"]["p"],
+        "line_low_n": levels["low"]["n"], "line_edge": levels["edge"]})
+    output = decks.run_deck("sampler", folder, corner, stimulus)
+    return sampler_figures(printed_figures(output, SAMPLER_PRINTED))
 
 
 # Strobe path: pads to the gating cell and the clocks, gate to reset and burst_done
@@ -619,101 +368,15 @@ STROBE_FIRST = 3.0e-9
 GATE_CLOCKS = (0.2e-9, 0.2e-9 + 12 * CYCLE)
 
 
-def strobe_levels(first, complement):
-    """DQS_t or DQS_c at the driver: undriven, 4 UI preamble, 16 UI toggling, 3 UI postamble, undriven."""
-    pattern = [0] * 4 + [1, 0] * 8 + [0] * 3
-    if complement:
-        pattern = [1 - bit for bit in pattern]
-    return driver_points(pattern, first - 4 * UI)
+# lane nets of the strobe's copy line, by their names in the strobe path deck
+COPY_LINE = {"rx_dqs_p": "rx_p", "rx_dqs_n": "rx_n", "strobe_p": "strobe_p", "strobe_n": "strobe_n",
+             "nbias": "nbias", "vdd": "vdd", "vss": "0"}
 
 
-def copy_line_card(nets):
-    """The strobe's copy of the deskew line, with the cell, code ties and parameters that the lane uses."""
-    cell, lane_nets, params = spice.lane_instance("strobe_delay")
-    mapped = {}
-    for port, net in lane_nets.items():
-        if net in ("vdd", "vss"):
-            mapped[port] = "0" if net == "vss" else "vdd"
-        elif port == "en":
-            mapped[port] = "vdd"
-        elif net in nets:
-            mapped[port] = nets[net]
-        else:
-            raise spice.SpiceError(f"the strobe copy's port {port} meets lane net {net}, which this deck lacks")
-    return instance("strobe_delay", cell, mapped, params=params)
-
-
-def slice_load(nets):
-    """This slice's own samplers and demuxes on the clocks and reset, as the byte load draws them for seven.
-
-    The samplers and demuxes themselves would double the deck's size, and only their pins load the clock tree.
-    """
-    text = (BENCHES / "byte_load.spice").read_text()
-    body = re.sub(r"\bm=(\d+)", lambda match: f"m={int(match.group(1)) // 7}", text)
-    body = body.replace(".subckt byte_load", ".subckt slice_load").replace(".ends byte_load", ".ends slice_load")
-    if "m=0" in body or ".subckt slice_load" not in body:
-        raise spice.SpiceError("the byte load is not drawn for seven slices any more")
-    ports = spice.port_order("byte_load", BENCHES)
-    return body + f"xslice {' '.join(nets[port] for port in ports)} slice_load\n"
-
-
-def strobe_gate_nets(**changes):
-    nets = {"dqs_t": "pad_dqs_t", "dqs_c": "pad_dqs_c", "train": "train", "rx_p": "rx_p", "rx_n": "rx_n",
-            "strobe_p": "strobe_p", "strobe_n": "strobe_n", "ph0": "ph0", "ph90": "ph90", "ph180": "ph180",
-            "ph270": "ph270", "e0": "e0", "e180": "e180", "phase0": "phase0", "phase1": "phase1",
-            "gated": "gated", "gate_open": "gate_open", "gate_sample": "gate_sample", "nbias": "nbias",
-            "pbias": "pbias", "vdd": "vdd", "vss": "0"}
-    nets.update(changes)
-    return nets
-
-
-def strobe_protection():
-    """The secondary protection between the strobe pads and strobe_gate's receiver, as in the lane."""
-    return "".join(instance(f"protect_{line}", "rx_protect",
-                            {"pad": f"pad_{line}", "gate": f"gate_{line}", "vdd": "vdd", "vss": "0"})
-                   for line in ("dqs_t", "dqs_c"))
-
-
-def strobe_deck(corner, settings):
-    vdd = corner.vdd
-    text = [header(corner, "sheaf-strobe strobe path", ["channel.spice", "byte_load.spice"])]
-    text.append(instance("bias", "bias", {"nbias": "nbias", "pbias": "pbias", "vdd": "vdd", "vss": "0"}))
-    text.append(channel_cards({line: f"pad_{line}" for line in LINES}))
-    for line in LINES:
-        text.append(instance(f"pad_{line}", "rx_pad", {"pad": f"pad_{line}", "vdd": "vdd", "vss": "0"}))
-
-    text.append("\n* strobe path and clocks, loaded as in the lane\n")
-    text.append(strobe_protection())
-    text.append(instance("strobe_gate", "strobe_gate", strobe_gate_nets(dqs_t="gate_dqs_t", dqs_c="gate_dqs_c")))
-    text.append(copy_line_card({"rx_dqs_p": "rx_p", "rx_dqs_n": "rx_n", "strobe_p": "strobe_p",
-                                "strobe_n": "strobe_n", "nbias": "nbias"}))
-    text.append(instance("clk_tree", "clk_tree", {"in": "gated", "gate": "gate_open", "clk_e": "clk_e",
-                                                  "clk_o": "clk_o", "rst": "rst", "burst_done": "burst_done",
-                                                  "vdd": "vdd", "vss": "0"}))
-    text.append(instance("byte", "byte_load", {"clk_e": "clk_e", "clk_o": "clk_o", "rst": "rst", "vdd": "vdd",
-                                               "vss": "0"}, folder=BENCHES))
-    text.append(slice_load({"clk_e": "clk_e", "clk_o": "clk_o", "rst": "rst", "vdd": "vdd", "vss": "0"}))
-    text.append(lane_wires({"rx_dqs_p": "rx_p", "rx_dqs_n": "rx_n", **{name: name for name in (
-        "strobe_p", "strobe_n", "gated", "gate_open")}}))
-    text.append("* logic inputs\n" + "".join(f"cload_{node} {node} 0 {LOGIC_LOADS[node]:g}\n"
-                                             for node in ("burst_done", "gate_sample")))
-
-    text.append("\n* phase select at code 0: ph180 takes e0 once to open the gate and once to close it\n")
-    ph180 = spice.edges([0, vdd, 0, vdd, 0], GATE_CLOCKS[0] - UI, UI, CLOCK_EDGE)
-    ph180 += spice.edges([0, vdd, 0], GATE_CLOCKS[1] - UI, UI, CLOCK_EDGE, start=GATE_CLOCKS[1] - UI)[1:]
-    text.append(source("ph180", "ph180", pwl(ph180), CLOCK_OHM))
-    e0 = [(0.0, 0.0), (GATE_CLOCKS[0] + UI, 0.0), (GATE_CLOCKS[0] + UI + CLOCK_EDGE, vdd),
-          (GATE_CLOCKS[1] - UI, vdd), (GATE_CLOCKS[1] - UI + CLOCK_EDGE, 0.0)]
-    text.append(source("e0", "e0", pwl(e0), CLOCK_OHM))
-    for name in ("ph0", "ph90", "ph270", "e180", "phase0", "phase1", "train"):
-        text.append(static(name, 0.0))
-    text.append(settings.options())
-    text.append(".end\n")
-    return "".join(text)
-
-
-SAVED_STROBE = ("v(pad_dqs_t) v(pad_dqs_c) v(xstrobe_gate.strobe) v(clk_e) v(clk_o) v(gate_open) v(rst) "
-                "v(burst_done) v(strobe_p) v(strobe_n)")
+def measure_strobe(corner, folder):
+    decks.run_deck("strobe_path", folder, corner, bench_files=("channel.spice", "byte_load.spice"),
+                   lane={"strobe_delay": COPY_LINE})
+    return strobe_figures(decks.table("strobe_path", folder), corner.vdd / 2)
 
 
 def first_after(times, after):
@@ -721,21 +384,6 @@ def first_after(times, after):
     if later.size == 0:
         raise MeasurementError(f"no crossing after {after:g}")
     return float(later[0])
-
-
-def measure_strobe(corner, settings, folder):
-    half = corner.vdd / 2
-    with spice.Session(strobe_deck(corner, settings), "strobe", folder) as session:
-        session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=7")
-        session.command(alter_pwl("vdrive_dqs_t", strobe_levels(STROBE_FIRST, False)),
-                        alter_pwl("vdrive_dqs_c", strobe_levels(STROBE_FIRST, True)))
-        # burst_done follows the gate's close, which the drawn block's gate flop puts 0.9 ns after its clock
-        # at ss_cold
-        stop = GATE_CLOCKS[1] + 4e-9
-        session.command(f"save time {SAVED_STROBE}", tran(settings, stop, 20e-12),
-                        f"wrdata strobe.dat {SAVED_STROBE}", "destroy all")
-        table = spice.read_table(session.folder / "strobe.dat")
-    return strobe_figures(table, half)
 
 
 def strobe_figures(table, half):
@@ -778,85 +426,9 @@ def strobe_figures(table, half):
 
 # Gate timing: gate_cycle against the word clock, the phase select and the companion in strobe_gate
 
-PHASES = (0, 90, 180, 270)
-SELECT_PIN_FARAD = 3e-15
-
-
-def lane_card(name, translate, folder=spice.CIRCUITS):
-    """An instance that takes each port's net from the lane, renamed by translate, so that the deck
-    connects the cell exactly as the lane does (the phases in particular)."""
-    cell, lane_nets, params = spice.lane_instance(name)
-    nets = {}
-    for port, net in lane_nets.items():
-        if port == "en" and cell.startswith(spice.RECEIVERS):
-            nets[port] = "vdd"
-        elif net in translate:
-            nets[port] = translate[net]
-        else:
-            raise spice.SpiceError(f"{cell} port {port} meets lane net {net}, which this deck lacks")
-    return instance(name, cell, nets, folder=folder, params=params)
-
-
-def phase_cards(vdd, running=True):
-    """The lane's phases: sines squared up by the bench's clock driver behind 100 ohm."""
-    text = ["vother vdd_other 0 {:.4g}\n".format(vdd)]
-    for degrees in PHASES:
-        amplitude = vdd / 2 if running else 0.0
-        text.append(f"vph{degrees} ph{degrees}_sine 0 SIN({amplitude:.4g} {amplitude:.4g} {1 / CYCLE:.6e} 0 0 "
-                    f"{-degrees})\n")
-        text.append(instance(f"drive_ph{degrees}", "clock_driver", {"in": f"ph{degrees}_sine", "out": f"ph{degrees}",
-                                                                    "vdd": "vdd_other", "vss": "0"}, folder=BENCHES))
-    return "".join(text)
-
-
-def phases_running(session, vdd, running):
-    amplitude = vdd / 2 if running else 0.0
-    session.command(*[f"alter @vph{degrees}[sin] = [ {amplitude:.4g} {amplitude:.4g} {1 / CYCLE:.6e} 0 0 "
-                      f"{-degrees} ]" for degrees in PHASES])
-
-
-IDENTITY = {net: net for net in ("wclk", "ph0", "ph90", "ph180", "ph270", "gate_en", "cyc0", "cyc1", "cyc2",
-                                 "e0", "e180", "vdd")}
-IDENTITY["vss"] = "0"
 WORD_EDGE = PHASE_DRIVER_DELAY
-# A short first word (2 cycles high, 4 long) flushes gate_cycle's gate_en loop from its operating point.
-# The read is launched on the second word-clock edge.
+# the read's word-clock edge, the second of the deck's word clock
 READ_WORD = WORD_EDGE + 4 * CYCLE
-
-
-def gate_deck(corner, settings):
-    vdd = corner.vdd
-    text = [header(corner, "sheaf-strobe gate_cycle", ["clock_driver.spice"])]
-    text.append(phase_cards(vdd))
-    levels = [0, vdd, 0] + [vdd, 0] * 3
-    lengths = [2 * CYCLE, 2 * CYCLE] + [WORD_CLOCK / 2] * 6
-    wclk = [(0.0, 0.0)]
-    when = WORD_EDGE
-    for index in range(1, len(levels)):
-        wclk += [(when - CLOCK_EDGE / 2, levels[index - 1]), (when + CLOCK_EDGE / 2, levels[index])]
-        when += lengths[index - 1]
-    text.append(source("wclk", "wclk", pwl(wclk), CLOCK_OHM))
-    launch = READ_WORD + LOGIC_LAUNCH
-    enable = [(0.0, 0.0), (launch - CLOCK_EDGE / 2, 0.0), (launch + CLOCK_EDGE / 2, vdd),
-              (launch + WORD_CLOCK - CLOCK_EDGE / 2, vdd), (launch + WORD_CLOCK + CLOCK_EDGE / 2, 0.0)]
-    text.append(source("gate_en", "gate_en", pwl(enable), CLOCK_OHM))
-    for k in range(3):
-        text.append(static(f"cyc{k}", 0.0))
-    text.append(lane_card("gate_cycle", IDENTITY))
-    text.append("* strobe_gate's e0 and e180 pins, one NAND input each\n")
-    text.append(f"cpin_e0 e0 0 {SELECT_PIN_FARAD:.3g}\ncpin_e180 e180 0 {SELECT_PIN_FARAD:.3g}\n")
-    text.append(settings.options())
-    text.append(".end\n")
-    return "".join(text)
-
-
-SAVED_GATE = "v(wclk) v(ph0) v(ph180) v(e0) v(e180)"
-
-
-def gate_run(session, settings, stop, name):
-    session.command(f"save time {SAVED_GATE}", tran(settings, stop, 20e-12), f"wrdata {name}.dat {SAVED_GATE}",
-                    "destroy all")
-    return spice.read_table(session.folder / f"{name}.dat")
 
 
 def latest_before(times, when):
@@ -866,39 +438,45 @@ def latest_before(times, when):
     return float(earlier[-1])
 
 
-def measure_gate(corner, settings, folder):
-    vdd, half = corner.vdd, corner.vdd / 2
+GATE_CYCLE = {**{net: net for net in ("wclk", "ph0", "ph180", "gate_en", "cyc0", "cyc1", "cyc2", "e0", "e180",
+                                       "vdd")}, "vss": "0"}
+
+
+def measure_gate(corner, folder):
+    decks.run_deck("gate_cycle", folder, corner, bench_files=("clock_driver.spice",),
+                   lane={"gate_cycle": GATE_CYCLE})
+    return gate_figures([decks.table("gate_cycle", folder, f"cycle_{cycle}.dat") for cycle in range(8)], corner.vdd)
+
+
+def gate_figures(tables, vdd):
+    """e0 and e180 against the word clock at each cycle code, and the timing that strobe_gate's deck needs."""
+    half = vdd / 2
     e0, e180, after_ph0, after_ph180, edges = [], [], [], [], []
-    with spice.Session(gate_deck(corner, settings), "gate", folder) as session:
-        session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=7")
-        for cycle in range(8):
-            session.command(*[f"alter vcyc{k} dc = {vdd * bit:.4g}" for k, bit in enumerate(bits_of(cycle, 3))])
-            expected = READ_WORD + (5 + cycle) * CYCLE
-            stop = expected + 1.4e-9 + (9 * CYCLE if cycle == 0 else 0.0)
-            table = gate_run(session, settings, stop, f"cycle_{cycle}")
-            t = table["time"]
-            word = waveform.first_crossing(t, table["v(wclk)"], half, "rise", after=READ_WORD - CYCLE)
-            rises = waveform.crossings(t, table["v(e0)"], half, "rise")
-            rises = rises[(rises > word) & (rises < expected + 1.4e-9)]
-            if rises.size == 0:
-                raise MeasurementError(f"cycle code {cycle}: e0 did not rise")
-            rise = float(rises[-1])
-            quiet = (t > rise - 3 * CYCLE) & (t < rise - CYCLE / 2)
-            if np.any(table["v(e0)"][quiet] > half):
-                raise MeasurementError(f"cycle code {cycle}: e0 was not low for three cycles before it rose")
-            retimed = waveform.first_crossing(t, table["v(e180)"], half, "rise", after=rise)
-            e0.append(rise - word)
-            e180.append(retimed - word)
-            after_ph0.append(rise - latest_before(waveform.crossings(t, table["v(ph0)"], half, "rise"), rise))
-            after_ph180.append(retimed - latest_before(waveform.crossings(t, table["v(ph180)"], half, "rise"),
-                                                       retimed))
-            edges.append(edge_time(t, table["v(e0)"], 0.0, vdd))
-            if cycle == 0:
-                e0_high = waveform.first_crossing(t, table["v(e0)"], half, "fall", after=rise) - rise
-                ph0 = waveform.crossings(t, table["v(ph0)"], half, "rise")
-                ph180 = waveform.crossings(t, table["v(ph180)"], half, "rise")
-                skew = word - ph0[np.argmin(np.abs(ph0 - word))]
-                phase = {"ph0_phase": float(np.median(ph0 % CYCLE)), "ph180_phase": float(np.median(ph180 % CYCLE))}
+    for cycle, table in enumerate(tables):
+        expected = READ_WORD + (5 + cycle) * CYCLE
+        t = table["time"]
+        word = waveform.first_crossing(t, table["v(wclk)"], half, "rise", after=READ_WORD - CYCLE)
+        rises = waveform.crossings(t, table["v(e0)"], half, "rise")
+        rises = rises[(rises > word) & (rises < expected + 1.4e-9)]
+        if rises.size == 0:
+            raise MeasurementError(f"cycle code {cycle}: e0 did not rise")
+        rise = float(rises[-1])
+        quiet = (t > rise - 3 * CYCLE) & (t < rise - CYCLE / 2)
+        if np.any(table["v(e0)"][quiet] > half):
+            raise MeasurementError(f"cycle code {cycle}: e0 was not low for three cycles before it rose")
+        retimed = waveform.first_crossing(t, table["v(e180)"], half, "rise", after=rise)
+        e0.append(rise - word)
+        e180.append(retimed - word)
+        after_ph0.append(rise - latest_before(waveform.crossings(t, table["v(ph0)"], half, "rise"), rise))
+        after_ph180.append(retimed - latest_before(waveform.crossings(t, table["v(ph180)"], half, "rise"),
+                                                   retimed))
+        edges.append(edge_time(t, table["v(e0)"], 0.0, vdd))
+        if cycle == 0:
+            e0_high = waveform.first_crossing(t, table["v(e0)"], half, "fall", after=rise) - rise
+            ph0 = waveform.crossings(t, table["v(ph0)"], half, "rise")
+            ph180 = waveform.crossings(t, table["v(ph180)"], half, "rise")
+            skew = word - ph0[np.argmin(np.abs(ph0 - word))]
+            phase = {"ph0_phase": float(np.median(ph0 % CYCLE)), "ph180_phase": float(np.median(ph180 % CYCLE))}
     return {"e0_delay": e0, "e180_delay": e180, "e0_after_ph0": float(np.mean(after_ph0)),
             "e180_after_ph180": float(np.mean(after_ph180)), "e0_edge": float(np.mean(edges)), "e0_high": e0_high,
             "word_skew": skew, **phase}
@@ -906,65 +484,8 @@ def measure_gate(corner, settings, folder):
 
 # DQS receiver thresholds, strobe pulse, phase select and the training companion, on strobe_gate alone
 
-COMPANION = {"rx_dqs_p": "rx_p", "rx_dqs_n": "rx_n", "nbias": "nbias", "pbias": "pbias",
-             **{net: net for net in ("gate_dqs_t", "gate_dqs_c", "train", "strobe_p", "strobe_n", "ph0", "ph90",
-                                     "ph180", "ph270", "e0", "e180", "phase0", "phase1", "gated", "gate_open",
-                                     "gate_sample", "vdd")}, "vss": "0"}
-
-
-def companion_deck(corner, settings, copy):
-    vdd = corner.vdd
-    text = [header(corner, "sheaf-strobe strobe_gate alone", ["channel.spice", "clock_driver.spice"])]
-    text.append(instance("bias", "bias", {"nbias": "nbias", "pbias": "pbias", "vdd": "vdd", "vss": "0"}))
-    text.append(channel_cards({line: f"pad_{line}" for line in LINES}))
-    for line in LINES:
-        text.append(instance(f"pad_{line}", "rx_pad", {"pad": f"pad_{line}", "vdd": "vdd", "vss": "0"}))
-    text.append(phase_cards(vdd, running=False))
-    text.append(strobe_protection())
-    text.append(lane_card("strobe_gate", COMPANION))
-    text.append(lane_wires({"rx_dqs_p": "rx_p", "rx_dqs_n": "rx_n", "strobe_p": "strobe_p", "strobe_n": "strobe_n",
-                            "gated": "gated", "gate_open": "gate_open"}))
-    text.append("* the copy line's output stage, or a short back to the receiver for the threshold runs\n")
-    for side in "pn":
-        text.append(f"vcopy_{side} copy_{side} 0 PWL(0 {copy['high'][side]:.5g} 1 {copy['high'][side]:.5g})\n"
-                    f"rcopy_{side} copy_{side} strobe_{side} 1e9\nrloop_{side} rx_{side} strobe_{side} 1\n")
-    text.append(gate_loads(settings))
-    return "".join(text)
-
-
-def gate_loads(settings):
-    """The end of a deck of strobe_gate alone: its output loads, the held logic inputs and the options."""
-    text = ["* the clock tree's gate input and the logic's synchroniser\n",
-            f"cpin_gate gate_open 0 3f\ncload_gate_sample gate_sample 0 {LOGIC_LOADS['gate_sample']:g}\n"
-            "cload_gated gated 0 20f\n"]
-    for name in ("e0", "e180", "phase0", "phase1", "train"):
-        text.append(source(name, name, "PWL(0 0 1 0)", CLOCK_OHM))
-    text.append(settings.options())
-    text.append(".end\n")
-    return "".join(text)
-
-
-SAVED_COMPANION = ("v(pad_dqs_t) v(pad_dqs_c) v(rx_p) v(rx_n) v(ph0) v(ph180) v(e0) v(gate_open) v(gate_sample) "
-                   "v(xstrobe_gate.strobe)")
-THRESHOLD_RAMP = 100e-9
-THRESHOLD_SPAN = (-0.06, 0.1)
-
-
-def companion_run(session, settings, stop, name, max_step=20e-12):
-    session.command(f"save time {SAVED_COMPANION}", tran(settings, stop, max_step),
-                    f"wrdata {name}.dat {SAVED_COMPANION}", "destroy all")
-    return spice.read_table(session.folder / f"{name}.dat")
-
-
-def threshold(session, settings, vdd, vref, train):
-    """Pad differential at which dqs_rx's output crosses zero on a slow ramp (1.6 mV/ns)."""
-    divider = 0.6
-    low, high = THRESHOLD_SPAN
-    session.command(f"alter @vtrain[pwl] = [ 0 {vdd * train:.4g} 1 {vdd * train:.4g} ]",
-                    alter_pwl("vdrive_dqs_c", [(0, vref / divider), (1, vref / divider)]),
-                    alter_pwl("vdrive_dqs_t", [(0, (vref + low) / divider), (THRESHOLD_RAMP, (vref + high) / divider)]))
-    table = companion_run(session, settings, THRESHOLD_RAMP, f"threshold_{train}", max_step=1e-9)
-    session.command(alter_pwl("vdrive_dqs_t", [(0, 0), (1, 0)]), alter_pwl("vdrive_dqs_c", [(0, 0), (1, 0)]))
+def threshold(table):
+    """Pad differential at which dqs_rx's output crosses zero on the slow ramp."""
     t = table["time"]
     crossing = waveform.first_crossing(t, difference(table, "rx_p", "rx_n"), 0.0, "both", after=1e-9)
     return float(np.interp(crossing, t, difference(table, "pad_dqs_t", "pad_dqs_c")))
@@ -975,22 +496,8 @@ def e0_start(gate, cycle):
     return gate["ph0_phase"] + cycle * CYCLE + gate["e0_after_ph0"]
 
 
-def select_run(session, settings, vdd, phase, gate, width=1):
-    """e0 and e180 as gate_cycle drives them for one cycle code, here high for width cycles.
-
-    The gate flop takes e0 low on the first cycle, so gate_open rises once whatever its operating point.
-    """
-    start = e0_start(gate, 1)
-    retimed = gate["ph180_phase"] + CYCLE * np.ceil((start - gate["ph180_phase"]) / CYCLE) + gate["e180_after_ph180"]
-    edge = gate["e0_edge"] / 0.6
-    session.command(*[f"alter @vphase{k}[pwl] = [ 0 {vdd * bit:.4g} 1 {vdd * bit:.4g} ]"
-                      for k, bit in enumerate(bits_of(phase, 2))],
-                    alter_pwl("ve0", spice.edges([0, vdd, 0], start - width * CYCLE, width * CYCLE, edge)),
-                    alter_pwl("ve180", spice.edges([0, vdd, 0], retimed - width * CYCLE, width * CYCLE, edge)))
-    # The drawn block's gate flop opens the gate 0.9 ns after its clock at ss_cold, so the window runs
-    # 1.6 ns past the phase's expected edge.
-    stop = start + (3 + phase) * UI / 2 + 1.6e-9 + (width * CYCLE if phase == 0 else 0.0)
-    table = companion_run(session, settings, stop, f"select_{phase}")
+def select_delays(table, vdd, phase):
+    """gate_open's rise after e0's, and for phase code 0 how much longer than e0 the gate stayed open."""
     t = table["time"]
     e0 = waveform.first_crossing(t, table["v(e0)"], vdd / 2, "rise")
     opened = waveform.first_crossing(t, table["v(gate_open)"], vdd / 2, "rise", after=e0)
@@ -1001,135 +508,52 @@ def select_run(session, settings, vdd, phase, gate, width=1):
     return opened - e0, (closed - opened) - (e0_fall - e0)
 
 
-# gate_sample is read this long after the predicted gate_open. The sample flop's clock delay and its
-# clock-to-q into the logic's 60 fF take over 1 ns at the slow corners in the drawn block.
-SAMPLE_WAIT = 2.0e-9
+COMPANION_PRINTED = ("vref_strobe", "copy_source_ohm", "decision_point")
+COMPANION = {"rx_dqs_p": "rx_p", "rx_dqs_n": "rx_n", "vss": "0",
+             **{net: net for net in ("gate_dqs_t", "gate_dqs_c", "train", "strobe_p", "strobe_n", "ph0", "ph90",
+                                     "ph180", "ph270", "e0", "e180", "phase0", "phase1", "gated", "gate_open",
+                                     "gate_sample", "nbias", "pbias", "vdd")}}
 
 
-def companion_trial(session, settings, vdd, copy, lead, gate):
-    """gate_sample after a strobe rising edge lead seconds before the predicted gate_open."""
-    start = e0_start(gate, 1)
-    predicted = start + gate["select"][0]
-    when = predicted - lead
-    session.command(*[alter_pwl(f"vcopy_{side}", spice.edges(
-        [copy["low"][side], copy["high"][side]] if side == "p" else [copy["high"][side], copy["low"][side]],
-        when - CYCLE, CYCLE, 10e-12)) for side in "pn"])
-    table = companion_run(session, settings, predicted + SAMPLE_WAIT, "companion")
-    t = table["time"]
-    opened = waveform.first_crossing(t, table["v(gate_open)"], vdd / 2, "rise", after=start)
-    rising = waveform.crossings(t, table["v(xstrobe_gate.strobe)"], vdd / 2, "rise")
-    sample = waveform.crossings(t, table["v(gate_sample)"], vdd / 2)
-    high = np.interp(t[-1], t, table["v(gate_sample)"]) > vdd / 2
-    return {"high": bool(high), "point": opened - rising[-1] if rising.size else None,
-            "delay": first_after(sample, opened) - opened if sample[sample > opened].size else None}
-
-
-def measure_companion(corner, settings, folder, gate, copy):
+def measure_companion(corner, folder, gate, copy):
     vdd = corner.vdd
-    figures = {}
-    with spice.Session(companion_deck(corner, settings, copy), "companion", folder) as session:
-        session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=7")
-        session.command(alter_pwl("vdrive_dqs_c", [(0, DRIVER_SWING), (1, DRIVER_SWING)]))
-        vref = spice.printed(session.command("op", "print v(pad_dqs_c)"), "v(pad_dqs_c)") / 2
-        session.command(alter_pwl("vdrive_dqs_c", [(0, 0), (1, 0)]))
+    stimulus = stimulus_parameters("copy line levels of the strobe path deck, gate timing of the gate_cycle deck", {
+        "copy_high_p": copy["high"]["p"], "copy_high_n": copy["high"]["n"], "copy_low_p": copy["low"]["p"],
+        "copy_low_n": copy["low"]["n"], "copy_edge": copy["edge"],
+        **{name: gate[name] for name in ("ph0_phase", "ph180_phase", "e0_after_ph0", "e180_after_ph180",
+                                         "e0_edge")}})
+    output = decks.run_deck("strobe_gate", folder, corner, stimulus,
+                            bench_files=("channel.spice", "clock_driver.spice"), lane={"strobe_gate": COMPANION})
+    printed = printed_figures(output, COMPANION_PRINTED)
+    delays = spice.printed_all(output, "companion_delay")
+    if not delays:
+        raise MeasurementError("the companion's trials show no change of gate_sample")
 
-        session.command(alter_pwl("vdrive_dqs_t", driver_points([1], FIRST_EDGE)))
-        table = companion_run(session, settings, FIRST_EDGE + PULSE_START + PULSE_SPAN, "pulse")
-        session.command(alter_pwl("vdrive_dqs_t", [(0, 0), (1, 0)]))
-        times = FIRST_EDGE + grid(PULSE_START, PULSE_SPAN)
-        figures["strobe_pulse"] = resample(table, "v(pad_dqs_t)", times) - table["v(pad_dqs_t)"][0]
-        figures["strobe_crosstalk"] = float(np.max(np.abs(resample(table, "v(pad_dqs_c)", times))))
-
-        figures["strobe_threshold_normal"] = threshold(session, settings, vdd, vref, 0)
-        figures["strobe_threshold_train"] = threshold(session, settings, vdd, vref, 1)
-        session.command("alter @vtrain[pwl] = [ 0 0 1 0 ]")
-
-        phases_running(session, vdd, True)
-        select, widths = [], []
-        for phase in range(4):
-            delay, stretch = select_run(session, settings, vdd, phase, gate)
-            select.append(delay)
-            widths.append(stretch)
-        figures["select_delay"] = select
-        figures["gate_length"] = gate["e0_high"] + widths[0]
-
-        start = e0_start(gate, 1)
-        session.command(*[f"alter @vphase{k}[pwl] = [ 0 0 1 0 ]" for k in range(2)],
-                        alter_pwl("ve0", [(0, 0), (start - CLOCK_EDGE / 2, 0), (start + CLOCK_EDGE / 2, vdd),
-                                          (1, vdd)]),
-                        alter_pwl("ve180", [(0, 0), (1, 0)]))
-        session.command(*[f"alter r{kind}_{side} = {value}" for side in "pn"
-                          for kind, value in (("loop", "1e9"), ("copy", "2.5e3"))])
-        source_ohm = copy_source(session, settings, copy)
-        state = {**gate, "select": select}
-        delays = []
-
-        def passing(lead):
-            result = companion_trial(session, settings, vdd, copy, lead, state)
-            if result["delay"] is not None:
-                delays.append(result["delay"])
-            return result if result["high"] else None
-
-        # Each trial's lead counts from the copy line's input, so it carries the converter's delay as well as the
-        # decision point, and 1.2 UI did not reach a high sample at ss_cold.
-        _, result = bisect(passing, 3 * UI, 0.0, 9)
-        if result["point"] is None or not delays:
-            raise MeasurementError("the companion's trials show no strobe edge or no change of gate_sample")
-        figures.update(decision_point=result["point"], companion_delay=float(np.median(delays)),
-                       copy_source_ohm=source_ohm, vref_strobe=vref)
-    return figures
-
-
-def copy_source(session, settings, copy):
-    """Source resistance that gives the copy line's own edge at strobe_gate's return inputs."""
-    trial = 2.5e3
-    session.command(*[f"alter rcopy_{side} = {trial}" for side in "pn"])
-    points = {side: spice.edges([copy["low"][side], copy["high"][side]] if side == "p"
-                                else [copy["high"][side], copy["low"][side]], 0.3e-9, 0.3e-9, 10e-12)
-              for side in "pn"}
-    session.command(*[alter_pwl(f"vcopy_{side}", points[side]) for side in "pn"],
-                    "save time v(strobe_p) v(strobe_n)", tran(settings, 1.2e-9, 10e-12),
-                    "wrdata copy.dat v(strobe_p) v(strobe_n)", "destroy all")
-    table = spice.read_table(session.folder / "copy.dat")
-    swing = difference(table, "strobe_p", "strobe_n")
-    measured = edge_time(table["time"], swing, float(swing[0]), float(swing[-1]))
-    resistance = trial * copy["edge"] / measured
-    session.command(*[f"alter rcopy_{side} = {resistance:.5g}" for side in "pn"])
-    return resistance
+    table = decks.table("strobe_gate", folder, "pulse.dat")
+    times = FIRST_EDGE + grid(PULSE_START, PULSE_SPAN)
+    select, widths = zip(*[select_delays(decks.table("strobe_gate", folder, f"select_{phase}.dat"), vdd, phase)
+                           for phase in range(4)])
+    return {"strobe_pulse": resample(table, "v(pad_dqs_t)", times) - table["v(pad_dqs_t)"][0],
+            "strobe_crosstalk": float(np.max(np.abs(resample(table, "v(pad_dqs_c)", times)))),
+            "strobe_threshold_normal": threshold(decks.table("strobe_gate", folder, "threshold_0.dat")),
+            "strobe_threshold_train": threshold(decks.table("strobe_gate", folder, "threshold_1.dat")),
+            "select_delay": list(select), "gate_length": gate["e0_high"] + widths[0],
+            "decision_point": printed["decision_point"], "companion_delay": float(np.median(delays)),
+            "copy_source_ohm": printed["copy_source_ohm"], "vref_strobe": printed["vref_strobe"]}
 
 
 # Odd demux: rdqs_div against its clock
 
-def demux_deck(corner, settings):
-    vdd = corner.vdd
-    text = [header(corner, "sheaf-strobe odd demux")]
-    nets = {"d": "d", "clk": "clk_o", "clkb": "clk_e", "rst": "rst", "div": "rdqs_div", "vdd": "vdd", "vss": "0"}
-    nets.update({f"q{k}": f"nibble_o{k}" for k in range(4)})
-    text.append(instance("demux_o", "demux4", nets))
-    for node in [f"nibble_o{k}" for k in range(4)] + ["rdqs_div"]:
-        text.append(f"cload_{node} {node} 0 {LOGIC_LOADS[node]:g}\n")
-    text.append(lane_wires({"q_o": "d"}))
-    first = 1.0e-9
-    even = spice.edges([0] + [vdd, 0] * 8, first - UI, UI, CLOCK_EDGE)
-    odd = [(t, vdd - v) for t, v in even]
-    reset = [(0.0, vdd), (0.3e-9, vdd), (0.3e-9 + CLOCK_EDGE, 0.0)]
-    data = spice.edges([0, vdd, 0, vdd, vdd, 0, vdd, 0, 0], first + 0.3e-9 - CYCLE, CYCLE, CLOCK_EDGE)
-    for name, points in (("clk_e", even), ("clk_o", odd), ("rst", reset), ("d", data)):
-        text.append(source(name, name, pwl(points), CLOCK_OHM))
-    text.append(settings.options())
-    text.append(".end\n")
-    return "".join(text), first
+DEMUX_FIRST_CLOCK = 1.0e-9
 
 
-def measure_demux(corner, settings, folder):
-    deck, first = demux_deck(corner, settings)
-    stop = first + 7 * CYCLE + UI + 0.5e-9
-    with spice.Session(deck, "demux", folder) as session:
-        session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                        "save time v(clk_o) v(rdqs_div)", tran(settings, stop, 20e-12),
-                        "wrdata demux.dat v(clk_o) v(rdqs_div)", "destroy all")
-        table = spice.read_table(session.folder / "demux.dat")
-    t, half = table["time"], corner.vdd / 2
+def measure_demux(corner, folder):
+    decks.run_deck("demux", folder, corner)
+    return demux_figures(decks.table("demux", folder), corner.vdd)
+
+
+def demux_figures(table, vdd):
+    t, half, first = table["time"], vdd / 2, DEMUX_FIRST_CLOCK
     clocks = waveform.crossings(t, table["v(clk_o)"], half, "rise")
     clocks = clocks[clocks > first]
     falls = waveform.crossings(t, table["v(rdqs_div)"], half, "fall")
@@ -1143,21 +567,21 @@ def measure_demux(corner, settings, folder):
 
 # All blocks at one corner
 
-def measure_blocks(corner, settings=Settings(), workers=2):
-    """Every block run at the corner, in two streams of decks that can run side by side."""
+def measure_blocks(corner, workers=2):
+    """Every block deck at the corner, in two streams of decks that can run side by side."""
     folder = Path(corner.folder) / "blocks"
 
     def timing():
-        gate = measure_gate(corner, settings, folder / "gate")
-        strobe = measure_strobe(corner, settings, folder / "strobe")
+        gate = measure_gate(corner, folder)
+        strobe = measure_strobe(corner, folder)
         copy = {"high": strobe["copy_high"], "low": strobe["copy_low"], "edge": strobe["copy_edge"]}
-        return {**gate, **strobe, **measure_companion(corner, settings, folder / "companion", gate, copy)}
+        return {**gate, **strobe, **measure_companion(corner, folder, gate, copy)}
 
     def data():
-        dq = measure_dq(corner, settings, folder / "dq")
+        dq = measure_dq(corner, folder)
         dq.update(fit_line(dq))
-        sampler = measure_sampler(corner, settings, folder / "sampler", line_output_levels(dq))
-        return {**dq, **sampler, **measure_demux(corner, settings, folder / "demux")}
+        sampler = measure_sampler(corner, folder, line_output_levels(dq))
+        return {**dq, **sampler, **measure_demux(corner, folder)}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         streams = [pool.submit(timing), pool.submit(data)]
@@ -1206,3 +630,140 @@ def assemble(corner, figures):
         decision_point=figures["decision_point"], companion_delay=figures["companion_delay"],
         reset_release_delay=figures["reset_release_delay"], reset_assert_delay=figures["reset_assert_delay"],
         burst_done_delay=figures["burst_done_delay"], div_fall_delay=figures["div_fall_delay"], checks=checks)
+
+
+# strobe_gate alone in an interactive session, for the gate bench
+
+def header(corner, title, benches=()):
+    text = [f"* {title}, corner {corner.name}\n", f".include {corner.header}\n", f".include {corner.netlist}\n"]
+    text += [f".include {BENCHES / name}\n" for name in benches]
+    text.append(f"vdd vdd 0 {corner.vdd:.4g}\n")
+    return "".join(text)
+
+
+def strobe_gate_nets(**changes):
+    nets = {"dqs_t": "pad_dqs_t", "dqs_c": "pad_dqs_c", "train": "train", "rx_p": "rx_p", "rx_n": "rx_n",
+            "strobe_p": "strobe_p", "strobe_n": "strobe_n", "ph0": "ph0", "ph90": "ph90", "ph180": "ph180",
+            "ph270": "ph270", "e0": "e0", "e180": "e180", "phase0": "phase0", "phase1": "phase1",
+            "gated": "gated", "gate_open": "gate_open", "gate_sample": "gate_sample", "nbias": "nbias",
+            "pbias": "pbias", "vdd": "vdd", "vss": "0"}
+    nets.update(changes)
+    return nets
+
+
+def lane_wires(mapping):
+    """The lane's estimated wire capacitors on the lane nets that a deck reproduces."""
+    cards = []
+    text = (spice.CIRCUITS / "lane.spice").read_text()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("cw_") and words[2] == "vss" and words[1] in mapping:
+            cards.append(f"{words[0]} {mapping[words[1]]} 0 {words[3]}\n")
+    return "".join(cards)
+
+
+def bits_of(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def alter_pwl(name, points):
+    return f"alter @{name}[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + " ]"
+
+
+def tran(settings, stop, max_step, step=1e-12):
+    return f"tran {step:.3e} {stop:.6e} 0 {settings.step(max_step):.3e}"
+
+
+def bisect(passes, good, bad, steps):
+    """Boundary between a passing and a failing value; returns the last passing value and its result."""
+    result = passes(good)
+    if not result:
+        raise MeasurementError(f"the search does not pass at its passing end {good:g}")
+    if passes(bad):
+        raise MeasurementError(f"the search passes at its failing end {bad:g}")
+    for _ in range(steps):
+        middle = (good + bad) / 2
+        outcome = passes(middle)
+        if outcome:
+            good, result = middle, outcome
+        else:
+            bad = middle
+    return good, result
+
+
+PHASES = (0, 90, 180, 270)
+
+
+def phase_cards(vdd, running=True):
+    """The lane's phases: sines squared up by the bench's clock driver behind 100 ohm."""
+    text = ["vother vdd_other 0 {:.4g}\n".format(vdd)]
+    for degrees in PHASES:
+        amplitude = vdd / 2 if running else 0.0
+        text.append(f"vph{degrees} ph{degrees}_sine 0 SIN({amplitude:.4g} {amplitude:.4g} {1 / CYCLE:.6e} 0 0 "
+                    f"{-degrees})\n")
+        text.append(instance(f"drive_ph{degrees}", "clock_driver", {"in": f"ph{degrees}_sine", "out": f"ph{degrees}",
+                                                                    "vdd": "vdd_other", "vss": "0"}, folder=BENCHES))
+    return "".join(text)
+
+
+def gate_loads(settings):
+    """The end of a deck of strobe_gate alone: its output loads, the held logic inputs and the options."""
+    text = ["* the clock tree's gate input and the logic's synchroniser\n",
+            f"cpin_gate gate_open 0 3f\ncload_gate_sample gate_sample 0 {LOGIC_LOADS['gate_sample']:g}\n"
+            "cload_gated gated 0 20f\n"]
+    for name in ("e0", "e180", "phase0", "phase1", "train"):
+        text.append(source(name, name, "PWL(0 0 1 0)", CLOCK_OHM))
+    text.append(settings.options())
+    text.append(".end\n")
+    return "".join(text)
+
+
+SAVED_COMPANION = ("v(pad_dqs_t) v(pad_dqs_c) v(rx_p) v(rx_n) v(ph0) v(ph180) v(e0) v(gate_open) v(gate_sample) "
+                   "v(xstrobe_gate.strobe)")
+
+
+def companion_run(session, settings, stop, name, max_step=20e-12):
+    session.command(f"save time {SAVED_COMPANION}", tran(settings, stop, max_step),
+                    f"wrdata {name}.dat {SAVED_COMPANION}", "destroy all")
+    return spice.read_table(session.folder / f"{name}.dat")
+
+
+def select_run(session, settings, vdd, phase, gate, width=1):
+    """e0 and e180 as gate_cycle drives them for one cycle code, here high for width cycles.
+
+    The gate flop takes e0 low on the first cycle, so gate_open rises once whatever its operating point.
+    """
+    start = e0_start(gate, 1)
+    retimed = gate["ph180_phase"] + CYCLE * np.ceil((start - gate["ph180_phase"]) / CYCLE) + gate["e180_after_ph180"]
+    edge = gate["e0_edge"] / 0.6
+    session.command(*[f"alter @vphase{k}[pwl] = [ 0 {vdd * bit:.4g} 1 {vdd * bit:.4g} ]"
+                      for k, bit in enumerate(bits_of(phase, 2))],
+                    alter_pwl("ve0", spice.edges([0, vdd, 0], start - width * CYCLE, width * CYCLE, edge)),
+                    alter_pwl("ve180", spice.edges([0, vdd, 0], retimed - width * CYCLE, width * CYCLE, edge)))
+    # The drawn block's gate flop opens the gate 0.9 ns after its clock at ss_cold, so the window runs
+    # 1.6 ns past the phase's expected edge.
+    stop = start + (3 + phase) * UI / 2 + 1.6e-9 + (width * CYCLE if phase == 0 else 0.0)
+    return select_delays(companion_run(session, settings, stop, f"select_{phase}"), vdd, phase)
+
+
+# gate_sample is read this long after the predicted gate_open. The sample flop's clock delay and its
+# clock-to-q into the logic's 60 fF take over 1 ns at the slow corners in the drawn block.
+SAMPLE_WAIT = 2.0e-9
+
+
+def companion_trial(session, settings, vdd, copy, lead, gate):
+    """gate_sample after a strobe rising edge lead seconds before the predicted gate_open."""
+    start = e0_start(gate, 1)
+    predicted = start + gate["select"][0]
+    when = predicted - lead
+    session.command(*[alter_pwl(f"vcopy_{side}", spice.edges(
+        [copy["low"][side], copy["high"][side]] if side == "p" else [copy["high"][side], copy["low"][side]],
+        when - CYCLE, CYCLE, 10e-12)) for side in "pn"])
+    table = companion_run(session, settings, predicted + SAMPLE_WAIT, "companion")
+    t = table["time"]
+    opened = waveform.first_crossing(t, table["v(gate_open)"], vdd / 2, "rise", after=start)
+    rising = waveform.crossings(t, table["v(xstrobe_gate.strobe)"], vdd / 2, "rise")
+    sample = waveform.crossings(t, table["v(gate_sample)"], vdd / 2)
+    high = np.interp(t[-1], t, table["v(gate_sample)"]) > vdd / 2
+    return {"high": bool(high), "point": opened - rising[-1] if rising.size else None,
+            "delay": first_after(sample, opened) - opened if sample[sample > opened].size else None}

@@ -243,9 +243,14 @@ def read_table(path, columns=None):
     return table
 
 
+def printed_all(text, name):
+    """Every value that ngspice printed as 'name = value', in order."""
+    return [float(value) for value in re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, flags=re.MULTILINE)]
+
+
 def printed(text, name):
-    """The value that ngspice printed as 'name = value'."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, flags=re.MULTILINE)
+    """The last value that ngspice printed as 'name = value'."""
+    found = printed_all(text, name)
     if not found:
         raise SpiceError(f"ngspice printed no {name}")
-    return float(found[-1])
+    return found[-1]

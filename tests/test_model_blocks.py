@@ -29,19 +29,6 @@ def test_instance_connects_ports_by_name(tmp_path):
         spice.port_order("absent", tmp_path)
 
 
-def test_the_lane_strobe_copy_is_read_from_the_lane():
-    cell, nets, _ = spice.lane_instance("strobe_delay")
-    assert cell == "strobe_delay" and nets["in_p"] == "rx_dqs_p" and nets["out_n"] == "strobe_n"
-    card = blocks.copy_line_card({"rx_dqs_p": "a", "rx_dqs_n": "b", "strobe_p": "c", "strobe_n": "d",
-                                  "nbias": "n"})
-    assert card.split()[:8] == ["xstrobe_delay", "a", "b", "c", "d", "n", "vdd", "0"]
-
-
-def test_slice_load_is_a_seventh_of_the_byte_load():
-    text = blocks.slice_load({"clk_e": "ce", "clk_o": "co", "rst": "r", "vdd": "vdd", "vss": "0"})
-    assert "m=7" not in text and "m=2" in text and text.rstrip().endswith("xslice ce co r vdd 0 slice_load")
-
-
 def test_line_delay_from_every_eighth_code_and_bit_steps():
     measured = {code: 100e-12 + 8e-12 * code for code in blocks.LINE_CODES}
     measured[2] += 1e-12
@@ -157,3 +144,136 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", os.devnull)
     with pytest.raises(FileNotFoundError):
         spice.run("* empty\n.end\n", "empty", tmp_path)
+
+
+def crossing_table(t, columns):
+    return {"time": t, **{name: np.asarray(values, float) for name, values in columns.items()}}
+
+
+def test_code_delay_pairs_the_line_edges():
+    t = np.arange(0, 4e-9, 1e-12)
+    line_in = np.interp(t, [0, 0.99e-9, 1.01e-9, 2.24e-9, 2.26e-9], [-0.2, -0.2, 0.2, 0.2, -0.2])
+    line_out = np.interp(t - 480e-12, t, line_in)
+    table = crossing_table(t, {"v(rx_p)": 1.2 + line_in / 2, "v(rx_n)": 1.2 - line_in / 2,
+                               "v(s_p)": 1.5 + line_out / 2, "v(s_n)": 1.5 - line_out / 2})
+    assert blocks.code_delay(table, 64) == pytest.approx(480e-12, abs=1e-13)
+    swapped = {**table, "v(s_p)": table["v(s_n)"], "v(s_n)": table["v(s_p)"]}
+    assert blocks.code_delay(swapped, 64) == pytest.approx(480e-12, abs=1e-13)
+    with pytest.raises(MeasurementError):
+        blocks.code_delay({**table, "v(rx_p)": 1.2 - np.sin(t * 2e9) / 4}, 64)
+    with pytest.raises(MeasurementError):
+        blocks.code_delay({**table, "v(s_p)": table["v(s_n)"]}, 64)
+
+
+SAMPLER = {"sampler_source_ohm": 1800.0, "nominal_0": 150e-12, "nominal_1": 160e-12, "setup_0": 5e-12,
+           "setup_1": 8e-12, "hold_0": 40e-12, "hold_1": 30e-12, "level_0": -3e-3, "level_1": 5e-3, "trials": 64}
+
+
+def test_sampler_figures_take_the_worst_value_in_both_orders():
+    figures = blocks.sampler_figures(SAMPLER)
+    assert figures["sampler_setup"] == 8e-12 and figures["sampler_hold"] == 40e-12
+    assert figures["sampler_clock_to_q"] == 160e-12
+    assert figures["sampler_offset"] == pytest.approx(1e-3) and figures["sampler_hysteresis"] == pytest.approx(4e-3)
+    swapped = {**SAMPLER, "setup_0": 8e-12, "setup_1": 5e-12, "hold_0": 30e-12, "hold_1": 40e-12,
+               "nominal_0": 160e-12, "nominal_1": 150e-12}
+    assert blocks.sampler_figures(swapped) == figures
+    with pytest.raises(MeasurementError):
+        blocks.sampler_figures({**SAMPLER, "level_0": 5e-3, "level_1": -3e-3})
+
+
+def test_printed_figures_need_every_name():
+    text = "".join(f"{name} = {value!r}\n" for name, value in SAMPLER.items())
+    assert blocks.printed_figures(text, blocks.SAMPLER_PRINTED) == SAMPLER
+    with pytest.raises(spice.SpiceError):
+        blocks.printed_figures(text.replace("hold_1", "hold_one"), blocks.SAMPLER_PRINTED)
+    assert spice.printed_all("delay = 1e-10\nother = 2\n  delay = 3e-10\n", "delay") == [1e-10, 3e-10]
+    assert spice.printed_all("no figures\n", "delay") == []
+
+
+def test_stimulus_parameters_keep_every_digit_and_refuse_non_finite_values():
+    text = blocks.stimulus_parameters("levels", {"high": 1.2345678912345, "low": -0.25})
+    assert text.splitlines()[0].startswith("* levels")
+    assert ".param high=1.2345678912345" in text and ".param low=-0.25" in text
+    with pytest.raises(MeasurementError):
+        blocks.stimulus_parameters("levels", {"high": float("nan")})
+
+
+def test_threshold_reads_the_pad_at_the_receiver_crossing():
+    t = np.arange(0, 100e-9, 0.1e-9)
+    pad = -0.06 + 0.16 * t / 100e-9
+    output = 20 * (pad - 0.012)
+    table = crossing_table(t, {"v(pad_dqs_t)": 0.1 + pad, "v(pad_dqs_c)": np.full(t.size, 0.1),
+                               "v(rx_p)": 1.0 + output / 2, "v(rx_n)": 1.0 - output / 2})
+    assert blocks.threshold(table) == pytest.approx(0.012, abs=1e-5)
+    reversed_output = {**table, "v(rx_p)": table["v(rx_n)"], "v(rx_n)": table["v(rx_p)"]}
+    assert blocks.threshold(reversed_output) == pytest.approx(0.012, abs=1e-5)
+    with pytest.raises(MeasurementError):
+        blocks.threshold({**table, "v(rx_p)": table["v(rx_n)"] + 0.1})
+
+
+def ramp(t, when, rising=True, vdd=1.8):
+    level = np.clip((t - when) / 50e-12 + 0.5, 0, 1)
+    return vdd * (level if rising else 1 - level)
+
+
+def test_select_delays_from_e0_to_the_gate():
+    t = np.arange(0, 8e-9, 1e-12)
+    e0 = ramp(t, 1.0e-9) - ramp(t, 2.25e-9)
+    gate_open = ramp(t, 2.0e-9) - ramp(t, 3.5e-9)
+    table = crossing_table(t, {"v(e0)": e0, "v(gate_open)": gate_open})
+    delay, stretch = blocks.select_delays(table, 1.8, 0)
+    assert delay == pytest.approx(1.0e-9, abs=1e-13) and stretch == pytest.approx(0.25e-9, abs=1e-13)
+    assert blocks.select_delays(table, 1.8, 2) == (pytest.approx(1.0e-9, abs=1e-13), None)
+    with pytest.raises(MeasurementError):
+        blocks.select_delays({**table, "v(gate_open)": ramp(t, 0.5e-9) - ramp(t, 0.8e-9)}, 1.8, 1)
+
+
+def test_demux_figures_take_rdqs_div_after_the_second_and_sixth_clock():
+    t = np.arange(0, 11e-9, 1e-12)
+    clocks = [blocks.DEMUX_FIRST_CLOCK + 0.625e-9 + k * blocks.CYCLE for k in range(8)]
+    clock = sum(ramp(t, when) - ramp(t, when + 0.625e-9) for when in clocks)
+    falls = [clocks[1] + 200e-12, clocks[5] + 260e-12]
+    div = 1.8 - ramp(t, falls[0]) + ramp(t, falls[0] + 1.25e-9) - ramp(t, falls[1]) + ramp(t, falls[1] + 1.25e-9)
+    table = crossing_table(t, {"v(clk_o)": clock, "v(rdqs_div)": div})
+    assert blocks.demux_figures(table, 1.8)["div_fall_delay"] == pytest.approx(230e-12, abs=1e-13)
+    with pytest.raises(MeasurementError):
+        blocks.demux_figures({**table, "v(rdqs_div)": np.full(t.size, 1.8)}, 1.8)
+    with pytest.raises(MeasurementError):
+        blocks.demux_figures({**table, "v(rdqs_div)": 1.8 - div}, 1.8)
+
+
+def gate_cycle_table(cycle, t, early=None):
+    cycle_time = blocks.CYCLE
+    word = ramp(t, blocks.READ_WORD)
+    ph0 = sum(ramp(t, 0.2e-9 + k * cycle_time) - ramp(t, 0.825e-9 + k * cycle_time) for k in range(24))
+    ph180 = sum(ramp(t, 0.825e-9 + k * cycle_time) - ramp(t, 1.45e-9 + k * cycle_time) for k in range(24))
+    rise = 10.35e-9 + cycle * cycle_time
+    e0 = ramp(t, rise) - ramp(t, rise + cycle_time)
+    if early is not None:
+        e0 += ramp(t, rise - early) - ramp(t, rise - early + 0.2e-9)
+    e180 = ramp(t, rise + 0.595e-9) - ramp(t, rise + 0.595e-9 + cycle_time)
+    return crossing_table(t, {"v(wclk)": word, "v(ph0)": ph0, "v(ph180)": ph180, "v(e0)": e0, "v(e180)": e180})
+
+
+def test_gate_figures_place_e0_and_e180_against_the_word_clock():
+    t = np.arange(0, 26e-9, 1e-12)
+    figures = blocks.gate_figures([gate_cycle_table(cycle, t) for cycle in range(8)], 1.8)
+    expected = [10.35e-9 + cycle * blocks.CYCLE - blocks.READ_WORD for cycle in range(8)]
+    assert figures["e0_delay"] == pytest.approx(expected, abs=1e-13)
+    assert figures["e180_delay"] == pytest.approx([delay + 0.595e-9 for delay in expected], abs=1e-13)
+    assert figures["e0_after_ph0"] == pytest.approx(0.15e-9, abs=1e-13)
+    assert figures["e180_after_ph180"] == pytest.approx(0.12e-9, abs=1e-13)
+    assert figures["ph0_phase"] == pytest.approx(0.2e-9, abs=1e-13)
+    assert figures["ph180_phase"] == pytest.approx(0.825e-9, abs=1e-13)
+    assert figures["e0_edge"] == pytest.approx(30e-12, abs=1e-13)
+    assert figures["e0_high"] == pytest.approx(blocks.CYCLE, abs=1e-13)
+    assert figures["word_skew"] == pytest.approx(blocks.READ_WORD - 5.2e-9, abs=1e-13)
+
+
+def test_gate_figures_refuse_an_early_or_missing_e0():
+    t = np.arange(0, 26e-9, 1e-12)
+    tables = [gate_cycle_table(cycle, t) for cycle in range(8)]
+    with pytest.raises(MeasurementError):
+        blocks.gate_figures(tables[:3] + [gate_cycle_table(3, t, early=2 * blocks.CYCLE)] + tables[4:], 1.8)
+    with pytest.raises(MeasurementError):
+        blocks.gate_figures(tables[:7] + [{**tables[7], "v(e0)": np.zeros(t.size)}], 1.8)
