@@ -59,6 +59,7 @@ alter @vsrc_n[pwl] = [ 0 $&n_0 7.7e-10 $&n_0 7.8e-10 $&n_1 3e-09 $&n_1 ]
 save time v(in_p) v(in_n)
 tran 1e-12 2e-9 0 10e-12
 wrdata edge.dat v(in_p) v(in_n)
+* 20 and 80 % of the swing between 98 % of either level
 let swing = v(in_p) - v(in_n)
 let lower = -0.588 * full
 let upper = 0.588 * full
