@@ -36,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save time v(clk_o) v(rdqs_div)
-tran 1e-12 10.875e-9 0 20e-12
+tran 1.000e-12 1.087500e-08 0 2.000e-11
 wrdata demux.dat v(clk_o) v(rdqs_div)
 .endc
 

@@ -83,32 +83,33 @@ destroy all
 print pad_high
 alter @vdrive_dq[pwl] = [ 0 0 1 0 ]
 let vref = pad_high / 2
-alter vvref dc = $&vref
+alter vvref dc = vref
 
 * single-bit pulses of DQ and of each neighbour
-alter @vdrive_dq[pwl] = [ 0 0 2.6e-10 0 3.4e-10 0.36 8.85e-10 0.36 9.65e-10 0 ]
+alter @vdrive_dq[pwl] = [ 0 0 2.600000e-10 0 3.400000e-10 0.36 8.850000e-10 0.36 9.650000e-10 0 ]
 save time v(pad_dq) v(vref) v(rx_p) v(rx_n) v(s_p) v(s_n)
-tran 1e-12 11.2e-9 0 20e-12
+tran 1.000e-12 1.120000e-08 0 2.000e-11
 wrdata pulse_dq.dat v(pad_dq) v(vref) v(rx_p) v(rx_n) v(s_p) v(s_n)
 destroy all
 alter @vdrive_dq[pwl] = [ 0 0 1 0 ]
 foreach line agg_lo agg_hi
-  alter @vdrive_{$line}[pwl] = [ 0 0 2.6e-10 0 3.4e-10 0.36 8.85e-10 0.36 9.65e-10 0 ]
+  alter @vdrive_{$line}[pwl] = [ 0 0 2.600000e-10 0 3.400000e-10 0.36 8.850000e-10 0.36 9.650000e-10 0 ]
   save time v(pad_dq) v(vref) v(rx_p) v(rx_n) v(s_p) v(s_n)
-  tran 1e-12 5.2e-9 0 20e-12
+  tran 1.000e-12 5.200000e-09 0 2.000e-11
   wrdata pulse_{$line}.dat v(pad_dq) v(vref) v(rx_p) v(rx_n) v(s_p) v(s_n)
   destroy all
   alter @vdrive_{$line}[pwl] = [ 0 0 1 0 ]
 end
 
 * calibration pattern, PRBS7 bits 37 to 68
-alter @vdrive_dq[pwl] = [ 0 0 2.6e-10 0 3.4e-10 0.36 8.85e-10 0.36 9.65e-10 0 2.76e-09 0 2.84e-09 0.36
-+ 3.385e-09 0.36 3.465e-09 0 4.01e-09 0 4.09e-09 0.36 5.26e-09 0.36 5.34e-09 0 6.51e-09 0 6.59e-09 0.36
-+ 8.385e-09 0.36 8.465e-09 0 9.01e-09 0 9.09e-09 0.36 9.635e-09 0.36 9.715e-09 0 1.026e-08 0 1.034e-08 0.36
-+ 1.0885e-08 0.36 1.0965e-08 0 1.2135e-08 0 1.2215e-08 0.36 1.526e-08 0.36 1.534e-08 0 1.5885e-08 0
-+ 1.5965e-08 0.36 1.651e-08 0.36 1.659e-08 0 1.901e-08 0 1.909e-08 0.36 2.026e-08 0.36 2.034e-08 0 ]
+alter @vdrive_dq[pwl] = [ 0 0 2.600000e-10 0 3.400000e-10 0.36 8.850000e-10 0.36 9.650000e-10 0 2.760000e-09 0
++ 2.840000e-09 0.36 3.385000e-09 0.36 3.465000e-09 0 4.010000e-09 0 4.090000e-09 0.36 5.260000e-09 0.36
++ 5.340000e-09 0 6.510000e-09 0 6.590000e-09 0.36 8.385000e-09 0.36 8.465000e-09 0 9.010000e-09 0 9.090000e-09
++ 0.36 9.635000e-09 0.36 9.715000e-09 0 1.026000e-08 0 1.034000e-08 0.36 1.088500e-08 0.36 1.096500e-08 0
++ 1.213500e-08 0 1.221500e-08 0.36 1.526000e-08 0.36 1.534000e-08 0 1.588500e-08 0 1.596500e-08 0.36
++ 1.651000e-08 0.36 1.659000e-08 0 1.901000e-08 0 1.909000e-08 0.36 2.026000e-08 0.36 2.034000e-08 0 ]
 save time v(pad_dq) v(vref) v(rx_p) v(rx_n) v(s_p) v(s_n)
-tran 1e-12 22.8e-9 0 20e-12
+tran 1.000e-12 2.280000e-08 0 2.000e-11
 wrdata pattern.dat v(pad_dq) v(vref) v(rx_p) v(rx_n) v(s_p) v(s_n)
 destroy all
 alter @vdrive_dq[pwl] = [ 0 0 1 0 ]
@@ -119,9 +120,9 @@ let termination = 40 * pad_high / (0.36 - pad_high)
 let level = pad_high * (1 + 50 / termination)
 alter rlink = 1e9
 alter rstep = 50
-alter @vstep[pwl] = [ 0 0 2.9e-10 0 3.1e-10 $&level 4.29e-09 $&level 4.31e-09 0 ]
+alter @vstep[pwl] = [ 0 0 2.900000e-10 0 3.100000e-10 $&level 4.290000e-09 $&level 4.310000e-09 0 ]
 save time v(pad_dq) v(vref) v(rx_p) v(rx_n) v(s_p) v(s_n)
-tran 1e-12 8.3e-9 0 20e-12
+tran 1.000e-12 8.300000e-09 0 2.000e-11
 wrdata step.dat v(pad_dq) v(vref) v(rx_p) v(rx_n) v(s_p) v(s_n)
 let pad_low = v(pad_dq)[0]
 meas tran pad_top find v(pad_dq) at=4.2e-9
@@ -136,7 +137,7 @@ destroy all
 
 * Deskew line delay at each code, from a 2 UI pulse at the pad. A run ends 0.3 ns after the output
 * edge that the delays at codes 0 and 127 predict.
-alter @vstep[pwl] = [ 0 0 2.9e-10 0 3.1e-10 $&level 1.54e-09 $&level 1.56e-09 0 ]
+alter @vstep[pwl] = [ 0 0 2.900000e-10 0 3.100000e-10 $&level 1.540000e-09 $&level 1.560000e-09 0 ]
 foreach code 0 127 1 2 4 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120
   foreach bit 0 1 2 3 4 5 6
     let code_level = vdd * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
@@ -149,7 +150,7 @@ foreach code 0 127 1 2 4 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120
     let stop = 1.55e-9 + rx_delay + line_0 + (line_127 - line_0) * $code / 127 + 0.3e-9
   end
   save time v(pad_dq) v(vref) v(rx_p) v(rx_n) v(s_p) v(s_n)
-  tran 1e-12 $&stop 0 20e-12
+  tran 1.000e-12 $&stop 0 2.000e-11
   wrdata code_{$code}.dat v(pad_dq) v(vref) v(rx_p) v(rx_n) v(s_p) v(s_n)
   if ends
     let line_in = v(rx_p) - v(rx_n)

@@ -56,7 +56,7 @@ foreach cycle 0 1 2 3 4 5 6 7
     let stop = stop + 9 * 1.25e-9
   end
   save time v(wclk) v(ph0) v(ph180) v(e0) v(e180)
-  tran 1e-12 $&stop 0 20e-12
+  tran 1.000e-12 $&stop 0 2.000e-11
   wrdata cycle_{$cycle}.dat v(wclk) v(ph0) v(ph180) v(e0) v(e180)
   destroy all
 end

@@ -57,7 +57,7 @@ let n_1 = middle_n - gain_n * full
 alter @vsrc_p[pwl] = [ 0 $&p_0 7.7e-10 $&p_0 7.8e-10 $&p_1 3e-09 $&p_1 ]
 alter @vsrc_n[pwl] = [ 0 $&n_0 7.7e-10 $&n_0 7.8e-10 $&n_1 3e-09 $&n_1 ]
 save time v(in_p) v(in_n)
-tran 1e-12 2e-9 0 10e-12
+tran 1.000e-12 2.000000e-09 0 1.000e-11
 wrdata edge.dat v(in_p) v(in_n)
 * 20 and 80 % of the swing between 98 % of either level
 let swing = v(in_p) - v(in_n)
@@ -82,7 +82,7 @@ foreach value 0 1
   alter @vsrc_p[pwl] = [ 0 $&p_0 9.75e-10 $&p_0 1.025e-09 $&p_1 3e-09 $&p_1 ]
   alter @vsrc_n[pwl] = [ 0 $&n_0 9.75e-10 $&n_0 1.025e-09 $&n_1 3e-09 $&n_1 ]
   save time v(in_p) v(in_n) v(clk) v(q_test)
-  tran 1e-12 2e-9 0 10e-12
+  tran 1.000e-12 2.000000e-09 0 1.000e-11
   meas tran q_prep find v(q_test) at=1.35e-9
   meas tran q_end find v(q_test) at=2e-9
   meas tran clock when v(clk)=$&half rise=1 td=1.0875e-9
@@ -135,7 +135,7 @@ foreach value 0 1
         alter @vsrc_n[pwl] = [ 0 $&n_0 9.75e-10 $&n_0 1.025e-09 $&n_1 $&edge_0 $&n_1 $&edge_1 $&n_0 3e-09 $&n_0 ]
       end
       save time v(in_p) v(in_n) v(clk) v(q_test)
-      tran 1e-12 2e-9 0 10e-12
+      tran 1.000e-12 2.000000e-09 0 1.000e-11
       meas tran q_prep find v(q_test) at=1.35e-9
       meas tran q_end find v(q_test) at=2e-9
       meas tran clock when v(clk)=$&half rise=1 td=1.0875e-9
@@ -211,7 +211,7 @@ foreach value 1 0
     alter @vsrc_p[pwl] = [ 0 $&p_0 7.5e-10 $&p_0 8e-10 $&p_1 3e-09 $&p_1 ]
     alter @vsrc_n[pwl] = [ 0 $&n_0 7.5e-10 $&n_0 8e-10 $&n_1 3e-09 $&n_1 ]
     save time v(in_p) v(in_n) v(clk) v(q_test)
-    tran 1e-12 2e-9 0 10e-12
+    tran 1.000e-12 2.000000e-09 0 1.000e-11
     meas tran q_end find v(q_test) at=2e-9
     setplot const
     let passed = (tran1.q_end gt half) eq $value

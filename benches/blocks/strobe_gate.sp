@@ -109,10 +109,10 @@ print vref_strobe
 alter @vdrive_dqs_c[pwl] = [ 0 0 1 0 ]
 
 * single-bit pulse of DQS_t
-alter @vdrive_dqs_t[pwl] = [ 0 0 2.6e-10 0 3.4e-10 0.36 8.85e-10 0.36 9.65e-10 0 ]
+alter @vdrive_dqs_t[pwl] = [ 0 0 2.600000e-10 0 3.400000e-10 0.36 8.850000e-10 0.36 9.650000e-10 0 ]
 save time v(pad_dqs_t) v(pad_dqs_c) v(rx_p) v(rx_n) v(ph0) v(ph180) v(e0) v(gate_open) v(gate_sample)
 + v(xstrobe_gate.strobe)
-tran 1e-12 11.2e-9 0 20e-12
+tran 1.000e-12 1.120000e-08 0 2.000e-11
 wrdata pulse.dat v(pad_dqs_t) v(pad_dqs_c) v(rx_p) v(rx_n) v(ph0) v(ph180) v(e0) v(gate_open) v(gate_sample)
 + v(xstrobe_gate.strobe)
 destroy all
@@ -127,10 +127,10 @@ foreach train 0 1
   let dqs_t_high = (vref_strobe + 0.1) / 0.6
   alter @vtrain[pwl] = [ 0 $&train_level 1 $&train_level ]
   alter @vdrive_dqs_c[pwl] = [ 0 $&dqs_c_level 1 $&dqs_c_level ]
-  alter @vdrive_dqs_t[pwl] = [ 0 $&dqs_t_low 100e-9 $&dqs_t_high ]
+  alter @vdrive_dqs_t[pwl] = [ 0 $&dqs_t_low 1.000000e-07 $&dqs_t_high ]
   save time v(pad_dqs_t) v(pad_dqs_c) v(rx_p) v(rx_n) v(ph0) v(ph180) v(e0) v(gate_open) v(gate_sample)
   + v(xstrobe_gate.strobe)
-  tran 1e-12 100e-9 0 1e-9
+  tran 1.000e-12 1.000000e-07 0 1.000e-09
   wrdata threshold_{$train}.dat v(pad_dqs_t) v(pad_dqs_c) v(rx_p) v(rx_n) v(ph0) v(ph180) v(e0) v(gate_open)
   + v(gate_sample) v(xstrobe_gate.strobe)
   destroy all
@@ -174,7 +174,7 @@ foreach phase 0 1 2 3
   end
   save time v(pad_dqs_t) v(pad_dqs_c) v(rx_p) v(rx_n) v(ph0) v(ph180) v(e0) v(gate_open) v(gate_sample)
   + v(xstrobe_gate.strobe)
-  tran 1e-12 $&stop 0 20e-12
+  tran 1.000e-12 $&stop 0 2.000e-11
   wrdata select_{$phase}.dat v(pad_dqs_t) v(pad_dqs_c) v(rx_p) v(rx_n) v(ph0) v(ph180) v(e0) v(gate_open)
   + v(gate_sample) v(xstrobe_gate.strobe)
   if $phase eq 0
@@ -199,10 +199,10 @@ alter rloop_n = 1e9
 alter rcopy_n = 2.5e3
 
 * source resistance that gives the copy line's own edge at strobe_gate's return inputs
-alter @vcopy_p[pwl] = [ 0 $&copy_low_p 5.95e-10 $&copy_low_p 6.05e-10 $&copy_high_p ]
-alter @vcopy_n[pwl] = [ 0 $&copy_high_n 5.95e-10 $&copy_high_n 6.05e-10 $&copy_low_n ]
+alter @vcopy_p[pwl] = [ 0 $&copy_low_p 5.950000e-10 $&copy_low_p 6.050000e-10 $&copy_high_p ]
+alter @vcopy_n[pwl] = [ 0 $&copy_high_n 5.950000e-10 $&copy_high_n 6.050000e-10 $&copy_low_n ]
 save time v(strobe_p) v(strobe_n)
-tran 1e-12 1.2e-9 0 10e-12
+tran 1.000e-12 1.200000e-09 0 1.000e-11
 wrdata copy.dat v(strobe_p) v(strobe_n)
 let swing = v(strobe_p) - v(strobe_n)
 let swing_low = swing[0]
@@ -241,7 +241,7 @@ while step lt 9
   alter @vcopy_n[pwl] = [ 0 $&copy_high_n $&copy_0 $&copy_high_n $&copy_1 $&copy_low_n ]
   save time v(pad_dqs_t) v(pad_dqs_c) v(rx_p) v(rx_n) v(ph0) v(ph180) v(e0) v(gate_open) v(gate_sample)
   + v(xstrobe_gate.strobe)
-  tran 1e-12 $&stop 0 20e-12
+  tran 1.000e-12 $&stop 0 2.000e-11
   meas tran opened when v(gate_open)=$&half rise=1 td=$&start
   meas tran strobe_rise when v(xstrobe_gate.strobe)=$&half rise=last
   meas tran sample_opened find v(gate_sample) at=$&opened

@@ -17,18 +17,21 @@ cdrive_dq near_dq 0 2.000e-13
 vdrive_agg_hi drive_agg_hi 0 PWL(0 0 1 0)
 rdrive_agg_hi drive_agg_hi near_agg_hi 40
 cdrive_agg_hi near_agg_hi 0 2.000e-13
-vdrive_dqs_t drive_dqs_t 0 PWL(0 0 2.96e-9 0 3.04e-9 0.36 3.585e-9 0.36 3.665e-9 0 4.21e-9 0 4.29e-9 0.36
-+ 4.835e-9 0.36 4.915e-9 0 5.46e-9 0 5.54e-9 0.36 6.085e-9 0.36 6.165e-9 0 6.71e-9 0 6.79e-9 0.36 7.335e-9
-+ 0.36 7.415e-9 0 7.96e-9 0 8.04e-9 0.36 8.585e-9 0.36 8.665e-9 0 9.21e-9 0 9.29e-9 0.36 9.835e-9 0.36
-+ 9.915e-9 0 1.046e-8 0 1.054e-8 0.36 1.1085e-8 0.36 1.1165e-8 0 1.171e-8 0 1.179e-8 0.36 1.2335e-8 0.36
-+ 1.2415e-8 0)
+vdrive_dqs_t drive_dqs_t 0 PWL(0 0 2.960000e-09 0 3.040000e-09 0.36 3.585000e-09 0.36 3.665000e-09 0
++ 4.210000e-09 0 4.290000e-09 0.36 4.835000e-09 0.36 4.915000e-09 0 5.460000e-09 0 5.540000e-09 0.36
++ 6.085000e-09 0.36 6.165000e-09 0 6.710000e-09 0 6.790000e-09 0.36 7.335000e-09 0.36 7.415000e-09 0
++ 7.960000e-09 0 8.040000e-09 0.36 8.585000e-09 0.36 8.665000e-09 0 9.210000e-09 0 9.290000e-09 0.36
++ 9.835000e-09 0.36 9.915000e-09 0 1.046000e-08 0 1.054000e-08 0.36 1.108500e-08 0.36 1.116500e-08 0
++ 1.171000e-08 0 1.179000e-08 0.36 1.233500e-08 0.36 1.241500e-08 0)
 rdrive_dqs_t drive_dqs_t near_dqs_t 40
 cdrive_dqs_t near_dqs_t 0 2.000e-13
-vdrive_dqs_c drive_dqs_c 0 PWL(0 0 4.6e-10 0 5.4e-10 0.36 2.96e-9 0.36 3.04e-9 0 3.585e-9 0 3.665e-9 0.36
-+ 4.21e-9 0.36 4.29e-9 0 4.835e-9 0 4.915e-9 0.36 5.46e-9 0.36 5.54e-9 0 6.085e-9 0 6.165e-9 0.36 6.71e-9 0.36
-+ 6.79e-9 0 7.335e-9 0 7.415e-9 0.36 7.96e-9 0.36 8.04e-9 0 8.585e-9 0 8.665e-9 0.36 9.21e-9 0.36 9.29e-9 0
-+ 9.835e-9 0 9.915e-9 0.36 1.046e-8 0.36 1.054e-8 0 1.1085e-8 0 1.1165e-8 0.36 1.171e-8 0.36 1.179e-8 0
-+ 1.2335e-8 0 1.2415e-8 0.36 1.4835e-8 0.36 1.4915e-8 0)
+vdrive_dqs_c drive_dqs_c 0 PWL(0 0 4.600000e-10 0 5.400000e-10 0.36 2.960000e-09 0.36 3.040000e-09 0
++ 3.585000e-09 0 3.665000e-09 0.36 4.210000e-09 0.36 4.290000e-09 0 4.835000e-09 0 4.915000e-09 0.36
++ 5.460000e-09 0.36 5.540000e-09 0 6.085000e-09 0 6.165000e-09 0.36 6.710000e-09 0.36 6.790000e-09 0
++ 7.335000e-09 0 7.415000e-09 0.36 7.960000e-09 0.36 8.040000e-09 0 8.585000e-09 0 8.665000e-09 0.36
++ 9.210000e-09 0.36 9.290000e-09 0 9.835000e-09 0 9.915000e-09 0.36 1.046000e-08 0.36 1.054000e-08 0
++ 1.108500e-08 0 1.116500e-08 0.36 1.171000e-08 0.36 1.179000e-08 0 1.233500e-08 0 1.241500e-08 0.36
++ 1.483500e-08 0.36 1.491500e-08 0)
 rdrive_dqs_c drive_dqs_c near_dqs_c 40
 cdrive_dqs_c near_dqs_c 0 2.000e-13
 xchannel near_agg_lo near_dq near_agg_hi near_dqs_t near_dqs_c pad_agg_lo pad_dq pad_agg_hi pad_dqs_t
@@ -88,10 +91,11 @@ cload_burst_done burst_done 0 1e-14
 cload_gate_sample gate_sample 0 6e-14
 
 * phase select at code 0: ph180 takes e0 once to open the gate and once to close it
-vph180 ph180_source 0 PWL(0 0 1.75e-10 0 2.25e-10 {vdd} 8e-10 {vdd} 8.5e-10 0 1.425e-9 0 1.475e-9 {vdd}
-+ 2.05e-9 {vdd} 2.1e-9 0 1.5175e-8 0 1.5225e-8 {vdd} 1.58e-8 {vdd} 1.585e-8 0)
+vph180 ph180_source 0 PWL(0 0 1.750000e-10 0 2.250000e-10 {vdd} 8.000000e-10 {vdd} 8.500000e-10 0 1.425000e-09
++ 0 1.475000e-09 {vdd} 2.050000e-09 {vdd} 2.100000e-09 0 1.517500e-08 0 1.522500e-08 {vdd} 1.580000e-08 {vdd}
++ 1.585000e-08 0)
 rph180 ph180_source ph180 100
-ve0 e0_source 0 PWL(0 0 8.25e-10 0 8.75e-10 {vdd} 1.4575e-8 {vdd} 1.4625e-8 0)
+ve0 e0_source 0 PWL(0 0 8.250000e-10 0 8.750000e-10 {vdd} 1.457500e-08 {vdd} 1.462500e-08 0)
 re0 e0_source e0 100
 vph0 ph0_source 0 DC 0
 rph0 ph0_source ph0 100
@@ -116,7 +120,7 @@ option numdgt=7
 * burst_done follows the gate's close, which the drawn block's gate flop puts 0.9 ns after its clock at ss_cold
 save time v(pad_dqs_t) v(pad_dqs_c) v(xstrobe_gate.strobe) v(clk_e) v(clk_o) v(gate_open) v(rst) v(burst_done)
 + v(strobe_p) v(strobe_n)
-tran 1e-12 19.2e-9 0 20e-12
+tran 1.000e-12 1.920000e-08 0 2.000e-11
 wrdata strobe_path.dat v(pad_dqs_t) v(pad_dqs_c) v(xstrobe_gate.strobe) v(clk_e) v(clk_o) v(gate_open) v(rst)
 + v(burst_done) v(strobe_p) v(strobe_n)
 .endc
