@@ -245,7 +245,13 @@ def read_table(path, columns=None):
 
 def printed_all(text, name):
     """Every value that ngspice printed as 'name = value', in order."""
-    return [float(value) for value in re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, flags=re.MULTILINE)]
+    values = []
+    for word in re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, flags=re.MULTILINE):
+        try:
+            values.append(float(word))
+        except ValueError:
+            raise SpiceError(f"ngspice printed {name} = {word}, not a number") from None
+    return values
 
 
 def printed(text, name):

@@ -188,6 +188,8 @@ def test_printed_figures_need_every_name():
         blocks.printed_figures(text.replace("hold_1", "hold_one"), blocks.SAMPLER_PRINTED)
     assert spice.printed_all("delay = 1e-10\nother = 2\n  delay = 3e-10\n", "delay") == [1e-10, 3e-10]
     assert spice.printed_all("no figures\n", "delay") == []
+    with pytest.raises(spice.SpiceError):
+        spice.printed_all("delay = 1e-10\ndelay = garbled\n", "delay")
 
 
 def test_stimulus_parameters_keep_every_digit_and_refuse_non_finite_values():
