@@ -68,7 +68,7 @@ def test_every_block_deck_is_plain_and_runs_alone():
         assert lines[1:3] == [".include header.spice", ".include cells.spice"], name
         assert (".include stimulus.spice" in lines) == (name in WITH_STIMULUS), name
         assert lines.count(".control") == 1 and lines.count(".endc") == 1 and lines[-1] == ".end", name
-        assert Settings().options().strip() in lines, name
+        assert [line for line in lines if line.startswith(".options")] == [Settings().options().strip()], name
         assert not any("/" in line for line in lines if line.startswith(".include")), name
 
 

@@ -18,11 +18,11 @@ xsampler_test in_p in_n clk q_test qb_test vdd 0 sampler
 xsampler_load in_p in_n clkb q_load qb_load vdd 0 sampler
 
 * a prep clock at 0.15 ns, then the clock under test at 1.4 ns
-vclk clk_source 0 PWL(0 0 1.25e-10 0 1.75e-10 {vdd} 7.5e-10 {vdd} 8e-10 0 1.375e-09 0 1.425e-09 {vdd} 2e-09 {vdd}
-+ 2.05e-09 0 1 0)
+vclk clk_source 0 PWL(0 0 1.250000e-10 0 1.750000e-10 {vdd} 7.500000e-10 {vdd} 8.000000e-10 0 1.375000e-09 0
++ 1.425000e-09 {vdd} 2.000000e-09 {vdd} 2.050000e-09 0 1 0)
 rclk clk_source clk 100
-vclkb clkb_source 0 PWL(0 {vdd} 1.25e-10 {vdd} 1.75e-10 0 7.5e-10 0 8e-10 {vdd} 1.375e-09 {vdd} 1.425e-09 0
-+ 2e-09 0 2.05e-09 {vdd} 1 {vdd})
+vclkb clkb_source 0 PWL(0 {vdd} 1.250000e-10 {vdd} 1.750000e-10 0 7.500000e-10 0 8.000000e-10 {vdd}
++ 1.375000e-09 {vdd} 1.425000e-09 0 2.000000e-09 0 2.050000e-09 {vdd} 1 {vdd})
 rclkb clkb_source clkb 100
 cw_sample_p in_p 0 25f
 cw_sample_n in_n 0 25f
@@ -54,8 +54,8 @@ let p_0 = middle_p - gain_p * full
 let p_1 = middle_p + gain_p * full
 let n_0 = middle_n + gain_n * full
 let n_1 = middle_n - gain_n * full
-alter @vsrc_p[pwl] = [ 0 $&p_0 7.7e-10 $&p_0 7.8e-10 $&p_1 3e-09 $&p_1 ]
-alter @vsrc_n[pwl] = [ 0 $&n_0 7.7e-10 $&n_0 7.8e-10 $&n_1 3e-09 $&n_1 ]
+alter @vsrc_p[pwl] = [ 0 $&p_0 7.700000e-10 $&p_0 7.800000e-10 $&p_1 3.000000e-09 $&p_1 ]
+alter @vsrc_n[pwl] = [ 0 $&n_0 7.700000e-10 $&n_0 7.800000e-10 $&n_1 3.000000e-09 $&n_1 ]
 save time v(in_p) v(in_n)
 tran 1.000e-12 2.000000e-09 0 1.000e-11
 wrdata edge.dat v(in_p) v(in_n)
@@ -79,12 +79,12 @@ foreach value 0 1
   let p_1 = middle_p + sign * gain_p * full
   let n_0 = middle_n + sign * gain_n * full
   let n_1 = middle_n - sign * gain_n * full
-  alter @vsrc_p[pwl] = [ 0 $&p_0 9.75e-10 $&p_0 1.025e-09 $&p_1 3e-09 $&p_1 ]
-  alter @vsrc_n[pwl] = [ 0 $&n_0 9.75e-10 $&n_0 1.025e-09 $&n_1 3e-09 $&n_1 ]
+  alter @vsrc_p[pwl] = [ 0 $&p_0 9.750000e-10 $&p_0 1.025000e-09 $&p_1 3.000000e-09 $&p_1 ]
+  alter @vsrc_n[pwl] = [ 0 $&n_0 9.750000e-10 $&n_0 1.025000e-09 $&n_1 3.000000e-09 $&n_1 ]
   save time v(in_p) v(in_n) v(clk) v(q_test)
   tran 1.000e-12 2.000000e-09 0 1.000e-11
   meas tran q_prep find v(q_test) at=1.35e-9
-  meas tran q_end find v(q_test) at=2e-9
+  let q_end = v(q_test)[length(v(q_test)) - 1]
   meas tran clock when v(clk)=$&half rise=1 td=1.0875e-9
   setplot const
   if ((tran1.q_prep gt half) eq $value) or ((tran1.q_end gt half) ne $value)
@@ -128,16 +128,18 @@ foreach value 0 1
       let edge_0 = 1.4e-9 + offset - 25e-12
       let edge_1 = 1.4e-9 + offset + 25e-12
       if $kind eq 1
-        alter @vsrc_p[pwl] = [ 0 $&p_0 $&edge_0 $&p_0 $&edge_1 $&p_1 3e-09 $&p_1 ]
-        alter @vsrc_n[pwl] = [ 0 $&n_0 $&edge_0 $&n_0 $&edge_1 $&n_1 3e-09 $&n_1 ]
+        alter @vsrc_p[pwl] = [ 0 $&p_0 $&edge_0 $&p_0 $&edge_1 $&p_1 3.000000e-09 $&p_1 ]
+        alter @vsrc_n[pwl] = [ 0 $&n_0 $&edge_0 $&n_0 $&edge_1 $&n_1 3.000000e-09 $&n_1 ]
       else
-        alter @vsrc_p[pwl] = [ 0 $&p_0 9.75e-10 $&p_0 1.025e-09 $&p_1 $&edge_0 $&p_1 $&edge_1 $&p_0 3e-09 $&p_0 ]
-        alter @vsrc_n[pwl] = [ 0 $&n_0 9.75e-10 $&n_0 1.025e-09 $&n_1 $&edge_0 $&n_1 $&edge_1 $&n_0 3e-09 $&n_0 ]
+        alter @vsrc_p[pwl] = [ 0 $&p_0 9.750000e-10 $&p_0 1.025000e-09 $&p_1 $&edge_0 $&p_1 $&edge_1 $&p_0
+        + 3.000000e-09 $&p_0 ]
+        alter @vsrc_n[pwl] = [ 0 $&n_0 9.750000e-10 $&n_0 1.025000e-09 $&n_1 $&edge_0 $&n_1 $&edge_1 $&n_0
+        + 3.000000e-09 $&n_0 ]
       end
       save time v(in_p) v(in_n) v(clk) v(q_test)
       tran 1.000e-12 2.000000e-09 0 1.000e-11
       meas tran q_prep find v(q_test) at=1.35e-9
-      meas tran q_end find v(q_test) at=2e-9
+      let q_end = v(q_test)[length(v(q_test)) - 1]
       meas tran clock when v(clk)=$&half rise=1 td=1.0875e-9
       setplot const
       let passed = 0
@@ -208,11 +210,11 @@ foreach value 1 0
     end
     let p_1 = middle_p + gain_p * level
     let n_1 = middle_n - gain_n * level
-    alter @vsrc_p[pwl] = [ 0 $&p_0 7.5e-10 $&p_0 8e-10 $&p_1 3e-09 $&p_1 ]
-    alter @vsrc_n[pwl] = [ 0 $&n_0 7.5e-10 $&n_0 8e-10 $&n_1 3e-09 $&n_1 ]
+    alter @vsrc_p[pwl] = [ 0 $&p_0 7.500000e-10 $&p_0 8.000000e-10 $&p_1 3.000000e-09 $&p_1 ]
+    alter @vsrc_n[pwl] = [ 0 $&n_0 7.500000e-10 $&n_0 8.000000e-10 $&n_1 3.000000e-09 $&n_1 ]
     save time v(in_p) v(in_n) v(clk) v(q_test)
     tran 1.000e-12 2.000000e-09 0 1.000e-11
-    meas tran q_end find v(q_test) at=2e-9
+    let q_end = v(q_test)[length(v(q_test)) - 1]
     setplot const
     let passed = (tran1.q_end gt half) eq $value
     destroy all

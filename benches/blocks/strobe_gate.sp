@@ -54,9 +54,9 @@ xdrive_ph180 ph180_sine ph180 vdd_other 0 clock_driver
 vph270 ph270_sine 0 SIN(0 0 8e8 0 0 -270)
 xdrive_ph270 ph270_sine ph270 vdd_other 0 clock_driver
 
+* secondary protection, then strobe_gate as the lane connects it, its phases in particular
 xprotect_dqs_t pad_dqs_t gate_dqs_t vdd 0 rx_protect
 xprotect_dqs_c pad_dqs_c gate_dqs_c vdd 0 rx_protect
-* strobe_gate as the lane connects it, its phases in particular
 .include lane_cards.spice
 cw_rx_dqs_p rx_p 0 15f
 cw_rx_dqs_n rx_n 0 15f
@@ -89,7 +89,6 @@ vphase1 phase1_source 0 PWL(0 0 1 0)
 rphase1 phase1_source phase1 100
 vtrain train_source 0 PWL(0 0 1 0)
 rtrain train_source train 100
-.options trtol=7 reltol=0.001 noopiter srcsteps=4
 .options trtol=7 reltol=0.001 noopiter srcsteps=4
 
 .control
