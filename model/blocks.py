@@ -424,7 +424,7 @@ def strobe_figures(table, half):
                                    float(np.max(copy[window])))}
 
 
-# Gate timing: gate_cycle against the word clock, the phase select and the companion in strobe_gate
+# Gate timing: gate_cycle against the word clock
 
 WORD_EDGE = PHASE_DRIVER_DELAY
 # the read's word-clock edge, the second of the deck's word clock
