@@ -129,6 +129,7 @@ def test_strobe_path_loads_the_clocks_with_a_seventh_of_the_byte_load():
         return [line.split() for line in lines if line.startswith("x")]
 
     byte = (spice.BENCHES / "byte_load.spice").read_text().splitlines()
+    byte = byte[byte.index(".subckt byte_load clk_e clk_o rst vdd vss"):byte.index(".ends byte_load")]
     body = netlist("strobe_path")
     start, end = body.index(".subckt slice_load clk_e clk_o rst vdd vss"), body.index(".ends slice_load")
     slice_devices = devices(body[start:end])
