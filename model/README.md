@@ -7,36 +7,46 @@ cell reaches the model at the next run. The logic bench closes its training loop
 
 ## Block runs
 
-`blocks.measure_blocks(corner)` runs six decks in two streams of about a minute each, so a corner costs
-about 2 CPU minutes (100 to 140 s at the four corners). Every deck includes `$SIGNOFF_HEADER` and
-`$SIGNOFF_NETLIST`, places each cell by the port names of its `.subckt` line, and ties a receiver's `en`
-port to vdd. Inputs come through real source resistances with real edges, and outputs carry the next stage
-or the lane's own wire loads. Where the lane fixes a connection (the strobe's copy of the deskew line, the
-phases into gate_cycle and strobe_gate) the deck takes it from `circuits/lane.spice`.
+`blocks.measure_blocks(corner)` runs six plain ngspice decks from benches/blocks in two streams of about a
+minute each, so a corner costs about 2 CPU minutes (about 130 s at tt). `model/decks.py` runs each deck in
+its own folder, where header.spice and cells.spice link to the header and netlist that the sign-off gives.
+A deck can be opened in ngspice from that folder as it stands. Only two kinds of input are written at each
+run. `stimulus.spice` holds what one run measures for the next (the line's levels and edge for the sampler,
+the copy's levels and the gate timing for strobe_gate), and `lane_cards.spice` holds the cells whose
+connections the lane fixes (the strobe's copy of the deskew line, gate_cycle and strobe_gate with their
+phases), copied from `circuits/lane.spice` at each run, so a wiring change in the lane reaches the model.
+Searches (the sampler's setup, hold and offset, the companion's decision point) run in each deck's own
+control block. Inputs come through real source resistances with real edges, and outputs carry the next
+stage or the lane's own wire loads.
 
 | Deck | Cells | Figures |
 |---|---|---|
-| dq | channel, five rx_pad, bias, dq_rx, dq_delay, two samplers | pulse at the DQ pad, crosstalk from each aggressor, pad level and vref, dq_rx step response and delay, deskew delay at every 8th code and codes 1, 2, 4 and 127, a 24-bit calibration pattern at code 96 |
+| dq | channel, five rx_pad, bias, dq_rx, dq_delay, two samplers | pulse at the DQ pad, crosstalk from each aggressor, pad level and vref, dq_rx step response and delay, deskew delay at every 8th code and codes 1, 2, 4 and 127, a 32-bit calibration pattern at code 64 |
 | sampler | two samplers | setup, hold, offset and clock to q, driven like the deskew line's last stage |
 | demux | demux4 | rdqs_div's fall after the odd clock |
-| gate | gate_cycle, phase drivers | e0 and e180 after the word-clock edge for every cycle code, e0's high time |
-| strobe | channel, pads, strobe_gate, copy line, clk_tree, byte load | pad to gating cell for each edge of a burst, gating cell to both sampler clocks, gate to reset and burst_done |
-| companion | channel, pads, strobe_gate | strobe pulse at the pad, receiver thresholds with train low and high, phase-select delay for every phase code, decision point s |
+| gate_cycle | gate_cycle, phase drivers | e0 and e180 after the word-clock edge for every cycle code, e0's high time |
+| strobe_path | channel, pads, strobe_gate, copy line, clk_tree, slice load | pad to gating cell for each edge of a burst, gating cell to both sampler clocks, gate to reset and burst_done |
+| strobe_gate | channel, pads, strobe_gate | strobe pulse at the pad, receiver thresholds with train low and high, phase-select delay for every phase code, decision point s |
+| rx_transfer | bias, rx_protect, dq_rx, dq_delay | dq_rx's DC output over pad levels from -60 to 300 mV and Vref from 0 to 260 mV |
+| vref (benches/vref.sp) | vref_dac, eight dq_rx | the DAC's level at every code |
 
-The sampler's and the companion's sources are trimmed so that their edge matches the one measured at the
-same node in the dq and strobe decks. The strobe deck loads the clock tree with this slice's own samplers
-and demuxes as pins, a seventh of the byte load, because the whole cells would double the deck. The
-sampler's q carries the lane's wire and 3 fF for the demux's d pin. gate_cycle starts with a short first
+The last two run from `vertical.measure_vertical(corner)`. The vref deck is the sign-off's own, with the
+header and netlist put in after its title line.
+
+The sampler's and the strobe_gate deck's sources are trimmed so that their edge matches the one measured at
+the same node in the dq and strobe_path decks. The strobe_path deck loads the clock tree with this slice's
+own samplers and demuxes as pins, a seventh of the byte load, because the whole cells would double the deck.
+The sampler's q carries the lane's wire and 3 fF for the demux's d pin. gate_cycle starts with a short first
 word, because its gate_en loop holds whatever the operating point left in it, and the read is launched on
 the second word-clock edge, 0.5 ns after it as the logic does.
 
-All transients use a 20 ps step limit (10 ps for the sampler trials), ngspice's default
-truncation tolerance and reltol 1e-3. Operating points use dynamic gmin stepping and then source stepping.
-Source stepping alone was used first, because it needed a third of the iterations, but it failed at ff on the
-drawn strobe gate. Halving the step limits, trtol and reltol at tt
-moved no delay by more than 5.3 ps (the deskew line at code 127) and no other timing figure by more
-than 4.7 ps. The trained codes, the gate error (-0.219 against -0.217 UI) and the margins (134.6 against
-133.6 ps) stayed within 1 %.
+All transients use a 20 ps step limit (10 ps for the sampler trials), ngspice's default truncation tolerance
+and reltol 1e-3. Operating points use dynamic gmin stepping and then source stepping. Source stepping alone
+was used first, because it needed a third of the iterations, but it failed at ff on the drawn strobe gate.
+Halving the step limits, trtol and reltol at tt moved no delay by more than 5.3 ps (the deskew line at code
+127) and no other timing figure by more than 4.7 ps. The trained codes, the gate error (-0.219 against
+-0.217 UI) and the margins (134.6 against 133.6 ps) stayed within 1 %. That comparison ran on the blocks
+before they became decks, whose accuracy settings are the same.
 
 ## Model
 
