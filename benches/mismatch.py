@@ -2,6 +2,7 @@
 """Mismatch bench: the strobe and DQ paths of the lane at 800 MHz, and the unit bias current."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -231,7 +232,9 @@ def main():
     except (spice.SpiceError, MeasurementError) as problem:
         raise SystemExit(f"mismatch: {problem}")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
-    print(f"# corner {corner.name}, seed {seed}, gate open at {values.pop('gate_open_ns'):.2f} ns")
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"# corner {corner.name}, seed {seed}, gate open at {values.pop('gate_open_ns'):.2f} ns, "
+          f"ngspice {seconds:.0f} s of CPU")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
