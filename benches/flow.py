@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -330,6 +331,8 @@ def main():
     for name, value in found.items():
         print(f"{name} = {value:g}")
     print(f"run_minutes = {seconds / 60:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# the flow's tools took {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU-minutes")
     return 0
 
 
