@@ -36,8 +36,11 @@ from model.waveform import MeasurementError  # noqa: E402
 
 FIRST_EDGE = 1e-9
 WORD_CLOCK_START = 0.3e-9
-STOP = 22e-9
-CLOCK_SETTLE = 8 * UI
+# The first even clock comes up to 5.8 ns into the run at ss_cold, so STOP and CLOCK_SETTLE leave such a sample
+# exactly MIN_PAIRS clock pairs. A shorter DQ pattern moves dq_skew_ps by 10 to 16 ps, because the figure
+# averages over the pattern's edges.
+STOP = 20e-9
+CLOCK_SETTLE = 6 * UI
 DQ_PREAMBLE = 8
 # past the PRBS7 generator's run of seven ones
 PRBS_OFFSET = 37
