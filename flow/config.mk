@@ -9,8 +9,9 @@ export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/byte_logic.sdc
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.65
+# A sparse core places and routes in fewer passes and leaves room for more logic
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
 
 # slow and fast corners repaired together
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
