@@ -66,6 +66,9 @@ def main(*runs):
         position, codes, vref = trained_codes(log)
         panel(axis, Link.load(path), position, codes, vref)
     axes[0][0].set_ylabel("Vref (mV)")
+    colours = plt.cm.tab10(np.arange(BITS))
+    handles = [plt.Line2D([], [], color=colours[bit], lw=1.2, label=f"DQ {bit}") for bit in range(BITS)]
+    axes[0][-1].legend(handles=handles, fontsize=6, loc="lower right", ncol=2)
     figure.suptitle("Passing region of each DQ bit on the model, trained points marked", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUTPUT)
