@@ -792,6 +792,162 @@ block trained to, because with the pole at code 64 it missed the lane by 46 % at
 trained to code 108. The shorter strobe copy has since brought the trained codes back near mid-range, and the
 pole is fitted at code 64 again (see Design failures).
 
+Vref DAC and training
+---------------------
+
+The receiver's reference comes from vref_dac, one for the byte, and the byte logic trains its code. The DAC
+is a string of 65 pieces of the kit's generic poly from vdd, so every tap is a fixed fraction of vdd at every
+corner. Codes 5 and 4 pick one group of sixteen taps through four NOR2 gates, and a tree of NMOS switches over
+codes 3 to 0 brings the tap to the output, five switches in series with code 0 at the output. The units are
+2.65 mV apart at 1.8 V up to code 35 and shorter towards the top, because the source resistance at a tap grows
+with its level and the top steps would otherwise settle last. The cell has 122 transistors and 65 resistors.
+In the lane it sits on the byte's own supply with the strobe path, so its whole current is charged to the one
+DQ bit, and it drives the slice's dq_rx and a load standing for the other seven receivers' reference inputs
+(their pair gates, 1.8 pF of decoupling each and the route).
+
+The vref bench (benches/vref.sp) loads the DAC with eight dq_rx at a read's operating point, takes an
+operating point at every code, and then steps the code down and up every 400 ns through 100 ohm sources with
+150 ps edges, reading the level at the farthest receiver. The figures below are the sign-off's vref bench in
+the run named in the results table of the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - Limit
+   * - lowest level, code 0 (mV)
+     - 36.9
+     - 34.8
+     - 34.8
+     - 38.9
+     - at most 40
+   * - highest level, code 63 (mV)
+     - 193.7
+     - 182.8
+     - 182.9
+     - 204.6
+     - at least 180
+   * - largest and smallest step (mV)
+     - 2.65, 2.09
+     - 2.51, 1.97
+     - 2.51, 1.97
+     - 2.80, 2.20
+     - at most 3, rising
+   * - supply current, largest over the codes (uA)
+     - 75.6
+     - 56.3
+     - 65.3
+     - 97.3
+     - at most 100 (plan)
+   * - settling to 1 mV after the top code's step (ns)
+     - 28.2
+     - 37.1
+     - 31.2
+     - 21.6
+     - 40 (plan)
+   * - settling after the slowest one-code step, down and up (ns)
+     - 62.3, 44.6
+     - 85.7, 59.8
+     - 75.9, 48.8
+     - 45.5, 34.4
+     - 40 (plan), missed
+   * - settling from code 0 to 63 (ns)
+     - 213
+     - 302
+     - 254
+     - 153
+     - printed only
+
+A step that carries into the tree's inner levels or into the next group of taps settles more slowly than the
+top code's own step, because the switches that turn on take their channel charge from the output (3 to 6 mV
+at first, worst at the group boundaries 15/16, 31/32 and 47/48). This misses the plan's 40 ns and stands on
+signoff/pending. The trainer changes the code one word clock before the command of its read, so the level
+has about 50 ns before the first bit arrives. Two repairs were tried and not kept (see Design failures).
+Under local mismatch (five samples at tt) the steps stayed rising, from 2.01 to 2.83 mV. The settling figures
+moved by less than 0.5 ns with the step limit and tolerances halved at ss.
+
+Vref training runs in byte_logic after gate and deskew training, with train low. The trainer reads once at
+each code from 0 to 63, one read every 7 word clocks, and judges each word as it returns while the next read
+is out. A code passes when every bit that has a deskew window reads the training pattern exactly. A bit with
+no window is already flagged in STATUS, and judging it would make every Vref training of that byte time out.
+The trainer keeps only the running and the longest run of passing codes, sets the centre of the longest run
+(the first of equal runs, rounded down), and then runs deskew training once more at that code. A byte with no
+passing code, or a word that does not return, times out with STATUS bit 6 and keeps its codes. The training
+and the deskew pass after it take 818 word clocks at every corner, of which 362 are the deskew pass.
+
+The model decides a bit at any Vref from dq_rx's DC transfer, which the rx_transfer block deck measures over
+pad levels from -60 to 300 mV and Vref from 0 to 260 mV. The line's input found at the bench's mid-swing
+Vref is taken back to the pad level that gives it there, and the transfer's change at that level is added.
+At the bench's Vref nothing moves, and elsewhere the threshold follows the Vref at dq_rx's gain where the
+data cross, its compression included. The measured transfer is nearly a function of the pad level less the
+Vref (about 3 V/V near the crossing, 0.42 V at its limits), and it shows no extra compression near 0 V. The
+DAC's levels come from the vref deck at the same corner. The byte's vertical window is the range of Vref,
+scanned in 0.5 mV steps, over which one training read passes for every bit at its trained deskew code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - Limit
+   * - trained Vref code and level (mV)
+     - 26, 105.8
+     - 32, 114.9
+     - 32, 115.0
+     - 21, 97.8
+     -
+   * - passing run of DAC codes (mV)
+     - 44.8 to 163.5
+     - 37.3 to 182.8
+     - 49.8 to 175.0
+     - 47.3 to 150.3
+     -
+   * - vertical window at the trained codes (mV)
+     - 44.0 to 165.0
+     - 36.0 to 183.5
+     - 49.0 to 175.5
+     - 45.0 to 152.0
+     -
+   * - window width (mV)
+     - 121.0
+     - 147.5
+     - 126.5
+     - 107.0
+     -
+   * - trained Vref less the window's centre (mV)
+     - +1.3
+     - +5.2
+     - +2.7
+     - -0.7
+     - within +-8
+   * - Vref training and the deskew pass after it (word clocks)
+     - 818
+     - 818
+     - 818
+     - 818
+     - at most 1023
+
+At ss the window's top (183.5 mV) lies above the DAC's top code (182.8 mV), so the passing run ends at code
+63 and its centre sits 5.2 mV below the window's. The pad swings 230 mV there. The figures above are from a
+development run of the model bench at all four corners at revision 47b2be4, before the clock tree's final
+drivers were made smaller, and the sign-off run's own figures are in the README.
+
+In the lane the DAC's level is measured against the board's ground. At tt it read 111.7 mV at code 26, where
+the model's level is 105.8 mV. The difference is the on-chip ground, which the byte's current lifts by 6.5 mV
+through the package, and the DAC's string sits on it. Relative to the on-chip rails the level was 0.0588 of
+the supply, as the vref deck gives.
+
+doc/eye_2d.png shows the passing region of every bit over deskew and Vref codes on the model at tt and
+ss_cold, from the development run above, with each bit's trained point marked. Each point is one training
+read with every bit at the same deskew code. ``make plots`` redraws it from the last sign-off run.
+
 Model
 -----
 
@@ -1269,7 +1425,7 @@ Byte logic
 
 The byte logic (rtl/, top module byte_logic) serves the eight slices of a byte. It assembles each burst's
 nibbles into 16-bit words, crosses them to the word clock through a four-entry FIFO with Gray pointers, trains
-the gate and then every bit's deskew code, and checks PRBS7 on controller reads. A read that never returns its
+the gate, every bit's deskew code and the byte's Vref code, and checks PRBS7 on controller reads. A read that never returns its
 burst_done is forgotten when the wait or either trainer times out, the count of outstanding reads saturates at
 15, and rd_cmd is taken only when the logic is idle and the 16 word clocks of reset hold have passed. The
 FIFO's strobe side leaves reset from its own word-clock flop one clock after that hold, so that no burst in
@@ -1348,7 +1504,7 @@ violations and slack.
 Registers
 ~~~~~~~~~
 
-reg_rdata follows reg_addr one word clock later. Writes to GATE and CODE are ignored while training runs, and
+reg_rdata follows reg_addr one word clock later. Writes to GATE, CODE and VREF are ignored while training runs, and
 rd_cmd is ignored from the START write until done and for 16 word clocks after a reset (rst_n or CONTROL bit
 1). Training waits at most 48 word clocks for earlier reads to return their words, and a time-out of the wait
 or of either trainer forgets every read still outstanding. Every count saturates rather than wrapping.
@@ -1371,8 +1527,8 @@ or of either trainer forgets every read still outstanding. Every count saturates
      - STATUS
      - R
      - 0
-     - 0 done, 1 busy, 2 gate time-out, 3 deskew time-out, 4 gate found, 5 wait time-out, 15:8 DQ bits with
-       no passing code
+     - 0 done, 1 busy, 2 gate time-out, 3 deskew time-out, 4 gate found, 5 wait time-out, 6 Vref time-out,
+       15:8 DQ bits with no passing code
    * - 0x02
      - GATE
      - R/W
@@ -1408,6 +1564,21 @@ or of either trainer forgets every read still outstanding. Every count saturates
      - R
      - 0
      - PRBS7 errors of DQ bit i on controller reads, saturating
+   * - 0x18
+     - VREF
+     - R/W
+     - 32
+     - 5:0 Vref DAC code
+   * - 0x19
+     - VREF_WINDOW
+     - R
+     - 0
+     - 5:0 first and 13:8 last code of the passing run of the last Vref training (0 after a time-out)
+   * - 0x1A
+     - VREF_CLOCKS
+     - R
+     - 0
+     - 9:0 word clocks of Vref training and the deskew training after it, saturating at 1023
 
 For example, in the same development runs a read lost in gate training ended the training with STATUS 0x15
 (done, gate time-out, gate found) after 431 word clocks, one lost in deskew training with 0x19 after 465, and

@@ -632,3 +632,72 @@ Strobe copy
    cycles after idle. strobe_gate's converter behind the copy adds 65 ps at ss_cold on nominal devices and a
    sigma of 55 to 73 ps, so no copy alone can bring the strobe path within the row. The converter, which is
    part of the drawn block, must be redesigned and redrawn for its offset and its mirrors' slewing.
+
+Vref DAC
+--------
+
+Equal steps against current and settling
+   A string of equal units could not meet both the 100 uA budget and 1 mV settling in 40 ns at the top tap.
+   The generic poly's current varies by a factor of 1.73 from ss to ff (vdd, temperature and sheet), so a
+   string that settled in 40 ns at ss with about 75 uA drew about 130 uA at ff. The units are now shorter
+   towards the top, where the source resistance at a tap is highest, which gives 56 uA at ss and 97 uA at ff
+   with the top code's step settling in 37 ns at ss.
+
+Ringing on the taps in the bench
+   With the trapezoidal rule the string's taps, which carry almost no capacitance, rang in the settling
+   transients. This showed as several microamps of supply current that was not there and as slow settling.
+   The vref bench integrates with Gear. Halving the step limit and the tolerances at ss moved the top code's
+   settling from 37.08 to 37.20 ns and left the levels unchanged.
+
+Tree order
+   The first tree took the low code bits at the taps and code 5 at the output, so 32 switches moved on every
+   step and the top code's step settled in about 36 ns at tt. With code 0 at the output and codes 5 and 4
+   choosing the group of taps, it settles in 28 ns.
+
+Measures that void a run
+   A measure that found no crossing made the sign-off discard the vref bench's run, and the model's deck
+   runner takes its error line as a failed run. The settling times are now computed from the waveform
+   vectors in the deck's control block, so no measure can fail.
+
+Carry steps still slow
+   A step that carries into the tree's inner levels or into the next group of taps settles in up to 62 ns at
+   tt and 86 ns at ss, because the switches that turn on take their channel charge from the output. A
+   break-before-make pair of output switches with a delayed turn-on (ten more devices) mended the inner
+   carries, but the group carries stayed at 60 to 85 ns at tt and every step became about 3 ns slower, which
+   would have taken the top code's step past 40 ns at ss. Driving the output pair from a second inverter
+   brought the worst step down from 62 to 53 ns at tt. Neither was kept, and the miss stands on
+   signoff/pending.
+
+Energy with the DAC
+   With the DAC in the lane the energy at tt rose from 14.9995 to 15.159 pJ/bit in a development run at
+   revision 9b126ea, over the 15 pJ/bit of energy_typical. The clock tree's final drivers were twelve fingers,
+   and their own gate and drain charge was a third of the tree's current. Eight fingers give 55 ps edges
+   instead of 42 ps into 470 fF a phase and save about 0.36 pJ/bit at tt.
+
+Block decks
+-----------
+
+One number written two ways
+   The first plain decks moved the model's margin at ss by 1.8 % and the crosstalk closure by 13.6 %. ngspice
+   can read the same time written as 2.96e-9 and as 2.960000e-09 into doubles one bit apart, and at the strobe
+   PWL corners this grew into about 0.2 ps on the strobe delays, enough to move DQ 3's deskew window edge at
+   ss from code 47 to 46. The decks' stimulus files now write the times exactly as the Python did before.
+
+A measure at the last time point
+   The sampler deck's ``meas ... find at=`` at the run's stop time failed once the stop was written with all
+   its digits. The deck reads the decision at the last point instead.
+
+CI time
+-------
+
+Forty minutes out of reach
+   The clean-clone CI took 56 minutes against 40. The benches that CI must run need about 325 CPU minutes
+   (the lane 128, the mismatch samples about 75, the flow about 68, the offset samples 26, the model 18),
+   which is 41 minutes on 8 cores with perfect packing, before the tests, the faults and strobe_gate. The
+   flow now runs at 30 % core utilisation and 0.45 placement density, which cut its global placement from
+   about 600 to 70 to 120 CPU seconds and its detailed routing by about a third, and CI gives it four threads
+   in place of eight, because it holds one of the sign-off's eight run slots. The mismatch bench runs 20 ns in
+   place of 22 ns (about 8 % less), which moved every sample's figures by at most 1.4 ps against a sigma of
+   28 to 52 ps. An 18 ns run moved dq_skew by 12 to 15 ps in every sample, because the figure averages over
+   the pattern's edges, and was not kept. Leaving the idle aggressor lines out of the mismatch deck saved 2 %
+   and, with their pads gone, renumbered every later device's mismatch draw, so it was not kept either.
