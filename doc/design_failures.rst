@@ -669,8 +669,8 @@ Carry steps still slow
    signoff/pending.
 
 Energy with the DAC
-   With the DAC in the lane the energy at tt rose from 14.9995 to 15.159 pJ/bit in a development run at
-   revision 9b126ea, over the 15 pJ/bit of energy_typical. The clock tree's final drivers were twelve fingers,
+   With the DAC in the lane the energy at tt rose from 14.9995 to 15.159 pJ/bit in a development run of the
+   lane bench at revision df3f184, over the 15 pJ/bit of energy_typical. The clock tree's final drivers were twelve fingers,
    and their own gate and drain charge was a third of the tree's current. Eight fingers give 55 ps edges
    instead of 42 ps into 470 fF a phase and save about 0.36 pJ/bit at tt.
 
