@@ -939,8 +939,8 @@ At ss the window's top (183.5 mV) lies above the DAC's top code (182.8 mV), so t
 development run of the model bench at all four corners at revision 47b2be4, before the clock tree's final
 drivers were made smaller, and the sign-off run's own figures are in the README.
 
-In the lane the DAC's level is measured against the board's ground. At tt it read 111.7 mV at code 26, where
-the model's level is 105.8 mV. The difference is the on-chip ground, which the byte's current lifts by 6.5 mV
+In the lane the DAC's level is measured against the board's ground. In a development run of the lane bench
+at tt at revision df3f184 it read 111.7 mV at code 26, where the model's level is 105.8 mV. The difference is the on-chip ground, which the byte's current lifts by 6.5 mV
 through the package, and the DAC's string sits on it. Relative to the on-chip rails the level was 0.0588 of
 the supply, as the vref deck gives.
 
