@@ -8,6 +8,7 @@ is SystemVerilog, and a Python link model carries training and the byte's budget
 ```
 read slice, one DQ in transistors
   DQ:    (bench: DRAM driver, channel) -> rx_pad -> rx_protect -> dq_rx (equaliser) -> dq_delay (deskew code) -> sampler x2 -> demux4 x2
+  Vref:  vref_dac (Vref code, one for the byte) -> dq_rx's reference, and the other seven receivers'
   DQS:   (bench: DRAM driver, channel) -> rx_pad x2 -> rx_protect x2 -> strobe_gate (receiver) -> strobe_delay
              -> strobe_gate (CML to CMOS, gate flop, gating) -> clk_tree -> sampler and demux clocks, demux reset
   gate:  word clock, phases 0/90/180/270 -> gate_cycle (cycle code) -> strobe_gate gate flop (phase code)
@@ -15,7 +16,8 @@ read slice, one DQ in transistors
 
 byte_logic, SystemVerilog, eight slices
   nibbles, rdqs_div, burst_done -> 8:16 stages -> read FIFO (Gray pointers) -> rd_data to the controller
-  gate_sample -> synchroniser -> gate trainer, deskew trainer -> gate_en, cycle, phase, deskew codes to the slices
+  gate_sample -> synchroniser -> gate trainer, deskew trainer, Vref trainer -> gate_en, cycle, phase, deskew
+                                   codes and the Vref code to the slices
   PRBS7 checkers and registers on the word clock
 ```
 
@@ -83,6 +85,7 @@ gate block, the byte logic and its flow, the byte's timing and voltage budgets, 
 
     make test                                        # the tests, about two minutes
     make signoff                                     # signoff/strobe_gate.toml and signoff/lane.toml, the flow included
+    make release                                     # signoff run --release of each released configuration
     signoff sim signoff/lane.toml lane --corner tt   # one bench at one corner while designing
 
 .ci/run does `make test`, `make gds` and `signoff run` of every configuration in a clean clone. The
@@ -99,6 +102,7 @@ signoff/pending with its reason. The longer sweeps are make targets whose result
 | `make crossed` | each block's shortest bench at the crossed corners |
 | `make offset_samples` | the sampler offset over 200 mismatch samples at tt |
 | `make deskew_scan` | the transistor lane at tt at codes either side of the trained one |
+| `make vref_scan` | the transistor lane at tt at Vref codes either side of the trained one, against the model's window |
 | `make plots` | the figures in doc/ from the last sign-off run (RUNS sets another run's spec folder) |
 
 `make gds` draws strobe_gate into build/gds, which the sign-off extracts; `make lane` and `make signoff` draw
@@ -121,9 +125,12 @@ strobe_gate is drawn: layout/strobe_gate.py places its devices and the kit's sta
 and the sign-off checks it in KLayout's and Magic's rules, matches it to its schematic in LVS and simulates its
 capacitance-only extraction in every lane and block run. doc/strobe_gate_layout.png shows it.
 
-The byte logic (rtl/) trains the gate and then the per-bit deskew codes. The transistor lane runs at the gate
-position and deskew code that the RTL's trainers find in Icarus on the link model of the same corner, and the
-lane's nibbles pass through the RTL's 8:16 stage and read FIFO before they are compared with the bits sent.
+The byte logic (rtl/) trains the gate, then the per-bit deskew codes, then the byte's Vref code, and then the
+deskew codes once more at that Vref. The transistor lane runs at the gate position, deskew code and Vref code
+that the RTL's trainers find in Icarus on the link model of the same corner, with its Vref from vref_dac at
+that code, and the lane's nibbles pass through the RTL's 8:16 stage and read FIFO before they are compared
+with the bits sent. The model decides a bit at any Vref from dq_rx's measured DC transfer and the DAC's
+measured levels, and it prints the byte's vertical window at the trained codes.
 flow/run.sh takes the logic through the stock OpenROAD flow on sky130hd at its slow and fast corners.
 
 ## Cells
@@ -136,12 +143,13 @@ flow/run.sh takes the logic through the stock OpenROAD flow on sky130hd at its s
 | bias | circuits/bias.spice | beta-multiplier at 1.5 units a branch with l=1 mirrors and start-up, nbias and pbias for 50 uA units |
 | dq_rx | circuits/dq_rx.spice | PMOS-input folded stage against vref, then an NMOS CML stage with RC source degeneration |
 | dq_delay | circuits/dq_delay.spice | 16 source-degenerated CML stages at 100 uA with 4 um pairs, 127 switched MOS-capacitor units, 7-bit code, a 200 uA drive stage |
-| strobe_delay | circuits/strobe_delay.spice | the strobe's fixed copy, nine degenerated 50 uA stages, a 150 uA last stage and an 11 fF trim load |
+| strobe_delay | circuits/strobe_delay.spice | the strobe's fixed copy, nine degenerated 50 uA stages, a 150 uA last stage and a 3 fF trim load a side on stages 1, 3, 5, 7 and 9 |
 | sampler | circuits/sampler.spice | StrongARM with low-Vt input pair and a NAND set-reset latch |
 | demux4 | circuits/demux4.spice | shift register, divide-by-4 held in reset by the closed gate, nibble register |
 | clk_tree | circuits/clk_tree.spice | even and odd sampler clocks for a whole byte, demux reset, burst_done |
 | gate_cycle | circuits/gate_cycle.spice | word-clock alignment, gate_en capture, a delay of 0 to 7 cycles set by the cycle code, e0 and e180 |
 | strobe_gate | circuits/strobe_gate.spice | DQS receiver with training offset, CML-to-CMOS, then the phase-select gate flop, training companion and gating in sky130_fd_sc_hd cells |
+| vref_dac | circuits/vref_dac.spice | the byte's Vref, a 65-piece poly string from vdd with a tree of NMOS switches, 6-bit code, about 37 to 194 mV at tt |
 
 circuits/lane.spice joins them in signal order. The byte logic is in rtl/ (byte_logic.sv at the top, with the
 read FIFO, the gate and deskew trainers, the PRBS7 checkers and the register block), its cocotb bench and
