@@ -34,9 +34,11 @@ xlock2_e even2 odd2 vdd vss clk_tree_inv wn=2 wp=6
 xlock2_o odd2 even2 vdd vss clk_tree_inv wn=2 wp=6
 
 * final drivers
-* 470 fF a phase, 20-80 % edges of 42 ps at tt
-xeven3 even2 clk_e vdd vss clk_tree_inv wn=3.5 wp=10.5 fingers=12
-xodd3 odd2 clk_o vdd vss clk_tree_inv wn=3.5 wp=10.5 fingers=12
+* 470 fF a phase, 20-80 % edges of 55 ps at tt
+* Eight fingers, not twelve, because the drivers' own gate and drain charge was a third of the
+* clock tree's current. Twelve gave 45 ps edges and cost 0.17 mA more at tt.
+xeven3 even2 clk_e vdd vss clk_tree_inv wn=3.5 wp=10.5 fingers=8
+xodd3 odd2 clk_o vdd vss clk_tree_inv wn=3.5 wp=10.5 fingers=8
 * spines across the byte
 cw_clk_e clk_e vss 150f
 cw_clk_o clk_o vss 150f
