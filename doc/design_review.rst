@@ -387,3 +387,13 @@ in it worked cases by arithmetic. Nothing was simulated.
      - the fault would go uncaught
      - The fault selects three ODT units instead of four, which the odt_impedance row catches.
      - Row odt_impedance and its fault, not built yet and listed on signoff/pending.
+
+The same review found smaller faults that were fixed in the plan. The Vref DAC drives the byte's eight
+decoupled reference inputs with a time constant of at least 23 ns, so it was given a settling budget of 40 ns
+with that load. The vref bench measures it (a top-code step settles in 22 to 37 ns), but a step that carries
+into the DAC's tree or its next group of taps takes up to 86 ns at ss, which is listed on signoff/pending as
+vref_settling. The review's DAC range and step (taps between 0.015 and 0.112 of vdd) are covered by rows
+vref_low, vref_high and vref_step (vref bench), its Vref training time of 658 word clocks by
+vref_training_time (818 with the deskew pass as the RTL runs it), and its read energy with the DAC (13.7 to
+14.2 pJ/bit before the hardening's own cost) by energy_typical. A ZQ comparator offset and the pad's
+capacitance with the driver's units belong to the write path and are not built yet.
