@@ -1699,6 +1699,66 @@ At revision bcf7437, with ideal sources, the same sweep had given -17.8 to +16.9
    * - samples beyond +-30 mV
      - 0 of 200
 
+Vref margin scan
+----------------
+
+``make vref_scan`` moves the byte's Vref code away from the code trained at tt and repeats the lane's eight
+BL16 PRBS7 reads on transistors at each code, with the trained gate position and deskew code. The lane bench
+does this when LANE_VREF_SCAN is set, and it prints the model's vertical window for the same training. The
+figures below come from ``make vref_scan`` at revision 21531fc (schematic lane with the extracted
+strobe_gate block, tt, 128 bits a code), before the clock tree's final drivers were made smaller. Both
+groups trained the gate to position 50, DQ 0 to code 64 and the Vref to code 26, and the model's window at
+those codes ran from 44.0 to 165.0 mV. The level is the DAC's as the lane measures it against the board's
+ground, about 6 mV above its level against the on-chip ground (see Vref DAC and training).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vref code
+     - From the trained code
+     - Level in the lane (mV)
+     - Bit errors in 128
+     - Sampling margin (ps)
+     - The model's margin (ps)
+   * - 14
+     - -12
+     - 80.1
+     - 0
+     - 177.8
+     - 126.9
+   * - 20
+     - -6
+     - 95.9
+     - 0
+     - 203.3
+     - 169.6
+   * - 26
+     - 0
+     - 111.7
+     - 0
+     - 179.5
+     - 195.8
+   * - 32
+     - +6
+     - 127.5
+     - 0
+     - 143.9
+     - 143.0
+   * - 38
+     - +12
+     - 143.0
+     - 0
+     - 101.2
+     - 92.0
+
+No code in the scan lost a bit, as the model's window (codes 3 to 49 of the DAC) says. The timing margin
+falls faster above the trained code than below it on both the transistors and the model, because a higher
+Vref moves the crossings of the slow rising edges later and those of the falling edges earlier. The
+transistors' margin is largest at code 20, 16 mV below the trained level, while the model's is largest at
+the trained code, so the model's margin is 26 % low at code 14 and 18 % low at code 20. Vref training
+centres the level in the vertical window, not in the timing margin, which is the usual choice because the
+horizontal margin is already centred by the deskew pass that follows.
+
 Deskew margin scan
 ------------------
 
