@@ -1752,12 +1752,11 @@ ground, about 6 mV above its level against the on-chip ground (see Vref DAC and 
      - 92.0
 
 No code in the scan lost a bit, as the model's window (codes 3 to 49 of the DAC) says. The timing margin
-falls faster above the trained code than below it on both the transistors and the model, because a higher
-Vref moves the crossings of the slow rising edges later and those of the falling edges earlier. The
+falls faster above the trained code than below it on both the transistors and the model. The
 transistors' margin is largest at code 20, 16 mV below the trained level, while the model's is largest at
 the trained code, so the model's margin is 26 % low at code 14 and 18 % low at code 20. Vref training
-centres the level in the vertical window, not in the timing margin, which is the usual choice because the
-horizontal margin is already centred by the deskew pass that follows.
+centres the level in the vertical window, not in the timing margin, and the deskew pass that follows
+centres each bit in time at that level.
 
 Deskew margin scan
 ------------------
