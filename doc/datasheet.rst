@@ -901,31 +901,31 @@ scanned in 0.5 mV steps, over which one training read passes for every bit at it
      - 26, 105.8
      - 32, 114.9
      - 32, 115.0
-     - 21, 97.8
+     - 22, 100.6
      -
    * - passing run of DAC codes (mV)
      - 44.8 to 163.5
      - 37.3 to 182.8
      - 49.8 to 175.0
-     - 47.3 to 150.3
+     - 47.3 to 152.9
      -
    * - vertical window at the trained codes (mV)
-     - 44.0 to 165.0
+     - 44.5 to 165.0
      - 36.0 to 183.5
      - 49.0 to 175.5
-     - 45.0 to 152.0
+     - 45.5 to 152.5
      -
    * - window width (mV)
-     - 121.0
+     - 120.5
      - 147.5
      - 126.5
      - 107.0
      -
    * - trained Vref less the window's centre (mV)
-     - +1.3
+     - +1.1
      - +5.2
      - +2.7
-     - -0.7
+     - +1.6
      - within +-8
    * - Vref training and the deskew pass after it (word clocks)
      - 818
@@ -935,9 +935,8 @@ scanned in 0.5 mV steps, over which one training read passes for every bit at it
      - at most 1023
 
 At ss the window's top (183.5 mV) lies above the DAC's top code (182.8 mV), so the passing run ends at code
-63 and its centre sits 5.2 mV below the window's. The pad swings 230 mV there. The figures above are from a
-development run of the model bench at all four corners at revision 47b2be4, before the clock tree's final
-drivers were made smaller, and the sign-off run's own figures are in the README.
+63 and its centre sits 5.2 mV below the window's. The pad swings 230 mV there. The figures above are the
+model bench's in the sign-off run named in the README's results table.
 
 In the lane the DAC's level is measured against the board's ground. In a development run of the lane bench
 at tt at revision df3f184 it read 111.7 mV at code 26, where the model's level is 105.8 mV. The difference is the on-chip ground, which the byte's current lifts by 6.5 mV
@@ -945,7 +944,7 @@ through the package, and the DAC's string sits on it. Relative to the on-chip ra
 the supply, as the vref deck gives.
 
 doc/eye_2d.png shows the passing region of every bit over deskew and Vref codes on the model at tt and
-ss_cold, from the development run above, with each bit's trained point marked. Each point is one training
+ss_cold, from the same sign-off run, with each bit's trained point marked. Each point is one training
 read with every bit at the same deskew code. ``make plots`` redraws it from the last sign-off run.
 
 Model
