@@ -213,7 +213,8 @@ def lane_deck(corner, stimulus, halved=False, table="lane.dat"):
     text.append("\n* the byte's vdd and vss pins\n")
     text.append(f"vsupply vdd_board 0 {vdd:.4g}\n"
                 f"lpin_vdd vdd_board vdd_pin {PIN_HENRY:g}\nrpin_vdd vdd_pin vdd_chip {PIN_OHM:g}\n"
-                f"lpin_vss 0 vss_pin {PIN_HENRY:g}\nrpin_vss vss_pin vss_chip {PIN_OHM:g}\n")
+                f"lpin_vss 0 vss_pin {PIN_HENRY:g}\nrpin_vss vss_pin vss_chip {PIN_OHM:g}\n"
+                f"lpin_vssq 0 vssq_pin {PIN_HENRY:g}\nrpin_vssq vssq_pin vssq {PIN_OHM:g}\n")
     # vdq senses this DQ's own blocks, decoupling included, and the other seven DQs draw seven times that
     # through the same pins. The strobe path, clock tree and Vref DAC (vstrobe) are the byte's own and are
     # not copied. The other slices' clock pins (byte_load) and the logic's input pins sit on the byte's rails
@@ -236,8 +237,11 @@ def lane_deck(corner, stimulus, halved=False, table="lane.dat"):
                 "pad_agg_lo pad_dq pad_agg_hi pad_dqs_t pad_dqs_c 0 channel\n")
     text.append("xpad_agg_lo pad_agg_lo vdd_other 0 rx_pad\nxpad_agg_hi pad_agg_hi vdd_other 0 rx_pad\n")
 
+    # The DAC's string returns through the byte's quiet ground pin, which carries nothing else. On vss_chip the
+    # byte's current through the package lifted the reference by 5 to 7 mV against the pads' ground, away
+    # from the level that training chose on the model.
     text.append("\n* the byte's Vref DAC and the other seven receivers' Vref inputs\n")
-    text.append("xvref_dac vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vref vdd_strobe vss_chip vref_dac\n"
+    text.append("xvref_dac vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vref vdd_strobe vssq vref_dac\n"
                 "xvref_load vref vss_chip vref_load\n")
 
     text.append("\n* phases: sines squared up by a bench driver, whose edges set no breakpoints\n")
@@ -556,7 +560,8 @@ def received_text(received):
 
 
 def margin_pair(link, parts, codes):
-    """Sampling margin of the transistors and of the model for the same bits and code, worst over the parts (s)."""
+    """Sampling margin of the transistors and of the model for the same bits, codes and Vref, worst over the
+    parts (s). The model takes the Vref that the lane's receiver saw, against the ground of the pads."""
     from model.waveform import sampling_margin
 
     transistor, modelled = [], []
@@ -566,7 +571,7 @@ def margin_pair(link, parts, codes):
         stimulus = lane.stimulus
         first = stimulus.first_edges
         lines = [[stimulus.bits(read, offset) for read in stimulus.reads] for offset in (0,) + AGGRESSOR_OFFSETS]
-        t, v = link.sampler_waveform(first, *lines, stimulus.skew, codes.code, vref=link.vref_level(codes.vref))
+        t, v = link.sampler_waveform(first, *lines, stimulus.skew, codes.code, vref=lane.vref)
         modelled.append(sampling_margin(t, v, link.sampling_instants(first), link.setup, link.hold))
     return min(transistor), min(modelled)
 

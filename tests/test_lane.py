@@ -320,8 +320,9 @@ def test_lane_deck_feeds_the_byte_through_its_pins():
     assert cards["cload_nibble_o3"] == ["nibble_o3", "vss_chip", "6e-14"]
     assert cards["cload_rdqs_div"] == ["rdqs_div", "vss_chip", "6e-14"]
     assert cards["xvref_dac"] == ["vcode0", "vcode1", "vcode2", "vcode3", "vcode4", "vcode5", "vref", "vdd_strobe",
-                                  "vss_chip", "vref_dac"]
+                                  "vssq", "vref_dac"]
     assert cards["rvcode5"] == ["vcode5_source", "vcode5", "100"] and "vvref" not in cards
+    assert cards["rpin_vssq"] == ["vssq_pin", "vssq", "0.2"]
 
 
 def test_vref_code_bits_and_level():
