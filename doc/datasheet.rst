@@ -802,8 +802,9 @@ codes 3 to 0 brings the tap to the output, five switches in series with code 0 a
 2.65 mV apart at 1.8 V up to code 35 and shorter towards the top, because the source resistance at a tap grows
 with its level and the top steps would otherwise settle last. The cell has 122 transistors and 65 resistors.
 In the lane it sits on the byte's own supply with the strobe path, so its whole current is charged to the one
-DQ bit, and it drives the slice's dq_rx and a load standing for the other seven receivers' reference inputs
-(their pair gates, 1.8 pF of decoupling each and the route).
+DQ bit, and its string returns through the byte's quiet ground pin (vssq), which carries nothing else. It
+drives the slice's dq_rx and a load standing for the other seven receivers' reference inputs (their pair
+gates, 1.8 pF of decoupling each and the route).
 
 The vref bench (benches/vref.sp) loads the DAC with eight dq_rx at a read's operating point, takes an
 operating point at every code, and then steps the code down and up every 400 ns through 100 ohm sources with
@@ -938,10 +939,12 @@ At ss the window's top (183.5 mV) lies above the DAC's top code (182.8 mV), so t
 63 and its centre sits 5.2 mV below the window's. The pad swings 230 mV there. The figures above are the
 model bench's in the sign-off run named in the README's results table.
 
-In the lane the DAC's level is measured against the board's ground. In a development run of the lane bench
-at tt at revision df3f184 it read 111.7 mV at code 26, where the model's level is 105.8 mV. The difference is the on-chip ground, which the byte's current lifts by 6.5 mV
-through the package, and the DAC's string sits on it. Relative to the on-chip rails the level was 0.0588 of
-the supply, as the vref deck gives.
+In the lane the DAC's level is measured against the board's ground, which is also the pads' ground. With
+the string returned to the on-chip ground, as first built, a development run of the lane bench at tt at
+revision df3f184 read 111.7 mV at code 26, where the model's level is 105.8 mV, because the byte's current
+lifts the on-chip ground by 6.5 mV through the package. The lane then read at a reference 4 to 7 mV above the
+one that training chose on the model (see Design failures, "Reference lifted by the byte's ground"). The
+string now returns through vssq, and the lane's own level is in the results table.
 
 doc/eye_2d.png shows the passing region of every bit over deskew and Vref codes on the model at tt and
 ss_cold, from the same sign-off run, with each bit's trained point marked. Each point is one training
@@ -1708,7 +1711,8 @@ figures below come from ``make vref_scan`` at revision 21531fc (schematic lane w
 strobe_gate block, tt, 128 bits a code), before the clock tree's final drivers were made smaller. Both
 groups trained the gate to position 50, DQ 0 to code 64 and the Vref to code 26, and the model's window at
 those codes ran from 44.0 to 165.0 mV. The level is the DAC's as the lane measures it against the board's
-ground, about 6 mV above its level against the on-chip ground (see Vref DAC and training).
+ground. At that revision the DAC's string returned to the on-chip ground, which lifted it about 6 mV above
+the model's level (see Vref DAC and training).
 
 .. list-table::
    :header-rows: 1

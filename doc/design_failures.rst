@@ -701,3 +701,16 @@ Forty minutes out of reach
    28 to 52 ps. An 18 ns run moved dq_skew by 12 to 15 ps in every sample, because the figure averages over
    the pattern's edges, and was not kept. Leaving the idle aggressor lines out of the mismatch deck saved 2 %
    and, with their pads gone, renumbered every later device's mismatch draw, so it was not kept either.
+
+Reference lifted by the byte's ground
+   The first sign-off run with the Vref DAC in the lane, at revision 6091102 (stopped after the lane and
+   model benches), met every lane row but model_agreement at ss_cold, where the model's margin was 27.1 %
+   above the transistors' (193.2 against 152.1 ps); at tt it was 11.4 % and at ss 16.2 %. The DAC's string
+   returned to the on-chip ground, which the byte's current through the package lifts by 4 to 7 mV, while the
+   pads' signal is referred to the board's. So the lane read at 119.2 mV where training on the model had
+   chosen 115.0 mV, and the model was asked for its margin at 115.0 mV. Taken again offline from that run's
+   waveforms at the Vref the lane measured, the model came within 0.4, 8.6 and 20.0 % at tt, ss and
+   ss_cold, so the offset was most of the disagreement, and the transistors' margin falls faster than the
+   model's above the trained level (see Vref margin scan). The string now returns through its own ground pin
+   (vssq), so the lane reads at the level that training chose, and the lane bench gives the model the Vref
+   that the lane's receiver saw.
