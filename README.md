@@ -12,7 +12,8 @@ read slice, one DQ in transistors
   DQS:   (bench: DRAM driver, channel) -> rx_pad x2 -> rx_protect x2 -> strobe_gate (receiver) -> strobe_delay
              -> strobe_gate (CML to CMOS, gate flop, gating) -> clk_tree -> sampler and demux clocks, demux reset
   gate:  word clock, phases 0/90/180/270 -> gate_cycle (cycle code) -> strobe_gate gate flop (phase code)
-  supply: (bench: package, 1 nH and 0.2 ohm, the other seven DQs' current) -> vdd_dq and vdd, bias, decap
+  supply: (bench: package, 1 nH and 0.2 ohm, the other seven DQs' current) -> vdd_dq and vdd, bias, decap;
+          the Vref DAC's own ground pin (vssq)
 
 byte_logic, SystemVerilog, eight slices
   nibbles, rdqs_div, burst_done -> 8:16 stages -> read FIFO (Gray pointers) -> rd_data to the controller
