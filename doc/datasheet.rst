@@ -130,20 +130,15 @@ Lane
 
 The lane bench drives all five lines from 40 ohm, 360 mV drivers with 80 ps edges through the channel model
 (5 dB and -25 dB far-end crosstalk at 800 MHz), tDQSCK 2.5 ns. It first measures the blocks and builds the
-link model, then runs the RTL's gate and deskew training in Icarus on that model, and simulates eight reads two
-word clocks apart at the trained gate position and the code trained for DQ bit 0, whose DRAM skew (+1.2 ps from
-the model's seed) its driver carries. The reads run as two transients of four reads side by side, each from
-power-up. The nibbles at each rdqs_div fall and at burst_done go through the RTL's 8:16 stage and read FIFO,
-and bit 0's words are compared with the bits sent. The slice is fed through the byte's package with the other
-seven DQs' current copied onto it (see Supply network and decoupling), and every pad reaches its receiver
-through rx_protect. strobe_gate is simulated from its extracted layout, the other blocks from their schematics.
-
-In this run the lane bench at ff gave no transistor figure. It was stopped at its bound of 30 minutes with
-its two transients at 122 and 127 ns of 132 ns, while the four lane benches, the four model benches, the flow
-and the mismatch samples shared the machine's 8 cores (the lane at tt took 1905 CPU s). The ff column holds
-only the trained gate position and code, which come from the model before the transient. The bound is now
-60 minutes, and the ff column below comes from a development run of the lane bench at ff at the mended
-revision (1591 CPU s), which trained the same gate position and codes.
+link model, then runs the RTL's gate, deskew and Vref training in Icarus on that model, and simulates eight
+reads two word clocks apart at the trained gate position, the code trained for DQ bit 0 (whose DRAM skew,
++1.2 ps from the model's seed, its driver carries) and the trained Vref code, which sets vref_dac in the lane.
+The reads run as two transients of four reads side by side, each from power-up. The nibbles at each rdqs_div
+fall and at burst_done go through the RTL's 8:16 stage and read FIFO, and bit 0's words are compared with the
+bits sent. The slice is fed through the byte's package with the other seven DQs' current copied onto it (see
+Supply network and decoupling), and every pad reaches its receiver through rx_protect. strobe_gate is
+simulated from its extracted layout, the other blocks from their schematics. The figures below are the
+sign-off run's named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -240,15 +235,17 @@ revision (1591 CPU s), which trained the same gate position and codes.
      - 10.6
 
 Energy counts both supply ports of the slice (receivers, both delay lines, the strobe path, gate timing,
-clock tree, samplers, demuxes, the bias cell and the decoupling) over whole read periods at the closest
-spacing, two word clocks, and charges the whole strobe path to the one DQ bit. The copy for the other seven
-DQs, the bench's DRAM drivers, phase drivers and byte load are not counted. At tt the lane gives 14.9995
-pJ/bit, so the slice sits at the specification's limit of 15 pJ/bit with almost nothing to spare. In the
-clean-clone CI run at revision 95d2123 it was 13.6 pJ/bit. The rise comes mostly from the repairs for
-mismatch, which by design estimates add about 0.6 mA at tt (0.4 mA in the DQ line, whose stages now run 100
-uA, 0.08 mA in the strobe copy and 0.13 mA in the larger bias cell). The receiver enable, which would switch
-the CML tails off between reads, is not built. The bench prints the two ports' energy together, so the
-figure with the strobe path shared by eight bits is not given.
+clock tree, samplers, demuxes, the bias cell, the decoupling and the Vref DAC) over whole read periods at the
+closest spacing, two word clocks, and charges the whole strobe path and the DAC to the one DQ bit. The copy for
+the other seven DQs, the bench's DRAM drivers, phase drivers and byte load are not counted. Before the Vref
+DAC the slice sat at 14.9995 pJ/bit at tt, and the DAC's 76 uA added about 0.16 pJ/bit. The clock tree's
+final drivers went from twelve fingers to eight, which saves about 0.36 pJ/bit (their own gate and drain
+charge was a third of the tree's current), with 20-80 % clock edges of 55 ps at tt in place of 45 ps. The
+receiver enable, which would switch the CML tails off between reads, is not built. At tt the average current
+of a read period splits as follows (a development run with a zero-volt source on each cell's supply, before
+the clock tree's change): dq_delay 1.88 mA, clk_tree 1.45 mA, strobe_gate 1.15 mA, dq_rx 0.76 mA,
+strobe_delay 0.60 mA, bias 0.31 mA, gate_cycle 0.18 mA, samplers and demuxes 0.33 mA. The bench prints the two
+ports' energy together, so the figure with the strobe path shared by eight bits is not given.
 
 .. figure:: eye_tt.png
 
