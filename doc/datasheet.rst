@@ -1430,10 +1430,17 @@ burst_done is forgotten when the wait or either trainer times out, the count of 
 FIFO's strobe side leaves reset from its own word-clock flop one clock after that hold, so that no burst in
 flight can leave a word behind.
 
-The logic bench (cocotb on Icarus around the link model's typical figures) ran 55 cases with no failure in
+The logic bench (cocotb on Icarus around the link model's typical figures) ran 66 cases with no failure in
 this run, and the reset test left no output bit unknown. Among the cases are a burst_done lost in gate
-training, in deskew training and before training, a burst_done that comes late in deskew training, a reset
-inside a burst, clipped windows and a GATE_CLOCKS count that saturates. Note that RTL simulation has no
+training, in deskew training, in Vref training and before training, a burst_done that comes late in deskew
+and in Vref training, a reset inside a burst and one inside Vref training, clipped windows and a GATE_CLOCKS
+count that saturates. The Vref cases train over the corners' pad swings (200, 216 and 231 mV, the link's
+pulses scaled), each to exactly the centre of the passing run that a scan of the same link gives (codes 25,
+28 and 30). A link whose bits read wrong after the first deskew pass closes the vertical eye: the Vref
+time-out is flagged, the second pass is skipped, VREF stays at 32 and the registers still read and write. A
+link whose DQ 3 gets 85 % of the swing narrows that bit's window to codes 12 to 36, and the byte trains on the
+intersection (14 to 36) to code 25. Writes to VREF before training set the first pass's Vref, and writes
+during the scan are ignored. Note that RTL simulation has no
 recovery timing, so the case of a reset inside a burst cannot show the FIFO pointers splitting as the reset
 is released. The strobe side's own reset flop is a structural fix, and that case checks only the rest of the
 read. The planted deskew trainer with a time-out counter one bit short fails 2 of the 55 cases, and the
