@@ -31,12 +31,12 @@ xr_p vdd rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=14 ad=1.16 as=1.16 pd=
 .ends byte_load
 
 * sheaf-strobe Vref load of the other seven receivers of the byte
-.subckt vref_load vref vss
+.subckt vref_load vref vdd vss
 
-* Each receiver's reference gate (m=7), its 1.8 pF decoupling and its route. The gates' channels sit
-* near the pair's tail in a read, about 0.75 V, which a bench source holds here.
-vtail tail vss 0.75
-xgate tail vref tail tail sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=6 m=7 ad=17.4 as=17.4 pd=122.32 ps=122.32
+* Each receiver's reference gate (m=7), its 1.8 pF decoupling and its route. The gates' channels are held
+* in inversion from vdd. A bench source at the pair's tail level (0.75 V) held them first, and the transient
+* could not take its first step at ss_cold with the DAC on its own ground pin.
+xgate vdd vref vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=6 m=7 ad=17.4 as=17.4 pd=122.32 ps=122.32
 xdecap1 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecap2 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecap3 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

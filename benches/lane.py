@@ -242,7 +242,7 @@ def lane_deck(corner, stimulus, halved=False, table="lane.dat"):
     # from the level that training chose on the model.
     text.append("\n* the byte's Vref DAC and the other seven receivers' Vref inputs\n")
     text.append("xvref_dac vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vref vdd_strobe vssq vref_dac\n"
-                "xvref_load vref vss_chip vref_load\n")
+                "xvref_load vref vdd_strobe vss_chip vref_load\n")
 
     text.append("\n* phases: sines squared up by a bench driver, whose edges set no breakpoints\n")
     for degrees in (0, 90, 180, 270):
