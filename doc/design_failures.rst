@@ -714,3 +714,10 @@ Reference lifted by the byte's ground
    model's above the trained level (see Vref margin scan). The string now returns through its own ground pin
    (vssq), so the lane reads at the level that training chose, and the lane bench gives the model the Vref
    that the lane's receiver saw.
+
+A bench source in the Vref load
+   The second sign-off run with the DAC, at revision 9f4f511 (stopped), lost the lane at ss_cold: the
+   transient could not take its first step ("timestep too small" at the Vref load's tail node) once the
+   DAC's string returned through its own ground pin. The load standing for the other seven receivers held
+   its pair gates' channels at 0.75 V from an ideal source on the on-chip ground. The channels are now held
+   from vdd, which keeps them in inversion as in a read, and a 3 ns start of the failing deck then ran.
