@@ -144,4 +144,27 @@ has the whole case and the row or test that covers it. Findings 36, 38 and 39 be
 Not signed off
 ~~~~~~~~~~~~~~
 
-@UNMET@
+Every row below stands on signoff/pending with its reason and is printed as unmet by every sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Row or part
+     - Status
+   * - strobe_skew_mismatch
+     - Missed after three attempts. The strobe path's skew under mismatch spans @STROBE@ at mean +- 3 sigma
+       against +-40 ps, and one ss_cold sample loses its sampler clocks. The strobe_gate converter behind
+       the copy line adds most of it and must be redesigned and redrawn.
+   * - dq_skew_mismatch
+     - Missed after three attempts, @DQ@ at mean +- 3 sigma against +-40 ps. No CML line within the energy
+       budget reached the row at ss_cold.
+   * - timing_margin_1e12
+     - A stretch row, printed and gating nothing: @STRETCH@ UI at 1e-12 on the model against 0.3 UI.
+   * - vref_settling (plan)
+     - A Vref step that carries into the DAC's tree or its next group of taps settles in up to 86 ns at ss
+       against the plan's 40 ns. The trainer leaves about 50 ns before the first bit.
+   * - receiver_enable (plan)
+     - Not built. The energy row is met without it.
+   * - the write path
+     - Not built (signoff/write.toml ends SIGNOFF OPEN with every row pending).
