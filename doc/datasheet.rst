@@ -159,80 +159,80 @@ sign-off run's named in the README's results table.
      - 50
      - 49
    * - deskew code trained for DQ bit 0
-     - 60
-     - 73
-     - 85
-     - 50
+     - 63
+     - 76
+     - 88
+     - 53
    * - gate error (UI)
-     - +0.31
-     - +0.25
-     - +0.31
-     - -0.04
+     - +0.30
+     - +0.23
+     - +0.30
+     - -0.05
    * - eye height at the sampler input (mV)
-     - 667
-     - 665
-     - 451
-     - 598
+     - 660
+     - 659
+     - 454
+     - 596
    * - eye width at the sampler input (UI)
-     - 0.74
-     - 0.69
-     - 0.72
      - 0.77
+     - 0.74
+     - 0.72
+     - 0.80
    * - eye height at the receiver input (mV)
-     - 103
      - 108
-     - 109
-     - 90
+     - 112
+     - 112
+     - 93
    * - sampling margin (ps)
+     - 189
+     - 194
      - 166
-     - 168
-     - 183
-     - 185
+     - 201
    * - the model's sampling margin for the same bits and code (ps)
-     - 170
-     - 182
+     - 199
+     - 210
      - 193
-     - 171
+     - 186
    * - model against transistors (%)
-     - 2.1
-     - 8.4
-     - 5.1
-     - 7.6
+     - 4.9
+     - 8.2
+     - 16.1
+     - 7.3
    * - demux reset release before the first clock (UI)
-     - 1.43
+     - 1.44
      - 1.42
      - 1.23
-     - 1.85
+     - 1.86
    * - demux reset assertion after the last decision (UI)
+     - 1.44
      - 1.48
-     - 1.53
-     - 1.53
-     - 1.10
+     - 1.48
+     - 1.06
    * - DQ driver to sampler input (ps)
-     - 1661
-     - 2080
-     - 2092
-     - 1341
+     - 1686
+     - 2111
+     - 2120
+     - 1362
    * - DQS driver to the converted strobe (ps)
-     - 1667
-     - 1962
-     - 1961
-     - 1409
+     - 1679
+     - 1975
+     - 1972
+     - 1421
    * - DQS driver to the sampler clocks (ps)
-     - 2071
-     - 2501
-     - 2469
-     - 1725
+     - 2075
+     - 2502
+     - 2473
+     - 1731
    * - energy over whole read periods (pJ/bit)
-     - 14.9995
-     - 13.67
-     - 10.62
-     - 16.8
+     - 14.8115
+     - 13.46
+     - 10.45
+     - 16.65
    * - energy over each burst (pJ/bit)
-     - 9.48
-     - 8.66
-     - 7.01
-     - 10.6
+     - 9.20
+     - 8.39
+     - 6.77
+     - 10.30
 
 Energy counts both supply ports of the slice (receivers, both delay lines, the strobe path, gate timing,
 clock tree, samplers, demuxes, the bias cell, the decoupling and the Vref DAC) over whole read periods at the
