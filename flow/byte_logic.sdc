@@ -39,7 +39,7 @@ set_output_delay -clock wclk -min 0 $controller_outputs
 # setup and the wire. The codes change only between reads.
 set_output_delay -clock wclk -max 6.5 [get_ports gate_en]
 set_output_delay -clock wclk -min 0 [get_ports gate_en]
-set slice_codes [get_ports {train latency cycle* phase* deskew_code*}]
+set slice_codes [get_ports {train latency cycle* phase* deskew_code* vref_code*}]
 set_output_delay -clock wclk -max 5.0 $slice_codes
 set_output_delay -clock wclk -min 0 $slice_codes
 
