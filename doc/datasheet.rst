@@ -1463,10 +1463,10 @@ the SDC sets a fanout limit.
      - Value
      - Limit
    * - standard cells, fill, taps and diodes aside
-     - 7950
+     - 8684
      -
    * - cell area and core utilisation
-     - 92526 um2, 46 %
+     - 101119 um2, 36 %
      -
    * - detailed-route violations
      - 0
@@ -1475,33 +1475,33 @@ the SDC sets a fanout limit.
      - 0 / 0
      - 0
    * - worst setup slack over slow and fast
-     - -0.02 ns (+0.07 ns in the development run with the mended budget)
+     - +0.09 ns
      - at least 0
    * - worst hold slack over slow and fast
-     - +0.16 ns
+     - +0.15 ns
      - at least 0
    * - setup / hold violations
-     - 4 / 0 (0 / 0 in the development run with the mended budget)
+     - 0 / 0
      -
    * - slew / capacitance violations
      - 0 / 0
      -
    * - unconstrained endpoints
-     - 0
+     - 6
      -
    * - derate, early and late, cells and nets
      - 5 %
      - at least 5 %
    * - run time of the flow
-     - 33.0 min
+     - 29.8 min
      -
 
-In this run the flow misses setup at its slow corner by 0.02 ns, with four failing endpoints and a total of
--0.06 ns, so the row flow_setup_slack is not met. The worst path runs from the input nibble_o[28], whose
-input delay places it 0.1 ns before the burst_done rise, through its input buffer (0.50 ns) to a FIFO entry
-that needs 0.59 ns of setup. Hold, routing and antenna are met, and no slew or capacitance limit is
-violated. The flow ran beside the lane and mismatch benches. With the nibbles' budget mended (see Port
-budgets) the development run of the flow bench met setup by 0.07 ns.
+The figures are the sign-off run's at revision 0254f18, with the flow on four threads beside the lane and
+mismatch benches. The core is now placed at 30 % utilisation and 0.45 density (40 % and 0.65 before), which
+cut the flow's CPU time to 59 CPU minutes in this run and left room for the Vref trainer, whose logic added
+about 650 cells in Yosys. The six unconstrained endpoints are the bits of the new vref_code output, which the
+SDC at that revision did not time. The SDC now times vref_code with the other codes to the slices (see the
+README for the flow bench's run at that revision).
 
 The routed block is not signed off as a layout here. No DRC or LVS of it is run beyond the router's own
 checks, because the flow's ``make lvs`` fails as installed and the specification asks for the flow's

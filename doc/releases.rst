@@ -4,7 +4,7 @@ Releases
 Read path
 ---------
 
-The read path is released from revision @REVISION@, whose clean-clone CI run (@CIRUN@) gives every figure
+The read path is released from revision 0254f18, whose clean-clone CI run (.ci/run in a clean clone with an empty HOME, 8 cores) gives every figure
 below. The release holds the read slice in transistors, the byte logic with its three trainers, the link
 model and the sign-off configurations of the read path.
 
@@ -38,7 +38,179 @@ ends SIGNOFF OPEN, with those two rows and the parts of the plan on signoff/pend
 Results
 ~~~~~~~
 
-@RESULTS@
+The table is signoff's own summary of the run: each row's worst figure over the corners, where it fell,
+and whether it was met on the schematic (the extracted strobe_gate block included) or on the model. The
+mismatch rows print no value because one ss_cold sample lost its sampler clocks; over the other samples the
+strobe path spans -130 to +161 ps at tt and -184 to +342 ps at ss_cold, and the DQ path -101 to +83 ps and
+-137 to +98 ps (mean +- 3 sigma). The lane's 128 bits a corner show open eyes at the trained codes, not an
+error rate, and the 1e-12 margin is a model estimate with 3 ps rms jitter and 1 mV rms noise assumed.
+signoff/strobe_gate.toml's own rows (the decision point of the training companion, the block's area, DRC,
+LVS and its planted missing contact) passed with the release bars in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 22 20
+
+   * - Row (signoff/lane.toml)
+     - Limit
+     - Worst (where)
+     - Status
+   * - PRBS7 bit errors on transistors, typical corner
+     - at most 0 bits
+     - 0 bits (tt)
+     - met on the schematic
+   * - PRBS7 bits compared in BL16 reads, typical corner
+     - at least 127 bits
+     - 128 bits (tt)
+     - met on the schematic
+   * - PRBS7 bit errors on transistors with the extracted gate block
+     - at most 0 bits
+     - 0 bits (tt)
+     - met on the schematic
+   * - PRBS7 bits compared in BL16 reads
+     - at least 127 bits
+     - 128 bits (tt)
+     - met on the schematic
+   * - transitions of the two neighbouring DQ lines during the PRBS run
+     - at least 100 edges
+     - 142 edges (tt)
+     - met on the schematic
+   * - differential eye height at the sampler input, transistors
+     - at least 120 mV
+     - 453.83 mV (ss_cold)
+     - met on the schematic
+   * - eye width at the sampler input, transistors
+     - at least 0.55 UI
+     - 0.71873 UI (ss_cold)
+     - met on the schematic
+   * - worst return loss at the DQ pad from 10 MHz to 800 MHz, referred to 50 ohm, schematic
+     - at least 12 dB
+     - 15.044 dB (ss)
+     - met on the schematic
+   * - largest delay step of the DQ deskew line, transistors
+     - at most 25 ps
+     - 13.915 ps (ss_cold)
+     - met on the schematic
+   * - delay range of the DQ deskew line, transistors
+     - at least 625 ps
+     - 905.61 ps (ff)
+     - met on the schematic
+   * - untrimmed StrongARM sampler offset, mean +- 3 sigma over mismatch samples
+     - at least -30, at most 30 mV
+     - -24.293 mV (tt, 3sigma of 40 samples)
+     - met on the schematic
+   * - trained gate opening against the centre of the DQS preamble low, model
+     - at least -0.5, at most 0.5 UI
+     - 0.41869 UI (ss)
+     - met on the schematic
+   * - gate training time with a 4-word-clock read latency, model
+     - at most 1023 word clocks
+     - 434 word clocks (tt)
+     - met on the schematic
+   * - gate opening against the preamble centre in the transistor lane, with the trained codes
+     - at least -0.5, at most 0.5 UI
+     - 0.29511 UI (ss_cold)
+     - met on the schematic
+   * - DQ path, its DQS path and clock buffers per bit, DRAM driver excluded, transistors
+     - at most 15 pJ/bit
+     - 14.812 pJ/bit (tt)
+     - met on the schematic
+   * - model sampling margin against the transistor lane's, same bits and codes
+     - at most 20 %
+     - 16.071 % (ss_cold)
+     - met on the schematic
+   * - timing margin at a 1e-12 error rate, model estimate with its stated noise and jitter
+     - at least 0.3 UI
+     - 0.14973 UI (ff)
+     - missed on the schematic (stretch)
+   * - failed cases of the self-checking logic bench
+     - at most 0 cases
+     - 0 cases (tt)
+     - met
+   * - cases run by the logic bench, a calibration that cannot succeed among them
+     - at least 6 cases
+     - 66 cases (tt)
+     - met
+   * - output bits unknown after reset in Icarus
+     - at most 0 bits
+     - 0 bits (tt)
+     - met
+   * - detailed-route DRC violations of the logic
+     - at most 0 violations
+     - 0 violations (tt)
+     - met
+   * - antenna violations of the routed logic
+     - at most 0 violations
+     - 0 violations (tt)
+     - met
+   * - worst setup slack of the routed logic over its slow and fast corners
+     - at least 0 ns
+     - 0.09 ns (tt)
+     - met
+   * - worst hold slack of the routed logic over its slow and fast corners
+     - at least 0 ns
+     - 0.15 ns (tt)
+     - met
+   * - on-chip variation derate applied, early and late, in the flow's timing
+     - at least 5 %
+     - 5 % (tt)
+     - met
+   * - strobe path, pad to sampler clocks: each odd sampling edge after its even one, less 1 UI, mean +- 3 sigma
+     - at least -40, at most 40 ps
+     - no value
+     - not measured
+   * - DQ path, pad to sampler input: rising-crossing delay less falling-crossing delay, mean +- 3 sigma
+     - at least -40, at most 40 ps
+     - no value
+     - not measured
+   * - unit bias current under local mismatch, sigma over mean
+     - at most 0.06 sigma/mean
+     - 0.033015 sigma/mean (tt, sigma/mean of 20 samples)
+     - met on the schematic
+   * - bits of the byte whose passing deskew window touches code 0 or 127 on the model, at the trained gate
+     - at most 0 bits
+     - 0 bits (tt)
+     - met on the schematic
+   * - largest droop of the slice's vdd against its ground during the reads, package and on-chip decoupling in the lane
+     - at most 90 mV
+     - 27.31 mV (ss)
+     - met on the schematic
+   * - lowest Vref the DAC gives, loaded by dq_rx, transistors
+     - at most 40 mV
+     - 38.928 mV (ff)
+     - met on the schematic
+   * - highest Vref the DAC gives, loaded by dq_rx, transistors
+     - at least 180 mV
+     - 182.84 mV (ss)
+     - met on the schematic
+   * - largest step of the Vref DAC between neighbouring codes, transistors
+     - at most 3 mV
+     - 2.8028 mV (ff)
+     - met on the schematic
+   * - trained Vref against the centre of the byte's vertical window at the trained deskew codes, model
+     - at least -8, at most 8 mV
+     - 5.1879 mV (ss)
+     - met on the schematic
+   * - Vref training and the deskew pass after it, with a 4-word-clock read latency, model
+     - at most 1023 word clocks
+     - 818 word clocks (tt)
+     - met on the schematic
+   * - strobe receiver threshold with train low; an offset here moves rising and falling crossings apart
+     - at least -5, at most 5 mV
+     - 0.1385 mV (ss)
+     - met on the schematic
+   * - strobe receiver threshold with train high, so that an undriven strobe reads low
+     - at least 25 mV
+     - 33.058 mV (ss_cold)
+     - met on the schematic
+   * - demux reset released before the first strobe clock edge, worst read
+     - at least 0.4 UI
+     - 1.2312 UI (ss_cold)
+     - met on the schematic
+   * - demux reset asserted after the last decision settles, worst read
+     - at least 0.5 UI
+     - 1.0636 UI (ff)
+     - met on the schematic
 
 Errata found at review
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -153,14 +325,14 @@ Every row below stands on signoff/pending with its reason and is printed as unme
    * - Row or part
      - Status
    * - strobe_skew_mismatch
-     - Missed after three attempts. The strobe path's skew under mismatch spans @STROBE@ at mean +- 3 sigma
+     - Missed after three attempts. The strobe path's skew under mismatch spans -130 to +161 ps at tt and -184 to +342 ps at ss_cold at mean +- 3 sigma
        against +-40 ps, and one ss_cold sample loses its sampler clocks. The strobe_gate converter behind
        the copy line adds most of it and must be redesigned and redrawn.
    * - dq_skew_mismatch
-     - Missed after three attempts, @DQ@ at mean +- 3 sigma against +-40 ps. No CML line within the energy
+     - Missed after three attempts, -101 to +83 ps at tt and -137 to +98 ps at ss_cold at mean +- 3 sigma against +-40 ps. No CML line within the energy
        budget reached the row at ss_cold.
    * - timing_margin_1e12
-     - A stretch row, printed and gating nothing: @STRETCH@ UI at 1e-12 on the model against 0.3 UI.
+     - A stretch row, printed and gating nothing: 0.15 to 0.24 UI at 1e-12 on the model against 0.3 UI.
    * - vref_settling (plan)
      - A Vref step that carries into the DAC's tree or its next group of taps settles in up to 86 ns at ss
        against the plan's 40 ns. The trainer leaves about 50 ns before the first bit.

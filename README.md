@@ -25,62 +25,74 @@ byte_logic, SystemVerilog, eight slices
 ## Results
 
 Every figure below comes from one sign-off run of signoff/lane.toml, signoff/strobe_gate.toml and
-signoff/write.toml (a clean-clone run of .ci/run at revision 3957bf6), unless the source says otherwise. The lane,
+signoff/write.toml (a clean-clone run of .ci/run at revision 0254f18), unless the source says otherwise. The lane,
 model, mismatch and strobe figures simulate strobe_gate's extracted layout and the other blocks' schematics
 with estimated wire loads, and the model figures are estimates from the link model built on block runs at the
 same corner. The lane compares 128 PRBS7 bits a corner in eight BL16 reads two word clocks apart, both
-neighbouring lines switching, with the slice behind the byte's package. ngspice's devices are silent in
-transient, so zero errors over 128 bits shows an open eye at the trained codes, not an error rate.
+neighbouring lines switching, with the slice behind the byte's package, at the gate, deskew and Vref codes that
+the RTL trained on the model. ngspice's devices are silent in transient, so zero errors over 128 bits shows an
+open eye at the trained codes, not an error rate.
 
 | Figure | Source | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors / bits | lane | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / at least 127 |
-| Eye height at the sampler input (mV) | lane | 670 | 662 | 457 | 599 | at least 120 (slow corners) |
-| Eye width at the sampler input (UI) | lane | 0.77 | 0.74 | 0.71 | 0.80 | at least 0.55 (slow corners) |
-| Eye height at the receiver input, rx_eye (mV) | lane | 105 | 106 | 112 | 90 | printed only |
-| Gate error in the lane (UI) | lane | +0.29 | +0.23 | +0.30 | -0.05 | within +-0.5 |
-| Energy over whole read periods (pJ/bit) | lane | 14.997 | 13.68 | 10.62 | 16.80 | at most 15 (tt) |
-| Energy over each burst (pJ/bit) | lane | 9.47 | 8.66 | 7.01 | 10.56 | printed only |
-| Supply droop in the reads (mV) | lane | 25.7 | 26.5 | 20.9 | 27.1 | at most 90 |
-| Sampling margin (ps) | lane | 178 | 192 | 170 | 195 | printed only |
-| Sampling margin for the same bits and codes (ps) | model | 183 | 209 | 192 | 182 | printed only |
-| Model against transistors (%) | model and lane | 3.2 | 8.8 | 12.5 | 6.8 | at most 20 |
+| Eye height at the sampler input (mV) | lane | 660 | 659 | 454 | 596 | at least 120 (slow corners) |
+| Eye width at the sampler input (UI) | lane | 0.77 | 0.74 | 0.72 | 0.80 | at least 0.55 (slow corners) |
+| Eye height at the receiver input, rx_eye (mV) | lane | 108 | 112 | 112 | 93 | printed only |
+| Gate error in the lane (UI) | lane | +0.30 | +0.23 | +0.30 | -0.05 | within +-0.5 |
+| Energy over whole read periods (pJ/bit) | lane | 14.8115 | 13.46 | 10.45 | 16.65 | at most 15 (tt) |
+| Energy over each burst (pJ/bit) | lane | 9.20 | 8.39 | 6.77 | 10.30 | printed only |
+| Supply droop in the reads (mV) | lane | 25.2 | 27.3 | 18.9 | 26.1 | at most 90 |
+| Sampling margin (ps) | lane | 189 | 194 | 166 | 201 | printed only |
+| Sampling margin for the same bits and codes (ps) | model | 199 | 210 | 193 | 186 | printed only |
+| Model against transistors (%) | model and lane | 4.9 | 8.2 | 16.1 | 7.3 | at most 20 |
 | Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.30 | +0.42 | +0.35 | -0.31 | within +-0.5 |
 | Gate training time (word clocks) | model, RTL trainer | 434 | 434 | 434 | 427 | at most 1023 |
 | Bits with a clipped deskew window | model, RTL trainer | 0 | 0 | 0 | 0 | 0 |
-| Lowest and highest deskew window edge (code) | model, RTL trainer | 27 to 100 | 46 to 105 | 59 to 116 | 9 to 96 | 8 to 119 (the plan's guard) |
-| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.18 | 0.16 | 0.23 | 0.15 | stretch 0.3 |
+| Lowest and highest deskew window edge (code) | model, RTL trainer | 26 to 99 | 45 to 104 | 58 to 116 | 8 to 95 | 8 to 119 (the plan's guard) |
+| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.18 | 0.16 | 0.24 | 0.15 | stretch 0.3 |
+| Trained Vref code and DAC level (mV) | model, RTL trainer | 26, 105.8 | 32, 114.9 | 32, 115.0 | 22, 100.6 | printed only |
+| Vref DAC level in the lane at that code (mV) | lane | 105.8 | 114.9 | 115.1 | 101.0 | printed only |
+| Vertical window at the trained codes (mV) | model | 44.5 to 165.0 | 36.0 to 183.5 | 49.0 to 175.5 | 45.5 to 152.5 | printed only |
+| Trained Vref less the window's centre (mV) | model, RTL trainer | +1.08 | +5.19 | +2.70 | +1.59 | within +-8 |
+| Vref training and the deskew pass after it (word clocks) | model, RTL trainer | 818 | 818 | 818 | 818 | at most 1023 |
+| Vref DAC lowest / highest level (mV) | vref, schematic | 36.9 / 193.7 | 34.8 / 182.8 | 34.8 / 182.9 | 38.9 / 204.6 | at most 40 / at least 180 |
+| Vref DAC largest step (mV) | vref, schematic | 2.65 | 2.50 | 2.51 | 2.80 | at most 3 |
+| Vref DAC current, largest over the codes (uA) | vref, schematic | 75.6 | 56.3 | 65.2 | 97.3 | printed only |
+| Vref settling to 1 mV after the top code's step / the slowest step (ns) | vref, schematic | 28.2 / 62.3 | 37.1 / 85.7 | 31.2 / 75.9 | 21.6 / 45.5 | printed only; 40 in the plan, pending |
 | Return loss at the DQ pad (dB) | rl, schematic | 20.2 | 15.0 | 16.5 | 31.6 | at least 12 |
 | Deskew step, largest (ps) | deskew, schematic | 12.2 | 13.0 | 13.9 | 10.7 | at most 25 |
 | Deskew range (ps) | deskew, schematic | 1042 | 1165 | 1139 | 906 | at least 625 |
 | Strobe receiver threshold, train low / high (mV) | strobe, extracted gate | 0.1 / 43.9 | 0.1 / 50.6 | 0.1 / 33.1 | 0.1 / 37.2 | within +-5 / at least 25 |
 | Sampler offset, mean +- 3 sigma, 40 samples (mV) | offset, schematic | -24.3 to 24.0 | | | | within +-30 |
-| Strobe path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -130 to 162 | | -183 to 343, one sample lost its clocks | | within +-40, missed, pending |
-| DQ path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -101 to 85 | | -135 to 99 | | within +-40, missed, pending |
+| Strobe path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -130 to 161 | | -184 to 342, one sample lost its clocks | | within +-40, missed, pending |
+| DQ path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -101 to 83 | | -137 to 98 | | within +-40, missed, pending |
 | Unit bias current spread, sigma/mean, 20 samples | mismatch | 3.3 % | | | | at most 6 %, met |
-| Companion's decision point s (UI) | gate, extracted gate | 0.188 | 0.304 | 0.281 | 0.125 | 0.1 to 0.33 |
-| Logic bench failures / cases, unknown outputs after reset | logic, RTL in Icarus | 0 / 55, 0 | | | | 0, at least 6, 0 |
+| Logic bench failures / cases, unknown outputs after reset | logic, RTL in Icarus | 0 / 66, 0 | | | | 0, at least 6, 0 |
 | Route / antenna violations of the routed logic | flow, sky130hd | 0 / 0 | | | | 0 / 0 |
-| Worst setup / hold slack over slow and fast corners, 5 % derate (ns) | flow, sky130hd | +0.07 / +0.16 | | | | at least 0 |
-| Slew / capacitance violations, unconstrained endpoints | flow, sky130hd | 0 / 0, 0 | | | | printed only |
+| Worst setup / hold slack over slow and fast corners, 5 % derate (ns) | flow, sky130hd | +0.09 / +0.15 | | | | at least 0 |
+| Slew / capacitance violations, unconstrained endpoints | flow, sky130hd | 0 / 0, 6 | | | | printed only |
 
-In that run signoff/lane.toml ended SIGNOFF OPEN, with every row met except those on signoff/pending, and
-its four planted faults (termination drawn ten times too long, a gate trainer backing off 4 positions, a
-deskew time-out counter one bit short, the phases swapped at strobe_gate) caught. The mismatch rows print no
-value, because sample 15 at ss_cold loses its sampler clocks, and the figures above are taken over the other
-samples. The strobe copy's trim is spread over five stages at this revision, which keeps every deskew window
-at least 8 codes inside the line's range and raised the model's margins. The run before it, at revision
-36946a4 with the trim on one stage, gave the figures of doc/datasheet.rst's main tables.
+In that run signoff/lane.toml ended @LANE_VERDICT@, with every row met except the two mismatch rows on
+signoff/pending, and its five planted faults (termination drawn ten times too long, a gate trainer backing
+off 4 positions, a deskew time-out counter one bit short, the phases swapped at strobe_gate, a Vref trainer
+that sets the first passing code) @FAULTS@. The mismatch rows print no value, because sample 15 at ss_cold
+loses its sampler clocks, and the figures above are taken over the other samples. In the lane the Vref DAC's
+level at the trained code matches the model's within 0.4 mV, because its string returns through its own
+ground pin. The flow printed six unconstrained endpoints, the six bits of the new vref_code output, which the
+SDC does not give an output delay yet.
 
 Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch, missed after three attempts (the
 lane's lines from the first, and two more measured on scratch decks of one line), where one ss_cold sample
-also lost its clocks, and the five Vref rows, whose DAC and trainer are not built. The list also names the
-receiver enable, which the energy at tt (14.997 pJ/bit) needs before the Vref DAC is added.
-signoff/strobe_gate.toml ended SIGNOFF PASS, with no DRC error in KLayout's deck or Magic's rules, an LVS
-match and the planted missing contact caught. signoff/write.toml ended SIGNOFF OPEN, with every write row
-pending because the write path is not built. The 1e-12 stretch row is printed and gates nothing.
-doc/datasheet.rst has the block figures, the supply network, the protection, the mismatch results, the drawn
-gate block, the byte logic and its flow, the byte's timing and voltage budgets, and the longer sweeps.
+also lost its clocks. The list also names the receiver enable, which is not built, and the Vref DAC's
+settling after a step that carries into its tree or its next group of taps (up to 86 ns at ss against the
+plan's 40 ns). signoff/strobe_gate.toml was run with the release bars and ended @SG_VERDICT@, with no DRC error
+in KLayout's deck or Magic's rules, an LVS match and the planted missing contact caught. signoff/write.toml
+ended SIGNOFF OPEN, with every write row pending because the write path is not built. The 1e-12 stretch row
+is printed and gates nothing. doc/releases.rst records the read path's release and why signoff/lane.toml
+is not yet run with the release bars. doc/datasheet.rst has the block figures, the Vref DAC and its training,
+the supply network, the protection, the mismatch results, the drawn gate block, the byte logic and its flow,
+the byte's timing and voltage budgets, and the longer sweeps.
 
 ## Running it
 
@@ -89,9 +101,12 @@ gate block, the byte logic and its flow, the byte's timing and voltage budgets, 
     make release                                     # signoff run --release of each released configuration
     signoff sim signoff/lane.toml lane --corner tt   # one bench at one corner while designing
 
-.ci/run does `make test`, `make gds` and `signoff run` of every configuration in a clean clone. The
-clean-clone run at revision 3957bf6 took 56 minutes on 8 cores, from its start to the last line of its log,
-and the flow took 34.4 of them beside the lane benches. Only SIGNOFF PASS on the last line of
+.ci/run does `make test`, `make gds` and `signoff run` of every configuration in a clean clone, with
+`--release` for the configurations on the Makefile's RELEASED line (signoff/strobe_gate.toml). The
+clean-clone run at revision 0254f18 took @CIMIN@ minutes on 8 cores, from its start to the last line of its log,
+and the flow took 29.8 of them beside the lane benches. That is over the 40 minutes aimed at: the benches that
+CI runs need about 325 CPU minutes, so even perfect packing on 8 cores gives about 41 minutes before the tests
+and the faults (see doc/design_failures.rst, "CI time"). Only SIGNOFF PASS on the last line of
 `signoff run` is signed off. SIGNOFF OPEN means that every row that failed or was not built stands on
 signoff/pending with its reason. The longer sweeps are make targets whose results are in the datasheet:
 
