@@ -73,10 +73,10 @@ open eye at the trained codes, not an error rate.
 | Worst setup / hold slack over slow and fast corners, 5 % derate (ns) | flow, sky130hd | +0.09 / +0.15 | | | | at least 0 |
 | Slew / capacitance violations, unconstrained endpoints | flow, sky130hd | 0 / 0, 6 | | | | printed only |
 
-In that run signoff/lane.toml ended @LANE_VERDICT@, with every row met except the two mismatch rows on
+In that run signoff/lane.toml ended SIGNOFF OPEN, with every row met except the two mismatch rows on
 signoff/pending, and its five planted faults (termination drawn ten times too long, a gate trainer backing
 off 4 positions, a deskew time-out counter one bit short, the phases swapped at strobe_gate, a Vref trainer
-that sets the first passing code) @FAULTS@. The mismatch rows print no value, because sample 15 at ss_cold
+that sets the first passing code) caught. The mismatch rows print no value, because sample 15 at ss_cold
 loses its sampler clocks, and the figures above are taken over the other samples. In the lane the Vref DAC's
 level at the trained code matches the model's within 0.4 mV, because its string returns through its own
 ground pin. The flow printed six unconstrained endpoints, the six bits of the new vref_code output, which the
@@ -86,7 +86,7 @@ Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch, missed af
 lane's lines from the first, and two more measured on scratch decks of one line), where one ss_cold sample
 also lost its clocks. The list also names the receiver enable, which is not built, and the Vref DAC's
 settling after a step that carries into its tree or its next group of taps (up to 86 ns at ss against the
-plan's 40 ns). signoff/strobe_gate.toml was run with the release bars and ended @SG_VERDICT@, with no DRC error
+plan's 40 ns). signoff/strobe_gate.toml was run with the release bars and ended SIGNOFF PASS, with no DRC error
 in KLayout's deck or Magic's rules, an LVS match and the planted missing contact caught. signoff/write.toml
 ended SIGNOFF OPEN, with every write row pending because the write path is not built. The 1e-12 stretch row
 is printed and gates nothing. doc/releases.rst records the read path's release and why signoff/lane.toml
