@@ -103,8 +103,9 @@ the byte's timing and voltage budgets, and the longer sweeps.
 
 .ci/run does `make test`, `make gds` and `signoff run` of every configuration in a clean clone, with
 `--release` for the configurations on the Makefile's RELEASED line (signoff/strobe_gate.toml). The
-clean-clone run at revision 0254f18 took @CIMIN@ minutes on 8 cores, from its start to the last line of its log,
-and the flow took 29.8 of them beside the lane benches. That is over the 40 minutes aimed at: the benches that
+clean-clone run at revision 0254f18 took 75 minutes on 8 cores, from its start to the last line of its log,
+and the flow took 29.8 of them beside the lane benches. The five faults took 25 of them, two model corners at
+a time, while a separate run of the flow bench shared the machine for their last 16 minutes. That is over the 40 minutes aimed at: the benches that
 CI runs need about 325 CPU minutes, so even perfect packing on 8 cores gives about 41 minutes before the tests
 and the faults (see doc/design_failures.rst, "CI time"). Only SIGNOFF PASS on the last line of
 `signoff run` is signed off. SIGNOFF OPEN means that every row that failed or was not built stands on
