@@ -217,8 +217,8 @@ alter rcopy_p = copy_source_ohm
 alter rcopy_n = copy_source_ohm
 print copy_source_ohm
 
-* Companion: gate_sample after a strobe rising edge some lead before the predicted gate_open, bisected
-* in 9 steps from 3 UI. The lead counts from the copy line's input, so it carries the converter's delay
+* Companion: gate_sample after a strobe rising edge some time ahead of the predicted gate_open, bisected
+* in 9 steps from 3 UI. That time counts from the copy line's input, so it carries the converter's delay
 * as well as the decision point, and 1.2 UI did not reach a high sample at ss_cold. The first two trials
 * check the ends of the search.
 let predicted = start + select_0
