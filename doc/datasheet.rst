@@ -1500,8 +1500,9 @@ The figures are the sign-off run's at revision 0254f18, with the flow on four th
 mismatch benches. The core is now placed at 30 % utilisation and 0.45 density (40 % and 0.65 before), which
 cut the flow's CPU time to 59 CPU minutes in this run and left room for the Vref trainer, whose logic added
 about 650 cells in Yosys. The six unconstrained endpoints are the bits of the new vref_code output, which the
-SDC at that revision did not time. The SDC now times vref_code with the other codes to the slices (see the
-README for the flow bench's run at that revision).
+SDC at that revision did not time. The SDC now times vref_code with the other codes to the slices. The flow
+bench alone at revision c7b7d89 then gave no unconstrained endpoint and the same slacks (+0.09 and +0.15 ns),
+with no route or antenna violation, in 19.7 minutes on four threads.
 
 The routed block is not signed off as a layout here. No DRC or LVS of it is run beyond the router's own
 checks, because the flow's ``make lvs`` fails as installed and the specification asks for the flow's

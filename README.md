@@ -80,7 +80,9 @@ that sets the first passing code) caught. The mismatch rows print no value, beca
 loses its sampler clocks, and the figures above are taken over the other samples. In the lane the Vref DAC's
 level at the trained code matches the model's within 0.4 mV, because its string returns through its own
 ground pin. The flow printed six unconstrained endpoints, the six bits of the new vref_code output, which the
-SDC does not give an output delay yet.
+SDC at that revision did not time. The SDC now times them with the other codes to the slices, and the flow
+bench alone at revision c7b7d89 (`signoff sim signoff/lane.toml flow`, four threads) gave no unconstrained
+endpoint, setup and hold slack of +0.09 and +0.15 ns, and no route or antenna violation.
 
 Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch, missed after three attempts (the
 lane's lines from the first, and two more measured on scratch decks of one line), where one ss_cold sample
