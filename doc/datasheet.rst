@@ -242,8 +242,8 @@ DAC the slice sat at 14.9995 pJ/bit at tt, and the DAC's 76 uA added about 0.16 
 final drivers went from twelve fingers to eight, which saves about 0.36 pJ/bit (their own gate and drain
 charge was a third of the tree's current), with 20-80 % clock edges of 55 ps at tt in place of 45 ps. The
 receiver enable, which would switch the CML tails off between reads, is not built. At tt the average current
-of a read period splits as follows (a development run with a zero-volt source on each cell's supply, before
-the clock tree's change): dq_delay 1.88 mA, clk_tree 1.45 mA, strobe_gate 1.15 mA, dq_rx 0.76 mA,
+of a read period splits as follows (a development run of the lane's tt deck to 80 ns on the
+cells of revision 6d28b4e, with a zero-volt source on each cell's supply, before the clock tree's change): dq_delay 1.88 mA, clk_tree 1.45 mA, strobe_gate 1.15 mA, dq_rx 0.76 mA,
 strobe_delay 0.60 mA, bias 0.31 mA, gate_cycle 0.18 mA, samplers and demuxes 0.33 mA. The bench prints the two
 ports' energy together, so the figure with the strobe path shared by eight bits is not given.
 

@@ -636,6 +636,9 @@ Strobe copy
 Vref DAC
 --------
 
+The figures of the first three entries come from development runs of the vref bench before revision
+9e12bcc, those of the fifth from runs at revision a49f039.
+
 Equal steps against current and settling
    A string of equal units could not meet both the 100 uA budget and 1 mV settling in 40 ns at the top tap.
    The generic poly's current varies by a factor of 1.73 from ss to ff (vdd, temperature and sheet), so a
