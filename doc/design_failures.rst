@@ -636,8 +636,8 @@ Strobe copy
 Vref DAC
 --------
 
-The figures of the first three entries come from development runs of the vref bench before revision
-9e12bcc, those of the fifth from runs at revision a49f039.
+The figures of the first five entries come from development runs of the vref bench while the cell was
+designed, up to revision a49f039, whose cell the sign-off runs.
 
 Equal steps against current and settling
    A string of equal units could not meet both the 100 uA budget and 1 mV settling in 40 ns at the top tap.
