@@ -76,6 +76,76 @@ xunit62 tap62 tap63 sky130_fd_pr__res_generic_po w=5 l=2.83
 * top, about 76 uA at tt, 56 uA at ss and 97 uA at ff; narrower to keep it near 860 um
 xtop tap63 vdd sky130_fd_pr__res_generic_po w=2 l=857
 
+* string wire loads
+* We take the string as four columns of sixteen units at a pitch of about 4.5 um, one column a group
+* with its tap switches beside it, and local metal at about 0.15 fF/um.
+* tap to its switch, about 10 um of metal 1
+cw_tap0 tap0 vss 1.5f
+cw_tap1 tap1 vss 1.5f
+cw_tap2 tap2 vss 1.5f
+cw_tap3 tap3 vss 1.5f
+cw_tap4 tap4 vss 1.5f
+cw_tap5 tap5 vss 1.5f
+cw_tap6 tap6 vss 1.5f
+cw_tap7 tap7 vss 1.5f
+cw_tap8 tap8 vss 1.5f
+cw_tap9 tap9 vss 1.5f
+cw_tap10 tap10 vss 1.5f
+cw_tap11 tap11 vss 1.5f
+cw_tap12 tap12 vss 1.5f
+cw_tap13 tap13 vss 1.5f
+cw_tap14 tap14 vss 1.5f
+cw_tap15 tap15 vss 1.5f
+cw_tap17 tap17 vss 1.5f
+cw_tap18 tap18 vss 1.5f
+cw_tap19 tap19 vss 1.5f
+cw_tap20 tap20 vss 1.5f
+cw_tap21 tap21 vss 1.5f
+cw_tap22 tap22 vss 1.5f
+cw_tap23 tap23 vss 1.5f
+cw_tap24 tap24 vss 1.5f
+cw_tap25 tap25 vss 1.5f
+cw_tap26 tap26 vss 1.5f
+cw_tap27 tap27 vss 1.5f
+cw_tap28 tap28 vss 1.5f
+cw_tap29 tap29 vss 1.5f
+cw_tap30 tap30 vss 1.5f
+cw_tap31 tap31 vss 1.5f
+cw_tap33 tap33 vss 1.5f
+cw_tap34 tap34 vss 1.5f
+cw_tap35 tap35 vss 1.5f
+cw_tap36 tap36 vss 1.5f
+cw_tap37 tap37 vss 1.5f
+cw_tap38 tap38 vss 1.5f
+cw_tap39 tap39 vss 1.5f
+cw_tap40 tap40 vss 1.5f
+cw_tap41 tap41 vss 1.5f
+cw_tap42 tap42 vss 1.5f
+cw_tap43 tap43 vss 1.5f
+cw_tap44 tap44 vss 1.5f
+cw_tap45 tap45 vss 1.5f
+cw_tap46 tap46 vss 1.5f
+cw_tap47 tap47 vss 1.5f
+cw_tap49 tap49 vss 1.5f
+cw_tap50 tap50 vss 1.5f
+cw_tap51 tap51 vss 1.5f
+cw_tap52 tap52 vss 1.5f
+cw_tap53 tap53 vss 1.5f
+cw_tap54 tap54 vss 1.5f
+cw_tap55 tap55 vss 1.5f
+cw_tap56 tap56 vss 1.5f
+cw_tap57 tap57 vss 1.5f
+cw_tap58 tap58 vss 1.5f
+cw_tap59 tap59 vss 1.5f
+cw_tap60 tap60 vss 1.5f
+cw_tap61 tap61 vss 1.5f
+cw_tap62 tap62 vss 1.5f
+cw_tap63 tap63 vss 1.5f
+* taps 16, 32 and 48 also carry the return from the previous column's top, about 90 um
+cw_tap16 tap16 vss 15f
+cw_tap32 tap32 vss 15f
+cw_tap48 tap48 vss 15f
+
 * code complements
 * codes 0 to 3 drive up to eight tree gates, codes 4 and 5 two NOR2 inputs
 xinv0_p code0b code0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -214,6 +284,42 @@ xmod4_2 mod4_2 code1 mod2_0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 
 xmod4_3 mod4_3 code1 mod2_1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xmod2_0 mod2_0 code0b vref vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xmod2_1 mod2_1 code0 vref vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* tree wire loads
+* mod16 lines across the four columns to the tree, about 100 um of metal 2
+cw_mod16_0 mod16_0 vss 15f
+cw_mod16_1 mod16_1 vss 15f
+cw_mod16_2 mod16_2 vss 15f
+cw_mod16_3 mod16_3 vss 15f
+cw_mod16_4 mod16_4 vss 15f
+cw_mod16_5 mod16_5 vss 15f
+cw_mod16_6 mod16_6 vss 15f
+cw_mod16_7 mod16_7 vss 15f
+cw_mod16_8 mod16_8 vss 15f
+cw_mod16_9 mod16_9 vss 15f
+cw_mod16_10 mod16_10 vss 15f
+cw_mod16_11 mod16_11 vss 15f
+cw_mod16_12 mod16_12 vss 15f
+cw_mod16_13 mod16_13 vss 15f
+cw_mod16_14 mod16_14 vss 15f
+cw_mod16_15 mod16_15 vss 15f
+* mod8 lines join rows eight apart, about 45 um
+cw_mod8_0 mod8_0 vss 7f
+cw_mod8_1 mod8_1 vss 7f
+cw_mod8_2 mod8_2 vss 7f
+cw_mod8_3 mod8_3 vss 7f
+cw_mod8_4 mod8_4 vss 7f
+cw_mod8_5 mod8_5 vss 7f
+cw_mod8_6 mod8_6 vss 7f
+cw_mod8_7 mod8_7 vss 7f
+* mod4 lines join rows four apart, about 25 um
+cw_mod4_0 mod4_0 vss 4f
+cw_mod4_1 mod4_1 vss 4f
+cw_mod4_2 mod4_2 vss 4f
+cw_mod4_3 mod4_3 vss 4f
+* mod2 lines join rows two apart, about 20 um
+cw_mod2_0 mod2_0 vss 3f
+cw_mod2_1 mod2_1 vss 3f
 
 * wire on the tree's output, about 100 um to the cell edge
 cw_vref vref vss 10f
