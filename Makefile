@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 LANE_OUT = build/lane/$(CORNER)
 
-.PHONY: setup gds lane flow test signoff release converge crossed offset_samples deskew_scan vref_scan plots clean
+.PHONY: setup gds lane flow test signoff release cost converge crossed offset_samples deskew_scan vref_scan plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
@@ -37,15 +37,45 @@ RELEASED = signoff/strobe_gate.toml
 release: setup gds
 	@for config in $(RELEASED); do signoff run --release $$config || exit 1; done
 
-# Lane at tt and ss, and again with its step limit and truncation tolerance halved (about an hour on 8 cores)
+# CPU and wall minutes of each run of the last sign-off, from its own logs; a benchmark, not a gate
+cost:
+	$(PYTHON) benches/cost.py
+
+# The lane, mismatch and offset benches at tt and ss, each against a run at the default solver (the [spice]
+# options left out) and the lane and mismatch benches against a run at half the step limit and truncation
+# tolerance (about 40 minutes on 8 cores)
+CONVERGE_SAMPLES = 4
 converge: setup gds
 	@rm -rf build/converge; mkdir -p build/converge; \
-	signoff sim signoff/lane.toml lane --corner tt,ss -j 2 --out build/converge/base > build/converge/base.log 2>&1 & \
-	LANE_HALVED=1 signoff sim signoff/lane.toml lane --corner tt,ss -j 2 --out build/converge/halved > build/converge/halved.log 2>&1 & \
+	sed '/^options *=/d' signoff/lane.toml > build/converge/reference.toml; \
+	for setting in base reference halved; do \
+		config=signoff/lane.toml; [ $$setting = reference ] && config=build/converge/reference.toml; \
+		halved=0; [ $$setting = halved ] && halved=1; \
+		LANE_HALVED=$$halved signoff sim $$config lane --corner tt,ss -j 2 --out build/converge/$$setting/lane \
+			> build/converge/$$setting.lane.log 2>&1 & \
+		LANE_HALVED=$$halved signoff sim $$config mismatch --corner tt,ss --samples $(CONVERGE_SAMPLES) -j 1 \
+			--out build/converge/$$setting/mismatch > build/converge/$$setting.mismatch.log 2>&1 & \
+	done; \
+	for setting in base reference; do \
+		config=signoff/lane.toml; [ $$setting = reference ] && config=build/converge/reference.toml; \
+		signoff sim $$config offset --corner tt,ss --samples $(CONVERGE_SAMPLES) -j 1 \
+			--out build/converge/$$setting/offset > build/converge/$$setting.offset.log 2>&1 & \
+	done; \
 	wait; status=0; \
+	for other in reference halved; do \
+		for corner in tt ss; do \
+			echo "== lane at $$corner, $$other"; \
+			$(PYTHON) benches/converge.py build/converge/base/lane/spec/lane/$$corner \
+				build/converge/$$other/lane/spec/lane/$$corner || status=1; \
+			echo "== mismatch at $$corner, $$other"; \
+			$(PYTHON) benches/converge.py --bench mismatch --corner $$corner build/converge/base/mismatch/spec/mismatch \
+				build/converge/$$other/mismatch/spec/mismatch || status=1; \
+		done; \
+	done; \
 	for corner in tt ss; do \
-		echo "== $$corner"; \
-		$(PYTHON) benches/converge.py build/converge/base/spec/lane/$$corner build/converge/halved/spec/lane/$$corner || status=1; \
+		echo "== offset at $$corner, reference"; \
+		$(PYTHON) benches/converge.py --bench offset --corner $$corner build/converge/base/offset/spec/offset \
+			build/converge/reference/offset/spec/offset || status=1; \
 	done; exit $$status
 
 crossed: setup gds

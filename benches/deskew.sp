@@ -103,7 +103,7 @@ echo "delay0_ps = $&delay0_ps"
 echo "step_min_ps = $&step_min_ps"
 echo "step_max_ps = $&step_max_ps"
 echo "range_ps = $&range_ps"
-rusage cputime
+rusage time
 .endc
 
 .end

@@ -332,7 +332,7 @@ def main():
         print(f"{name} = {value:g}")
     print(f"run_minutes = {seconds / 60:.1f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# the flow's tools took {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU-minutes")
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0
 
 

@@ -65,6 +65,8 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {count}")
     print(f"unknown_outputs = {unknown}")
+    used = os.times()
+    print(f"cpu_seconds = {used.user + used.system + used.children_user + used.children_system:.0f}")
     return 0
 
 

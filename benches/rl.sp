@@ -26,6 +26,7 @@ let s11 = 2*v(pad)/v(port) - 1
 let rl = -db(s11)
 let worst = vecmin(rl)
 echo "return_loss_db = $&worst"
+rusage time
 .endc
 
 .end

@@ -29,6 +29,7 @@ let normal_mv = 1000*(normal - 0.108)
 let train_mv = 1000*(trained - 0.108)
 echo "strobe_offset_normal_mv = $&normal_mv"
 echo "strobe_offset_train_mv = $&train_mv"
+rusage time
 .endc
 
 .end

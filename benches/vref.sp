@@ -192,6 +192,6 @@ echo "settle_ns = $&settle_ns"
 echo "settle_full_ns = $&settle_full_ns"
 echo "settle_worst_down_ns = $&settle_worst_down_ns"
 echo "settle_worst_up_ns = $&settle_worst_up_ns"
-rusage cputime
+rusage time
 .endc
 .end
