@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Compare a lane run with one at half its step limit and truncation tolerance."""
+"""Compare a bench's run with one at other simulator settings: half the step limit and truncation tolerance,
+or another solver."""
 
 import argparse
 import re
@@ -10,6 +11,10 @@ PATH_DELAYS = ("data_delay_ps", "strobe_delay_ps", "clock_delay_ps", "gate_delay
 EYE = ("eye_height_mv", "eye_width_ui")
 DELAY_LIMIT_PS = 2.0
 EYE_LIMIT = 0.02
+OFFSET_LIMIT_MV = 1.0
+# per sample: figure, limit, and the log that prints it
+SAMPLED = {"mismatch": ((("strobe_skew_ps", DELAY_LIMIT_PS), ("dq_skew_ps", DELAY_LIMIT_PS)), "command.log"),
+           "offset": ((("offset_mv", OFFSET_LIMIT_MV),), "run.log")}
 FIGURE = re.compile(r"^([a-z_0-9]+)\s+=\s+(\S+)$")
 
 
@@ -39,7 +44,7 @@ def received(text):
 
 
 def compare(base, halved, base_bits, halved_bits):
-    """Rows (name, base, halved, change, limit, met) for the bits, the path delays and the eye."""
+    """Rows (name, base, other, change, limit, met) for the bits, the path delays and the eye."""
     missing = [name for name in PATH_DELAYS + EYE for run in (base, halved) if name not in run]
     if missing:
         raise ComparisonError(f"figures missing from a run: {sorted(set(missing))}")
@@ -59,6 +64,23 @@ def compare(base, halved, base_bits, halved_bits):
     return rows
 
 
+def compare_samples(base, other, limits):
+    """Rows (sample figure, base, other, change, limit, met) for each sample that either run holds."""
+    if not base:
+        raise ComparisonError("the base run holds no sample")
+    if set(base) != set(other):
+        raise ComparisonError(f"the runs hold different samples: {sorted(set(base) ^ set(other))}")
+    rows = []
+    for sample in sorted(base):
+        for name, limit in limits:
+            if name not in base[sample] or name not in other[sample]:
+                raise ComparisonError(f"{name} is missing from {sample}")
+            change = other[sample][name] - base[sample][name]
+            rows.append((f"{sample} {name}", base[sample][name], other[sample][name], change, limit,
+                         abs(change) <= limit))
+    return rows
+
+
 def load(folder):
     folder = Path(folder)
     log, bits = folder / "command.log", folder / "received.txt"
@@ -68,24 +90,44 @@ def load(folder):
     return figures(log.read_text()), received(bits.read_text())
 
 
+def load_samples(folder, corner, log_name):
+    """{sample folder: figures} of one corner's mismatch samples in a bench's run folder."""
+    found = {path.parent.name: figures(path.read_text())
+             for path in Path(folder).glob(f"{corner}_sample_*/{log_name}")}
+    if not found:
+        raise ComparisonError(f"{folder} holds no sample of {corner}")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("base", help="run folder of the lane at its own settings")
-    parser.add_argument("halved", help="run folder of the lane with step limit and tolerance halved")
+    parser.add_argument("--bench", choices=("lane",) + tuple(SAMPLED), default="lane")
+    parser.add_argument("--corner", help="the corner of a sampled bench's runs")
+    parser.add_argument("base", help="run folder of the bench at the sign-off's settings")
+    parser.add_argument("other", help="run folder of the same bench at the settings compared")
     args = parser.parse_args(argv)
     try:
-        base, base_bits = load(args.base)
-        halved, halved_bits = load(args.halved)
-        rows = compare(base, halved, base_bits, halved_bits)
+        if args.bench == "lane":
+            base, base_bits = load(args.base)
+            other, other_bits = load(args.other)
+            rows = compare(base, other, base_bits, other_bits)
+        else:
+            if not args.corner:
+                raise ComparisonError("a sampled bench needs --corner")
+            limits, log_name = SAMPLED[args.bench]
+            base = load_samples(args.base, args.corner, log_name)
+            other = load_samples(args.other, args.corner, log_name)
+            rows = compare_samples(base, other, limits)
     except ComparisonError as problem:
         print(f"converge: {problem}", file=sys.stderr)
         return 2
     for name, first, second, change, limit, met in rows:
-        print(f"{name:24s} {first:10.4g} {second:10.4g} change {change:+.4g} limit {limit:g} "
+        print(f"{name:32s} {first:10.4g} {second:10.4g} change {change:+.4g} limit {limit:g} "
               f"{'met' if met else 'MISSED'}")
-    for name in ("cpu_seconds",):
-        if name in base and name in halved:
-            print(f"{name:24s} {base[name]:10.4g} {halved[name]:10.4g}")
+    if args.bench == "lane":
+        for name in ("cpu_seconds",):
+            if name in base and name in other:
+                print(f"{name:32s} {base[name]:10.4g} {other[name]:10.4g}")
     converged = all(row[-1] for row in rows)
     print("converged" if converged else "NOT converged")
     return 0 if converged else 1

@@ -64,3 +64,46 @@ def test_missing_figures_and_garbled_bits_fail():
 
 def test_main_reports_a_missing_run(tmp_path):
     assert converge.main([str(tmp_path / "base"), str(tmp_path / "halved")]) == 2
+
+
+def samples(skews):
+    return {f"tt_sample_{n}": {"strobe_skew_ps": s, "dq_skew_ps": -s} for n, s in enumerate(skews, 1)}
+
+
+def test_a_sample_moved_3_ps_fails_in_either_run_order():
+    limits = converge.SAMPLED["mismatch"][0]
+    base, other = samples([10.0, -20.0]), samples([10.0, -23.0])
+    for first, second in ((base, other), (other, base)):
+        verdict = verdicts(converge.compare_samples(first, second, limits))
+        assert verdict["tt_sample_1 strobe_skew_ps"] and not verdict["tt_sample_2 strobe_skew_ps"]
+        assert not verdict["tt_sample_2 dq_skew_ps"]
+    assert all(verdicts(converge.compare_samples(base, samples([11.5, -21.0]), limits)).values())
+
+
+def test_an_offset_moved_2_mv_fails_and_half_a_mv_passes():
+    limits = converge.SAMPLED["offset"][0]
+    base = {"tt_sample_1": {"offset_mv": 12.0}}
+    assert not verdicts(converge.compare_samples(base, {"tt_sample_1": {"offset_mv": 10.0}}, limits))[
+        "tt_sample_1 offset_mv"]
+    assert verdicts(converge.compare_samples(base, {"tt_sample_1": {"offset_mv": 12.5}}, limits))[
+        "tt_sample_1 offset_mv"]
+
+
+def test_missing_samples_and_figures_fail():
+    limits = converge.SAMPLED["mismatch"][0]
+    with pytest.raises(converge.ComparisonError):
+        converge.compare_samples(samples([1.0, 2.0]), samples([1.0]), limits)
+    with pytest.raises(converge.ComparisonError):
+        converge.compare_samples(samples([1.0]), {"tt_sample_1": {"strobe_skew_ps": 1.0}}, limits)
+    with pytest.raises(converge.ComparisonError):
+        converge.compare_samples({}, {}, limits)
+
+
+def test_sampled_runs_are_read_from_their_logs(tmp_path):
+    for run, value in (("base", "12.5"), ("other", "12.9")):
+        folder = tmp_path / run / "tt_sample_1"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"offset_up_mv = 20\noffset_mv = {value}\n")
+    assert converge.main(["--bench", "offset", "--corner", "tt", str(tmp_path / "base"), str(tmp_path / "other")]) == 0
+    assert converge.main(["--bench", "offset", "--corner", "ss", str(tmp_path / "base"), str(tmp_path / "other")]) == 2
+    assert converge.main(["--bench", "offset", str(tmp_path / "base"), str(tmp_path / "other")]) == 2
