@@ -130,12 +130,17 @@ class Slice:
     commands: int = 0
     strobe_release_ps: float = 0
     burst_done_faults: list = field(default_factory=list)
+    play_tasks: list = field(default_factory=list)
 
     def start(self):
         self.monitor_task = cocotb.start_soon(self.monitor())
 
     def stop(self):
+        """Stop watching the logic and cut off the strobe events of every read still in flight."""
         self.monitor_task.cancel()
+        for task in self.play_tasks:
+            task.cancel()
+        self.play_tasks = []
 
     def note(self, text):
         if len(self.problems) < 20:
@@ -249,7 +254,8 @@ class Slice:
                 self.burst_done_faults.remove(fault)
                 break
         self.reads.append(read)
-        cocotb.start_soon(self.play(read, result.events))
+        self.play_tasks = [task for task in self.play_tasks if not task.done()]
+        self.play_tasks.append(cocotb.start_soon(self.play(read, result.events)))
 
     async def wait_until(self, at_ps):
         now = int(get_sim_time("ps"))
@@ -370,6 +376,41 @@ async def run_training(dut, limit=3000, control=0, timing=None):
             timing["total"] = count - 1
             return status
     return None
+
+
+async def run_gate_training(dut, limit=3000, timing=None):
+    """Start training and wait at most limit word clocks for the edge that drops train. Returns False if it never
+    came.
+
+    That edge also writes GATE, FIRST_HIGH, GATE_CLOCKS and the gate bits of STATUS, and the rest of the training
+    leaves them alone, so they can be read while deskew training goes on. timing is kept as in run_training,
+    without "total". A training that ends without train ever rising returns True with timing["gate"] None.
+    """
+    timing = {} if timing is None else timing
+    timing.update(gate=None, total=None)
+    await write_register(dut, CONTROL, START)
+    timing["start_ps"] = int(get_sim_time("ps")) - WORD_CLOCK_PS // 2
+    dut.reg_addr.value = STATUS
+
+    train_seen, busy_seen = False, False
+    for count in range(1, limit + 1):
+        await FallingEdge(dut.wclk)
+        if int(dut.train.value):
+            train_seen = True
+        elif train_seen:
+            timing["gate"] = count
+            return True
+        status = int(dut.reg_rdata.value)
+        if status & BUSY:
+            busy_seen = True
+        elif busy_seen and status & DONE:
+            return True
+    return False
+
+
+async def gate_values(dut):
+    return {name: await read_register(dut, address) for name, address in
+            (("status", STATUS), ("position", GATE), ("first_high", FIRST_HIGH), ("gate_clocks", GATE_CLOCKS))}
 
 
 async def trained_values(dut):

@@ -5,7 +5,8 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
 
 from dram_slice import (BITS, DESKEW_TIMEOUT, GATE_FOUND, GATE_TIMEOUT, VREF_TIMEOUT, WAIT_TIMEOUT, WORD_CLOCK_PS,
-                        Slice, clocks, pack, reset, run_training, start_clock, trained_values)
+                        Slice, clocks, gate_values, pack, reset, run_gate_training, run_training, start_clock,
+                        trained_values)
 from model.link import Link
 from run_logic import answer, request
 
@@ -58,16 +59,19 @@ async def lane_gate_grid(dut):
         slice_ = Slice(dut, Link.load(link_path), tdqsck)
         slice_.start()
         timing = {}
-        status = await run_training(dut, timing=timing)
-        assert status is not None, f"training did not finish at tDQSCK {tdqsck:g}"
+        ended = await run_gate_training(dut, timing=timing)
+
+        # The reset for the next tDQSCK cuts off the deskew and Vref training, which the grid never judges. The
+        # reads still in flight lose their strobe events, so the pins are as idle at that reset as after a full
+        # training.
+        slice_.stop()
+        assert ended, f"gate training did not end at tDQSCK {tdqsck:g}"
         assert timing["gate"] is not None, f"train never rose and fell at tDQSCK {tdqsck:g}"
         assert not slice_.problems, "; ".join(slice_.problems)
-        values = await trained_values(dut)
-        slice_.stop()
+        values = await gate_values(dut)
         results.append({"tdqsck": tdqsck, "position": values["position"], "first_high": values["first_high"],
                         "word_clocks": timing["gate"], "logic_word_clocks": values["gate_clocks"],
-                        "gate_timeout": bool(status & GATE_TIMEOUT)})
-        await clocks(dut, 40)
+                        "gate_timeout": bool(values["status"] & GATE_TIMEOUT)})
     answer({"grid": results})
 
 

@@ -132,7 +132,8 @@ def train(link_path, tdqsck, build_dir=None):
 
 
 def train_gate_grid(link_path, tdqscks, build_dir=None):
-    """Gate (and deskew) training of the RTL at every tDQSCK of tdqscks, in one Icarus run, from a reset each.
+    """Gate training of the RTL at every tDQSCK of tdqscks, in one Icarus run, from a reset each and cut off once
+    the gate is trained.
 
     Returns one dict a tDQSCK: tdqsck, position, first_high, word_clocks and logic_word_clocks (as in train) and
     gate_timeout.

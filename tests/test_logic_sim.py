@@ -127,6 +127,32 @@ def test_gate_grid_trains_each_tdqsck_from_a_reset(tmp_path):
         train_gate_grid(path, [])
 
 
+def test_gate_grid_gives_the_gate_of_a_full_training(tmp_path):
+    path = tmp_path / "link.json"
+    Link.typical().save(path)
+    keys = ("position", "first_high", "word_clocks", "logic_word_clocks")
+
+    # gate found, deskew and Vref training cut off in the grid
+    tdqsck = 2.9e-9
+    trained = train_gate_grid(path, [tdqsck], tmp_path / "grid")[0]
+    full = train(path, tdqsck, tmp_path / "full")
+    assert {key: trained[key] for key in keys} == {key: full[key] for key in keys}
+    assert trained["gate_timeout"] is full["flags"]["gate_timeout"] is False
+
+    # a scan that never finds the high sample
+    planted = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", planted)
+    trainer = planted / "gate_trainer.sv"
+    text = trainer.read_text()
+    assert text.count("if (sample && lows >= LOWS_NEEDED)") == 1
+    trainer.write_text(text.replace("if (sample && lows >= LOWS_NEEDED)", "if (1'b0)"))
+    request = {"link": str(path), "tdqscks": [tdqsck]}
+    trained = _run_lane_case("lane_gate_grid", request, tmp_path / "planted_grid", planted)["grid"][0]
+    full = _run_lane_case("lane_train", {"link": str(path), "tdqsck": tdqsck}, tmp_path / "planted_full", planted)
+    assert {key: trained[key] for key in keys} == {key: full[key] for key in keys}
+    assert trained["gate_timeout"] is full["flags"]["gate_timeout"] is True
+
+
 def test_rtl_lint_clean_in_verilator_and_yosys(tmp_path):
     sources = [str(ROOT / "rtl" / name) for name in RTL_FILES]
     verilator = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", TOP, *sources],
