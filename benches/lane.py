@@ -20,14 +20,15 @@ from model.link import BURST, READ_LATENCY, UI, WORD_CLOCK  # noqa: E402
 from model.spice import Corner, pwl, read_table, spice_errors  # noqa: E402
 from model.waveform import MeasurementError  # noqa: E402
 
-FIRST_WORD_CLOCK = 5e-9
+# one ph0 cycle after the phases start
+FIRST_WORD_CLOCK = 1.25e-9
 ACCESS_TIME = 2.5e-9
 AGGRESSOR_OFFSETS = (37, 81)
 READS = 8
-# Two runs of four reads side by side halve the lane's wall time for a fifth more CPU.
-PARTS = 2
-# The first read waits two words, so gate_cycle's dynamic flops are flushed before gate_en comes.
-FIRST_COMMAND = 1
+PARTS = 1
+# The first gate_en waits two words of the word clock, so gate_cycle's dynamic flops are flushed before it comes.
+# Only gate_en and the strobe reach the slice, so the first read's command may fall before the run starts.
+FIRST_LAUNCH = 2
 LANE_BIT = 0
 # the logic's Vref code out of reset
 VREF_RESET = 32
@@ -87,7 +88,7 @@ class Stimulus:
         return range(self.first_read, self.first_read + self.count)
 
     def command_edge(self, read):
-        return FIRST_COMMAND + 2 * (read - self.first_read)
+        return FIRST_LAUNCH - 2 - self.codes.latency + 2 * (read - self.first_read)
 
     def first_edge(self, read):
         """First rising DQS edge at the driver, edge-aligned with bit 0."""

@@ -29,7 +29,7 @@ def main(corner="ss", folder=None, vdd=None):
         table = read_table(folder / f"lane_{part}.dat")
         t = table["time"]
         difference = table["v(xlane.sample_p)"] - table["v(xlane.sample_n)"]
-        first = lane.word_clock_edge(lane.FIRST_COMMAND + lane.READ_LATENCY)
+        first = lane.word_clock_edge(lane.FIRST_LAUNCH)
         for clock, colour in (("v(clk_e)", "tab:blue"), ("v(clk_o)", "tab:orange")):
             edges = waveform.crossings(t, table[clock], vdd / 2, "rise")
             for edge in edges[(edges > first) & (edges < t[-1] - UI)]:
