@@ -23,3 +23,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # Adders left to ABC: the kit's full- and half-adder cells chain into paths that miss the word clock at the slow
 # corner.
 export ADDER_MAP_FILE :=
+
+# Detailed routing takes the pin access that global routing computed and kept through its repairs, because
+# computing it again took 4 minutes. The stock arguments are repeated, since this list replaces them.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
