@@ -41,28 +41,34 @@ release: setup gds
 cost:
 	$(PYTHON) benches/cost.py
 
-# The lane, mismatch and offset benches at tt and ss, each against a run at the default solver (the [spice]
-# options left out) and the lane and mismatch benches against a run at half the step limit and truncation
-# tolerance (about 40 minutes on 8 cores)
+# The lane and mismatch benches at tt and ss against a run at half the step limit and truncation tolerance,
+# and, when CONVERGE_OPTIONS is set ("klu", say), the lane, mismatch and offset benches against a run with it
+# in place of the [spice] options. About 30 minutes on 8 cores, 45 with CONVERGE_OPTIONS.
 CONVERGE_SAMPLES = 4
+CONVERGE_OPTIONS ?=
 converge: setup gds
 	@rm -rf build/converge; mkdir -p build/converge; \
-	sed '/^options *=/d' signoff/lane.toml > build/converge/reference.toml; \
-	for setting in base reference halved; do \
-		config=signoff/lane.toml; [ $$setting = reference ] && config=build/converge/reference.toml; \
+	settings="base halved"; \
+	if [ -n "$(CONVERGE_OPTIONS)" ]; then \
+		settings="base halved options"; \
+		sed -e '/^options *=/d' -e 's/^\[spice\]$$/[spice]\noptions = "$(CONVERGE_OPTIONS)"/' signoff/lane.toml \
+			> build/converge/options.toml; \
+	fi; \
+	for setting in $$settings; do \
+		config=signoff/lane.toml; [ $$setting = options ] && config=build/converge/options.toml; \
 		halved=0; [ $$setting = halved ] && halved=1; \
 		LANE_HALVED=$$halved signoff sim $$config lane --corner tt,ss -j 2 --out build/converge/$$setting/lane \
 			> build/converge/$$setting.lane.log 2>&1 & \
 		LANE_HALVED=$$halved signoff sim $$config mismatch --corner tt,ss --samples $(CONVERGE_SAMPLES) -j 1 \
 			--out build/converge/$$setting/mismatch > build/converge/$$setting.mismatch.log 2>&1 & \
-	done; \
-	for setting in base reference; do \
-		config=signoff/lane.toml; [ $$setting = reference ] && config=build/converge/reference.toml; \
-		signoff sim $$config offset --corner tt,ss --samples $(CONVERGE_SAMPLES) -j 1 \
-			--out build/converge/$$setting/offset > build/converge/$$setting.offset.log 2>&1 & \
+		if [ -n "$(CONVERGE_OPTIONS)" ] && [ $$setting != halved ]; then \
+			signoff sim $$config offset --corner tt,ss --samples $(CONVERGE_SAMPLES) -j 1 \
+				--out build/converge/$$setting/offset > build/converge/$$setting.offset.log 2>&1 & \
+		fi; \
 	done; \
 	wait; status=0; \
-	for other in reference halved; do \
+	for other in $$settings; do \
+		[ $$other = base ] && continue; \
 		for corner in tt ss; do \
 			echo "== lane at $$corner, $$other"; \
 			$(PYTHON) benches/converge.py build/converge/base/lane/spec/lane/$$corner \
@@ -70,12 +76,12 @@ converge: setup gds
 			echo "== mismatch at $$corner, $$other"; \
 			$(PYTHON) benches/converge.py --bench mismatch --corner $$corner build/converge/base/mismatch/spec/mismatch \
 				build/converge/$$other/mismatch/spec/mismatch || status=1; \
+			if [ $$other = options ]; then \
+				echo "== offset at $$corner, $$other"; \
+				$(PYTHON) benches/converge.py --bench offset --corner $$corner build/converge/base/offset/spec/offset \
+					build/converge/$$other/offset/spec/offset || status=1; \
+			fi; \
 		done; \
-	done; \
-	for corner in tt ss; do \
-		echo "== offset at $$corner, reference"; \
-		$(PYTHON) benches/converge.py --bench offset --corner $$corner build/converge/base/offset/spec/offset \
-			build/converge/reference/offset/spec/offset || status=1; \
 	done; exit $$status
 
 crossed: setup gds

@@ -696,7 +696,7 @@ def code_scan(corner, link, codes, field, offsets, halved):
     rows = []
     for offset, at in zip(offsets, scanned):
         scanned_code = getattr(at, field)
-        step(f"{name}, code {scanned_code} ({offset:+d}): the transistor lane, {READS} reads in {PARTS} runs")
+        step(f"{name}, code {scanned_code} ({offset:+d}): the transistor lane, {READS} reads in {PARTS} ngspice runs")
         stimuli = [Stimulus(at, skew=link.skew[LANE_BIT], first_read=part * share, count=share)
                    for part in range(PARTS)]
         tables = run_parts(corner, stimuli, halved)
@@ -839,7 +839,7 @@ def main():
     stimuli = [Stimulus(codes, skew=link.skew[LANE_BIT], first_read=part * share, count=share)
                for part in range(PARTS)]
     tolerance, limit = simulator_settings(halved)
-    step(f"step 3: the transistor lane, {READS} reads in {PARTS} runs side by side, trtol {tolerance:g}, "
+    step(f"step 3: the transistor lane, {READS} reads in {PARTS} ngspice runs, trtol {tolerance:g}, "
          f"{1e12 * limit:.1f} ps step limit; the longest step")
     tables = run_parts(corner, stimuli, halved)
     parts = [Lane(corner, stimulus, table) for stimulus, table in zip(stimuli, tables)]

@@ -724,3 +724,77 @@ A bench source in the Vref load
    DAC's string returned through its own ground pin. The load standing for the other seven receivers held
    its pair gates' channels at 0.75 V from an ideal source on the on-chip ground. The channels are now held
    from vdd, which keeps them in inversion as in a read, and a 3 ns start of the failing deck then ran.
+
+Simulation cost
+---------------
+
+The trials below were development runs at revision 0b2b36c and after it, at tt, each lane run being the
+transient alone on the blocks, model and codes of one lane bench run (gate position 50, deskew code 63, Vref
+code 26). Their CPU seconds were taken while other simulations shared the machine, so only runs that went
+side by side are compared by CPU, and time points are given as well.
+
+Lead-in before the first read
+   The first read's command sat one word into the run, so half of each part's time points came before the
+   first bit. The first gate_en now comes two words after the word clock starts (the word clock one ph0 cycle
+   after the phases), which still flushes gate_cycle's dynamic flops a word before the first e0, and the
+   first bit arrives at 34 ns in place of 58 ns. In two parts at the default solver this left every captured
+   bit, the path delays within 0.13 ps, the eye height within 0.33 % and the width within 0.06 % of the run
+   before, for 216 ns simulated in place of 264 ns.
+
+One run of eight reads
+   Two parts side by side each simulate the lead-in, and in the sign-off they take two cores in one run slot.
+   One run of the eight reads simulates 188 ns against 216 ns in two parts (13 % less) and fits its slot. It
+   moved the strobe and clock paths by 1.9 ps against the two parts, because reads 4 to 7 now follow the first
+   four instead of a fresh start, which is how a controller reads. Every captured bit stayed the same.
+
+KLU and device bypass
+   On the one-run lane with the DAC's wire loads, KLU took 925 CPU s against 1211 s at the default solver in
+   runs side by side (24 % less), with 20069 against 20152 accepted time points. Device bypass on top of it
+   gave 886 s in a run beside other loads. Against the default solver, KLU moved no captured bit, no path delay
+   by more than 0.1 ps and the eye height by 0.26 %, and KLU with bypass no path delay by more than 0.26 ps,
+   the eye height by 0.19 % and the width by 0.43 %. The first lane bench runs with both at ss_cold and ff
+   then stopped in their block runs: the dq block deck found five crossings at the line input where two are
+   expected, at code 32 at ss_cold and code 0 at ff, because the transient started from an operating point
+   that had not settled (the line's input difference began at 0 mV and swung through zero twice in the first
+   20 ps). The same deck rerun at ss_cold failed at codes 48 and 72, and ran clean with KLU alone and with
+   bypass alone. With KLU alone the lane at ss_cold then lost its operating point: dynamic gmin stepping, true
+   gmin stepping and source stepping all failed, and the transient operating point stopped with "timestep too
+   small". The same operating point alone converged under KLU only by source stepping, in 52 s, and at the
+   default solver by dynamic gmin stepping in 7 s. A 35 ns cut of the lane with the Vref DAC replaced by an
+   ideal source had also stopped at 4.8 ns under KLU and bypass, at vdd_pin. Neither setting is kept, so every
+   bench runs at ngspice's default solver. make converge takes a candidate setting (CONVERGE_OPTIONS) and
+   compares it with the default on the lane, mismatch and offset benches at tt and ss, but a setting must also
+   run the lane at ss_cold and ff before it is kept.
+
+Wire loads on the DAC's taps and tree
+   The string's taps and the tree's nodes carried no wire load. From a floorplan of four sixteen-unit columns
+   with their tap switches beside them, each tap now carries its 1.5 fF route to its switch (15 fF on taps 16,
+   32 and 48, which take a column's return), and the tree's lines carry 15 fF (mod16) down to 3 fF (mod2). In
+   development runs of the vref bench the levels, steps and current stayed the same, the top code's step
+   settled 0.2 to 0.4 ns sooner, and the slowest step grew by 2.3 to 3.6 ns, to 65.2 ns at tt and 89.4 ns at
+   ss. The loads did not lower the lane's time points as hoped: 20063 accepted and 4173 rejected against 20130
+   and 4279 without them. The pad capacitance and an ESD diode on the DAC's ground pin did not lower them
+   either on a 35 ns cut (3063 and 522 against 3114 and 501), so we have not found which of the DAC's nodes
+   sets the steps.
+
+vref_first_code on the logic bench
+   The planted Vref trainer that takes the first passing code was caught by vref_error, which reruns the model
+   at every corner. On the patch the logic bench fails 61 of its 66 cases, because the controller reads at
+   the trained codes return wrong words, so the fault now names logic_failures and costs one Icarus run.
+
+Gate grid of the model bench
+   The model bench's gate grid ran every tDQSCK through the whole training although it reads only the gate
+   results, so the deskew and Vref passes after the gate made up about three quarters of its simulated time.
+   Each grid point now ends at the edge that drops train, since GATE, FIRST_HIGH, GATE_CLOCKS and the gate
+   bits of STATUS are final from that edge. The reads still in flight lose their strobe events, so the reset
+   for the next tDQSCK starts from idle pins. At tt the bench went from 435 to 299 CPU s with every figure and
+   the gate error of each of the 47 tDQSCK values unchanged.
+
+Pin access computed twice in the flow
+   Global routing computes the cells' access points and keeps them up to date through its repairs, and
+   detailed routing then computed them all again. Each pass took about 4 minutes on 2 threads (8 CPU
+   minutes), most of it in checking every pair of abutting cells against each other's access patterns, so
+   pin access took about 8 of the flow's 31 minutes. Detailed routing now takes the stored access points. In
+   development flow runs it then found the same 4466 and 2137 violations in its first two passes and ended
+   with none, and the flow met setup by 0.09 ns and hold by 0.15 ns in 27.4 to 29.4 minutes on 2 threads.
+   The pass in global routing stays, because the stock flow has no setting that skips it.
