@@ -798,3 +798,25 @@ Pin access computed twice in the flow
    development flow runs it then found the same 4466 and 2137 violations in its first two passes and ended
    with none, and the flow met setup by 0.09 ns and hold by 0.15 ns in 27.4 to 29.4 minutes on 2 threads.
    The pass in global routing stays, because the stock flow has no setting that skips it.
+
+Mismatch bench too slow for trim searches
+   The mismatch bench ran the whole slice in one 20 ns deck, about 120 CPU seconds a sample at tt and
+   ss_cold, which left no room for trim searches within a sample. It now runs the strobe path (pads to the
+   sampler clocks) and the DQ path (pad to the sampler inputs) as two decks one after the other, for about 47
+   CPU seconds a sample at tt and 53 at ss_cold in development runs. Bench sources hold the gate flop's e0
+   and e180 inputs high in place of gate_cycle, whose outputs are static while the gate is held open. The
+   strobe deck loads the clocks with the slice's own sampler and demux clock pins as MOS capacitors, because
+   the real samplers and demuxes doubled its time and moved strobe_skew by 0.04 ps. The DQ deck clocks its
+   samplers from bench sources at the phase and skew that the strobe deck measured, since their kickback
+   moved dq_skew by up to 10 ps with the clocks' timing at ss_cold. ngspice draws every device's mismatch
+   from one stream in netlist order, so a device keeps its draw only when the same number of draws comes
+   before it. Both decks therefore begin with the unit tail, bias, decap and pads in the same order, and they
+   draw the same bias cell, as the lane does. Every later device gets a new draw, so the figures of each
+   sample changed, while their means and sigmas agree within the sampling error (Welch and F tests at p of
+   0.18 and more). Over the same 20 seeds, strobe_skew at tt gave 4.6 +- 42.4 ps against 15.6 +- 48.5 ps
+   (mean, sigma) and dq_skew 0.7 +- 39.3 ps against -9.0 +- 30.7 ps, and at ss_cold 53.0 +- 76.8 ps against
+   79.1 +- 87.7 ps and 1.2 +- 52.6 ps against -19.3 +- 39.2 ps. The bias spread was 2.9 % against 3.3 % at
+   tt. With the one-deck bench's order of devices put in front of them, the strobe deck gave that bench's
+   strobe_skew within 0.4 ps on seven samples and lost the clocks of sample 15 at ss_cold as it did, and the
+   DQ deck came within 2 to 7 ps. None of the new draws at ss_cold loses its clocks, so the row's seeds no
+   longer show the strobe converter's fault, which stays open until the converter is redesigned.

@@ -117,7 +117,8 @@ signoff/pending with its reason. The longer sweeps are make targets whose result
 |---|---|
 | `make lane` | the model and the transistor lane at one corner (CORNER=tt), 10 to 15 minutes on two cores |
 | `make flow` | byte_logic through the stock OpenROAD flow into build/flow |
-| `make converge` | the lane at tt and ss against a run at half its step limit and truncation tolerance |
+| `make converge` | the lane and mismatch benches at tt and ss against runs at half their step limit and truncation tolerance, and with CONVERGE_OPTIONS set, the lane, mismatch and offset benches against runs with those simulator options |
+| `make cost` | each run's CPU and wall minutes in the last sign-off, from its own logs, with the totals |
 | `make crossed` | each block's shortest bench at the crossed corners |
 | `make offset_samples` | the sampler offset over 200 mismatch samples at tt |
 | `make deskew_scan` | the transistor lane at tt at codes either side of the trained one |
