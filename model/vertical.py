@@ -1,11 +1,15 @@
 """dq_rx's transfer against its input level and the Vref DAC's levels, from their decks."""
 
+from pathlib import Path
+
 import numpy as np
 
 from . import decks, spice
 from .blocks import VREF_CODES
 
 VREF_DECK = spice.BENCHES / "vref.sp"
+# The model takes only the DAC's levels, so its copy of the vref deck ends where the settling transients begin.
+SETTLING_MARK = "* settling at the far receiver"
 
 
 def receiver_transfer(table):
@@ -42,11 +46,22 @@ def dac_levels(table):
     return levels
 
 
+def levels_deck(text):
+    """The vref deck cut before its settling transients, with its control section closed."""
+    head, mark, _ = text.partition(SETTLING_MARK)
+    if not mark or "wrdata vref_levels.dat" not in head:
+        raise spice.SpiceError("the vref deck has no level table ahead of its settling runs")
+    return head + ".endc\n.end\n"
+
+
 def measure_vertical(corner, folder):
     """Block figures of the vertical path at the corner: dq_rx's transfer and the DAC's levels."""
     decks.run_deck("rx_transfer", folder, corner)
     inputs, vrefs, transfer = receiver_transfer(decks.table("rx_transfer", folder))
-    decks.run_deck("vref", folder, corner, source=VREF_DECK)
+    deck = Path(folder) / "vref_levels.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(levels_deck(VREF_DECK.read_text()))
+    decks.run_deck("vref", folder, corner, source=deck)
     levels = dac_levels(decks.table("vref", folder, "vref_levels.dat"))
     return {"rx_inputs": inputs.tolist(), "rx_vrefs": vrefs.tolist(), "rx_transfer": transfer.tolist(),
             "vref_levels": levels.tolist()}

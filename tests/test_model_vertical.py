@@ -3,7 +3,7 @@ import pytest
 
 from model import spice
 from model.link import Link
-from model.vertical import dac_levels, receiver_transfer
+from model.vertical import VREF_DECK, dac_levels, levels_deck, receiver_transfer
 
 
 def sweep_table(inputs, vrefs, output):
@@ -58,3 +58,18 @@ def test_vref_codes_and_levels():
     for code in (-1, 64, 1.5, True):
         with pytest.raises(ValueError):
             link.vref_level(code)
+
+
+def test_the_levels_deck_keeps_the_level_table_and_drops_the_settling_runs():
+    deck = levels_deck(VREF_DECK.read_text())
+    assert "wrdata vref_levels.dat level" in deck and "  op\n" in deck
+    assert "tran " not in deck and "settle" not in deck.split("* levels and current")[1]
+    assert deck.rstrip().endswith(".endc\n.end")
+
+
+def test_a_vref_deck_without_its_level_table_or_mark_fails():
+    text = VREF_DECK.read_text()
+    with pytest.raises(spice.SpiceError):
+        levels_deck(text.replace("wrdata vref_levels.dat", "wrdata other.dat"))
+    with pytest.raises(spice.SpiceError):
+        levels_deck(text.replace("* settling at the far receiver", "* settling"))
