@@ -20,6 +20,9 @@ CPU_LINES = (re.compile(r"^cpu_seconds = ([0-9.eE+-]+)\s*$", re.M),
              re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M))
 
 
+NESTED = re.compile(r"\bsignoff run\b|/bin/signoff['\"]? run\b")
+
+
 class CostError(RuntimeError):
     pass
 
@@ -71,7 +74,8 @@ def classify(relative):
     """
     parts = relative.parts
     if parts[0] == "faults" and len(parts) > 2:
-        group, item = classify(Path(*parts[2:]))
+        inner = parts[3:] if parts[2] == "run" and len(parts) > 3 else parts[2:]
+        group, item = classify(Path(*inner))
         return f"fault {parts[1]}", f"{group.split(' ', 1)[1]} {item}"
     if parts[0] == "spec" and len(parts) >= 4:
         return f"bench {parts[1]}", parts[2]
@@ -80,7 +84,9 @@ def classify(relative):
 
 def runs(folder):
     folder = Path(folder)
-    logs = sorted(command.with_name(command.name[:-len(".cmd")]) for command in folder.rglob("*.log.cmd"))
+    # A fault's own sign-off run is left out, because each of its runs is counted where it ran.
+    logs = sorted(command.with_name(command.name[:-len(".cmd")]) for command in folder.rglob("*.log.cmd")
+                  if not NESTED.search(command.read_text(errors="replace")))
     missing = [log for log in logs if not log.is_file()]
     if missing:
         raise CostError(f"{len(missing)} runs have no log, first {missing[0]}")

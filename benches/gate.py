@@ -166,6 +166,8 @@ def main():
           f"reltol {settings.reltol:g}; s to +-{ACCURACY_UI} UI")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    used = os.times()
+    print(f"cpu_seconds = {used.user + used.system + used.children_user + used.children_system:.0f}")
 
 
 if __name__ == "__main__":

@@ -31,6 +31,7 @@ def test_garbled_cpu_line_fails():
     ("spec/lane/tt/command.log", ("bench lane", "tt")),
     ("spec/mismatch/ss_cold_sample_15/command.log", ("bench mismatch", "ss_cold_sample_15")),
     ("faults/phase_swap/spec/model/ff/command.log", ("fault phase_swap", "model ff")),
+    ("faults/phase_swap/run/spec/model/ff/command.log", ("fault phase_swap", "model ff")),
     ("cells/strobe_gate/extract.log", ("check cells", "strobe_gate/extract")),
 ])
 def test_runs_are_grouped_by_bench_fault_and_check(path, expected):
@@ -93,3 +94,17 @@ def test_a_missing_or_garbled_report_fails(tmp_path, text):
 def test_the_command_fails_without_a_sign_off(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert cost.main([]) == 1
+
+
+def test_a_faults_own_sign_off_run_is_not_counted_twice(tmp_path):
+    folder = sign_off_folder(tmp_path)
+    fault = folder / "faults" / "phase_swap"
+    inner = fault / "run" / "spec" / "model" / "tt"
+    inner.mkdir(parents=True)
+    (fault / "run.log.cmd").write_text("cd copy && /opt/tool/bin/signoff run signoff/lane.toml --only =spec\n")
+    (fault / "run.log").write_text("SIGNOFF FAIL\n")
+    (inner / "command.log.cmd").write_text("cd . && python3 benches/lane.py model\n")
+    (inner / "command.log").write_text("cpu_seconds = 300\n")
+    found = cost.runs(folder)
+    assert sorted((run.group, run.item, run.cpu) for run in found) == [
+        ("bench lane", "tt", 1500), ("fault phase_swap", "model tt", 300)]
