@@ -359,10 +359,11 @@ design, it is 10.6 ps on DQ at tt (9.0 to 12.7 ps over the corners) and 5.2 ps o
 Convergence
 -----------
 
-The lane runs at ngspice's default truncation tolerance (7) with a 15 ps step limit. ``make converge`` runs it
-at tt and ss, and again with both halved (3.5 and 7.5 ps). The run below is a development run of those two
-commands on the cells of revision 0d88fc0, with the supply network, the protection stages and the repaired
-lines. None of the 128 captured bits changed at either corner, and the figures moved by:
+The lane runs at ngspice's default truncation tolerance (7) with a 15 ps step limit, and so do the mismatch
+bench's two decks. ``make converge`` runs the lane at tt and ss and the mismatch bench on four samples at each,
+and again with both settings halved (3.5 and 7.5 ps). The figures below come from development runs of those
+commands, the lane's at revision 0797a02 and the mismatch bench's at b9a5c53, whose cells and benches are
+those of the sign-off run. None of the 128 captured bits changed at either corner, and the figures moved by:
 
 .. list-table::
    :header-rows: 1
@@ -374,35 +375,41 @@ lines. None of the 128 captured bits changed at either corner, and the figures m
    * - DQ driver to sampler input
      - 2 ps
      - -1.06 ps
-     - -0.87 ps
+     - -0.90 ps
    * - DQS driver to the converted strobe
      - 2 ps
-     - -0.85 ps
-     - -0.58 ps
+     - -0.76 ps
+     - -0.49 ps
    * - DQS driver to the sampler clocks
      - 2 ps
-     - -1.21 ps
-     - -0.88 ps
+     - -1.01 ps
+     - -0.94 ps
    * - gate_en to gate_open
      - 2 ps
-     - -0.8 ps
-     - -0.6 ps
+     - -0.80 ps
+     - -0.60 ps
    * - eye height
      - 2 %
-     - -0.03 %
-     - +0.43 %
+     - +0.52 %
+     - +0.42 %
    * - eye width
      - 2 %
-     - -0.03 %
-     - -0.05 %
+     - -0.02 %
+     - -0.06 %
+   * - strobe_skew_ps, largest over four samples
+     - 2 ps
+     - 0.34 ps
+     - 0.25 ps
+   * - dq_skew_ps, largest over four samples
+     - 2 ps
+     - 0.19 ps
+     - 0.24 ps
 
-The halved runs took 2648 and 2451 CPU s against 1807 and 1707 s. At revision bcf7437, before the lines, the
-bias cell, the supply network and the protection were changed, the same comparison had moved the clock path
-at tt by 1.87 ps and the eye height by 1.2 %. On the cells before the equaliser, a 30 ps step limit had moved
-the strobe path by 3 ps and the eye height by 1.6 % against 15 ps and trtol 3.5, which is why the step limit
-is 15 ps. The mismatch bench uses the same settings, and its own check is given under Mismatch. The
-comparison was not repeated after the strobe copy's trim was spread over five stages (revision 3957bf6),
-which changed only the copy's load capacitors.
+The halved lane runs took 2192 and 2240 CPU s against 1568 and 1478 s, all four beside other simulations.
+On the cells before the equaliser, a 30 ps step limit had moved the strobe path by 3 ps and the eye height
+by 1.6 % against 15 ps and trtol 3.5, which is why the step limit is 15 ps. The solver stays ngspice's
+default. KLU and device bypass were tried and are not used (see Simulation cost), and ``make converge
+CONVERGE_OPTIONS=...`` compares such a setting with the default on the lane, mismatch and offset benches.
 
 Blocks
 ------
@@ -486,14 +493,19 @@ stays within 2 % of its final value.
 Mismatch
 --------
 
-The mismatch bench (benches/mismatch.py) runs the whole lane with the kit's local mismatch on, over 20
-fixed-seed samples at tt and 20 at ss_cold. The gate is held open (gate_en high, the word clock and phases
-running) and the deskew code is 64. The channel, the DRAM drivers, the clock drivers and the byte load are
-the lane bench's, at its 15 ps step limit and truncation tolerance of 7, but the slice runs from an ideal
-supply, so the figures show the devices' own spread and no droop. The strobe toggles at 800 MHz from 1 ns.
-DQ sends eight bits of 1010 and then PRBS7, and goes idle 4 ns before the 22 ns run ends, while the
-neighbouring lines stay idle. vref is set to half the pad's high level by an operating point in the same
-ngspice process, so it sees the same mismatch draw.
+The mismatch bench (benches/mismatch.py) runs the slice's two paths with the kit's local mismatch on, over 20
+fixed-seed samples at tt and 20 at ss_cold, as two decks one after the other in each sample. The strobe deck
+holds the DQS pads and protection, strobe_gate (extracted), strobe_delay and clk_tree, with the clocks loaded
+by the slice's own sampler and demux clock pins and by the other seven slices (byte_load). The gate is held
+open, with bench sources on gate_cycle's e0 and e180 outputs, which are static then. The DQ deck holds the DQ
+pad and protection, dq_rx, dq_delay at code 64 and both samplers, whose clocks come from bench sources through
+100 ohm with 50 ps edges, at the phase and odd-edge skew that the strobe deck of the same sample measured. Both
+decks carry the lane's wire loads and begin with the same unit tail, bias cell, decap and pads, so they draw
+the same bias cell. The channel, the DRAM drivers and the clock drivers are the lane bench's, at its 15 ps step
+limit and truncation tolerance of 7, but the slice runs from an ideal supply, so the figures show the devices'
+own spread and no droop. The strobe toggles at 800 MHz from 1 ns. DQ sends eight bits of 1010 and then PRBS7,
+and goes idle 4 ns before the 20 ns run ends, while the neighbouring lines stay idle. vref is set to half the
+pad's high level by an operating point in the DQ deck's ngspice process, so it sees the same mismatch draw.
 
 .. list-table::
    :header-rows: 1
@@ -504,7 +516,7 @@ ngspice process, so it sees the same mismatch draw.
      - Limit
    * - strobe_skew_ps
      - every rising clk_o edge less the clk_e rise before it, less 1 UI, averaged over the clock pairs from
-       8 UI after the first clock edge to the end of the run
+       6 UI after the first clock edge to the end of the run
      - within +-40 ps at mean +- 3 sigma, tt and ss_cold
    * - dq_skew_ps
      - mean delay of the rising crossings less that of the falling ones, from the pad (pad_dq against vref)
@@ -516,15 +528,13 @@ ngspice process, so it sees the same mismatch draw.
        of one unit's
      - sigma/mean at most 6 % at tt
 
-A sample fails and prints no figure when the clocks stop, when a gap between clock edges falls outside 1.5
+A deck fails and prints no figure when the clocks stop, when a gap between clock edges falls outside 1.5
 to 2.5 UI, when two even clock edges do not hold exactly one odd edge between them, when fewer than 8 clock pairs
 or 16 settled DQ edges are left to measure, or when a DQ crossing is missing, runs against its pad edge or
 lies more than UI/2 from the others. Sigma below is the sample standard deviation.
 
-The bench is converged at its settings. With the step limit and truncation tolerance halved (LANE_HALVED=1,
-7.5 ps and 3.5), samples 1 and 2 at ss_cold moved by 0.07 and 0.24 ps in strobe_skew_ps (110.69 and 45.11
-ps) and by 0.14 and 0.08 ps in dq_skew_ps (31.56 and 22.61 ps), and bias_ua did not change (development
-runs of the cells at revision 0d88fc0).
+The bench is converged at its settings (see Convergence). A sample whose decks disagree on the unit current
+by more than 0.1 % fails, because they would then have drawn different bias cells.
 
 The figures below are from this run's 40 samples, 20 at each corner, with the statistics taken over the
 samples that printed a figure.
