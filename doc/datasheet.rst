@@ -133,7 +133,7 @@ The lane bench drives all five lines from 40 ohm, 360 mV drivers with 80 ps edge
 link model, then runs the RTL's gate, deskew and Vref training in Icarus on that model, and simulates eight
 reads two word clocks apart at the trained gate position, the code trained for DQ bit 0 (whose DRAM skew,
 +1.2 ps from the model's seed, its driver carries) and the trained Vref code, which sets vref_dac in the lane.
-The reads run as two transients of four reads side by side, each from power-up. The nibbles at each rdqs_div
+The eight reads run in one transient, the first of them two words after the word clock starts. The nibbles at each rdqs_div
 fall and at burst_done go through the RTL's 8:16 stage and read FIFO, and bit 0's words are compared with the
 bits sent. The slice is fed through the byte's package with the other seven DQs' current copied onto it (see
 Supply network and decoupling), and every pad reaches its receiver through rx_protect. strobe_gate is
@@ -164,44 +164,44 @@ sign-off run's named in the README's results table.
      - 88
      - 53
    * - gate error (UI)
-     - +0.30
-     - +0.23
-     - +0.30
+     - +0.29
+     - +0.24
+     - +0.29
      - -0.05
    * - eye height at the sampler input (mV)
+     - 657
      - 660
-     - 659
      - 454
-     - 596
+     - 590
    * - eye width at the sampler input (UI)
      - 0.77
      - 0.74
      - 0.72
-     - 0.80
+     - 0.78
    * - eye height at the receiver input (mV)
-     - 108
-     - 112
-     - 112
-     - 93
+     - 105
+     - 111
+     - 110
+     - 92
    * - sampling margin (ps)
-     - 189
-     - 194
-     - 166
+     - 190
+     - 195
+     - 168
      - 201
    * - the model's sampling margin for the same bits and code (ps)
      - 199
-     - 210
+     - 211
      - 193
      - 186
    * - model against transistors (%)
-     - 4.9
-     - 8.2
-     - 16.1
+     - 5.0
+     - 8.0
+     - 15.1
      - 7.3
    * - demux reset release before the first clock (UI)
      - 1.44
      - 1.42
-     - 1.23
+     - 1.24
      - 1.86
    * - demux reset assertion after the last decision (UI)
      - 1.44
@@ -214,25 +214,25 @@ sign-off run's named in the README's results table.
      - 2120
      - 1362
    * - DQS driver to the converted strobe (ps)
-     - 1679
-     - 1975
-     - 1972
-     - 1421
+     - 1681
+     - 1977
+     - 1973
+     - 1423
    * - DQS driver to the sampler clocks (ps)
-     - 2075
-     - 2502
-     - 2473
-     - 1731
+     - 2077
+     - 2504
+     - 2475
+     - 1732
    * - energy over whole read periods (pJ/bit)
-     - 14.8115
-     - 13.46
+     - 14.8129
+     - 13.45
      - 10.45
-     - 16.65
+     - 16.64
    * - energy over each burst (pJ/bit)
      - 9.20
-     - 8.39
+     - 8.38
      - 6.77
-     - 10.30
+     - 10.29
 
 Energy counts both supply ports of the slice (receivers, both delay lines, the strobe path, gate timing,
 clock tree, samplers, demuxes, the bias cell, the decoupling and the Vref DAC) over whole read periods at the
@@ -411,6 +411,263 @@ by 1.6 % against 15 ps and trtol 3.5, which is why the step limit is 15 ps. The 
 default. KLU and device bypass were tried and are not used (see Simulation cost), and ``make converge
 CONVERGE_OPTIONS=...`` compares such a setting with the default on the lane, mismatch and offset benches.
 
+Simulation cost
+---------------
+
+``make cost`` reads the last sign-off's own logs and prints each run's CPU and wall minutes with the totals.
+A run's wall time is taken from its log, from the slot's start to the last line, and its CPU time is what the
+run printed of itself (a command bench's cpu_seconds, which counts its ngspice, Icarus and flow children, or
+ngspice's own analysis time for a deck). The table below is its output for the clean-clone CI run at revision
+8a89190, grouped by bench, with the longest single run's wall time against the bench's bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - Runs
+     - CPU (min)
+     - Longest run, wall (min)
+     - Bound (min)
+   * - lane
+     - 4
+     - 105.5
+     - 33.0
+     - 90
+   * - flow
+     - 1
+     - 52.2
+     - 23.2
+     - 90
+   * - mismatch
+     - 40
+     - 32.5
+     - 1.5
+     - 10
+   * - model
+     - 4
+     - 18.8
+     - 4.7
+     - 20
+   * - deskew
+     - 4
+     - 15.0
+     - 4.4
+     - 30 (default)
+   * - offset
+     - 40
+     - 12.8
+     - 0.6
+     - 30 (default)
+   * - vref
+     - 4
+     - 8.6
+     - 2.3
+     - 30 (default)
+   * - logic
+     - 1
+     - 6.7
+     - 7.4
+     - 30 (default)
+   * - strobe
+     - 4
+     - 0.5
+     - 0.2
+     - 30 (default)
+   * - rl
+     - 4
+     - 0.0
+     - 0.0
+     - 30 (default)
+   * - gate (strobe_gate.toml)
+     - 4
+     - 6.8
+     - 3.8
+     - 15
+   * - fault deskew_timeout_width
+     - 1 logic
+     - 6.0
+     - 6.0
+     - its bench's
+   * - fault layout_contact
+     - 1 extraction and LVS
+     - 0.1
+     - 0.1
+     - its bench's
+   * - fault phase_swap
+     - 4 model
+     - 14.3
+     - 3.3
+     - its bench's
+   * - fault termination_size
+     - 4 rl
+     - 0.0
+     - 0.0
+     - its bench's
+   * - fault trainer_backoff
+     - 1 logic
+     - 6.0
+     - 6.0
+     - its bench's
+   * - fault vref_first_code
+     - 1 logic
+     - 6.2
+     - 6.2
+     - its bench's
+   * - DRC, LVS and extraction (strobe_gate.toml and the lane's cells)
+     - 
+     - 0.5
+     - 
+     - 
+
+The sign-off took 292.7 CPU minutes in all, 285.3 for signoff/lane.toml with its faults (32.6 of them in the
+faults) and 7.4 for signoff/strobe_gate.toml. The lane, the flow and the mismatch samples are two thirds of it.
+
+The lane benches run first and were the longest, with the flow close behind. The spec check took 34.3
+minutes of wall time, in which the machine was busy on all eight cores, so the sign-off is bound by its CPU
+time rather than by one bench. The five faults took 11.1 minutes, most of it phase_swap, whose model runs
+go one corner at a time because signoff gives each of the five faults one of the eight cores. The tests and signoff/strobe_gate.toml ran beside the lane's configuration. The whole .ci/run took
+45.5 minutes.
+
+The savings against the clean-clone run at revision 0254f18 (about 400 CPU minutes and 75 minutes of wall
+time) came from these changes, each recorded in the design failures:
+
+* the lane's first read two words after the word clock starts, and its eight reads in one transient in one
+  run slot (188 ns simulated in place of 264 ns);
+* the mismatch bench's two decks with only their own blocks (about 47 in place of 120 CPU seconds a sample);
+* the model bench's gate grid ending each training at the gate, and its DAC levels from the vref deck's
+  operating points alone (435 to 224 CPU seconds at tt, every figure the same);
+* detailed routing taking the pin access that global routing computed (about 8 CPU minutes a flow);
+* vref_first_code caught by the logic bench in place of the model at four corners.
+
+KLU and device bypass were tried and are not used. With both, the dq block deck started from an unsettled
+operating point at ss_cold and ff, and with KLU alone the lane at ss_cold found no operating point. Estimated
+wire loads on the Vref DAC's taps and tree were added because every long net carries one, but they did not
+lower the lane's time points.
+
+The lane and mismatch figures of the two runs compare as follows. Every captured bit is the same. The lane's
+eye moved by at most 6 mV and 0.02 UI, its path delays by at most 2 ps, its energy by 0.01 pJ/bit and its
+supply droop by up to 5 mV, because the eight reads now follow one another in one transient where two runs
+started from power-up. The mismatch bench's samples draw new mismatch for every device after the shared bias cell (see the design
+failures, Mismatch bench too slow for trim searches), so its figures are a new draw from the same
+distribution rather than the same samples.
+
+Lane, the run at 0254f18 against the run at 8a89190 (before / after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lane)
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - bit errors in 128 bits
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - eye height at the sampler input (mV)
+     - 660 / 657
+     - 659 / 660
+     - 454 / 454
+     - 596 / 590
+   * - eye width at the sampler input (UI)
+     - 0.77 / 0.77
+     - 0.74 / 0.74
+     - 0.72 / 0.72
+     - 0.80 / 0.78
+   * - eye height at the receiver input (mV)
+     - 108 / 105
+     - 112 / 111
+     - 112 / 110
+     - 93 / 92
+   * - gate error (UI)
+     - +0.30 / +0.29
+     - +0.23 / +0.24
+     - +0.30 / +0.29
+     - -0.05 / -0.05
+   * - sampling margin (ps)
+     - 189 / 190
+     - 194 / 195
+     - 166 / 168
+     - 201 / 201
+   * - model against transistors (%)
+     - 4.9 / 5.0
+     - 8.2 / 8.0
+     - 16.1 / 15.1
+     - 7.3 / 7.3
+   * - DQ driver to sampler input (ps)
+     - 1686 / 1686
+     - 2111 / 2111
+     - 2120 / 2120
+     - 1362 / 1362
+   * - DQS driver to the sampler clocks (ps)
+     - 2075 / 2077
+     - 2502 / 2504
+     - 2473 / 2475
+     - 1731 / 1732
+   * - energy over whole read periods (pJ/bit)
+     - 14.8115 / 14.8129
+     - 13.46 / 13.45
+     - 10.45 / 10.45
+     - 16.65 / 16.64
+   * - supply droop in the reads (mV)
+     - 25.2 / 26.6
+     - 27.3 / 22.0
+     - 18.9 / 20.8
+     - 26.1 / 26.5
+   * - lane bench CPU (min)
+     - ~37 / 26.1
+     - ~37 / 25.2
+     - ~37 / 25.6
+     - ~37 / 28.6
+
+Mismatch, the same two runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mismatch, 20 samples a corner)
+     - tt, before
+     - tt, after
+     - ss_cold, before
+     - ss_cold, after
+   * - strobe_skew_ps, mean and sigma
+     - +15.6, 48.5
+     - +4.6, 42.4
+     - +79.1, 87.7 (19 samples)
+     - +53.0, 76.8
+   * - strobe_skew_ps, mean +- 3 sigma
+     - -130 to +161
+     - -123 to +132
+     - -184 to +342
+     - -178 to +284
+   * - dq_skew_ps, mean and sigma
+     - -9.0, 30.7
+     - +0.7, 39.3
+     - -19.3, 39.2 (19 samples)
+     - +1.2, 52.6
+   * - dq_skew_ps, mean +- 3 sigma
+     - -101 to +83
+     - -117 to +119
+     - -137 to +98
+     - -157 to +159
+   * - unit bias current, sigma/mean
+     - 3.3 %
+     - 2.9 %
+     - 3.7 %
+     - 3.9 %
+   * - samples that lost their clocks
+     - 0
+     - 0
+     - 1 (sample 15)
+     - 0
+   * - CPU a sample (s)
+     - about 118
+     - 49
+     - about 125
+     - 49
+
 Blocks
 ------
 
@@ -536,8 +793,8 @@ lies more than UI/2 from the others. Sigma below is the sample standard deviatio
 The bench is converged at its settings (see Convergence). A sample whose decks disagree on the unit current
 by more than 0.1 % fails, because they would then have drawn different bias cells.
 
-The figures below are from this run's 40 samples, 20 at each corner, with the statistics taken over the
-samples that printed a figure.
+The figures below are from the clean-clone run at revision 8a89190, 20 samples at each corner, with the
+statistics taken over the samples that printed a figure.
 
 .. list-table::
    :header-rows: 1
@@ -553,49 +810,49 @@ samples that printed a figure.
    * - strobe path skew (ps)
      - tt
      - 20 of 20
-     - +14.8
-     - 48.9
-     - -132.0 to +161.7
-     - +128.6
+     - +4.6
+     - 42.4
+     - -122.6 to +131.8
+     - +82.2
    * - strobe path skew (ps)
      - ss_cold
-     - 19 of 20
-     - +80.2
-     - 91.9
-     - -195.5 to +355.8
-     - +298.8
+     - 20 of 20
+     - +53.0
+     - 76.8
+     - -177.5 to +283.5
+     - +173.4
    * - DQ path skew (ps)
      - tt
      - 20 of 20
-     - -7.7
-     - 29.7
-     - -96.8 to +81.4
-     - -73.1
+     - +0.7
+     - 39.3
+     - -117.1 to +118.6
+     - +81.4
    * - DQ path skew (ps)
      - ss_cold
-     - 19 of 20
-     - -16.0
-     - 41.5
-     - -140.5 to +108.5
-     - -99.7
+     - 20 of 20
+     - +1.2
+     - 52.6
+     - -156.6 to +158.9
+     - +101.4
    * - unit bias current (uA)
      - tt
      - 20 of 20
-     - 51.01
-     - 1.65 (3.2 % sigma/mean)
-     - 46.05 to 55.97
-     - 47.54
+     - 52.13
+     - 1.53 (2.9 % sigma/mean)
+     - 47.54 to 56.72
+     - 48.54
    * - unit bias current (uA)
      - ss_cold
-     - 19 of 20
-     - 34.86
-     - 1.25 (3.6 % sigma/mean)
-     - 31.10 to 38.62
-     - 37.77
+     - 20 of 20
+     - 35.67
+     - 1.38 (3.9 % sigma/mean)
+     - 31.52 to 39.82
+     - 32.56
 
-One sample failed. At ss_cold, sample 15 lost the sampler clocks: with the gate open, clk_e stayed high and
-clk_o low for the whole run, so the bench found no rising clock edge after 1 ns and printed no figure. No
-sample at tt failed, and no DQ crossing was lost in any sample.
+No sample failed and none lost its clocks. On the one-deck bench's draw, sample 15 at ss_cold lost the
+sampler clocks (clk_e stayed high and clk_o low for the whole run), because its converter's pull-down and
+mirror diode were 3.2 sigma apart. That fault is still in the design, and these seeds do not draw it.
 
 .. list-table::
    :header-rows: 1
@@ -604,19 +861,19 @@ sample at tt failed, and no DQ crossing was lost in any sample.
      - Result
      - Status
    * - strobe_skew_mismatch
-     - -132 to +162 ps at tt, -196 to +356 ps at ss_cold, one sample without clocks
+     - -123 to +132 ps at tt, -178 to +284 ps at ss_cold
      - missed after three attempts, listed on signoff/pending
    * - dq_skew_mismatch
-     - -97 to +81 ps at tt, -141 to +109 ps at ss_cold
+     - -117 to +119 ps at tt, -157 to +159 ps at ss_cold
      - missed after three attempts, listed on signoff/pending
    * - bias_spread
-     - 3.2 % at tt
+     - 2.9 % at tt
      - met
 
-At ss_cold the strobe path's mean alone is +80 ps, twice the allowance, so the strobe path has a systematic
+At ss_cold the strobe path's mean alone is +53 ps, over the allowance, so the strobe path has a systematic
 duty error there as well as its spread. The design failures record the causes found so far. The strobe copy
 alone gives a sigma of 38 ps at ss_cold, and strobe_gate's CML-to-CMOS converter behind it 73 ps, and the DQ
-line's sixteen stages each add their pair's offset at 0.5 V of swing. The bias cell's spread is 3.6 % at
+line's sixteen stages each add their pair's offset at 0.5 V of swing. The bias cell's spread is 3.9 % at
 ss_cold, where no row holds it.
 
 The figures in the tables above are from the first of three attempts, the only one taken into the lane. The

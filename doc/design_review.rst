@@ -397,3 +397,43 @@ vref_low, vref_high and vref_step (vref bench), its Vref training time of 658 wo
 vref_training_time (818 with the deskew pass as the RTL runs it), and its read energy with the DAC (13.7 to
 14.2 pJ/bit before the hardening's own cost) by energy_typical. A ZQ comparator offset and the pad's
 capacitance with the driver's units belong to the write path and are not built yet.
+
+Review of the hardened read path
+--------------------------------
+
+The hardening landed with every read row met except the two mismatch rows. This review reran the mismatch
+bench on a second draw, traced the strobe path node by node in copies of the bench's deck, and profiled a
+35 ns cut of the lane at tt under eleven simulator settings. The findings on the strobe duty and the DQ
+offset (40 to 44, 46 and 47) and on the duty and offset correction (48 to 52) belong to that correction and
+are not built yet, except the part of finding 50 on cost: make cost prints each bench's CPU minutes, and make
+converge covers the mismatch bench (and the offset bench when a solver setting is compared) as well as the
+lane. The two below are on the sign-off's cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 12 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - CI took 75 minutes, about 400 CPU minutes, against its 120-minute limit, before the write path's
+       lanes. Device evaluation was 71 % of the lane's analysis, half of its time points fell before the
+       first read, and two faults reran the model at every corner.
+     - the write corners would not land
+     - The lane's lead-in is cut and its eight reads run in one transient, the mismatch bench runs two short
+       decks, the model's gate grid and DAC levels run only what the model reads, the flow computes pin
+       access once, and vref_first_code is caught by the logic bench. KLU and device bypass were tried and
+       are not used, because they lost operating points at ss_cold and ff.
+     - make cost on the clean-clone sign-off; make converge (lane and mismatch at tt and ss); Simulation
+       cost in the datasheet.
+   * - 53
+     - A clean-clone rerun with one or two other simulations beside it ended SIGNOFF FAIL, because the model
+       bench passed its 15-minute bound at ss_cold and ff while eight lane transients and four model benches
+       shared eight cores.
+     - a submission could fail CI with no design change
+     - Every bench's time bound is at least two and a half times its wall time in the clean-clone run, and
+       each lane bench runs one ngspice process in its one run slot.
+     - The bounds in signoff/lane.toml and signoff/strobe_gate.toml against make cost's wall times.

@@ -25,7 +25,7 @@ byte_logic, SystemVerilog, eight slices
 ## Results
 
 Every figure below comes from one sign-off run of signoff/lane.toml, signoff/strobe_gate.toml and
-signoff/write.toml (a clean-clone run of .ci/run at revision 0254f18), unless the source says otherwise. The lane,
+signoff/write.toml (a clean-clone run of .ci/run at revision 8a89190), unless the source says otherwise. The lane,
 model, mismatch and strobe figures simulate strobe_gate's extracted layout and the other blocks' schematics
 with estimated wire loads, and the model figures are estimates from the link model built on block runs at the
 same corner. The lane compares 128 PRBS7 bits a corner in eight BL16 reads two word clocks apart, both
@@ -36,59 +36,58 @@ open eye at the trained codes, not an error rate.
 | Figure | Source | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors / bits | lane | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / at least 127 |
-| Eye height at the sampler input (mV) | lane | 660 | 659 | 454 | 596 | at least 120 (slow corners) |
-| Eye width at the sampler input (UI) | lane | 0.77 | 0.74 | 0.72 | 0.80 | at least 0.55 (slow corners) |
-| Eye height at the receiver input, rx_eye (mV) | lane | 108 | 112 | 112 | 93 | printed only |
-| Gate error in the lane (UI) | lane | +0.30 | +0.23 | +0.30 | -0.05 | within +-0.5 |
-| Energy over whole read periods (pJ/bit) | lane | 14.8115 | 13.46 | 10.45 | 16.65 | at most 15 (tt) |
-| Energy over each burst (pJ/bit) | lane | 9.20 | 8.39 | 6.77 | 10.30 | printed only |
-| Supply droop in the reads (mV) | lane | 25.2 | 27.3 | 18.9 | 26.1 | at most 90 |
-| Sampling margin (ps) | lane | 189 | 194 | 166 | 201 | printed only |
-| Sampling margin for the same bits and codes (ps) | model | 199 | 210 | 193 | 186 | printed only |
-| Model against transistors (%) | model and lane | 4.9 | 8.2 | 16.1 | 7.3 | at most 20 |
+| Eye height at the sampler input (mV) | lane | 657 | 660 | 454 | 590 | at least 120 (slow corners) |
+| Eye width at the sampler input (UI) | lane | 0.77 | 0.74 | 0.72 | 0.78 | at least 0.55 (slow corners) |
+| Eye height at the receiver input, rx_eye (mV) | lane | 105 | 111 | 110 | 92 | printed only |
+| Gate error in the lane (UI) | lane | +0.29 | +0.24 | +0.29 | -0.05 | within +-0.5 |
+| Energy over whole read periods (pJ/bit) | lane | 14.8129 | 13.45 | 10.45 | 16.64 | at most 15 (tt) |
+| Energy over each burst (pJ/bit) | lane | 9.20 | 8.38 | 6.77 | 10.29 | printed only |
+| Supply droop in the reads (mV) | lane | 26.6 | 22.0 | 20.8 | 26.5 | at most 90 |
+| Sampling margin (ps) | lane | 190 | 195 | 168 | 201 | printed only |
+| Sampling margin for the same bits and codes (ps) | model | 199 | 211 | 193 | 186 | printed only |
+| Model against transistors (%) | model and lane | 5.0 | 8.0 | 15.1 | 7.3 | at most 20 |
 | Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.30 | +0.42 | +0.35 | -0.31 | within +-0.5 |
 | Gate training time (word clocks) | model, RTL trainer | 434 | 434 | 434 | 427 | at most 1023 |
 | Bits with a clipped deskew window | model, RTL trainer | 0 | 0 | 0 | 0 | 0 |
 | Lowest and highest deskew window edge (code) | model, RTL trainer | 26 to 99 | 45 to 104 | 58 to 116 | 8 to 95 | 8 to 119 (the plan's guard) |
 | Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.18 | 0.16 | 0.24 | 0.15 | stretch 0.3 |
 | Trained Vref code and DAC level (mV) | model, RTL trainer | 26, 105.8 | 32, 114.9 | 32, 115.0 | 22, 100.6 | printed only |
-| Vref DAC level in the lane at that code (mV) | lane | 105.8 | 114.9 | 115.1 | 101.0 | printed only |
+| Vref DAC level in the lane at that code (mV) | lane | 105.7 | 114.7 | 114.9 | 100.9 | printed only |
 | Vertical window at the trained codes (mV) | model | 44.5 to 165.0 | 36.0 to 183.5 | 49.0 to 175.5 | 45.5 to 152.5 | printed only |
 | Trained Vref less the window's centre (mV) | model, RTL trainer | +1.08 | +5.19 | +2.70 | +1.59 | within +-8 |
 | Vref training and the deskew pass after it (word clocks) | model, RTL trainer | 818 | 818 | 818 | 818 | at most 1023 |
 | Vref DAC lowest / highest level (mV) | vref, schematic | 36.9 / 193.7 | 34.8 / 182.8 | 34.8 / 182.9 | 38.9 / 204.6 | at most 40 / at least 180 |
 | Vref DAC largest step (mV) | vref, schematic | 2.65 | 2.50 | 2.51 | 2.80 | at most 3 |
 | Vref DAC current, largest over the codes (uA) | vref, schematic | 75.6 | 56.3 | 65.2 | 97.3 | printed only |
-| Vref settling to 1 mV after the top code's step / the slowest step (ns) | vref, schematic | 28.2 / 62.3 | 37.1 / 85.7 | 31.2 / 75.9 | 21.6 / 45.5 | printed only; 40 in the plan, pending |
+| Vref settling to 1 mV after the top code's step / the slowest step (ns) | vref, schematic | 27.9 / 65.2 | 36.7 / 89.4 | 30.8 / 78.2 | 21.4 / 48.2 | printed only; 40 in the plan, pending |
 | Return loss at the DQ pad (dB) | rl, schematic | 20.2 | 15.0 | 16.5 | 31.6 | at least 12 |
 | Deskew step, largest (ps) | deskew, schematic | 12.2 | 13.0 | 13.9 | 10.7 | at most 25 |
 | Deskew range (ps) | deskew, schematic | 1042 | 1165 | 1139 | 906 | at least 625 |
 | Strobe receiver threshold, train low / high (mV) | strobe, extracted gate | 0.1 / 43.9 | 0.1 / 50.6 | 0.1 / 33.1 | 0.1 / 37.2 | within +-5 / at least 25 |
 | Sampler offset, mean +- 3 sigma, 40 samples (mV) | offset, schematic | -24.3 to 24.0 | | | | within +-30 |
-| Strobe path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -130 to 161 | | -184 to 342, one sample lost its clocks | | within +-40, missed, pending |
-| DQ path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -101 to 83 | | -137 to 98 | | within +-40, missed, pending |
-| Unit bias current spread, sigma/mean, 20 samples | mismatch | 3.3 % | | | | at most 6 %, met |
+| Strobe path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -123 to 132 | | -178 to 284 | | within +-40, missed, pending |
+| DQ path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -117 to 119 | | -157 to 159 | | within +-40, missed, pending |
+| Unit bias current spread, sigma/mean, 20 samples | mismatch | 2.9 % | | | | at most 6 %, met |
 | Logic bench failures / cases, unknown outputs after reset | logic, RTL in Icarus | 0 / 66, 0 | | | | 0, at least 6, 0 |
 | Route / antenna violations of the routed logic | flow, sky130hd | 0 / 0 | | | | 0 / 0 |
 | Worst setup / hold slack over slow and fast corners, 5 % derate (ns) | flow, sky130hd | +0.09 / +0.15 | | | | at least 0 |
-| Slew / capacitance violations, unconstrained endpoints | flow, sky130hd | 0 / 0, 6 | | | | printed only |
+| Slew / capacitance violations, unconstrained endpoints | flow, sky130hd | 0 / 0, 0 | | | | printed only |
 
-In that run signoff/lane.toml ended SIGNOFF OPEN, with every row met except the two mismatch rows on
-signoff/pending, and its five planted faults (termination drawn ten times too long, a gate trainer backing
-off 4 positions, a deskew time-out counter one bit short, the phases swapped at strobe_gate, a Vref trainer
-that sets the first passing code) caught. The mismatch rows print no value, because sample 15 at ss_cold
-loses its sampler clocks, and the figures above are taken over the other samples. In the lane the Vref DAC's
-level at the trained code matches the model's within 0.4 mV, because its string returns through its own
-ground pin. The flow printed six unconstrained endpoints, the six bits of the new vref_code output, which the
-SDC at that revision did not time. The SDC now times them with the other codes to the slices, and the flow
-bench alone at revision c7b7d89 (`signoff sim signoff/lane.toml flow`, four threads) gave no unconstrained
-endpoint, setup and hold slack of +0.09 and +0.15 ns, and no route or antenna violation.
+In that run signoff/lane.toml ended SIGNOFF OPEN, with every row met except the two mismatch rows and the
+two rows of the duty and offset correction on signoff/pending, and its five planted faults (termination drawn
+ten times too long, a gate trainer backing off 4 positions, a deskew time-out counter one bit short, the phases
+swapped at strobe_gate, a Vref trainer that sets the first passing code) caught. The mismatch bench now runs
+the strobe path and the DQ path as two short decks, which draw new mismatch for every device after the shared
+bias cell, so its samples are a new draw. None of them loses its sampler clocks, while sample 15 at ss_cold
+did on the one-deck bench's draw, so the strobe converter's fault is still in the design but not in these
+seeds. In the lane the Vref DAC's level at the trained code matches the model's within 0.4 mV, because its
+string returns through its own ground pin.
 
 Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch, missed after three attempts (the
-lane's lines from the first, and two more measured on scratch decks of one line), where one ss_cold sample
-also lost its clocks. The list also names the receiver enable, which is not built, and the Vref DAC's
-settling after a step that carries into its tree or its next group of taps (up to 86 ns at ss against the
-plan's 40 ns). signoff/strobe_gate.toml was run with the release bars and ended SIGNOFF PASS, with no DRC error
+lane's lines from the first, and two more measured on scratch decks of one line), and duty_training_time and
+calibration_time, whose trims and logic are not built yet. The list also names the receiver enable, which is
+not built, and the Vref DAC's settling after a step that carries into its tree or its next group of taps (up
+to 89 ns at ss against the plan's 40 ns). signoff/strobe_gate.toml was run with the release bars and ended SIGNOFF PASS, with no DRC error
 in KLayout's deck or Magic's rules, an LVS match and the planted missing contact caught. signoff/write.toml
 ended SIGNOFF OPEN, with every write row pending because the write path is not built. The 1e-12 stretch row
 is printed and gates nothing. doc/releases.rst records the read path's release and why signoff/lane.toml
@@ -103,19 +102,21 @@ the byte's timing and voltage budgets, and the longer sweeps.
     make release                                     # signoff run --release of each released configuration
     signoff sim signoff/lane.toml lane --corner tt   # one bench at one corner while designing
 
-.ci/run does `make test`, `make gds` and `signoff run` of every configuration in a clean clone, with
-`--release` for the configurations on the Makefile's RELEASED line (signoff/strobe_gate.toml). The
-clean-clone run at revision 0254f18 took 75 minutes on 8 cores, from its start to the last line of its log,
-and the flow took 29.8 of them beside the lane benches. The five faults took 25 of them, two model corners at
-a time, while a separate run of the flow bench shared the machine for their last 16 minutes. That is over the 40 minutes aimed at: the benches that
-CI runs need about 325 CPU minutes, so even perfect packing on 8 cores gives about 41 minutes before the tests
-and the faults (see doc/design_failures.rst, "CI time"). Only SIGNOFF PASS on the last line of
+.ci/run does `make gds`, then `make test` and `signoff run` of every configuration side by side in a clean
+clone, with `--release` for the configurations on the Makefile's RELEASED line (signoff/strobe_gate.toml).
+The clean-clone run at revision 8a89190 took 45.5 minutes on 8 cores, from its start to the last line of its
+log: the spec check of signoff/lane.toml 34.3 minutes, with all eight cores busy, and its five faults 11.1
+minutes. `make cost` gave 292.7 CPU minutes for the whole sign-off (the lanes 106, the flow 52, the 40
+mismatch samples 33, the model 19, the faults 33). That is 0.5 minutes over the 45 aimed at, and doc/datasheet.rst,
+"Simulation cost", gives the table and what brought the run down from 75 minutes and about 400 CPU minutes.
+Every bench's time bound is at least two and a half times its wall time in that run, so a loaded machine
+slows the sign-off down rather than failing it. Only SIGNOFF PASS on the last line of
 `signoff run` is signed off. SIGNOFF OPEN means that every row that failed or was not built stands on
 signoff/pending with its reason. The longer sweeps are make targets whose results are in the datasheet:
 
 | Target | What it runs |
 |---|---|
-| `make lane` | the model and the transistor lane at one corner (CORNER=tt), 10 to 15 minutes on two cores |
+| `make lane` | the model and the transistor lane at one corner (CORNER=tt), 20 to 30 minutes on one core |
 | `make flow` | byte_logic through the stock OpenROAD flow into build/flow |
 | `make converge` | the lane and mismatch benches at tt and ss against runs at half their step limit and truncation tolerance, and with CONVERGE_OPTIONS set, the lane, mismatch and offset benches against runs with those simulator options |
 | `make cost` | each run's CPU and wall minutes in the last sign-off, from its own logs, with the totals |
