@@ -742,10 +742,11 @@ Lead-in before the first read
    before, for 216 ns simulated in place of 264 ns.
 
 One run of eight reads
-   Two parts side by side each simulate the lead-in, and in the sign-off they take two cores in one run slot.
-   One run of the eight reads simulates 188 ns against 216 ns in two parts (13 % less) and fits its slot. It
-   moved the strobe and clock paths by 1.9 ps against the two parts, because reads 4 to 7 now follow the first
-   four instead of a fresh start, which is how a controller reads. Every captured bit stayed the same.
+   Two parts side by side each simulate their own start from power-up, and in the sign-off they take two
+   cores in one run slot. One run of the eight reads simulates 188 ns against 216 ns in two parts (13 % less)
+   and fits its slot. It moved the strobe and clock paths by 1.9 ps against the two parts, because reads 4 to
+   7 now follow the first four instead of a fresh start, which is how a controller reads. Every captured bit
+   stayed the same.
 
 KLU and device bypass
    On the one-run lane with the DAC's wire loads, KLU took 925 CPU s against 1211 s at the default solver in
