@@ -418,7 +418,7 @@ Simulation cost
 A run's wall time is taken from its log, from the slot's start to the last line, and its CPU time is what the
 run printed of itself (a command bench's cpu_seconds, which counts its ngspice, Icarus and flow children, or
 ngspice's own analysis time for a deck). The table below is its output for the clean-clone CI run at revision
-8a89190, grouped by bench, with the longest single run's wall time against the bench's bound.
+2020680, grouped by bench, with the longest single run's wall time against the bench's bound.
 
 .. list-table::
    :header-rows: 1
@@ -430,43 +430,43 @@ ngspice's own analysis time for a deck). The table below is its output for the c
      - Bound (min)
    * - lane
      - 4
-     - 105.5
-     - 33.0
+     - 88.6
+     - 30.7
      - 90
    * - flow
      - 1
-     - 52.2
-     - 23.2
+     - 45.9
+     - 22.4
      - 90
    * - mismatch
      - 40
-     - 32.5
-     - 1.5
+     - 28.1
+     - 1.3
      - 10
    * - model
      - 4
-     - 18.8
-     - 4.7
+     - 16.6
+     - 5.6
      - 20
    * - deskew
      - 4
-     - 15.0
-     - 4.4
+     - 12.8
+     - 3.9
      - 30 (default)
    * - offset
      - 40
-     - 12.8
-     - 0.6
+     - 18.6
+     - 1.0
      - 30 (default)
    * - vref
      - 4
-     - 8.6
-     - 2.3
+     - 8.0
+     - 2.4
      - 30 (default)
    * - logic
      - 1
-     - 6.7
-     - 7.4
+     - 6.9
+     - 9.6
      - 30 (default)
    * - strobe
      - 4
@@ -480,23 +480,23 @@ ngspice's own analysis time for a deck). The table below is its output for the c
      - 30 (default)
    * - gate (strobe_gate.toml)
      - 4
-     - 6.8
-     - 3.8
+     - 5.4
+     - 3.3
      - 15
    * - fault deskew_timeout_width
      - 1 logic
-     - 6.0
-     - 6.0
+     - 6.3
+     - 6.3
      - its bench's
    * - fault layout_contact
      - 1 extraction and LVS
-     - 0.1
-     - 0.1
+     - 0.0
+     - 0.0
      - its bench's
    * - fault phase_swap
      - 4 model
-     - 14.3
-     - 3.3
+     - 14.6
+     - 3.7
      - its bench's
    * - fault termination_size
      - 4 rl
@@ -505,27 +505,30 @@ ngspice's own analysis time for a deck). The table below is its output for the c
      - its bench's
    * - fault trainer_backoff
      - 1 logic
-     - 6.0
-     - 6.0
+     - 6.3
+     - 6.3
      - its bench's
    * - fault vref_first_code
      - 1 logic
-     - 6.2
-     - 6.2
+     - 6.5
+     - 6.5
      - its bench's
    * - DRC, LVS and extraction (strobe_gate.toml and the lane's cells)
      - 
-     - 0.5
+     - 0.6
      - 
      - 
 
-The sign-off took 292.7 CPU minutes in all, 285.3 for signoff/lane.toml with its faults (32.6 of them in the
-faults) and 7.4 for signoff/strobe_gate.toml. The lane, the flow and the mismatch samples are two thirds of it.
+The sign-off took 265.8 CPU minutes in all, 259.9 for signoff/lane.toml with its faults (33.8 of them in the
+faults) and 5.9 for signoff/strobe_gate.toml. The lane, the flow and the mismatch samples are about 60 % of it.
+CPU seconds taken on a busy machine vary by about 10 %: the same benches at revision 8a89190, with eight run
+slots, gave 292.7 CPU minutes and the same figures.
 
-The lane benches run first and were the longest, with the flow close behind. The spec check took 34.3
-minutes of wall time, in which the machine was busy on all eight cores, so the sign-off is bound by its CPU
-time rather than by one bench. The five faults took 11.1 minutes, most of it phase_swap, whose model runs
-go one corner at a time because signoff gives each of the five faults one of the eight cores. The tests and signoff/strobe_gate.toml ran beside the lane's configuration. The whole .ci/run took
+The lane benches run first and were the longest, with the flow close behind. .ci/run gives signoff ten run
+slots on the eight cores, so the flow starts beside the lanes and each of the five faults gets two cores,
+which lets phase_swap run its model corners two at a time. The spec check took 30.7 minutes of wall time with
+every core busy, the faults 6.5 minutes, and the whole .ci/run 37.3 minutes. With eight slots (revision
+8a89190) the flow waited 11 minutes for a slot, phase_swap ran its corners one at a time, and the run took
 45.5 minutes.
 
 The savings against the clean-clone run at revision 0254f18 (about 400 CPU minutes and 75 minutes of wall

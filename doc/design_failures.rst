@@ -822,10 +822,12 @@ Mismatch bench too slow for trim searches
    DQ deck came within 2 to 7 ps. None of the new draws at ss_cold loses its clocks, so the row's seeds no
    longer show the strobe converter's fault, which stays open until the converter is redesigned.
 
-Forty-five minutes not quite reached
-   The clean-clone CI at revision 8a89190 took 45.5 minutes against 45 and 292.7 CPU minutes against 300. Its
-   spec check kept all eight cores busy for 34.3 minutes, so the sign-off is bound by its CPU time, and the
-   lanes (106 CPU minutes) and the flow (52) are most of it. The faults then took 11.1 minutes, because
-   signoff gives each of the five faults one core and phase_swap runs the model at its four corners one after
-   another. The levers left are the lane's own time points (the Vref DAC's share of them was not found) and
-   the model bench's block runs, which every lane, model and phase_swap run repeats.
+Forty-five minutes
+   The clean-clone CI at revision 8a89190 took 45.5 minutes against 45, with 292.7 CPU minutes. Its spec
+   check kept all eight cores busy for 34.3 minutes, while the flow waited 11 minutes for a slot, and the faults
+   then took 11.1 minutes, because signoff gives each of the five faults an eighth of its run slots, one core,
+   and phase_swap ran the model at its four corners one after another. With ten run slots the flow starts
+   beside the lanes and each fault gets two cores. The run at revision 2020680 then took 37.3 minutes (spec
+   check 30.7, faults 6.5) with the same figures to every printed digit. The levers left are the lane's own
+   time points (the Vref DAC's share of them was not found) and the model bench's block runs, which every
+   lane, model and phase_swap run repeats.

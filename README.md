@@ -104,12 +104,13 @@ the byte's timing and voltage budgets, and the longer sweeps.
 
 .ci/run does `make gds`, then `make test` and `signoff run` of every configuration side by side in a clean
 clone, with `--release` for the configurations on the Makefile's RELEASED line (signoff/strobe_gate.toml).
-The clean-clone run at revision 8a89190 took 45.5 minutes on 8 cores, from its start to the last line of its
-log: the spec check of signoff/lane.toml 34.3 minutes, with all eight cores busy, and its five faults 11.1
-minutes. `make cost` gave 292.7 CPU minutes for the whole sign-off (the lanes 106, the flow 52, the 40
-mismatch samples 33, the model 19, the faults 33). That is 0.5 minutes over the 45 aimed at, and doc/datasheet.rst,
-"Simulation cost", gives the table and what brought the run down from 75 minutes and about 400 CPU minutes.
-Every bench's time bound is at least two and a half times its wall time in that run, so a loaded machine
+The clean-clone run at revision 2020680 took 37.3 minutes on 8 cores, from its start to the last line of its
+log: the spec check of signoff/lane.toml 30.7 minutes, with all eight cores busy, and its five faults 6.5
+minutes, with the ten run slots that .ci/run gives signoff. `make cost` gave 265.8 CPU minutes for the whole
+sign-off (the lanes 89, the flow 46, the 40 mismatch samples 28, the model 17, the faults 34), and
+doc/datasheet.rst, "Simulation cost", gives the table and what brought the run down from 75 minutes and about
+400 CPU minutes. The figures in the results table are those of the run at 8a89190, which the run at 2020680
+reproduced to every printed digit. Every bench's time bound is at least two and a half times its wall time in that run, so a loaded machine
 slows the sign-off down rather than failing it. Only SIGNOFF PASS on the last line of
 `signoff run` is signed off. SIGNOFF OPEN means that every row that failed or was not built stands on
 signoff/pending with its reason. The longer sweeps are make targets whose results are in the datasheet:
