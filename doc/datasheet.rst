@@ -538,7 +538,7 @@ time) came from these changes, each recorded in the design failures:
   run slot (188 ns simulated in place of 264 ns);
 * the mismatch bench's two decks with only their own blocks (about 47 in place of 120 CPU seconds a sample);
 * the model bench's gate grid ending each training at the gate, and its DAC levels from the vref deck's
-  operating points alone (435 to 224 CPU seconds at tt, every figure the same);
+  operating points alone (435 to 224 CPU seconds at tt in development runs, every figure the same);
 * detailed routing taking the pin access that global routing computed (about 8 CPU minutes a flow);
 * vref_first_code caught by the logic bench in place of the model at four corners.
 
@@ -549,7 +549,7 @@ lower the lane's time points.
 
 The lane and mismatch figures of the two runs compare as follows. Every captured bit is the same. The lane's
 eye moved by at most 6 mV and 0.02 UI, its path delays by at most 2 ps, its energy by 0.01 pJ/bit and its
-supply droop by up to 5 mV, because the eight reads now follow one another in one transient where two runs
+supply droop by up to 5.3 mV, because the eight reads now follow one another in one transient where two runs
 started from power-up. The mismatch bench's samples draw new mismatch for every device after the shared bias cell (see the design
 failures, Mismatch bench too slow for trim searches), so its figures are a new draw from the same
 distribution rather than the same samples.
