@@ -1,12 +1,8 @@
-"""strobe_gate layout: DQS receiver, CML-to-CMOS converter, phase-select gate flop, training companion
-and gating cell, drawn with klayout.db on the SKY130 layers.
+"""strobe_gate's layout, drawn with klayout.db on the SKY130 layers."""
 
-    python3 layout/strobe_gate.py build/gds/strobe_gate.gds [--png doc/strobe_gate_layout.png]
-"""
-
+import argparse
 import os
 import re
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -28,6 +24,7 @@ STACK = [("li", "mcon", "m1"), ("m1", "via1", "m2"), ("m2", "via2", "m3"), ("m3"
 ENCLOSE = {"mcon": ((0.0, 0.0), (0.03, 0.06)), "via1": ((0.055, 0.085), (0.055, 0.085)),
            "via2": ((0.04, 0.085), (0.065, 0.065)), "via3": ((0.06, 0.09), (0.065, 0.065))}
 WIDTH = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.30, "m4": 0.30}
+MIN_AREA = {"li": 0.0561, "m1": 0.083, "m2": 0.0676, "m3": 0.24, "m4": 0.24}
 SD = 0.29              # source or drain length beside a gate: licon plus 0.06 either side
 ENDCAP = 0.13
 STRAP = 0.33           # gate strap: licon plus 0.08 of poly above and below
@@ -49,16 +46,15 @@ class Drawing:
         x1, x2 = sorted((snap(x1), snap(x2)))
         y1, y2 = sorted((snap(y1), snap(y2)))
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
-        return (x1, y1, x2, y2)
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layout.layer(*LAYERS[f"{layer}_label"])).insert(db.DText(text, snap(x), snap(y)))
 
-    def place(self, child, x, y, mirror=False, rotate=0):
-        trans = db.DCplxTrans(1.0, rotate, mirror, snap(x), snap(y))
+    def place(self, child, x, y, flip=None):
+        """flip "x" mirrors the child about a vertical axis, "y" turns it upside down."""
+        trans = db.DCplxTrans(1.0, 180 if flip == "x" else 0, flip is not None, snap(x), snap(y))
         self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
 
-    # wires
     def wire(self, layer, points, width=None):
         """A path of straight pieces, each drawn as a box so that corners stay on the grid."""
         half = (width or WIDTH[layer]) / 2
@@ -80,10 +76,6 @@ class Drawing:
                 x = left + column * pitch
                 y = bottom + row * pitch
                 self.box(cut, x, y, x + size, y + size)
-        return columns * rows
-
-
-MIN_AREA = {"li": 0.0561, "m1": 0.083, "m2": 0.0676, "m3": 0.24, "m4": 0.24}
 
 
 def pad(drawing, layer, x, y, width, height, along=None):
@@ -93,11 +85,11 @@ def pad(drawing, layer, x, y, width, height, along=None):
             height = MIN_AREA[layer] / width + GRID
         else:
             width = MIN_AREA[layer] / height + GRID
-    return drawing.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    drawing.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
-def via(drawing, lower, upper, x, y, columns=1, rows=1, landing=True, along=None):
-    """Cuts from layer lower up to layer upper centred on (x, y), each level with its landings.
+def via(drawing, lower, upper, x, y, landing=True, along=None):
+    """One cut on each level from layer lower up to layer upper, centred on (x, y), with its landings.
 
     landing=False draws no li under an mcon, for a standard cell's pin, which is li already. along maps a layer
     to the direction in which its landing grows to minimum area, that of the wire it meets.
@@ -105,17 +97,40 @@ def via(drawing, lower, upper, x, y, columns=1, rows=1, landing=True, along=None
     along = along or {}
     names = [below for below, _, _ in STACK]
     for below, cut, above in STACK[names.index(lower):[top for _, _, top in STACK].index(upper) + 1]:
-        size, space = CUTS[cut]
-        width = columns * size + (columns - 1) * space
-        height = rows * size + (rows - 1) * space
-        drawing.cuts(cut, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        size = CUTS[cut][0]
+        drawing.cuts(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         (below_near, below_far), (above_near, above_far) = ENCLOSE[cut]
         if below == "li":
             if landing:
-                pad(drawing, "li", x, y, width, height + 0.16)
+                pad(drawing, "li", x, y, size, size + 0.16)
         else:
-            pad(drawing, below, x, y, width + 2 * below_near, height + 2 * below_far, along.get(below))
-        pad(drawing, above, x, y, width + 2 * above_near, height + 2 * above_far, along.get(above))
+            pad(drawing, below, x, y, size + 2 * below_near, size + 2 * below_far, along.get(below))
+        pad(drawing, above, x, y, size + 2 * above_near, size + 2 * above_far, along.get(above))
+
+
+def route(drawing, layer, points, width=None, start=None, end=None):
+    """A wire on layer, with a via up to it from layer start at its first point and from layer end at its last.
+
+    "pin" stands for a standard cell's li pin, which takes its contact without a landing.
+    """
+    for lower, point in ((start, points[0]), (end, points[-1])):
+        if lower:
+            via(drawing, "li" if lower == "pin" else lower, layer, *point, landing=lower != "pin")
+    drawing.wire(layer, points, width)
+
+
+def edge_pin(drawing, pins, name, x, y, width, height):
+    """A labelled m2 landing centred on (x, y)."""
+    drawing.box("m2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    drawing.label("m2", name, x, y)
+    pins[name] = (x, y, "m2")
+
+
+def instance(drawing, cell, points, x, y, mirror=False):
+    """cell placed at (x, y), mirrored about a vertical axis if asked, and its points in the parent."""
+    drawing.place(cell, x, y, "x" if mirror else None)
+    sign = -1 if mirror else 1
+    return {name: (x + sign * px, y + py) for name, (px, py) in points.items()}
 
 
 # transistors
@@ -129,15 +144,27 @@ class Strip:
         return (self.x1 + self.x2) / 2
 
 
-def mos(drawing, kind, w, l, strips, gates, x, y, sides=None):
+class Row:
+    """A drawn finger row: its corner, strips, straps' free ends {gate net: (x, y)} and bars {net: level}."""
+
+    def __init__(self, x, y):
+        self.x, self.y, self.strips, self.straps, self.bars = x, y, [], {}, {}
+
+    def of(self, net):
+        return [strip for strip in self.strips if strip.net == net]
+
+
+def mos(drawing, kind, w, l, x, y, strips, gates, sides=None, bars=(), bare=()):
     """A row of fingers on one diffusion, lower left corner at (x, y).
 
-    strips names the net of every source or drain strip (one more than gates), gates the net of every finger.
-    Each gate net has one poly strap, below the diffusion or above it (sides), that joins all its fingers and
-    reaches 0.6 past the diffusion's left (bottom strap) or right (top strap) end for its contact. At most one
-    net on each side. Returns the strips, each with metal 1 over it, and {net: (x, y)}, each strap's free end
-    in li.
+    strips and gates name the nets left to right, as lists or as words of a string, and a single gate net takes
+    every finger. Each gate net has one poly strap, below or above the diffusion (sides), that reaches 0.6 past
+    the row's left or right end for its contact. Strips of the nets in bare stay in li. bars are (net, level,
+    layer) for join().
     """
+    strips = strips.split() if isinstance(strips, str) else strips
+    gates = gates.split() if isinstance(gates, str) else gates
+    gates = gates * (len(strips) - 1) if len(gates) == 1 else gates
     if len(strips) != len(gates) + 1:
         raise ValueError("a finger row needs one more strip than gates")
     sides = sides or {gates[0]: "bottom"}
@@ -146,8 +173,7 @@ def mos(drawing, kind, w, l, strips, gates, x, y, sides=None):
     pitch = l + SD
     right = x + len(gates) * pitch + SD
     drawing.box("diff", x, y, right, y + w)
-    implant = "psdm" if kind.startswith("p") else "nsdm"
-    drawing.box(implant, x - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
+    drawing.box("psdm" if kind.startswith("p") else "nsdm", x - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
     if kind.startswith("p"):
         drawing.box("nwell", x - 0.18, y - 0.18, right + 0.18, y + w + 0.18)
     if kind.endswith("lvt"):
@@ -156,7 +182,7 @@ def mos(drawing, kind, w, l, strips, gates, x, y, sides=None):
     # source and drain strips
     size, space = CUTS["licon"]
     mcons = max(1, int((w - 0.12 - size) / (size + 0.19) + 1e-6) + 1)
-    result = []
+    row = Row(x, y)
     for index, net in enumerate(strips):
         x1 = x + index * pitch
         drawing.cuts("licon", x1 + 0.06, y + 0.06, x1 + 0.06 + size, y + w - 0.06)
@@ -164,14 +190,14 @@ def mos(drawing, kind, w, l, strips, gates, x, y, sides=None):
         drawing.box("li", x1 + 0.06, y + w / 2 - reach, x1 + 0.06 + size, y + w / 2 + reach)
         span = mcons * (size + 0.19) - 0.19
         low = y + w / 2 - span / 2
-        drawing.cuts("mcon", x1 + 0.06, low, x1 + 0.06 + size, low + span)
         top = max(low + span + 0.06, y + w / 2 + 0.18)
         bottom = min(low - 0.06, y + w / 2 - 0.18)
-        drawing.box("m1", x1 + 0.03, bottom, x1 + 0.26, top)
-        result.append(Strip(net, x1 + 0.03, x1 + 0.26, bottom, top))
+        if net not in bare:
+            drawing.cuts("mcon", x1 + 0.06, low, x1 + 0.06 + size, low + span)
+            drawing.box("m1", x1 + 0.03, bottom, x1 + 0.26, top)
+        row.strips.append(Strip(net, x1 + 0.03, x1 + 0.26, bottom, top))
 
     # gates, each net's fingers joined by its strap
-    ends = {}
     for net, side in sides.items():
         fingers = [index for index, gate in enumerate(gates) if gate == net]
         if side == "bottom":
@@ -180,10 +206,9 @@ def mos(drawing, kind, w, l, strips, gates, x, y, sides=None):
         else:
             near, far = y + w + STRAP_GAP, y + w + STRAP_GAP + STRAP
             x1, x2 = x + SD + fingers[0] * pitch, right + 0.6
-        for finger in range(len(gates)):
+        for finger in fingers:
             gx = x + SD + finger * pitch
-            if finger in fingers:
-                drawing.box("poly", gx, near, gx + l, y + w + ENDCAP if side == "bottom" else y - ENDCAP)
+            drawing.box("poly", gx, near, gx + l, y + w + ENDCAP if side == "bottom" else y - ENDCAP)
         drawing.box("poly", x1, min(near, far), x2, max(near, far))
         drawing.box("npc", x1 - 0.05, min(near, far) - 0.02, x2 + 0.05, max(near, far) + 0.02)
         middle = (near + far) / 2
@@ -192,16 +217,16 @@ def mos(drawing, kind, w, l, strips, gates, x, y, sides=None):
         span = columns * (size + space) - space
         centre = (x1 + x2) / 2
         drawing.box("li", centre - span / 2 - 0.08, middle - 0.085, centre + span / 2 + 0.08, middle + 0.085)
-        ends[net] = (x1 + 0.25 if side == "bottom" else x2 - 0.25, middle)
-    for finger, gate in enumerate(gates):
-        if gate not in sides:
-            raise ValueError(f"gate net {gate} has no strap")
-    return result, ends
+        row.straps[net] = (x1 + 0.25 if side == "bottom" else x2 - 0.25, middle)
+
+    for net, level, layer in bars:
+        join(drawing, row.strips, net, level, layer)
+        row.bars[net] = level
+    return row
 
 
 def join(drawing, strips, net, level, layer="m1"):
-    """Join every strip of net by a bar at height level: strips carried to a metal 1 bar, or a metal 2 bar
-    over the strips with a via on each."""
+    """Every strip of net carried to a metal 1 bar at height level, or a metal 2 bar with a via on each."""
     mine = [strip for strip in strips if strip.net == net]
     for strip in mine:
         if layer == "m2":
@@ -212,7 +237,6 @@ def join(drawing, strips, net, level, layer="m1"):
             drawing.box("m1", strip.x1, level - 0.115, strip.x2, strip.y1 + 0.1)
     half = 0.115 if layer == "m1" else 0.1
     drawing.box(layer, mine[0].x1, level - half, mine[-1].x2, level + half)
-    return mine
 
 
 def tap(drawing, kind, x1, x2, y):
@@ -228,15 +252,26 @@ def tap(drawing, kind, x1, x2, y):
     drawing.box("m1", x1 + 0.09, y - 0.145, x2 - 0.09, y + 0.145)
 
 
+def rails(drawing, pins, width, vss_y, vdd_y, thickness):
+    """vss and vdd in metal 1 across the cell, with a substrate tap under vss."""
+    for name, y in (("vss", vss_y), ("vdd", vdd_y)):
+        drawing.box("m1", 0, y - thickness / 2, width, y + thickness / 2)
+        drawing.label("m1", name, width / 2, y)
+        pins[name] = (width / 2, y, "m1")
+    tap(drawing, "p", 0.3, width - 0.3, vss_y)
+
+
 # passives
 
-def poly_resistor(drawing, w, l, x, y):
-    """sky130_fd_pr__res_high_po of width w and body length l, centred at (x, y), running up.
+def resistor_reach(length):
+    """Half the poly length of a poly_resistor, heads included."""
+    return length / 2 + 2.08
 
-    Returns the metal 1 heads as (x, y) of their centres, bottom first.
-    """
+
+def poly_resistor(drawing, w, l, x, y):
+    """sky130_fd_pr__res_high_po, body w by l centred at (x, y) and running up; the heads' centres, bottom first."""
     head = 2.0
-    reach = l / 2 + head + 0.08
+    reach = resistor_reach(l)
     drawing.box("poly", x - w / 2, y - reach, x + w / 2, y + reach)
     drawing.box("polyres", x - w / 2, y - l / 2, x + w / 2, y + l / 2)
     drawing.box("psdm", x - w / 2 - 0.11, y - reach - 0.11, x + w / 2 + 0.11, y + reach + 0.11)
@@ -252,18 +287,15 @@ def poly_resistor(drawing, w, l, x, y):
         drawing.box("li", x - w / 2, near - side * 0.08, x + w / 2, y + side * reach)
         middle = (near + far) / 2
         drawing.cuts("mcon", x - w / 2 + 0.03, middle - 0.9, x + w / 2 - 0.03, middle + 0.9)
-        half = min(w / 2 - 0.02, 0.655)
-        drawing.box("m1", x - max(half, 0.115), near + side * 0.025, x + max(half, 0.115), far + side * 0.05)
+        half = max(min(w / 2 - 0.02, 0.655), 0.115)
+        drawing.box("m1", x - half, near + side * 0.025, x + half, far + side * 0.05)
         heads.append((x, middle))
     return heads
 
 
 def mim(drawing, w, l, x, y):
-    """sky130_fd_pr__cap_mim_m3_1, w by l of capm with its lower left at (x, y).
-
-    The top plate is met4 over the capm; the bottom plate is met3, grown 0.2 around and 1.2 to the right.
-    Returns the centres of the met4 top plate and of the met3 bottom plate's free end.
-    """
+    """sky130_fd_pr__cap_mim_m3_1, lower left at (x, y); the centres of its m4 top plate and of the m3 bottom
+    plate's free end, 1.2 to the right."""
     drawing.box("capm", x, y, x + w, y + l)
     drawing.box("m3", x - 0.2, y - 0.2, x + w + 1.4, y + l + 0.2)
     drawing.cuts("via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3)
@@ -274,23 +306,15 @@ def mim(drawing, w, l, x, y):
 # kit standard cells
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-_kit = {}
 
 
-def standard_cell(layout, name):
-    """The kit cell copied into layout once, as a cell of the same name."""
-    existing = layout.cell(name)
-    if existing is not None:
-        return existing
-    if "layout" not in _kit:
-        _kit["layout"] = db.Layout()
-        _kit["layout"].read(str(KIT_CELLS))
-    source = _kit["layout"].cell(name)
-    if source is None:
-        raise KeyError(f"{name} is not in the kit's standard cells")
-    target = layout.create_cell(name)
-    target.copy_tree(source)
-    return target
+def standard_cell(layout, kit, name):
+    """The kit's cell, copied into layout on first use."""
+    if layout.cell(name) is None:
+        if kit.cell(name) is None:
+            raise KeyError(f"{name} is not in the kit's standard cells")
+        layout.create_cell(name).copy_tree(kit.cell(name))
+    return layout.cell(name)
 
 
 # receiver
@@ -302,15 +326,31 @@ RX_VDD_Y = 24.6
 RX_RAIL = 0.6
 RX_PIN = 0.3
 RX_SIGNAL = 0.2
-
-# lower left corners of the diffusions
-NBIAS_ROW = (1.5, 1.65)
 BRANCH_Y = 4.45
-INPUT_PAIR = (1.6, 8.3)
-TAIL_ROW = (1.6, 20.0)
-CASCODES = (10.4, 12.0)
 CASCODE_Y = 6.5
-CML_PAIR = (13.85, 8.5)
+
+# finger rows
+RX_ROWS = {
+    # sinks interleaved ABBA, then the CML tail: all twelve nbias units on one diffusion so they match
+    "nbias": dict(kind="n", w=2, l=1, x=1.5, y=1.65, gates="nbias",
+                  strips="vss fold_p vss fold_n vss fold_n vss fold_p vss cml_tail vss cml_tail vss",
+                  bars=[("vss", RX_VSS_Y, "m1"), ("fold_p", 2.15, "m2"), ("fold_n", 2.65, "m2"),
+                        ("cml_tail", 3.15, "m2")]),
+    # input pair A A B B B B A A, w=10 fingers
+    "pair": dict(kind="p", w=10, l=0.15, x=1.6, y=8.3,
+                 strips="common fold_n common fold_p common fold_p common fold_n common",
+                 gates="dqs_t dqs_t dqs_c dqs_c dqs_c dqs_c dqs_t dqs_t", sides={"dqs_t": "bottom", "dqs_c": "top"},
+                 bars=[("fold_p", 9.0, "m2"), ("fold_n", 9.5, "m2"), ("common", 17.6, "m2")]),
+    # three tail units and the cascode bias source, four pbias units on one diffusion
+    "tail": dict(kind="p", w=4, l=1, x=1.6, y=20.0, strips="common vdd common vdd vcas", gates="pbias",
+                 bars=[("vdd", RX_VDD_Y, "m1"), ("common", 20.6, "m2")]),
+    "cascode_p": dict(kind="n", w=4, l=0.15, x=10.4, y=CASCODE_Y, strips="fold_p first_p", gates="vcas"),
+    "cascode_n": dict(kind="n", w=4, l=0.15, x=12.0, y=CASCODE_Y, strips="fold_n first_n", gates="vcas"),
+    # CML pair A B B A, sharing the two tail strips
+    "cml": dict(kind="n", w=2, l=0.15, x=13.85, y=8.5, strips="rx_n cml_tail rx_p cml_tail rx_n",
+                gates="first_p first_n first_n first_p", sides={"first_p": "bottom", "first_n": "top"},
+                bars=[("cml_tail", 9.0, "m2"), ("rx_n", 10.0, "m2")]),
+}
 
 # resistor centres
 BIAS_RESISTOR = (11.5, 18.05)
@@ -318,42 +358,11 @@ LOADS = (13.5, 18.9)
 LOAD_PITCH = 2.0
 
 
-def resistor_reach(length):
-    """Half the poly length of a poly_resistor, heads included."""
-    return length / 2 + 2.08
-
-
-def edge_pin(drawing, pins, name, side, y):
-    """An m2 landing on the left or right edge, labelled, its centre given as the pin."""
-    x1 = 0.0 if side == "left" else RX_WIDTH - RX_PIN
-    drawing.box("m2", x1, y - RX_PIN / 2, x1 + RX_PIN, y + RX_PIN / 2)
-    x, y = round(x1 + RX_PIN / 2, 3), round(y, 3)
-    drawing.label("m2", name, x, y)
-    pins[name] = (x, y, "m2")
-
-
-def rails(drawing, pins):
-    drawing.box("boundary", 0, 0, RX_WIDTH, RX_HEIGHT)
-    for name, y in (("vss", RX_VSS_Y), ("vdd", RX_VDD_Y)):
-        drawing.box("m1", 0, y - RX_RAIL / 2, RX_WIDTH, y + RX_RAIL / 2)
-        drawing.label("m1", name, RX_WIDTH / 2, y)
-        pins[name] = (RX_WIDTH / 2, y, "m1")
-    tap(drawing, "p", 0.3, RX_WIDTH - 0.3, RX_VSS_Y)
-
-
-# devices
-
-def nbias_row(drawing, x, y):
-    """Sinks interleaved ABBA, then the CML tail: all twelve nbias units on one diffusion so they match."""
-    nets = ["vss", "fold_p", "vss", "fold_n", "vss", "fold_n", "vss", "fold_p", "vss",
-            "cml_tail", "vss", "cml_tail", "vss"]
-    strips, straps = mos(drawing, "n", 2, 1, nets, ["nbias"] * 12, x, y)
-    join(drawing, strips, "vss", RX_VSS_Y)
-    bars = {}
-    for index, net in enumerate(("fold_p", "fold_n", "cml_tail")):
-        bars[net] = y + 0.5 * (index + 1)
-        join(drawing, strips, net, bars[net], "m2")
-    return strips, bars, straps["nbias"]
+def rx_pin(drawing, pins, name, points, start="li"):
+    """m2 from a device along points, then straight out to an edge pin on the left."""
+    y = points[-1][1]
+    route(drawing, "m2", points + [(RX_PIN, y)], RX_SIGNAL, start=start)
+    edge_pin(drawing, pins, name, RX_PIN / 2, y, RX_PIN, RX_PIN)
 
 
 def offset_branch(layout, name, source_width):
@@ -362,268 +371,166 @@ def offset_branch(layout, name, source_width):
     The training branch and its dummy both come from here and are placed as mirror images.
     """
     drawing = Drawing(layout, name)
-    source, source_straps = mos(drawing, "n", source_width, 1, ["vss", "node"], ["bias"], 0, 0)
-    switch, switch_straps = mos(drawing, "n", 1, 0.15, ["node", "fold"], ["gate"], 1.85, 0, sides={"gate": "top"})
-    drawing.box("nsdm", source[1].x1, -0.125, switch[0].x2, source_width + 0.125)
-    drawing.box("m1", source[1].x1, 0.3, switch[0].x2, 0.53)
-    points = {"vss": (source[0].x, source[0].y1), "fold": (switch[1].x, 0.0),
-              "bias": source_straps["bias"], "gate": switch_straps["gate"]}
+    source = mos(drawing, "n", source_width, 1, 0, 0, "vss node", "bias")
+    switch = mos(drawing, "n", 1, 0.15, 1.85, 0, "node fold", "gate", sides={"gate": "top"})
+    drawing.box("nsdm", source.strips[1].x1, -0.125, switch.strips[0].x2, source_width + 0.125)
+    drawing.box("m1", source.strips[1].x1, 0.3, switch.strips[0].x2, 0.53)
+    points = {"vss": (source.strips[0].x, source.strips[0].y1), "fold": (switch.strips[1].x, 0.0),
+              "bias": source.straps["bias"], "gate": switch.straps["gate"]}
     return drawing.cell, points
-
-
-def input_pair(drawing, x, y):
-    """A A B B B B A A with w=10 fingers in a well of its own, tied to common by a tap on the left."""
-    strips, straps = mos(
-        drawing, "p", 10, 0.15,
-        ["common", "fold_n", "common", "fold_p", "common", "fold_p", "common", "fold_n", "common"],
-        ["dqs_t", "dqs_t", "dqs_c", "dqs_c", "dqs_c", "dqs_c", "dqs_t", "dqs_t"],
-        x, y, sides={"dqs_t": "bottom", "dqs_c": "top"})
-    bars = {"fold_p": y + 0.7, "fold_n": y + 1.2, "common": y + 9.3}
-    for net, level in bars.items():
-        join(drawing, strips, net, level, "m2")
-
-    right = strips[-1].x2 + 0.03
-    drawing.box("nwell", x - 1.1, y - 0.18, right + 0.2, y + 10.18)
-    tap(drawing, "n", x - 0.9, x - 0.3, y + 5)
-    drawing.box("m1", x - 0.5, y + 5 - 0.145, strips[0].x2, y + 5 + 0.145)
-    return bars, straps
-
-
-def tail_row(drawing, x, y):
-    """Three tail units and the cascode bias source, four pbias units on one diffusion."""
-    strips, straps = mos(drawing, "p", 4, 1, ["common", "vdd", "common", "vdd", "vcas"], ["pbias"] * 4, x, y)
-    join(drawing, strips, "vdd", RX_VDD_Y)
-    common = y + 0.6
-    join(drawing, strips, "common", common, "m2")
-    drawing.box("nwell", x - 0.6, y - 0.2, strips[-1].x2 + 0.6, RX_HEIGHT - 0.015)
-    tap(drawing, "n", x - 0.4, strips[-1].x2 + 0.4, RX_VDD_Y)
-    return strips[-1], common, straps["pbias"]
-
-
-def cascodes(drawing, positions, y):
-    """Identical copies, their gate straps joined in poly."""
-    pair, straps = {}, {}
-    for side, x in zip(("p", "n"), positions):
-        pair[side], ends = mos(drawing, "n", 4, 0.15, [f"fold_{side}", f"first_{side}"], ["vcas"], x, y)
-        straps[side] = ends["vcas"]
-    strap_y = straps["p"][1]
-    left, right = positions[0] + SD + 0.1, positions[1] - 0.55
-    drawing.box("poly", left, strap_y - 0.165, right, strap_y + 0.165)
-    drawing.box("npc", left, strap_y - 0.185, right, strap_y + 0.185)
-    return pair, straps["p"]
-
-
-def load_bank(drawing, x, y):
-    """First loads then output loads, side by side, tops on vdd.
-
-    One rpm and one psdm cover the whole bank, because the gaps between the resistors are under their spacing.
-    """
-    heads = {}
-    for index, net in enumerate(("first_p", "first_n", "rx_p", "rx_n")):
-        centre = x + index * LOAD_PITCH
-        bottom, top = poly_resistor(drawing, 1.41, 7.4, centre, y)
-        drawing.box("m1", centre - 0.655, top[1], centre + 0.655, RX_VDD_Y)
-        heads[net] = bottom
-    reach = resistor_reach(7.4)
-    last = x + 3 * LOAD_PITCH
-    drawing.box("rpm", x - 0.905, y - reach - 0.2, last + 0.905, y + reach + 0.2)
-    drawing.box("psdm", x - 0.815, y - reach - 0.11, last + 0.815, y + reach + 0.11)
-    return heads
-
-
-def bias_resistor(drawing, x, y, bank_x, bank_y):
-    """cb_res beside the bank, its rpm bridged to the bank's because the gap is under the rpm spacing."""
-    heads = poly_resistor(drawing, 0.35, 8, x, y)
-    top = min(y + resistor_reach(8), bank_y + resistor_reach(7.4)) + 0.2
-    bottom = max(y - resistor_reach(8), bank_y - resistor_reach(7.4)) - 0.2
-    drawing.box("rpm", x, bottom, bank_x - 0.905, top)
-    return heads
-
-
-def cml_pair(drawing, x, y):
-    """A B B A on one diffusion, sharing the two tail strips."""
-    strips, straps = mos(drawing, "n", 2, 0.15, ["rx_n", "cml_tail", "rx_p", "cml_tail", "rx_n"],
-                         ["first_p", "first_n", "first_n", "first_p"], x, y,
-                         sides={"first_p": "bottom", "first_n": "top"})
-    levels = {"cml_tail": y + 0.5, "rx_p": y + 1.0, "rx_n": y + 1.5}
-    join(drawing, strips, "cml_tail", levels["cml_tail"], "m2")
-    join(drawing, strips, "rx_n", levels["rx_n"], "m2")
-    via(drawing, "m1", "m2", strips[2].x, levels["rx_p"])
-    starts = {"rx_p": strips[2].x, "rx_n": strips[4].x}
-    return levels, starts, straps
 
 
 def draw_rx(layout):
     drawing = Drawing(layout, RX_CELL)
     pins = {}
-    rails(drawing, pins)
+    drawing.box("boundary", 0, 0, RX_WIDTH, RX_HEIGHT)
+    rails(drawing, pins, RX_WIDTH, RX_VSS_Y, RX_VDD_Y, RX_RAIL)
+    rows = {name: mos(drawing, **row) for name, row in RX_ROWS.items()}
+    sinks, pair, tail, cml = rows["nbias"], rows["pair"], rows["tail"], rows["cml"]
 
-    # nbias row along the bottom rail
-    row_x, row_y = NBIAS_ROW
-    row, row_bars, (nbias_x, nbias_y) = nbias_row(drawing, row_x, row_y)
+    # wells: the pair's own, tied to common by a tap on its left, and the tail row's up to the vdd rail
+    drawing.box("nwell", pair.x - 1.1, pair.y - 0.18, pair.strips[-1].x2 + 0.23, pair.y + 10.18)
+    tap(drawing, "n", pair.x - 0.9, pair.x - 0.3, pair.y + 5)
+    drawing.box("m1", pair.x - 0.5, pair.y + 5 - 0.145, pair.strips[0].x2, pair.y + 5 + 0.145)
+    vcas_source = tail.strips[-1]
+    drawing.box("nwell", tail.x - 0.6, tail.y - 0.2, vcas_source.x2 + 0.6, RX_HEIGHT - 0.015)
+    tap(drawing, "n", tail.x - 0.4, vcas_source.x2 + 0.4, RX_VDD_Y)
 
     # offset branch and dummy, mirror images about strip 3 of the nbias row
     # Their outer vss strips sit right over vss strips 0 and 6 of the row.
-    axis = row[3].x
-    offset_cell, offset = offset_branch(layout, f"{RX_CELL}_offset", 1.8)
-    dummy_cell, dummy = offset_branch(layout, f"{RX_CELL}_dummy", 2.0)
-    drawing.place(offset_cell, row_x, BRANCH_Y)
-    drawing.place(dummy_cell, 2 * axis - row_x, BRANCH_Y, mirror=True, rotate=180)
-    offset = {name: (row_x + x, BRANCH_Y + y) for name, (x, y) in offset.items()}
-    dummy = {name: (2 * axis - row_x - x, BRANCH_Y + y) for name, (x, y) in dummy.items()}
-
+    nbias_x, nbias_y = sinks.straps["nbias"]
+    axis = sinks.strips[3].x
+    offset = instance(drawing, *offset_branch(layout, f"{RX_CELL}_offset", 1.8), sinks.x, BRANCH_Y)
+    dummy = instance(drawing, *offset_branch(layout, f"{RX_CELL}_dummy", 2.0), 2 * axis - sinks.x, BRANCH_Y, True)
     for branch in (offset, dummy):
         vss_x, vss_top = branch["vss"]
-        drawing.box("m1", vss_x - 0.115, row[0].y2 - 0.1, vss_x + 0.115, vss_top + 0.3)
+        drawing.box("m1", vss_x - 0.115, sinks.strips[0].y2 - 0.1, vss_x + 0.115, vss_top + 0.3)
         bias_x, bias_y = branch["bias"]
-        via(drawing, "li", "m3", bias_x, bias_y)
-        via(drawing, "li", "m3", bias_x, nbias_y)
-        drawing.wire("m3", [(bias_x, nbias_y), (bias_x, bias_y)])
-    drawing.wire("m2", [(RX_PIN, nbias_y), (nbias_x, nbias_y)], RX_SIGNAL)
-    edge_pin(drawing, pins, "nbias", "left", nbias_y)
+        route(drawing, "m3", [(bias_x, nbias_y), (bias_x, bias_y)], start="li", end="li")
+    rx_pin(drawing, pins, "nbias", [(nbias_x, nbias_y)], start=None)
 
-    # train pin
-    train_x, gate_y = offset["gate"]
-    via(drawing, "li", "m2", train_x, gate_y)
-    drawing.wire("m2", [(RX_PIN, gate_y), (train_x, gate_y)], RX_SIGNAL)
-    edge_pin(drawing, pins, "train", "left", gate_y)
-
-    # dummy switch held off
-    dummy_gate_x = dummy["gate"][0]
-    dummy_vss_x = dummy["vss"][0]
-    via(drawing, "li", "m2", dummy_gate_x, gate_y)
-    via(drawing, "m1", "m2", dummy_vss_x, gate_y)
-    drawing.wire("m2", [(dummy_gate_x, gate_y), (dummy_vss_x, gate_y)], RX_SIGNAL)
-
-    # input pair
-    pair_x, pair_y = INPUT_PAIR
-    pair_bars, pair_straps = input_pair(drawing, *INPUT_PAIR)
+    # train pin, and the dummy switch held off
+    rx_pin(drawing, pins, "train", [offset["gate"]])
+    route(drawing, "m2", [dummy["gate"], (dummy["vss"][0], dummy["gate"][1])], RX_SIGNAL, start="li", end="m1")
 
     # dqs_t and dqs_c pins side by side, level with the middle of the pair
-    dqs_x = pair_x - 0.9
-    dqs_t_y, dqs_c_y = pair_y + 4.6, pair_y + 5.4
-    strap_x, strap_y = pair_straps["dqs_t"]
-    via(drawing, "li", "m2", strap_x, strap_y)
-    drawing.wire("m2", [(strap_x, strap_y), (dqs_x, strap_y), (dqs_x, dqs_t_y), (RX_PIN, dqs_t_y)], RX_SIGNAL)
-    edge_pin(drawing, pins, "dqs_t", "left", dqs_t_y)
-    strap_x, strap_y = pair_x + 1.45, pair_straps["dqs_c"][1]
-    via(drawing, "li", "m2", strap_x, strap_y)
-    drawing.wire("m2", [(strap_x, strap_y), (dqs_x, strap_y), (dqs_x, dqs_c_y), (RX_PIN, dqs_c_y)], RX_SIGNAL)
-    edge_pin(drawing, pins, "dqs_c", "left", dqs_c_y)
+    dqs_x = pair.x - 0.9
+    for net, (strap_x, strap_y), y in (("dqs_t", pair.straps["dqs_t"], pair.y + 4.6),
+                                       ("dqs_c", (pair.x + 1.45, pair.straps["dqs_c"][1]), pair.y + 5.4)):
+        rx_pin(drawing, pins, net, [(strap_x, strap_y), (dqs_x, strap_y), (dqs_x, y)])
 
     # fold nodes from the pair down to the sinks, with lines across to the branches and cascodes
     fold_lines = {"fold_p": BRANCH_Y + 0.27, "fold_n": BRANCH_Y + 0.75}
-    trunks = {"fold_p": pair_x + 1.6, "fold_n": pair_x + 3.2}
-    fold_n_strip = [strip for strip in row if strip.net == "fold_n"][0]
-    drawing.box("m2", trunks["fold_n"] - 0.1, row_bars["fold_n"] - 0.1, fold_n_strip.x1, row_bars["fold_n"] + 0.1)
+    trunks = {"fold_p": pair.x + 1.6, "fold_n": pair.x + 3.2}
+    level = sinks.bars["fold_n"]
+    drawing.box("m2", trunks["fold_n"] - 0.1, level - 0.1, sinks.of("fold_n")[0].x1, level + 0.1)
     for net, x in trunks.items():
-        for y in (row_bars[net], fold_lines[net], pair_bars[net]):
-            via(drawing, "m2", "m3", x, y)
-        drawing.wire("m3", [(x, row_bars[net]), (x, pair_bars[net])])
+        via(drawing, "m2", "m3", x, fold_lines[net])
+        route(drawing, "m3", [(x, sinks.bars[net]), (x, pair.bars[net])], start="m2", end="m2")
     via(drawing, "m1", "m2", offset["fold"][0], fold_lines["fold_p"])
     via(drawing, "m1", "m2", dummy["fold"][0], fold_lines["fold_n"])
 
-    # tail row under the vdd rail, common down to the pair
-    tail_x, tail_y = TAIL_ROW
-    vcas_strip, tail_common, (pbias_x, pbias_y) = tail_row(drawing, tail_x, tail_y)
-    common_x = pair_x + 2.0
-    via(drawing, "m2", "m3", common_x, pair_bars["common"])
-    via(drawing, "m2", "m3", common_x, tail_common)
-    drawing.wire("m3", [(common_x, pair_bars["common"]), (common_x, tail_common)])
-    via(drawing, "li", "m2", pbias_x, pbias_y)
-    drawing.wire("m2", [(RX_PIN, pbias_y), (pbias_x, pbias_y)], RX_SIGNAL)
-    edge_pin(drawing, pins, "pbias", "left", pbias_y)
+    # common from the tail row down to the pair
+    common_x = pair.x + 2.0
+    route(drawing, "m3", [(common_x, pair.bars["common"]), (common_x, tail.bars["common"])], start="m2", end="m2")
+    rx_pin(drawing, pins, "pbias", [tail.straps["pbias"]])
 
-    # cascodes fed by the fold lines
-    cascode, (vcas_x, vcas_y) = cascodes(drawing, CASCODES, CASCODE_Y)
-    for side in ("p", "n"):
-        source = cascode[side][0]
+    # cascodes fed by the fold lines, their gate straps joined in poly
+    cascode = {"p": rows["cascode_p"], "n": rows["cascode_n"]}
+    vcas_x, vcas_y = cascode["p"].straps["vcas"]
+    left, right = cascode["p"].x + SD + 0.1, cascode["n"].x - 0.55
+    drawing.box("poly", left, vcas_y - 0.165, right, vcas_y + 0.165)
+    drawing.box("npc", left, vcas_y - 0.185, right, vcas_y + 0.185)
+    for side, row in cascode.items():
+        source = row.strips[0]
         line = fold_lines[f"fold_{side}"]
         drawing.box("m1", source.x1, line - 0.16, source.x2, source.y1 + 0.1)
-        via(drawing, "m1", "m2", source.x, line)
-        drawing.wire("m2", [(trunks[f"fold_{side}"], line), (source.x, line)], RX_SIGNAL)
+        route(drawing, "m2", [(trunks[f"fold_{side}"], line), (source.x, line)], RX_SIGNAL, end="m1")
 
-    # loads, with the bias resistor on their left
-    heads = load_bank(drawing, *LOADS)
-    bias_heads = bias_resistor(drawing, *BIAS_RESISTOR, *LOADS)
+    # loads, first then output ones, tops on vdd
+    # One rpm and one psdm cover the bank, because the gaps between the resistors are under their spacing, and
+    # the bias resistor's rpm on their left is bridged to them for the same reason.
+    bank_x, bank_y = LOADS
+    heads = {}
+    for index, net in enumerate(("first_p", "first_n", "rx_p", "rx_n")):
+        centre = bank_x + index * LOAD_PITCH
+        heads[net], top = poly_resistor(drawing, 1.41, 7.4, centre, bank_y)
+        drawing.box("m1", centre - 0.655, top[1], centre + 0.655, RX_VDD_Y)
+    reach, last = resistor_reach(7.4), bank_x + 3 * LOAD_PITCH
+    drawing.box("rpm", bank_x - 0.905, bank_y - reach - 0.2, last + 0.905, bank_y + reach + 0.2)
+    drawing.box("psdm", bank_x - 0.815, bank_y - reach - 0.11, last + 0.815, bank_y + reach + 0.11)
+    bias_x, bias_y = BIAS_RESISTOR
+    bias_heads = poly_resistor(drawing, 0.35, 8, bias_x, bias_y)
+    top = min(bias_y + resistor_reach(8), bank_y + reach) + 0.2
+    bottom = max(bias_y - resistor_reach(8), bank_y - reach) - 0.2
+    drawing.box("rpm", bias_x, bottom, bank_x - 0.905, top)
 
     # cascode bias diode under the bias resistor
     # The diode sits 0.3 left of the vcas trunk to keep 0.525 from the resistor's rpm.
     diode_y = 12.0
-    diode, diode_straps = mos(drawing, "n", 0.8, 0.15, ["vcas", "cb_foot"], ["vcas"], vcas_x - 0.3 - SD / 2, diode_y)
-    gate_x, gate_y = diode_straps["vcas"]
+    diode = mos(drawing, "n", 0.8, 0.15, vcas_x - 0.3 - SD / 2, diode_y, "vcas cb_foot", "vcas")
+    drain, foot = diode.strips
+    gate_x, gate_y = diode.straps["vcas"]
     via(drawing, "li", "m1", gate_x, gate_y)
-    drawing.box("m1", gate_x - 0.115, gate_y - 0.115, diode[0].x2, gate_y + 0.115)
-    drawing.box("m1", diode[0].x1, gate_y - 0.115, diode[0].x2, diode[0].y1 + 0.1)
-    drawing.box("m1", diode[1].x1, diode_y + 0.3, bias_heads[0][0], diode_y + 0.53)
+    drawing.box("m1", gate_x - 0.115, gate_y - 0.115, drain.x2, gate_y + 0.115)
+    drawing.box("m1", drain.x1, gate_y - 0.115, drain.x2, drain.y1 + 0.1)
+    drawing.box("m1", foot.x1, diode_y + 0.3, bias_heads[0][0], diode_y + 0.53)
 
     # bias resistor foot to the vss rail
     foot_x, foot_y = bias_heads[1]
-    via(drawing, "m1", "m3", foot_x, foot_y)
-    via(drawing, "m1", "m3", foot_x, RX_VSS_Y)
-    drawing.wire("m3", [(foot_x, RX_VSS_Y), (foot_x, foot_y)])
+    route(drawing, "m3", [(foot_x, RX_VSS_Y), (foot_x, foot_y)], start="m1", end="m1")
 
     # vcas from the bias source to the diode and the cascode gates
-    vcas_top = tail_y + 1.0
-    via(drawing, "m1", "m2", vcas_strip.x, vcas_top)
-    via(drawing, "m2", "m3", vcas_x, vcas_top)
-    drawing.wire("m2", [(vcas_strip.x, vcas_top), (vcas_x, vcas_top)], RX_SIGNAL)
+    vcas_top = tail.y + 1.0
     jog_y = diode_y + 0.6
-    via(drawing, "m1", "m2", diode[0].x, jog_y)
+    route(drawing, "m2", [(vcas_source.x, vcas_top), (vcas_x, vcas_top)], RX_SIGNAL, start="m1")
+    route(drawing, "m2", [(drain.x, jog_y), (vcas_x, jog_y)], 0.37, start="m1")
     via(drawing, "m2", "m3", vcas_x, jog_y)
-    drawing.wire("m2", [(diode[0].x, jog_y), (vcas_x, jog_y)], 0.37)
-    via(drawing, "li", "m3", vcas_x, vcas_y)
-    drawing.wire("m3", [(vcas_x, vcas_y), (vcas_x, vcas_top)])
+    route(drawing, "m3", [(vcas_x, vcas_y), (vcas_x, vcas_top)], start="li", end="m2")
 
-    # CML pair under its loads, tail from the nbias row
-    cml_levels, cml_starts, cml_straps = cml_pair(drawing, *CML_PAIR)
-    tail_trunk = CML_PAIR[0] + 1.05
-    via(drawing, "m2", "m3", tail_trunk, cml_levels["cml_tail"])
-    via(drawing, "m2", "m3", tail_trunk, row_bars["cml_tail"])
-    drawing.wire("m3", [(tail_trunk, row_bars["cml_tail"]), (tail_trunk, cml_levels["cml_tail"])])
+    # CML tail from the nbias row
+    tail_trunk = cml.x + 1.05
+    route(drawing, "m3", [(tail_trunk, sinks.bars["cml_tail"]), (tail_trunk, cml.bars["cml_tail"])],
+          start="m2", end="m2")
 
     # outputs straight out to the right edge, loads dropped onto them
-    for net in ("rx_p", "rx_n"):
-        y = cml_levels[net]
-        drawing.wire("m2", [(cml_starts[net], y), (RX_WIDTH - RX_PIN, y)], RX_SIGNAL)
+    for net, strip, y, start in (("rx_p", cml.strips[2], cml.y + 1.0, "m1"),
+                                 ("rx_n", cml.strips[4], cml.bars["rx_n"], None)):
+        route(drawing, "m2", [(strip.x, y), (RX_WIDTH - RX_PIN, y)], RX_SIGNAL, start=start)
         x, head_y = heads[net]
-        via(drawing, "m1", "m3", x, head_y)
-        via(drawing, "m2", "m3", x, y)
-        drawing.wire("m3", [(x, y), (x, head_y)])
-        edge_pin(drawing, pins, net, "right", y)
+        route(drawing, "m3", [(x, y), (x, head_y)], start="m2", end="m1")
+        edge_pin(drawing, pins, net, RX_WIDTH - RX_PIN / 2, y, RX_PIN, RX_PIN)
 
     # first_p: cascode drain, load and CML gate
-    first_x, first_y = cml_straps["first_p"]
-    drain = cascode["p"][1]
+    first_x, first_y = cml.straps["first_p"]
     level = CASCODE_Y + 3.5
-    via(drawing, "m1", "m2", drain.x, level)
-    drawing.wire("m2", [(drain.x, level), (first_x, level)], RX_SIGNAL)
-    via(drawing, "li", "m3", first_x, first_y)
+    route(drawing, "m2", [(cascode["p"].strips[1].x, level), (first_x, level)], RX_SIGNAL, start="m1")
     via(drawing, "m2", "m3", first_x, level)
-    via(drawing, "m1", "m3", *heads["first_p"])
-    drawing.wire("m3", [(first_x, first_y), heads["first_p"]])
+    route(drawing, "m3", [(first_x, first_y), heads["first_p"]], start="li", end="m1")
 
     # first_n: cascode drain, load and CML gate
-    first_x = heads["first_n"][0]
-    first_y = cml_straps["first_n"][1]
-    drain = cascode["n"][1]
+    first_x, first_y = heads["first_n"][0], cml.straps["first_n"][1]
+    drain = cascode["n"].strips[1]
     drawing.box("m1", drain.x1, drain.y2 - 0.1, drain.x2, first_y + 0.16)
-    via(drawing, "m1", "m2", drain.x, first_y)
-    drawing.wire("m2", [(drain.x, first_y), (first_x, first_y)], RX_SIGNAL)
-    via(drawing, "li", "m3", first_x, first_y)
-    via(drawing, "m1", "m3", *heads["first_n"])
-    drawing.wire("m3", [(first_x, first_y), heads["first_n"]])
+    route(drawing, "m2", [(drain.x, first_y), (first_x, first_y)], RX_SIGNAL, start="m1")
+    route(drawing, "m3", [(first_x, first_y), heads["first_n"]], start="li", end="m1")
 
     # substrate tap for the CML pair, the cascodes and the diode
     tap_y = BRANCH_Y + 0.15
-    tap(drawing, "p", CASCODES[1] + 0.8, RX_WIDTH - 0.4, tap_y)
-    for strip in (row[10], row[12]):
+    tap(drawing, "p", cascode["n"].x + 0.8, RX_WIDTH - 0.4, tap_y)
+    for strip in (sinks.strips[10], sinks.strips[12]):
         drawing.box("m1", strip.x1, strip.y2 - 0.1, strip.x2, tap_y)
 
     return drawing, pins
 
 
 # converter
+# The converter is drawn whole in this section, in its own coordinates. The block reads only its pins (in_p,
+# in_n and nbias on the left edge, out on the right edge), its vss and vdd rails, which must span its full
+# width, and CONV_WIDTH, which places the logic. The block's wires reach the left pins from below, so nbias
+# must be the lowest and in_n the highest.
+CONV_CELL = "strobe_gate_conv"
+
 # rows, bottom up
 CONV_VSS_Y = 0.35
 TAIL_Y = 1.55
@@ -637,14 +544,11 @@ CONV_VDD_Y = 14.4
 CONV_RAIL = 0.7
 
 # columns
-LOAD_X = 0.8
-PAIR_X = 1.68
-TAIL_X = 1.505
 INVERTER_X = 8.4
 GROUP_AXIS = INVERTER_X + 1.6
 TIE_X = INVERTER_X - 1.4
 DRIVER_X = 14.6
-RIGHT = DRIVER_X + 2.2
+CONV_WIDTH = DRIVER_X + 2.2
 
 # strap centres: a top strap sits 0.505 above its diffusion, a bottom strap 0.505 below
 N_STRAP_Y = INVERTER_N_TOP + 0.505
@@ -660,149 +564,107 @@ def mirrored(x):
     return 2 * GROUP_AXIS - x
 
 
-# inverter, N row under P row with the gate straps joined by li
-
-def inverter_cell(layout, name, wp, wn, fingers=1):
-    """Returns the cell and its local points: drain x, gate contact ends on the N and P straps."""
-    drawing = Drawing(layout, name)
-    n_width = wn / fingers
-    p_width = wp / fingers
-    if fingers == 1:
-        n_nets, p_nets = ["out", "vss"], ["out", "vdd"]
-    else:
-        n_nets, p_nets = ["vss", "out", "vss"], ["vdd", "out", "vdd"]
-    n_strips, n_straps = mos(drawing, "n", n_width, 0.15, n_nets, ["in"] * fingers, 0, INVERTER_N_TOP - n_width,
-                             sides={"in": "top"})
-    p_strips, p_straps = mos(drawing, "p", p_width, 0.15, p_nets, ["in"] * fingers, 0, LOAD_Y,
-                             sides={"in": "bottom"})
-    drawing.box("li", 0.305, N_STRAP_Y - 0.085, 0.475, P_STRAP_Y + 0.085)
-
-    n_drain = [strip for strip in n_strips if strip.net == "out"][0]
-    p_drain = [strip for strip in p_strips if strip.net == "out"][0]
-    drawing.box("m1", n_drain.x1, n_drain.y1, n_drain.x2, p_drain.y2)
-
-    join(drawing, n_strips, "vss", LOCAL_VSS_Y)
-    join(drawing, p_strips, "vdd", CONV_VDD_Y)
-    return drawing, {"drain": n_drain.x, "gate_n": n_straps["in"], "gate_p": p_straps["in"]}
-
-
-# NMOS mirror, diode and pull-down sharing one source strip
-
-def mirror_cell(layout, name):
-    drawing = Drawing(layout, name)
-    strips, _ = mos(drawing, "n", 1, 0.15, ["pull", "vss", "diode"], ["diode", "diode"], 0, MIRROR_Y,
-                    sides={"diode": "top"})
-    diode = join(drawing, strips, "diode", MIRROR_Y + 1.505)[0]
-    via(drawing, "li", "m1", diode.x, MIRROR_Y + 1.505)
-    join(drawing, strips, "vss", CONV_VSS_Y)
-    join(drawing, strips, "vss", LOCAL_VSS_Y)
-    return drawing, {"pull": strips[0].x, "diode": strips[2].x}
-
-
-def bare_drain(drawing, strip):
-    """Takes the metal 1 and its contacts off a finger strip, leaving the strip in li."""
-    area = db.Region(db.DBox(strip.x1, strip.y1, strip.x2, strip.y2).to_itype(drawing.layout.dbu))
-    for layer in ("m1", "mcon"):
-        shapes = drawing.cell.shapes(drawing.layout.layer(*LAYERS[layer]))
-        kept = db.Region(shapes) - area
-        shapes.clear()
-        shapes.insert(kept)
-
-
-def left_pin(drawing, name, x, y):
-    """Metal 1 from (x, y) to a metal 2 landing on the left edge."""
-    drawing.wire("m1", [(x, y), (0.2, y)])
-    via(drawing, "m1", "m2", 0.2, y)
-    drawing.box("m2", 0, y - 0.16, 0.4, y + 0.16)
-    drawing.label("m2", name, 0.2, y)
-    return (0.2, y, "m2")
-
-
-def draw_conv(layout):
-    drawing = Drawing(layout, "strobe_gate_conv")
-    pins = {}
-
-    # rails and body ties
-    drawing.box("m1", 0, CONV_VSS_Y - CONV_RAIL / 2, RIGHT, CONV_VSS_Y + CONV_RAIL / 2)
-    tap(drawing, "p", 0.3, RIGHT - 0.3, CONV_VSS_Y)
-    drawing.box("m1", 0, CONV_VDD_Y - CONV_RAIL / 2, RIGHT, CONV_VDD_Y + CONV_RAIL / 2)
-    tap(drawing, "n", 0.3, RIGHT - 0.3, CONV_VDD_Y)
-    drawing.box("nwell", 0, LOAD_Y - 0.18, RIGHT, CONV_VDD_Y + 0.385)
-    drawing.label("m1", "vss", RIGHT / 2, CONV_VSS_Y)
-    drawing.label("m1", "vdd", RIGHT / 2, CONV_VDD_Y)
-    pins["vss"] = (RIGHT / 2, CONV_VSS_Y, "m1")
-    pins["vdd"] = (RIGHT / 2, CONV_VDD_Y, "m1")
-
+# finger rows
+CONV_ROWS = {
     # tail, m=3 as three fingers
-    tail_strips, tail_straps = mos(drawing, "n", 2, 1, ["vss", "tail", "vss", "tail"], ["nbias"] * 3, TAIL_X, TAIL_Y)
-    join(drawing, tail_strips, "vss", CONV_VSS_Y)
-    join(drawing, tail_strips, "tail", TAIL_BAR_Y)
-    nbias_x, nbias_y = tail_straps["nbias"]
-    via(drawing, "li", "m1", nbias_x, nbias_y)
-    pins["nbias"] = left_pin(drawing, "nbias", nbias_x, nbias_y)
+    "tail": dict(kind="n", w=2, l=1, x=1.505, y=TAIL_Y, strips="vss tail vss tail", gates="nbias",
+                 bars=[("vss", CONV_VSS_Y, "m1"), ("tail", TAIL_BAR_Y, "m1")]),
 
     # Input pair, common centroid, each side four 1 um fingers for its 4 um. in_p takes the outer fingers and
     # in_n the inner ones, so that every drain strip lies between two fingers of its own side.
-    pair_nets = ["tail", "d_p", "tail", "d_n", "tail", "d_n", "tail", "d_p", "tail"]
-    pair_gates = ["in_p", "in_p", "in_n", "in_n", "in_n", "in_n", "in_p", "in_p"]
-    pair_strips, pair_straps = mos(drawing, "nlvt", 1, 0.15, pair_nets, pair_gates, PAIR_X, PAIR_Y,
-                                   sides={"in_p": "bottom", "in_n": "top"})
-    join(drawing, pair_strips, "tail", TAIL_BAR_Y)
-    in_p_x, in_p_y = pair_straps["in_p"]
-    via(drawing, "li", "m1", in_p_x, in_p_y)
-    pins["in_p"] = left_pin(drawing, "in_p", in_p_x, in_p_y)
-
-    # in_n leaves from the near end of its strap, so both inputs reach the left edge
-    in_n_x = pair_strips[2].x2 + 0.03 + 0.25
-    in_n_y = pair_straps["in_n"][1]
-    via(drawing, "li", "m1", in_n_x, in_n_y)
-    pins["in_n"] = left_pin(drawing, "in_n", in_n_x, in_n_y)
+    "pair": dict(kind="nlvt", w=1, l=0.15, x=1.68, y=PAIR_Y, strips="tail d_p tail d_n tail d_n tail d_p tail",
+                 gates="in_p in_p in_n in_n in_n in_n in_p in_p", sides={"in_p": "bottom", "in_n": "top"},
+                 bars=[("tail", TAIL_BAR_Y, "m1"), ("d_p", PAIR_Y + 0.25, "m2"), ("d_n", PAIR_Y + 0.75, "m2")]),
 
     # PMOS loads, each nf=2 device as two 6 um fingers. The row is point symmetric: turned half a turn it
-    # maps every a side device onto its b side twin, and d_p onto d_n.
-    load_nets = ["vdd", "d_p", "vdd", "mirror_a", "vdd", "a", "vdd", "b", "vdd", "mirror_b", "vdd", "d_n", "vdd"]
-    load_gates = ["d_p", "d_p", "d_n", "d_n", "d_p", "d_p", "d_n", "d_n", "d_p", "d_p", "d_n", "d_n"]
-    load_strips, _ = mos(drawing, "p", 6, 0.15, load_nets, load_gates, LOAD_X, LOAD_Y,
-                         sides={"d_p": "bottom", "d_n": "top"})
-    join(drawing, load_strips, "vdd", CONV_VDD_Y)
-    load = {strip.net: strip.x for strip in load_strips if strip.net != "vdd"}
+    # maps every a side device onto its b side twin, and d_p onto d_n. The diodes' drains go to their own gate
+    # straps. The a, b and mirror drains stay in li, because their metal 1 strips coupled about 1 fF each to
+    # the vdd strips beside them, which slowed the converter at the slow corner.
+    "loads": dict(kind="p", w=6, l=0.15, x=0.8, y=LOAD_Y,
+                  strips="vdd d_p vdd mirror_a vdd a vdd b vdd mirror_b vdd d_n vdd",
+                  gates="d_p d_p d_n d_n d_p d_p d_n d_n d_p d_p d_n d_n", sides={"d_p": "bottom", "d_n": "top"},
+                  bars=[("vdd", CONV_VDD_Y, "m1"), ("d_p", P_STRAP_Y, "m1"), ("d_n", LOAD_TOP_STRAP_Y, "m1")],
+                  bare=("a", "b", "mirror_a", "mirror_b")),
+}
 
-    # The a, b and mirror drains stay in li. Their metal 1 strips coupled about 1 fF each to the vdd strips
-    # beside them, which slowed the converter at the slow corner.
-    for strip in load_strips:
-        if strip.net in ("a", "b", "mirror_a", "mirror_b"):
-            bare_drain(drawing, strip)
+# inverter cells: PMOS width, NMOS width, fingers
+CONV_INVERTER_CELLS = {"inverter": (2.4, 1.2, 1), "tie": (0.6, 0.42, 1), "driver": (4, 2, 2)}
 
-    # diode loads, drains to their own gate straps
-    diode_p = join(drawing, load_strips, "d_p", P_STRAP_Y)[0]
-    via(drawing, "li", "m1", diode_p.x, P_STRAP_Y)
-    diode_n = join(drawing, load_strips, "d_n", LOAD_TOP_STRAP_Y)[0]
-    via(drawing, "li", "m1", diode_n.x, LOAD_TOP_STRAP_Y)
+# inverters: cell, left edge, mirrored; inv_b and tie_ab are mirror copies of inv_a and tie_ba
+CONV_INVERTERS = {
+    "tie_ba": ("tie", TIE_X, False),
+    "inv_a": ("inverter", INVERTER_X, False),
+    "inv_b": ("inverter", mirrored(INVERTER_X), True),
+    "tie_ab": ("tie", mirrored(TIE_X), True),
+    "out": ("driver", DRIVER_X, False),
+}
 
-    # pair drains up to the diodes
-    d_p_level, d_n_level = PAIR_Y + 0.25, PAIR_Y + 0.75
-    d_p_drains = join(drawing, pair_strips, "d_p", d_p_level, "m2")
-    d_n_drains = join(drawing, pair_strips, "d_n", d_n_level, "m2")
-    for x, level, end in ((load["d_p"], d_p_level, d_p_drains[0].x), (load["d_n"], d_n_level, d_n_drains[-1].x)):
-        drawing.wire("m2", [(end, level), (x, level), (x, LOAD_Y + 0.5)], 0.2)
-        via(drawing, "m1", "m2", x, LOAD_Y + 0.5)
 
-    # inverters: tie_ba and inv_a, then their mirror copies inv_b and tie_ab; driver w=4/2 in two fingers
-    inverter, inverter_points = inverter_cell(layout, "strobe_gate_conv_inverter", 2.4, 1.2)
-    tie, tie_points = inverter_cell(layout, "strobe_gate_conv_tie", 0.6, 0.42)
-    drawing.place(tie.cell, TIE_X, 0)
-    drawing.place(inverter.cell, INVERTER_X, 0)
-    drawing.place(inverter.cell, mirrored(INVERTER_X), 0, mirror=True, rotate=180)
-    drawing.place(tie.cell, mirrored(TIE_X), 0, mirror=True, rotate=180)
-    driver, driver_points = inverter_cell(layout, "strobe_gate_conv_driver", 4, 2, fingers=2)
-    drawing.place(driver.cell, DRIVER_X, 0)
+def inverter_cell(layout, name, wp, wn, fingers):
+    """N row under P row with the gate straps joined by li.
 
-    # NMOS mirrors, b a mirror copy of a, pull-down drains in line with the inverter inputs
-    mirror, mirror_points = mirror_cell(layout, "strobe_gate_conv_mirror")
-    inverter_a_gate = INVERTER_X + inverter_points["gate_p"][0]
-    mirror_x = inverter_a_gate - mirror_points["pull"]
-    drawing.place(mirror.cell, mirror_x, 0)
-    drawing.place(mirror.cell, mirrored(mirror_x), 0, mirror=True, rotate=180)
+    Returns the cell and its points: the drain, and the gate contact ends on the N and P straps.
+    """
+    drawing = Drawing(layout, name)
+    n_width = wn / fingers
+    n_nets, p_nets = ("out vss", "out vdd") if fingers == 1 else ("vss out vss", "vdd out vdd")
+    n_row = mos(drawing, "n", n_width, 0.15, 0, INVERTER_N_TOP - n_width, n_nets, "in", sides={"in": "top"},
+                bars=[("vss", LOCAL_VSS_Y, "m1")])
+    p_row = mos(drawing, "p", wp / fingers, 0.15, 0, LOAD_Y, p_nets, "in", bars=[("vdd", CONV_VDD_Y, "m1")])
+    drawing.box("li", 0.305, N_STRAP_Y - 0.085, 0.475, P_STRAP_Y + 0.085)
+    n_drain, p_drain = n_row.of("out")[0], p_row.of("out")[0]
+    drawing.box("m1", n_drain.x1, n_drain.y1, n_drain.x2, p_drain.y2)
+    return drawing.cell, {"drain": (n_drain.x, n_drain.y1), "gate_n": n_row.straps["in"], "gate_p": p_row.straps["in"]}
+
+
+def mirror_cell(layout, name):
+    """NMOS mirror, diode and pull-down sharing one source strip."""
+    drawing = Drawing(layout, name)
+    row = mos(drawing, "n", 1, 0.15, 0, MIRROR_Y, "pull vss diode", "diode", sides={"diode": "top"},
+              bars=[("diode", MIRROR_Y + 1.505, "m1"), ("vss", CONV_VSS_Y, "m1"), ("vss", LOCAL_VSS_Y, "m1")])
+    via(drawing, "li", "m1", row.of("diode")[0].x, MIRROR_Y + 1.505)
+    return drawing.cell, {"pull": (row.strips[0].x, MIRROR_Y), "diode": (row.strips[2].x, MIRROR_Y)}
+
+
+def conv_input(drawing, pins, name, x, y):
+    """A gate strap's free end out to an edge pin on the left, on metal 1."""
+    route(drawing, "m1", [(x, y), (0.2, y)], start="li")
+    via(drawing, "m1", "m2", 0.2, y)
+    edge_pin(drawing, pins, name, 0.2, y, 0.4, 0.32)
+
+
+def draw_conv(layout):
+    drawing = Drawing(layout, CONV_CELL)
+    pins = {}
+
+    # rails and body ties
+    rails(drawing, pins, CONV_WIDTH, CONV_VSS_Y, CONV_VDD_Y, CONV_RAIL)
+    tap(drawing, "n", 0.3, CONV_WIDTH - 0.3, CONV_VDD_Y)
+    drawing.box("nwell", 0, LOAD_Y - 0.18, CONV_WIDTH, CONV_VDD_Y + 0.385)
+
+    # devices, the NMOS mirrors' pull-down drains in line with the inverter inputs
+    tail, pair, loads = (mos(drawing, **CONV_ROWS[name]) for name in ("tail", "pair", "loads"))
+    cells = {name: inverter_cell(layout, f"{CONV_CELL}_{name}", *size) for name, size in CONV_INVERTER_CELLS.items()}
+    inverters = {name: instance(drawing, *cells[cell], x, 0, mirror)
+                 for name, (cell, x, mirror) in CONV_INVERTERS.items()}
+    mirror = mirror_cell(layout, f"{CONV_CELL}_mirror")
+    mirror_x = inverters["inv_a"]["gate_p"][0] - mirror[1]["pull"][0]
+    mirror_a = instance(drawing, *mirror, mirror_x, 0)
+    mirror_b = instance(drawing, *mirror, mirrored(mirror_x), 0, True)
+
+    # gates out to the left edge
+    # in_n leaves from the near end of its strap, so both inputs reach the left edge.
+    conv_input(drawing, pins, "nbias", *tail.straps["nbias"])
+    conv_input(drawing, pins, "in_p", *pair.straps["in_p"])
+    conv_input(drawing, pins, "in_n", pair.strips[2].x2 + 0.03 + 0.25, pair.straps["in_n"][1])
+
+    # diodes tied to their gates, pair drains up to them
+    load = {strip.net: strip.x for strip in loads.strips if strip.net != "vdd"}
+    for net in ("d_p", "d_n"):
+        via(drawing, "li", "m1", loads.of(net)[0].x, loads.bars[net])
+    for net, drain in (("d_p", pair.of("d_p")[0]), ("d_n", pair.of("d_n")[-1])):
+        x, level = load[net], pair.bars[net]
+        route(drawing, "m2", [(drain.x, level), (x, level), (x, LOAD_Y + 0.5)], 0.2, end="m1")
 
     # local vss for the inverter sources, the driver's also straight down to the rail
     drawing.box("m1", TIE_X + 0.47, LOCAL_VSS_Y - 0.115, DRIVER_X + 1.14, LOCAL_VSS_Y + 0.115)
@@ -810,54 +672,43 @@ def draw_conv(layout):
         drawing.box("m1", x - 0.115, CONV_VSS_Y, x + 0.115, LOCAL_VSS_Y)
 
     # a_b: inv_a and tie_ba drains to the tie_ab and driver inputs
-    tie_ab_gate = mirrored(TIE_X + tie_points["gate_p"][0])
-    driver_gate = DRIVER_X + driver_points["gate_p"][0]
-    for x in (TIE_X + tie_points["drain"], INVERTER_X + inverter_points["drain"]):
-        via(drawing, "m1", "m2", x, A_B_Y)
-    for x in (tie_ab_gate, driver_gate):
-        via(drawing, "li", "m2", x, P_STRAP_Y)
-        drawing.wire("m2", [(x, P_STRAP_Y), (x, A_B_Y)], 0.2)
-    drawing.wire("m2", [(TIE_X + tie_points["drain"], A_B_Y), (driver_gate, A_B_Y)], 0.2)
+    for name in ("tie_ba", "inv_a"):
+        via(drawing, "m1", "m2", inverters[name]["drain"][0], A_B_Y)
+    for name in ("tie_ab", "out"):
+        x = inverters[name]["gate_p"][0]
+        route(drawing, "m2", [(x, P_STRAP_Y), (x, A_B_Y)], 0.2, start="li")
+    drawing.wire("m2", [(inverters["tie_ba"]["drain"][0], A_B_Y), (inverters["out"]["gate_p"][0], A_B_Y)], 0.2)
 
     # b_b: inv_b and tie_ab drains to the tie_ba input
-    tie_ba_gate = TIE_X + tie_points["gate_n"][0]
-    b_b_drains = [mirrored(INVERTER_X + inverter_points["drain"]), mirrored(TIE_X + tie_points["drain"])]
+    b_b_drains = [inverters["inv_b"]["drain"][0], inverters["tie_ab"]["drain"][0]]
     for x in b_b_drains:
         via(drawing, "m1", "m2", x, B_B_Y)
-    via(drawing, "li", "m2", tie_ba_gate, N_STRAP_Y)
-    drawing.wire("m2", [(tie_ba_gate, N_STRAP_Y), (tie_ba_gate, B_B_Y), (b_b_drains[-1], B_B_Y)], 0.2)
+    tie_ba_gate = inverters["tie_ba"]["gate_n"][0]
+    route(drawing, "m2", [(tie_ba_gate, N_STRAP_Y), (tie_ba_gate, B_B_Y), (b_b_drains[-1], B_B_Y)], 0.2, start="li")
 
     # a, b, mirror_a, mirror_b from the loads: metal 2 across, metal 3 down. The a and b drops sit 3.9 um
     # apart to keep their coupling low. Each track height evens out its net's run across, so a and b come
     # out equal in length and the two mirror nets within 0.5 um.
-    mirror_level = MIRROR_Y + 0.5
     routes = [
-        ("b", 9.7, mirrored(inverter_a_gate), True),
-        ("mirror_a", 10.95, mirror_x + mirror_points["diode"], False),
-        ("mirror_b", 11.45, mirrored(mirror_x + mirror_points["diode"]), False),
-        ("a", 12.7, inverter_a_gate, True),
+        ("b", 9.7, inverters["inv_b"]["gate_p"][0], True),
+        ("mirror_a", 10.95, mirror_a["diode"][0], False),
+        ("mirror_b", 11.45, mirror_b["diode"][0], False),
+        ("a", 12.7, inverters["inv_a"]["gate_p"][0], True),
     ]
     for net, level, x, gate in routes:
-        via(drawing, "li", "m2", load[net], level)
-        drawing.wire("m2", [(load[net], level), (x, level)], 0.2)
-        via(drawing, "m2", "m3", x, level)
-        drawing.wire("m3", [(x, level), (x, mirror_level)])
-        via(drawing, "m1", "m3", x, mirror_level)
+        route(drawing, "m2", [(load[net], level), (x, level)], 0.2, start="li")
+        route(drawing, "m3", [(x, level), (x, MIRROR_Y + 0.5)], start="m2", end="m1")
         if gate:
             via(drawing, "li", "m3", x, P_STRAP_Y)
 
     # One NPC band covers the strap channel between the N and P rows. The straps there are 0.26 apart,
     # which would leave NPC gaps under the 0.27 spacing rule.
-    drawing.box("npc", LOAD_X - 0.65, N_STRAP_Y - 0.185, DRIVER_X + 1.82, P_STRAP_Y + 0.185)
+    drawing.box("npc", loads.x - 0.65, N_STRAP_Y - 0.185, DRIVER_X + 1.82, P_STRAP_Y + 0.185)
 
     # output to the far edge
-    out_x = DRIVER_X + driver_points["drain"]
-    out_y = LOAD_Y + 1.0
-    via(drawing, "m1", "m2", out_x, out_y)
-    drawing.wire("m2", [(out_x, out_y), (RIGHT - 0.2, out_y)], 0.2)
-    drawing.box("m2", RIGHT - 0.4, out_y - 0.16, RIGHT, out_y + 0.16)
-    drawing.label("m2", "out", RIGHT - 0.2, out_y)
-    pins["out"] = (RIGHT - 0.2, out_y, "m2")
+    out_x, out_y = inverters["out"]["drain"][0], LOAD_Y + 1.0
+    route(drawing, "m2", [(out_x, out_y), (CONV_WIDTH - 0.2, out_y)], 0.2, start="m1")
+    edge_pin(drawing, pins, "out", CONV_WIDTH - 0.2, out_y, 0.4, 0.32)
     return drawing, pins
 
 
@@ -930,56 +781,26 @@ def read_lef(cells):
     return result
 
 
-class Placed:
-    """A kit cell in a row; point() turns a pin's local point into the block's coordinates."""
-
-    def __init__(self, name, cell, x, row, lef):
-        self.name, self.cell, self.x, self.row = name, cell, x, row
-        self.width, self.pins = lef[cell]
-
-    @property
-    def flipped(self):
-        return self.row % 2 == 1
-
-    def point(self, pin, local_x, local_y):
-        inside = any(x1 + MCON_MARGIN - 1e-6 <= local_x <= x2 - MCON_MARGIN + 1e-6
-                     and y1 + MCON_MARGIN - 1e-6 <= local_y <= y2 - MCON_MARGIN + 1e-6
-                     for x1, y1, x2, y2 in self.pins[pin])
-        if not inside:
-            raise ValueError(f"no contact fits on {self.name}.{pin} at {(local_x, local_y)}")
-        bottom = self.row * ROW_HEIGHT
-        y = bottom + ROW_HEIGHT - local_y if self.flipped else bottom + local_y
-        return round(self.x + local_x, 3), round(y, 3)
-
-
-# rows
-
-def fill_gaps(cells, lef):
-    """Fill cells in every gap of a row, so that wells and rails run through."""
-    filled = []
-    edge = 0.0
-    for x, cell, name in sorted(cells) + [(ROW_WIDTH, None, None)]:
-        sites = round((x - edge) / SITE)
-        for fill, size in FILLS:
-            while sites >= size:
-                filled.append((edge, fill, None))
-                edge += size * SITE
-                sites -= size
-        if cell is not None:
-            filled.append((x, cell, name))
-            edge = x + lef[cell][0]
-    return filled
-
-
 def place_rows(drawing, layout, lef):
+    """Every row's cells, with fill in the gaps so that wells and rails run through; {instance: (cell, x, row)}."""
+    kit = db.Layout()
+    kit.read(str(KIT_CELLS))
     placed = {}
     for row, cells in enumerate(ROW_CELLS):
-        for x, cell, name in fill_gaps(cells, lef):
-            flipped = row % 2 == 1
-            y = (row + 1) * ROW_HEIGHT if flipped else row * ROW_HEIGHT
-            drawing.place(standard_cell(layout, KIT + cell), x, y, mirror=flipped)
-            if name:
-                placed[name] = Placed(name, cell, x, row, lef)
+        y, flip = ((row + 1) * ROW_HEIGHT, "y") if row % 2 else (row * ROW_HEIGHT, None)
+        edge = 0.0
+        for x, cell, name in sorted(cells) + [(ROW_WIDTH, None, None)]:
+            sites = round((x - edge) / SITE)
+            for fill, size in FILLS:
+                for _ in range(sites // size):
+                    drawing.place(standard_cell(layout, kit, KIT + fill), edge, y, flip)
+                    edge += size * SITE
+                sites %= size
+            if cell is not None:
+                drawing.place(standard_cell(layout, kit, KIT + cell), x, y, flip)
+                edge = x + lef[cell][0]
+                if name:
+                    placed[name] = (cell, x, row)
     return placed
 
 
@@ -987,6 +808,11 @@ def place_rows(drawing, layout, lef):
 
 def contact(drawing, point, top="m2"):
     via(drawing, "li", top, *point, landing=False)
+
+
+def link(drawing, layer, points):
+    """Two pins joined on one layer, through the corners given between them."""
+    route(drawing, layer, points, start="pin", end="pin")
 
 
 def drop(drawing, x, y):
@@ -1003,44 +829,33 @@ def trunk(drawing, y, xs, ends=()):
     drawing.box("m3", left, y - TRUNK / 2, right, y + TRUNK / 2)
 
 
-def riser_width(y1, y2):
-    """A short riser is as wide as its pads, which would otherwise leave a notch between them."""
-    return 0.26 if abs(y1 - y2) < 0.8 else WIDTH["m2"]
-
-
 def to_trunk(drawing, y, points, ends=()):
     """Every pin up or down on m2 to one m3 trunk at height y."""
     for x, pin_y in points:
         contact(drawing, (x, pin_y))
-        drawing.wire("m2", [(x, pin_y), (x, y)], width=riser_width(pin_y, y))
+        # A short riser is as wide as its pads, which would otherwise leave a notch between them.
+        drawing.wire("m2", [(x, pin_y), (x, y)], width=0.26 if abs(pin_y - y) < 0.8 else WIDTH["m2"])
         drop(drawing, x, y)
     trunk(drawing, y, [x for x, _ in points], ends)
-
-
-def local(drawing, points):
-    """Two or more pins joined on m1, through the corners given between them."""
-    contact(drawing, points[0], "m1")
-    contact(drawing, points[-1], "m1")
-    drawing.wire("m1", points)
-
-
-def rise(drawing, lower, upper):
-    """Two pins on one vertical m2 line."""
-    contact(drawing, lower)
-    contact(drawing, upper)
-    drawing.wire("m2", [lower, upper])
 
 
 def draw_logic(layout):
     drawing = Drawing(layout, "strobe_gate_logic")
     lef = read_lef({cell for row in ROW_CELLS for _, cell, _ in row} | {fill for fill, _ in FILLS})
-    cells = place_rows(drawing, layout, lef)
+    placed = place_rows(drawing, layout, lef)
     pins = {}
 
     def at(name, pin, local_x, local_y):
-        return cells[name].point(pin, local_x, local_y)
+        """A contact point on a placed cell's pin, in the logic's coordinates."""
+        cell, x, row = placed[name]
+        if not any(x1 + MCON_MARGIN - 1e-6 <= local_x <= x2 - MCON_MARGIN + 1e-6
+                   and y1 + MCON_MARGIN - 1e-6 <= local_y <= y2 - MCON_MARGIN + 1e-6
+                   for x1, y1, x2, y2 in lef[cell][1][pin]):
+            raise ValueError(f"no contact fits on {name}.{pin} at {(local_x, local_y)}")
+        y = (row + 1) * ROW_HEIGHT - local_y if row % 2 else row * ROW_HEIGHT + local_y
+        return round(x + local_x, 3), round(y, 3)
 
-    def edge_pin(port, x, y, layer="m3"):
+    def edge_label(port, x, y, layer="m3"):
         inward_x = 0.1 if x == 0 else -0.1 if x == LOGIC_WIDTH else 0
         inward_y = -0.1 if y == TOP + LOGIC_RAIL else 0
         drawing.label(layer, port, x + inward_x, y + inward_y)
@@ -1057,28 +872,25 @@ def draw_logic(layout):
              ends=[0])
     to_trunk(drawing, track(4, 0), [at("phase0_b", "Y", 0.965, 1.2), decode_b["sel1"], decode_b["sel3"]])
     to_trunk(drawing, track(4, 1), [at("phase1_b", "Y", 0.965, 1.2), decode_a["sel2"], decode_a["sel3"]])
-    edge_pin("phase0", 0, track(4, 3))
-    edge_pin("phase1", 0, track(4, 2))
+    edge_label("phase0", 0, track(4, 3))
+    edge_label("phase1", 0, track(4, 2))
 
     # code 3 and its complement down to the data select, in m1 lanes above and below the row's pins
     not_last = at("last_b", "Y", 0.95, 0.57)
     last_input = at("last", "A", 0.485, 1.2)
     contact(drawing, not_last)
-    contact(drawing, last_input, "m1")
-    drawing.wire("m1", [not_last, (last_input[0], not_last[1]), last_input])
+    route(drawing, "m1", [not_last, (last_input[0], not_last[1]), last_input], end="pin")
     last = at("last", "Y", 0.965, 1.2)
     contact(drawing, last)
     for source, target, level in ((not_last, at("take_e0", "B", 0.22, 1.2), round(3 * ROW_HEIGHT + 0.74, 3)),
                                   (last, at("take_e180", "B", 0.22, 1.2), round(4 * ROW_HEIGHT - 0.68, 3))):
-        drawing.wire("m2", [source, (source[0], level)])
-        via(drawing, "m1", "m2", source[0], level)
-        contact(drawing, target, "m1")
-        drawing.wire("m1", [(source[0], level), (target[0], level), target])
+        route(drawing, "m2", [source, (source[0], level)], end="m1")
+        route(drawing, "m1", [(source[0], level), (target[0], level), target], end="pin")
 
     # one-hot selects straight down onto the nands
     picks = ["pick0", "pick1", "pick2", "pick3"]
     for index, pick in enumerate(picks):
-        rise(drawing, at(pick, "B", 0.22, 1.2), at(f"sel{index}", "Y", 0.68, 0.6))
+        link(drawing, "m2", [at(pick, "B", 0.22, 1.2), at(f"sel{index}", "Y", 0.68, 0.6)])
 
     # phase inputs
     # The four nands are identical copies in one orientation, and every phase trunk runs the full length of the
@@ -1093,7 +905,7 @@ def draw_logic(layout):
         drawing.wire("m2", [(x, track(3, 0)), (x, track(3, 3))], width=0.26)
         drop(drawing, x, track(3, levels[phase]))
         trunk(drawing, track(3, levels[phase]), [phase_end], ends=[0])
-        edge_pin(phase, 0, track(3, levels[phase]))
+        edge_label(phase, 0, track(3, levels[phase]))
 
     # nand outputs into the nand4, the two pairs on either side of it in m1
     # The nearer nand of each pair runs below the pins and the farther one above them, so no bus meets
@@ -1105,16 +917,13 @@ def draw_logic(layout):
         output = at(pick, "Y", 0.7, 1.7)
         target = at("gate_clock", pin, pin_x, 1.2)
         via(drawing, "li", "m1", *output, landing=False, along={"m1": "x"})
-        contact(drawing, target, "m1")
-        drawing.wire("m1", [output, (output[0], level), (target[0], level), target])
+        route(drawing, "m1", [output, (output[0], level), (target[0], level), target], end="pin")
 
     # gate flop
     clock = at("gate_clock", "Y", 0.69, 2.1)
     flop_clock = at("gate_flop", "CLK", 0.23, 1.3)
     jog = round(2 * ROW_HEIGHT + 2.16, 3)
-    contact(drawing, clock)
-    contact(drawing, flop_clock)
-    drawing.wire("m2", [clock, (clock[0], jog), (flop_clock[0], jog), flop_clock])
+    link(drawing, "m2", [clock, (clock[0], jog), (flop_clock[0], jog), flop_clock])
     to_trunk(drawing, track(2, 1), [at("gate_flop", "D", 1.51, 0.9), at("gate_d", "Y", 0.7, 1.7)])
     to_trunk(drawing, track(2, 2), [at("take_e0", "A", 1.1, 1.2)], ends=[0])
     to_trunk(drawing, track(2, 3), [at("take_e180", "A", 1.1, 1.2)], ends=[0])
@@ -1125,72 +934,59 @@ def draw_logic(layout):
     for point in (take_e0, take_e180):
         via(drawing, "li", "m1", *point, landing=False, along={"m1": "x"})
     first, second = at("gate_d", "A", 1.1, 1.2), at("gate_d", "B", 0.22, 1.2)
-    contact(drawing, first, "m1")
-    contact(drawing, second, "m1")
-    drawing.wire("m1", [take_e180, (second[0], take_e180[1]), second])
     low = round(3 * ROW_HEIGHT + 0.46, 3)
-    drawing.wire("m1", [take_e0, (take_e0[0], low), (first[0], low), first])
-    edge_pin("e0", 0, track(2, 2))
-    edge_pin("e180", 0, track(2, 3))
-    local(drawing, [at("gate_flop", "Q", 7.19, 1.2), at("gate_buf1", "A", 0.27, 1.2)])
-    local(drawing, [at("gate_buf1", "Y", 0.73, 1.2), at("gate_buf2", "A", 0.3, 1.2)])
+    route(drawing, "m1", [take_e180, (second[0], take_e180[1]), second], end="pin")
+    route(drawing, "m1", [take_e0, (take_e0[0], low), (first[0], low), first], end="pin")
+    edge_label("e0", 0, track(2, 2))
+    edge_label("e180", 0, track(2, 3))
+    link(drawing, "m1", [at("gate_flop", "Q", 7.19, 1.2), at("gate_buf1", "A", 0.27, 1.2)])
+    link(drawing, "m1", [at("gate_buf1", "Y", 0.73, 1.2), at("gate_buf2", "A", 0.3, 1.2)])
 
     # gate_open to the edge, the companion clock and the gating nand
     gate_open = at("gate_buf2", "Y", 0.945, 0.815)
-    clock_a_input = at("clock_a", "A", 0.485, 1.2)
-    nand_b = at("nand", "B", 0.3, 1.2)
-    rise(drawing, clock_a_input, gate_open)
-    to_trunk(drawing, track(2, 0), [gate_open, nand_b], ends=[LOGIC_WIDTH])
-    edge_pin("gate_open", LOGIC_WIDTH, track(2, 0))
+    link(drawing, "m2", [at("clock_a", "A", 0.485, 1.2), gate_open])
+    to_trunk(drawing, track(2, 0), [gate_open, at("nand", "B", 0.3, 1.2)], ends=[LOGIC_WIDTH])
+    edge_label("gate_open", LOGIC_WIDTH, track(2, 0))
 
     # gating, strobe in and gated out on the top edge side by side
-    nand_a = at("nand", "A", 2.75, 1.2)
     strobe_y = track(4, 2)
-    to_trunk(drawing, strobe_y, [nand_a], ends=[RESISTOR_X])
+    to_trunk(drawing, strobe_y, [at("nand", "A", 2.75, 1.2)], ends=[RESISTOR_X])
     strobe_x = 17.8  # next to gated
     drawing.box("m3", strobe_x - TRUNK / 2, strobe_y, strobe_x + TRUNK / 2, TOP + LOGIC_RAIL)
-    edge_pin("strobe", strobe_x, TOP + LOGIC_RAIL)
+    edge_label("strobe", strobe_x, TOP + LOGIC_RAIL)
     nand_y = at("nand", "Y", 3.2, 0.72)
     drive_a = at("drive", "A", 1.0, 1.2)
-    local(drawing, [nand_y, (drive_a[0], nand_y[1]), drive_a])
+    link(drawing, "m1", [nand_y, (drive_a[0], nand_y[1]), drive_a])
     gated = at("drive", "Y", 1.685, 2.0)
-    contact(drawing, gated)
-    drawing.wire("m2", [gated, (gated[0], TOP + LOGIC_RAIL)], width=0.3)
-    edge_pin("gated", gated[0], TOP + LOGIC_RAIL, "m2")
+    route(drawing, "m2", [gated, (gated[0], TOP + LOGIC_RAIL)], 0.3, start="pin")
+    edge_label("gated", gated[0], TOP + LOGIC_RAIL, "m2")
 
     # companion clock
-    local(drawing, [at("clock_a", "Y", 0.935, 1.2), at("clock_b", "A", 0.485, 1.2)])
-    rise(drawing, at("sample_flop", "CLK", 0.35, 1.3), at("clock_b", "Y", 0.81, 2.05))
+    link(drawing, "m1", [at("clock_a", "Y", 0.935, 1.2), at("clock_b", "A", 0.485, 1.2)])
+    link(drawing, "m2", [at("sample_flop", "CLK", 0.35, 1.3), at("clock_b", "Y", 0.81, 2.05)])
 
     # delay RC
     # The resistor stands beside the rows, its upper head under the strobe trunk and its lower head level with
     # delay_a, and the MIM sits level with the lower head, so delay_rc stays short.
     middle = LOWER_HEAD_Y + RESISTOR_LENGTH / 2 + 1.0
     lower_head, upper_head = poly_resistor(drawing, 0.35, RESISTOR_LENGTH, RESISTOR_X, middle)
-    via(drawing, "m1", "m3", *upper_head)
-    drawing.wire("m3", [(RESISTOR_X, strobe_y), upper_head])
+    route(drawing, "m3", [(RESISTOR_X, strobe_y), upper_head], end="m1")
     delay_rc = at("delay_a", "A", 0.485, 1.2)
-    contact(drawing, delay_rc, "m1")
-    drawing.wire("m1", [delay_rc, (RESISTOR_X, delay_rc[1]), lower_head])
-    mim_y = MIM_Y
-    top_plate, bottom_plate = mim(drawing, MIM_WIDTH, MIM_LENGTH, MIM_X, mim_y)
-    via(drawing, "m1", "m4", *lower_head)
-    drawing.wire("m4", [lower_head, (top_plate[0], lower_head[1]), top_plate])
+    route(drawing, "m1", [delay_rc, (RESISTOR_X, delay_rc[1]), lower_head], start="pin")
+    top_plate, bottom_plate = mim(drawing, MIM_WIDTH, MIM_LENGTH, MIM_X, MIM_Y)
+    route(drawing, "m4", [lower_head, (top_plate[0], lower_head[1]), top_plate], start="m1")
     via(drawing, "m2", "m3", *bottom_plate)
-    drawing.wire("m2", [bottom_plate, (bottom_plate[0], 0)])
-    via(drawing, "m1", "m2", bottom_plate[0], 0)
+    route(drawing, "m2", [bottom_plate, (bottom_plate[0], 0)], end="m1")
 
     # sample flop
     delay_b = at("delay_a", "Y", 0.885, 0.6)
     delay_b_input = at("delay_b", "A", 0.485, 1.2)
-    contact(drawing, delay_b)
-    contact(drawing, delay_b_input)
-    drawing.wire("m2", [delay_b, (delay_b_input[0], delay_b[1]), delay_b_input])
+    link(drawing, "m2", [delay_b, (delay_b_input[0], delay_b[1]), delay_b_input])
     sample_d = at("delay_b", "Y", 0.885, 0.6)
     sample_input = at("sample_flop", "D", 1.51, 0.8)
-    local(drawing, [sample_d, (sample_input[0], sample_d[1]), sample_input])
+    link(drawing, "m1", [sample_d, (sample_input[0], sample_d[1]), sample_input])
     to_trunk(drawing, track(1, 2), [at("sample_flop", "Q", 7.05, 2.0)], ends=[LOGIC_WIDTH])
-    edge_pin("gate_sample", LOGIC_WIDTH, track(1, 2))
+    edge_label("gate_sample", LOGIC_WIDTH, track(1, 2))
 
     # supplies: block rails on the outer rows, m2 straps joining the inner rails
     drawing.box("m1", 0, -LOGIC_RAIL, LOGIC_WIDTH, LOGIC_RAIL)
@@ -1200,23 +996,21 @@ def draw_logic(layout):
         drawing.wire("m2", [(strap_x, rails[0]), (strap_x, rails[-1])], width=0.3)
         for rail in rails:
             via(drawing, "m1", "m2", strap_x, rail)
-    edge_pin("vss", LOGIC_WIDTH / 2, 0, "m1")
-    edge_pin("vdd", LOGIC_WIDTH / 2, TOP, "m1")
+    edge_label("vss", LOGIC_WIDTH / 2, 0, "m1")
+    edge_label("vdd", LOGIC_WIDTH / 2, TOP, "m1")
     return drawing, pins
 
 
 # block
+# The gap right of the converter holds the strobe's riser and the eight phase-select tracks.
 
 RX_AT = (0.0, -0.05)          # lowers the receiver's vss rail to the converter's
 CONV_AT = (25.0, 0.0)
-LOGIC_AT = (45.4, 0.35)
+CONV_RIGHT = CONV_AT[0] + CONV_WIDTH
+LOGIC_AT = (CONV_RIGHT + 3.6, 0.35)
 TOP_EDGE = 26.0
 BOTTOM_EDGE = -1.6
 SIGNAL_WIDTH = 0.2
-
-
-def placed(pins, origin):
-    return {name: (x + origin[0], y + origin[1], layer) for name, (x, y, layer) in pins.items()}
 
 
 def port(drawing, name, layer, x, y):
@@ -1225,15 +1019,22 @@ def port(drawing, name, layer, x, y):
     drawing.label(layer, name, x, y)
 
 
+def rail_joint(drawing, x1, x2, rails):
+    """Metal 1 from x1 to x2 over every rail given as (y, thickness)."""
+    drawing.box("m1", x1, min(y - thickness / 2 for y, thickness in rails),
+                x2, max(y + thickness / 2 for y, thickness in rails))
+
+
 def draw_block(layout):
     block = Drawing(layout, "strobe_gate")
-    rx_cell, rx = draw_rx(layout)
-    conv_cell, conv = draw_conv(layout)
-    logic_cell, logic = draw_logic(layout)
-    block.place(rx_cell.cell, *RX_AT)
-    block.place(conv_cell.cell, *CONV_AT)
-    block.place(logic_cell.cell, *LOGIC_AT)
-    rx, conv, logic = placed(rx, RX_AT), placed(conv, CONV_AT), placed(logic, LOGIC_AT)
+    parts = []
+    for draw, (origin_x, origin_y) in ((draw_rx, RX_AT), (draw_conv, CONV_AT), (draw_logic, LOGIC_AT)):
+        drawing, pins = draw(layout)
+        block.place(drawing.cell, origin_x, origin_y)
+        parts.append({name: (x + origin_x, y + origin_y, layer) for name, (x, y, layer) in pins.items()})
+    rx, conv, logic = parts
+    if not conv["nbias"][1] < conv["in_p"][1] < conv["in_n"][1]:
+        raise ValueError("the converter's left pins must run nbias, in_p, in_n from the bottom up")
 
     # receiver inputs and bias on the left edge
     for name in ("dqs_t", "dqs_c", "train", "pbias", "nbias"):
@@ -1244,37 +1045,38 @@ def draw_block(layout):
     # nbias under the receiver to the converter
     _, nbias_y, _ = rx["nbias"]
     conv_x, conv_y, _ = conv["nbias"]
-    block.wire("m2", [(-0.3, nbias_y), (-0.3, -1.0), (24.4, -1.0), (24.4, conv_y), (conv_x, conv_y)], SIGNAL_WIDTH)
+    nbias_x = CONV_AT[0] - 0.6
+    block.wire("m2", [(-0.3, nbias_y), (-0.3, -1.0), (nbias_x, -1.0), (nbias_x, conv_y), (conv_x, conv_y)],
+               SIGNAL_WIDTH)
 
     # Between receiver and converter the copy line's nets run to the top edge: rx_n left of rx_p, so that
     # neither crosses the other, and strobe_p left of strobe_n for the same reason.
-    for name, track in (("rx_n", 21.5), ("rx_p", 22.0)):
-        x, y, _ = rx[name]
-        block.wire("m2", [(x, y), (track, y), (track, TOP_EDGE)], SIGNAL_WIDTH)
-        port(block, name, "m2", track, TOP_EDGE)
-    for name, pin, track in (("strobe_p", "in_p", 22.5), ("strobe_n", "in_n", 23.0)):
-        x, y, _ = conv[pin]
-        block.wire("m2", [(x, y), (track, y), (track, TOP_EDGE)], SIGNAL_WIDTH)
-        port(block, name, "m2", track, TOP_EDGE)
+    for name, pin, track_x in (("rx_n", rx["rx_n"], 21.5), ("rx_p", rx["rx_p"], 22.0),
+                               ("strobe_p", conv["in_p"], 22.5), ("strobe_n", conv["in_n"], 23.0)):
+        x, y, _ = pin
+        block.wire("m2", [(x, y), (track_x, y), (track_x, TOP_EDGE)], SIGNAL_WIDTH)
+        port(block, name, "m2", track_x, TOP_EDGE)
 
     # strobe from the converter over the logic to its gating cell
     x, y, _ = conv["out"]
     strobe_x, strobe_y, _ = logic["strobe"]
-    block.wire("m2", [(x, y), (42.05, y), (42.05, 15.3)], SIGNAL_WIDTH)
-    via(block, "m2", "m3", 42.05, 15.3, along={"m2": "y", "m3": "x"})
-    block.wire("m3", [(42.05, 15.3), (strobe_x, 15.3), (strobe_x, strobe_y)])
+    riser_x = CONV_RIGHT + 0.25
+    block.wire("m2", [(x, y), (riser_x, y), (riser_x, 15.3)], SIGNAL_WIDTH)
+    via(block, "m2", "m3", riser_x, 15.3, along={"m2": "y", "m3": "x"})
+    block.wire("m3", [(riser_x, 15.3), (strobe_x, 15.3), (strobe_x, strobe_y)])
     block.label("m3", "strobe", strobe_x, 15.3)
 
     # Phase-select inputs leave through the bottom edge, the highest pin on the leftmost track, so that no
     # m3 run from a pin meets another pin's m2 track.
-    inputs = sorted(("phase0", "phase1", "ph0", "ph90", "ph180", "ph270", "e180", "e0"), key=lambda name: -logic[name][1])
+    inputs = sorted(("phase0", "phase1", "ph0", "ph90", "ph180", "ph270", "e180", "e0"),
+                    key=lambda name: -logic[name][1])
     for index, name in enumerate(inputs):
         x, y, _ = logic[name]
-        track = 42.55 + 0.35 * index
-        block.wire("m3", [(x - 0.15, y), (track, y)], TRUNK)
-        via(block, "m2", "m3", track, y, along={"m2": "y", "m3": "x"})
-        block.wire("m2", [(track, y), (track, BOTTOM_EDGE)])
-        port(block, name, "m2", track, BOTTOM_EDGE)
+        track_x = CONV_RIGHT + 0.75 + 0.35 * index
+        block.wire("m3", [(x - 0.15, y), (track_x, y)], TRUNK)
+        via(block, "m2", "m3", track_x, y, along={"m2": "y", "m3": "x"})
+        block.wire("m2", [(track_x, y), (track_x, BOTTOM_EDGE)])
+        port(block, name, "m2", track_x, BOTTOM_EDGE)
 
     # logic outputs
     x, y, _ = logic["gated"]
@@ -1285,15 +1087,19 @@ def draw_block(layout):
         block.wire("m3", [(x, y), (x + 0.6, y)])
         port(block, name, "m3", x + 0.6, y)
 
-    # supplies: the cells' rails joined in metal 1 across the gaps
-    block.box("m1", 20.9, 0.05, 25.1, 0.65)
-    block.box("m1", 41.7, 0.0, 45.5, 0.7)
-    block.box("m1", 20.9, 24.25, 24.6, 24.85)
-    block.box("m1", 24.0, 14.05, 24.6, 24.85)
-    block.box("m1", 24.0, 14.05, 25.1, 14.75)
-    block.box("m1", 41.7, 13.71, 45.5, 14.75)
-    port(block, "vss", "m1", 23.0, 0.35)
-    port(block, "vdd", "m1", 24.3, 20.0)
+    # supplies: the cells' rails joined in metal 1 across the gaps, the receiver's vdd down a strap
+    rx_right, conv_left = RX_AT[0] + RX_WIDTH, CONV_AT[0]
+    strap_x = conv_left - 0.7
+    rail = {name: ((rx[name][1], RX_RAIL), (conv[name][1], CONV_RAIL), (logic[name][1], 2 * LOGIC_RAIL))
+            for name in ("vss", "vdd")}
+    rail_joint(block, rx_right - 0.1, conv_left + 0.1, rail["vss"][:2])
+    rail_joint(block, rx_right - 0.1, strap_x + 0.3, rail["vdd"][:1])
+    rail_joint(block, strap_x - 0.3, strap_x + 0.3, rail["vdd"][:2])
+    rail_joint(block, strap_x - 0.3, conv_left + 0.1, rail["vdd"][1:2])
+    for name in ("vss", "vdd"):
+        rail_joint(block, CONV_RIGHT - 0.1, LOGIC_AT[0] + 0.1, rail[name][1:])
+    port(block, "vss", "m1", (rx_right + conv_left) / 2, rx["vss"][1])
+    port(block, "vdd", "m1", strap_x, (rx["vdd"][1] + conv["vdd"][1]) / 2)
     return block
 
 
@@ -1309,22 +1115,17 @@ def plot(gds, png):
 
 
 def main():
-    arguments = sys.argv[1:]
-    png = None
-    if "--png" in arguments:
-        index = arguments.index("--png")
-        png = Path(arguments[index + 1])
-        del arguments[index:index + 2]
-    if len(arguments) != 1:
-        sys.exit(__doc__)
-    output = Path(arguments[0])
-    output.parent.mkdir(parents=True, exist_ok=True)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("--png", type=Path, help="also a picture of the layout")
+    arguments = parser.parse_args()
+    arguments.gds.parent.mkdir(parents=True, exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001
     draw_block(layout)
-    layout.write(str(output))
-    if png:
-        plot(output, png)
+    layout.write(str(arguments.gds))
+    if arguments.png:
+        plot(arguments.gds, arguments.png)
 
 
 if __name__ == "__main__":
