@@ -707,11 +707,29 @@ Blocks
      - 50.6
      - 33.1
      - 37.2
+   * - converter duty error (ps), extracted block
+     - 44.0
+     - 52.9
+     - 101.5
+     - 25.1
+   * - converter rise delay (ps), extracted block
+     - 333
+     - 397
+     - 462
+     - 269
 
 The deskew line now has 16 source-degenerated stages at 100 uA with 4 um pairs and 0.5 V of swing at tt, and
 the strobe copy nine 50 uA stages, a 150 uA last stage and an 11 fF trim load. The strobe thresholds are read
 from a slow ramp of 1 mV/ns. A separate ac run of dq_rx during its design gave a gain of 4.46 to 5.35 at 800
 MHz over the four corners with the input at 0, 0.108 and 0.25 V.
+
+The converter deck drives strobe_gate's CML-to-CMOS converter alone, on the extracted block, with a step through
+one pole fitted to the copy line's output at each corner and the bias cell's unit current for the corner. Its
+duty error is the converter's falling-edge delay less its rising-edge delay over ten periods, so a positive
+figure lengthens the strobe's high phase and delays clk_o. The figures above come from a development run of the
+deck at revision a7fd10b. Under mismatch at ss_cold the same deck gives 110.2 +- 93.7 ps (mean, sigma, 20
+samples), so the converter alone misses the plan's 20 ps nominal and 15 ps sigma, and it carries most of the
+strobe path's duty error.
 
 The untrimmed sampler offset over 40 fixed-seed mismatch samples at tt has a mean of -0.13 mV and a sigma of
 8.05 mV, so mean +- 3 sigma lies between -24.3 and +24.0 mV, inside the specification's +-30 mV. The largest

@@ -831,3 +831,76 @@ Forty-five minutes
    check 30.7, faults 6.5) with the same figures to every printed digit. The levers left are the lane's own
    time points (the Vref DAC's share of them was not found) and the model bench's block runs, which every
    lane, model and phase_swap run repeats.
+
+Duty correction, first attempt
+------------------------------
+
+The strobe path's duty error under mismatch was to be corrected in three parts: a converter redesigned for its
+offset, an odd clock trim in clk_tree, and a duty step in deskew training that sets the trim. All three were
+built as first cuts and measured, and none is in the signed-off slice, because together they move the byte's
+deskew windows out of the deskew line's range at the slow corners. They stay on the repository's branch
+wip/duty-correction with the lane and mismatch benches at the trims. The converter deck (benches/converter.sp)
+came in with them and measures the drawn converter of the slice. The figures below come from development runs
+on nominal devices unless a sample count is given, with the sign-off's seeds 1 to 20 for samples.
+
+The converter as drawn
+   The converter deck gives the drawn converter's duty error as 44.0, 52.9, 101.5 and 25.1 ps at tt, ss,
+   ss_cold and ff, with rise delays of 333, 397, 462 and 269 ps (revision a7fd10b). Under mismatch at
+   ss_cold it gives 110.2 +- 93.7 ps (mean, sigma) over 20 samples, from -52.7 to +290.3 ps.
+
+A converter with balanced summing nodes
+   The input pair's currents fold through resistor loads and PMOS cascodes into two summing nodes. Each node
+   is held by an inverter with a 31 kohm feedback resistor and sunk by a half-scale replica of a fold at the
+   pair's balance, so it crosses when the input does. Two complementary chains of four stages follow, tied
+   after the first and second stages, and the strobe is taken from one. On the schematic its duty error was
+   -1.95, -3.20, +3.45 and -1.40 ps at the four corners, with 9.9 ps sigma at ss_cold over 20 samples and the
+   same static current as before (266 uA at tt). Behind the copy line the whole strobe path gave -18.2 +- 31.5
+   ps at ss_cold (-113 to +76 ps at mean +- 3 sigma) against 52.1 +- 72.3 ps with the old converter, and
+   -35.8 +- 29.6 ps at tt against -4.7 +- 34.3 ps, without any trim. Its rise delay was 378, 484, 588 and 299 ps
+   against 256, 311, 356 and 200 ps for the old one on the schematic. Steps that failed on the way: a resistor
+   sink on the summing nodes left the balance point 107 ps off at ss_cold, so the sinks became a replica; a
+   replica with doubled lengths moved the duty error by -56 to -84 ps, so it is an exact half; one cascode
+   for each node gave 15 ps sigma from their mismatch; PMOS current sources on top of the folds had no bias
+   window at ff; two stages after the amplifiers spread the nominal duty error over 35 ps across the corners;
+   larger amplifier NMOS lost ss_cold; and junction areas added 80 ps at ss_cold until the feedback resistor
+   went up to 31 kohm and the first ties were weakened. The input pair (1 um2) and the amplifier and first
+   stage NMOS (0.6 um2) stay under 4 um2, because the copy line's load and the delay at ss_cold limit them.
+
+The same converter, drawn
+   Drawn, LVS and DRC clean, the converter made the block 3722 um2 against 2087 um2, and on the extracted
+   block its rise delay rose to 524, 664, 834 and 418 ps at tt, ss, ss_cold and ff, with duty errors of -5.9,
+   -5.4, -6.9 and -6.8 ps and -9.4 +- 11.6 ps at ss_cold over 20 samples (-7.4 +- 7.7 ps at tt). Each fF on a
+   summing node costs about 16 ps at ss_cold, and the tie tracks loaded the first and second stages with 6.8
+   to 8.8 fF. A search for a faster schematic (feedback from 15 to 55 kohm, wider amplifiers, three stages in
+   place of four, other cascodes and sinks) found at best 566 ps at ss_cold, because most of the slow
+   corner's delay is in the summing node, its amplifier and the first stage, which the small fold current at
+   ss_cold (a 35 uA unit) sets.
+
+The odd clock trim
+   The trim was four light inverters on each rail past the keepers, each loaded by binary-weighted MOS
+   capacitors whose channels a code bit pulls to the far rail, then a buffer, with the even rail held at
+   the mid code. At tt it stepped 5.9 to 8.9 ps, monotonic, over -219 to +206 ps. But it drew 0.30 pJ/bit
+   against 0.1, and its mid code added 573, 771, 759 and 448 ps to both clocks at tt, ss, ss_cold and ff
+   (from the tree's input to clk_e, 817 ps at tt against 244 ps), in development runs with the lane's clock
+   load.
+
+Why the windows do not fit
+   The byte's deskew windows spanned codes 26 to 99 at tt, 45 to 104 at ss, 58 to 116 at ss_cold and 8 to 95
+   at ff on the model (clean-clone run at revision 2020680). The strobe copy is a CML line like the deskew
+   line, so shortening it moves every corner's windows by about the same number of codes. Delay added in
+   CMOS moves them by its own delay over each corner's step, about 9.0 ps a code at ss_cold and 7.1 ps at ff,
+   and CMOS delay at ss_cold is about twice that at ff. With the windows as they were, the ss_cold windows
+   could move up against the ff windows by about 3 codes within the plan's guard of 8 codes, and by about 17
+   codes before a window touches code 0 or 127. The drawn converter alone moves them apart by about 21 codes (372 ps at
+   ss_cold, 149 ps at ff), and the trim's mid code by about 22 more. Any strobe-path CMOS delay costs roughly
+   0.05 code for each ps it adds at ff. The duty correction therefore needs a converter and a trim whose
+   added delay at ss_cold is a small part of today's, or a deskew range that holds wider window spreads.
+
+The duty step in the logic
+   The deskew trainer judged each bit's even and odd decisions apart with one read every 7 word clocks, and
+   the duty step set the trim from the byte's centre sum and checked it once. On the typical model it took
+   664 word clocks, and the deskew pass after it 330. The RTL trained the trim 1 to 2 codes below the
+   mismatch bench's arithmetic for the same duty error, because the training pattern's even and odd bits see
+   different inter-symbol interference and put the centre sum 14 to 23 above 16 x duty error / deskew step
+   (other patterns gave -22 to +20). The logic bench took about 800 CPU seconds against 322, most of it in the
+   link model's reads.
