@@ -85,8 +85,10 @@ string returns through its own ground pin.
 
 Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch, missed after three attempts (the
 lane's lines from the first, and two more measured on scratch decks of one line), and duty_training_time and
-calibration_time, whose trims and logic are not built yet. The list also names the receiver enable, which is
-not built, and the Vref DAC's settling after a step that carries into its tree or its next group of taps (up
+calibration_time, whose trims and logic are not in the slice yet. A first cut of the strobe's duty correction
+(a converter redesigned for mismatch, an odd clock trim and the duty step) was built and measured but moves the
+slow corners' deskew windows out of the line's range, so it is not in the slice (doc/design_failures.rst, Duty
+correction, first attempt). The list also names the receiver enable, which is not built, and the Vref DAC's settling after a step that carries into its tree or its next group of taps (up
 to 89 ns at ss against the plan's 40 ns). signoff/strobe_gate.toml was run with the release bars and ended SIGNOFF PASS, with no DRC error
 in KLayout's deck or Magic's rules, an LVS match and the planted missing contact caught. signoff/write.toml
 ended SIGNOFF OPEN, with every write row pending because the write path is not built. The 1e-12 stretch row
@@ -178,7 +180,9 @@ read FIFO, the gate and deskew trainers, the PRBS7 checkers and the register blo
 reset test in tb/, and the link model in model/ (model/README.md). The benches are in benches/: the script that
 serves the model and lane benches (lane.py), the mismatch bench (mismatch.py), the gate bench of
 signoff/strobe_gate.toml (gate.py), the logic and flow benches, the DRAM driver and channel, and plain ngspice
-decks for return loss, deskew, sampler offset and the strobe receiver's thresholds. flow/ holds the flow script, its configuration and the logic's SDC.
+decks for return loss, deskew, sampler offset and the strobe receiver's thresholds. The converter deck of
+signoff/strobe_gate.toml drives strobe_gate's CML-to-CMOS converter alone and is run while designing (signoff runs
+no deck without a row). flow/ holds the flow script, its configuration and the logic's SDC.
 
 ## Tools
 
