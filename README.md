@@ -87,7 +87,7 @@ Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch, missed af
 lane's lines from the first, and two more measured on scratch decks of one line), and duty_training_time and
 calibration_time, whose trims and logic are not in the slice yet. A first cut of the strobe's duty correction
 (a converter redesigned for mismatch, an odd clock trim and the duty step) was built and measured but moves the
-slow corners' deskew windows out of the line's range, so it is not in the slice (doc/design_failures.rst, Duty
+slow corners' deskew windows out of the line's range, so it is not in the slice (see Design failures, Duty
 correction, first attempt). The list also names the receiver enable, which is not built, and the Vref DAC's settling after a step that carries into its tree or its next group of taps (up
 to 89 ns at ss against the plan's 40 ns). signoff/strobe_gate.toml was run with the release bars and ended SIGNOFF PASS, with no DRC error
 in KLayout's deck or Magic's rules, an LVS match and the planted missing contact caught. signoff/write.toml
