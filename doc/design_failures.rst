@@ -879,10 +879,16 @@ The same converter, drawn
 The odd clock trim
    The trim was four light inverters on each rail past the keepers, each loaded by binary-weighted MOS
    capacitors whose channels a code bit pulls to the far rail, then a buffer, with the even rail held at
-   the mid code. At tt it stepped 5.9 to 8.9 ps, monotonic, over -219 to +206 ps. But it drew 0.30 pJ/bit
-   against 0.1, and its mid code added 573, 771, 759 and 448 ps to both clocks at tt, ss, ss_cold and ff
-   (from the tree's input to clk_e, 817 ps at tt against 244 ps), in development runs with the lane's clock
-   load.
+   the mid code. The rest of the tree was made lighter to pay for it. On the schematic it met its steps and
+   ranges at every corner: largest steps 8.9, 10.8, 10.1 and 7.8 ps at tt, ss, ss_cold and ff, every step
+   positive, and ranges of -219 to +207, -287 to +233, -253 to +215 and -174 to +162 ps. But its two sections
+   drew 0.26 to 0.34 pJ/bit against 0.1 (the whole tree 0.07 to 0.10 pJ/bit more than before), its mid code
+   added 667, 859, 863 and 532 ps to both clocks (the tree's input to clk_e was 911 ps at tt against 244 ps),
+   and over ten samples at tt the tree's own duty error had a sigma of 23 ps against 2 to 5 ps before. These
+   come from development runs of its deck with the lane's clock load. A single light node could not give
+   +-160 ps at ff within half a period at ss, and a bit carried by one or two stages weighed up to 40 % more or
+   less than the same load spread over four, which made steps negative. A differential trim (the even rail at
+   the inverted code) halved the added delay in a first scratch run.
 
 Why the windows do not fit
    The byte's deskew windows spanned codes 26 to 99 at tt, 45 to 104 at ss, 58 to 116 at ss_cold and 8 to 95
