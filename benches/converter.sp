@@ -102,8 +102,9 @@ while k < 10
   let rise_total = rise_total + rise_delay
   let fall_total = fall_total + fall_delay
   * An output edge must follow its own input edge within 0.75 ns. A missed edge, or an output of the
-  * wrong sign, answers a later input edge: a half period or a whole one later.
-  if rise_delay > 0.75e-9 or fall_delay > 0.75e-9
+  * wrong sign, answers a later input edge: a half period or a whole one later. A failed measure keeps
+  * the previous period's value, so a negative delay counts as a missed edge too.
+  if rise_delay > 0.75e-9 or fall_delay > 0.75e-9 or rise_delay < 0 or fall_delay < 0
     let late = late + 1
   end
   let k = k + 1

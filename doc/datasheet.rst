@@ -727,7 +727,8 @@ The converter deck drives strobe_gate's CML-to-CMOS converter alone, on the extr
 one pole fitted to the copy line's output at each corner and the bias cell's unit current for the corner. Its
 duty error is the converter's falling-edge delay less its rising-edge delay over ten periods, so a positive
 figure lengthens the strobe's high phase and delays clk_o. The figures above come from a development run of the
-deck at revision a7fd10b. Under mismatch at ss_cold the same deck gives 110.2 +- 93.7 ps (mean, sigma, 20
+deck at revision a7fd10b. Halving the deck's step limit and tolerances moved the duty error by at most 0.4 ps
+and the delay by at most 0.9 ps at the four corners. Under mismatch at ss_cold the same deck gives 110.2 +- 93.7 ps (mean, sigma, 20
 samples), so the converter alone misses the plan's 20 ps nominal and 15 ps sigma, and it carries most of the
 strobe path's duty error.
 

@@ -41,7 +41,6 @@ def run(tmp_path, cell):
     return {name: float(value) for name, value in re.findall(r"^(conv_\w+) = (\S+)", output, re.M)}
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="the deck's bias and source devices need the kit")
 def test_known_delays_give_delay_and_duty_error_with_their_sign(tmp_path):
     longer = run(tmp_path / "longer", stand_in(200e-12, 230e-12))
     assert longer["conv_delay_ps"] == pytest.approx(200, abs=2)
@@ -52,7 +51,6 @@ def test_known_delays_give_delay_and_duty_error_with_their_sign(tmp_path):
     assert shorter["conv_delay_ps"] == pytest.approx(230, abs=2)
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="the deck's bias and source devices need the kit")
 def test_input_load_of_a_known_capacitor(tmp_path):
     cell = stand_in(200e-12, 200e-12).replace(".ends", "cload_p strobe_p vss 10f\ncload_n strobe_n vss 10f\n.ends")
     figures = run(tmp_path, cell)
@@ -61,7 +59,6 @@ def test_input_load_of_a_known_capacitor(tmp_path):
     assert abs(figures["conv_duty_error_ps"]) < 2
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="the deck's bias and source devices need the kit")
 @pytest.mark.parametrize("cell", [stand_in(200e-12, 200e-12, sign=-1), stand_in(200e-12, 200e-12, swing=0.5),
                                   stand_in(200e-12, 200e-12, sign=0), stand_in(900e-12, 900e-12)],
                          ids=["inverted", "half_swing", "stuck", "late"])
