@@ -844,7 +844,7 @@ came in with them and measures the drawn converter of the slice. The figures bel
 on nominal devices unless a sample count is given, with the sign-off's seeds 1 to 20 for samples.
 
 The converter as drawn
-   The converter deck gives the drawn converter's duty error as 44.0, 52.9, 101.5 and 25.1 ps at tt, ss,
+   On the extracted block the converter deck gives the drawn converter's duty error as 44.0, 52.9, 101.5 and 25.1 ps at tt, ss,
    ss_cold and ff, with rise delays of 333, 397, 462 and 269 ps (revision a7fd10b). Under mismatch at
    ss_cold it gives 110.2 +- 93.7 ps (mean, sigma) over 20 samples, from -52.7 to +290.3 ps.
 
@@ -854,7 +854,7 @@ A converter with balanced summing nodes
    pair's balance, so it crosses when the input does. Two complementary chains of four stages follow, tied
    after the first and second stages, and the strobe is taken from one. On the schematic its duty error was
    -1.95, -3.20, +3.45 and -1.40 ps at the four corners, with 9.9 ps sigma at ss_cold over 20 samples and the
-   same static current as before (266 uA at tt). Behind the copy line the whole strobe path gave -18.2 +- 31.5
+   about the same static current (266 against 270 uA at tt). Behind the copy line the whole strobe path gave -18.2 +- 31.5
    ps at ss_cold (-113 to +76 ps at mean +- 3 sigma) against 52.1 +- 72.3 ps with the old converter, and
    -35.8 +- 29.6 ps at tt against -4.7 +- 34.3 ps, without any trim. Its rise delay was 378, 484, 588 and 299 ps
    against 256, 311, 356 and 200 ps for the old one on the schematic. Steps that failed on the way: a resistor
