@@ -20,11 +20,16 @@ xsink_p fold_p nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58
 xsink_n fold_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * training offset and its dummy
-* 0.9 of a unit (w=1.8), about 43 mV at the input with the 150 uA tail
+* The input pair runs in weak inversion, so a copy of the bias unit alone gives an offset that grows with
+* temperature (27 mV at ss_cold, 42 mV at ss). A long device with train on its gate adds a current that
+* falls with temperature, and the two together give 29 to 40 mV over the corners.
+* xoffset_src: a third of a unit (w=0.65); xoffset_vdd: about 19 uA at tt from vdd on its gate
 xoffset_sw fold_p train offset_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffset_src offset_p nbias vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xoffset_src offset_p nbias vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xoffset_vdd fold_p train vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.95 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdummy_sw fold_n vss offset_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdummy_src offset_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy_vdd fold_n vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.95 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cascodes
 xcas_p first_p vcas fold_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -125,18 +130,28 @@ xgate_buf2 gate_q_b vss vss vdd vdd gate_open sky130_fd_sc_hd__inv_6
 
 * training companion
 .subckt strobe_gate_companion strobe gate_open gate_sample vdd vss
-* delay: 4.2 kohm with its heads into 8.8 fF, which with the drawn wiring puts s at 0.13 to 0.30 UI
+* delay: 2.8 kohm with its heads into 8.8 fF, which with the drawn wiring puts s at 0.12 to 0.25 UI
+* The RC takes twice as long at ss as at ff, more than any cell on either path, so it is kept as short as
+* s at ff allows.
 * The RC hangs on strobe itself, so its node rises with the strobe and the first inverter switches on
 * its NMOS. Behind an inverter the falling node waited for the hvt PMOS, which put s at 0.37 UI at ss_cold.
-xdelay_res strobe delay_rc vss sky130_fd_pr__res_high_po_0p35 l=4.2
+xdelay_res strobe delay_rc vss sky130_fd_pr__res_high_po_0p35 l=2
 xdelay_cap delay_rc vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.9
-* inv_1 twice, the same cells as the clock path
 xdelay_a delay_rc vss vss vdd vdd delay_b sky130_fd_sc_hd__inv_1
-xdelay_b delay_b vss vss vdd vdd sample_d sky130_fd_sc_hd__inv_1
 
-* clock delay, matched to the data path
-xclock_a gate_open vss vss vdd vdd clock_a sky130_fd_sc_hd__inv_1
-xclock_b clock_a vss vss vdd vdd sample_clock sky130_fd_sc_hd__inv_1
+* pulse stretcher
+* sample_d rises through the nand's A input, next to its output, and falls only once delay_held has followed
+* delay_b up. The flop sees a strobe high 0.30 to 0.56 UI longer over the corners, so a first pulse narrower
+* than the 0.5 UI position step is still caught. At ss the buffer passes a low on delay_b from 0.31 UI up,
+* and a narrower pulse reaches the flop unstretched. The slower delay cells swallow lows up to 0.6 UI.
+xhold delay_b vss vss vdd vdd delay_held sky130_fd_sc_hd__clkdlybuf4s15_1
+xstretch delay_b delay_held vss vss vdd vdd sample_d sky130_fd_sc_hd__nand2_1
+
+* clock delay
+* clkinv_1 pair, whose weak NMOS makes it 1.95 times as slow at ss as at ff (inv_1: 1.6), as the data path's
+* gates and the flop's setup are
+xclock_a gate_open vss vss vdd vdd clock_a sky130_fd_sc_hd__clkinv_1
+xclock_b clock_a vss vss vdd vdd sample_clock sky130_fd_sc_hd__clkinv_1
 xsample_flop sample_clock sample_d vss vss vdd vdd gate_sample sky130_fd_sc_hd__dfxtp_1
 .ends strobe_gate_companion
 

@@ -51,8 +51,9 @@ class Drawing:
         self.cell.shapes(self.layout.layer(*LAYERS[f"{layer}_label"])).insert(db.DText(text, snap(x), snap(y)))
 
     def place(self, child, x, y, flip=None):
-        """flip "x" mirrors the child about a vertical axis, "y" turns it upside down."""
-        trans = db.DCplxTrans(1.0, 180 if flip == "x" else 0, flip is not None, snap(x), snap(y))
+        """flip "x" mirrors the child about a vertical axis, "y" turns it upside down, "xy" does both."""
+        flip = flip or ""
+        trans = db.DCplxTrans(1.0, 180 if "x" in flip else 0, len(flip) == 1, snap(x), snap(y))
         self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
 
     def wire(self, layer, points, width=None):
@@ -366,17 +367,43 @@ def rx_pin(drawing, pins, name, points, start="li"):
 
 
 def offset_branch(layout, name, source_width):
-    """Offset source and switch in a cell of their own, the source's vss strip on the left.
+    """Offset source, switch and long device in a cell of their own.
 
+    The long device lies along the bottom with the switch on it, because the dummy's 2 um source leaves no room
+    above it under the pair's dqs_t strap. The source is on the right, its vss strip towards the other branch.
     The training branch and its dummy both come from here and are placed as mirror images.
     """
     drawing = Drawing(layout, name)
-    source = mos(drawing, "n", source_width, 1, 0, 0, "vss node", "bias")
-    switch = mos(drawing, "n", 1, 0.15, 1.85, 0, "node fold", "gate", sides={"gate": "top"})
-    drawing.box("nsdm", source.strips[1].x1, -0.125, switch.strips[0].x2, source_width + 0.125)
-    drawing.box("m1", source.strips[1].x1, 0.3, switch.strips[0].x2, 0.53)
-    points = {"vss": (source.strips[0].x, source.strips[0].y1), "fold": (switch.strips[1].x, 0.0),
-              "bias": source.straps["bias"], "gate": switch.straps["gate"]}
+    long_x, long_y, switch_x, switch_y, source_x = -0.75, 0.21, 1.25, 1.15, 2.3
+    long = mos(drawing, "n", 0.42, 1.95, long_x, long_y, "vss fold", "gate")
+    switch = mos(drawing, "n", 1, 0.15, switch_x, switch_y, "fold node", "gate", sides={"gate": "top"})
+    source = mos(drawing, "n", source_width, 1, source_x, 0, "node vss", "bias")
+
+    # nsdm and npc over gaps narrower than their spacing
+    # The nsdm keeps clear of the corner above the long device, where the dummy meets cascode_p's.
+    right = source_x + 2 * SD + 1.125
+    drawing.box("nsdm", long_x - 0.125, -0.125, right, long_y + 0.545)
+    drawing.box("nsdm", switch_x - 0.125, -0.125, right, switch_y + 1.125)
+    drawing.box("npc", long_x - 0.65, -0.69, source_x + SD + 1.05, long_y - STRAP_GAP + 0.02)
+
+    # the long device's gate carried up to the switch's in poly
+    drawing.box("poly", long_x + SD + 1.8, long_y + 0.42 + ENDCAP, switch_x + SD + 0.15, switch_y - ENDCAP)
+
+    # fold and node
+    fold, switch_fold = long.strips[1], switch.strips[0]
+    drawing.box("m1", switch_fold.x1, fold.y1, fold.x2, fold.y2 + 0.25)
+    drawing.box("m1", switch_fold.x1, fold.y1, switch_fold.x2, switch_fold.y1 + 0.1)
+    node = source.strips[0]
+    drawing.wire("m1", [(switch.strips[1].x, 1.565), (node.x, 1.565), (node.x, node.y2)], 0.23)
+
+    # nbias leaves in m2 to the left, where its m3 from the row clears the fold trunks
+    bias_x, bias_y = source.straps["bias"]
+    drop = (-0.35, bias_y)
+    route(drawing, "m2", [(bias_x, bias_y), drop], RX_SIGNAL, start="li")
+
+    vss = long.strips[0]
+    points = {"vss": (vss.x, vss.y2), "source_vss": (source.strips[1].x, source.strips[1].y2),
+              "fold": (fold.x, fold.y1), "bias": drop, "gate": switch.straps["gate"]}
     return drawing.cell, points
 
 
@@ -397,21 +424,26 @@ def draw_rx(layout):
     tap(drawing, "n", tail.x - 0.4, vcas_source.x2 + 0.4, RX_VDD_Y)
 
     # offset branch and dummy, mirror images about strip 3 of the nbias row
-    # Their outer vss strips sit right over vss strips 0 and 6 of the row.
+    # Both vss strips of a branch jog onto the nearest vss strip of the row. The sources' diffusions face each
+    # other 0.27 apart across the axis, so one nsdm spans the gap.
     nbias_x, nbias_y = sinks.straps["nbias"]
     axis = sinks.strips[3].x
-    offset = instance(drawing, *offset_branch(layout, f"{RX_CELL}_offset", 1.8), sinks.x, BRANCH_Y)
+    offset = instance(drawing, *offset_branch(layout, f"{RX_CELL}_offset", 0.65), sinks.x, BRANCH_Y)
     dummy = instance(drawing, *offset_branch(layout, f"{RX_CELL}_dummy", 2.0), 2 * axis - sinks.x, BRANCH_Y, True)
+    jog = BRANCH_Y - 0.5
     for branch in (offset, dummy):
-        vss_x, vss_top = branch["vss"]
-        drawing.box("m1", vss_x - 0.115, sinks.strips[0].y2 - 0.1, vss_x + 0.115, vss_top + 0.3)
+        for x, top in (branch["vss"], branch["source_vss"]):
+            strip = min(sinks.of("vss"), key=lambda strip: abs(strip.x - x))
+            drawing.wire("m1", [(x, top), (x, jog), (strip.x, jog), (strip.x, strip.y2 - 0.1)], 0.23)
         bias_x, bias_y = branch["bias"]
-        route(drawing, "m3", [(bias_x, nbias_y), (bias_x, bias_y)], start="li", end="li")
+        route(drawing, "m3", [(bias_x, nbias_y), (bias_x, bias_y)], start="li", end="m2")
+    drawing.box("nsdm", axis - 0.2, BRANCH_Y - 0.125, axis + 0.2, BRANCH_Y + 2.275)
     rx_pin(drawing, pins, "nbias", [(nbias_x, nbias_y)], start=None)
 
-    # train pin, and the dummy switch held off
+    # train pin, and the dummy's gates held off from its source's vss strip
     rx_pin(drawing, pins, "train", [offset["gate"]])
-    route(drawing, "m2", [dummy["gate"], (dummy["vss"][0], dummy["gate"][1])], RX_SIGNAL, start="li", end="m1")
+    tie_x, tie_y = dummy["source_vss"]
+    route(drawing, "m2", [dummy["gate"], (tie_x, dummy["gate"][1]), (tie_x, tie_y)], RX_SIGNAL, start="li", end="m1")
 
     # dqs_t and dqs_c pins side by side, level with the middle of the pair
     dqs_x = pair.x - 0.9
@@ -714,7 +746,7 @@ def draw_conv(layout):
 
 # phase select, companion and gating, kit standard cells
 # companion delay
-RESISTOR_LENGTH = 4.2
+RESISTOR_LENGTH = 2.0
 MIM_WIDTH = 2.0
 MIM_LENGTH = 1.9
 MIM_Y = 0.85           # keeps the capacitor 1.34 um below the gate_sample track
@@ -746,9 +778,9 @@ FILLS = [("fill_8", 8), ("fill_4", 4), ("fill_2", 2), ("fill_1", 1)]
 # (x, kit cell, instance), rows bottom up; odd rows are flipped so that neighbours share a rail.
 # Every sel_k nor sits one site left of its phase's nand, so its output drops straight onto the nand's B.
 ROW_CELLS = [
-    [(0.0, TAP, None), (10.58, "inv_1", "delay_b"), (11.96, TAP, None), (12.42, "dfxtp_1", "sample_flop"),
-     (19.78, "inv_1", "delay_a")],
-    [(0.0, TAP, None), (10.12, TAP, None), (10.58, "inv_1", "clock_a"), (11.96, "inv_1", "clock_b")],
+    [(0.0, TAP, None), (6.9, "clkdlybuf4s15_1", "hold"), (10.58, "nand2_1", "stretch"), (11.96, TAP, None),
+     (12.42, "dfxtp_1", "sample_flop"), (19.78, "inv_1", "delay_a")],
+    [(0.0, TAP, None), (10.12, TAP, None), (10.58, "clkinv_1", "clock_a"), (11.96, "clkinv_1", "clock_b")],
     [(0.0, TAP, None), (0.92, "dfxtp_1", "gate_flop"), (8.28, TAP, None), (8.74, "inv_2", "gate_buf1"),
      (10.12, "inv_6", "gate_buf2")],
     [(0.0, TAP, None), (0.92, "nand2_1", "pick0"), (2.3, "nand2_1", "pick1"), (3.68, "nand4_1", "gate_clock"),
@@ -759,6 +791,9 @@ ROW_CELLS = [
      (11.04, "inv_1", "last"),
      (12.42, TAP, None), (12.88, "nand2_4", "nand"), (17.02, "inv_8", "drive")],
 ]
+
+# Turned about a vertical axis, so that the hold buffer's input faces the nand and delay_b stays short.
+MIRRORED = {"hold"}
 
 
 def track(row, index):
@@ -797,7 +832,10 @@ def place_rows(drawing, layout, lef):
                     edge += size * SITE
                 sites %= size
             if cell is not None:
-                drawing.place(standard_cell(layout, kit, KIT + cell), x, y, flip)
+                if name in MIRRORED:
+                    drawing.place(standard_cell(layout, kit, KIT + cell), x + lef[cell][0], y, "x" + (flip or ""))
+                else:
+                    drawing.place(standard_cell(layout, kit, KIT + cell), x, y, flip)
                 edge = x + lef[cell][0]
                 if name:
                     placed[name] = (cell, x, row)
@@ -853,7 +891,8 @@ def draw_logic(layout):
                    for x1, y1, x2, y2 in lef[cell][1][pin]):
             raise ValueError(f"no contact fits on {name}.{pin} at {(local_x, local_y)}")
         y = (row + 1) * ROW_HEIGHT - local_y if row % 2 else row * ROW_HEIGHT + local_y
-        return round(x + local_x, 3), round(y, 3)
+        x = x + lef[cell][0] - local_x if name in MIRRORED else x + local_x
+        return round(x, 3), round(y, 3)
 
     def edge_label(port, x, y, layer="m3"):
         inward_x = 0.1 if x == 0 else -0.1 if x == LOGIC_WIDTH else 0
@@ -944,7 +983,13 @@ def draw_logic(layout):
 
     # gate_open to the edge, the companion clock and the gating nand
     gate_open = at("gate_buf2", "Y", 0.945, 0.815)
-    link(drawing, "m2", [at("clock_a", "A", 0.485, 1.2), gate_open])
+    # The jog from clock_a's input is shorter than its via landing, so it is drawn as wide as the landing,
+    # which leaves no notch between them.
+    clock_input = at("clock_a", "A", 0.205, 1.2)
+    jog_end = (gate_open[0], clock_input[1])
+    contact(drawing, clock_input)
+    drawing.wire("m2", [clock_input, jog_end], width=0.32)
+    route(drawing, "m2", [jog_end, gate_open], end="pin")
     to_trunk(drawing, track(2, 0), [gate_open, at("nand", "B", 0.3, 1.2)], ends=[LOGIC_WIDTH])
     edge_label("gate_open", LOGIC_WIDTH, track(2, 0))
 
@@ -962,15 +1007,17 @@ def draw_logic(layout):
     edge_label("gated", gated[0], TOP + LOGIC_RAIL, "m2")
 
     # companion clock
-    link(drawing, "m1", [at("clock_a", "Y", 0.935, 1.2), at("clock_b", "A", 0.485, 1.2)])
-    link(drawing, "m2", [at("sample_flop", "CLK", 0.35, 1.3), at("clock_b", "Y", 0.81, 2.05)])
+    link(drawing, "m1", [at("clock_a", "Y", 1.1, 1.1), at("clock_b", "A", 0.205, 1.1)])
+    link(drawing, "m2", [at("sample_flop", "CLK", 0.28, 1.3), at("clock_b", "Y", 0.74, 2.05)])
 
     # delay RC
-    # The resistor stands beside the rows, its upper head under the strobe trunk and its lower head level with
-    # delay_a, and the MIM sits level with the lower head, so delay_rc stays short.
+    # The resistor stands beside the rows with its lower head level with delay_a, and the MIM sits level with
+    # the lower head, so delay_rc stays short.
     middle = LOWER_HEAD_Y + RESISTOR_LENGTH / 2 + 1.0
     lower_head, upper_head = poly_resistor(drawing, 0.35, RESISTOR_LENGTH, RESISTOR_X, middle)
-    route(drawing, "m3", [(RESISTOR_X, strobe_y), upper_head], end="m1")
+    # The upper head sits too close to the gate_open trunk for an m3 landing, so strobe comes down to it in m2.
+    route(drawing, "m2", [upper_head, (RESISTOR_X, strobe_y)], start="m1")
+    via(drawing, "m2", "m3", RESISTOR_X, strobe_y, along={"m3": "x"})
     delay_rc = at("delay_a", "A", 0.485, 1.2)
     route(drawing, "m1", [delay_rc, (RESISTOR_X, delay_rc[1]), lower_head], start="pin")
     top_plate, bottom_plate = mim(drawing, MIM_WIDTH, MIM_LENGTH, MIM_X, MIM_Y)
@@ -978,11 +1025,20 @@ def draw_logic(layout):
     via(drawing, "m2", "m3", *bottom_plate)
     route(drawing, "m2", [bottom_plate, (bottom_plate[0], 0)], end="m1")
 
-    # sample flop
+    # pulse stretcher
+    # delay_b runs left in m2 below the sample flop's clock contact, dropping onto the nand's A on its way
+    # to the hold buffer. delay_held comes back over the buffer's input in m1.
     delay_b = at("delay_a", "Y", 0.885, 0.6)
-    delay_b_input = at("delay_b", "A", 0.485, 1.2)
-    link(drawing, "m2", [delay_b, (delay_b_input[0], delay_b[1]), delay_b_input])
-    sample_d = at("delay_b", "Y", 0.885, 0.6)
+    hold_input = at("hold", "A", 0.3, 1.2)
+    link(drawing, "m2", [delay_b, (hold_input[0], delay_b[1]), hold_input])
+    stretch_a = at("stretch", "A", 1.1, 1.2)
+    route(drawing, "m2", [(stretch_a[0], delay_b[1]), stretch_a], end="pin")
+    held = at("hold", "X", 3.39, 2.0)
+    stretch_b = at("stretch", "B", 0.26, 1.2)
+    link(drawing, "m1", [held, (stretch_b[0], held[1]), stretch_b])
+
+    # sample flop
+    sample_d = at("stretch", "Y", 1.0, 0.6)
     sample_input = at("sample_flop", "D", 1.51, 0.8)
     link(drawing, "m1", [sample_d, (sample_input[0], sample_d[1]), sample_input])
     to_trunk(drawing, track(1, 2), [at("sample_flop", "Q", 7.05, 2.0)], ends=[LOGIC_WIDTH])
