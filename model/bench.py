@@ -260,5 +260,7 @@ def block_figures(link):
         "e0_delay_cycle0_ps": ps(b.e0_delay[0]), "e0_delay_cycle7_ps": ps(b.e0_delay[7]),
         **{f"select_delay_phase{p}_ps": ps(b.select_delay[p]) for p in range(4)},
         "gate_length_ui": b.gate_length / UI, "decision_point_ui": b.decision_point / UI,
+        "hold_point_ui": b.hold_point / UI,
         "train_delay_ui": (link.first_edge(0.0, True) - link.first_edge(0.0)) / UI,
+        "train_first_pulse_ui": float(link.edges[True][1][0] - link.edges[True][0][0]) / UI,
     }

@@ -89,6 +89,9 @@ class Blocks:
     strobe_threshold_train: float
     strobe_rise_delay: list
     strobe_fall_delay: list
+    # with train high, from the pads' crossings of the training threshold
+    strobe_train_rise_delay: list
+    strobe_train_fall_delay: list
     clock_even_delay: float
     clock_odd_delay: float
     # gate timing
@@ -97,6 +100,7 @@ class Blocks:
     select_delay: list
     gate_length: float
     decision_point: float
+    hold_point: float
     companion_delay: float
     reset_release_delay: float
     reset_assert_delay: float
@@ -136,7 +140,8 @@ class Blocks:
             if array.size == 0 or not np.all(np.isfinite(array)):
                 raise ValueError(f"block figure {item.name} is empty or not finite")
         lengths = {"line_delay": CODES, "e0_delay": 8, "e180_delay": 8, "select_delay": 4,
-                   "strobe_rise_delay": 8, "strobe_fall_delay": 8}
+                   "strobe_rise_delay": 8, "strobe_fall_delay": 8, "strobe_train_rise_delay": 8,
+                   "strobe_train_fall_delay": 8}
         for name, length in lengths.items():
             if len(getattr(self, name)) != length:
                 raise ValueError(f"block figure {name} needs {length} values")
@@ -379,6 +384,8 @@ def measure_sampler(corner, folder, levels):
 # Strobe path: pads to the gating cell and the clocks, gate to reset and burst_done
 
 STROBE_FIRST = 3.0e-9
+# the strobe path deck's burst repeats after 7 word clocks, as training reads do
+TRAIN_REPEAT = 70e-9
 GATE_CLOCKS = (0.2e-9, 0.2e-9 + 12 * CYCLE)
 
 
@@ -398,6 +405,21 @@ def first_after(times, after):
     if later.size == 0:
         raise MeasurementError(f"no crossing after {after:g}")
     return float(later[0])
+
+
+def strobe_train_figures(table, threshold, half, first=STROBE_FIRST + TRAIN_REPEAT):
+    """Edge delays with train high, from the pads' crossings of the training threshold to the gating cell, in
+    the burst from first."""
+    t = table["time"]
+    pad = difference(table, "pad_dqs_t", "pad_dqs_c")
+    rises = waveform.crossings(t, pad, threshold, "rise")
+    falls = waveform.crossings(t, pad, threshold, "fall")
+    rises, falls = rises[rises > first][:8], falls[falls > first][:8]
+    if rises.size != 8 or falls.size != 8 or np.any(falls < rises):
+        raise MeasurementError("with train high the pad strobe does not cross the training threshold 8 times each way")
+    strobe = table["v(xstrobe_gate.strobe)"]
+    return {"strobe_train_rise_delay": list(mean_delays(rises, waveform.crossings(t, strobe, half, "rise"))),
+            "strobe_train_fall_delay": list(mean_delays(falls, waveform.crossings(t, strobe, half, "fall")))}
 
 
 def strobe_figures(table, half):
@@ -522,7 +544,7 @@ def select_delays(table, vdd, phase):
     return opened - e0, (closed - opened) - (e0_fall - e0)
 
 
-COMPANION_PRINTED = ("vref_strobe", "copy_source_ohm", "decision_point")
+COMPANION_PRINTED = ("vref_strobe", "copy_source_ohm", "decision_point", "hold_point")
 COMPANION = {"rx_dqs_p": "rx_p", "rx_dqs_n": "rx_n", "vss": "0",
              **{net: net for net in ("gate_dqs_t", "gate_dqs_c", "train", "strobe_p", "strobe_n", "ph0", "ph90",
                                      "ph180", "ph270", "e0", "e180", "phase0", "phase1", "gated", "gate_open",
@@ -552,7 +574,8 @@ def measure_companion(corner, folder, gate, copy):
             "strobe_threshold_normal": threshold(decks.table("strobe_gate", folder, "threshold_0.dat")),
             "strobe_threshold_train": threshold(decks.table("strobe_gate", folder, "threshold_1.dat")),
             "select_delay": list(select), "gate_length": gate["e0_high"] + widths[0],
-            "decision_point": printed["decision_point"], "companion_delay": float(np.median(delays)),
+            "decision_point": printed["decision_point"], "hold_point": printed["hold_point"],
+            "companion_delay": float(np.median(delays)),
             "copy_source_ohm": printed["copy_source_ohm"], "vref_strobe": printed["vref_strobe"]}
 
 
@@ -589,7 +612,10 @@ def measure_blocks(corner, workers=2):
         gate = measure_gate(corner, folder)
         strobe = measure_strobe(corner, folder)
         copy = {"high": strobe["copy_high"], "low": strobe["copy_low"], "edge": strobe["copy_edge"]}
-        return {**gate, **strobe, **measure_companion(corner, folder, gate, copy)}
+        companion = measure_companion(corner, folder, gate, copy)
+        train = strobe_train_figures(decks.table("strobe_path", folder, "strobe_path_train.dat"),
+                                     companion["strobe_threshold_train"], corner.vdd / 2)
+        return {**gate, **strobe, **companion, **train}
 
     def data():
         dq = measure_dq(corner, folder)
@@ -638,11 +664,14 @@ def assemble(corner, figures):
         strobe_threshold_normal=figures["strobe_threshold_normal"],
         strobe_threshold_train=figures["strobe_threshold_train"],
         strobe_rise_delay=list(figures["strobe_rise_delay"]), strobe_fall_delay=list(figures["strobe_fall_delay"]),
+        strobe_train_rise_delay=list(figures["strobe_train_rise_delay"]),
+        strobe_train_fall_delay=list(figures["strobe_train_fall_delay"]),
         clock_even_delay=figures["clock_even_delay"], clock_odd_delay=figures["clock_odd_delay"],
         e0_delay=list(figures["e0_delay"]), e180_delay=list(figures["e180_delay"]),
         select_delay=list(figures["select_delay"]), gate_length=figures["gate_length"],
-        decision_point=figures["decision_point"], companion_delay=figures["companion_delay"],
-        reset_release_delay=figures["reset_release_delay"], reset_assert_delay=figures["reset_assert_delay"],
+        decision_point=figures["decision_point"], hold_point=figures["hold_point"],
+        companion_delay=figures["companion_delay"], reset_release_delay=figures["reset_release_delay"],
+        reset_assert_delay=figures["reset_assert_delay"],
         burst_done_delay=figures["burst_done_delay"], div_fall_delay=figures["div_fall_delay"], checks=checks)
 
 

@@ -204,6 +204,8 @@ class Link:
         rises, falls = rises[rises > -UI][:BURST // 2], falls[falls > -UI][:BURST // 2]
         if rises.size != BURST // 2 or falls.size != BURST // 2:
             raise ValueError("the strobe at the pads does not cross its threshold on every edge")
+        if train:
+            return rises + np.asarray(b.strobe_train_rise_delay), falls + np.asarray(b.strobe_train_fall_delay)
         return rises + np.asarray(b.strobe_rise_delay), falls + np.asarray(b.strobe_fall_delay)
 
     def first_edge(self, tdqsck, train=False):
@@ -230,9 +232,16 @@ class Link:
         return (self.gate_open(position) - (self.first_edge(tdqsck) - 2 * UI)) / UI
 
     def gate_sample(self, position, tdqsck, train):
-        """The companion's sample: the strobe at the gating cell, the decision point s before gate_open."""
+        """The companion's sample: high when a strobe pulse at the gating cell rose at least the decision point s
+        and fell at most the hold point h before gate_open. The companion's delay buffer puts h well past s."""
+        if not self.strobe:
+            return 0
         first = READ_LATENCY * WORD_CLOCK + tdqsck
-        return int(self.strobe_high(self.gate_open(position) - self.blocks.decision_point, first, train))
+        opened = self.gate_open(position)
+        rises, falls = self.edges[train]
+        rises, falls = rises + first, falls + first
+        return int(any(rise <= opened - self.blocks.decision_point and fall >= opened - self.blocks.hold_point
+                       for rise, fall in zip(rises, falls)))
 
     # data
 

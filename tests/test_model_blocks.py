@@ -279,3 +279,28 @@ def test_gate_figures_refuse_an_early_or_missing_e0():
         blocks.gate_figures(tables[:3] + [gate_cycle_table(3, t, early=2 * blocks.CYCLE)] + tables[4:], 1.8)
     with pytest.raises(MeasurementError):
         blocks.gate_figures(tables[:7] + [{**tables[7], "v(e0)": np.zeros(t.size)}], 1.8)
+
+
+def test_train_delays_count_from_the_training_threshold():
+    t = np.arange(0, 20e-9, 1e-12)
+    rise_delay = [1.30e-9] + [1.25e-9] * 7
+    fall_delay = [1.10e-9] + [1.20e-9] * 7
+    threshold = 0.04
+    pad = np.full(t.size, threshold - 0.2)
+    strobe = np.zeros(t.size)
+    for pulse in range(8):
+        rise, fall = 3.3e-9 + 2 * pulse * UI, 3.3e-9 + (2 * pulse + 1) * UI
+        pad += 0.4 * ((t >= rise) & (t < fall))
+        strobe += 1.8 * ((t >= rise + rise_delay[pulse]) & (t < fall + fall_delay[pulse]))
+    table = crossing_table(t, {"v(pad_dqs_t)": pad, "v(pad_dqs_c)": np.zeros(t.size),
+                               "v(xstrobe_gate.strobe)": strobe})
+    figures = blocks.strobe_train_figures(table, threshold, 0.9, first=3e-9)
+    assert figures["strobe_train_rise_delay"] == pytest.approx(rise_delay, abs=2e-12)
+    assert figures["strobe_train_fall_delay"] == pytest.approx(fall_delay, abs=2e-12)
+
+    # the pads read against zero would put every crossing elsewhere; a lost gating-cell pulse must fail
+    with pytest.raises(MeasurementError):
+        blocks.strobe_train_figures(table, threshold + 0.3, 0.9, first=3e-9)
+    lost = np.where((t > 3.3e-9 + 6 * UI) & (t < 3.3e-9 + 8 * UI), 0.0, strobe)
+    with pytest.raises(MeasurementError):
+        blocks.strobe_train_figures({**table, "v(xstrobe_gate.strobe)": lost}, threshold, 0.9, first=3e-9)

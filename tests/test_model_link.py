@@ -52,6 +52,41 @@ def test_first_high_sample_lies_s_after_the_trained_edge(link):
     assert not any(samples[:first])
 
 
+def narrow_first_pulse(link, width):
+    """The typical link with the first strobe pulse, train high, cut to width at the gating cell."""
+    b = link.blocks
+    rises = link.edges[True][0]
+    fall = b.strobe_train_fall_delay[0] + rises[0] + width - link.edges[True][1][0]
+    return Link(replace(b, strobe_train_fall_delay=[fall] + list(b.strobe_train_fall_delay[1:])))
+
+
+def test_companion_reads_a_pulse_that_fell_within_the_hold_point(link):
+    narrow = narrow_first_pulse(link, 0.2 * UI)
+    rise, fall = (edges[0] + 4 * WORD_CLOCK + TDQSCK for edges in narrow.edges[True])
+    assert fall - rise == pytest.approx(0.2 * UI)
+    s, h = link.blocks.decision_point, link.blocks.hold_point
+    opened = narrow.gate_open(50)
+    for sampled, high in ((fall - 0.01 * UI, 1), (fall + 0.01 * UI, 1), (rise - 0.01 * UI, 0)):
+        shift = opened - s - sampled
+        assert narrow.gate_sample(50, TDQSCK + shift, True) == high
+    # a fall further back than the hold point reads low, and one just inside it high
+    assert narrow.gate_sample(50, TDQSCK + opened - h - fall + 0.01 * UI, True) == 1
+    assert narrow.gate_sample(50, TDQSCK + opened - h - fall - 0.01 * UI, True) == 0
+
+
+def test_companion_without_stretch_misses_a_narrow_first_pulse():
+    plain = fresh()
+    plain = Link(replace(plain.blocks, hold_point=plain.blocks.decision_point))
+    narrow = narrow_first_pulse(plain, 0.2 * UI)
+    missed = [t for t in np.arange(2.5e-9, 2.5e-9 + UI / 2, UI / 32)
+              if training.first_high(narrow, t) is not None
+              and narrow.gate_open(training.first_high(narrow, t)) - narrow.first_edge(t, True) > 1.5 * UI]
+    assert missed
+    stretched = narrow_first_pulse(fresh(), 0.2 * UI)
+    assert all(stretched.gate_open(training.first_high(stretched, t)) - stretched.first_edge(t, True) < 1.0 * UI
+               for t in np.arange(2.5e-9, 2.5e-9 + UI / 2, UI / 32))
+
+
 def test_trained_read_returns_the_bits_sent():
     link = fresh()
     position = training.train_gate(link, TDQSCK)[0]

@@ -278,7 +278,59 @@ while step lt 9
   end
   let step = step + 1
 end
+
+* Companion's hold point: gate_sample after a strobe falling edge some time ahead of the predicted gate_open,
+* the strobe high before it, bisected in 10 steps from 6 UI. The companion stretches a high by its delay
+* buffer, about 1.3 UI at ss, and the lead again carries the converter's delay.
+let good = 0
+let bad = 6 * 625e-12
+let step = -2
+while step lt 10
+  let lead = (good + bad) / 2
+  if step eq -2
+    let lead = good
+  end
+  if step eq -1
+    let lead = bad
+  end
+  let copy_0 = predicted - lead - 5e-12
+  let copy_1 = predicted - lead + 5e-12
+  alter @vcopy_p[pwl] = [ 0 $&copy_high_p $&copy_0 $&copy_high_p $&copy_1 $&copy_low_p ]
+  alter @vcopy_n[pwl] = [ 0 $&copy_low_n $&copy_0 $&copy_low_n $&copy_1 $&copy_high_n ]
+  save time v(gate_open) v(gate_sample) v(xstrobe_gate.strobe)
+  tran 1.000e-12 $&stop 0 2.000e-11
+  meas tran opened when v(gate_open)=$&half rise=1 td=$&start
+  meas tran strobe_fall when v(xstrobe_gate.strobe)=$&half fall=last
+  let sample_end = v(gate_sample)[length(v(gate_sample)) - 1]
+  let high = sample_end gt half
+  setplot const
+  let passed = tran1.high
+  let point = tran1.opened - tran1.strobe_fall
+  destroy all
+  if step ge 0
+    if passed
+      let good = lead
+      let hold_point = point
+    else
+      let bad = lead
+    end
+  end
+  if step eq -2
+    if passed
+      let hold_point = point
+    else
+      echo "Error: the companion's hold search does not pass at its passing end"
+    end
+  end
+  if step eq -1
+    if passed
+      echo "Error: the companion's hold search passes at its failing end"
+    end
+  end
+  let step = step + 1
+end
 print decision_point
+print hold_point
 .endc
 
 .end

@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 xbias nbias pbias vdd 0 bias
 
-* DRAM drivers into the channel, a BL16 strobe burst from 3 ns
+* DRAM drivers into the channel, a BL16 strobe burst from 3 ns, again 70 ns later
 vdrive_agg_lo drive_agg_lo 0 PWL(0 0 1 0)
 rdrive_agg_lo drive_agg_lo near_agg_lo 40
 cdrive_agg_lo near_agg_lo 0 2.000e-13
@@ -22,7 +22,7 @@ vdrive_dqs_t drive_dqs_t 0 PWL(0 0 2.960000e-09 0 3.040000e-09 0.36 3.585000e-09
 + 6.085000e-09 0.36 6.165000e-09 0 6.710000e-09 0 6.790000e-09 0.36 7.335000e-09 0.36 7.415000e-09 0
 + 7.960000e-09 0 8.040000e-09 0.36 8.585000e-09 0.36 8.665000e-09 0 9.210000e-09 0 9.290000e-09 0.36
 + 9.835000e-09 0.36 9.915000e-09 0 1.046000e-08 0 1.054000e-08 0.36 1.108500e-08 0.36 1.116500e-08 0
-+ 1.171000e-08 0 1.179000e-08 0.36 1.233500e-08 0.36 1.241500e-08 0)
++ 1.171000e-08 0 1.179000e-08 0.36 1.233500e-08 0.36 1.241500e-08 0 7.000000e-08 0) r=0
 rdrive_dqs_t drive_dqs_t near_dqs_t 40
 cdrive_dqs_t near_dqs_t 0 2.000e-13
 vdrive_dqs_c drive_dqs_c 0 PWL(0 0 4.600000e-10 0 5.400000e-10 0.36 2.960000e-09 0.36 3.040000e-09 0
@@ -31,7 +31,7 @@ vdrive_dqs_c drive_dqs_c 0 PWL(0 0 4.600000e-10 0 5.400000e-10 0.36 2.960000e-09
 + 7.335000e-09 0 7.415000e-09 0.36 7.960000e-09 0.36 8.040000e-09 0 8.585000e-09 0 8.665000e-09 0.36
 + 9.210000e-09 0.36 9.290000e-09 0 9.835000e-09 0 9.915000e-09 0.36 1.046000e-08 0.36 1.054000e-08 0
 + 1.108500e-08 0 1.116500e-08 0.36 1.171000e-08 0.36 1.179000e-08 0 1.233500e-08 0 1.241500e-08 0.36
-+ 1.483500e-08 0.36 1.491500e-08 0)
++ 1.483500e-08 0.36 1.491500e-08 0 7.000000e-08 0) r=0
 rdrive_dqs_c drive_dqs_c near_dqs_c 40
 cdrive_dqs_c near_dqs_c 0 2.000e-13
 xchannel near_agg_lo near_dq near_agg_hi near_dqs_t near_dqs_c pad_agg_lo pad_dq pad_agg_hi pad_dqs_t
@@ -111,6 +111,7 @@ vphase1 phase1_source 0 DC 0
 rphase1 phase1_source phase1 100
 vtrain train_source 0 DC 0
 rtrain train_source train 100
+.csparam vdd={vdd}
 .options trtol=7 reltol=0.001 noopiter srcsteps=4
 
 .control
@@ -123,6 +124,14 @@ save time v(pad_dqs_t) v(pad_dqs_c) v(xstrobe_gate.strobe) v(clk_e) v(clk_o) v(g
 tran 1.000e-12 1.920000e-08 0 2.000e-11
 wrdata strobe_path.dat v(pad_dqs_t) v(pad_dqs_c) v(xstrobe_gate.strobe) v(clk_e) v(clk_o) v(gate_open) v(rst)
 + v(burst_done) v(strobe_p) v(strobe_n)
+destroy all
+
+* Train high, as gate training sees its reads, each 7 word clocks after the one before: the second burst is
+* measured, because a burst 70 ns earlier moves the first strobe edge by 10 ps at tt.
+alter vtrain dc = $&vdd
+save time v(pad_dqs_t) v(pad_dqs_c) v(xstrobe_gate.strobe) v(gate_open)
+tran 1.000e-12 8.920000e-08 0 2.000e-11
+wrdata strobe_path_train.dat v(pad_dqs_t) v(pad_dqs_c) v(xstrobe_gate.strobe) v(gate_open)
 .endc
 
 .end

@@ -25,8 +25,8 @@ stage or the lane's own wire loads.
 | sampler | two samplers | setup, hold, offset and clock to q, driven like the deskew line's last stage |
 | demux | demux4 | rdqs_div's fall after the odd clock |
 | gate_cycle | gate_cycle, phase drivers | e0 and e180 after the word-clock edge for every cycle code, e0's high time |
-| strobe_path | channel, pads, strobe_gate, copy line, clk_tree, slice load | pad to gating cell for each edge of a burst, gating cell to both sampler clocks, gate to reset and burst_done |
-| strobe_gate | channel, pads, strobe_gate | strobe pulse at the pad, receiver thresholds with train low and high, phase-select delay for every phase code, decision point s |
+| strobe_path | channel, pads, strobe_gate, copy line, clk_tree, slice load | pad to gating cell for each edge of a burst, with train low and, for a burst 70 ns after another, with train high; gating cell to both sampler clocks, gate to reset and burst_done |
+| strobe_gate | channel, pads, strobe_gate | strobe pulse at the pad, receiver thresholds with train low and high, phase-select delay for every phase code, the companion's decision point s and hold point h |
 | rx_transfer | bias, rx_protect, dq_rx, dq_delay | dq_rx's DC output over pad levels from -60 to 300 mV and Vref from 0 to 260 mV |
 | vref (benches/vref.sp) | vref_dac, eight dq_rx | the DAC's level at every code |
 
@@ -58,11 +58,16 @@ delay are fitted to the crossings of the calibration pattern at the sampler inpu
 model missed the line's own ISI of up to 34 ps, and with the pole the largest crossing error at tt is
 9 ps. A sampler decides at the centre of its aperture, against its offset referred back through the limiter.
 
-The strobe is the difference of the two pad waveforms, cut by the receiver's threshold. With train high
-the threshold rises by about 40 mV, which delays each rising edge at the gating cell by 0.06 to 0.10 UI.
-Each of the eight rising and falling edges then takes its own measured delay to the gating cell. The gate
-opens at `(2 + latency) * 10 ns + e0_delay[cycle] + select_delay[phase]` after the command edge, and
-gate_sample is the strobe at the gating cell a time s before gate_open. The demux model shifts decisions
+The strobe is the difference of the two pad waveforms, cut by the receiver's threshold. Each of the eight
+rising and falling edges then takes its own measured delay to the gating cell. With train high the threshold
+rises by 26 to 42 mV, and the edges take the delays measured with train high from the pads' crossings of
+that threshold, because the receiver and the copy line cut the first pulse after the preamble far more than
+the threshold at the pad does (at ss it reached the gating cell 0.3 UI wide when the offset was 51 mV). The
+burst that gives those delays follows another by 70 ns, as training reads follow each other. The gate opens
+at `(2 + latency) * 10 ns + e0_delay[cycle] + select_delay[phase]` after the command edge. gate_sample is
+high when a strobe pulse at the gating cell rose at least s before gate_open and fell at most h before it.
+The companion's delay buffer makes h about 0.45 UI longer than s, so a first pulse narrower than the 0.5 UI
+position step still reads high at one position. The demux model shifts decisions
 on its own clock, counts only out of reset, and loads its nibble register on the other clock's rise at
 count zero and when the reset asserts. That reproduces the partial bursts of gate training and the stale
 nibble that the odd demux loads on its first clkb edge.
