@@ -60,13 +60,13 @@ model missed the line's own ISI of up to 34 ps, and with the pole the largest cr
 
 The strobe is the difference of the two pad waveforms, cut by the receiver's threshold. Each of the eight
 rising and falling edges then takes its own measured delay to the gating cell. With train high the threshold
-rises by 26 to 42 mV, and the edges take the delays measured with train high from the pads' crossings of
+rises by 30 to 40 mV, and the edges take the delays measured with train high from the pads' crossings of
 that threshold, because the receiver and the copy line cut the first pulse after the preamble far more than
 the threshold at the pad does (at ss it reached the gating cell 0.3 UI wide when the offset was 51 mV). The
 burst that gives those delays follows another by 70 ns, as training reads follow each other. The gate opens
 at `(2 + latency) * 10 ns + e0_delay[cycle] + select_delay[phase]` after the command edge. gate_sample is
 high when a strobe pulse at the gating cell rose at least s before gate_open and fell at most h before it.
-The companion's delay buffer makes h about 0.45 UI longer than s, so a first pulse narrower than the 0.5 UI
+The companion's delay buffer makes h 0.35 to 0.6 UI longer than s, so a first pulse narrower than the 0.5 UI
 position step still reads high at one position. The demux model shifts decisions
 on its own clock, counts only out of reset, and loads its nibble register on the other clock's rise at
 count zero and when the reset asserts. That reproduces the partial bursts of gate training and the stale
