@@ -703,10 +703,10 @@ Blocks
      - 0.13
      - 0.09
    * - strobe receiver threshold, train high (mV), extracted block
-     - 43.9
-     - 50.6
-     - 33.1
-     - 37.2
+     - 33.3
+     - 30.1
+     - 29.5
+     - 39.5
    * - converter duty error (ps), extracted block
      - 44.0
      - 52.9
@@ -912,9 +912,18 @@ strobe_gate is the one drawn block. Its strobe receiver and CML-to-CMOS converte
 the phase select, the training companion's logic and the gating are sky130_fd_sc_hd cells placed from the
 kit's GDS, with the schematic calling the same cells. The clock select is four identical nand2_1, each taking
 one phase and its one-hot select, into a nand4_1, so every edge passes one hvt PMOS or an NMOS stack. e180
-replaces e0 for phase code 3 through three nand2_1. The companion's RC (4.2 kohm of high-resistance poly into
-an 8.8 fF MIM capacitor at tt) hangs on the strobe net ahead of two inv_1, and gate_open reaches the
-companion's dfxtp_1 through two more inv_1.
+replaces e0 for phase code 3 through three nand2_1. The companion's RC (2.8 kohm of high-resistance poly into
+an 8.8 fF MIM capacitor at tt) hangs on the strobe net ahead of an inv_1 and a nand2_1 into the companion's
+dfxtp_1, and gate_open reaches the flop's clock through two clkinv_1. The nand's other input is the inv_1's
+output through a clkdlybuf4s15_1, so the flop sees a strobe high 0.30 UI (ff) to 0.56 UI (ss_cold) longer
+than it lasts, and a first pulse narrower than the 0.5 UI step between gate positions still reads high at
+one position. At ss the buffer passes a pulse from 0.31 UI up; a narrower one reaches the flop unstretched.
+
+The receiver's training offset is two currents into one side of the fold while train is high: a third of a
+bias unit through a switch, and a long NMOS (w=0.42, l=1.95) with train on its gate. The input pair works in
+weak inversion, so an offset from the bias unit alone grows with temperature, and the long device's current
+falls with it. Together they give 29.5 to 39.5 mV over the corners, enough for an undriven strobe to read
+low, while the first strobe pulse after the preamble keeps 0.60 to 0.68 UI of its width with train high.
 
 layout/strobe_gate.py draws the block with klayout.db (``make gds``; ``make plots`` renders
 doc/strobe_gate_layout.png). The receiver, the converter and the cell rows sit side by side in 74 um by 28 um
@@ -923,7 +932,7 @@ receiver's inputs and bias on the left edge, the phase-select inputs on the bott
 on the right. The receiver's input pair is one common-centroid row (A A B B B B A A, 10 um fingers) in its own
 well tied to the common source, and its sinks, cascodes and loads are drawn as pairs side by side. The
 converter's two halves are mirror copies, and the four phase nands are copies in one orientation with equal
-phase wiring. Magic's capacitance-only extraction gives 269 fF of wiring over the block.
+phase wiring. Magic's capacitance-only extraction gives 276 fF of wiring over the block.
 
 The gate bench of signoff/strobe_gate.toml drives strobe_gate alone. The phases come from the bench's clock
 drivers behind 100 ohm, e0 rises once 0.2 ns after ph0 behind 100 ohm at phase code 0, and strobe_p and
@@ -933,7 +942,7 @@ transients moves a single rising strobe edge against gate_open's rise and return
 the latest strobe edge at the gating cell that gate_sample still reads high. The figures are from the
 extracted block.
 
-This run of signoff/strobe_gate.toml, extracted block:
+A run of signoff/strobe_gate.toml on the cells of revision c062f6c, extracted block:
 
 .. list-table::
    :header-rows: 1
@@ -944,31 +953,31 @@ This run of signoff/strobe_gate.toml, extracted block:
      - ss_cold
      - ff
    * - companion's decision point s (UI), limit 0.1 to 0.33
-     - 0.188
-     - 0.304
-     - 0.281
-     - 0.125
+     - 0.159
+     - 0.247
+     - 0.236
+     - 0.121
    * - ph180 to gate_open, phase code 0 (ps)
-     - 620
-     - 849
-     - 881
-     - 483
+     - 621
+     - 851
+     - 883
+     - 485
    * - gate_open to gate_sample (ps)
-     - 611
-     - 1136
-     - 1309
-     - 454
+     - 620
+     - 1133
+     - 1362
+     - 732
 
-gate_sample now carries the logic's 60 fF of input and route, as in the lane, so gate_open to gate_sample is
-longer than the 428 ps (tt) to 669 ps (ss_cold) of the clean-clone CI run at revision 95d2123, while s moves
-by at most 0.002 UI. The same run finds no DRC error in the kit's KLayout deck or in Magic's rules, matches the layout
-to circuits/strobe_gate.spice in LVS, and catches the planted missing contact in LVS. It ends SIGNOFF PASS.
+gate_sample carries the logic's 60 fF of input and route, as in the lane. The same run finds no DRC error in
+the kit's KLayout deck or in Magic's rules, matches the layout to circuits/strobe_gate.spice in LVS, and
+catches the planted missing contact in LVS. It ends SIGNOFF PASS.
 
 The trials run at a 5 ps step limit, trtol 7 and reltol 1e-3. With the step limit and both tolerances
-halved, in a run made before gate_sample carried its 60 fF and not repeated since, s moved by less than 0.0001
-UI at tt and ss_cold, against the bench's stated accuracy of 0.01 UI. The
-bisection's resolution is 0.003 UI. The kit cells' spread from ff to ss, and the passives' factor of 2.0 in the
-RC, set the spread of s, which leaves about 0.025 UI to either limit.
+halved, s moved by 0.0001 UI at tt and by less than 0.00001 UI at ss_cold, against the bench's stated
+accuracy of 0.01 UI. The bisection's resolution is 0.003 UI. The companion's clock pair is clkinv_1, whose
+delay grows from ff to ss about as much as the data path's gates and the flop's setup do, and its RC is as
+short as s at ff allows, because the RC takes twice as long at ss as at ff. s then spreads over 0.126 UI of
+the row's 0.23, with 0.021 UI to its lower limit at ff.
 
 Lane from schematic to extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1354,6 +1363,64 @@ for the line's roll-off at ss_cold. A single pole cannot describe that, and a po
    The model's peak-distortion margin of every bit against deskew code at tt, from the same link, with the
    1e-12 estimate's allowance for 3 ps rms jitter and 1 mV rms noise. The dotted codes are those of the
    model's Python trainer, which follows the RTL's.
+
+Gate training on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate scan bench (benches/gate_scan.py, bench gatescan of signoff/lane.toml) checks the model's training
+sample on transistors. It runs the slice's strobe path (pads, protection, the extracted strobe_gate, the
+copy line, the clock tree with the byte's clock load) with gate_cycle, the channel and the DRAM driver on
+both strobe lines, and drives gate_en, the cycle and phase codes and train as the logic does, one read every
+seven word clocks as the gate trainer reads. A first train-low read places the scan. Then, at four tDQSCK
+values from 2.5 ns in steps of 0.125 UI, it reads gate_sample with train high at every position whose gate
+opens from 0.5 UI before to 1.5 UI after the first strobe rise at the gating cell, and ends with one
+train-low read, whose first strobe rise less 2 UI is the preamble centre. The trainer's rule then sets each
+tDQSCK's gate five positions below its first high one. Positions below the scan are taken as low, as the
+model's full scan finds them, and a scan with no high position reports the error of the position after it, a
+lower bound. The first read of each run is not measured, because a read seven word clocks after another sees
+its first strobe pulse 10 ps earlier at tt than one after a long pause. Every run compares 19 reads (17 with
+train high).
+
+Development runs of the bench on the cells of revision c062f6c, extracted strobe_gate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - trained gate error, worst of four tDQSCK values (UI), limit +-0.5
+     - +0.28
+     - +0.37
+     - +0.27
+     - +0.18
+   * - trained gate error, best of four tDQSCK values (UI)
+     - -0.10
+     - -0.03
+     - -0.10
+     - -0.16
+   * - first strobe pulse at the gating cell with train high, narrowest (UI)
+     - 0.63
+     - 0.62
+     - 0.68
+     - 0.60
+   * - tDQSCK values whose first pulse was missed
+     - 0
+     - 0
+     - 0
+     - 0
+
+On the cells before the training offset and the companion changed (see Design failures, Gate training
+missed the first strobe pulse at ss), a development run of the bench with reads three word clocks apart
+found a first pulse of 0.30 UI at ss and missed it at three of four tDQSCK values, with a trained error of
++1.47 UI. Four values cover a 0.5 UI step at 0.125 UI, so the worst figure lies up to 0.125 UI below the top
+of the error's sawtooth, which the model bench finds by bisection.
+
+The bench runs at the lane's 15 ps step limit and trtol 7. Rerun at tt and ss with both halved, no
+gate_sample changed, the first strobe rise moved by at most 1.0 ps, gate_open by at most 1.7 ps and the
+first pulse's width by at most 0.0011 UI, and the worst trained error by 0.0008 UI.
 
 Byte budget
 -----------

@@ -135,6 +135,46 @@ Companion trials at a 20 ps step limit
    0.133 UI for every resistor length from 6.5 to 8 um, against 0.116 UI at 5 ps. The gate bench runs its
    trials at 5 ps, where halving the step limit and tolerances moves s by 0.0001 UI.
 
+Gate training missed the first strobe pulse at ss
+   The figures in this entry are from the gate scan bench (benches/gate_scan.py) and the model bench on the
+   extracted strobe_gate, in development runs. With train high, the first strobe pulse after the preamble
+   reached the gating cell only 0.30 UI wide at ss, where it is 0.87 UI wide with train low. The training
+   offset was 51 mV at ss, and the receiver and the copy line cut a small pulse that starts from the
+   preamble's deep low far more than the threshold at the pad does. The companion sampled one instant per
+   position and the positions lie 0.5 UI apart, so at three of four tDQSCK values across one position step
+   the trainer found its first high one pulse later and set the gate 1.0 to 1.5 UI late (+1.47 UI worst, in a
+   run of the bench with reads three word clocks apart). At tt, ss_cold and ff the pulse was 0.57 to 0.67 UI
+   wide and was caught. The link model took the training offset as a threshold at the pad and gave every
+   edge its train-low delay, so its pulse was full width and its tDQSCK sweep never missed it.
+
+   The offset came from a copy of the bias unit into the receiver's weak-inversion input pair, so it grew
+   with temperature, from 33 mV at ss_cold to 51 mV at ss. Its delay of the first rising edge (0.19 UI at ss
+   on the model) adds to the companion's decision point s (0.30 UI at ss), and the trained gate lies between
+   s plus that delay less 0.5 UI and s plus that delay. Cutting the offset to 0.75 of a unit widened the
+   pulse to 0.48 UI at ss but left the trained gate at +0.49 UI there, on the model and on the bench. Three
+   changes fixed it. The offset is now a third of a unit plus a long device with train on its gate, whose
+   current falls with temperature, giving 29.5 to 39.5 mV over the corners and the first pulse 0.60 to
+   0.68 UI wide. The companion holds a high 0.30 to 0.56 UI longer for its flop through a nand2_1 and a
+   clkdlybuf4s15_1. Its clock pair is clkinv_1 and its resistor 2 um, so s spreads over 0.121 to 0.247 UI
+   instead of 0.128 to 0.302 UI. A longer clock path with a longer RC widened the spread, because the RC
+   takes twice as long at ss as at ff. The model now takes the train-high edges and the companion's hold
+   point from block runs, and the trained gate comes within +0.37 UI of the preamble centre at ss on the bench
+   and +0.39 UI on the model.
+
+Delay cell swallowed the pulse it should stretch
+   The companion's stretcher first took a clkdlybuf4s50_1. Its slow inner stages never switch on a low on
+   delay_b shorter than about 0.6 UI at tt and 0.75 UI at ss, so the narrow first pulses reached the flop
+   unstretched. The clkdlybuf4s15_1 passes lows from 0.31 UI up at ss, and the converter delivers no
+   narrower pulse at ss_cold.
+
+A read right after another saw a wider first pulse
+   A training read 30 ns after another found its first strobe pulse at the gating cell 20 ps earlier and
+   0.04 UI wider at tt than a read after a long pause, 10 ps at 70 ns and 2 ps at 200 ns, and at ss the
+   first read after power-up lost the pulse altogether where the later ones kept 0.30 UI of it. The first
+   runs of the gate scan bench read three word clocks apart. It now reads seven word clocks apart, as the
+   trainer does, after one read that it does not measure, and the model's block run measures the train-high
+   edges on a burst 70 ns after another.
+
 Drawn strobe gate
 -----------------
 
@@ -436,9 +476,9 @@ Strobe copy out of step with the DQ line
 Training offset grew with the leaner strobe receiver
    At a tail of 150 uA instead of 200 uA, the 7/6-unit offset current gave 55 mV at tt and 64 mV at ss
    (strobe bench, widened ramp), which would delay the trained rising edge more than the gate sample point
-   allows for. The offset source is now one device of 0.9 unit (w=1.8), and the offset is 42.5, 50.8, 28.5
-   and 33.9 mV at tt, ss, ss_cold and ff. The bench's ramp now spans +-80 mV, because the first ramp
-   (+-50 mV) did not reach 55 mV.
+   allows for. The offset source became one device of 0.9 unit (w=1.8), and the offset 42.5, 50.8, 28.5
+   and 33.9 mV at tt, ss, ss_cold and ff (see Gate training missed the first strobe pulse at ss). The
+   bench's ramp now spans +-80 mV, because the first ramp (+-50 mV) did not reach 55 mV.
 
 Narrow converter loads raised the duty error
    Halving every device of the CML-to-CMOS converter with its current raised the strobe's duty error at

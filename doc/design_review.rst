@@ -437,3 +437,21 @@ lane. The two below are on the sign-off's cost.
      - Every bench's time bound is at least two and a half times its wall time in the clean-clone run, and
        each lane bench runs one ngspice process in its one run slot.
      - The bounds in signoff/lane.toml and signoff/strobe_gate.toml against make cost's wall times.
+
+Review of gate training on transistors
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 12 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - At ss the training offset cut the first strobe pulse to 0.30 UI, and training missed it (+1.47 UI).
+     - blocks training at ss
+     - Flat offset, companion stretcher, narrower s spread
+     - gate_scan_error

@@ -47,6 +47,7 @@ open eye at the trained codes, not an error rate.
 | Sampling margin for the same bits and codes (ps) | model | 199 | 211 | 193 | 186 | printed only |
 | Model against transistors (%) | model and lane | 5.0 | 8.0 | 15.1 | 7.3 | at most 20 |
 | Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.30 | +0.42 | +0.35 | -0.31 | within +-0.5 |
+| Gate error trained on transistors, worst of four tDQSCK values (UI) | gatescan, extracted gate | +0.28 | +0.37 | +0.27 | +0.18 | within +-0.5 |
 | Gate training time (word clocks) | model, RTL trainer | 434 | 434 | 434 | 427 | at most 1023 |
 | Bits with a clipped deskew window | model, RTL trainer | 0 | 0 | 0 | 0 | 0 |
 | Lowest and highest deskew window edge (code) | model, RTL trainer | 26 to 99 | 45 to 104 | 58 to 116 | 8 to 95 | 8 to 119 (the plan's guard) |
@@ -63,7 +64,7 @@ open eye at the trained codes, not an error rate.
 | Return loss at the DQ pad (dB) | rl, schematic | 20.2 | 15.0 | 16.5 | 31.6 | at least 12 |
 | Deskew step, largest (ps) | deskew, schematic | 12.2 | 13.0 | 13.9 | 10.7 | at most 25 |
 | Deskew range (ps) | deskew, schematic | 1042 | 1165 | 1139 | 906 | at least 625 |
-| Strobe receiver threshold, train low / high (mV) | strobe, extracted gate | 0.1 / 43.9 | 0.1 / 50.6 | 0.1 / 33.1 | 0.1 / 37.2 | within +-5 / at least 25 |
+| Strobe receiver threshold, train low / high (mV) | strobe, extracted gate | 0.1 / 33.3 | 0.1 / 30.1 | 0.1 / 29.5 | 0.1 / 39.5 | within +-5 / at least 25 |
 | Sampler offset, mean +- 3 sigma, 40 samples (mV) | offset, schematic | -24.3 to 24.0 | | | | within +-30 |
 | Strobe path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -123 to 132 | | -178 to 284 | | within +-40, missed, pending |
 | DQ path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -117 to 119 | | -157 to 159 | | within +-40, missed, pending |
@@ -172,16 +173,17 @@ flow/run.sh takes the logic through the stock OpenROAD flow on sky130hd at its s
 | demux4 | circuits/demux4.spice | shift register, divide-by-4 held in reset by the closed gate, nibble register |
 | clk_tree | circuits/clk_tree.spice | even and odd sampler clocks for a whole byte, demux reset, burst_done |
 | gate_cycle | circuits/gate_cycle.spice | word-clock alignment, gate_en capture, a delay of 0 to 7 cycles set by the cycle code, e0 and e180 |
-| strobe_gate | circuits/strobe_gate.spice | DQS receiver with training offset, CML-to-CMOS, then the phase-select gate flop, training companion and gating in sky130_fd_sc_hd cells |
+| strobe_gate | circuits/strobe_gate.spice | DQS receiver with training offset, CML-to-CMOS, then the phase-select gate flop, training companion with its pulse stretcher and gating in sky130_fd_sc_hd cells |
 | vref_dac | circuits/vref_dac.spice | the byte's Vref, a 65-piece poly string from vdd with a tree of NMOS switches, 6-bit code, about 37 to 194 mV at tt |
 
 circuits/lane.spice joins them in signal order. The byte logic is in rtl/ (byte_logic.sv at the top, with the
 read FIFO, the gate and deskew trainers, the PRBS7 checkers and the register block), its cocotb bench and
 reset test in tb/, and the link model in model/ (model/README.md). The benches are in benches/: the script that
-serves the model and lane benches (lane.py), the mismatch bench (mismatch.py), the gate bench of
-signoff/strobe_gate.toml (gate.py), the logic and flow benches, the DRAM driver and channel, and plain ngspice
-decks for return loss, deskew, sampler offset and the strobe receiver's thresholds. The converter deck of
-signoff/strobe_gate.toml drives strobe_gate's CML-to-CMOS converter alone and is run while designing (signoff runs
+serves the model and lane benches (lane.py), the mismatch bench (mismatch.py), the gate scan bench
+(gate_scan.py), which reads gate_sample position by position with train high on the transistor strobe path,
+the gate bench of signoff/strobe_gate.toml (gate.py), the logic and flow benches, the DRAM driver and channel,
+and plain ngspice decks for return loss, deskew, sampler offset and the strobe receiver's thresholds. The
+converter deck of signoff/strobe_gate.toml drives strobe_gate's CML-to-CMOS converter alone and is run while designing (signoff runs
 no deck without a row). flow/ holds the flow script, its configuration and the logic's SDC.
 
 ## Tools
