@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from lane import (ACCESS_TIME, Codes, clock_source, driver_levels, merge, print_cpu_seconds,  # noqa: E402
-                  simulator_settings, word_clock_edge)
+from lane import (ACCESS_TIME, Codes, driver_levels, gate_enable_pulses, merge, phase_sources,  # noqa: E402
+                  print_cpu_seconds, simulator_settings, word_clock_edge)
 from mismatch import deck_head, drivers  # noqa: E402
 from model import spice, waveform  # noqa: E402
 from model.blocks import CLOCK_EDGE, CLOCK_OHM, DRIVER_SWING, LOGIC_LAUNCH, LOGIC_LOADS  # noqa: E402
@@ -122,15 +122,6 @@ def code_points(schedule, level_of):
     return points
 
 
-def gate_enable_points(schedule, vdd):
-    points = []
-    for index in range(len(schedule.reads)):
-        launch = schedule.launch(index)
-        points += [(launch - CLOCK_EDGE / 2, 0.0), (launch + CLOCK_EDGE / 2, vdd),
-                   (launch + WORD_CLOCK - CLOCK_EDGE / 2, vdd), (launch + WORD_CLOCK + CLOCK_EDGE / 2, 0.0)]
-    return merge([points])
-
-
 def deck(corner, schedule, table, halved=False):
     vdd = corner.vdd
     schedule.check()
@@ -150,13 +141,11 @@ def deck(corner, schedule, table, halved=False):
     text.append(drivers({"dqs_t": strobe_points(schedule, False), "dqs_c": strobe_points(schedule, True)}))
 
     text.append("\n* phases and the word clock\n")
-    for degrees in (0, 90, 180, 270):
-        text.append(f"vph{degrees} ph{degrees}_sine 0 SIN({vdd / 2:.4g} {vdd / 2:.4g} {1 / (2 * UI):.6e} 0 0 "
-                    f"{-degrees})\nxdrive_ph{degrees} ph{degrees}_sine ph{degrees} vdd_other 0 clock_driver\n")
-    text.append(clock_source("wclk", vdd, word_clock_edge(0), WORD_CLOCK, WORD_CLOCK / 2))
+    text.append(phase_sources(vdd))
 
     text.append("\n* logic outputs, changed between reads\n")
-    text.append(f"vgate_en gate_en_source 0 {pwl(gate_enable_points(schedule, vdd))}\n"
+    launches = [schedule.launch(index) for index in range(len(schedule.reads))]
+    text.append(f"vgate_en gate_en_source 0 {pwl(gate_enable_pulses(launches, vdd))}\n"
                 f"rgate_en gate_en_source gate_en {CLOCK_OHM:g}\n")
     fields = {"train": lambda read: vdd * read.train}
     for bit in range(3):

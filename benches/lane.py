@@ -184,14 +184,27 @@ def code_sources(codes, vdd):
     return {node: vdd * bit for node, bit in levels.items()}
 
 
-def gate_enable_points(stimulus, vdd):
-    """gate_en as the logic drives it: one word from the launch edge of each read."""
+def gate_enable_pulses(launches, vdd):
+    """gate_en as the logic drives it: one word from each launch edge."""
     points = []
-    for read in stimulus.reads:
-        launch = stimulus.gate_launch(read)
+    for launch in launches:
         points += [(launch - CLOCK_EDGE / 2, 0.0), (launch + CLOCK_EDGE / 2, vdd),
                    (launch + WORD_CLOCK - CLOCK_EDGE / 2, vdd), (launch + WORD_CLOCK + CLOCK_EDGE / 2, 0.0)]
     return merge([points])
+
+
+def gate_enable_points(stimulus, vdd):
+    return gate_enable_pulses([stimulus.gate_launch(read) for read in stimulus.reads], vdd)
+
+
+def phase_sources(vdd):
+    """The four phases, sines squared up by a bench driver, and the word clock."""
+    text = []
+    for degrees in (0, 90, 180, 270):
+        text.append(f"vph{degrees} ph{degrees}_sine 0 SIN({vdd / 2:.4g} {vdd / 2:.4g} {1 / (2 * UI):.6e} 0 0 {-degrees})\n"
+                    f"xdrive_ph{degrees} ph{degrees}_sine ph{degrees} vdd_other 0 clock_driver\n")
+    text.append(clock_source("wclk", vdd, word_clock_edge(0), WORD_CLOCK, WORD_CLOCK / 2))
+    return "".join(text)
 
 
 def simulator_settings(halved=False):
@@ -246,10 +259,7 @@ def lane_deck(corner, stimulus, halved=False, table="lane.dat"):
                 "xvref_load vref vdd_strobe vss_chip vref_load\n")
 
     text.append("\n* phases: sines squared up by a bench driver, whose edges set no breakpoints\n")
-    for degrees in (0, 90, 180, 270):
-        text.append(f"vph{degrees} ph{degrees}_sine 0 SIN({vdd / 2:.4g} {vdd / 2:.4g} {1 / (2 * UI):.6e} 0 0 {-degrees})\n"
-                    f"xdrive_ph{degrees} ph{degrees}_sine ph{degrees} vdd_other 0 clock_driver\n")
-    text.append(clock_source("wclk", vdd, word_clock_edge(0), WORD_CLOCK, WORD_CLOCK / 2))
+    text.append(phase_sources(vdd))
 
     text.append("\n* logic outputs\n")
     text.append(f"vgate_en gate_en_source 0 {pwl(gate_enable_points(stimulus, vdd))}\n"
