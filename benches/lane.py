@@ -280,9 +280,12 @@ def lane_deck(corner, stimulus, halved=False, table="lane.dat"):
     text.append("xbyte clk_e clk_o rst vdd_chip vss_chip byte_load\n")
 
     # A 1 Gohm shunt on every node lets gmin stepping find the operating point at ff with the drawn strobe
-    # gate. Without it ngspice fell back to a transient operating point that ran for over ten minutes.
+    # gate. Without it ngspice fell back to a transient operating point that ran for over ten minutes. At
+    # ss_cold the direct Newton start then threw gmin and source stepping off as well, so it is skipped, as
+    # in the block decks.
     tolerance, limit = simulator_settings(halved)
-    text.append(f"\n.options trtol={tolerance:g} rshunt=1e9\n.tran 10p {stimulus.stop:.6e} 0 {limit:.3e}\n")
+    text.append(f"\n.options trtol={tolerance:g} rshunt=1e9 noopiter srcsteps=4\n"
+                f".tran 10p {stimulus.stop:.6e} 0 {limit:.3e}\n")
     text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nsave " + " ".join(SAVES) +
                 "\nrun\nwrdata " + table + " " + " ".join(SAVES) + "\nrusage cputime\n.endc\n.end\n")
     return "".join(text)

@@ -2228,7 +2228,8 @@ Crossed corners
 
 ``make crossed`` runs each block's shortest bench once at the crossings that the specification's ranges allow.
 The runs below were made at revision bcf7437 with the extracted strobe_gate, before the delay lines, the bias
-cell, the supply network and the protection were changed, and they were not rerun after them (the passives crossings at
+cell, the supply network, the protection, the training offset and the companion were changed, and they were
+not rerun after them (the passives crossings at
 revision 0d47438 of benches/crossed.py, which takes signoff's netlist). Fast process hot at low supply runs
 through signoff at ff with 125 C and 1.71 V, which also ran two mismatch samples of each bench. Passives
 against transistors take signoff's header for ss and ff with the resistor and capacitor corner swapped. The

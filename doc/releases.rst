@@ -35,6 +35,12 @@ strobe_skew_mismatch and dq_skew_mismatch, are missed after three recorded attem
 (``out_of_reach``), and only the owner of the locked file can add that. Until then the lane's configuration
 ends SIGNOFF OPEN, with those two rows and the parts of the plan on signoff/pending printed as unmet.
 
+After the release, gate training on transistors was found to miss the first strobe pulse after the
+preamble at ss and to set the gate 1.0 to 1.5 UI late there (see Design failures, Gate training missed the
+first strobe pulse at ss). The training offset and the companion were changed, and signoff/lane.toml gained
+the gate scan bench and its row gate_scan_error. The table below is the release run's and does not show
+those changes; the README and the datasheet give the figures of the cells as they are now.
+
 Results
 ~~~~~~~
 
