@@ -279,12 +279,13 @@ def lane_deck(corner, stimulus, halved=False, table="lane.dat"):
     text.append("\n* the other seven slices on the strobe clocks and reset\n")
     text.append("xbyte clk_e clk_o rst vdd_chip vss_chip byte_load\n")
 
-    # A 1 Gohm shunt on every node lets gmin stepping find the operating point at ff with the drawn strobe
-    # gate. Without it ngspice fell back to a transient operating point that ran for over ten minutes. At
-    # ss_cold the direct Newton start then threw gmin and source stepping off as well, so it is skipped, as
-    # in the block decks.
+    # The operating point: a 1 Gohm shunt on every node, no direct Newton start, then gmin stepping, then
+    # source stepping in 100 steps. With the direct start, gmin and source stepping all failed at ss_cold
+    # and ngspice's transient operating point ran for over an hour; with 4 source steps the operating
+    # point failed at ff. With 100 steps gmin stepping finds it at tt, ss and ss_cold and source stepping
+    # at ff.
     tolerance, limit = simulator_settings(halved)
-    text.append(f"\n.options trtol={tolerance:g} rshunt=1e9 noopiter srcsteps=4\n"
+    text.append(f"\n.options trtol={tolerance:g} rshunt=1e9 noopiter srcsteps=100\n"
                 f".tran 10p {stimulus.stop:.6e} 0 {limit:.3e}\n")
     text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nsave " + " ".join(SAVES) +
                 "\nrun\nwrdata " + table + " " + " ".join(SAVES) + "\nrusage cputime\n.endc\n.end\n")

@@ -175,6 +175,16 @@ A read right after another saw a wider first pulse
    trainer does, after one read that it does not measure, and the model's block run measures the train-high
    edges on a burst 70 ns after another.
 
+Lane operating point with the new companion
+   With the offset device and the stretcher in the drawn block, the lane's operating point at ss_cold failed
+   the direct Newton start, both gmin steppings and source stepping, and ngspice's transient operating point
+   then ran for over an hour. Skipping the direct start, as the block decks do, let dynamic gmin stepping
+   converge at tt, ss and ss_cold, but at ff gmin stepping and source stepping in 4 steps both failed and the
+   transient operating point stopped with "timestep too small". Source stepping in 100 steps converges at ff
+   in about 40 s. In development runs of the lane bench at all four corners on the extracted block, against
+   the lane deck with its direct start at tt, ss and ff, every captured bit was the same, no path delay moved
+   by more than 1.3 ps, the eye height by more than 2.6 mV and energy by more than 0.004 pJ/bit.
+
 Drawn strobe gate
 -----------------
 
