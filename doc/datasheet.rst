@@ -161,78 +161,78 @@ sign-off run's named in the README's results table.
    * - deskew code trained for DQ bit 0
      - 63
      - 76
-     - 88
+     - 89
      - 53
    * - gate error (UI)
      - +0.29
-     - +0.24
-     - +0.29
-     - -0.05
+     - +0.23
+     - +0.28
+     - -0.06
    * - eye height at the sampler input (mV)
-     - 657
-     - 660
+     - 663
+     - 671
      - 454
-     - 590
+     - 594
    * - eye width at the sampler input (UI)
      - 0.77
      - 0.74
-     - 0.72
+     - 0.73
      - 0.78
    * - eye height at the receiver input (mV)
-     - 105
-     - 111
+     - 106
+     - 113
      - 110
      - 92
    * - sampling margin (ps)
-     - 190
-     - 195
-     - 168
-     - 201
+     - 184
+     - 188
+     - 172
+     - 196
    * - the model's sampling margin for the same bits and code (ps)
-     - 199
-     - 211
-     - 193
-     - 186
+     - 194
+     - 203
+     - 197
+     - 182
    * - model against transistors (%)
-     - 5.0
-     - 8.0
-     - 15.1
-     - 7.3
+     - 5.2
+     - 8.2
+     - 14.6
+     - 7.1
    * - demux reset release before the first clock (UI)
-     - 1.44
-     - 1.42
-     - 1.24
-     - 1.86
+     - 1.45
+     - 1.43
+     - 1.25
+     - 1.87
    * - demux reset assertion after the last decision (UI)
-     - 1.44
-     - 1.48
-     - 1.48
+     - 1.43
+     - 1.47
+     - 1.47
      - 1.06
    * - DQ driver to sampler input (ps)
      - 1686
      - 2111
-     - 2120
-     - 1362
+     - 2130
+     - 1363
    * - DQS driver to the converted strobe (ps)
-     - 1681
-     - 1977
-     - 1973
-     - 1423
+     - 1685
+     - 1982
+     - 1979
+     - 1426
    * - DQS driver to the sampler clocks (ps)
-     - 2077
-     - 2504
-     - 2475
-     - 1732
+     - 2083
+     - 2512
+     - 2484
+     - 1737
    * - energy over whole read periods (pJ/bit)
-     - 14.8129
-     - 13.45
-     - 10.45
-     - 16.64
+     - 14.8453
+     - 13.49
+     - 10.48
+     - 16.68
    * - energy over each burst (pJ/bit)
-     - 9.20
-     - 8.38
-     - 6.77
-     - 10.29
+     - 9.24
+     - 8.42
+     - 6.80
+     - 10.33
 
 Energy counts both supply ports of the slice (receivers, both delay lines, the strobe path, gate timing,
 clock tree, samplers, demuxes, the bias cell, the decoupling and the Vref DAC) over whole read periods at the
@@ -249,7 +249,7 @@ ports' energy together, so the figure with the strobe path shared by eight bits 
 
 .. figure:: eye_tt.png
 
-   Sampler input at tt over the lane bench's 128 bits, clean-clone CI run at revision a65d772, schematic
+   Sampler input at tt over the lane bench's 128 bits, clean-clone CI run at revision f743fde, schematic
    blocks with the extracted strobe_gate.
 
 .. figure:: eye_ss.png
@@ -418,7 +418,7 @@ Simulation cost
 A run's wall time is taken from its log, from the slot's start to the last line, and its CPU time is what the
 run printed of itself (a command bench's cpu_seconds, which counts its ngspice, Icarus and flow children, or
 ngspice's own analysis time for a deck). The table below is its output for the clean-clone CI run at revision
-2020680, grouped by bench, with the longest single run's wall time against the bench's bound.
+f743fde, grouped by bench, with the longest single run's wall time against the bench's bound.
 
 .. list-table::
    :header-rows: 1
@@ -430,48 +430,53 @@ ngspice's own analysis time for a deck). The table below is its output for the c
      - Bound (min)
    * - lane
      - 4
-     - 88.6
-     - 30.7
+     - 46.6
+     - 17.6
      - 90
+   * - gatescan
+     - 4
+     - 45.7
+     - 13.7
+     - 45
    * - flow
      - 1
-     - 45.9
-     - 22.4
+     - 24.2
+     - 13.6
      - 90
    * - mismatch
      - 40
-     - 28.1
-     - 1.3
+     - 14.3
+     - 0.7
      - 10
    * - model
      - 4
-     - 16.6
-     - 5.6
+     - 8.8
+     - 3.0
      - 20
    * - deskew
      - 4
-     - 12.8
-     - 3.9
+     - 4.7
+     - 1.6
      - 30 (default)
    * - offset
      - 40
-     - 18.6
-     - 1.0
+     - 9.2
+     - 0.4
      - 30 (default)
    * - vref
      - 4
-     - 8.0
-     - 2.4
+     - 3.4
+     - 1.1
      - 30 (default)
    * - logic
      - 1
-     - 6.9
-     - 9.6
+     - 2.5
+     - 3.4
      - 30 (default)
    * - strobe
      - 4
-     - 0.5
      - 0.2
+     - 0.1
      - 30 (default)
    * - rl
      - 4
@@ -480,13 +485,13 @@ ngspice's own analysis time for a deck). The table below is its output for the c
      - 30 (default)
    * - gate (strobe_gate.toml)
      - 4
-     - 5.4
-     - 3.3
+     - 2.0
+     - 1.4
      - 15
    * - fault deskew_timeout_width
      - 1 logic
-     - 6.3
-     - 6.3
+     - 2.4
+     - 2.4
      - its bench's
    * - fault layout_contact
      - 1 extraction and LVS
@@ -495,8 +500,8 @@ ngspice's own analysis time for a deck). The table below is its output for the c
      - its bench's
    * - fault phase_swap
      - 4 model
-     - 14.6
-     - 3.7
+     - 8.3
+     - 2.1
      - its bench's
    * - fault termination_size
      - 4 rl
@@ -505,31 +510,31 @@ ngspice's own analysis time for a deck). The table below is its output for the c
      - its bench's
    * - fault trainer_backoff
      - 1 logic
-     - 6.3
-     - 6.3
+     - 2.4
+     - 2.4
      - its bench's
    * - fault vref_first_code
      - 1 logic
-     - 6.5
-     - 6.5
+     - 2.4
+     - 2.4
      - its bench's
    * - DRC, LVS and extraction (strobe_gate.toml and the lane's cells)
      - 
-     - 0.6
+     - 0.3
      - 
      - 
 
-The sign-off took 265.8 CPU minutes in all, 259.9 for signoff/lane.toml with its faults (33.8 of them in the
-faults) and 5.9 for signoff/strobe_gate.toml. The lane, the flow and the mismatch samples are about 60 % of it.
-CPU seconds taken on a busy machine vary by about 10 %: the same benches at revision 8a89190, with eight run
-slots, gave 292.7 CPU minutes and the same figures.
+The sign-off took 177.6 CPU minutes in all, 175.2 for signoff/lane.toml with its faults (15.6 of them in the
+faults) and 2.3 for signoff/strobe_gate.toml. The lanes, the gate scans and the flow are about 65 % of it.
+The clean-clone run at revision 2020680, before the gate scan bench, took 265.8 CPU minutes, the lanes 88.6
+of them, and the run at 8a89190 292.7; where the lanes' CPU time went between those runs and this one was
+not traced.
 
-The lane benches run first and were the longest, with the flow close behind. .ci/run gives signoff ten run
+The lane and gate scan benches are the longest, with the flow close behind. .ci/run gives signoff ten run
 slots on the eight cores, so the flow starts beside the lanes and each of the five faults gets two cores,
-which lets phase_swap run its model corners two at a time. The spec check took 30.7 minutes of wall time with
-every core busy, the faults 6.5 minutes, and the whole .ci/run 37.3 minutes. With eight slots (revision
-8a89190) the flow waited 11 minutes for a slot, phase_swap ran its corners one at a time, and the run took
-45.5 minutes.
+which lets phase_swap run its model corners two at a time. The spec check took 23.9 minutes of wall time,
+the faults 3.7 minutes, and the whole .ci/run 27.7 minutes. With eight slots (revision 8a89190) the flow
+waited 11 minutes for a slot, phase_swap ran its corners one at a time, and the run took 45.5 minutes.
 
 The savings against the clean-clone run at revision 0254f18 (about 400 CPU minutes and 75 minutes of wall
 time) came from these changes, each recorded in the design failures:
@@ -815,7 +820,7 @@ lies more than UI/2 from the others. Sigma below is the sample standard deviatio
 The bench is converged at its settings (see Convergence). A sample whose decks disagree on the unit current
 by more than 0.1 % fails, because they would then have drawn different bias cells.
 
-The figures below are from the clean-clone run at revision 8a89190, 20 samples at each corner, with the
+The figures below are from the clean-clone run at revision f743fde, 20 samples at each corner, with the
 statistics taken over the samples that printed a figure.
 
 .. list-table::
@@ -832,31 +837,31 @@ statistics taken over the samples that printed a figure.
    * - strobe path skew (ps)
      - tt
      - 20 of 20
-     - +4.6
-     - 42.4
-     - -122.6 to +131.8
-     - +82.2
+     - +17.7
+     - 42.6
+     - -110.2 to +145.7
+     - +91.7
    * - strobe path skew (ps)
      - ss_cold
-     - 20 of 20
-     - +53.0
-     - 76.8
-     - -177.5 to +283.5
-     - +173.4
+     - 19 of 20
+     - +97.6
+     - 86.2
+     - -160.9 to +356.0
+     - +263.1
    * - DQ path skew (ps)
      - tt
      - 20 of 20
-     - +0.7
-     - 39.3
-     - -117.1 to +118.6
-     - +81.4
+     - +0.5
+     - 39.9
+     - -119.3 to +120.2
+     - +85.1
    * - DQ path skew (ps)
      - ss_cold
      - 20 of 20
-     - +1.2
-     - 52.6
-     - -156.6 to +158.9
-     - +101.4
+     - -0.5
+     - 51.1
+     - -153.9 to +152.9
+     - +104.3
    * - unit bias current (uA)
      - tt
      - 20 of 20
@@ -872,9 +877,17 @@ statistics taken over the samples that printed a figure.
      - 31.52 to 39.82
      - 32.56
 
-No sample failed and none lost its clocks. On the one-deck bench's draw, sample 15 at ss_cold lost the
-sampler clocks (clk_e stayed high and clk_o low for the whole run), because its converter's pull-down and
-mirror diode were 3.2 sigma apart. That fault is still in the design, and these seeds do not draw it.
+Sample 11 at ss_cold lost its sampler clocks in the strobe deck (no even clock edge after the first six UI),
+so it printed a DQ figure but no strobe figure, and the sign-off counts it as a run with no value for both
+skew rows. That is the strobe converter's fault under mismatch, which on the one-deck bench's draw took
+sample 15 at ss_cold (clk_e stayed high and clk_o low for the whole run, because its converter's pull-down
+and mirror diode were 3.2 sigma apart). It is still in the design (strobe_converter on signoff/pending). The
+kit draws each device's mismatch in netlist order, and strobe_gate gained devices for gate training, so
+every sample after the bias cell is a new draw against the run at revision 8a89190 (+4.6 +- 42.4 ps at tt
+and +53.0 +- 76.8 ps at ss_cold for the strobe path, +0.7 +- 39.3 and +1.2 +- 52.6 ps for DQ, 20 samples,
+none lost). On nominal devices the strobe deck gives the same figure before and after those devices, 12.2
+and 11.9 ps at tt and 75.9 and 75.0 ps at ss_cold (development runs), so the two draws' means lie on either
+side of the nominal path.
 
 .. list-table::
    :header-rows: 1
@@ -883,17 +896,17 @@ mirror diode were 3.2 sigma apart. That fault is still in the design, and these 
      - Result
      - Status
    * - strobe_skew_mismatch
-     - -123 to +132 ps at tt, -178 to +284 ps at ss_cold
+     - -110 to +146 ps at tt, -161 to +356 ps at ss_cold (19 samples)
      - missed after three attempts, listed on signoff/pending
    * - dq_skew_mismatch
-     - -117 to +119 ps at tt, -157 to +159 ps at ss_cold
+     - -119 to +120 ps at tt, -154 to +153 ps at ss_cold
      - missed after three attempts, listed on signoff/pending
    * - bias_spread
      - 2.9 % at tt
      - met
 
-At ss_cold the strobe path's mean alone is +53 ps, over the allowance, so the strobe path has a systematic
-duty error there as well as its spread. The design failures record the causes found so far. The strobe copy
+At ss_cold the strobe path on nominal devices is +75 ps, over the allowance, so the strobe path has a
+systematic duty error there as well as its spread. The design failures record the causes found so far. The strobe copy
 alone gives a sigma of 38 ps at ss_cold, and strobe_gate's CML-to-CMOS converter behind it 73 ps, and the DQ
 line's sixteen stages each add their pair's offset at 0.5 V of swing. The bias cell's spread is 3.9 % at
 ss_cold, where no row holds it.
@@ -942,7 +955,8 @@ transients moves a single rising strobe edge against gate_open's rise and return
 the latest strobe edge at the gating cell that gate_sample still reads high. The figures are from the
 extracted block.
 
-A run of signoff/strobe_gate.toml on the cells of revision c062f6c, extracted block:
+The run of signoff/strobe_gate.toml with the release bars in the clean-clone CI run at revision f743fde,
+extracted block:
 
 .. list-table::
    :header-rows: 1
@@ -1256,7 +1270,8 @@ taken at the gate and the codes that the RTL trained at tDQSCK 2.5 ns. A bit's w
 codes from 0 to 127 that return the trainer's pattern, and a window that touches code 0 or 127 is clipped.
 The 1e-12 estimate takes 7.03 sigma off each side of every bit's eye, with Gaussian jitter of 3 ps rms and
 receiver noise of 1 mV rms, both assumed, and turns the noise into time at the slope of the level that closes
-that side of the eye.
+that side of the eye. The figures below are the model bench's in the clean-clone CI run at revision
+f743fde.
 
 .. list-table::
    :header-rows: 1
@@ -1267,10 +1282,10 @@ that side of the eye.
      - ss_cold
      - ff
    * - gate error, worst over tDQSCK (UI)
-     - +0.30
-     - +0.41
-     - +0.35
-     - -0.31
+     - +0.31
+     - +0.39
+     - +0.36
+     - +0.27
    * - gate training time, worst (word clocks)
      - 434
      - 434
@@ -1282,20 +1297,30 @@ that side of the eye.
      - 0
      - 0
    * - lowest and highest window edge over the byte (code)
-     - 23 to 97
-     - 43 to 102
-     - 55 to 113
-     - 5 to 93
+     - 27 to 100
+     - 46 to 105
+     - 59 to 117
+     - 9 to 95
    * - companion's decision point s (UI)
-     - 0.20
-     - 0.30
-     - 0.28
+     - 0.17
+     - 0.25
+     - 0.24
      - 0.13
-   * - training offset's delay of the rising strobe edge (UI)
-     - 0.10
-     - 0.11
-     - 0.07
-     - 0.09
+   * - companion's hold point h (UI)
+     - 0.63
+     - 0.83
+     - 0.92
+     - 0.47
+   * - training offset's delay of the first rising strobe edge (UI)
+     - 0.14
+     - 0.14
+     - 0.12
+     - 0.14
+   * - first strobe pulse with train high at the gating cell (UI)
+     - 0.63
+     - 0.62
+     - 0.69
+     - 0.60
    * - dq_rx low-frequency gain, from its step response (V/V)
      - 2.64
      - 2.37
@@ -1312,39 +1337,36 @@ that side of the eye.
      - 197
      - 120
    * - phase-select delay, codes 0 to 3 (ps)
-     - 1032, 1349, 1633, 1967
-     - 1193, 1507, 1789, 2128
-     - 1238, 1558, 1834, 2173
-     - 946, 1262, 1550, 1876
+     - 1033, 1351, 1635, 1969
+     - 1195, 1508, 1790, 2130
+     - 1240, 1560, 1835, 2175
+     - 947, 1264, 1552, 1877
    * - closing-edge slope at the worst bit (mV/ps)
      - 0.97
-     - 1.26
-     - 1.52
+     - 1.11
+     - 1.56
      - 0.97
    * - sampling margin, PRBS7 reads, worst bit (ps)
-     - 145
-     - 120
-     - 166
-     - 129
+     - 165
+     - 147
+     - 184
+     - 148
    * - sampling margin, peak distortion, worst bit (ps)
-     - 122
-     - 101
-     - 154
-     - 107
+     - 142
+     - 129
+     - 177
+     - 126
    * - margin at 1e-12 (UI), estimate
+     - 0.18
+     - 0.17
+     - 0.24
      - 0.15
-     - 0.12
-     - 0.21
-     - 0.12
 
-The stretch goal of 0.3 UI at 1e-12 is not met at any corner, and the estimate lies between 0.12 UI (ss and
-ff) and 0.21 UI (ss_cold). No bit's deskew window is clipped at any corner. In that run the byte's windows
-reached down to code 5 at ff, 3 codes short of the 8-code guard that the strobe copy is sized for. The copy's
-trim was then spread over five stages (3 fF a side on each of st1, st3, st5, st7 and st9, against 11 fF on
-st9 alone). Development runs of the model bench with it put the byte's windows between codes 27 and 100 at
-tt, 46 and 105 at ss, 59 and 116 at ss_cold and 9 and 96 at ff, and the peak-distortion margin at 163, 147,
-173 and 147 ps, and the clean-clone run of that revision gave the same figures.
-The gate error comes closest to its limit at ss, with 0.09 UI left. Note that at ss_cold the fit of the
+The stretch goal of 0.3 UI at 1e-12 is not met at any corner, and the estimate lies between 0.15 UI (ff)
+and 0.24 UI (ss_cold). No bit's deskew window is clipped at any corner. The byte's windows reach down to
+code 9 at ff, one code above the 8-code guard that the strobe copy is sized for, with the copy's trim spread
+over five stages (3 fF a side on each of st1, st3, st5, st7 and st9); with 11 fF on st9 alone they reached
+code 5. The gate error comes closest to its limit at ss, with 0.11 UI left. Note that at ss_cold the fit of the
 deskew line's pole returns 0 ps, against 140 to 194 ps at the other corners, so the model carries no ISI
 of the line's own there. The fit is not stuck. On the ss_cold block run of a development model run on the
 cells of revision 0d88fc0, the
@@ -1381,7 +1403,8 @@ lower bound. The first read of each run is not measured, because a read seven wo
 its first strobe pulse 10 ps earlier at tt than one after a long pause. Every run compares 19 reads (17 with
 train high).
 
-Development runs of the bench on the cells of revision c062f6c, extracted strobe_gate:
+The clean-clone CI run at revision f743fde, extracted strobe_gate (development runs on the same cells gave
+the same figures):
 
 .. list-table::
    :header-rows: 1
@@ -1426,13 +1449,16 @@ Byte budget
 -----------
 
 The budget follows one bit from the DRAM's pins to the sampler's decision, for the whole byte at the codes
-that the RTL trained. The model column comes from the model bench of the sign-off run at each corner, which
-builds the link model on block runs of the schematics and of the extracted strobe_gate, and draws a per-bit
+that the RTL trained. The model column comes from the model bench of the clean-clone CI run at revision
+a65d772 at each corner, which builds the link model on block runs of the schematics and of the extracted
+strobe_gate, and draws a per-bit
 DRAM skew of up to 45 ps with its fixed seed. The lane column gives the transistor lane's own figure for the
 same item where it measures one, on DQ 0 over 128 PRBS7 bits, with schematic blocks and the extracted
 strobe_gate. Note that the model's block runs have an ideal supply, while the lane runs behind the package
 with the byte's current. ngspice's devices are silent in transient, so jitter of 3 ps rms and noise of 1 mV
-rms at the pad are assumed and enter as allowances at 1e-12 (7.03 sigma a side).
+rms at the pad are assumed and enter as allowances at 1e-12 (7.03 sigma a side). The tables were not redrawn
+from later runs; the README's results table and the Model section above give the figures of the cells as they
+are now.
 
 The items are not simply added. The model takes the margin from each bit's eye after ISI, crosstalk and the
 residual skew, less the sampler's setup and hold, so the DQS-to-DQ and deskew items show where the unit

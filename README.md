@@ -25,7 +25,7 @@ byte_logic, SystemVerilog, eight slices
 ## Results
 
 Every figure below comes from one sign-off run of signoff/lane.toml, signoff/strobe_gate.toml and
-signoff/write.toml (a clean-clone run of .ci/run at revision 8a89190), unless the source says otherwise. The lane,
+signoff/write.toml (a clean-clone run of .ci/run at revision f743fde), unless the source says otherwise. The lane,
 model, mismatch and strobe figures simulate strobe_gate's extracted layout and the other blocks' schematics
 with estimated wire loads, and the model figures are estimates from the link model built on block runs at the
 same corner. The lane compares 128 PRBS7 bits a corner in eight BL16 reads two word clocks apart, both
@@ -36,26 +36,26 @@ open eye at the trained codes, not an error rate.
 | Figure | Source | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors / bits | lane | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / at least 127 |
-| Eye height at the sampler input (mV) | lane | 657 | 660 | 454 | 590 | at least 120 (slow corners) |
-| Eye width at the sampler input (UI) | lane | 0.77 | 0.74 | 0.72 | 0.78 | at least 0.55 (slow corners) |
-| Eye height at the receiver input, rx_eye (mV) | lane | 105 | 111 | 110 | 92 | printed only |
-| Gate error in the lane (UI) | lane | +0.29 | +0.24 | +0.29 | -0.05 | within +-0.5 |
-| Energy over whole read periods (pJ/bit) | lane | 14.8129 | 13.45 | 10.45 | 16.64 | at most 15 (tt) |
-| Energy over each burst (pJ/bit) | lane | 9.20 | 8.38 | 6.77 | 10.29 | printed only |
-| Supply droop in the reads (mV) | lane | 26.6 | 22.0 | 20.8 | 26.5 | at most 90 |
-| Sampling margin (ps) | lane | 190 | 195 | 168 | 201 | printed only |
-| Sampling margin for the same bits and codes (ps) | model | 199 | 211 | 193 | 186 | printed only |
-| Model against transistors (%) | model and lane | 5.0 | 8.0 | 15.1 | 7.3 | at most 20 |
-| Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.30 | +0.42 | +0.35 | -0.31 | within +-0.5 |
+| Eye height at the sampler input (mV) | lane | 663 | 671 | 454 | 594 | at least 120 (slow corners) |
+| Eye width at the sampler input (UI) | lane | 0.77 | 0.74 | 0.73 | 0.78 | at least 0.55 (slow corners) |
+| Eye height at the receiver input, rx_eye (mV) | lane | 106 | 113 | 110 | 92 | printed only |
+| Gate error in the lane (UI) | lane | +0.29 | +0.23 | +0.28 | -0.06 | within +-0.5 |
+| Energy over whole read periods (pJ/bit) | lane | 14.8453 | 13.49 | 10.48 | 16.68 | at most 15 (tt) |
+| Energy over each burst (pJ/bit) | lane | 9.24 | 8.42 | 6.80 | 10.33 | printed only |
+| Supply droop in the reads (mV) | lane | 25.1 | 22.9 | 20.8 | 26.2 | at most 90 |
+| Sampling margin (ps) | lane | 184 | 188 | 172 | 196 | printed only |
+| Sampling margin for the same bits and codes (ps) | model | 194 | 203 | 197 | 182 | printed only |
+| Model against transistors (%) | model and lane | 5.2 | 8.2 | 14.6 | 7.1 | at most 20 |
+| Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.31 | +0.39 | +0.36 | +0.27 | within +-0.5 |
 | Gate error trained on transistors, worst of four tDQSCK values (UI) | gatescan, extracted gate | +0.28 | +0.37 | +0.27 | +0.18 | within +-0.5 |
 | Gate training time (word clocks) | model, RTL trainer | 434 | 434 | 434 | 427 | at most 1023 |
 | Bits with a clipped deskew window | model, RTL trainer | 0 | 0 | 0 | 0 | 0 |
-| Lowest and highest deskew window edge (code) | model, RTL trainer | 26 to 99 | 45 to 104 | 58 to 116 | 8 to 95 | 8 to 119 (the plan's guard) |
-| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.18 | 0.16 | 0.24 | 0.15 | stretch 0.3 |
+| Lowest and highest deskew window edge (code) | model, RTL trainer | 27 to 100 | 46 to 105 | 59 to 117 | 9 to 95 | 8 to 119 (the plan's guard) |
+| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.18 | 0.17 | 0.24 | 0.15 | stretch 0.3 |
 | Trained Vref code and DAC level (mV) | model, RTL trainer | 26, 105.8 | 32, 114.9 | 32, 115.0 | 22, 100.6 | printed only |
 | Vref DAC level in the lane at that code (mV) | lane | 105.7 | 114.7 | 114.9 | 100.9 | printed only |
-| Vertical window at the trained codes (mV) | model | 44.5 to 165.0 | 36.0 to 183.5 | 49.0 to 175.5 | 45.5 to 152.5 | printed only |
-| Trained Vref less the window's centre (mV) | model, RTL trainer | +1.08 | +5.19 | +2.70 | +1.59 | within +-8 |
+| Vertical window at the trained codes (mV) | model | 44.0 to 165.0 | 36.0 to 183.5 | 48.5 to 175.5 | 45.5 to 152.5 | printed only |
+| Trained Vref less the window's centre (mV) | model, RTL trainer | +1.33 | +5.19 | +2.95 | +1.59 | within +-8 |
 | Vref training and the deskew pass after it (word clocks) | model, RTL trainer | 818 | 818 | 818 | 818 | at most 1023 |
 | Vref DAC lowest / highest level (mV) | vref, schematic | 36.9 / 193.7 | 34.8 / 182.8 | 34.8 / 182.9 | 38.9 / 204.6 | at most 40 / at least 180 |
 | Vref DAC largest step (mV) | vref, schematic | 2.65 | 2.50 | 2.51 | 2.80 | at most 3 |
@@ -66,8 +66,8 @@ open eye at the trained codes, not an error rate.
 | Deskew range (ps) | deskew, schematic | 1042 | 1165 | 1139 | 906 | at least 625 |
 | Strobe receiver threshold, train low / high (mV) | strobe, extracted gate | 0.1 / 33.3 | 0.1 / 30.1 | 0.1 / 29.5 | 0.1 / 39.5 | within +-5 / at least 25 |
 | Sampler offset, mean +- 3 sigma, 40 samples (mV) | offset, schematic | -24.3 to 24.0 | | | | within +-30 |
-| Strobe path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -123 to 132 | | -178 to 284 | | within +-40, missed, pending |
-| DQ path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -117 to 119 | | -157 to 159 | | within +-40, missed, pending |
+| Strobe path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -110 to 146 | | -161 to 356 (19) | | within +-40, missed, pending |
+| DQ path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -119 to 120 | | -154 to 153 | | within +-40, missed, pending |
 | Unit bias current spread, sigma/mean, 20 samples | mismatch | 2.9 % | | | | at most 6 %, met |
 | Logic bench failures / cases, unknown outputs after reset | logic, RTL in Icarus | 0 / 66, 0 | | | | 0, at least 6, 0 |
 | Route / antenna violations of the routed logic | flow, sky130hd | 0 / 0 | | | | 0 / 0 |
@@ -77,11 +77,13 @@ open eye at the trained codes, not an error rate.
 In that run signoff/lane.toml ended SIGNOFF OPEN, with every row met except the two mismatch rows and the
 two rows of the duty and offset correction on signoff/pending, and its five planted faults (termination drawn
 ten times too long, a gate trainer backing off 4 positions, a deskew time-out counter one bit short, the phases
-swapped at strobe_gate, a Vref trainer that sets the first passing code) caught. The mismatch bench now runs
-the strobe path and the DQ path as two short decks, which draw new mismatch for every device after the shared
-bias cell, so its samples are a new draw. None of them loses its sampler clocks, while sample 15 at ss_cold
-did on the one-deck bench's draw, so the strobe converter's fault is still in the design but not in these
-seeds. In the lane the Vref DAC's level at the trained code matches the model's within 0.4 mV, because its
+swapped at strobe_gate, a Vref trainer that sets the first passing code) caught. The mismatch bench runs
+the strobe path and the DQ path as two short decks. The kit draws each device's mismatch in netlist order, so
+the devices that strobe_gate gained for gate training make every sample a new draw; on nominal devices the
+bench's strobe figure is the same to within 1 ps before and after them (development runs at tt and ss_cold).
+In this draw sample 11 at ss_cold lost its sampler clocks in the strobe deck, the strobe converter's fault
+under mismatch (see signoff/pending, strobe_converter), so the strobe row has 19 values at ss_cold and the
+sign-off counts both mismatch rows as having a run with no value. In the lane the Vref DAC's level at the trained code matches the model's within 0.4 mV, because its
 string returns through its own ground pin.
 
 Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch, missed after three attempts (the
@@ -107,13 +109,12 @@ the byte's timing and voltage budgets, and the longer sweeps.
 
 .ci/run does `make gds`, then `make test` and `signoff run` of every configuration side by side in a clean
 clone, with `--release` for the configurations on the Makefile's RELEASED line (signoff/strobe_gate.toml).
-The clean-clone run at revision 2020680 took 37.3 minutes on 8 cores, from its start to the last line of its
-log: the spec check of signoff/lane.toml 30.7 minutes, with all eight cores busy, and its five faults 6.5
-minutes, with the ten run slots that .ci/run gives signoff. `make cost` gave 265.8 CPU minutes for the whole
-sign-off (the lanes 89, the flow 46, the 40 mismatch samples 28, the model 17, the faults 34), and
+The clean-clone run at revision f743fde took 27.7 minutes on 8 cores, from its start to the last line of its
+log: the spec check of signoff/lane.toml 23.9 minutes and its five faults 3.7 minutes, with the ten run slots
+that .ci/run gives signoff. `make cost` gave 177.6 CPU minutes for the whole sign-off (the lanes 46.6, the gate
+scans 45.7, the flow 24.2, the 40 mismatch samples 14.3, the model 8.8, the faults 15.6), and
 doc/datasheet.rst, "Simulation cost", gives the table and what brought the run down from 75 minutes and about
-400 CPU minutes. The figures in the results table are those of the run at 8a89190, which the run at 2020680
-reproduced to every printed digit. Every bench's time bound is at least two and a half times its wall time in that run, so a loaded machine
+400 CPU minutes. Every bench's time bound is at least two and a half times its wall time in that run, so a loaded machine
 slows the sign-off down rather than failing it. Only SIGNOFF PASS on the last line of
 `signoff run` is signed off. SIGNOFF OPEN means that every row that failed or was not built stands on
 signoff/pending with its reason. The longer sweeps are make targets whose results are in the datasheet:
