@@ -437,7 +437,7 @@ f743fde, grouped by bench, with the longest single run's wall time against the b
      - 4
      - 45.7
      - 13.7
-     - 45
+     - 50
    * - flow
      - 1
      - 24.2
@@ -526,9 +526,12 @@ f743fde, grouped by bench, with the longest single run's wall time against the b
 
 The sign-off took 177.6 CPU minutes in all, 175.2 for signoff/lane.toml with its faults (15.6 of them in the
 faults) and 2.3 for signoff/strobe_gate.toml. The lanes, the gate scans and the flow are about 65 % of it.
-The clean-clone run at revision 2020680, before the gate scan bench, took 265.8 CPU minutes, the lanes 88.6
-of them, and the run at 8a89190 292.7; where the lanes' CPU time went between those runs and this one was
-not traced.
+A second clean-clone run, at revision 97d1bb1, which changed only documents and the gate scan's bound, gave
+every figure of the first to the printed digit but took 246.2 CPU minutes and 37.5 minutes of wall time on
+the same machine. Its longest gate scan run took 19.2 minutes and its longest lane 24.9, so the gate scan's
+bound is 50 minutes, 2.6 times that. CPU time here thus varies by over a third between runs of the same
+benches, and the clean-clone runs at revision 2020680 (265.8 CPU minutes, the lanes 88.6, before the gate
+scan bench) and 8a89190 (292.7) are not read as a cost that was saved since.
 
 The lane and gate scan benches are the longest, with the flow close behind. .ci/run gives signoff ten run
 slots on the eight cores, so the flow starts beside the lanes and each of the five faults gets two cores,

@@ -114,8 +114,9 @@ log: the spec check of signoff/lane.toml 23.9 minutes and its five faults 3.7 mi
 that .ci/run gives signoff. `make cost` gave 177.6 CPU minutes for the whole sign-off (the lanes 46.6, the gate
 scans 45.7, the flow 24.2, the 40 mismatch samples 14.3, the model 8.8, the faults 15.6), and
 doc/datasheet.rst, "Simulation cost", gives the table and what brought the run down from 75 minutes and about
-400 CPU minutes. Every bench's time bound is at least two and a half times its wall time in that run, so a loaded machine
-slows the sign-off down rather than failing it. Only SIGNOFF PASS on the last line of
+400 CPU minutes. A second clean-clone run at revision 97d1bb1 gave the same figures in 37.5 minutes and
+246.2 CPU minutes on the same machine. Every bench's time bound is at least two and a half times its longest
+wall time in either run, so a loaded machine slows the sign-off down rather than failing it. Only SIGNOFF PASS on the last line of
 `signoff run` is signed off. SIGNOFF OPEN means that every row that failed or was not built stands on
 signoff/pending with its reason. The longer sweeps are make targets whose results are in the datasheet:
 
