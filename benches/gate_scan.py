@@ -222,13 +222,13 @@ def run(corner, reads, name, halved=False, settle=True):
     A read 7 word clocks after another finds its first strobe pulse 10 ps earlier and 0.02 UI wider at tt
     than a read after a long pause, so the first read of a scan stands for the training read before it.
     """
-    lead = [Read(LOCATE_POSITION, True, ACCESS_TIME)] if settle else []
-    schedule = Schedule(lead + list(reads))
+    settle_reads = [Read(LOCATE_POSITION, True, ACCESS_TIME)] if settle else []
+    schedule = Schedule(settle_reads + list(reads))
     folder = Path(corner.folder) / "gate_scan"
     spice.run(deck(corner, schedule, f"{name}.dat", halved), name, folder)
     table = spice.read_table(folder / f"{name}.dat", SAVES + ["time"])
     return [measure_read(table["time"], table, corner.vdd, schedule, index)
-            for index in range(len(lead), len(schedule.reads))]
+            for index in range(len(settle_reads), len(schedule.reads))]
 
 
 def gate_times(outcomes):

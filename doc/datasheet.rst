@@ -880,17 +880,17 @@ statistics taken over the samples that printed a figure.
      - 31.52 to 39.82
      - 32.56
 
-Sample 11 at ss_cold lost its sampler clocks in the strobe deck (no even clock edge after the first six UI),
-so it printed a DQ figure but no strobe figure, and the sign-off counts it as a run with no value for both
-skew rows. That is the strobe converter's fault under mismatch, which on the one-deck bench's draw took
-sample 15 at ss_cold (clk_e stayed high and clk_o low for the whole run, because its converter's pull-down
-and mirror diode were 3.2 sigma apart). It is still in the design (strobe_converter on signoff/pending). The
+Sample 11 at ss_cold lost its sampler clocks in the strobe deck: clk_e stayed high and clk_o low from before
+5 ns to the end of the 20 ns run, so it printed a DQ figure but no strobe figure, and the sign-off counts it
+as a run with no value for both skew rows. That is the signature of the strobe converter's fault under
+mismatch, which on the one-deck bench's draw took sample 15 at ss_cold (there because its converter's
+pull-down and mirror diode were 3.2 sigma apart; sample 11's devices were not examined). It is still in the design (strobe_converter on signoff/pending). The
 kit draws each device's mismatch in netlist order, and strobe_gate gained devices for gate training, so
 every sample after the bias cell is a new draw against the run at revision 8a89190 (+4.6 +- 42.4 ps at tt
 and +53.0 +- 76.8 ps at ss_cold for the strobe path, +0.7 +- 39.3 and +1.2 +- 52.6 ps for DQ, 20 samples,
-none lost). On nominal devices the strobe deck gives the same figure before and after those devices, 12.2
-and 11.9 ps at tt and 75.9 and 75.0 ps at ss_cold (development runs), so the two draws' means lie on either
-side of the nominal path.
+none lost). With mismatch off, the strobe deck gives the same figure before and after those devices, 12.2
+and 11.9 ps at tt and 75.9 and 75.0 ps at ss_cold (development runs of the deck with schematic blocks and
+the extracted strobe_gate), so the two draws' means lie on either side of the nominal path.
 
 .. list-table::
    :header-rows: 1

@@ -185,6 +185,15 @@ Lane operating point with the new companion
    the lane deck with its direct start at tt, ss and ff, every captured bit was the same, no path delay moved
    by more than 1.3 ps, the eye height by more than 2.6 mV and energy by more than 0.004 pJ/bit.
 
+A new mismatch draw lost the sampler clocks
+   The offset device and the stretcher put new devices into strobe_gate, and the kit draws mismatch in
+   netlist order, so every sample of the mismatch bench after the bias cell drew anew. In the clean-clone run
+   at revision f743fde, sample 11 at ss_cold lost its sampler clocks in the strobe deck (clk_e high and clk_o
+   low from before 5 ns), as sample 15 did on the one-deck bench's draw, and the strobe mean at ss_cold moved
+   from +53.0 to +97.6 ps over 19 samples. With mismatch off the deck gave 75.9 and 75.0 ps at ss_cold
+   before and after the change, so the circuit did not move the path; the converter's fault under mismatch
+   is still in the design and now shows in the row's seeds (strobe_converter on signoff/pending).
+
 Drawn strobe gate
 -----------------
 
@@ -869,8 +878,9 @@ Mismatch bench too slow for trim searches
    79.1 +- 87.7 ps and 1.2 +- 52.6 ps against -19.3 +- 39.2 ps. The bias spread was 2.9 % against 3.3 % at
    tt. With the one-deck bench's order of devices put in front of them, the strobe deck gave that bench's
    strobe_skew within 0.4 ps on seven samples and lost the clocks of sample 15 at ss_cold as it did, and the
-   DQ deck came within 2 to 7 ps. None of the new draws at ss_cold loses its clocks, so the row's seeds no
-   longer show the strobe converter's fault, which stays open until the converter is redesigned.
+   DQ deck came within 2 to 7 ps. None of those draws at ss_cold lost its clocks, but the strobe converter's
+   fault stays open until the converter is redesigned, and a later draw shows it again (see A new mismatch
+   draw lost the sampler clocks).
 
 Forty-five minutes
    The clean-clone CI at revision 8a89190 took 45.5 minutes against 45, with 292.7 CPU minutes. Its spec

@@ -227,15 +227,15 @@ let good = 3 * 625e-12
 let bad = 0
 let step = -2
 while step lt 9
-  let lead = (good + bad) / 2
+  let ahead = (good + bad) / 2
   if step eq -2
-    let lead = good
+    let ahead = good
   end
   if step eq -1
-    let lead = bad
+    let ahead = bad
   end
-  let copy_0 = predicted - lead - 5e-12
-  let copy_1 = predicted - lead + 5e-12
+  let copy_0 = predicted - ahead - 5e-12
+  let copy_1 = predicted - ahead + 5e-12
   alter @vcopy_p[pwl] = [ 0 $&copy_low_p $&copy_0 $&copy_low_p $&copy_1 $&copy_high_p ]
   alter @vcopy_n[pwl] = [ 0 $&copy_high_n $&copy_0 $&copy_high_n $&copy_1 $&copy_low_n ]
   save time v(pad_dqs_t) v(pad_dqs_c) v(rx_p) v(rx_n) v(ph0) v(ph180) v(e0) v(gate_open) v(gate_sample)
@@ -258,10 +258,10 @@ while step lt 9
   destroy all
   if step ge 0
     if passed
-      let good = lead
+      let good = ahead
       let decision_point = point
     else
-      let bad = lead
+      let bad = ahead
     end
   end
   if step eq -2
@@ -280,21 +280,21 @@ while step lt 9
 end
 
 * Companion's hold point: gate_sample after a strobe falling edge some time ahead of the predicted gate_open,
-* the strobe high before it, bisected in 10 steps from 6 UI. The companion stretches a high by its delay
-* buffer, about 1.3 UI at ss, and the lead again carries the converter's delay.
+* the strobe high before it, bisected in 10 steps from 6 UI. That time counts from the copy line's input, so
+* it carries the converter's delay as well as the hold point, which the stretcher's delay buffer sets.
 let good = 0
 let bad = 6 * 625e-12
 let step = -2
 while step lt 10
-  let lead = (good + bad) / 2
+  let ahead = (good + bad) / 2
   if step eq -2
-    let lead = good
+    let ahead = good
   end
   if step eq -1
-    let lead = bad
+    let ahead = bad
   end
-  let copy_0 = predicted - lead - 5e-12
-  let copy_1 = predicted - lead + 5e-12
+  let copy_0 = predicted - ahead - 5e-12
+  let copy_1 = predicted - ahead + 5e-12
   alter @vcopy_p[pwl] = [ 0 $&copy_high_p $&copy_0 $&copy_high_p $&copy_1 $&copy_low_p ]
   alter @vcopy_n[pwl] = [ 0 $&copy_low_n $&copy_0 $&copy_low_n $&copy_1 $&copy_high_n ]
   save time v(gate_open) v(gate_sample) v(xstrobe_gate.strobe)
@@ -309,10 +309,10 @@ while step lt 10
   destroy all
   if step ge 0
     if passed
-      let good = lead
+      let good = ahead
       let hold_point = point
     else
-      let bad = lead
+      let bad = ahead
     end
   end
   if step eq -2

@@ -80,7 +80,8 @@ ten times too long, a gate trainer backing off 4 positions, a deskew time-out co
 swapped at strobe_gate, a Vref trainer that sets the first passing code) caught. The mismatch bench runs
 the strobe path and the DQ path as two short decks. The kit draws each device's mismatch in netlist order, so
 the devices that strobe_gate gained for gate training make every sample a new draw; on nominal devices the
-bench's strobe figure is the same to within 1 ps before and after them (development runs at tt and ss_cold).
+bench's strobe figure is the same to within 1 ps before and after them (development runs at tt and ss_cold
+with mismatch off, schematic blocks and the extracted strobe_gate).
 In this draw sample 11 at ss_cold lost its sampler clocks in the strobe deck, the strobe converter's fault
 under mismatch (see signoff/pending, strobe_converter), so the strobe row has 19 values at ss_cold and the
 sign-off counts both mismatch rows as having a run with no value. In the lane the Vref DAC's level at the trained code matches the model's within 0.4 mV, because its
