@@ -18,9 +18,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from converge import figures  # noqa: E402
+from model.spice import write_start_up  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "lane.toml"
 OUT = ROOT / "build" / "crossed"
@@ -103,7 +105,7 @@ def with_passives(name, crossing, names):
         folder = out / bench
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        write_start_up(folder)
         entry = benches()[bench]
         if "deck" in entry:
             deck = (ROOT / entry["deck"]).read_text()

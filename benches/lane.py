@@ -12,12 +12,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import prbs, waveform  # noqa: E402
+from model import prbs, spice, waveform  # noqa: E402
 from model.blocks import (CLOCK_EDGE, CLOCK_OHM, CODE_BITS, DRIVER_EDGE, DRIVER_OHM, DRIVER_SWING,  # noqa: E402
                           LOGIC_LAUNCH as GATE_EN_LAUNCH, LOGIC_LOADS, PAD_FARAD,
                           PHASE_DRIVER_DELAY, VREF_CODES)
 from model.link import BURST, READ_LATENCY, UI, WORD_CLOCK  # noqa: E402
-from model.spice import Corner, pwl, read_table, spice_errors  # noqa: E402
+from model.spice import Corner, pwl, read_table, spice_errors, with_schematic, write_start_up  # noqa: E402
 from model.waveform import MeasurementError  # noqa: E402
 
 # one ph0 cycle after the phases start
@@ -140,6 +140,12 @@ def merge(segments):
     return points
 
 
+# The undriven strobe's pads sit at one level, where the strobe path has no state of its own, and the lane's
+# operating point then failed at ss_cold and ff. DQS_c starts this far above DQS_t (V) and is back at 0 V
+# after this time (s), long before the first preamble.
+START_SPLIT = (0.02, 1e-9)
+
+
 def strobe_points(stimulus, complement):
     """DQS_t or DQS_c: undriven (0 V), 4 UI preamble, 16 UI toggling, 3 UI postamble."""
     segments = []
@@ -148,7 +154,13 @@ def strobe_points(stimulus, complement):
         if complement:
             pattern = [1 - bit for bit in pattern]
         segments.append(driver_levels(pattern, stimulus.first_edge(read) - 4 * UI, DRIVER_SWING)[1:])
-    return merge(segments)
+    points = merge(segments)
+    if not complement:
+        return points
+    level, settled = START_SPLIT
+    if len(points) < 2 or points[1][0] <= settled:
+        raise MeasurementError("the first preamble starts before the strobe's start-up split has settled")
+    return [(0.0, level), (settled, 0.0)] + points[1:]
 
 
 def data_points(stimulus, offset, skew=0.0):
@@ -220,7 +232,24 @@ def deck_head(corner, title):
             f".include {ROOT / 'benches' / 'byte_load.spice'}\n", f".include {ROOT / 'benches' / 'clock_driver.spice'}\n"]
 
 
-def lane_deck(corner, stimulus, halved=False, table="lane.dat"):
+# The bias cell's nets whose operating point the lane starts from
+BIAS_NODES = ("nbias", "pbias", "xbias.pgate", "xbias.ncore", "xbias.degen", "xbias.pref")
+
+
+def operating_point_hints(corner):
+    """.nodeset for the lane: the bias cell's own operating point at the corner.
+
+    The bias core has a second solution with no current; the lane's operating point starts from the running one.
+    """
+    deck = (f"* bias cell alone, corner {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n"
+            f"vdd vdd 0 {corner.vdd:.4g}\nxbias nbias pbias vdd 0 bias\n.control\nop\n"
+            + "".join(f"print v({node})\n" for node in BIAS_NODES) + ".endc\n.end\n")
+    text = spice.run(deck, "bias", corner.folder / "bias")
+    levels = " ".join(f"v(xlane.{node})={spice.printed(text, f'v({node})'):.6g}" for node in BIAS_NODES)
+    return f".nodeset {levels}\n"
+
+
+def lane_deck(corner, stimulus, halved=False, table="lane.dat", hints=""):
     vdd = corner.vdd
     text = deck_head(corner, "lane")
 
@@ -279,13 +308,12 @@ def lane_deck(corner, stimulus, halved=False, table="lane.dat"):
     text.append("\n* the other seven slices on the strobe clocks and reset\n")
     text.append("xbyte clk_e clk_o rst vdd_chip vss_chip byte_load\n")
 
-    # The operating point: a 1 Gohm shunt on every node, no direct Newton start, then gmin stepping, then
-    # source stepping in 100 steps. With the direct start, gmin and source stepping all failed at ss_cold
-    # and ngspice's transient operating point ran for over an hour; with 4 source steps the operating
-    # point failed at ff. With 100 steps gmin stepping finds it at tt, ss and ss_cold and source stepping
-    # at ff.
+    # The operating point: the bias hints and the strobe's start-up split, a 1 Gohm shunt on every node, no
+    # direct Newton start, then gmin stepping, then source stepping in 100 steps. Without the hints and the
+    # split gmin and source stepping both failed at ss_cold and ff, and ngspice's transient operating point
+    # ran for over an hour.
     tolerance, limit = simulator_settings(halved)
-    text.append(f"\n.options trtol={tolerance:g} rshunt=1e9 noopiter srcsteps=100\n"
+    text.append(f"\n{hints}.options trtol={tolerance:g} rshunt=1e9 noopiter srcsteps=100\n"
                 f".tran 10p {stimulus.stop:.6e} 0 {limit:.3e}\n")
     text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nsave " + " ".join(SAVES) +
                 "\nrun\nwrdata " + table + " " + " ".join(SAVES) + "\nrusage cputime\n.endc\n.end\n")
@@ -645,11 +673,12 @@ def combine(parts):
 def run_parts(corner, stimuli, halved):
     """Every part in its own ngspice process, side by side, one thread each."""
     folder = corner.folder
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    write_start_up(folder)
+    hints = operating_point_hints(corner)
     processes = []
     for index, stimulus in enumerate(stimuli):
         deck = folder / f"lane_{index}.sp"
-        deck.write_text(lane_deck(corner, stimulus, halved, table=f"lane_{index}.dat"))
+        deck.write_text(lane_deck(corner, stimulus, halved, table=f"lane_{index}.dat", hints=hints))
         log = (folder / f"lane_{index}.log").open("w")
         processes.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                                       stderr=subprocess.STDOUT, text=True)))
@@ -804,7 +833,7 @@ def print_cpu_seconds():
 
 def main():
     bench = sys.argv[1] if len(sys.argv) > 1 else "lane"
-    if bench not in ("model", "lane"):
+    if bench not in ("model", "lane", "energy"):
         raise SystemExit(f"lane: unknown bench {bench!r}")
     halved = os.environ.get("LANE_HALVED") == "1"
     corner = Corner.from_environment()
@@ -853,6 +882,20 @@ def main():
     stimuli = [Stimulus(codes, skew=link.skew[LANE_BIT], first_read=part * share, count=share)
                for part in range(PARTS)]
     tolerance, limit = simulator_settings(halved)
+    if bench == "energy":
+        # The lane bench's own deck and reads, with strobe_gate's schematic in place of its extracted netlist
+        corner = replace(corner, netlist=with_schematic(corner.netlist, "strobe_gate", folder))
+        step(f"step 3: the transistor lane with strobe_gate's schematic, {READS} reads in {PARTS} ngspice runs")
+        parts = [Lane(corner, stimulus, table) for stimulus, table in zip(stimuli, run_parts(corner, stimuli, halved))]
+        sent = np.concatenate([lane.sent for lane in parts])
+        received = logic_words([events for lane in parts for events in lane.events()])
+        print(f"bits = {sent.size}")
+        print(f"bit_errors = {waveform.bit_errors(sent, np.concatenate(received))}")
+        for name, value in combine(parts).items():
+            if name.startswith("energy"):
+                print(f"{name} = {value:.6g}")
+        print_cpu_seconds()
+        return
     step(f"step 3: the transistor lane, {READS} reads in {PARTS} ngspice runs, trtol {tolerance:g}, "
          f"{1e12 * limit:.1f} ps step limit; the longest step")
     tables = run_parts(corner, stimuli, halved)

@@ -27,18 +27,18 @@ xodd1 in_b odd1 vdd vss clk_tree_pass wn=5 wp=8
 xlock1_e even1 odd1 vdd vss clk_tree_inv wn=0.65 wp=2
 xlock1_o odd1 even1 vdd vss clk_tree_inv wn=0.65 wp=2
 
-* pre-drivers, fanout of four
-xeven2 even1 even2 vdd vss clk_tree_inv wn=2.5 wp=7.5 fingers=4
-xodd2 odd1 odd2 vdd vss clk_tree_inv wn=2.5 wp=7.5 fingers=4
+* pre-drivers, three fingers for the finals' six
+xeven2 even1 even2 vdd vss clk_tree_inv wn=2.5 wp=7.5 fingers=3
+xodd2 odd1 odd2 vdd vss clk_tree_inv wn=2.5 wp=7.5 fingers=3
 xlock2_e even2 odd2 vdd vss clk_tree_inv wn=2 wp=6
 xlock2_o odd2 even2 vdd vss clk_tree_inv wn=2 wp=6
 
 * final drivers
-* 470 fF a phase, 20-80 % edges of 55 ps at tt
-* Eight fingers, not twelve, because the drivers' own gate and drain charge was a third of the
-* clock tree's current. Twelve gave 45 ps edges and cost 0.17 mA more at tt.
-xeven3 even2 clk_e vdd vss clk_tree_inv wn=3.5 wp=10.5 fingers=8
-xodd3 odd2 clk_o vdd vss clk_tree_inv wn=3.5 wp=10.5 fingers=8
+* 470 fF a phase, 20-80 % edges of 70 ps at tt
+* Six fingers, not twelve or eight, because the drivers' own gate and drain charge was a third of the
+* clock tree's current. Twelve gave 45 ps edges and eight 55 ps, at about 0.28 and 0.11 mA more at tt.
+xeven3 even2 clk_e vdd vss clk_tree_inv wn=3.5 wp=10.5 fingers=6
+xodd3 odd2 clk_o vdd vss clk_tree_inv wn=3.5 wp=10.5 fingers=6
 * spines across the byte
 cw_clk_e clk_e vss 150f
 cw_clk_o clk_o vss 150f

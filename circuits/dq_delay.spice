@@ -1,7 +1,7 @@
 * sheaf-strobe dq_delay
 
 .subckt dq_delay_stage in_p in_n out_p out_n nbias vdd vss
-* 5 kohm loads, 0.5 V swing at 100 uA, about 0.35 V at ss_cold
+* 5 kohm loads, 0.5 V swing at about 100 uA, about 0.35 V at ss_cold
 xload_p vdd out_p vss sky130_fd_pr__res_high_po_0p69 l=9.5
 xload_n vdd out_n vss sky130_fd_pr__res_high_po_0p69 l=9.5
 * Pair twice the former width, because its offset over the edge rate is the duty error that
@@ -13,19 +13,19 @@ xpair_n out_p in_n src_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 * The same pairs and current without it gave more than twice the duty error at ss_cold.
 xdegen src_p src_n vss sky130_fd_pr__res_high_po_0p69 l=3.1
 xdegen_c src_p src_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* tails: one unit each
-xtail_p src_p nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_n src_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tails: 0.96 of a unit each (w=1.92 for a unit's 2 um), for energy_typical
+xtail_p src_p nbias vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
+xtail_n src_n nbias vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
 .ends dq_delay_stage
 
 .subckt dq_delay_drive in_p in_n out_p out_n nbias vdd vss
-* 200 uA into 1.9 kohm, because the samplers and their wire (about 110 fF a side) left a
-* 100 uA stage with edges of half a UI at ss.
+* About 200 uA (four tails of 0.96 unit) into 1.9 kohm, because the samplers and their wire (about
+* 110 fF a side) left a 100 uA stage with edges of half a UI at ss.
 xload_p vdd out_p vss sky130_fd_pr__res_high_po_0p69 l=2.86
 xload_n vdd out_n vss sky130_fd_pr__res_high_po_0p69 l=2.86
 xpair_p out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=5.36 l=0.15 ad=1.55 as=1.55 pd=11.3 ps=11.3
 xpair_n out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=5.36 l=0.15 ad=1.55 as=1.55 pd=11.3 ps=11.3
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 m=4
 .ends dq_delay_drive
 
 .subckt dq_delay in_p in_n code0 code1 code2 code3 code4 code5 code6 out_p out_n nbias vdd vss

@@ -185,6 +185,16 @@ Lane operating point with the new companion
    the lane deck with its direct start at tt, ss and ff, every captured bit was the same, no path delay moved
    by more than 1.3 ps, the eye height by more than 2.6 mV and energy by more than 0.004 pJ/bit.
 
+Lane operating point in the compatibility mode
+   In the kit's compatibility mode the lane's operating point failed gmin and source stepping at ss_cold and
+   ff again, and ngspice's transient operating point ran on for over half an hour. Taking blocks out one at
+   a time, it converged without strobe_gate or without clk_tree: before the first read both strobe pads sit
+   at 0 V, so the receiver, the converter and its tied inverters rest at their balance point, where the
+   strobe and the clocks behind it have no state of their own. The bench now holds DQS_c 20 mV above DQS_t
+   until 1 ns, long before the first preamble, and starts the operating point from the bias cell's own at
+   the corner (.nodeset), as the bias core also has a state with no current. Gmin stepping then converges at
+   tt, ss and ss_cold, and at ff ngspice's transient operating point finishes the search (development runs).
+
 A new mismatch draw lost the sampler clocks
    The offset device and the stretcher put new devices into strobe_gate, and the kit draws mismatch in
    netlist order, so every sample of the mismatch bench after the bias cell drew anew. In the clean-clone run
@@ -515,6 +525,37 @@ Static current set the energy over read periods
    copy at a third of that. The lane at tt then draws 4.15 mA between reads and 6.04 mA on average, which
    is 13.6 pJ/bit (14.6 pJ/bit at ff). The receiver enable was not built, because the lane meets the budget
    without it.
+
+Energy at tt was simulated without the kit's compatibility mode
+   The lane bench gave 14.85 pJ/bit at tt (clean-clone run at revision f743fde), but its deck run with the
+   kit's own ngspice start-up gave 15.19 pJ/bit with the extracted strobe_gate and 15.05 with its schematic
+   (development runs). The command benches wrote a .spiceinit of one thread into each run folder, which
+   ngspice reads in place of the sign-off's, so the lane, model, mismatch and gate scan benches ran without
+   the kit's HSPICE compatibility mode, which the plain decks had. Without it a device drawn with nf fingers
+   is modelled as one wide device: an nfet of w=20 nf=4 carries 5.5 % more than four fingers of w=5 at tt.
+   The nbias unit was then 52.9 uA at tt against 55.0 uA, and the deskew line drew 1.88 mA against 1.95 mA.
+   The extraction was not at fault: Magic's netlist keeps every device's junction areas and 276 fF of
+   wiring, and the extracted block draws 0.14 pJ/bit more than its schematic, whose standard cells come from
+   the kit's netlists without junction areas. Every bench run folder now gets the kit's start-up (hsa,
+   nomodcheck, one thread), a test holds an nf=4 device to its four fingers, and the energy bench runs the
+   lane at tt with strobe_gate's schematic (row energy_schematic_gate).
+
+Lowering the current with the mismatch rows held
+   Attempt 1 set the bias unit from 55 to 51 uA at tt (degeneration l=9.4 in place of 8.9). The lane gave
+   14.50 pJ/bit extracted and 14.37 with the schematic gate, but under mismatch at ss_cold the strobe deck
+   lost the sampler clocks in samples 1 and 10, the two worst of the draw (303 and 352 ps with the old
+   unit), the converter's fault (strobe_converter on signoff/pending). A unit of 53 uA (l=9.2) lost sample
+   10. Attempt 2 ran the DQ path's current sources at 0.93 of a unit and the clock tree's final drivers at
+   seven fingers: 14.66 pJ/bit, but dq_skew_mismatch at ss_cold went from -124.6 to -137.0 ps at mean - 3
+   sigma (sigma 40.5 to 45.0 ps, 11 % more). Both are left out. Attempt 3 is in the slice: the bias core at
+   one unit a branch in place of 1.5 with its mirrors scaled to keep both units (80 uA less), the DQ path's
+   current sources at 0.96 of a unit, and six-finger final drivers behind three-finger pre-drivers (20-80 %
+   clock edges of 70 ps at tt in place of 55 ps). Against the old cells on the same bench and draw (mean
+   +- 3 sigma, 20 samples) the strobe path gives -101.7 to +162.4 ps at tt against -103.0 to +161.7 and
+   -173.4 to +400.2 ps at ss_cold against -198.2 to +438.6, and the DQ path -107.5 to +104.3 ps against
+   -103.9 to +100.7 and -127.7 to +121.6 ps against -124.6 to +118.5. The lane gives 14.53 pJ/bit extracted
+   and 14.38 with the schematic gate. All runs here are development runs of the lane, energy and mismatch
+   benches in the kit's compatibility mode.
 
 Mismatch, supply and protection
 -------------------------------

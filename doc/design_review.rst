@@ -455,3 +455,21 @@ Review of gate training on transistors
      - blocks training at ss
      - Flat offset, companion stretcher, narrower s spread
      - gate_scan_error
+
+Review of energy at tt
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 12 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 55
+     - Benches ran ngspice without the kit's compatibility mode, mis-modelling fingered devices; at tt the slice drew 15.19 pJ/bit.
+     - misses energy_typical
+     - Kit start-up per run; leaner bias core, DQ sources and clock drivers
+     - energy_schematic_gate, fingered-device test

@@ -41,6 +41,13 @@ first strobe pulse at ss). The training offset and the companion were changed, a
 the gate scan bench and its row gate_scan_error. The table below is the release run's and does not show
 those changes; the README and the datasheet give the figures of the cells as they are now.
 
+The release's energy figure below, 14.812 pJ/bit, was simulated without the kit's compatibility mode (see
+Design failures, Energy at tt was simulated without the kit's compatibility mode). With it the cells of
+revision 06a3038 draw 15.19 pJ/bit at tt with the extracted strobe_gate and 15.05 pJ/bit with its schematic
+(development runs), over the specification's 15 pJ/bit. The bias core, the DQ path's current sources and the
+clock tree's final drivers were then made leaner, and signoff/lane.toml gained the energy bench and its row
+energy_schematic_gate, which holds the lane at tt with strobe_gate's schematic to the same 15 pJ/bit.
+
 Results
 ~~~~~~~
 

@@ -18,6 +18,17 @@ class SpiceError(RuntimeError):
     pass
 
 
+# The kit's ngspice start-up file (its spinit), and one thread a run. Its models need the HSPICE compatibility
+# mode: without it a device drawn with nf fingers is modelled as one wide device, and an nfet of w=20 nf=4 at tt
+# carries 5.5 % more than four fingers of w=5. A .spiceinit in a run's folder is read in place of any other.
+START_UP = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def write_start_up(folder):
+    """Put the kit's start-up file in the folder where ngspice will run."""
+    (Path(folder) / ".spiceinit").write_text(START_UP)
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -40,6 +51,49 @@ class Corner:
             if not path.is_file():
                 raise FileNotFoundError(path)
         return corner
+
+
+KIT_CELLS = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+
+def subckt_blocks(text):
+    """Each .subckt ... .ends block of a netlist by name, lower case, with continuation lines kept."""
+    blocks = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text):
+        name = match.group(1).lower()
+        if name in blocks:
+            raise SpiceError(f"subcircuit {name} is defined twice")
+        blocks[name] = match.group(0)
+    return blocks
+
+
+def with_schematic(netlist, cell, folder, kit_root=None):
+    """A copy of a corner's netlist in folder with cell's schematic, and the kit cells it places, for its own.
+
+    The sign-off's netlist holds a drawn cell as one flat extracted subcircuit; the copy drops it and adds
+    circuits/CELL.spice with the standard cells that it instantiates, from the kit's own netlists.
+    """
+    text = Path(netlist).read_text()
+    drawn = subckt_blocks(text)
+    if cell not in drawn:
+        raise SpiceError(f"the netlist {netlist} has no subcircuit {cell}")
+    schematic = (CIRCUITS / f"{cell}.spice").read_text()
+    own = subckt_blocks(schematic)
+    clash = sorted(set(own) & (set(drawn) - {cell}))
+    if clash:
+        raise SpiceError(f"{cell}'s schematic defines {', '.join(clash)}, which the netlist has already")
+    cells = Path(kit_root or os.environ.get("PDK_ROOT", "")) / KIT_CELLS
+    if not cells.is_file():
+        raise SpiceError(f"there is no kit cell netlist {cells}")
+    kit = subckt_blocks(cells.read_text())
+    placed = sorted({name.lower() for name in re.findall(r"\bsky130_fd_sc_hd__\w+", schematic)})
+    missing = [name for name in placed if name not in kit]
+    if missing:
+        raise SpiceError(f"the kit's cell netlists lack {', '.join(missing)}")
+    copy = Path(folder) / f"cells_{cell}_schematic.spice"
+    copy.write_text(text.replace(drawn[cell], "") + f"\n* {cell}, schematic\n" + schematic + "\n"
+                    + "".join(kit[name] for name in placed))
+    return copy
 
 
 @dataclass(frozen=True)
@@ -165,7 +219,7 @@ def run(deck_text, name, folder):
     """Run one deck in batch mode; any ngspice error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    write_start_up(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     result = subprocess.run([ngspice(), "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -183,7 +237,7 @@ class Session:
     def __init__(self, deck_text, name, folder):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        write_start_up(folder)
         (folder / f"{name}.sp").write_text(deck_text)
         self.folder = folder
         self.log = (folder / f"{name}.log").open("w")

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 from pathlib import Path
 
 import numpy as np
@@ -335,3 +336,35 @@ def test_vref_code_bits_and_level():
     launch = measured.stimulus.gate_launch(0)
     measured.table["v(vref)"] = np.where(measured.t < launch, 0.0, 0.12)
     assert measured.vref_level() == pytest.approx(0.12)
+
+
+def test_operating_point_hints_start_the_bias_running_and_the_gate_closed(tmp_path):
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {library} tt\n.temp 27\n")
+    root = Path(__file__).resolve().parent.parent
+    corner = lane.Corner("tt", 1.8, header, root / "circuits" / "bias.spice", tmp_path)
+    hints = lane.operating_point_hints(corner)
+    assert hints.startswith(".nodeset ") and hints.endswith("\n")
+    levels = dict(item.split("=") for item in hints.split()[1:])
+    assert set(levels) == {f"v(xlane.{node})" for node in lane.BIAS_NODES}
+    assert 0.8 < float(levels["v(xlane.nbias)"]) < 1.3 and 0.05 < float(levels["v(xlane.pbias)"]) < 0.4
+    deck = lane.lane_deck(corner, lane.Stimulus(CODES, count=1), hints=hints)
+    assert deck.index(hints) < deck.index(".options")
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no bias cell\n")
+    with pytest.raises(lane.spice.SpiceError):
+        lane.operating_point_hints(lane.Corner("tt", 1.8, header, empty, tmp_path))
+
+
+def test_strobe_complement_starts_split_and_settles_before_the_preamble():
+    stimulus = lane.Stimulus(CODES, count=1)
+    level, settled = lane.START_SPLIT
+    true_points, complement = lane.strobe_points(stimulus, False), lane.strobe_points(stimulus, True)
+    assert true_points[0] == (0.0, 0.0) and complement[:2] == [(0.0, level), (settled, 0.0)]
+    t, v = trace(complement)
+    assert np.interp(stimulus.first_edge(0) - 4.5 * UI, t, v) == 0.0
+    assert np.interp(stimulus.first_edge(0) - 2 * UI, t, v) == pytest.approx(lane.DRIVER_SWING)
+    early = lane.Stimulus(CODES, count=1, access_time=-stimulus.first_edge(0) + 4 * UI + settled / 2)
+    with pytest.raises(MeasurementError):
+        lane.strobe_points(early, True)

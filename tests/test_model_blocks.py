@@ -1,5 +1,6 @@
 import os
 from dataclasses import asdict
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -130,6 +131,19 @@ def test_ngspice_runs_and_reports_failures(tmp_path):
         spice.read_table(tmp_path / "short.dat")
     with pytest.raises(spice.SpiceError):
         spice.printed("nothing here", "v(b)")
+
+
+def test_runs_model_a_fingered_device_as_its_fingers(tmp_path):
+    """The kit's start-up file: without its compatibility mode an nf=4 device carries 5.5 % more than its fingers."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    deck = (f"* fingers\n.lib {library} tt\nvg g 0 0.8\nvd1 d1 0 0.9\nvd2 d2 0 0.9\n"
+            "xf d1 g 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4\n"
+            "xm d2 g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 m=4\n"
+            ".control\nop\nprint i(vd1)\nprint i(vd2)\n.endc\n.end\n")
+    text = spice.run(deck, "fingers", tmp_path)
+    fingered, fingers = spice.printed(text, "i(vd1)"), spice.printed(text, "i(vd2)")
+    assert fingers == pytest.approx(-120e-6, rel=0.1)
+    assert fingered == pytest.approx(fingers, rel=1e-3)
 
 
 def test_missing_corner_environment_fails():
@@ -304,3 +318,32 @@ def test_train_delays_count_from_the_training_threshold():
     lost = np.where((t > 3.3e-9 + 6 * UI) & (t < 3.3e-9 + 8 * UI), 0.0, strobe)
     with pytest.raises(MeasurementError):
         blocks.strobe_train_figures({**table, "v(xstrobe_gate.strobe)": lost}, threshold, 0.9, first=3e-9)
+
+
+def test_schematic_netlist_replaces_the_drawn_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt bias nbias pbias vdd vss\nr1 nbias vss 1k\n.ends bias\n"
+                       ".subckt strobe_gate dqs_t dqs_c\n+ train\nX0 a b vss vss extracted_device w=1\nC0 a vss 1f\n"
+                       ".ends\n")
+    copy = spice.with_schematic(netlist, "strobe_gate", tmp_path)
+    text = copy.read_text()
+    blocks = spice.subckt_blocks(text)
+    assert "extracted_device" not in text and "bias" in blocks and "strobe_gate_rx" in blocks
+    assert "dqs_t dqs_c train" in blocks["strobe_gate"] and "sky130_fd_sc_hd__dfxtp_1" in blocks
+    assert netlist.read_text().count("extracted_device") == 1
+
+
+def test_schematic_netlist_refuses_a_missing_cell_kit_or_twice_defined_subcircuit(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias a b\n.ends\n")
+    with pytest.raises(spice.SpiceError):
+        spice.with_schematic(netlist, "strobe_gate", tmp_path)
+    netlist.write_text(".subckt strobe_gate a b\n.ends\n")
+    with pytest.raises(spice.SpiceError):
+        spice.with_schematic(netlist, "strobe_gate", tmp_path, kit_root=tmp_path / "nokit")
+    netlist.write_text(".subckt strobe_gate a b\n.ends\n.subckt strobe_gate_rx a b\n.ends\n")
+    with pytest.raises(spice.SpiceError):
+        spice.with_schematic(netlist, "strobe_gate", tmp_path)
+    netlist.write_text(".subckt strobe_gate a b\n.ends\n.subckt STROBE_GATE a b\n.ends\n")
+    with pytest.raises(spice.SpiceError):
+        spice.with_schematic(netlist, "strobe_gate", tmp_path)
