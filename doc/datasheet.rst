@@ -159,97 +159,103 @@ sign-off run's named in the README's results table.
      - 50
      - 49
    * - deskew code trained for DQ bit 0
-     - 63
-     - 76
-     - 89
-     - 53
+     - 61
+     - 74
+     - 86
+     - 50
    * - gate error (UI)
-     - +0.29
-     - +0.23
-     - +0.28
-     - -0.06
+     - +0.32
+     - +0.25
+     - +0.36
+     - -0.04
    * - eye height at the sampler input (mV)
-     - 663
-     - 671
-     - 454
-     - 594
+     - 659
+     - 672
+     - 465
+     - 599
    * - eye width at the sampler input (UI)
-     - 0.77
-     - 0.74
-     - 0.73
      - 0.78
+     - 0.75
+     - 0.73
+     - 0.79
    * - eye height at the receiver input (mV)
      - 106
      - 113
-     - 110
-     - 92
+     - 109
+     - 93
    * - sampling margin (ps)
-     - 184
-     - 188
-     - 172
-     - 196
+     - 191
+     - 192
+     - 181
+     - 202
    * - the model's sampling margin for the same bits and code (ps)
-     - 194
-     - 203
+     - 199
+     - 205
      - 197
-     - 182
+     - 188
    * - model against transistors (%)
-     - 5.2
-     - 8.2
-     - 14.6
-     - 7.1
+     - 4.2
+     - 6.9
+     - 8.7
+     - 7.2
    * - demux reset release before the first clock (UI)
-     - 1.45
-     - 1.43
-     - 1.25
-     - 1.87
+     - 1.41
+     - 1.39
+     - 1.16
+     - 1.84
    * - demux reset assertion after the last decision (UI)
-     - 1.43
-     - 1.47
-     - 1.47
-     - 1.06
+     - 1.45
+     - 1.49
+     - 1.54
+     - 1.07
    * - DQ driver to sampler input (ps)
-     - 1686
-     - 2111
-     - 2130
-     - 1363
+     - 1671
+     - 2092
+     - 2085
+     - 1341
    * - DQS driver to the converted strobe (ps)
-     - 1685
-     - 1982
-     - 1979
-     - 1426
+     - 1668
+     - 1966
+     - 1933
+     - 1410
    * - DQS driver to the sampler clocks (ps)
-     - 2083
-     - 2512
-     - 2484
-     - 1737
+     - 2062
+     - 2491
+     - 2433
+     - 1716
    * - energy over whole read periods (pJ/bit)
-     - 14.8453
-     - 13.49
-     - 10.48
-     - 16.68
+     - 14.5278
+     - 13.18
+     - 10.49
+     - 16.39
    * - energy over each burst (pJ/bit)
-     - 9.24
-     - 8.42
-     - 6.80
-     - 10.33
+     - 8.96
+     - 8.15
+     - 6.70
+     - 10.04
 
 Energy counts both supply ports of the slice (receivers, both delay lines, the strobe path, gate timing,
 clock tree, samplers, demuxes, the bias cell, the decoupling and the Vref DAC) over whole read periods at the
 closest spacing, two word clocks, and charges the whole strobe path and the DAC to the one DQ bit. The copy for
 the other seven DQs, the bench's DRAM drivers, phase drivers and byte load are not counted. Before the Vref
-DAC the slice sat at 14.9995 pJ/bit at tt, and the DAC's 76 uA added about 0.16 pJ/bit. The clock tree's
-final drivers went from twelve fingers to eight, which saves about 0.36 pJ/bit (their own gate and drain
-charge was a third of the tree's current), with 20-80 % clock edges of 55 ps at tt in place of 45 ps. The
-receiver enable, which would switch the CML tails off between reads, is not built. At tt the average current
-of a read period splits as follows (a development run of the lane's tt deck to 80 ns on the
-cells of revision 6d28b4e, with a zero-volt source on each cell's supply, before the clock tree's change): dq_delay 1.88 mA, clk_tree 1.45 mA, strobe_gate 1.15 mA, dq_rx 0.76 mA,
-strobe_delay 0.60 mA, bias 0.31 mA, gate_cycle 0.18 mA, samplers and demuxes 0.33 mA. The bench prints the two
+DAC the slice sat at 14.9995 pJ/bit at tt, and the DAC's 76 uA added about 0.16 pJ/bit; those figures and
+the release's were simulated without the kit's compatibility mode (see Design failures, Energy at tt was
+simulated without the kit's compatibility mode). The bias core now runs at one unit a branch, every current
+source of the DQ path at 0.96 of its units, and the clock tree's final drivers at six fingers (eight before,
+twelve at first), with 20-80 % clock edges of 70 ps at tt in place of 55 and 45 ps. The receiver enable,
+which would switch the CML tails off between reads, is not built. At tt the average current of a read period
+splits as follows (a development run of the lane's tt deck on the cells of revision 2bc3c8c with the
+extracted strobe_gate, a zero-volt source on each cell's supply, 14.52 pJ/bit in all): dq_delay 1.87 mA,
+strobe_gate 1.20 mA, clk_tree 1.18 mA, dq_rx 0.76 mA, strobe_delay 0.62 mA, bias 0.23 mA, gate_cycle 0.18 mA,
+samplers and demuxes 0.34 mA, the Vref DAC 0.08 mA. On the same cells with strobe_gate's schematic the
+energy bench gives the lane 0.15 pJ/bit less: the schematic has no wire loads, and its standard cells come
+from the kit's netlists without junction areas, while the extracted block keeps every device's junction areas
+and 276 fF of wiring. The bench prints the two
 ports' energy together, so the figure with the strobe path shared by eight bits is not given.
 
 .. figure:: eye_tt.png
 
-   Sampler input at tt over the lane bench's 128 bits, clean-clone CI run at revision f743fde, schematic
+   Sampler input at tt over the lane bench's 128 bits, clean-clone CI run at revision 2bc3c8c, schematic
    blocks with the extracted strobe_gate.
 
 .. figure:: eye_ss.png
@@ -418,7 +424,7 @@ Simulation cost
 A run's wall time is taken from its log, from the slot's start to the last line, and its CPU time is what the
 run printed of itself (a command bench's cpu_seconds, which counts its ngspice, Icarus and flow children, or
 ngspice's own analysis time for a deck). The table below is its output for the clean-clone CI run at revision
-f743fde, grouped by bench, with the longest single run's wall time against the bench's bound.
+f743fde (before the benches ran in the kit's compatibility mode, not redrawn; the README gives the totals of the run at revision 2bc3c8c), grouped by bench, with the longest single run's wall time against the bench's bound.
 
 .. list-table::
    :header-rows: 1
@@ -691,20 +697,20 @@ Blocks
      - ss_cold
      - ff
    * - deskew step, largest (ps)
-     - 12.2
-     - 13.0
-     - 13.9
-     - 10.7
+     - 12.6
+     - 13.5
+     - 14.0
+     - 10.9
    * - deskew range (ps)
-     - 1042
-     - 1165
-     - 1139
-     - 906
+     - 1051
+     - 1171
+     - 1141
+     - 913
    * - deskew line current (mA)
-     - 1.96
      - 1.88
-     - 1.33
-     - 2.10
+     - 1.82
+     - 1.32
+     - 2.02
    * - strobe receiver threshold, train low (mV), extracted block
      - 0.11
      - 0.14
@@ -712,9 +718,9 @@ Blocks
      - 0.09
    * - strobe receiver threshold, train high (mV), extracted block
      - 33.3
-     - 30.1
-     - 29.5
-     - 39.5
+     - 30.2
+     - 29.6
+     - 39.6
    * - converter duty error (ps), extracted block
      - 44.0
      - 52.9
@@ -750,13 +756,15 @@ half a period later. With ideal sources it gave -19.8 to +19.2 mV in the clean-c
 Bias cell
 ~~~~~~~~~
 
-bias is a beta-multiplier that runs its core at 1.5 units a branch with l=1 mirrors and wide single devices,
+bias is a beta-multiplier that runs its core at one unit a branch with l=1 mirrors and wide single devices,
 because the kit's copies written with m= share one mismatch draw. The unit current is set by a
-sky130_fd_pr__res_high_po_2p85 degeneration resistor. The cell draws about 308 uA at tt (176 uA before it was
-enlarged). Its spread under local mismatch is the bias_spread row, read in the mismatch bench (see Mismatch).
-The levels and the start-up below come from design runs of the cell alone on a deck that is not part of the
-sign-off. Start-up is taken from a supply ramp of 0 V to its corner value in 1 ns until the unit current
-stays within 2 % of its final value.
+sky130_fd_pr__res_high_po_2p85 degeneration resistor. The cell draws about 231 uA at tt (310 uA with its
+core at 1.5 units a branch, 176 uA before it was enlarged). Its spread under local mismatch is the
+bias_spread row, read in the mismatch bench (see Mismatch). The levels and the start-up below come from
+development runs of the cell alone at revision 2bc3c8c, in the kit's compatibility mode, on a deck that is
+not part of the sign-off: the unit is the current of one w=2 l=1 nbias device with its drain at 0.6 V.
+Start-up is taken from a supply ramp of 0 V to its corner value in 1 ns until the unit current stays within
+2 % of its final value.
 
 .. list-table::
    :header-rows: 1
@@ -767,15 +775,15 @@ stays within 2 % of its final value.
      - ss_cold
      - ff
    * - unit current, cell alone (uA)
-     - 51.2
-     - 49.8
-     - 34.9
-     - 54.4
+     - 53.3
+     - 51.8
+     - 38.0
+     - 56.9
    * - start-up time, cell alone (ns)
-     - 28.2
-     - 35.6
-     - 33.5
-     - 29.1
+     - 27.0
+     - 32.5
+     - 29.7
+     - 22.1
 
 Mismatch
 --------
@@ -823,7 +831,7 @@ lies more than UI/2 from the others. Sigma below is the sample standard deviatio
 The bench is converged at its settings (see Convergence). A sample whose decks disagree on the unit current
 by more than 0.1 % fails, because they would then have drawn different bias cells.
 
-The figures below are from the clean-clone run at revision f743fde, 20 samples at each corner, with the
+The figures below are from the clean-clone run at revision 2bc3c8c, in the kit's compatibility mode, 20 samples at each corner, with the
 statistics taken over the samples that printed a figure.
 
 .. list-table::
@@ -840,47 +848,48 @@ statistics taken over the samples that printed a figure.
    * - strobe path skew (ps)
      - tt
      - 20 of 20
-     - +17.7
-     - 42.6
-     - -110.2 to +145.7
-     - +91.7
+     - +30.4
+     - 44.0
+     - -101.7 to +162.4
+     - +123.8
    * - strobe path skew (ps)
      - ss_cold
-     - 19 of 20
-     - +97.6
-     - 86.2
-     - -160.9 to +356.0
-     - +263.1
+     - 20 of 20
+     - +113.4
+     - 95.6
+     - -173.4 to +400.2
+     - +313.8
    * - DQ path skew (ps)
      - tt
      - 20 of 20
-     - +0.5
-     - 39.9
-     - -119.3 to +120.2
-     - +85.1
+     - -1.6
+     - 35.3
+     - -107.5 to +104.3
+     - +80.4
    * - DQ path skew (ps)
      - ss_cold
      - 20 of 20
-     - -0.5
-     - 51.1
-     - -153.9 to +152.9
-     - +104.3
+     - -3.0
+     - 41.6
+     - -127.7 to +121.6
+     - +82.3
    * - unit bias current (uA)
      - tt
      - 20 of 20
-     - 52.13
-     - 1.53 (2.9 % sigma/mean)
-     - 47.54 to 56.72
-     - 48.54
+     - 52.83
+     - 1.94 (3.7 % sigma/mean)
+     - 47.01 to 58.65
+     - 49.33
    * - unit bias current (uA)
      - ss_cold
      - 20 of 20
-     - 35.67
-     - 1.38 (3.9 % sigma/mean)
-     - 31.52 to 39.82
-     - 32.56
+     - 37.63
+     - 1.78 (4.7 % sigma/mean)
+     - 32.29 to 42.97
+     - 34.37
 
-Sample 11 at ss_cold lost its sampler clocks in the strobe deck: clk_e stayed high and clk_o low from before
+No sample lost its clocks in this run. In the clean-clone run at revision f743fde, before the compatibility
+mode, sample 11 at ss_cold lost its sampler clocks in the strobe deck: clk_e stayed high and clk_o low from before
 5 ns to the end of the 20 ns run, so it printed a DQ figure but no strobe figure, and the sign-off counts it
 as a run with no value for both skew rows. That is the signature of the strobe converter's fault under
 mismatch, which on the one-deck bench's draw took sample 15 at ss_cold (there because its converter's
@@ -958,7 +967,7 @@ transients moves a single rising strobe edge against gate_open's rise and return
 the latest strobe edge at the gating cell that gate_sample still reads high. The figures are from the
 extracted block.
 
-The run of signoff/strobe_gate.toml with the release bars in the clean-clone CI run at revision f743fde,
+The run of signoff/strobe_gate.toml with the release bars in the clean-clone CI run at revision f743fde (before the benches ran in the kit's compatibility mode, not redrawn),
 extracted block:
 
 .. list-table::
@@ -1259,7 +1268,7 @@ one that training chose on the model (see Design failures, "Reference lifted by 
 string now returns through vssq, and the lane's own level is in the results table.
 
 doc/eye_2d.png shows the passing region of every bit over deskew and Vref codes on the model at tt and
-ss_cold, from the same sign-off run, with each bit's trained point marked. Each point is one training
+ss_cold, from the clean-clone run at revision 2bc3c8c, with each bit's trained point marked. Each point is one training
 read with every bit at the same deskew code. ``make plots`` redraws it from the last sign-off run.
 
 Model
@@ -1274,7 +1283,7 @@ codes from 0 to 127 that return the trainer's pattern, and a window that touches
 The 1e-12 estimate takes 7.03 sigma off each side of every bit's eye, with Gaussian jitter of 3 ps rms and
 receiver noise of 1 mV rms, both assumed, and turns the noise into time at the slope of the level that closes
 that side of the eye. The figures below are the model bench's in the clean-clone CI run at revision
-f743fde.
+f743fde (before the benches ran in the kit's compatibility mode, not redrawn; the README gives the model figures of the run at revision 2bc3c8c).
 
 .. list-table::
    :header-rows: 1
@@ -1380,7 +1389,7 @@ for the line's roll-off at ss_cold. A single pole cannot describe that, and a po
 .. figure:: gate_training.png
 
    gate_sample at every gate position with train high at tDQSCK 2.5 ns, and the position that the model's
-   Python trainer picks, on the link model of this run's model bench at tt (block runs of the schematics and
+   Python trainer picks, on the link model of the model bench at tt in the clean-clone run at revision 2bc3c8c (block runs of the schematics and
    the extracted strobe_gate).
 
 .. figure:: margin_scan.png
@@ -1406,7 +1415,7 @@ lower bound. The first read of each run is not measured, because a read seven wo
 its first strobe pulse 10 ps earlier at tt than one after a long pause. Every run compares 19 reads (17 with
 train high).
 
-The clean-clone CI run at revision f743fde, extracted strobe_gate (development runs on the same cells gave
+The clean-clone CI run at revision f743fde (before the benches ran in the kit's compatibility mode, not redrawn), extracted strobe_gate (development runs on the same cells gave
 the same figures):
 
 .. list-table::

@@ -25,7 +25,7 @@ byte_logic, SystemVerilog, eight slices
 ## Results
 
 Every figure below comes from one sign-off run of signoff/lane.toml, signoff/strobe_gate.toml and
-signoff/write.toml (a clean-clone run of .ci/run at revision f743fde), unless the source says otherwise. The lane,
+signoff/write.toml (a clean-clone run of .ci/run at revision 2bc3c8c), unless the source says otherwise. The lane,
 model, mismatch and strobe figures simulate strobe_gate's extracted layout and the other blocks' schematics
 with estimated wire loads, and the model figures are estimates from the link model built on block runs at the
 same corner. The lane compares 128 PRBS7 bits a corner in eight BL16 reads two word clocks apart, both
@@ -36,39 +36,40 @@ open eye at the trained codes, not an error rate.
 | Figure | Source | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors / bits | lane | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / at least 127 |
-| Eye height at the sampler input (mV) | lane | 663 | 671 | 454 | 594 | at least 120 (slow corners) |
-| Eye width at the sampler input (UI) | lane | 0.77 | 0.74 | 0.73 | 0.78 | at least 0.55 (slow corners) |
-| Eye height at the receiver input, rx_eye (mV) | lane | 106 | 113 | 110 | 92 | printed only |
-| Gate error in the lane (UI) | lane | +0.29 | +0.23 | +0.28 | -0.06 | within +-0.5 |
-| Energy over whole read periods (pJ/bit) | lane | 14.8453 | 13.49 | 10.48 | 16.68 | at most 15 (tt) |
-| Energy over each burst (pJ/bit) | lane | 9.24 | 8.42 | 6.80 | 10.33 | printed only |
-| Supply droop in the reads (mV) | lane | 25.1 | 22.9 | 20.8 | 26.2 | at most 90 |
-| Sampling margin (ps) | lane | 184 | 188 | 172 | 196 | printed only |
-| Sampling margin for the same bits and codes (ps) | model | 194 | 203 | 197 | 182 | printed only |
-| Model against transistors (%) | model and lane | 5.2 | 8.2 | 14.6 | 7.1 | at most 20 |
-| Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.31 | +0.39 | +0.36 | +0.27 | within +-0.5 |
-| Gate error trained on transistors, worst of four tDQSCK values (UI) | gatescan, extracted gate | +0.28 | +0.37 | +0.27 | +0.18 | within +-0.5 |
+| Eye height at the sampler input (mV) | lane | 659 | 672 | 465 | 599 | at least 120 (slow corners) |
+| Eye width at the sampler input (UI) | lane | 0.78 | 0.75 | 0.73 | 0.79 | at least 0.55 (slow corners) |
+| Eye height at the receiver input, rx_eye (mV) | lane | 106 | 113 | 109 | 93 | printed only |
+| Gate error in the lane (UI) | lane | +0.32 | +0.25 | +0.36 | -0.04 | within +-0.5 |
+| Energy over whole read periods (pJ/bit) | lane | 14.5278 | 13.18 | 10.49 | 16.39 | at most 15 (tt) |
+| Energy over whole read periods with strobe_gate's schematic (pJ/bit) | energy | 14.3821 | | | | at most 15 (tt) |
+| Energy over each burst (pJ/bit) | lane | 8.96 | 8.15 | 6.70 | 10.04 | printed only |
+| Supply droop in the reads (mV) | lane | 24.6 | 21.4 | 18.5 | 26.3 | at most 90 |
+| Sampling margin (ps) | lane | 191 | 192 | 181 | 202 | printed only |
+| Sampling margin for the same bits and codes (ps) | model | 199 | 205 | 197 | 188 | printed only |
+| Model against transistors (%) | model and lane | 4.2 | 6.9 | 8.7 | 7.2 | at most 20 |
+| Gate error, worst over tDQSCK 1.5 to 3.5 ns (UI) | model, RTL trainer | +0.31 | +0.39 | +0.37 | +0.27 | within +-0.5 |
+| Gate error trained on transistors, worst of four tDQSCK values (UI) | gatescan, extracted gate | +0.18 | +0.25 | +0.35 | +0.20 | within +-0.5 |
 | Gate training time (word clocks) | model, RTL trainer | 434 | 434 | 434 | 427 | at most 1023 |
 | Bits with a clipped deskew window | model, RTL trainer | 0 | 0 | 0 | 0 | 0 |
-| Lowest and highest deskew window edge (code) | model, RTL trainer | 27 to 100 | 46 to 105 | 59 to 117 | 9 to 95 | 8 to 119 (the plan's guard) |
-| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.18 | 0.17 | 0.24 | 0.15 | stretch 0.3 |
-| Trained Vref code and DAC level (mV) | model, RTL trainer | 26, 105.8 | 32, 114.9 | 32, 115.0 | 22, 100.6 | printed only |
-| Vref DAC level in the lane at that code (mV) | lane | 105.7 | 114.7 | 114.9 | 100.9 | printed only |
-| Vertical window at the trained codes (mV) | model | 44.0 to 165.0 | 36.0 to 183.5 | 48.5 to 175.5 | 45.5 to 152.5 | printed only |
-| Trained Vref less the window's centre (mV) | model, RTL trainer | +1.33 | +5.19 | +2.95 | +1.59 | within +-8 |
+| Lowest and highest deskew window edge (code) | model, RTL trainer | 24 to 98 | 43 to 103 | 54 to 113 | 6 to 94 | 8 to 119 (the plan's guard), missed at ff, pending |
+| Timing margin at 1e-12, 3 ps rms jitter and 1 mV rms noise assumed (UI) | model, estimate | 0.18 | 0.16 | 0.25 | 0.16 | stretch 0.3 |
+| Trained Vref code and DAC level (mV) | model, RTL trainer | 26, 105.8 | 32, 114.9 | 33, 117.5 | 22, 100.6 | printed only |
+| Vref DAC level in the lane at that code (mV) | lane | 105.7 | 114.8 | 117.4 | 100.9 | printed only |
+| Vertical window at the trained codes (mV) | model | 44.5 to 164.5 | 35.0 to 184.0 | 47.5 to 179.0 | 45.5 to 152.5 | printed only |
+| Trained Vref less the window's centre (mV) | model, RTL trainer | +1.33 | +5.44 | +4.21 | +1.59 | within +-8 |
 | Vref training and the deskew pass after it (word clocks) | model, RTL trainer | 818 | 818 | 818 | 818 | at most 1023 |
 | Vref DAC lowest / highest level (mV) | vref, schematic | 36.9 / 193.7 | 34.8 / 182.8 | 34.8 / 182.9 | 38.9 / 204.6 | at most 40 / at least 180 |
 | Vref DAC largest step (mV) | vref, schematic | 2.65 | 2.50 | 2.51 | 2.80 | at most 3 |
 | Vref DAC current, largest over the codes (uA) | vref, schematic | 75.6 | 56.3 | 65.2 | 97.3 | printed only |
 | Vref settling to 1 mV after the top code's step / the slowest step (ns) | vref, schematic | 27.9 / 65.2 | 36.7 / 89.4 | 30.8 / 78.2 | 21.4 / 48.2 | printed only; 40 in the plan, pending |
 | Return loss at the DQ pad (dB) | rl, schematic | 20.2 | 15.0 | 16.5 | 31.6 | at least 12 |
-| Deskew step, largest (ps) | deskew, schematic | 12.2 | 13.0 | 13.9 | 10.7 | at most 25 |
-| Deskew range (ps) | deskew, schematic | 1042 | 1165 | 1139 | 906 | at least 625 |
-| Strobe receiver threshold, train low / high (mV) | strobe, extracted gate | 0.1 / 33.3 | 0.1 / 30.1 | 0.1 / 29.5 | 0.1 / 39.5 | within +-5 / at least 25 |
+| Deskew step, largest (ps) | deskew, schematic | 12.6 | 13.5 | 14.0 | 10.9 | at most 25 |
+| Deskew range (ps) | deskew, schematic | 1051 | 1171 | 1141 | 913 | at least 625 |
+| Strobe receiver threshold, train low / high (mV) | strobe, extracted gate | 0.1 / 33.3 | 0.1 / 30.2 | 0.1 / 29.6 | 0.1 / 39.6 | within +-5 / at least 25 |
 | Sampler offset, mean +- 3 sigma, 40 samples (mV) | offset, schematic | -24.3 to 24.0 | | | | within +-30 |
-| Strobe path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -110 to 146 | | -161 to 356 (19) | | within +-40, missed, pending |
-| DQ path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -119 to 120 | | -154 to 153 | | within +-40, missed, pending |
-| Unit bias current spread, sigma/mean, 20 samples | mismatch | 2.9 % | | | | at most 6 %, met |
+| Strobe path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -102 to 162 | | -173 to 400 | | within +-40, missed, pending |
+| DQ path skew under mismatch, mean +- 3 sigma, 20 samples (ps) | mismatch | -108 to 104 | | -128 to 122 | | within +-40, missed, pending |
+| Unit bias current spread, sigma/mean, 20 samples | mismatch | 3.7 % | | | | at most 6 %, met |
 | Logic bench failures / cases, unknown outputs after reset | logic, RTL in Icarus | 0 / 66, 0 | | | | 0, at least 6, 0 |
 | Route / antenna violations of the routed logic | flow, sky130hd | 0 / 0 | | | | 0 / 0 |
 | Worst setup / hold slack over slow and fast corners, 5 % derate (ns) | flow, sky130hd | +0.09 / +0.15 | | | | at least 0 |
@@ -77,15 +78,15 @@ open eye at the trained codes, not an error rate.
 In that run signoff/lane.toml ended SIGNOFF OPEN, with every row met except the two mismatch rows and the
 two rows of the duty and offset correction on signoff/pending, and its five planted faults (termination drawn
 ten times too long, a gate trainer backing off 4 positions, a deskew time-out counter one bit short, the phases
-swapped at strobe_gate, a Vref trainer that sets the first passing code) caught. The mismatch bench runs
-the strobe path and the DQ path as two short decks. The kit draws each device's mismatch in netlist order, so
-the devices that strobe_gate gained for gate training make every sample a new draw; on nominal devices the
-bench's strobe figure is the same to within 1 ps before and after them (development runs at tt and ss_cold
-with mismatch off, schematic blocks and the extracted strobe_gate).
-In this draw sample 11 at ss_cold lost its sampler clocks in the strobe deck, the strobe converter's fault
-under mismatch (see signoff/pending, strobe_converter), so the strobe row has 19 values at ss_cold and the
-sign-off counts both mismatch rows as having a run with no value. In the lane the Vref DAC's level at the trained code matches the model's within 0.4 mV, because its
-string returns through its own ground pin.
+swapped at strobe_gate, a Vref trainer that sets the first passing code) caught. Every bench runs ngspice in
+the kit's compatibility mode, which the lane, model, mismatch and gate scan benches lacked before this run, so
+their figures are not comparable with earlier runs' (see doc/design_failures.rst, Energy at tt was simulated
+without the kit's compatibility mode). energy_typical holds the lane at tt with the extracted strobe_gate and
+energy_schematic_gate with its schematic. The mismatch bench runs the strobe path and the DQ path as two short
+decks; in this run every sample of both gave a value. At ff the lowest deskew window edge on the model is code
+6, two codes inside the plan's guard of 8 (deskew_window_guard on signoff/pending); no window is clipped. In
+the lane the Vref DAC's level at the trained code matches the model's within 0.4 mV, because its string
+returns through its own ground pin.
 
 Open on signoff/pending are strobe_skew_mismatch and dq_skew_mismatch, missed after three attempts (the
 lane's lines from the first, and two more measured on scratch decks of one line), and duty_training_time and
@@ -110,14 +111,15 @@ the byte's timing and voltage budgets, and the longer sweeps.
 
 .ci/run does `make gds`, then `make test` and `signoff run` of every configuration side by side in a clean
 clone, with `--release` for the configurations on the Makefile's RELEASED line (signoff/strobe_gate.toml).
-The clean-clone run at revision f743fde took 27.7 minutes on 8 cores, from its start to the last line of its
-log: the spec check of signoff/lane.toml 23.9 minutes and its five faults 3.7 minutes, with the ten run slots
-that .ci/run gives signoff. `make cost` gave 177.6 CPU minutes for the whole sign-off (the lanes 46.6, the gate
-scans 45.7, the flow 24.2, the 40 mismatch samples 14.3, the model 8.8, the faults 15.6), and
-doc/datasheet.rst, "Simulation cost", gives the table and what brought the run down from 75 minutes and about
-400 CPU minutes. A second clean-clone run at revision 97d1bb1 gave the same figures in 37.5 minutes and
-246.2 CPU minutes on the same machine. Every bench's time bound is at least two and a half times its longest
-wall time in either run, so a loaded machine slows the sign-off down rather than failing it. Only SIGNOFF PASS on the last line of
+The clean-clone run at revision 2bc3c8c took 35.7 minutes on 8 cores, from its start to the last line of its
+log: the spec check of signoff/lane.toml 27.2 minutes and its five faults 8.4 minutes, with the ten run slots
+that .ci/run gives signoff. `make cost` gave 223.4 CPU minutes for the whole sign-off (the lanes 63.4, the gate
+scans 46.0, the flow 22.2, the model 17.4, the energy bench 13.6, the 40 mismatch samples 12.8, the faults
+24.5), and doc/datasheet.rst, "Simulation cost", gives what brought the run down from 75 minutes and about 400
+CPU minutes. Clean-clone runs at revisions f743fde and 97d1bb1, before the compatibility mode, took 27.7 and
+37.5 minutes and 177.6 and 246.2 CPU minutes on the same machine. Every bench's time bound is at least two and
+a half times its longest wall time in these runs, so a loaded machine slows the sign-off down rather than
+failing it. Only SIGNOFF PASS on the last line of
 `signoff run` is signed off. SIGNOFF OPEN means that every row that failed or was not built stands on
 signoff/pending with its reason. The longer sweeps are make targets whose results are in the datasheet:
 
